@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------
+# Makefile  build, benches and checks of the transmitter slice
+# ------------------------------------------------------------------
+export PDK_ROOT   ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)/model
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all build check test signoff lane bench clean
+
+all: build
+
+# generated sources
+build:
+	tclsh channel/ladder.tcl
+	git diff --exit-code -- channel/
+
+# README test command
+check: build test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/rovex.toml
+
+# lane at one corner, eye plot
+lane:
+	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/eye_$(CORNER).png
+
+# one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
+bench:
+	tclsh scripts/bench.tcl $(DECK) $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+ROVEX block interfaces
+======================
+
+1. Conventions
+--------------
+
+Every block is one subcircuit in ``ip/``, named as its file. A leaf file holds
+its own subcircuit and nothing else, so it includes no other file. Composite
+levels (``serializer``, ``clock_chain``, ``driver``, ``lane_tx``) instantiate
+leaves by name and are included by the deck that uses them.
+
+Ports are listed as inputs, outputs, controls, supplies (``vcc vdd vss``) and
+bias (``vbn``), leaving out what a block does not use. The signal levels are
+in the following table.
+
+============  ===================================================================
+Kind          Level
+============  ===================================================================
+CML           differential pair ``Xp``/``Xn``, high at VCC, low about 0.3 V below,
+              every input works from 0.2 to 0.4 V single-ended swing
+CMOS          0 to VDD (1.2 V)
+code          0 to VCC (2.5 V), from ``level_shifter``
+vbn           gate of the unit tail, see below
+============  ===================================================================
+
+Every CML input and output, clocks included, sits at this top level. A block
+whose clock pair sits one V_BE lower shifts its own clock with emitter
+followers.
+
+The unit tail is ``sg13_hv_nmos w=10u l=1u ng=2``. The bias block sets
+``vbn`` so that one unit carries 100 uA at V_DS = 0.5 V, and a tail of N times
+100 uA is the unit with ``m=N``. Tails are hv devices because with the bias off
+the emitters above them float up to about 1.8 V at 2.625 V and 105 C, which no
+sg13_lv device may see.
+
+The following limits hold at every supply and temperature of the
+specification, biased or not.
+
+- No npn13G2 exceeds vce_max or vbe_max (1.6 V).
+- No sg13_lv device sees more than 1.32 V between any two terminals.
+- Resistors are rppd and capacitors cmim. Plain capacitors are allowed only as
+  wire-load estimates, named ``cw...``.
+
+2. Bit order
+------------
+
+A 32-bit word ``d[31:0]`` leaves the pad with ``d[0]`` first. Every 2:1 stage
+sends its ``a`` input first. ``mux4_cmos`` cell ``c`` (0 to 7) sends its inputs
+``d0`` to ``d3`` in that order, and input ``j`` of cell ``c`` carries word bit
+``8 j + r(c)``, where ``r`` reverses the three bits of ``c``
+(0, 4, 2, 6, 1, 5, 3, 7).
+
+3. Ports
+--------
+
+The ports of the leaf blocks are in the following table.
+
+===============  ==============================================================  =================
+Block            Ports                                                           Owner file
+===============  ==============================================================  =================
+clock_receiver   inp inn ckp ckn vcc vss vbn                                     ip/clock_receiver.sp
+cml_latch        dp dn ckp ckn rstp rstn qp qn vcc vss vbn                       ip/cml_latch.sp
+cml_divider      ckp ckn rstp rstn qp qn vcc vss vbn                             ip/cml_divider.sp
+cml_to_cmos      ckp ckn ck ckb vcc vdd vss vbn                                  ip/cml_to_cmos.sp
+cmos_divider     ck rst ck625 ck312 ck156 vdd vss                                ip/cmos_divider.sp
+mux4_cmos        d0 d1 d2 d3 ck312 ck625 ck1g25 q qb vdd vss                     ip/mux4_cmos.sp
+cmos_to_cml      d db qp qn vcc vdd vss vbn                                      ip/cmos_to_cml.sp
+ser2             ap an bp bn ckp ckn qp qn vcc vss vbn                           ip/ser2.sp
+mux2_halfrate    ap an bp bn ckp ckn qp qn vcc vss vbn                           ip/mux2_halfrate.sp
+predriver        ip in op on pk0 pk1 pk2 pk3 vcc vss vbn                         ip/predriver.sp
+output_stage     ip in padp padn vcc vss vbn                                     ip/output_stage.sp
+pullup           pad cb0 cb1 cb2 cb3 cb4 vcc                                     ip/pullup.sp
+esd              pad vcc vss                                                     ip/esd.sp
+bias             en leg vbn bias_ok vcc vdd vss                                  ip/bias.sp
+level_shifter    in out outb vdd vcc vss                                         ip/level_shifter.sp
+===============  ==============================================================  =================
+
+The ``pullup`` subcircuit takes a parameter ``scale`` (default 1) that
+multiplies every resistance of the leg and divides every switch width, so
+that ``scale=20`` is the 1:20 copy of the leg that ``bias`` forces its
+reference across.
+
+The composite levels and their ports are in the following table. Code inputs
+of the composites are CMOS and pass through ``level_shifter`` inside.
+
+===========  =====================================================================  =================
+Level        Ports                                                                  File
+===========  =====================================================================  =================
+driver       ip in padp padn leg pk0 pk1 pk2 pk3 cal0 cal1 cal2 cal3 cal4           ip/driver.sp
+             vcc vdd vss vbn
+serializer   d0 ... d31 ck312 ck625 ck1g25 ck1g25p ck1g25n ck2g5p ck2g5n            ip/serializer.sp
+             ck5p ck5n qp qn vcc vdd vss vbn
+clock_chain  clk5g_p clk5g_n rst ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25      ip/clock_chain.sp
+             ck625 ck312 ck156 vcc vdd vss vbn
+lane_tx      d0 ... d31 clk5g_p clk5g_n rst en txp txn ck312 ck156 pk0 ... pk3       ip/lane_tx.sp
+             cal0 ... cal4 bias_ok vcc vdd vss
+===========  =====================================================================  =================
+
+In ``driver`` the copy of the pull-up leg sits between VCC and ``leg`` and
+shares the calibration code with both pads.
