@@ -1,0 +1,101 @@
+rl  differential return loss at the pads, 10 MHz to 5 GHz
+* ------------------------------------------------------------------
+* rl.sp  differential return loss at the pads
+* ------------------------------------------------------------------
+.include ../ip/predriver.sp
+.include ../ip/output_stage.sp
+.include ../ip/level_shifter.sp
+.include ../ip/pullup.sp
+.include ../ip/esd.sp
+.include ../ip/driver.sp
+.include ../channel/pads.sp
+.option warn=1
+
+* ==================================================================
+* supplies and bias
+* ==================================================================
+vcc    vcc   0  {vcc}
+vdd    vdd   0  {vdd}
+
+* Ideal 100 uA into a unit tail stands for the bias block.
+ibias  vcc   vbn  100u
+xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+
+* ==================================================================
+* codes
+* ==================================================================
+* static CMOS code levels, decoded from one number each
+vpk    npk   0  0
+vcal   ncal  0  14
+bpk0   pk0   0  v = v(vdd)*(floor(v(npk)+0.5)        - 2*floor((v(npk)+0.5)/2))
+bpk1   pk1   0  v = v(vdd)*(floor((v(npk)+0.5)/2)    - 2*floor((v(npk)+0.5)/4))
+bpk2   pk2   0  v = v(vdd)*(floor((v(npk)+0.5)/4)    - 2*floor((v(npk)+0.5)/8))
+bpk3   pk3   0  v = v(vdd)*(floor((v(npk)+0.5)/8)    - 2*floor((v(npk)+0.5)/16))
+bcal0  cal0  0  v = v(vdd)*(floor(v(ncal)+0.5)       - 2*floor((v(ncal)+0.5)/2))
+bcal1  cal1  0  v = v(vdd)*(floor((v(ncal)+0.5)/2)   - 2*floor((v(ncal)+0.5)/4))
+bcal2  cal2  0  v = v(vdd)*(floor((v(ncal)+0.5)/4)   - 2*floor((v(ncal)+0.5)/8))
+bcal3  cal3  0  v = v(vdd)*(floor((v(ncal)+0.5)/8)   - 2*floor((v(ncal)+0.5)/16))
+bcal4  cal4  0  v = v(vdd)*(floor((v(ncal)+0.5)/16)  - 2*floor((v(ncal)+0.5)/32))
+
+* calibration leg, swept apart from the driver to find the 50 ohm code
+vsweep nsw   0  0
+bsw0   sw0   0  v = v(vcc)*(1 - (floor(v(nsw)+0.5)      - 2*floor((v(nsw)+0.5)/2)))
+bsw1   sw1   0  v = v(vcc)*(1 - (floor((v(nsw)+0.5)/2)  - 2*floor((v(nsw)+0.5)/4)))
+bsw2   sw2   0  v = v(vcc)*(1 - (floor((v(nsw)+0.5)/4)  - 2*floor((v(nsw)+0.5)/8)))
+bsw3   sw3   0  v = v(vcc)*(1 - (floor((v(nsw)+0.5)/8)  - 2*floor((v(nsw)+0.5)/16)))
+bsw4   sw4   0  v = v(vcc)*(1 - (floor((v(nsw)+0.5)/16) - 2*floor((v(nsw)+0.5)/32)))
+xcal   calpad  sw0 sw1 sw2 sw3 sw4  vcc  pullup
+vcalpad calpad 0  {vcc-0.2}
+
+* ==================================================================
+* driver and pad load
+* ==================================================================
+* inputs held at one data state, as between transitions
+vip    ip    0  {vcc-0.15}
+vin    in    0  {vcc-0.45}
+
+xdrv   ip in padp padn leg  pk0 pk1 pk2 pk3  cal0 cal1 cal2 cal3 cal4
++      vcc vdd 0 vbn  driver
+vleg   leg   0  {vcc-0.53}
+xpads  padp  padn  0  pad_tx
+
+* differential probe in place of the line, 1 A in and out so that the
+* differential voltage reads as the differential impedance
+iprobp 0     padp  dc 0 ac  1
+iprobn 0     padn  dc 0 ac -1
+
+* ==================================================================
+* analysis
+* ==================================================================
+.control
+* calibration code nearest 50 ohm
+dc vsweep 0 31 1
+let miss = abs(0.2/i(vcalpad) - 50)
+let hit = miss eq vecmin(miss)
+let code_cal = vecmax(hit*v(nsw))
+echo "cal_code = $&code_cal"
+
+set cal = "$&code_cal"
+
+* found code, then one step toward higher resistance (finding R4)
+alter vpk dc = 15
+alter vcal dc = $cal
+ac dec 40 1e7 5e9
+let zdd = v(padp) - v(padn)
+let rl = -db((zdd - 100)/(zdd + 100))
+let rl_found = vecmin(rl)
+set found = "$&rl_found"
+
+let code_high = $cal - 1
+alter vcal dc = $&code_high
+ac dec 40 1e7 5e9
+let zdd = v(padp) - v(padn)
+let rl = -db((zdd - 100)/(zdd + 100))
+let rl_high = vecmin(rl)
+
+let worst = min(rl_high, $found)
+echo "rl_found_db = $found"
+echo "rl_high_db = $&rl_high"
+echo "rl_db = $&worst"
+.endc
+.end
