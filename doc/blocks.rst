@@ -25,7 +25,13 @@ vbn           gate of the unit tail, see below
 
 Every CML input and output, clocks included, sits at this top level. A block
 whose clock pair sits one V_BE lower shifts its own clock with emitter
-followers.
+followers. The one exception is the link from ``predriver`` to
+``output_stage``, whose common mode is VCC − V_BE − 0.15 V so that it feeds
+the output pair's bases directly.
+
+Reset is asserted asynchronously in every divider, so a divider whose input
+clock has stopped still takes it, and is released synchronously to the
+divider's own input clock.
 
 The unit tail is ``sg13_hv_nmos w=10u l=1u ng=2``. The bias block sets
 ``vbn`` so that one unit carries 100 uA at V_DS = 0.5 V, and a tail of N times
