@@ -1,0 +1,209 @@
+Clock receiver, converters, CMOS divider and 4:1 notes
+======================================================
+
+1. Design
+---------
+
+The 5 GHz clock enters ``clock_receiver`` through the board's coupling
+capacitors. Two rppd resistors of 50 ohm terminate it to a common-mode node
+that one unit tail pulls 0.6 V below VCC through 6 kohm. Two HBT limiting
+stages of 1 mA and 1.5 mA follow, and the second has 200 ohm loads to VCC, so
+the outputs sit at the top CML level.
+
+``cml_to_cmos`` takes the 1.25 GHz CML clock through two emitter followers.
+Each follower drives an rppd divider to ground that sets the comparator inputs
+near 0.9 V, so the crossing into the VDD domain is DC coupled and every
+clock edge after a reset is a full one. Two mirror comparators with swapped
+inputs feed two inverter chains that are cross coupled, and the chain in phase
+with ``ckp`` drives ``ck``.
+
+``cmos_divider`` is a synchronous three-bit counter on the rising edge of
+``ck``, so ``ck625``, ``ck312`` and ``ck156`` change on the same edge and
+each has 50 % duty cycle. ``rst`` resets the counter at once. Its release
+passes a two-flop synchronizer, so counting starts on the third rising ``ck``
+edge after ``rst`` falls.
+
+``mux4_cmos`` holds ``d0`` and ``d1`` in latches that are open while
+``ck312`` is high and ``d2`` and ``d3`` in flip-flops on the falling edge of
+``ck312``. A transmission-gate tree selects with the ``ck312`` level and then
+with the ``ck625`` level, and a flip-flop on the rising edge of ``ck1g25``
+retimes the bit. That flip-flop is clocked through four inverters, which
+move the sampling point about a quarter bit later.
+
+``cmos_to_cml`` is an lv NMOS pair with a 400 uA tail, cascoded by hv NMOS
+whose gates sit at 0.68 VCC, with 750 ohm loads to VCC.
+
+2. Timing
+---------
+
+The edges that each block uses are in the following table.
+
+==============  ===========================================================
+Block           Edge and action
+==============  ===========================================================
+cmos_divider    rising ``ck`` counts, ``rst`` high holds all outputs low
+mux4_cmos       ``ck312`` high opens the ``d0``/``d1`` latches, falling
+                ``ck312`` captures ``d2``/``d3``, rising ``ck1g25`` retimes
+cml_to_cmos     ``ck`` is in phase with ``ckp``
+==============  ===========================================================
+
+The word captured on a falling edge of ``ck312`` leaves ``q`` with ``d0``
+after the next rising edge of ``ck1g25``, one bit per ``ck1g25`` period.
+In ``cmos_divider_tb`` at tt the two releases of ``rst`` fall 0.42 ns and
+0.13 ns before a rising ``ck`` edge and start the count on the same edge. A
+release closer to the edge than the setup time of the synchronizer can move
+the start by one ``ck`` period.
+
+Input capacitances from ``mux4_cmos_pins_tb`` and ``cmos_divider_pins_tb``
+(schematic, tt unless noted) are in the following table.
+
+==================  ==========================================
+Pin                 Capacitance
+==================  ==========================================
+clock_receiver      100 ohm termination with 20 fF per pin
+cml_to_cmos ckp     1.9 fF (tt), 2.5 fF (ss), 1.6 fF (ff)
+cmos_divider ck     19.9 fF
+cmos_divider rst    12.4 fF
+mux4_cmos ck312     2.8 fF, ck625 and ck1g25 alike
+mux4_cmos d0        7.1 fF with the latch open, 7.5 fF at ff
+==================  ==========================================
+
+3. Results
+----------
+
+All figures come from the schematic. The receiver figures in the following
+table come from ``clock_receiver_tb`` at 300 mVppd, loaded by
+``mux2_halfrate`` and ``cml_divider``.
+
+======  =================  ==========  =======  =======
+Corner  Output swing (se)  Duty cycle  Delay    Current
+======  =================  ==========  =======  =======
+tt      352 mV             50.0 %      10 ps    2.63 mA
+ss      374 mV             50.0 %      12 ps    2.60 mA
+ff      326 mV             50.0 %      8 ps     2.66 mA
+======  =================  ==========  =======  =======
+
+``clock_receiver_max_tb`` at 800 mVppd prints no vce_max or vbe_max warning
+at any corner.
+
+The converter figures in the following table come from ``cml_to_cmos_tb``,
+driven by ``cml_divider`` and loaded with 84 fF. The delay runs from the
+``ckp``/``ckn`` crossing to ``ck`` at VDD/2, and the VDD current contains the
+charging of that load.
+
+======  ==========  =======  ===========  ===========
+Corner  Duty cycle  Delay    VCC current  VDD current
+======  ==========  =======  ===========  ===========
+tt      50.6 %      388 ps   0.12 mA      0.67 mA
+ss      50.5 %      487 ps   0.10 mA      0.61 mA
+ff      50.8 %      328 ps   0.14 mA      0.74 mA
+======  ==========  =======  ===========  ===========
+
+The divider figures in the following table come from ``cmos_divider_tb``,
+where ``rst`` is released at 3.16 ns and again 13.10 ns later. At every
+corner each output starts 12.80 ns (16 ``ck`` periods) later after the second
+release than after the first. The delay runs from ``ck`` to each output.
+
+======  =========  =========  =========  ===========
+Corner  ck625      ck312      ck156      VDD current
+======  =========  =========  =========  ===========
+tt      377 ps     370 ps     259 ps     0.29 mA
+ss      462 ps     519 ps     368 ps     0.27 mA
+ff      273 ps     268 ps     189 ps     0.32 mA
+======  =========  =========  =========  ===========
+
+The 4:1 figures in the following table come from ``mux4_cmos_tb``. Eight
+known words go from four kit flip-flops, clocked by ``ck312`` through eight
+``sg13g2_buf_4``, through the cell and ``cmos_to_cml``. The capture margin
+runs from the launched ``d0`` to the falling ``ck312``, and the retiming
+margins are taken at the retiming flip-flop. The tt capture margin and all
+ff figures come from earlier runs of the same cell, in which the deck still
+counted rising ``d0`` edges from the start and loaded ``cmos_to_cml`` with an
+HBT pair.
+
+======  ==========  ==========  =======  ======  ============  ==========
+Corner  Bit errors  Clock tree  Capture  Setup   Hold          ck to CML
+======  ==========  ==========  =======  ======  ============  ==========
+tt      0 of 32     631 ps      735 ps   477 ps  258 ps        421 ps
+ss      0 of 32     888 ps      383 ps   351 ps  360 ps        593 ps
+ff      0 of 32     465 ps      967 ps   566 ps  190 ps        310 ps
+======  ==========  ==========  =======  ======  ============  ==========
+
+The converter figures in the following table come from ``cmos_to_cml_tb``,
+driven by kit inverters at 1.25 Gb/s. A second copy with its tail off shows
+the unbiased case, and the stress columns give the largest voltage across
+any lv terminal pair.
+
+======  =====  ============  ===========  ===============  =================
+Corner  Swing  Delay         VCC current  Stress, biased   Stress, unbiased
+======  =====  ============  ===========  ===============  =================
+tt      291 mV 30 ps, 19 ps  0.42 mA      0.90 V           0.95 V
+ss      270 mV 39 ps, 14 ps  0.36 mA      0.80 V           0.84 V
+ff      286 mV 25 ps, 21 ps  0.45 mA      1.02 V           1.08 V
+======  =====  ============  ===========  ===============  =================
+
+4. Design notes
+---------------
+
+4.1 Level crossing
+~~~~~~~~~~~~~~~~~~
+
+A characterization run showed that an hv PMOS needs 1.35 V of V_SG at 200 uA
+(tt), so a mirror from the HBT pair into the VDD domain would have saturated
+the pair. AC coupling was dropped as well, because with the clock stopped in
+reset the self-biased stage rests at its threshold and could count a false
+edge at the release. The followers with rppd dividers keep the path DC
+coupled.
+
+4.2 Duty cycle of one comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a single mirror comparator of 100 uA, ``cml_to_cmos_tb`` gave 56 % at tt.
+At 200 uA it gave 49 % at tt and 44 % at ss, because the mirrored output rises
+more slowly than it falls. The second comparator with swapped inputs and the
+cross-coupled chains bring every corner to between 50.5 % and 50.8 %.
+
+4.3 Floating cascode sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its tail off, ``cmos_to_cml`` let the cascode sources float to 1.64 V
+(``cmos_to_cml_tb``, tt), above the 1.32 V limit for lv devices. A 40 kohm
+rppd bleed on each source holds it at 0.95 V. The cascode divider was raised
+to 100 kohm to keep the block under 0.5 mA.
+
+4.4 Retiming setup
+~~~~~~~~~~~~~~~~~~
+
+The first 4:1 cell captured all four bits in flip-flops on the falling edge of
+``ck312``. At tt the selected bit reached the retiming flip-flop 575 ps after
+the ``ck1g25`` edge that started its slot, which left 225 ps of setup and
+little hope at ss. The ``d0``/``d1`` latches and the four-inverter delay of the
+retiming clock were added for that reason.
+
+4.5 Simulator workarounds
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, ``cmos_divider_tb`` stopped at 15.6 ns with a time step too small
+while ngspice reported a NaN from the thermal node of an npn13G2. With
+self-heating off in the two followers of ``cml_to_cmos``, which carry 60 uA
+and heat by less than 1 K, the run completes at every corner.
+
+``mux4_cmos_tb`` stopped at a clock edge near 15.6 ns at ss, and at tt with a
+pulse source in place of the piecewise-linear clock, even with self-heating
+off and with an HBT stand-in of the ``ser2`` input removed. The whole ``ser2``
+left the deck without an operating point, even with its latch outputs set by
+``.nodeset``. The deck now keeps the piecewise-linear clock and loads
+``cmos_to_cml`` with 5 fF per line for the ``ser2`` input.
+
+With the divider and the 4:1 cells behind ``cml_divider``, ``cml_to_cmos_tb``
+found no operating point either, so their clock pins stand there as
+capacitors of the measured size. The comparator nodes of ``cml_to_cmos``
+need a ``.nodeset`` at 0.6 V in every deck that holds it.
+
+The runner makes every relative ``.include`` absolute from the deck folder,
+so the kit cells are read with ``.inc sg13g2_stdcell.spice``, which it leaves
+alone and ngspice finds on its search path.
+
+During gmin stepping at ss and ff, ngspice prints vmax warnings for rppd
+resistors. They come from intermediate solutions of the operating point and
+not from the transient.
