@@ -1,0 +1,80 @@
+Lane notes
+==========
+
+1. Bench
+--------
+
+The lane bench (``bench/lane.tcl``) builds one deck per corner from the
+composites ``lane_tx``, ``clock_chain`` and ``serializer``, the channel and
+pads, 32 kit flip-flops (``sg13g2_dfrbp_1``) and a chain of ``sg13g2_buf_4``
+standing for the logic's clock tree. The flip-flops take their words from
+``scripts/words.tcl``, which stands in for the logic until the logic exists.
+``model/rovex/measure.py`` reads the far-end voltage, the supply record, the
+sent bits and the ngspice log.
+
+The wire loads in the composites assume 0.2 fF/um over the distances given
+beside each capacitor.
+
+2. Stand-in runs
+----------------
+
+The following table holds the runs with behavioural stand-ins at tt. They
+check the bench, the comparison and the measurement, and say nothing about
+the transistors.
+
+==========================  =================  ======  ====  ==========  =========
+Run                         Channel            Errors  Bits  Eye height  Eye width
+==========================  =================  ======  ====  ==========  =========
+``--behavioural all``       stand-in line      0       169   47.3 mV     0.172 UI
+every block a stand-in      ``channel_6db``    2       169   -27.1 mV    0 UI
+==========================  =================  ======  ====  ==========  =========
+
+The stand-in driver has no peaking, so the 6 dB channel closes its eye. A
+lone 1 after three 0s reached -27 mV at the best phase.
+
+3. Design failures
+------------------
+
+3.1 Instance name clash
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first serializer named its 4:1 cells ``xmux0`` to ``xmux7`` and its final
+2:1 stage ``xmux2``, so ngspice stopped with "device already exists". The
+cells are now ``xcell0`` to ``xcell7`` and the final stage is ``xfinal``.
+
+3.2 Kit flip-flops dominate a lane on stand-ins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every slice block as a behavioural stand-in, 3 ns of lane took 159 s of
+analysis with the 32 kit flip-flops and 1.3 s with the flip-flops left out,
+at the same number of time points. The stand-in closure therefore uses
+behavioural flip-flops and buffers (``--behavioural all`` or
+``sg13g2_stdcell``). Runs with transistor blocks keep the kit cells, and the
+sign-off run always does.
+
+3.3 Reset retiming
+~~~~~~~~~~~~~~~~~~
+
+The first clock chain retimed the CML reset with two ``cml_latch`` stages on
+the 5 GHz clock. ``cml_divider`` samples its own reset on its own clock and
+``cmos_divider`` synchronises its reset to ``ck1g25``, so the retiming stages
+were removed.
+
+3.4 Operating point of the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of the whole transistor lane at tt fails after gmin
+stepping, source stepping and the transient operating point, with every node
+at NaN and the message that the HBT temperature limiting function received
+NaN. Each leaf converges in its own bench. The lane converged with
+``cml_divider``, ``mux4_cmos``, ``cmos_to_cml``, ``ser2`` and
+``mux2_halfrate`` as stand-ins, and failed with only the driver, bias and
+divider as stand-ins. The serializer alone, with ideal clocks, a 100 uA unit
+tail and static data, fails in the same way, and it fails again with
+``mux4_cmos`` and ``cmos_to_cml`` as stand-ins, which leaves the chain of
+``ser2`` and ``mux2_halfrate`` latches. With those two as stand-ins the
+serializer converges. A clock-chain deck also failed while a pull-up copy
+hung on a floating ``leg``, and converged without it.
+KLU, ``gmin=1e-9``, ``rshunt``, a longer transient operating point and a
+``.nodeset`` on every latch output did not help. This is open, and no
+transistor lane has run.

@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------
+# measure.py  lane bit errors, far-end eye and energy
+# ------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BIT_RATE = 10e9
+PHASE_STEPS = 100
+MIN_ALIGNED_BITS = 32
+
+SOA_WARNING = re.compile(r"^Instance:\s+\S+\s+Model:\s+\S*npn\S*\s+Time:\s+\S+\s+.*has exceeded\s+\w+_max", re.I | re.M)
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ==================================================================
+# inputs
+# ==================================================================
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    header = lines[0].split()
+    missing = [name for name in ["time", *names] if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: value that is not finite")
+    time = rows[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [rows[:, header.index(name)] for name in names]
+
+
+def read_bits(path):
+    text = "".join(Path(path).read_text().split())
+    if not text or set(text) - {"0", "1"}:
+        raise MeasureError(f"{path}: not a sequence of 0 and 1")
+    return np.array([int(bit) for bit in text], dtype=np.int8)
+
+
+# ==================================================================
+# bits and eye
+# ==================================================================
+
+def align(received, sent):
+    """Lag of the sent sequence that matches the received bits best: (lag, errors)."""
+    count = len(received)
+    if count < MIN_ALIGNED_BITS:
+        raise MeasureError(f"only {count} received bits to align")
+    if len(sent) < count:
+        raise MeasureError(f"{len(sent)} sent bits cover fewer than the {count} received")
+    windows = np.lib.stride_tricks.sliding_window_view(sent, count)
+    errors = np.count_nonzero(windows != received, axis=1)
+    lag = int(np.argmin(errors))
+    return lag, int(errors[lag])
+
+
+def eye_height(volts, bits):
+    """Lowest sampled 1 less highest sampled 0."""
+    ones, zeros = volts[bits == 1], volts[bits == 0]
+    if not len(ones) or not len(zeros):
+        raise MeasureError("the compared bits hold only one value")
+    return ones.min() - zeros.max()
+
+
+def threshold_margin(volts, bits):
+    """Distance of the worst sample from the zero threshold, negative when on the wrong side."""
+    ones, zeros = volts[bits == 1], volts[bits == 0]
+    if not len(ones) or not len(zeros):
+        raise MeasureError("the compared bits hold only one value")
+    return min(ones.min(), -zeros.max())
+
+
+def open_region(offsets, margins):
+    """Width and middle of the open region around the best margin, zero crossings interpolated."""
+    peak = int(np.argmax(margins))
+    if margins[peak] <= 0:
+        return 0.0, offsets[peak]
+    left = peak
+    while left > 0 and margins[left - 1] > 0:
+        left -= 1
+    right = peak
+    while right < len(margins) - 1 and margins[right + 1] > 0:
+        right += 1
+    start, end = offsets[left], offsets[right]
+    if left > 0:
+        start -= margins[left] / (margins[left] - margins[left - 1]) * (offsets[left] - offsets[left - 1])
+    if right < len(margins) - 1:
+        end += margins[right] / (margins[right] - margins[right + 1]) * (offsets[right + 1] - offsets[right])
+    return end - start, (start + end) / 2
+
+
+def sample(time, volts, instants):
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError("sampling instants fall outside the waveform")
+    return np.interp(instants, time, volts)
+
+
+def eye(time, volts, sent, first_sample, unit_interval):
+    """Errors, compared bits, eye height (V) and eye width (UI) at the best phase."""
+    step = unit_interval / PHASE_STEPS
+    count = int(np.floor((time[-1] - first_sample - 2 * unit_interval) / unit_interval)) + 1
+    if first_sample - unit_interval < time[0] or count < 1:
+        raise MeasureError("the waveform does not cover the sampling window")
+    instants = first_sample + unit_interval * np.arange(count)
+
+    # Fewest errors first, so a record with a few wrong bits is not read at an
+    # edge where those bits happen to sit near zero.
+    best = None
+    for phase in step * np.arange(PHASE_STEPS):
+        volts_at = sample(time, volts, instants + phase)
+        received = (volts_at > 0).astype(np.int8)
+        lag, errors = align(received, sent)
+        expected = sent[lag:lag + count]
+        height = eye_height(volts_at, expected)
+        if best is None or (-errors, height) > (-best[2], best[0]):
+            best = (height, phase, errors, expected)
+    height, phase, errors, expected = best
+
+    # The second pass centres the window on the open region found by the first.
+    offsets = step * np.arange(-PHASE_STEPS // 2, PHASE_STEPS // 2 + 1)
+    centre = phase
+    for _ in range(2):
+        margins = np.array([threshold_margin(sample(time, volts, instants + centre + offset), expected)
+                            for offset in offsets])
+        width, middle = open_region(offsets, margins)
+        centre += middle
+    return errors, count, height, min(width / unit_interval, 1.0)
+
+
+# ==================================================================
+# energy and log
+# ==================================================================
+
+def energy_per_bit(time, power, start, word_period):
+    """Average supply power over whole word cycles from start, per bit (J)."""
+    cycles = int(np.floor((time[-1] - start) / word_period + 1e-9))
+    if start < time[0] or cycles < 1:
+        raise MeasureError("no whole word cycle in the supply record")
+    end = start + cycles * word_period
+    inside = (time > start) & (time < end)
+    instants = np.concatenate([[start], time[inside], [end]])
+    watts = np.interp(instants, time, power)
+    average = np.sum((watts[1:] + watts[:-1]) / 2 * np.diff(instants)) / (end - start)
+    return average / BIT_RATE
+
+
+def soa_events(log):
+    return len(SOA_WARNING.findall(log))
+
+
+def cpu_seconds(log):
+    found = ANALYSIS_TIME.findall(log)
+    if not found:
+        raise MeasureError("the log holds no analysis time")
+    return float(found[-1])
+
+
+# ==================================================================
+# command
+# ==================================================================
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Measure a lane run.")
+    parser.add_argument("--far", required=True)
+    parser.add_argument("--supply", required=True)
+    parser.add_argument("--sent", required=True)
+    parser.add_argument("--log", required=True)
+    parser.add_argument("--first-sample", type=float, required=True)
+    parser.add_argument("--unit-interval", type=float, default=100e-12)
+    parser.add_argument("--word-period", type=float, default=3.2e-9)
+    options = parser.parse_args(arguments)
+
+    time, (far,) = read_table(options.far, ["far"])
+    supply_time, (vcc_volts, vcc_amps, vdd_volts, vdd_amps) = read_table(
+        options.supply, ["vcc_volts", "vcc_amps", "vdd_volts", "vdd_amps"])
+    sent = read_bits(options.sent)
+    log = Path(options.log).read_text(errors="replace")
+
+    errors, bits, height, width = eye(time, far, sent, options.first_sample, options.unit_interval)
+    power = vcc_volts * vcc_amps + vdd_volts * vdd_amps
+    energy = energy_per_bit(supply_time, power, options.first_sample, options.word_period)
+
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
+    print(f"eye_height_mv = {height * 1e3:.1f}")
+    print(f"eye_width_ui = {width:.3f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
+    print(f"soa_events = {soa_events(log)}")
+    print(f"cpu_seconds = {cpu_seconds(log):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,221 @@
+# ------------------------------------------------------------------
+# test_measure.py  lane measurement on signals with known answers
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rovex import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+UI = 100e-12
+
+
+def prbs7(count):
+    state, bits = 0x7F, []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits, dtype=np.int8)
+
+
+def nrz(bits, amplitude, isi, edge, start=0.0):
+    """Bit k holds amplitude s(k) + isi s(k-1) and ramps linearly over edge, centred on its boundary."""
+    signs = 2.0 * bits - 1
+    levels = amplitude * signs + isi * np.concatenate([[signs[0]], signs[:-1]])
+    times, volts = [start], [levels[0]]
+    for k in range(1, len(bits)):
+        boundary = start + k * UI
+        times += [boundary - edge / 2, boundary + edge / 2]
+        volts += [levels[k - 1], levels[k]]
+    times.append(start + len(bits) * UI)
+    volts.append(levels[-1])
+    grid = np.arange(times[0], times[-1], 1e-12)
+    return grid, np.interp(grid, times, volts)
+
+
+# ==================================================================
+# eye on a synthetic NRZ record
+# ==================================================================
+
+# A = 200 mV, 50 mV of one-bit ISI and 80 ps edges: the eye is 2 (A - isi) = 300 mV
+# high, and crossings spread over edge isi / (2 A) = 10 ps, so it is 0.9 UI wide.
+SENT = prbs7(400)
+LAG = 37
+
+
+def record(sign=1.0, flipped=()):
+    bits = SENT[LAG:LAG + 200].copy()
+    bits[list(flipped)] ^= 1
+    time, volts = nrz(bits, 0.2, 0.05, 80e-12)
+    return time, sign * volts
+
+
+def test_eye_height_and_width():
+    time, volts = record()
+    errors, bits, height, width = measure.eye(time, volts, SENT, 10 * UI, UI)
+    assert errors == 0
+    assert bits == 188
+    assert height == pytest.approx(0.300, abs=0.002)
+    assert width == pytest.approx(0.90, abs=0.015)
+
+
+def test_flipped_sign_is_not_an_open_eye():
+    time, volts = record(sign=-1.0)
+    errors, bits, height, width = measure.eye(time, volts, SENT, 10 * UI, UI)
+    assert errors > bits // 8
+    assert height < 0
+    assert width == 0.0
+
+
+def test_known_error_count():
+    time, volts = record(flipped=(20, 55, 140))
+    errors, bits, height, width = measure.eye(time, volts, SENT, 10 * UI, UI)
+    assert errors == 3
+    assert bits == 188
+
+
+def test_align_finds_the_lag():
+    received = SENT[LAG:LAG + 150]
+    assert measure.align(received, SENT) == (LAG, 0)
+    damaged = received.copy()
+    damaged[[3, 90]] ^= 1
+    assert measure.align(damaged, SENT) == (LAG, 2)
+
+
+def test_align_refuses_short_records():
+    with pytest.raises(measure.MeasureError):
+        measure.align(SENT[:10], SENT)
+    with pytest.raises(measure.MeasureError):
+        measure.align(SENT[:150], SENT[:100])
+
+
+# ==================================================================
+# worst and best picks
+# ==================================================================
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_eye_height_takes_worst_samples(order):
+    volts = np.array([0.30, 0.10, -0.20, -0.05])[::order]
+    bits = np.array([1, 1, 0, 0])[::order]
+    assert measure.eye_height(volts, bits) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_margin_takes_worse_side(order):
+    bits = np.array([1, 1, 0, 0])[::order]
+    assert measure.threshold_margin(np.array([0.30, 0.10, -0.20, -0.25])[::order], bits) == pytest.approx(0.10)
+    assert measure.threshold_margin(np.array([0.30, 0.20, -0.20, -0.04])[::order], bits) == pytest.approx(0.04)
+
+
+def test_open_region_interpolates_each_edge():
+    offsets = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    margins = np.array([-1.0, 1.0, 3.0, 1.0, -3.0])
+    assert measure.open_region(offsets, margins) == pytest.approx((2.75, -0.125))
+    assert measure.open_region(offsets, margins[::-1]) == pytest.approx((2.75, 0.125))
+
+
+def test_open_region_follows_the_best_margin():
+    offsets = np.arange(7.0)
+    margins = np.array([0.2, -1.0, -1.0, 1.0, 4.0, 1.0, -1.0])
+    assert measure.open_region(offsets, margins) == pytest.approx((3.0, 4.0))
+    assert measure.open_region(offsets, -np.ones(7))[0] == 0.0
+
+
+# ==================================================================
+# energy and log
+# ==================================================================
+
+def test_energy_of_constant_power():
+    time = np.linspace(0, 20e-9, 2001)
+    power = np.full_like(time, 0.135)
+    assert measure.energy_per_bit(time, power, 3e-9, 3.2e-9) == pytest.approx(13.5e-12, rel=1e-6)
+
+
+def test_energy_over_whole_word_cycles():
+    time = np.linspace(0, 20e-9, 20001)
+    power = 0.1 + 0.05 * np.sin(2 * np.pi * time / 3.2e-9) + 0.02 * np.sin(2 * np.pi * time / 1.6e-9)
+    for start in (1e-9, 2.3e-9, 7.7e-9):
+        assert measure.energy_per_bit(time, power, start, 3.2e-9) == pytest.approx(10e-12, rel=1e-4)
+
+
+def test_energy_needs_a_whole_cycle():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(time, np.ones_like(time), 3e-9, 3.2e-9)
+
+
+def test_log_counts_hbt_warnings_only():
+    log = (CASES / "lane_log_excerpt.log").read_text()
+    assert measure.soa_events(log) == 2
+    assert measure.cpu_seconds(log) == pytest.approx(297.25)
+
+
+def test_log_without_analysis_time_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cpu_seconds("Total elapsed time (seconds) = 3.0\n")
+
+
+# ==================================================================
+# inputs
+# ==================================================================
+
+@pytest.mark.parametrize("name", ["far_garbled.dat", "far_backwards.dat"])
+def test_garbled_table_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / name, ["far"])
+
+
+def test_table_without_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "far_garbled.dat", ["vcc_amps"])
+
+
+def test_garbled_bits_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.read_bits(CASES / "sent_garbled.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_table(tmp_path / "far.dat", ["far"])
+    with pytest.raises(OSError):
+        measure.read_bits(tmp_path / "sent.txt")
+
+
+# ==================================================================
+# command
+# ==================================================================
+
+def write_run(folder):
+    time, volts = record()
+    np.savetxt(folder / "far.dat", np.column_stack([time, volts]), header="time far", comments="")
+    supply = np.column_stack([time, np.full_like(time, 2.5), np.full_like(time, 0.048),
+                              np.full_like(time, 1.2), np.full_like(time, 0.0125)])
+    np.savetxt(folder / "supply.dat", supply, header="time vcc_volts vcc_amps vdd_volts vdd_amps", comments="")
+    (folder / "sent.txt").write_text("".join(map(str, SENT)) + "\n")
+    (folder / "run.log").write_text((CASES / "lane_log_excerpt.log").read_text())
+    return ["--far", str(folder / "far.dat"), "--supply", str(folder / "supply.dat"),
+            "--sent", str(folder / "sent.txt"), "--log", str(folder / "run.log"),
+            "--first-sample", str(10 * UI)]
+
+
+def test_command_prints_exactly_the_figures(tmp_path, capsys):
+    measure.main(write_run(tmp_path))
+    lines = capsys.readouterr().out.strip().split("\n")
+    figures = dict(line.split(" = ") for line in lines)
+    assert list(figures) == ["errors", "bits", "eye_height_mv", "eye_width_ui",
+                             "energy_pj_per_bit", "soa_events", "cpu_seconds"]
+    assert int(figures["errors"]) == 0
+    assert float(figures["eye_height_mv"]) == pytest.approx(300, abs=2)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(13.5, abs=0.01)
+    assert int(figures["soa_events"]) == 2
+
+
+def test_command_fails_on_missing_record(tmp_path):
+    arguments = write_run(tmp_path)
+    (tmp_path / "supply.dat").unlink()
+    with pytest.raises(OSError):
+        measure.main(arguments)
