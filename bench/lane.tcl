@@ -167,17 +167,18 @@ proc simulate {deck logname} {
 }
 
 # ==================================================================
-# bias state
+# start state
 # ==================================================================
 
 # The whole lane has no DC operating point that ngspice finds: latch chains
-# run its HBT self-heating nodes to NaN. The lane therefore starts from zero
-# with initial conditions, and the bias, which takes about 0.3 us to settle
-# from zero, starts from its own operating point with the lane's code.
-proc bias_state {includes calibration} {
+# run their HBT self-heating nodes to NaN. The lane therefore starts from zero
+# as the supplies rise. The bias, which takes about 0.3 us to settle from
+# zero, starts from its own operating point with the lane's code, and the
+# clock source takes the receiver's common mode from the same run.
+proc start_state {includes calibration} {
     global folder
     set deck {}
-    lappend deck "bias  operating point with the lane's calibration code"
+    lappend deck "start  bias and clock receiver operating point"
     foreach path $includes {
         lappend deck ".include $path"
     }
@@ -188,30 +189,34 @@ proc bias_state {includes calibration} {
     }
     lappend deck "xcopy leg cb0 cb1 cb2 cb3 cb4 vcc pullup scale=20"
     lappend deck "xbias en leg vbn bias_ok vcc vdd 0 bias"
+    lappend deck "xreceiver clk5g_p clk5g_n ck5p ck5n vcc 0 vbn clock_receiver"
     lappend deck ".control" "op" "print all" ".endc" ".end"
-    set out [open [file join $folder bias_op.sp] w]
+    set out [open [file join $folder start_op.sp] w]
     puts $out [join $deck \n]
     close $out
 
-    set log [simulate bias_op.sp bias_op.log]
+    set log [simulate start_op.sp start_op.log]
     set source [open $log]
     set text [read $source]
     close $source
     set state {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(xbias\.[^\s#=]+|vbn|leg)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} {
-            dict set state $node $value
+        if {![regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
+        switch -glob -- $node {
+            xbias.*       { dict set state xlane.$node $value }
+            vbn - leg     { dict set state xlane.$node $value }
+            clk5g_p       { dict set state $node $value }
         }
     }
-    if {![dict exists $state vbn] || [dict size $state] < 5} {
-        fail "no bias operating point in $log"
+    foreach node {xlane.vbn clk5g_p} {
+        if {![dict exists $state $node]} { fail "no start state for $node in $log" }
     }
     return $state
 }
 
 set peaking     [dict get $codes $corner peaking]
 set calibration [dict get $codes $corner calibration]
-set state [bias_state $includes $calibration]
+set state [start_state $includes $calibration]
 
 # ==================================================================
 # words
@@ -235,20 +240,23 @@ foreach path $includes {
 lappend deck "" ".option warn=1" ""
 
 lappend deck "* supplies, the slice's own and the bench logic's"
-lappend deck "vvcc     vcc       0  {vcc}"
-lappend deck "vvdd     vdd       0  {vdd}"
-lappend deck "vbench   vddbench  0  {vdd}"
+lappend deck "* The supplies rise in 300 ps, so that no junction starts far forward."
+lappend deck "vvcc     vcc       0  pwl(0 0 300p {vcc})"
+lappend deck "vvdd     vdd       0  pwl(0 0 300p {vdd})"
+lappend deck "vbench   vddbench  0  pwl(0 0 300p {vdd})"
 lappend deck ""
 
 lappend deck "* 5 GHz clock, 600 mVppd into the receiver's 100 ohm"
-lappend deck "vclkp    sourcep   0  pulse(-0.3 0.3 0 25p 25p 75p 200p)"
-lappend deck "vclkn    sourcen   0  pulse(0.3 -0.3 0 25p 25p 75p 200p)"
-lappend deck "rclkp    sourcep   boardp   50"
-lappend deck "rclkn    sourcen   boardn   50"
-lappend deck "* The board capacitors start charged to the receiver's common mode, 0.6 V"
-lappend deck "* below VCC, as after power-up, so the clock is centred from the first edge."
-lappend deck "cacp     boardp    clk5g_p  10n  ic={0.6-vcc}"
-lappend deck "cacn     boardn    clk5g_n  10n  ic={0.6-vcc}"
+lappend deck "* The board's coupling capacitors settle in about 60 us to the receiver's"
+lappend deck "* own common mode, so the source sits at that level instead, rising with"
+lappend deck "* the supply. It carries no DC current either way."
+set common [dict get $state clk5g_p]
+lappend deck [format "vcmp     commonp   0  pwl(0 0 300p %.6g)" $common]
+lappend deck [format "vcmn     commonn   0  pwl(0 0 300p %.6g)" $common]
+lappend deck "vclkp    sourcep   commonp  pulse(-0.3 0.3 0 25p 25p 75p 200p)"
+lappend deck "vclkn    sourcen   commonn  pulse(0.3 -0.3 0 25p 25p 75p 200p)"
+lappend deck "rclkp    sourcep   clk5g_p  50"
+lappend deck "rclkn    sourcen   clk5g_n  50"
 lappend deck ""
 
 lappend deck "* reset and enable"
@@ -310,7 +318,7 @@ lappend deck "* run"
 lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst) v(bias_ok)"
 lappend deck "* bias from its own operating point"
 dict for {node value} $state {
-    lappend deck ".ic v(xlane.$node)=$value"
+    if {$node ne "clk5g_p"} { lappend deck ".ic v($node)=$value" }
 }
 lappend deck [format ".tran 1p %.4gn 0 %.4gp uic" [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
 lappend deck ".meas tran tree_delay trig v(ck312) val={vdd/2} rise=2 targ v(leaf0) val={vdd/2} rise=2"
@@ -329,6 +337,8 @@ lappend deck "wrdata far.dat far"
 lappend deck "wrdata supply.dat vcc_volts vcc_amps vdd_volts vdd_amps"
 lappend deck "wrdata clock.dat launch_clock"
 lappend deck "rusage all"
+lappend deck "* Batch mode would run the analysis a second time without this."
+lappend deck "quit"
 lappend deck ".endc"
 lappend deck ".end"
 

@@ -78,3 +78,47 @@ hung on a floating ``leg``, and converged without it.
 KLU, ``gmin=1e-9``, ``rshunt``, a longer transient operating point and a
 ``.nodeset`` on every latch output did not help. This is open, and no
 transistor lane has run.
+
+3.5 Start from initial conditions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane now skips the operating point and starts its transient from initial
+conditions (``uic``). The runs at tt, each a short transient of the whole
+transistor lane, are in the following table. "First point" means that ngspice
+stopped at its initial time point with "timestep too small", naming the input
+pair of ``clock_receiver``, after the HBT temperature limiting function
+received NaN.
+
+=======================================================  ===========================
+Start                                                    Result
+=======================================================  ===========================
+supplies at full value, bias nodes and ``vbn`` from a    first point
+bias operating point, board capacitors charged to the
+receiver's common mode
+supplies rising in 300 ps, bias nodes from the bias      first point
+operating point, board capacitors charged
+supplies rising in 300 ps, bias nodes from the bias      first point
+operating point, DC source at the receiver's common
+mode rising with the supplies
+the same with only ``vbn`` and ``leg`` set               first point
+the same with nothing set                                runs, about 3 CPU minutes
+                                                         a simulated ns
+the same with ``itl4=300``                               first point
+supplies at full value, bias nodes set, source rising    first point, or out of
+                                                         memory under KLU
+=======================================================  ===========================
+
+Every start that sets ``vbn`` fails at the first point, and the one start
+that passes leaves the bias to settle from zero, which takes about 0.3 us
+(``bias_kick`` and ``bias_tail`` in the bias notes), far longer than the
+28 ns lane. A likely cause is that ``.ic`` reaches only the named nodes, so
+the internal base and collector nodes of every npn13G2 start at 0 V beside
+external nodes that are set. The lane bench keeps the start that sets the
+bias, so that it fails in minutes rather than running for an hour with the
+tails off.
+
+Two costs were measured on the way. KLU ran 0.5 ns of the lane started from
+zero in 35 s, about five times faster than the default solver, but refuses
+``.ic`` on some of the nodes that the bias start sets. Batch mode ran the
+analysis a second time after the ``.control`` block, so the deck now ends
+that block with ``quit``.
