@@ -131,8 +131,9 @@ without simulation. They are in the following table.
      - Every tail under an HBT stack is an sg13_hv_nmos. The few lv devices
        on VCC nets (``cmos_to_cml``) have hv cascodes and bleeds.
      - ``bench/blocks/cmos_to_cml_tb.sp``: worst lv stress 0.95, 0.84 and
-       1.08 V unbiased at tt, ss and ff. A lane-wide bias-off run is not
-       built yet and is listed as pending.
+       1.08 V unbiased at tt, ss and ff. An operating point of the whole
+       lane with the bias off at 2.625 V and 105 °C was tried, and ngspice
+       found none, so the lane-wide check stays on the pending list.
    * - C2
      - A scrambler cleared to zero sends an all-zero payload unscrambled, so
        an idle detector puts 61 zeros in a row on the line.

@@ -101,19 +101,29 @@ supplies rising in 300 ps, bias nodes from the bias      first point
 operating point, DC source at the receiver's common
 mode rising with the supplies
 the same with only ``vbn`` and ``leg`` set               first point
-the same with nothing set                                runs, about 3 CPU minutes
-                                                         a simulated ns
+the same with nothing set                                runs, more than 3 CPU
+                                                         minutes a simulated ns
 the same with ``itl4=300``                               first point
 supplies at full value, bias nodes set, source rising    first point, or out of
                                                          memory under KLU
+supplies at full value, only ``vbn`` and ``leg`` set     first point
+supplies at full value, nothing set                      timestep too small at
+                                                         17 fs, in the bias
+self-heating off in every npn13G2, supplies rising,      first point, without the
+bias nodes set                                           NaN
 =======================================================  ===========================
 
-Every start that sets ``vbn`` fails at the first point, and the one start
-that passes leaves the bias to settle from zero, which takes about 0.3 us
+An operating point of the lane with the bias disabled (``en`` low, 2.625 V,
+105 C, case C1 of the design review) failed in the same way
+after gmin and source stepping, and its transient operating point had not
+finished after 10 minutes.
+
+Every start that sets ``vbn`` fails at the first point, with or without
+self-heating, and the one start that passes leaves the bias to settle from
+zero, which takes about 0.3 us
 (``bias_kick`` and ``bias_tail`` in the bias notes), far longer than the
-28 ns lane. A likely cause is that ``.ic`` reaches only the named nodes, so
-the internal base and collector nodes of every npn13G2 start at 0 V beside
-external nodes that are set. The lane bench keeps the start that sets the
+28 ns lane. The cause is not found. It is not the self-heating alone, since the
+start fails without it too. The lane bench keeps the start that sets the
 bias, so that it fails in minutes rather than running for an hour with the
 tails off.
 
