@@ -39,7 +39,7 @@ The far-end eye of the driver alone is below the specification's 200 mV at the b
 
 ## 3. Status
 
-The lane does not run on transistors yet. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane, because the HBT self-heating nodes of the latch chains run to NaN. A start from zero with rising supplies passes the first time point, and the bias then needs about 0.3 µs to settle from zero, far longer than the 28 ns lane. Starting the bias from its own operating point puts its tails on while the rest of the lane is at zero, and the first time point fails. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
+The lane does not run on transistors yet. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane, because the HBT self-heating nodes of the latch chains run to NaN. A start from zero with rising supplies passes the first time point, but the bias then needs about 0.3 µs to settle from zero, far longer than the 28 ns lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
 
 ## 4. Use
 
@@ -51,4 +51,4 @@ The project needs ngspice, Tcl, Python 3 with numpy, scipy, scikit-rf, matplotli
 | `make check` | regenerates the channel ladders, runs pytest, then `signoff run signoff/rovex.toml` |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 84 s and ended in `SIGNOFF OPEN`, because the lane stops at its first time point at every corner.
