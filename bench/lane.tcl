@@ -170,11 +170,11 @@ proc simulate {deck logname} {
 # start state
 # ==================================================================
 
-# The whole lane has no DC operating point that ngspice finds: latch chains
-# run their HBT self-heating nodes to NaN. The lane therefore starts from zero
-# as the supplies rise. The bias, which takes about 0.3 us to settle from
-# zero, starts from its own operating point with the lane's code, and the
-# clock source takes the receiver's common mode from the same run.
+# The whole lane has no DC operating point that ngspice finds, so the lane
+# starts from zero as the supplies rise. The bias, which takes about 0.3 us to
+# settle from zero, starts from its own operating point with the lane's code,
+# and the clock source takes the receiver's common mode from the same run.
+# This start still stops at the first time point; the lane notes hold the runs.
 proc start_state {includes calibration} {
     global folder
     set deck {}
