@@ -24,9 +24,9 @@ test:
 signoff:
 	signoff run signoff/rovex.toml
 
-# lane at one corner, eye plot
+# lane at one corner
 lane:
-	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/eye_$(CORNER).png
+	tclsh bench/lane.tcl --corner $(CORNER)
 
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:
