@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # lane.tcl  PRBS7 lane through pads and channel
 # ------------------------------------------------------------------
-# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS] [--behavioural all|missing|BLOCK,...]
+# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS] [--settle NS] [--behavioural all|missing|BLOCK,...]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts words.tcl]
@@ -19,6 +19,7 @@ set word_start     1.0e-9
 set first_sample   11e-9
 set stop           28e-9
 set max_step       2e-12
+set print_step     1e-12
 
 # The buffers stand for the logic's clock tree, 0.6 ns of insertion delay
 # (finding R7). Seven in a row and one leaf buffer into 45 fF measured 0.58 ns
@@ -46,6 +47,7 @@ set channel_files {channel_6db pads}
 # ==================================================================
 
 set corner tt
+set settle 0
 set folder ""
 set behavioural ""
 foreach {option value} $argv {
@@ -54,11 +56,27 @@ foreach {option value} $argv {
         --folder      { set folder $value }
         --behavioural { set behavioural [split $value ,] }
         --stop        { set stop [expr {$value * 1e-9}] }
+        --settle      { set settle [expr {$value * 1e-9}] }
         default {
-            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--behavioural all|missing|BLOCK,...\]"
+            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\] \[--settle NS\] \[--behavioural all|missing|BLOCK,...\]"
             exit 2
         }
     }
+}
+
+# With --settle the lane starts from zero and holds its clock and reset while
+# the bias settles, so every event moves by that time. The quiet start takes
+# steps of up to 50 ps, and KLU, which refuses the initial conditions of the
+# other start, is used.
+set solver ""
+if {$settle > 0} {
+    set word_start   [expr {$word_start + $settle}]
+    set first_sample [expr {$first_sample + $settle}]
+    set release      [expr {$release + $settle}]
+    set stop         [expr {$stop + $settle}]
+    set max_step     50e-12
+    set print_step   10e-12
+    set solver       " klu"
 }
 
 set signoff [info exists ::env(SIGNOFF_DIR)]
@@ -237,7 +255,7 @@ lappend deck "lane  PRBS7 through pads and channel at corner $corner"
 foreach path $includes {
     lappend deck ".include $path"
 }
-lappend deck "" ".option warn=1" ""
+lappend deck "" ".option warn=1$solver" ""
 
 lappend deck "* supplies, the slice's own and the bench logic's"
 lappend deck "* The supplies rise in 300 ps, so that no junction starts far forward."
@@ -253,15 +271,16 @@ lappend deck "* the supply. It carries no DC current either way."
 set common [dict get $state clk5g_p]
 lappend deck [format "vcmp     commonp   0  pwl(0 0 300p %.6g)" $common]
 lappend deck [format "vcmn     commonn   0  pwl(0 0 300p %.6g)" $common]
-lappend deck "vclkp    sourcep   commonp  pulse(-0.3 0.3 0 25p 25p 75p 200p)"
-lappend deck "vclkn    sourcen   commonn  pulse(0.3 -0.3 0 25p 25p 75p 200p)"
+set delay [format %.4gn [expr {$settle * $ns}]]
+lappend deck "vclkp    sourcep   commonp  pulse(-0.3 0.3 $delay 25p 25p 75p 200p)"
+lappend deck "vclkn    sourcen   commonn  pulse(0.3 -0.3 $delay 25p 25p 75p 200p)"
 lappend deck "rclkp    sourcep   clk5g_p  50"
 lappend deck "rclkn    sourcen   clk5g_n  50"
 lappend deck ""
 
 lappend deck "* reset and enable"
-set edge_start [format %.4gn [expr {$release * $ns}]]
-set edge_end   [format %.4gn [expr {($release + 50e-12) * $ns}]]
+set edge_start [format %.6gn [expr {$release * $ns}]]
+set edge_end   [format %.6gn [expr {($release + 50e-12) * $ns}]]
 lappend deck "vrst     rstsource 0  pwl(0 {vdd} $edge_start {vdd} $edge_end 0)"
 lappend deck "rrst     rstsource rst      50"
 lappend deck "vrstb    rstb      0  pwl(0 0 $edge_start 0 $edge_end {vdd})"
@@ -315,12 +334,12 @@ lappend deck "xfar     rxp rxn 0          far_end"
 lappend deck ""
 
 lappend deck "* run"
-lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst) v(bias_ok)"
+lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst) v(bias_ok) v(xlane.vbn)"
 lappend deck "* bias from its own operating point"
 dict for {node value} $state {
-    if {$node ne "clk5g_p"} { lappend deck ".ic v($node)=$value" }
+    if {$node ne "clk5g_p" && $settle == 0} { lappend deck ".ic v($node)=$value" }
 }
-lappend deck [format ".tran 1p %.4gn 0 %.4gp uic" [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
+lappend deck [format ".tran %.4gp %.6gn 0 %.4gp uic" [expr {$print_step * 1e12}] [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
 lappend deck ".meas tran tree_delay trig v(ck312) val={vdd/2} rise=2 targ v(leaf0) val={vdd/2} rise=2"
 lappend deck ".control"
 lappend deck "set wr_singlescale"

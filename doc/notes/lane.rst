@@ -132,3 +132,43 @@ zero in 35 s, about five times faster than the default solver, but refuses
 ``.ic`` on some of the nodes that the bias start sets. Batch mode ran the
 analysis a second time after the ``.control`` block, so the deck now ends
 that block with ``quit``.
+
+3.6 A quiet start while the bias settles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/lane.tcl --settle 400`` starts the lane from zero as the supplies rise
+in 300 ps, holds the 5 GHz clock and the reset for 400 ns while the bias
+settles from zero, and moves every later event by the same time. It uses KLU
+and steps of up to 50 ps, so the quiet part is cheap. The sign-off run does
+not use it yet, because it has passed only at ff. The runs are in the
+following table.
+
+======  ========================================  ==========================================
+Corner  Start                                     Result
+======  ========================================  ==========================================
+ff      ``--settle 400``                          runs, 1869 s of analysis
+tt      ``--settle 400``                          timestep too small at 0.24 ns, in the bias
+ss      ``--settle 400``                          timestep too small at 0.22 ns, in the bias
+tt      the same with the supplies rising in      timestep too small at 414.6 ns, in the
+        3 ns                                      bias, 20 minutes into the run
+======  ========================================  ==========================================
+
+The ff run is the first transistor lane that carried PRBS7 through pads and
+the 6 dB channel. Its figures (schematic, ``model/rovex/measure.py`` with
+the first sample 411 ns into the run) are in the following table.
+
+=====================  ===========
+Figure                 ff
+=====================  ===========
+bit errors             0
+bits compared          169
+eye height             183.3 mV
+eye width              0.938 UI
+energy                 12.78 pJ/bit
+HBT SOA warnings       5
+=====================  ===========
+
+The five SOA warnings all come from the bias (``xqbl1``, ``xqf``, ``xqb``)
+between 0.23 and 0.28 ns, while the supplies rise in 300 ps, with V_CE up to
+1.84 V. A real supply rises far slower, but the bias start must be checked
+against vce_max before the warnings are put down to the bench.

@@ -26,7 +26,11 @@ Every figure below comes from the schematic with estimated wire loads. Nothing i
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| PRBS7 lane on transistors | not run | not run | not run | `bench/lane.tcl` (section 3) |
+| PRBS7 lane on transistors, bit errors in 169 bits | stops | stops | 0 | `bench/lane.tcl --settle 400` (section 3) |
+| Lane far-end eye height | | | 183.3 mV | `bench/lane.tcl --settle 400` |
+| Lane far-end eye width | | | 0.938 UI | `bench/lane.tcl --settle 400` |
+| Lane energy, both supplies, clocks included | | | 12.78 pJ/bit | `bench/lane.tcl --settle 400` |
+| Lane HBT SOA warnings | | | 5, all in the bias while the supplies rise | `bench/lane.tcl --settle 400` |
 | Peaking range at 5 GHz, code 15 less code 0 | 4.55 dB | 3.93 dB | 4.24 dB | `bench/peaking.sp` |
 | Return loss, worst 10 MHz to 5 GHz | 12.3 dB | 12.8 dB | 11.9 dB | `bench/rl.sp` |
 | Output resistance at the tt calibration code 14 | 50.3 Ω | uncalibrated | uncalibrated | `bench/rout.sp` |
@@ -39,7 +43,7 @@ The far-end eye of the driver alone is below the specification's 200 mV at the b
 
 ## 3. Status
 
-The lane does not run on transistors yet. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane, because the HBT self-heating nodes of the latch chains run to NaN. A start from zero with rising supplies passes the first time point, but the bias then needs about 0.3 µs to settle from zero, far longer than the 28 ns lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
+The transistor lane has carried PRBS7 through pads and the 6 dB channel at ff only, in a hand run. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. The hand run `bench/lane.tcl --settle 400` starts from zero instead and holds the clock and reset for 400 ns while the bias settles. It ran at ff in 1869 s of analysis, and at tt and ss it stopped in the bias within the first nanosecond. The sign-off run keeps the start that sets the bias, which stops within a minute at every corner. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
 
 ## 4. Use
 
