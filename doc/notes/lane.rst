@@ -139,9 +139,8 @@ that block with ``quit``.
 ``bench/lane.tcl --settle 400`` starts the lane from zero as the supplies rise
 in 300 ps, holds the 5 GHz clock and the reset for 400 ns while the bias
 settles from zero, and moves every later event by the same time. It uses KLU
-and steps of up to 50 ps, so the quiet part is cheap. The sign-off run does
-not use it yet, because it has passed only at ff. The runs are in the
-following table.
+and steps of up to 50 ps, so the quiet part is cheap. The sign-off run uses it. The runs by hand are
+in the following table.
 
 ======  ========================================  ==========================================
 Corner  Start                                     Result

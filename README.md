@@ -43,7 +43,7 @@ The far-end eye of the driver alone is below the specification's 200 mV at the b
 
 ## 3. Status
 
-The transistor lane has carried PRBS7 through pads and the 6 dB channel at ff only, in a hand run. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. The hand run `bench/lane.tcl --settle 400` starts from zero instead and holds the clock and reset for 400 ns while the bias settles. It ran at ff in 1869 s of analysis, and at tt and ss it stopped in the bias within the first nanosecond. The sign-off run keeps the start that sets the bias, which stops within a minute at every corner. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
+The transistor lane has carried PRBS7 through pads and the 6 dB channel at ff only, in a hand run. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. The hand run `bench/lane.tcl --settle 400` starts from zero instead and holds the clock and reset for 400 ns while the bias settles. It ran at ff in 1869 s of analysis, and at tt and ss it stopped in the bias within the first nanosecond. The sign-off run uses the same start. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
 
 ## 4. Use
 
