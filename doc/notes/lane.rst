@@ -150,7 +150,14 @@ tt      ``--settle 400``                          timestep too small at 0.24 ns,
 ss      ``--settle 400``                          timestep too small at 0.22 ns, in the bias
 tt      the same with the supplies rising in      timestep too small at 414.6 ns, in the
         3 ns                                      bias, 20 minutes into the run
+tt      the same with the supplies rising in      timestep too small at 0.73 ns, in the bias
+        1 ns
+tt      ``--settle 400`` with steps of up to      timestep too small at 0.26 ns, in the bias
+        20 ps
 ======  ========================================  ==========================================
+
+Every stop names the same bias device, ``xqf``, which also exceeds vce_max at
+ff while the supplies rise.
 
 The ff run is the first transistor lane that carried PRBS7 through pads and
 the 6 dB channel. Its figures (schematic, ``model/rovex/measure.py`` with
