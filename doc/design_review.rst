@@ -41,8 +41,9 @@ says so.
        pair's V_CE.
      - ``bench/blocks/output_stage_dc.sp`` at 2.375 and 2.625 V, −20 and
        105 °C, tt, ss and ff: worst V_CE 1.23 V, worst V_BE 0.97 V, lowest
-       tail V_DS 0.32 V, no safe-operating-area warning. The lane's
-       ``hbt_soa`` is not yet measured.
+       tail V_DS 0.32 V, no safe-operating-area warning. The lane at ff
+       (``bench/lane.tcl --settle 400``) gives five warnings, all in the
+       bias while the supplies rise in 300 ps.
    * - R3
      - An active-inductor load turns into a diode at large signal, so the
        small-signal peaking of 3 dB shrinks to 0.9 dB in the eye.
@@ -208,7 +209,7 @@ findings are in the following table.
      - The lane bench drives the receiver from a source at the receiver's
        own common mode, the level the capacitors settle to.
      - ``bench/lane.tcl`` takes that level from an operating point of the
-       receiver. The lane itself does not run yet.
+       receiver. The lane at ff carries PRBS7 with it.
    * - S4
      - ``vbn`` carries about 450 unit gates (about 17 pF), not 130, and 1 mV
        of ground offset between the bias and a tail moves the tail 0.5 %.
@@ -227,5 +228,6 @@ findings are in the following table.
      - The clock followers of the top-level convention add about 5 mA, which
        puts the stretch energy near 14.75 pJ/bit.
      - stretch margin
-     - None yet.
-     - The lane's ``energy_pj_per_bit``.
+     - None needed so far.
+     - The lane at ff gives 12.78 pJ/bit. The typical corner is not yet
+       measured.
