@@ -154,6 +154,8 @@ tt      the same with the supplies rising in      timestep too small at 0.73 ns,
         1 ns
 tt      ``--settle 400`` with steps of up to      timestep too small at 0.26 ns, in the bias
         20 ps
+tt      ``--settle 400`` with steps of up to      passed the supply rise, then ended by its
+        10 ps                                     60-minute limit before the end of the run
 ======  ========================================  ==========================================
 
 Every stop names the same bias device, ``xqf``, which also exceeds vce_max at
