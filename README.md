@@ -55,4 +55,4 @@ The project needs ngspice, Tcl, Python 3 with numpy, scipy, scikit-rf, matplotli
 | `make check` | regenerates the channel ladders, runs pytest, then `signoff run signoff/rovex.toml` |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 84 s and ended in `SIGNOFF OPEN`, because the lane stops at its first time point at every corner.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 31 minutes and ended in `SIGNOFF OPEN`. Its lane ran through at ff (0 errors in 169 bits, 1816 s of analysis) and stopped in the bias at tt and ss.
