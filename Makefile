@@ -26,7 +26,7 @@ signoff:
 
 # lane at one corner
 lane:
-	tclsh bench/lane.tcl --corner $(CORNER)
+	tclsh bench/lane.tcl --corner $(CORNER) --settle 400
 
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:

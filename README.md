@@ -51,7 +51,7 @@ The project needs ngspice, Tcl, Python 3 with numpy, scipy, scikit-rf, matplotli
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane at the typical corner, printing errors and the eye (no eye plot yet, since the lane does not run) |
+| `make lane` | the lane at one corner (CORNER=tt by default) with the start that sign-off uses, printing errors and the eye; no eye plot yet |
 | `make check` | regenerates the channel ladders, runs pytest, then `signoff run signoff/rovex.toml` |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
 
