@@ -1,0 +1,59 @@
+// ------------------------------------------------------------------
+// slice_clocks.sv  5 GHz clock, retimed reset and divider chain
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// Each divider stage toggles on the rising edge of the stage before it, so
+// the rising edges of every output line up with those of the faster clocks.
+// The stages start in whatever state start() gives them and run freely until
+// divider_rst_i, retimed on the 5 GHz clock, clears them. A stuck chain never
+// toggles.
+module slice_clocks (
+  input  logic divider_rst_i,
+  output logic clk_word_o,
+  output logic clk_fast_o
+);
+
+  localparam real HalfPeriod = 0.1;
+
+  logic       clk5g = 1'b0;
+  logic [2:0] retime;
+  logic [4:0] stage;
+  logic       stuck;
+
+  initial begin
+    retime     = '0;
+    stage      = '0;
+    stuck      = 1'b0;
+    clk_word_o = 1'b0;
+    clk_fast_o = 1'b0;
+  end
+
+  task automatic start(input int seed, input bit stuck_chain);
+    int state;
+    state  = seed;
+    stage  = 5'($random(state));
+    retime = 3'($random(state));
+    stuck  = stuck_chain;
+    clk_fast_o = stage[3];
+    clk_word_o = stage[4];
+  endtask
+
+  always #(HalfPeriod) clk5g = !clk5g;
+
+  always @(posedge clk5g) begin
+    retime = {retime[1:0], divider_rst_i};
+    if (retime[2]) begin
+      stage = '0;
+    end else if (!stuck) begin
+      stage[0] = !stage[0];
+      for (int k = 1; k < 5; k++) begin
+        if (stage[k - 1]) stage[k] = !stage[k];
+        else break;
+      end
+    end
+    clk_fast_o = stage[3];
+    clk_word_o = stage[4];
+  end
+
+endmodule
