@@ -26,8 +26,8 @@ xmb   nb   nb   vss  vss  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1
 * ------------------------------------------------------------------
 * The inputs sit 0.2 V under VCC, above any hv PMOS source. The kit gives every
 * HBT 10 % of emitter-area mismatch whatever its size (2.6 mV of V_BE), so an
-* HBT pair would need about 40 devices a side for 0.5 mV. One hv NMOS pair of
-* 400 um2 a side gives 0.35 mV.
+* HBT pair would need about 40 devices a side for 0.5 mV. An hv NMOS pair of
+* 400 um2 a side gives 0.5 mV.
 xm1   an   inp  s1   vss  sg13_hv_nmos w=100u l=4u ng=10 as=17p ad=17p ps=111u pd=111u
 xm2   ap   inn  s1   vss  sg13_hv_nmos w=100u l=4u ng=10 as=17p ad=17p ps=111u pd=111u
 xrl1  vsw  an   vss  rppd w=2u l=230u            $ 30 kohm, 0.3 V at 10 uA

@@ -36,7 +36,7 @@ op
 print v(xcmp.s1) v(xcmp.an) v(xcmp.ap) v(xcmp.bp) v(xcmp.bn) v(xcmp.fp) v(xcmp.fn) v(xcmp.o3) v(xcmp.o3d) v(xcmp.y) v(out) v(xcmp.vsw) v(xcmp.nb)
 let icc = -i(vcc)
 print icc
-dc vdiff -3m 3m 0.01m
+dc vdiff -10m 10m 0.02m
 let half = v(vdd)[0]/2
 meas dc offset_v when v(out)=$&half
 let offset_mv = offset_v*1000
