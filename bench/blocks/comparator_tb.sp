@@ -49,5 +49,13 @@ let rise_ns = (rise_at - 1.0005u)*1e9
 let fall_ns = (fall_at - 3.0005u)*1e9
 echo "decision_rise_ns = $&rise_ns"
 echo "decision_fall_ns = $&fall_ns"
+
+* outside CAL
+alter vcal dc=0
+op
+let ioff = -i(vcc)*1e6
+let outoff = v(out)
+echo "off_current_ua = $&ioff"
+echo "off_out_v = $&outoff"
 .endc
 .end

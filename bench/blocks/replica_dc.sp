@@ -65,5 +65,11 @@ let matchmax = vecmax(abs(match))
 echo "replica_ma = $&irepmean"
 echo "mirror_mismatch_pct = $&matchmax"
 echo "trip_code = $&trip"
+
+* outside CAL
+alter vcal dc=0
+op
+let ioff = -i(vboard)*1e6
+echo "off_current_ua = $&ioff"
 .endc
 .end
