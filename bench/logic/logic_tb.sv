@@ -1,0 +1,735 @@
+// ------------------------------------------------------------------
+// logic_tb.sv  self-checking testbench of the slice logic
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  // ================================================================
+  // settings
+  // ================================================================
+
+  localparam real CfgHalfPeriod = 12.5;
+  localparam real WordPeriod    = 6.4;
+  localparam real UnitInterval  = 0.1;
+  localparam real Skew          = 0.3;
+
+  localparam int  BiasTimeout   = 4096;
+  localparam int  LatencySeeds  = 16;
+  localparam int  PhaseSteps    = 32;
+  localparam int  ZeroFrames    = 1024;
+  localparam int  RunBound      = 24;
+  localparam int  ChangeBound   = 32;
+
+  localparam logic [1:0] Framed      = 2'd0;
+  localparam logic [1:0] Prbs        = 2'd1;
+  localparam logic [1:0] Transparent = 2'd2;
+
+  // Payload bits sent before the first frame after a clear, bit k sent 58 - k
+  // bits ahead of the frame, and the PRBS7 register of ones.
+  localparam logic [57:0] ScramblerSeed = 58'h2F0_9C3A_5B6E_D147;
+  localparam logic [6:0]  PrbsSeed      = 7'h7F;
+
+  // ================================================================
+  // clocks, analog stand-ins and the logic
+  // ================================================================
+
+  logic        clk_cfg = 1'b0;
+  real         cfg_shift = 0.0;
+  logic        rst_n = 1'b1;
+  logic        clk_word, clk_fast;
+  logic [63:0] data = '0;
+  logic [31:0] word;
+  logic [3:0]  reg_addr = '0;
+  logic [7:0]  reg_wdata = '0;
+  logic        reg_write = 1'b0;
+  logic [7:0]  reg_rdata;
+  logic        bias_ok = 1'b0;
+  logic        bias_broken = 1'b0;
+  logic [31:0] decisions = '0;
+  logic        bias_en, replica_en, divider_rst, ready, fault;
+  logic [4:0]  cal_code;
+  logic [3:0]  peaking;
+
+  // clk_cfg, with a phase shift taken once by the next low half
+  always begin
+    #(CfgHalfPeriod) clk_cfg = 1'b1;
+    #(CfgHalfPeriod + cfg_shift) clk_cfg = 1'b0;
+    cfg_shift = 0.0;
+  end
+
+  slice_clocks u_clocks (
+    .divider_rst_i (divider_rst),
+    .clk_word_o    (clk_word),
+    .clk_fast_o    (clk_fast)
+  );
+
+  // bias_ok follows the enable after 0.3 us unless the bias is broken
+  always @(bias_en or bias_broken) begin
+    if (bias_en !== 1'b1 || bias_broken) bias_ok = 1'b0;
+    else #300 bias_ok = bias_en === 1'b1 && !bias_broken;
+  end
+
+  // comparator on the replica table, idle low outside CAL
+  logic above;
+  assign above = replica_en === 1'b1 ? decisions[cal_code] : 1'b0;
+
+  // one mode bit of the crossing arrives late
+  logic skew_on = 1'b0;
+  logic       skewed_bit;
+  logic [1:0] skewed_mode;
+  assign #(Skew) skewed_bit = dut.u_registers.cross_mode_q[0];
+  assign skewed_mode = {dut.u_registers.cross_mode_q[1], skewed_bit};
+
+  always @(skew_on) begin
+    if (skew_on) force dut.u_frame.cross_mode_i = skewed_mode;
+    else release dut.u_frame.cross_mode_i;
+  end
+
+  rovex_logic dut (
+    .clk_cfg_i     (clk_cfg),
+    .rst_ni        (rst_n),
+    .clk_word_i    (clk_word),
+    .clk_fast_i    (clk_fast),
+    .data_i        (data),
+    .word_o        (word),
+    .reg_addr_i    (reg_addr),
+    .reg_wdata_i   (reg_wdata),
+    .reg_write_i   (reg_write),
+    .reg_rdata_o   (reg_rdata),
+    .bias_ok_i     (bias_ok),
+    .cal_above_i   (above),
+    .bias_en_o     (bias_en),
+    .replica_en_o  (replica_en),
+    .cal_code_o    (cal_code),
+    .peaking_o     (peaking),
+    .divider_rst_o (divider_rst),
+    .ready_o       (ready),
+    .fault_o       (fault)
+  );
+
+  // ================================================================
+  // bookkeeping
+  // ================================================================
+
+  logic [31:0] phase_bins = '0;
+  int    failures = 0;
+  int    checks   = 0;
+  string current  = "";
+
+  task automatic check(input bit good, input string what);
+    checks++;
+    if (!good) begin
+      failures++;
+      if (failures <= 40) $display("miss %s: %s at %0.3f ns", current, what, $realtime);
+    end
+  endtask
+
+  // ================================================================
+  // unknown outputs
+  // ================================================================
+
+  logic [53:0] outputs;
+  logic [53:0] unknown_seen = '0;
+  logic        watching = 1'b0;
+
+  assign outputs = {word, reg_rdata, bias_en, replica_en, cal_code, peaking, divider_rst, ready, fault};
+
+  always @(outputs or watching) begin
+    if (watching) begin
+      for (int k = 0; k < 54; k++) begin
+        if ($isunknown(outputs[k])) unknown_seen[k] = 1'b1;
+      end
+    end
+  end
+
+  // ================================================================
+  // data at the word clock
+  // ================================================================
+
+  int data_seed = 7;
+  int data_source = 0;
+
+  always @(posedge clk_word) begin
+    #1;
+    unique case (data_source)
+      0: data = '0;
+      1: data = {$random(data_seed), $random(data_seed)};
+      default: ;
+    endcase
+  end
+
+  realtime word_edge = 0;
+  always @(posedge clk_word) word_edge = $realtime;
+
+  // ================================================================
+  // independent frame reference
+  // ================================================================
+
+  // history[0] is the payload bit sent last; the history after the frame is
+  // returned above the frame
+  function automatic logic [121:0] reference_framed(input logic [47:0] payload,
+                                                    input logic [57:0] history,
+                                                    input logic [3:0] id);
+    logic [63:0] frame;
+    logic [55:0] remainder;
+    logic        bit_sent;
+
+    for (int n = 0; n < 48; n++) begin
+      bit_sent = payload[n] ^ history[38] ^ history[57];
+      history  = {history[56:0], bit_sent};
+      frame[n] = bit_sent;
+    end
+
+    // CRC-8 as the remainder of the payload, first bit highest, times x^8
+    remainder = '0;
+    for (int n = 0; n < 48; n++) remainder[55 - n] = frame[n];
+    for (int degree = 55; degree >= 8; degree--) begin
+      if (remainder[degree]) remainder[degree -: 9] = remainder[degree -: 9] ^ 9'h12F;
+    end
+    for (int j = 0; j < 8; j++) frame[48 + j] = remainder[7 - j];
+
+    frame[56] = 1'b1;
+    frame[57] = 1'b0;
+    frame[58] = 1'b1;
+    frame[59] = 1'b0;
+    for (int j = 0; j < 4; j++) frame[60 + j] = id[3 - j];
+    return {history, frame};
+  endfunction
+
+  // PRBS7 from its recurrence, b(n) = b(n-6) xor b(n-7); last[0] is the last
+  // bit sent, and the bits after the frame are returned above it
+  function automatic logic [70:0] reference_prbs(input logic [6:0] last);
+    logic [63:0] frame;
+    for (int n = 0; n < 64; n++) begin
+      frame[n] = last[5] ^ last[6];
+      last     = {last[5:0], frame[n]};
+    end
+    return {last, frame};
+  endfunction
+
+  function automatic logic [57:0] seed_history();
+    logic [57:0] history;
+    for (int k = 0; k < 58; k++) history[k] = ScramblerSeed[57 - k];
+    return history;
+  endfunction
+
+  // ================================================================
+  // frame checker on the gearbox output
+  // ================================================================
+
+  // A frame's lower half leaves at the fast edge in the middle of a word cycle
+  // and its upper half at the next word edge; its data were captured two word
+  // edges earlier (96 UI, which the latency case checks).
+  logic [63:0] captured [0:2];
+  logic [31:0] lower;
+
+  bit          checking = 0;
+  bit          started;
+  int          waiting;
+  logic [1:0]  mode_old, mode_new;
+  bit          changed;
+  int          since_write;
+  bit          write_seen;
+  logic [57:0] history;
+  logic [6:0]  prbs_last;
+  logic [3:0]  frame_id;
+  logic [3:0]  last_id;
+  bit          last_framed;
+  bit          reload_allowed;
+  int          frames;
+  int          longest_run, run_length;
+  logic        last_bit;
+  int          mode_frames [0:2];
+
+  task automatic checker_start(input logic [1:0] mode, input logic [3:0] id);
+    started        = 0;
+    waiting        = 0;
+    mode_old       = mode;
+    mode_new       = mode;
+    changed        = 1;
+    write_seen     = 0;
+    history        = seed_history();
+    prbs_last      = PrbsSeed;
+    frame_id       = id;
+    last_framed    = 0;
+    reload_allowed = 0;
+    frames         = 0;
+    longest_run    = 0;
+    run_length     = 0;
+    mode_frames    = '{0, 0, 0};
+    checking       = 1;
+  endtask
+
+  function automatic bit frame_matches(input logic [1:0] mode, input logic [63:0] frame,
+                                       input logic [63:0] slot);
+    logic [121:0] framed;
+    logic [70:0]  prbs;
+    logic [3:0]   id;
+    unique case (mode)
+      Framed: begin
+        id = last_framed ? last_id + 1'b1 : frame_id;
+        framed = reference_framed(slot[47:0], history, id);
+        if (frame === framed[63:0]) return 1;
+        framed = reference_framed(slot[47:0], history, frame_id);
+        return reload_allowed && frame === framed[63:0];
+      end
+      Prbs: begin
+        prbs = reference_prbs(prbs_last);
+        return frame === prbs[63:0];
+      end
+      Transparent: return frame === slot;
+      default:     return 0;
+    endcase
+  endfunction
+
+  task automatic frame_accept(input logic [1:0] mode, input logic [63:0] frame,
+                              input logic [63:0] slot);
+    logic [121:0] framed;
+    logic [70:0]  prbs;
+    mode_frames[mode]++;
+    if (mode == Framed) begin
+      framed  = reference_framed(slot[47:0], history, 4'd0);
+      history = framed[121:64];
+      last_id = {frame[60], frame[61], frame[62], frame[63]};
+      if (last_id == frame_id) reload_allowed = 0;
+    end else if (mode == Prbs) begin
+      prbs      = reference_prbs(prbs_last);
+      prbs_last = prbs[70:64];
+    end
+    last_framed = mode == Framed;
+  endtask
+
+  task automatic frame_check(input logic [63:0] frame, input logic [63:0] slot);
+    bit old_match, new_match;
+
+    if (!started) begin
+      if (frame === '0 && ready !== 1'b1) return;
+      if (frame === '0) begin
+        waiting++;
+        check(waiting <= 16, "no frame within 16 words of ready");
+        return;
+      end
+      started = 1;
+      check(ready === 1'b1, "frame sent before ready");
+    end
+
+    frames++;
+    for (int n = 0; n < 64; n++) begin
+      if (frame[n] === last_bit) run_length++;
+      else run_length = 1;
+      last_bit = frame[n];
+      if (run_length > longest_run) longest_run = run_length;
+    end
+
+    if (write_seen) since_write++;
+    new_match = frame_matches(mode_new, frame, slot);
+    old_match = !changed && frame_matches(mode_old, frame, slot);
+
+    if (new_match) begin
+      if (!changed) check(since_write <= ChangeBound, "mode change later than the bound");
+      changed    = 1;
+      write_seen = 0;
+      frame_accept(mode_new, frame, slot);
+      checks++;
+    end else if (old_match) begin
+      check(since_write <= ChangeBound, "mode change later than the bound");
+      frame_accept(mode_old, frame, slot);
+    end else begin
+      check(0, $sformatf("frame %h in no selected mode (%0d then %0d) last_id %h framed %0d fid %h reload %0d", frame, mode_old, mode_new, last_id, last_framed, frame_id, reload_allowed));
+      last_framed = 0;
+    end
+  endtask
+
+  always @(posedge clk_fast) begin
+    logic at_word_edge;
+    at_word_edge = clk_word === 1'b1;
+    if (at_word_edge) begin
+      captured[2] = captured[1];
+      captured[1] = captured[0];
+      captured[0] = data;
+    end
+    #0.01;
+    if (!at_word_edge) lower = word;
+    else if (checking) frame_check({word, lower}, captured[2]);
+  end
+
+  // ================================================================
+  // register bus
+  // ================================================================
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(posedge clk_cfg);
+    #1 reg_addr = address; reg_wdata = value; reg_write = 1'b1;
+    @(posedge clk_cfg);
+    #1 reg_write = 1'b0; reg_addr = 4'd0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+    @(posedge clk_cfg);
+    #1 reg_addr = address;
+    #1 value = reg_rdata;
+    reg_addr = 4'd0;
+  endtask
+
+  // a CONTROL write whose sampling clk_cfg edge lies in phase step bin after a word edge
+  task automatic write_control_at(input logic [1:0] mode, input int bin);
+    real phase;
+    int  step;
+    for (int tries = 0; tries < 4 * PhaseSteps; tries++) begin
+      @(posedge clk_cfg);
+      phase = $realtime + 2 * CfgHalfPeriod - word_edge;
+      while (phase >= WordPeriod) phase -= WordPeriod;
+      step = $rtoi(phase / (WordPeriod / PhaseSteps) + 0.5) % PhaseSteps;
+      if (step == bin) break;
+    end
+    phase_bins[bin] = step == bin;
+    #1 reg_addr = 4'd0; reg_wdata = {6'd0, mode}; reg_write = 1'b1;
+    @(posedge clk_cfg);
+    since_write = 0;
+    write_seen  = 1;
+    #1 reg_write = 1'b0;
+  endtask
+
+  // ================================================================
+  // power-up, reset and bring-up
+  // ================================================================
+
+  logic [127:0] noise;
+  int           seed;
+  bit           unknown;
+
+  function automatic logic [127:0] next_noise(input bit make_unknown);
+    if (make_unknown) return 'x;
+    return {$random(seed), $random(seed), $random(seed), $random(seed)};
+  endfunction
+
+  // Every flop of the logic is set to X, or to a random state, before reset.
+  task automatic power_up(input int power_seed, input bit random_state,
+                          input bit stuck_divider, input bit broken_bias,
+                          input logic [31:0] table_bits);
+    checking    = 0;
+    watching    = 1'b0;
+    skew_on     = 1'b0;
+    data_source = 0;
+    reg_write   = 1'b0;
+    reg_addr    = 4'd0;
+    bias_broken = broken_bias;
+    decisions   = table_bits;
+    rst_n       = 1'b1;
+
+    seed    = power_seed;
+    unknown = !random_state;
+    if (random_state) u_clocks.start(power_seed, stuck_divider);
+    else begin
+      u_clocks.start(power_seed, stuck_divider);
+      u_clocks.stage = 'x;
+    end
+    `include "flops.svh"
+    cfg_shift = (power_seed % 250) * 0.1;
+
+    #40 rst_n = 1'b0;
+    #1 watching = 1'b1;
+    repeat (4) @(posedge clk_cfg);
+    #1 rst_n = 1'b1;
+  endtask
+
+  int cal_cycles = 0;
+  always @(posedge clk_cfg) begin
+    if (rst_n === 1'b0) cal_cycles = 0;
+    else if (replica_en === 1'b1) cal_cycles++;
+  end
+
+  task automatic wait_state(input logic [1:0] state, input int limit, output bit reached);
+    reached = 0;
+    for (int cycles = 0; cycles < limit; cycles++) begin
+      @(posedge clk_cfg);
+      if (dut.u_registers.state_i === state) begin
+        reached = 1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic read_status(output logic [7:0] status);
+    read_register(4'd3, status);
+  endtask
+
+  // ================================================================
+  // calibration tables
+  // ================================================================
+
+  logic [31:0] table_50, table_25, table_100;
+  real         leg [0:31];
+
+  task automatic load_table(input string option, output logic [31:0] bits);
+    string path;
+    int    file, code, value, count;
+    bits = 'x;
+    if (!$value$plusargs({option, "=%s"}, path)) $fatal(1, "no +%s", option);
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot read %s", path);
+    count = 0;
+    while ($fscanf(file, "%d %d\n", code, value) == 2) begin
+      if (code < 0 || code > 31 || value < 0 || value > 1) $fatal(1, "%s: bad line", path);
+      bits[code] = value[0];
+      count++;
+    end
+    $fclose(file);
+    if (count != 32 || $isunknown(bits)) $fatal(1, "%s: %0d lines, 32 expected", path, count);
+  endtask
+
+  task automatic load_leg(input string option);
+    string path;
+    int    file, code, count;
+    real   ohm;
+    if (!$value$plusargs({option, "=%s"}, path)) $fatal(1, "no +%s", option);
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot read %s", path);
+    count = 0;
+    while ($fscanf(file, "%d %f\n", code, ohm) == 2) begin
+      if (code < 0 || code > 31) $fatal(1, "%s: bad line", path);
+      leg[code] = ohm;
+      count++;
+    end
+    $fclose(file);
+    if (count != 32) $fatal(1, "%s: %0d lines, 32 expected", path, count);
+  endtask
+
+  // ================================================================
+  // cases
+  // ================================================================
+
+  int  latency_ui [0:LatencySeeds-1];
+  int  cal_code_50, cal_cycles_50;
+  int  zero_run;
+
+  // bring-up on the 50 ohm table, zero payloads, framed from reset
+  task automatic case_reset_framed();
+    logic [7:0] status, code;
+    bit         reached;
+
+    current = "reset_framed";
+    power_up(0, 0, 0, 0, table_50);
+    checker_start(Framed, 4'd0);
+
+    wait_state(2'd1, 400, reached);
+    check(reached, "CAL not reached");
+    wait_state(2'd2, 1200, reached);
+    cal_cycles_50 = cal_cycles;
+    wait_state(2'd3, 400, reached);
+    check(reached, "RUN not reached");
+
+    read_status(status);
+    read_register(4'd2, code);
+    cal_code_50 = code;
+    check(status[5:3] == 3'b000 && fault === 1'b0, "time-out flag on the 50 ohm table");
+    check(status[2] && ready === 1'b1, "not ready in RUN");
+    check(code > 0 && code < 31 && 2 * (leg[code] - 50.0) <= leg[code] - leg[code + 1]
+          && 2 * (50.0 - leg[code]) <= leg[code - 1] - leg[code],
+          $sformatf("code %0d, %.3f ohm, not within half a code of 50 ohm", code, leg[code]));
+
+    wait (frames >= ZeroFrames);
+    zero_run = longest_run;
+    check(longest_run <= RunBound, $sformatf("longest run %0d bits with zero payloads", longest_run));
+    check(mode_frames[Framed] == frames, "a zero-payload frame not framed");
+
+    // random payloads
+    current = "framed_random";
+    data_source = 1;
+    repeat (256) @(posedge clk_word);
+  endtask
+
+  // every ordered pair of modes during RUN, clk_cfg phase swept, one bit skewed
+  task automatic case_mode_pairs();
+    logic [1:0] order [0:6];
+    logic [3:0] next_id;
+    int         start_frames;
+
+    current = "mode_pairs";
+    order = '{Framed, Prbs, Transparent, Framed, Transparent, Prbs, Framed};
+    skew_on = 1'b1;
+    next_id = 4'd5;
+
+    for (int bin = 0; bin < PhaseSteps; bin++) begin
+      for (int step = 0; step < 6; step++) begin
+        if (order[step + 1] == Framed) begin
+          next_id = next_id + 4'd3;
+          write_register(4'd4, {4'd0, next_id});
+          frame_id = next_id;
+          reload_allowed = 1;
+          repeat (6) @(posedge clk_cfg);
+        end
+        mode_old = order[step];
+        mode_new = order[step + 1];
+        changed  = 0;
+        write_control_at(order[step + 1], (bin + 11 * step) % PhaseSteps);
+        start_frames = frames;
+        repeat (10) @(posedge clk_cfg);
+        check(changed, $sformatf("no change from mode %0d to %0d", order[step], order[step + 1]));
+        changed = 1;
+        mode_old = mode_new;
+      end
+    end
+    check(&phase_bins, "clk_cfg phase not swept over every step of a word");
+    skew_on = 1'b0;
+  endtask
+
+  // writes before ALIGN, one and two of each
+  task automatic case_writes(input string name, input logic [1:0] mode_first,
+                             input logic [1:0] mode_last, input int control_writes,
+                             input logic [3:0] id_first, input logic [3:0] id_last,
+                             input int id_writes);
+    logic [7:0] status;
+    bit         reached;
+
+    current = name;
+    power_up(101 + control_writes + 2 * id_writes, 1, 0, 0, table_50);
+    data_source = 1;
+    checker_start(mode_last, id_writes == 0 ? 4'd0 : id_last);
+
+    repeat (3) @(posedge clk_cfg);
+    read_status(status);
+    check(status[1:0] == 2'd0, "writes not made in BIAS");
+    if (control_writes > 0) write_register(4'd0, {6'd0, control_writes > 1 ? mode_first : mode_last});
+    if (id_writes > 0)      write_register(4'd4, {4'd0, id_writes > 1 ? id_first : id_last});
+    if (control_writes > 1) write_register(4'd0, {6'd0, mode_last});
+    if (id_writes > 1)      write_register(4'd4, {4'd0, id_last});
+    read_status(status);
+    check(status[1:0] == 2'd0, "writes not finished in BIAS");
+
+    wait_state(2'd3, 2000, reached);
+    check(reached, "RUN not reached");
+    repeat (64) @(posedge clk_word);
+    check(started && mode_frames[mode_last] == frames && frames > 32,
+          $sformatf("%0d of %0d frames in mode %0d", mode_frames[mode_last], frames, mode_last));
+  endtask
+
+  // calibration against an out-of-range reference
+  task automatic case_cal_timeout(input string name, input logic [31:0] table_bits);
+    logic [7:0] status, code;
+    bit         reached;
+
+    current = name;
+    power_up(200 + table_bits[0], 1, 0, 0, table_bits);
+    wait_state(2'd3, 3000, reached);
+    check(reached, "RUN not reached after the calibration time-out");
+    read_status(status);
+    read_register(4'd2, code);
+    check(status[4] == 1'b1 && fault === 1'b1, "no cal_timeout or no fault");
+    check(status[3] == 1'b0 && status[5] == 1'b0, "other time-out flags set");
+    check(code == 8'd16, $sformatf("code %0d after the time-out, 16 expected", code));
+  endtask
+
+  task automatic case_bias_never();
+    logic [7:0] status;
+    bit         reached;
+
+    current = "bias_never";
+    power_up(300, 1, 0, 1, table_50);
+    repeat (BiasTimeout + 100) @(posedge clk_cfg);
+    read_status(status);
+    check(status[3] == 1'b1 && fault === 1'b1, "no bias_timeout or no fault");
+    check(status[1:0] == 2'd0 && ready === 1'b0, "left BIAS after the time-out");
+    repeat (200) @(posedge clk_cfg);
+    read_status(status);
+    check(status[1:0] == 2'd0 && status[3], "did not stay in BIAS");
+  endtask
+
+  task automatic case_divider_stuck();
+    logic [7:0] status;
+    bit         reached;
+
+    current = "divider_stuck";
+    power_up(400, 1, 1, 0, table_50);
+    wait_state(2'd2, 2000, reached);
+    check(reached, "ALIGN not reached");
+    repeat (400) @(posedge clk_cfg);
+    read_status(status);
+    check(status[5] == 1'b1 && fault === 1'b1, "no align_timeout or no fault");
+    check(status[1:0] == 2'd2 && ready === 1'b0, "did not stay in ALIGN");
+  endtask
+
+  // latency from the capturing edge to the launch of d[0], random power-up states
+  localparam logic [63:0] Marker = 64'hC3A5_96F0_0F69_5A3C;
+
+  task automatic case_latency(input int index);
+    bit      reached;
+    realtime capture, launch;
+
+    current = $sformatf("latency_%0d", index);
+    power_up(1000 + 17 * index, 1, 0, 0, table_50);
+    repeat (3) @(posedge clk_cfg);
+    write_register(4'd0, {6'd0, Transparent});
+    wait_state(2'd3, 2000, reached);
+    check(reached, "RUN not reached");
+
+    data_source = 2;
+    repeat (16) @(posedge clk_word);
+    #1 data = Marker;
+    @(posedge clk_word);
+    capture = $realtime;
+    #1 data = '0;
+
+    launch = 0;
+    for (int edges = 0; edges < 64; edges++) begin
+      @(posedge clk_fast);
+      #0.01;
+      if (word === Marker[31:0]) begin
+        launch = $realtime - 0.01;
+        break;
+      end
+    end
+    check(launch > 0, "marker never left the gearbox");
+    @(posedge clk_fast);
+    #0.01;
+    check(word === Marker[63:32], "upper half not next");
+    latency_ui[index] = $rtoi((launch - capture) / UnitInterval + 0.5);
+  endtask
+
+  // ================================================================
+  // run
+  // ================================================================
+
+  initial begin
+    int lowest, highest, unknown_count;
+
+    load_table("table50", table_50);
+    load_table("table25", table_25);
+    load_table("table100", table_100);
+    load_leg("leg50");
+
+    case_reset_framed();
+    case_mode_pairs();
+    case_writes("prbs_one_write", Prbs, Prbs, 1, 0, 0, 0);
+    case_writes("transparent_two_writes", Prbs, Transparent, 2, 0, 0, 0);
+    case_writes("frame_id_one_write", Framed, Framed, 0, 0, 4'd7, 1);
+    case_writes("frame_id_two_writes", Prbs, Framed, 2, 4'd3, 4'd12, 2);
+    case_cal_timeout("cal_25_ohm", table_25);
+    case_cal_timeout("cal_100_ohm", table_100);
+    case_bias_never();
+    case_divider_stuck();
+    for (int index = 0; index < LatencySeeds; index++) case_latency(index);
+    watching = 1'b0;
+
+    lowest  = latency_ui[0];
+    highest = latency_ui[0];
+    for (int index = 1; index < LatencySeeds; index++) begin
+      if (latency_ui[index] < lowest)  lowest  = latency_ui[index];
+      if (latency_ui[index] > highest) highest = latency_ui[index];
+    end
+    unknown_count = 0;
+    for (int k = 0; k < 54; k++) unknown_count += unknown_seen[k];
+
+    $display("result failures %0d", failures);
+    $display("result checks %0d", checks);
+    $display("result unknown_outputs %0d", unknown_count);
+    $display("result latency_spread_ui %0d", highest - lowest);
+    $display("result latency_ui %0d", lowest);
+    $display("result cal_code_50 %0d", cal_code_50);
+    $display("result cal_cycles_50 %0d", cal_cycles_50);
+    $display("result zero_payload_longest_run %0d", zero_run);
+    $finish;
+  end
+
+endmodule
