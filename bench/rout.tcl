@@ -163,12 +163,17 @@ proc read_decisions {path} {
     if {[llength $rows] != 32} { fail "$path has [llength $rows] rows, 32 expected" }
     set table {}
     set unresolved 0
+    set expected 0
     foreach row $rows {
-        if {[llength $row] != 4 || ![string is double -strict [lindex $row 0]]} { fail "bad row in $path: $row" }
+        if {[llength $row] != 4} { fail "bad row in $path: $row" }
+        foreach field $row {
+            if {![string is double -strict $field]} { fail "bad row in $path: $row" }
+        }
         lassign $row code decision - margin
-        set code [expr {int(round($code))}]
-        lappend table "$code [expr {$decision > 0.5 ? 1 : 0}]"
+        if {abs($code - $expected) > 1e-6 || ($decision != 0 && $decision != 1)} { fail "bad row in $path: $row" }
+        lappend table "$expected [expr {$decision == 1 ? 1 : 0}]"
         if {$margin < 0.4} { incr unresolved }
+        incr expected
     }
     if {$unresolved} { puts stderr "rout.tcl: $unresolved codes with the comparator output within 40 % of VDD of its threshold" }
     return $table
