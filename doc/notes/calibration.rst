@@ -62,7 +62,11 @@ ff      1.044 V    4.61 mA     0.070 %               5
 ======  =========  ==========  ====================  =====================
 
 The current follows the rppd corner (plus or minus 12 %), which moves the
-leg's working drop but not the comparison. The mirror mismatch is the worst
+leg's working drop but not the comparison. After CAL rises the currents reach
+95 % of their final value in 470 ns at tt, 610 ns at ss and 290 ns at ff,
+limited by the bandgap start-up (schematic, ``replica_enable``). Both sides
+ramp together, so a decision taken during the ramp already has its final
+sign, and at code 0 the comparator output rises 5 to 33 ns after CAL. The mirror mismatch is the worst
 difference between the two outputs over the 32 codes. With the kit's
 mismatch it reaches 0.05 to 0.48 % over 30 samples at tt (mean 0.22 %).
 
@@ -116,9 +120,9 @@ The figures at the three corners are in the following table (schematic,
 ======  =====  ===========  ===========  ===========
 Corner  Code   padp         padn         CPU
 ======  =====  ===========  ===========  ===========
-tt      14     50.32 ohm    50.32 ohm    1.8 s
+tt      14     50.32 ohm    50.32 ohm    2.0 s
 ss      26     50.30 ohm    50.30 ohm    3.8 s
-ff      4      50.55 ohm    50.55 ohm    3.1 s
+ff      4      50.55 ohm    50.55 ohm    2.9 s
 ======  =====  ===========  ===========  ===========
 
 The ten mismatch samples at tt are in the following table (schematic, seeds
@@ -127,20 +131,22 @@ The ten mismatch samples at tt are in the following table (schematic, seeds
 ======  =====  ===========  ===========
 Sample  Code   padp         padn
 ======  =====  ===========  ===========
-1       13     50.94 ohm    50.83 ohm
-2       14     50.38 ohm    50.35 ohm
-3       14     50.33 ohm    50.38 ohm
-4       13     50.97 ohm    50.94 ohm
-5       13     50.80 ohm    50.77 ohm
-6       14     50.49 ohm    50.34 ohm
-7       14     50.34 ohm    50.51 ohm
-8       15     49.86 ohm    49.96 ohm
-9       14     50.40 ohm    50.36 ohm
-10      14     50.40 ohm    50.47 ohm
+1       13     50.83 ohm    50.90 ohm
+2       14     50.31 ohm    50.36 ohm
+3       14     50.47 ohm    50.46 ohm
+4       13     50.91 ohm    50.99 ohm
+5       13     50.87 ohm    50.88 ohm
+6       14     50.33 ohm    50.37 ohm
+7       14     50.33 ohm    50.30 ohm
+8       15     49.92 ohm    49.97 ohm
+9       14     50.39 ohm    50.23 ohm
+10      14     50.40 ohm    50.27 ohm
 ======  =====  ===========  ===========
 
-Every sample took 1.7 to 2.9 CPU s. The same ten samples at ss found codes 25
-to 28 and gave 49.47 to 50.86 ohm in 3.2 to 4.8 CPU s.
+Every sample took 1.6 to 2.3 CPU s. The same ten samples at ss found codes 25
+to 28 and gave 49.56 to 50.87 ohm in 2.5 to 3.9 CPU s. An earlier run, before
+a change to the bias start-up, found the same codes and gave 49.86 to
+50.97 ohm at tt.
 
 5. Error budget
 ---------------
@@ -156,7 +162,7 @@ code step                1.5 %     one step is 1.0 % at tt; the search stops on 
 comparator offset, 3 s   1.5 %     0.9 % (1.8 mV from 0.60 mV over 30 samples)
 replica against pad leg  1 %       not separated; pads and replica both in the row
 current mirrors          1 %       0.48 % worst of 30 samples
-whole loop, 10 samples   5 %       -0.3 to +1.9 % at tt, -1.1 to +1.7 % at ss
+whole loop, 10 samples   5 %       -0.2 to +2.0 % at tt, -0.9 to +1.7 % at ss
 =======================  ========  =================================================
 
 The replica on the shared on-chip VCC instead of ``vcc_ref`` found code 19 at
@@ -190,8 +196,8 @@ calibration against rext can remove.
 pair with a 6 um gate instead of 4 um. That gives -27 mV of offset at tt,
 -29 mV at ss and -27 mV at ff (schematic, ``comparator_tb`` on a patched
 copy). On a patched copy of the tree the ``rout`` testbench found codes 28 to
-30 at tt and 43.24 to 44.16 ohm over the ten samples, so ``rout_mismatch``
-fails, while the clean tree gives 49.86 to 50.97 ohm.
+30 at tt and 43.32 to 44.12 ohm over the ten samples, so ``rout_mismatch``
+fails, while the clean tree gives 49.92 to 50.99 ohm.
 
 8. Design notes
 ---------------
