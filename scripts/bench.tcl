@@ -59,7 +59,7 @@ set log [open run.log]
 set text [read $log]
 close $log
 puts -nonewline $text
-if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $text]} {
+if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
     puts stderr "bench.tcl: ngspice failed, see $folder/run.log"
     exit 1
 }
