@@ -1,0 +1,12 @@
+* ------------------------------------------------------------------
+* ff_hot_low.spi  models, temperature and supplies of crossed corner ff_hot_low
+* ------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_ff
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib   res_bcs
+.lib cornerCAP.lib   cap_bcs
+.lib cornerHBT.lib   hbt_bcs
+.lib cornerDIO.lib   dio_ff
+.include sg13g2_bondpad.lib
+.temp  105
+.param vdd=1.14 vcc=2.375

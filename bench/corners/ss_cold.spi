@@ -1,0 +1,12 @@
+* ------------------------------------------------------------------
+* ss_cold.spi  models, temperature and supplies of crossed corner ss_cold
+* ------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.lib cornerRES.lib   res_wcs
+.lib cornerCAP.lib   cap_wcs
+.lib cornerHBT.lib   hbt_wcs
+.lib cornerDIO.lib   dio_ss
+.include sg13g2_bondpad.lib
+.temp  -20
+.param vdd=1.14 vcc=2.375
