@@ -117,19 +117,27 @@ foreach line [split $text \n] {
     }
 }
 
-set figures {failures unknown_outputs latency_spread_ui checks latency_ui
+set figures {failures unknown_outputs latency_spread_ui checks latency_ui latency_seeds
              cal_code_50 cal_cycles_50 zero_payload_longest_run}
 foreach name $figures {
-    if {![regexp -line "^result $name (-?\\d+)\$" $text -> value($name)]} {
+    if {![regexp -line "^result $name (-?\\d+)\$" $text -> figure($name)]} {
         fail "no $name in $log"
     }
 }
-if {$value(checks) < 1000} {
-    fail "only $value(checks) checks ran"
+if {$figure(checks) < 1000} {
+    fail "only $figure(checks) checks ran"
 }
 
-foreach name $figures {
-    puts "$name = $value($name)"
+# A seed whose marker never left the gearbox has no latency, so the spread
+# cannot be computed; the other figures are still printed.
+foreach name {failures unknown_outputs checks cal_code_50 cal_cycles_50 zero_payload_longest_run} {
+    puts "$name = $figure($name)"
 }
-puts [format "latency_ns = %.3f" [expr {$value(latency_ui) * 0.1}]]
+if {$figure(latency_seeds) != 16} {
+    fail "latency measured on $figure(latency_seeds) of 16 seeds"
+}
+foreach name {latency_spread_ui latency_ui} {
+    puts "$name = $figure($name)"
+}
+puts [format "latency_ns = %.3f" [expr {$figure(latency_ui) * 0.1}]]
 puts [format "simulation_seconds = %.1f" $seconds]

@@ -11,23 +11,24 @@ module rovex_gearbox (
   output logic [31:0] word_o
 );
 
-  logic        phase_q;
+  logic [1:0]  phase_q;
   logic [31:0] word_q;
   logic [31:0] upper_q;
 
-  // The word clock's phase flop changes on every word edge, so the first fast
-  // edge that sees it changed is the middle of the word cycle, where frame_i
-  // has settled for half a word.
+  // The word clock rises where clk_i falls. The change of the word phase flop
+  // is sampled on the next clk_i edge, and the frame is taken one clk_i cycle
+  // later, so frame_i has 1.5 clk_i cycles from its word edge to settle and
+  // only the one-bit phase path has half a cycle.
   logic first_half;
-  assign first_half = phase_i != phase_q;
+  assign first_half = phase_q[0] != phase_q[1];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      phase_q <= 1'b0;
+      phase_q <= '0;
       word_q  <= '0;
       upper_q <= '0;
     end else begin
-      phase_q <= phase_i;
+      phase_q <= {phase_q[0], phase_i};
       if (first_half) begin
         word_q  <= frame_i[31:0];
         upper_q <= frame_i[63:32];

@@ -218,9 +218,10 @@ module logic_tb;
   // frame checker on the gearbox output
   // ================================================================
 
-  // A frame's lower half leaves at the fast edge in the middle of a word cycle
-  // and its upper half at the next word edge; its data were captured two word
-  // edges earlier (96 UI, which the latency case checks).
+  // A frame's lower half leaves at the second fast edge after the word edge
+  // that registered it, and its upper half at the next fast edge, which falls
+  // in the following word cycle; its data were captured one word edge before
+  // the one that registered it (112 UI, which the latency case checks).
   logic [63:0] captured [0:2];
   logic [31:0] lower;
 
@@ -341,16 +342,17 @@ module logic_tb;
     end
   endtask
 
+  always @(posedge clk_word) begin
+    captured[2] = captured[1];
+    captured[1] = captured[0];
+    captured[0] = data;
+  end
+
   always @(posedge clk_fast) begin
-    logic at_word_edge;
-    at_word_edge = clk_word === 1'b1;
-    if (at_word_edge) begin
-      captured[2] = captured[1];
-      captured[1] = captured[0];
-      captured[0] = data;
-    end
+    bit second;
+    second = $realtime - word_edge >= WordPeriod / 2;
     #0.01;
-    if (!at_word_edge) lower = word;
+    if (second) lower = word;
     else if (checking) frame_check({word, lower}, captured[2]);
   end
 
@@ -684,7 +686,7 @@ module logic_tb;
     @(posedge clk_fast);
     #0.01;
     check(word === Marker[63:32], "upper half not next");
-    latency_ui[index] = $rtoi((launch - capture) / UnitInterval + 0.5);
+    latency_ui[index] = launch > 0 ? $rtoi((launch - capture) / UnitInterval + 0.5) : -1;
   endtask
 
   // ================================================================
@@ -692,7 +694,7 @@ module logic_tb;
   // ================================================================
 
   initial begin
-    int lowest, highest, unknown_count;
+    int lowest, highest, measured, unknown_count;
 
     load_table("table50", table_50);
     load_table("table25", table_25);
@@ -714,9 +716,12 @@ module logic_tb;
 
     lowest  = latency_ui[0];
     highest = latency_ui[0];
-    for (int index = 1; index < LatencySeeds; index++) begin
-      if (latency_ui[index] < lowest)  lowest  = latency_ui[index];
-      if (latency_ui[index] > highest) highest = latency_ui[index];
+    measured = 0;
+    for (int index = 0; index < LatencySeeds; index++) begin
+      if (latency_ui[index] < 0) continue;
+      if (measured == 0 || latency_ui[index] < lowest)  lowest  = latency_ui[index];
+      if (measured == 0 || latency_ui[index] > highest) highest = latency_ui[index];
+      measured++;
     end
     unknown_count = 0;
     for (int k = 0; k < 54; k++) unknown_count += unknown_seen[k];
@@ -724,6 +729,7 @@ module logic_tb;
     $display("result failures %0d", failures);
     $display("result checks %0d", checks);
     $display("result unknown_outputs %0d", unknown_count);
+    $display("result latency_seeds %0d", measured);
     $display("result latency_spread_ui %0d", highest - lowest);
     $display("result latency_ui %0d", lowest);
     $display("result cal_code_50 %0d", cal_code_50);

@@ -3,11 +3,11 @@
 // ------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// Each divider stage toggles on the rising edge of the stage before it, so
-// the rising edges of every output line up with those of the faster clocks.
-// The stages start in whatever state start() gives them and run freely until
-// divider_rst_i, retimed on the 5 GHz clock, clears them. A stuck chain never
-// toggles.
+// The two CML stages toggle on the rising edge of their input, and the CMOS
+// stages are a binary counter on the rising edge of the 1.25 GHz clock, so
+// clk_word rises where clk_fast falls. The stages start in whatever state
+// start() gives them and run freely until divider_rst_i, retimed on the 5 GHz
+// clock, clears them. A stuck chain never toggles.
 module slice_clocks (
   input  logic divider_rst_i,
   output logic clk_word_o,
@@ -47,9 +47,9 @@ module slice_clocks (
       stage = '0;
     end else if (!stuck) begin
       stage[0] = !stage[0];
-      for (int k = 1; k < 5; k++) begin
-        if (stage[k - 1]) stage[k] = !stage[k];
-        else break;
+      if (stage[0]) begin
+        stage[1] = !stage[1];
+        if (stage[1]) stage[4:2] = stage[4:2] + 3'd1;
       end
     end
     clk_fast_o = stage[3];
