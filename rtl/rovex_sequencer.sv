@@ -123,8 +123,9 @@ module rovex_sequencer #(
 
         // Of the two adjacent codes around the sign change, the one whose
         // replica is still above rext is kept. A step is a fixed conductance,
-        // and at tt the model's 50 ohm point lies 0.2 of a step above code 14,
-        // so the lower code is the nearer one there.
+        // and at tt the model's 50 ohm point lies 0.23 of a step above code 14,
+        // so the lower code is the nearer one there. At ff it lies 0.59 of a
+        // step above code 4, and the leg ends 0.7 % high.
         if (cal_timer_q == CalWidth'(CalTimeout - 1)) begin
           cal_timeout_d = 1'b1;
           code_d        = CodeMid;

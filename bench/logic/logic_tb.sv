@@ -337,7 +337,7 @@ module logic_tb;
       check(since_write <= ChangeBound, "mode change later than the bound");
       frame_accept(mode_old, frame, slot);
     end else begin
-      check(0, $sformatf("frame %h in no selected mode (%0d then %0d) last_id %h framed %0d fid %h reload %0d", frame, mode_old, mode_new, last_id, last_framed, frame_id, reload_allowed));
+      check(0, $sformatf("frame %h in no selected mode (%0d then %0d)", frame, mode_old, mode_new));
       last_framed = 0;
     end
   endtask

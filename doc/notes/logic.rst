@@ -1,0 +1,225 @@
+Slice logic
+===========
+
+1. Design
+---------
+
+The logic is five SystemVerilog modules in ``rtl/``. ``rovex_frame`` registers
+the 64-bit word on the rising edge of ``clk_word`` and builds the frame from it
+on the next edge. ``rovex_gearbox`` hands the frame to the serializer as two
+32-bit words at 312.5 MHz, lower half first, and ``d[0]`` of each word is sent
+first. ``rovex_sequencer`` brings the slice up on ``clk_cfg``,
+``rovex_registers`` holds the register map and the configuration crossing,
+and ``rovex_logic`` is the top. The modules are in the following table (Yosys
+``synth`` on each module as top, generic cells).
+
+================  =====  =====  =====  ==========================================
+Module            Lines  Cells  Flops  Clock
+================  =====  =====  =====  ==========================================
+rovex_frame       188    974    212    clk_word, cleared with the word domain
+rovex_gearbox     43     99     66     312.5 MHz, cleared with the word domain
+rovex_sequencer   243    323    64     clk_cfg
+rovex_registers   159    101    27     clk_cfg
+rovex_logic       137    1524   369    top
+================  =====  =====  =====  ==========================================
+
+2. Frame and modes
+------------------
+
+A frame is 64 bits and bit 0 is sent first. Bits 0 to 47 are ``data[47:0]``
+scrambled by the self-synchronous x^58 + x^39 + 1, bits 48 to 55 are the
+CRC-8 (x^8+x^5+x^3+x^2+x+1, initial value 0) over bits 0 to 47 as sent, with
+its x^7 coefficient first, bits 56 to 59 are 1010 and bits 60 to 63 are the
+identification count, most significant bit first. Sent in this order, the CRC
+over bits 0 to 55 leaves a zero remainder.
+
+The scrambler starts from the fixed state 58'h2F0_9C3A_5B6E_D147 after every
+clear, where bit k is the payload bit sent 58 - k bits ahead of the first
+frame. A cleared scrambler would send zero payloads unchanged, and the frame
+would then hold runs of 61 equal bits. The scrambler and the identification
+count advance only on framed frames, and the PRBS7 register only on PRBS7
+frames, so each sequence continues where it stopped when its mode returns.
+
+The modes are selected by CONTROL.mode as in the following table.
+
+=====  ===========  =================================================================
+Mode   Name         Frame
+=====  ===========  =================================================================
+0      framed       scrambled payload, CRC, boundary nibble and identification count
+1      PRBS7        64 bits of x^7 + x^6 + 1 from the state of ones, continuous
+2      transparent  the word unchanged
+3      reserved     sent as framed
+=====  ===========  =================================================================
+
+Until the sequencer reaches RUN every frame is zero, and the first RUN frame
+in PRBS7 mode starts the sequence from its seed.
+
+3. Sequencer
+------------
+
+The sequencer runs from reset without a command. Each state has its own
+time-out counter, and the states are in the following table. The cycles are
+``clk_cfg`` cycles at 40 MHz.
+
+=====  ==============================================  =================  ================================
+State  Action and end                                  Time-out           On time-out
+=====  ==============================================  =================  ================================
+BIAS   enable the bias, leave after 16 cycles of       4096 cycles        bias_timeout, stay
+       ``bias_ok``
+CAL    replica on, code from 16 up or down, one step   1024 cycles        cal_timeout, code 16, go on
+       every 16 cycles, end at a change of sign
+ALIGN  clear the word domain, hold the divider for 8   256 cycles         align_timeout, stay
+       cycles, release the clear, then the divider;
+       end when the word domain has counted 16
+       ``clk_word`` cycles
+RUN    ready, send the selected mode                   none
+=====  ==============================================  =================  ================================
+
+The comparator is high while the replica leg is above rext, so the search
+raises the code while it is high. Of the two codes around the change of sign,
+the one whose replica is still above rext is kept. The leg's conductance rises
+by one unit a code, and on the model's tt table the 50 ohm point lies 0.23 of
+a step above code 14, so code 14 (50.12 ohm) is kept, within half a code. At
+ff the point lies 0.59 of a step above code 4, so code 4 (50.35 ohm) is kept,
+0.7 % high and more than half a code away. A comparator that decides only a
+sign cannot do better at every corner; half a step of offset in the
+comparator's reference would. ``fault`` is any time-out flag, and a write of
+CONTROL with ``start`` set restarts the sequence from BIAS and clears the
+flags.
+
+4. Registers
+------------
+
+The register map is in the following table. Bits not listed read 0.
+
+=======  ========  ==========================================================  =======
+Address  Register  Fields                                                      Reset
+=======  ========  ==========================================================  =======
+0        CONTROL   mode[1:0], start[2] (self-clearing, reads 0),               0
+                   cal_override[3]
+1        PEAKING   code[3:0]                                                   0
+2        CAL_CODE  code[4:0], reads the code found, a write sets the code      16
+                   used while cal_override is set
+3        STATUS    state[1:0], ready[2], bias_timeout[3], cal_timeout[4],      0
+                   align_timeout[5]
+4        FRAME_ID  first identification value[3:0]                            0
+=======  ========  ==========================================================  =======
+
+The override applies outside CAL, so the replica always sees the search.
+
+5. Configuration crossing
+-------------------------
+
+CONTROL.mode and FRAME_ID reach the word domain through one crossing register
+and one toggle with its acknowledge. The word domain loads the mode and the
+identification count together at the frame boundary after the toggle has
+passed two synchroniser flops, so a write never sends a word in a mode that
+was not selected, and the first framed frame after the load carries
+FRAME_ID. While the word domain is cleared the crossing register follows the
+registers and the toggle rests at 0, and the word domain loads the crossing
+register unconditionally at its first frame boundary after the clear. Writes
+made before ALIGN therefore take effect whatever their number. From the
+release of the clear until RUN the crossing register is frozen, and in RUN it
+changes only after the previous write has been acknowledged.
+
+The word-domain clear is a ``clk_cfg`` flop used as an asynchronous reset of
+``rovex_frame`` and ``rovex_gearbox``. It is asserted from reset until ALIGN
+releases it, one ``clk_cfg`` cycle before the divider reset, while every word
+clock is stopped.
+
+The CMOS divider is a counter, so ``clk_word`` rises where the 312.5 MHz clock
+falls. The gearbox samples the word phase flop on the next 312.5 MHz edge and
+takes the frame one cycle later, 4.8 ns after the word edge. Only the one-bit
+phase path has half a cycle. The latency from the capturing ``clk_word`` edge
+to the 312.5 MHz edge that launches ``d[0]`` of that word is one word cycle and
+1.5 gearbox cycles, 112 UI or 11.2 ns.
+
+6. Testbench
+------------
+
+``bench/logic.tcl`` writes the replica tables with ``model/rovex/replica.py``
+(tt leg, rext 50, 25 and 100 ohm), compiles ``bench/logic/logic_tb.sv`` with
+the RTL in Icarus and runs it in ``$SIGNOFF_DIR`` (by hand in
+``build/logic/``). The testbench models the 5 GHz clock, a three-flop retiming
+of the divider reset and a divider chain with CML stages and a CMOS counter,
+``bias_ok`` 0.3 us after the enable, and the comparator on the table. Its frame
+reference is its own: a bit-serial scrambler, the CRC as a polynomial
+remainder and PRBS7 from its recurrence. Every frame sent after ready is
+checked. The cases are in the following table.
+
+=======================  ========================================================================
+Case                     Checks
+=======================  ========================================================================
+reset_framed             every flop X before reset; 50 ohm table; 1024 frames of zero payload
+                         against the reference, longest run of equal bits at most 24; code within
+                         half a code of 50 ohm, no flag
+framed_random            256 framed frames of random payload
+mode_pairs               every ordered pair of modes in RUN, 32 clk_cfg phases 0.2 ns apart over a
+                         word, mode bit 0 of the crossing 0.3 ns late, FRAME_ID written before each
+                         change to framed; each frame in the old or new mode, one change within 32
+                         frames
+prbs_one_write           one CONTROL write in BIAS, PRBS7 from the first frame
+transparent_two_writes   two CONTROL writes in BIAS, transparent from the first frame
+frame_id_one_write       one FRAME_ID write in BIAS, first identification value 7
+frame_id_two_writes      two CONTROL and two FRAME_ID writes in BIAS, framed from 12
+cal_25_ohm, cal_100_ohm  cal_timeout and fault set, code 16, RUN reached
+bias_never               bias_timeout and fault, stays in BIAS
+divider_stuck            align_timeout and fault, stays in ALIGN
+latency_0 to latency_15  random divider, retiming and flop states and clk_cfg phase before reset;
+                         marker word in transparent mode, both halves, latency in UI
+=======================  ========================================================================
+
+Any output bit that is X or Z from 1 ns after reset is asserted until the end
+of the run counts once in ``unknown_outputs``. The results are in the
+following table (RTL in Icarus on the replica model, ``bench/logic.tcl``,
+about 30 s).
+
+========================  ========
+Figure                    Value
+========================  ========
+failures                  0
+checks                    28669
+unknown_outputs           0
+latency_spread_ui         0
+latency_ui                112
+cal_code_50               14
+cal_cycles_50             48
+zero_payload_longest_run  14
+========================  ========
+
+``scripts/cal_search.tcl`` runs the sequencer alone on a decision table. On
+the model's tt tables it gives code 14 in 48 cycles at 50 ohm and code 16 with
+cal_timeout after 1024 cycles at 25 and 100 ohm. On the model's ss and ff legs
+at 50 ohm it gives code 26 and code 4. ``scripts/rtl_words.tcl`` writes the
+PRBS7 launch words of the top from the first RUN word, which agree with
+``scripts/words.tcl``, and prints the latency above.
+
+7. Failures found and fixed
+---------------------------
+
+The first skew case forced the word domain's crossing input. Icarus collapses
+a port with the nets it connects, so the force froze the crossing register
+itself and every mode change in RUN was missed. The skewed bit is now taken
+from the crossing flop.
+
+The first gearbox took the frame on the first 312.5 MHz edge after the word
+edge, with a bench divider whose clocks all rose together. The CMOS divider
+counts, so ``clk_word`` rises where the 312.5 MHz clock falls, and that would
+have left the 64-bit path half a gearbox cycle. The bench divider now counts
+like the CMOS divider and the gearbox takes the frame a cycle later, which
+moved the latency from 96 to 112 UI.
+
+The bench was run on three changed copies of the RTL, with the first gearbox
+and bench divider. A CRC polynomial of 0x2D gave 8633 failures. The mode taken
+straight from the crossing register on every word edge gave 7151, of which two
+were framed frames sent between PRBS7 and transparent. A load on the toggle
+alone, without the first load after the clear, gave 292. The planted fault
+``tests/faults/logic_crc_tap.patch`` gives 8618 failures on the present tree.
+
+8. Not run
+----------
+
+The replica table is the Python model at tt, not a transistor table, and the
+bench does not apply a comparator offset. The stock OpenROAD flow was not run
+on this RTL here; Yosys ``read_slang`` and ``synth`` read it without a
+warning.
