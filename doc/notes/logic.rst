@@ -213,8 +213,10 @@ The bench was run on three changed copies of the RTL, with the first gearbox
 and bench divider. A CRC polynomial of 0x2D gave 8633 failures. The mode taken
 straight from the crossing register on every word edge gave 7151, of which two
 were framed frames sent between PRBS7 and transparent. A load on the toggle
-alone, without the first load after the clear, gave 292. The planted fault
-``tests/faults/logic_crc_tap.patch`` gives 8618 failures on the present tree.
+alone, without the first load after the clear, gave 292. On the present tree
+the gearbox's upper half left out of the reset gave 32 unknown outputs and
+113 failures, and the planted fault ``tests/faults/logic_crc_tap.patch`` gives
+8618 failures.
 
 8. Not run
 ----------
