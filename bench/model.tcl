@@ -97,16 +97,13 @@ close $out
 # runs
 # ==================================================================
 
-# CPU seconds of a shell command's children, from the shell's own times
+# CPU seconds of a shell command's children, the last line of the shell's times
 proc child_cpu {text} {
-    set fields [lindex [split [string trim $text] \n] end]
-    if {[llength $fields] != 2} { fail "no CPU time in '$text'" }
-    set total 0.0
-    foreach field $fields {
-        if {![regexp {^(\d+)m([\d.]+)s$} $field -> minutes seconds]} { fail "unreadable CPU time '$field'" }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
+    set pattern {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$}
+    set found [lsearch -all -inline -regexp [split $text \n] $pattern]
+    if {[llength $found] < 2} { fail "no CPU time in '$text'" }
+    regexp $pattern [lindex $found end] -> user_minutes user system_minutes system
+    return [expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}]
 }
 
 proc shell {command} {

@@ -45,10 +45,6 @@ class Pulse:
             raise EyeError("pulse never rises above its baseline")
 
     @property
-    def peak_time(self):
-        return self.time[int(np.argmax(self.wave))]
-
-    @property
     def centre(self):
         """Middle of the span above half the peak, on the time grid."""
         peak = int(np.argmax(self.wave))
