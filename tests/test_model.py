@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_model.py  statistical eye, pattern eye and code table
 # ------------------------------------------------------------------
+import os
 import subprocess
 from pathlib import Path
 
@@ -238,3 +239,34 @@ def test_garbled_noise_fails(run_folder):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:5] + [lines[3]] + lines[6:]) + "\n")
     assert run_model(run_folder).returncode != 0
+
+
+# ==================================================================
+# model bench
+# ==================================================================
+
+def run_bench(folder, arguments=(), cells=""):
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.2 vcc=2.5\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    return subprocess.run(["tclsh", str(ROOT / "bench" / "model.tcl"), *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=300)
+
+
+def test_bench_fails_when_the_simulation_fails(tmp_path):
+    (tmp_path / "model.txt").write_text("eye_height_mv = 250\n")
+    result = run_bench(tmp_path)
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr
+    assert " = " not in result.stdout
+    assert not (tmp_path / "model.txt").exists()
+
+
+def test_bench_rejects_unknown_options(tmp_path):
+    result = run_bench(tmp_path, ["--corners", "tt"])
+    assert result.returncode == 2
+    assert "usage" in result.stderr

@@ -86,8 +86,8 @@ The noise run holds every device of the driver, the 250 Ω source resistors
 and the bias stand-in (a diode-connected unit tail). The far-end termination
 and the line's resistance are left out. A trial run of the far-end noise
 directly at tt, code 15, gave 0.823 mV, the same as the pad route, so they
-add nothing visible. Noise a transient cannot hold (trnoise cannot be
-seeded), so the noise enters only here.
+add nothing visible. The transient runs carry no noise, because trnoise
+cannot be seeded, so noise enters the eye only through this figure.
 
 3. Results
 ----------
