@@ -78,13 +78,13 @@ destroy all
 foreach code $codes
   alter vpk dc = $code
 
-  noise v(txp,txn) vip dec 20 1meg 30g
+  noise v(txp,txn) vip dec 10 1meg 30g
   setplot noise1
   wrdata noise_code_$code onoise_spectrum
   destroy all
 
   save v(rxp) v(rxn) v(txp) v(txn)
-  tran 1p 3000p 0 3p
+  tran 1p 2500p 0 3p
   let far = v(rxp) - v(rxn)
   let pad = v(txp) - v(txn)
   linearize far pad

@@ -12,13 +12,14 @@ pads, the 6 dB ladder and the far-end load of ``channel/pads.sp``. The
 driver's input is fed at the top CML level of ``mux2_halfrate`` through its
 250 Ω collector loads, with 25 ps edges. The calibration code is the one
 nearest 50 Ω from a DC sweep of a separate pull-up leg. For each peaking code
-0 to 15 the deck runs a ``.noise`` analysis of the pad voltage and a 3 ns
+0 to 15 the deck runs a ``.noise`` analysis of the pad voltage and a 2.5 ns
 transient of one 1 bit after a steady 0, with steps of at most 3 ps (within
 1 mV of a 2 ps run in the eye, at half its time).
 
 The 6 dB far end is taken from the transistor run through the SPICE ladder,
-which is what the lane sees. Beyond the 3 ns of the run, and for the whole
-2 dB channel, the far end is the pad pulse carried by the line's transfer
+which is what the lane sees. Beyond the 2.5 ns of the run, by which time the
+pad pulse has settled within 0.05 mV, and for the whole 2 dB channel, the far
+end is the pad pulse carried by the line's transfer
 from ``channel/rlgc.param``, in which :math:`Z_L` is the far-end 50 Ω and
 200 fF of one line. The transfer depends only on the line and its far-end
 load, so the driver's own output impedance does not enter it. The 2 dB case
