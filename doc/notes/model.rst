@@ -53,6 +53,9 @@ splitting it into two copies shifted by :math:`\pm c_k/2`, rounded to the
 nearest bin. Offsets are 1 ps apart over 1.5 UI, and the far-end record is
 8 ns long.
 
+The bench takes 70 s of CPU at tt, 124 s at ss and 100 s at ff, of which
+the model itself takes 17 to 25 s.
+
 The pattern eye repeats PRBS7 (x^7 + x^6 + 1) by the same superposition and
 takes the lowest sampled 1 less the highest sampled 0 at the best offset,
 with jitter and noise off. This is the figure that the lane compares with
@@ -76,7 +79,7 @@ rate.
      - stated, not simulated: the board's 5 GHz clock, the clock receiver
        and the half-rate mux, which sit ahead of the driver runs
    * - Voltage noise
-     - 0.68 to 0.88 mV RMS at the 6 dB far end, best code
+     - 0.68 to 0.89 mV RMS at the 6 dB far end, best code
      - ``.noise`` of the pad voltage, 1 MHz to 30 GHz, at each code and
        corner, carried to each far end by :math:`|T_{line}(f)|^2`
    * - Target BER
@@ -112,7 +115,7 @@ with the largest statistical eye height.
      - 15
      - 177.2 mV
      - 0.808 UI
-     - 198.8 mV
+     - 198.9 mV
    * - tt
      - 2 dB
      - 14
@@ -122,31 +125,33 @@ with the largest statistical eye height.
    * - ss
      - 6 dB
      - 15
-     - 167.2 mV
+     - 166.9 mV
      - 0.795 UI
-     - 186.2 mV
+     - 186.5 mV
    * - ss
      - 2 dB
      - 15
      - 203.8 mV
      - 0.807 UI
-     - 222.4 mV
+     - 222.5 mV
    * - ff
      - 6 dB
      - 15
-     - 165.3 mV
+     - 165.2 mV
      - 0.783 UI
-     - 190.0 mV
+     - 190.2 mV
    * - ff
      - 2 dB
      - 15
-     - 252.0 mV
+     - 252.1 mV
      - 0.844 UI
-     - 270.4 mV
+     - 270.3 mV
 
 The driver alone with a 50 Ω source and PRBS7 through the 6 dB ladder
 (``bench/blocks/driver_prbs.sp``) gave 197 mV at tt and 192 mV at ss at
-code 15, against 198.8 mV and 186.2 mV for the model's pattern eye. On the
+code 15, against 198.9 mV and 186.5 mV for the model's pattern eye. The
+lane's one transistor run, at ff, gave 183.3 mV against the model's
+190.2 mV. On the
 6 dB channel the best code is the highest at every corner, so the driver has
 no peaking to spare there. ``doc/bathtub.png`` holds the bathtub at ss,
 6 dB channel, best code, from the same model run.
