@@ -30,8 +30,8 @@ with the ``ck625`` level, and a flip-flop on the rising edge of ``ck1g25``
 retimes the bit. That flip-flop is clocked through four inverters, which
 move the sampling point about a quarter bit later.
 
-``cmos_to_cml`` is an lv NMOS pair with a 400 uA tail, cascoded by hv NMOS
-whose gates sit at 0.68 VCC, with 750 ohm loads to VCC.
+``cmos_to_cml`` is a 10 um lv NMOS pair on a tail of four units, cascoded by
+hv NMOS whose gates sit at 0.68 VCC, with 810 ohm loads to VCC.
 
 2. Timing
 ---------
@@ -112,35 +112,38 @@ ss      462 ps     519 ps     368 ps     0.27 mA
 ff      273 ps     268 ps     189 ps     0.32 mA
 ======  =========  =========  =========  ===========
 
-The 4:1 figures in the following table come from ``mux4_cmos_tb``. Eight
-known words go from four kit flip-flops, clocked by ``ck312`` through eight
-``sg13g2_buf_4``, through the cell and ``cmos_to_cml``. The capture margin
-runs from the launched ``d0`` to the falling ``ck312``, and the retiming
-margins are taken at the retiming flip-flop. The tt capture margin and all
-ff figures come from earlier runs of the same cell, in which the deck still
-counted rising ``d0`` edges from the start and loaded ``cmos_to_cml`` with an
-HBT pair.
+The 4:1 figures in the following table come from ``mux4_cmos_tb`` (run
+``corners/partA_70a2b66`` at commit 70a2b66). Eight known words go from four
+kit flip-flops, clocked by ``ck312`` through eight ``sg13g2_buf_4``, through
+the cell and ``cmos_to_cml``. The capture margin runs from the launched
+``d0`` to the falling ``ck312``, and the retiming margins are taken at the
+retiming flip-flop.
 
 ======  ==========  ==========  =======  ======  ============  ==========
 Corner  Bit errors  Clock tree  Capture  Setup   Hold          ck to CML
 ======  ==========  ==========  =======  ======  ============  ==========
-tt      0 of 32     631 ps      735 ps   477 ps  258 ps        421 ps
-ss      0 of 32     888 ps      383 ps   351 ps  360 ps        593 ps
-ff      0 of 32     465 ps      967 ps   566 ps  190 ps        310 ps
+tt      0 of 32     631 ps      735 ps   477 ps  258 ps        430 ps
+ss      0 of 32     888 ps      383 ps   352 ps  360 ps        604 ps
+ff      0 of 32     465 ps      967 ps   566 ps  190 ps        318 ps
 ======  ==========  ==========  =======  ======  ============  ==========
 
-The converter figures in the following table come from ``cmos_to_cml_tb``,
-driven by kit inverters at 1.25 Gb/s. A second copy with its tail off shows
-the unbiased case, and the stress columns give the largest voltage across
-any lv terminal pair.
+The converter figures in the following table come from ``cmos_to_cml_tb``
+(run ``corners/partA_70a2b66`` at commit 70a2b66). Kit inverters drive it at
+1.25 Gb/s, and it feeds the ``a`` input of one ``ser2`` whose ``b`` input has a
+second converter. The swing is taken at the end of a three-bit run, and the
+delays run from the ``d``/``db`` crossing to the ``qp``/``qn`` crossing. The
+latch margin is the smallest output of the first ``ser2`` latch at the end of
+its hold phase, signed by the bit sent, over 11 bits sampled at their middle.
+A second copy with its tail off shows the unbiased case, and the stress
+columns give the largest voltage across any lv terminal pair.
 
-======  =====  ============  ===========  ===============  =================
-Corner  Swing  Delay         VCC current  Stress, biased   Stress, unbiased
-======  =====  ============  ===========  ===============  =================
-tt      291 mV 30 ps, 19 ps  0.42 mA      0.90 V           0.95 V
-ss      270 mV 39 ps, 14 ps  0.36 mA      0.80 V           0.84 V
-ff      286 mV 25 ps, 21 ps  0.45 mA      1.02 V           1.08 V
-======  =====  ============  ===========  ===============  =================
+======  ======  =========  ====================  ===========  ============  ==============  ================
+Corner  Swing   Tail V_DS  Delay, rise and fall  VCC current  Latch margin  Stress, biased  Stress, unbiased
+======  ======  =========  ====================  ===========  ============  ==============  ================
+tt      296 mV  0.41 V     75 ps, 46 ps          0.42 mA      299 mV        0.91 V          0.98 V
+ss      289 mV  0.29 V     100 ps, 50 ps         0.36 mA      327 mV        0.82 V          0.86 V
+ff      277 mV  0.53 V     56 ps, 42 ps          0.46 mA      271 mV        1.03 V          1.11 V
+======  ======  =========  ====================  ===========  ============  ==============  ================
 
 4. Design notes
 ---------------
@@ -180,7 +183,39 @@ the ``ck1g25`` edge that started its slot, which left 225 ps of setup and
 little hope at ss. The ``d0``/``d1`` latches and the four-inverter delay of the
 retiming clock were added for that reason.
 
-4.5 Simulator workarounds
+4.5 Converter tail headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At VDD = 1.14 V the input pair of ``cmos_to_cml`` sits one V_GS, with body
+effect, below the gate, which left the tail 0.26 V of V_DS at ss. There the
+unit gives about 80 uA instead of 100, and the swing fell to 254 mV at ss and
+210 mV with ss MOS and bcs resistors. The pair was widened from 6 um to 10 um,
+which gains 30 to 60 mV of V_DS. A wider pair gains little more, because
+most of its V_GS is threshold. The loads were raised from 750 to 810 ohm for
+300 mV at the 373 uA that the tail carries at tt. The converter before and
+after the change is compared in the following table (``cmos_to_cml_tb``,
+runs ``corners/c2c_old2`` and ``corners/c2c_new2``, converter from commits
+81e435b and 827534f, ``ser2`` from its working copy without reset paths).
+The crossed corners are described in the crossed-corner notes, section 1.
+
+===========  ===============  ================  ==============  ==============
+Corner       Tail V_DS, 6 um  Tail V_DS, 10 um  Swing, 750 ohm  Swing, 810 ohm
+===========  ===============  ================  ==============  ==============
+tt           0.36 V           0.41 V            267 mV          296 mV
+ss           0.26 V           0.29 V            254 mV          289 mV
+ff           0.47 V           0.53 V            253 mV          277 mV
+ss_cold      0.26 V           0.30 V            275 mV          310 mV
+ff_hot_low   0.35 V           0.39 V            237 mV          264 mV
+ss_bcs_hot   0.26 V           0.29 V            210 mV          239 mV
+ff_wcs_cold  0.36 V           0.41 V            296 mV          327 mV
+===========  ===============  ================  ==============  ==============
+
+The first ``ser2`` latch resolved every bit to between 271 and 329 mV at
+every corner in both versions. The wider pair loads the ``mux4_cmos`` output
+more, and ck to CML in ``mux4_cmos_tb`` is now 430 ps at tt and 604 ps at
+ss, against 421 and 593 ps in earlier runs.
+
+4.6 Simulator workarounds
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss, ``cmos_divider_tb`` stopped at 15.6 ns with a time step too small
@@ -194,6 +229,12 @@ off and with an HBT stand-in of the ``ser2`` input removed. The whole ``ser2``
 left the deck without an operating point, even with its latch outputs set by
 ``.nodeset``. The deck now keeps the piecewise-linear clock and loads
 ``cmos_to_cml`` with 5 fF per line for the ``ser2`` input.
+
+``cmos_to_cml_tb`` holds a whole ``ser2`` with its held latches set by
+``.nodeset``. With ``ser2`` as committed at 70a2b66, which still has reset
+paths, it found no operating point at ff_hot_low and ss_bcs_hot, with a time
+step too small at a clock follower of ``ser2``. The working copy without
+reset paths converges at every corner.
 
 With the divider and the 4:1 cells behind ``cml_divider``, ``cml_to_cmos_tb``
 found no operating point either, so their clock pins stand there as
