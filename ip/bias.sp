@@ -68,9 +68,16 @@ xrb10 b10  tap    vss  rppd w=1u l=3u
 xrb11 tap  vrefhi vss  rppd w=1u l=3u
 
 * start-up
-xmsp  st   vss  vcc  vcc  sg13_hv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmsd  st   vbg  vss  vss  sg13_hv_nmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsk  gm   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* st stays high until vbg is up. Through stb it pulls p towards vcc and it
+* draws c2 down, so the core nodes follow a 100 ns supply ramp and no core
+* HBT sees the whole of vcc while it is still off.
+xrsu  vcc  st   vss  rppd w=0.5u l=760u          $ 400 kohm, 6 uA while running
+xmsd  st   vbg  vss  vss  sg13_hv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrsb  vcc  stb  vss  rppd w=0.5u l=190u          $ 100 kohm
+xmsi  stb  st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsp  p    stb  vcc  vcc  sg13_hv_pmos w=4u   l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrsk  c2   sk   vss  rppd w=0.5u l=95u           $ 50 kohm
+xmsk  sk   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------
 * level shift
@@ -167,6 +174,8 @@ xmpc  nc   nc   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u
 xmpd  nd   nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 m=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xry   y    vss  vss  rppd w=0.5u l=380u          $ 200 kohm, low while the bias is dead
+* A dead bandgap leaves both conditions true, so st holds y low as well.
+xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * xqe is diode connected, since its collector has no load to hold it.
 xqe   lp   lp   ee   vss  npn13G2 Nx=1
