@@ -132,7 +132,10 @@ if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|
 set model [file join $root model rovex peaking.py]
 lassign [shell "python3 '$model' --folder '$folder' > '[file join $folder model.log]'"] status output
 set cpu [expr {$cpu + [child_cpu $output]}]
-if {$status} { fail "the model failed: [string trim [join [lrange [split $output \n] 0 end-2] \n]]" }
+if {$status} {
+    set message [lsearch -all -inline -not -regexp [split $output \n] {^\d+m[\d.]+s |^child process exited}]
+    fail "the model failed: [string trim [join $message \n]]"
+}
 
 # ==================================================================
 # figures
