@@ -65,7 +65,7 @@ The ports of the leaf blocks are in the following table.
 Block            Ports                                                           Owner file
 ===============  ==============================================================  =================
 clock_receiver   inp inn ckp ckn vcc vss vbn                                     ip/clock_receiver.sp
-cml_latch        dp dn ckp ckn rst qp qn vcc vss vbn                             ip/cml_latch.sp
+cml_latch        dp dn ckp ckn qp qn vcc vss vbn                                 ip/cml_latch.sp
 cml_divider      ckp ckn rstp rstn qp qn vcc vss vbn                             ip/cml_divider.sp
 cml_to_cmos      ckp ckn ck ckb vcc vdd vss vbn                                  ip/cml_to_cmos.sp
 cmos_divider     ck rst ck625 ck312 ck156 vdd vss                                ip/cmos_divider.sp
@@ -81,9 +81,11 @@ bias             en leg vbn bias_ok vcc vdd vss                                 
 level_shifter    in out outb vdd vcc vss                                         ip/level_shifter.sp
 ===============  ==============================================================  =================
 
-``cml_latch`` is used only inside the other CML blocks. Its clock pair and
-its single-ended reset sit one V_BE below the top level, and its parameter
-``units`` sets the tail.
+``cml_latch`` is used only inside ``ser2`` and ``mux2_halfrate``. Its clock
+pair sits one V_BE below the top level, and its parameter ``units`` sets the
+tail. It has no reset. The divider's latches need one, so ``cml_divider``
+holds its own latch with a reset input (``divider_latch``) as a subcircuit
+inside its file.
 
 The ``pullup`` subcircuit takes a parameter ``scale`` (default 1) that
 multiplies every resistance of the leg and divides every switch width, so

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
-* cml_latch.sp  HBT CML D latch with reset
+* cml_latch.sp  HBT CML D latch
 * ------------------------------------------------------------------
-.subckt cml_latch dp dn ckp ckn rst qp qn vcc vss vbn units=8
+.subckt cml_latch dp dn ckp ckn qp qn vcc vss vbn units=8
 .param rload = {3000/units}
 .param lload = {max((rload-70)/257, 0.8)*1u}
 
@@ -19,21 +19,15 @@ xq2  qp  dn   et  vss  npn13G2 Nx=1
 xq3  qn  qp   eh  vss  npn13G2 Nx=1
 xq4  qp  qn   eh  vss  npn13G2 Nx=1
 
-* clock pair and reset
-* The reset device takes the whole tail and pulls qp low. Its base must sit
-* 0.15 V above the clock high level to win, and 0.3 V below it to let go.
+* clock pair
 xq5  et  ckp  tail vss  npn13G2 Nx=1
 xq6  eh  ckn  tail vss  npn13G2 Nx=1
-xq7  er  rst  tail vss  npn13G2 Nx=1
 cwt  tail vss 4f
 
-* reset cascode
-xq8  qp  vcc  er   vss  npn13G2 Nx=1
-
 * bleeds
-* About 1 uA each holds the emitter nodes of the off pairs down. Left
-* floating they rise until the clock and reset devices see V_CE above 1.6 V.
-xm2  er  vbn  vss  vss  sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+* About 1 uA each holds the emitter node of the off pair one V_BE under its
+* bases. Left on off junctions alone, it floats and the clock device can see
+* V_CE above 1.6 V.
 xm3  et  vbn  vss  vss  sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xm4  eh  vbn  vss  vss  sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 

@@ -14,13 +14,13 @@ cwc1  cbp  vss  12f
 cwc2  cbn  vss  12f
 
 * a retiming, master and slave
-xla1  ap   an   cbn  cbp  vss  a1p  a1n  vcc vss vbn  cml_latch units=4   $ 0.4 mA, 750 ohm loads settle in a 100 ps phase
-xla2  a1p  a1n  cbp  cbn  vss  arp  arn  vcc vss vbn  cml_latch units=4
+xla1  ap   an   cbn  cbp  a1p  a1n  vcc vss vbn  cml_latch units=4   $ 0.4 mA, 750 ohm loads settle in a 100 ps phase
+xla2  a1p  a1n  cbp  cbn  arp  arn  vcc vss vbn  cml_latch units=4
 
 * b retiming, master, slave and master
-xlb1  bp   bn   cbn  cbp  vss  b1p  b1n  vcc vss vbn  cml_latch units=4
-xlb2  b1p  b1n  cbp  cbn  vss  b2p  b2n  vcc vss vbn  cml_latch units=4
-xlb3  b2p  b2n  cbn  cbp  vss  brp  brn  vcc vss vbn  cml_latch units=4
+xlb1  bp   bn   cbn  cbp  b1p  b1n  vcc vss vbn  cml_latch units=4
+xlb2  b1p  b1n  cbp  cbn  b2p  b2n  vcc vss vbn  cml_latch units=4
+xlb3  b2p  b2n  cbn  cbp  brp  brn  vcc vss vbn  cml_latch units=4
 
 * select, a while the clock is low
 xrs1  vcc  qp   vss  rppd w=2u l=1.67u               $ 250 ohm, 0.3 V swing at 1.2 mA
@@ -33,6 +33,12 @@ xqs5  esa  cbn  ts   vss  npn13G2 Nx=2
 xqs6  esb  cbp  ts   vss  npn13G2 Nx=2
 xms   ts   vbn  vss vss  sg13_hv_nmos w=10u l=1u ng=2 m=12   $ 1.2 mA for 10 Gb/s into the predriver
 +     ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
+* select emitter bleeds, about 1 uA each
+xmba  esa  vbn  vss vss  sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xmbb  esb  vbn  vss vss  sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+
+* wire loads
 cwq1  qp   vss  10f
 cwq2  qn   vss  10f
 .ends mux2_halfrate

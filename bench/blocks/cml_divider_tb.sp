@@ -90,6 +90,13 @@ meas tran swing2 pp out2 from=15.5n to=17n
 meas tran swing1 pp out1 from=15.5n to=17n
 meas tran period1 trig out1 val=0 rise=1 td=15n targ out1 val=0 rise=2 td=15n
 meas tran idiv avg i(vdiv) from=15.5n to=17n
+* reset device V_CE, highest after the first release
+let vce2 = v(xdiv1.xlm.er)-v(xdiv1.xlm.tail)
+let vce1 = v(xdiv2.xlm.er)-v(xdiv2.xlm.tail)
+let vces = v(xdiv1.xls2.er)-v(xdiv1.xls2.tail)
+meas tran vce_reset2 max vce2 from=2.1n to=17n
+meas tran vce_reset1 max vce1 from=2.1n to=17n
+meas tran vce_sampler max vces from=2.1n to=17n
 print delay2a delay2b delay2c spread2
 print delay1a delay1b delay1c spread1
 .endc

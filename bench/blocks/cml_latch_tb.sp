@@ -16,19 +16,17 @@ xmb   vbn  vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=2
 vref  dref 0    0.5
 xmref dref vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 
-* clock, data and reset, 50 ohm
-* Track with d high until 1 ns, hold while d falls, reset against clock and
-* data from 2 ns, then both clock phases at their crossing from 3 ns.
+* clock and data, 50 ohm
+* Track with d high until 1 ns, hold while d falls, track the low d from
+* 2 ns, then both clock phases at their crossing from 3 ns.
 vckp  sckp vcc  pwl(0 0 1n 0 1.03n -0.3 2n -0.3 2.03n 0 3n 0 3.03n -0.15)
 vckn  sckn vcc  pwl(0 -0.3 1n -0.3 1.03n 0 2n 0 2.03n -0.3 3n -0.3 3.03n -0.15)
 vdp   sdp  vcc  pwl(0 0 1.2n 0 1.23n -0.3 2n -0.3 2.03n 0)
 vdn   sdn  vcc  pwl(0 -0.3 1.2n -0.3 1.23n 0 2n 0 2.03n -0.3)
-vrs   srs  vcc  pwl(0 -0.6 2n -0.6 2.03n 0 3n 0 3.03n -0.6)
 rckp  sckp ckp  50
 rckn  sckn ckn  50
 rdp   sdp  dp   50
 rdn   sdn  dn   50
-rrs   srs  rh   3k
 
 * clock buffer drawn as in the divider
 xqc1  vcc  ckp  cfp  0  npn13G2 Nx=1
@@ -38,13 +36,9 @@ xrs2  cfn  cbn  0  rppd w=1u l=1.19u
 xmc1  cbp  vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 m=4 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xmc2  cbn  vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 m=4 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 
-* reset follower drawn as in the divider
-xqr   vcc  rh   rst  0  npn13G2 Nx=1
-xmr   rst  vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 m=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
-
 * latch, loaded by a latch of its own size
-xdut  dp   dn   cbp  cbn  rst  qp   qn   vccl 0 vbn  cml_latch units=6
-xload qp   qn   cbn  cbp  0    lp   ln   vcc  0 vbn  cml_latch units=6
+xdut  dp   dn   cbp  cbn  qp   qn   vccl 0 vbn  cml_latch units=6
+xload qp   qn   cbn  cbp  lp   ln   vcc  0 vbn  cml_latch units=6
 
 * ------------------------------------------------------------------
 * measurements
@@ -67,19 +61,17 @@ repeat 2
   let ratio = -i(vlat)/(6*unit)
   let vds = v(xdut.tail)
   let swing = v(qp)-v(qn)
-  let margin = v(rst)-v(cbp)
 
-  * tracking, holding after d fell, reset, released at the clock crossing
+  * tracking, holding after d fell, tracking again, clock at its crossing
   meas tran track_ratio  find ratio  at=0.9n
   meas tran track_vds    find vds    at=0.9n
   meas tran track_swing  find swing  at=0.9n
   meas tran hold_ratio   find ratio  at=1.9n
   meas tran hold_vds     find vds    at=1.9n
   meas tran hold_swing   find swing  at=1.9n
-  meas tran reset_vds    find vds    at=2.9n
-  meas tran reset_swing  find swing  at=2.9n
-  meas tran reset_margin find margin at=2.9n
-  meas tran idle_margin  find margin at=3.9n
+  meas tran low_vds      find vds    at=2.9n
+  meas tran low_swing    find swing  at=2.9n
+  meas tran cross_vds    find vds    at=3.9n
   let pass = pass + 1
 end
 .endc

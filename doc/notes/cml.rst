@@ -4,13 +4,15 @@ CML latch, divider and serializer notes
 1. Design
 ---------
 
-Every block is built from one series-gated npn13G2 latch, ``cml_latch``. Its
-track and hold pairs take top-level CML, and its clock pair sits one V_BE
-lower, so each block that uses the latch shifts its own clock with emitter
-followers. A third device beside the clock pair, ``xq7``, takes the whole
-tail when its base ``rst`` rises 0.15 V above the clock high level and pulls
-``qp`` low through a cascode. The tail is the unit hv NMOS with ``m=units``,
-and the loads are rppd sized for 0.3 V of swing at ``units`` x 100 uA.
+Every block is built from one series-gated npn13G2 latch. Its track and
+hold pairs take top-level CML, and its clock pair sits one V_BE lower, so
+each block that uses the latch shifts its own clock with emitter followers.
+The tail is the unit hv NMOS with ``m=units``, and the loads are rppd sized
+for 0.3 V of swing at ``units`` x 100 uA. ``ser2`` and ``mux2_halfrate`` use
+``cml_latch``, which has no reset. ``cml_divider`` holds its own copy,
+``divider_latch``, with a third device beside the clock pair, ``xq7``, that
+takes the whole tail when its base ``rst`` rises 0.15 V above the clock high
+level and pulls ``qp`` low through an hv NMOS cascode whose gate is on VCC.
 
 ``cml_divider`` is a master and slave pair of latches at 0.6 mA. Its
 followers drop the clock 0.15 V further through 375 ohm, so the reset device
@@ -27,8 +29,8 @@ by the same amount.
 ``b`` through a master, slave and master, then select ``a`` while ``ckp`` is
 low and ``b`` while it is high. Both inputs are captured on the rising edge of
 ``ckp``. Bit ``a`` leaves half a clock period after that edge and ``b`` one
-full period after it, so ``a`` is sent first. The latch resets of both blocks
-are tied to ``vss``.
+full period after it, so ``a`` is sent first. The emitter nodes of the two
+select pairs have 1 uA bleeds, as the latches have.
 
 2. Ports and levels
 -------------------
@@ -39,13 +41,15 @@ from the block interface contract.
 ==============  =========================================  ===========================================
 Block           Ports                                      Levels and parameters
 ==============  =========================================  ===========================================
-cml_latch       dp dn ckp ckn rst qp qn vcc vss vbn        ``dp dn qp qn`` top level. ``ckp ckn`` one
-                                                           V_BE below top level (``ser2``, mux), or
-                                                           V_BE + 0.15 V below (divider). ``rst`` is
+cml_latch       dp dn ckp ckn qp qn vcc vss vbn            ``dp dn qp qn`` top level. ``ckp ckn`` one
+                                                           V_BE below top level, or V_BE + 0.15 V
+                                                           below under the divider's clock
+                                                           buffer. ``units`` = tail in unit tails
+                                                           (default 8).
+divider_latch   dp dn ckp ckn rst qp qn vcc vss vbn        inside ``cml_divider``. ``rst`` is
                                                            single-ended at the clock level, active
                                                            0.15 V above clock high, idle at least
-                                                           0.3 V below it. ``units`` = tail in unit
-                                                           tails (default 8).
+                                                           0.3 V below it. ``units`` default 6.
 cml_divider     ckp ckn rstp rstn qp qn vcc vss vbn        all top level, ``rstp`` high is reset,
                                                            ``qp`` is held low in reset
 ser2            ap an bp bn ckp ckn qp qn vcc vss vbn      all top level, ``units`` = 2 for 8:4 and 3
@@ -53,8 +57,8 @@ ser2            ap an bp bn ckp ckn qp qn vcc vss vbn      all top level, ``unit
 mux2_halfrate   ap an bp bn ckp ckn qp qn vcc vss vbn      all top level
 ==============  =========================================  ===========================================
 
-The latch has one reset input instead of ``rstp rstn``, because the reset
-device is single-ended and a complement would have nothing to drive.
+The divider latch has one reset input instead of ``rstp rstn``, because the
+reset device is single-ended and a complement would have nothing to drive.
 
 The currents in units of the ``vbn`` unit tail (100 uA) are in the following
 table.
