@@ -132,10 +132,15 @@ that is not kept). A 3.8 pF cmim holds ``vbn``. A 50 uA, 200 ns kick into
 the kick ends without ringing (schematic, ``bias_kick``, tt, ss and ff).
 
 ``en`` low pulls ``vbn`` and the pass gate to 0 V and cuts the second stage
-at its source. The bandgap runs whenever VCC is up. ``bias_ok`` is ``en`` and
-two conditions: the leg drop is past 11/12 of its target, and the core mirror
-output is more than 11/24 V under VCC. The second holds ``bias_ok`` low until
-the bandgap has headroom.
+at its source. The bandgap runs whenever VCC is up. A start-up node ``st``
+is pulled up by 400 kohm and held low by an NMOS on ``vbg``, so it is high
+only while the bandgap is dead. While it is high, a PMOS pulls the core
+mirror output (``p``) towards VCC and a 50 kohm path draws the mirror input
+(``c2``) down. Once the bandgap runs, the pull-up carries 6 uA. ``bias_ok`` is
+``en`` and two conditions: the leg drop is past 11/12 of its target, and the
+core mirror output is more than 11/24 V under VCC. The second holds
+``bias_ok`` low until the bandgap has headroom. A dead bandgap meets both
+conditions, so ``st`` holds the first one false as well.
 
 The results with 160 unit tails on ``vbn`` (two of 80 units) at the code
 that calibrates the leg are in the following table (schematic, ``bias_tail``).
@@ -149,7 +154,7 @@ tail at V_DS 0.6 V              8.02 mA      8.04 mA      8.07 mA
 tail at V_DS 0.76 V             8.14 mA      8.19 mA      8.19 mA
 tail at V_DS 1.0 V              8.27 mA      8.33 mA      8.32 mA
 vbn                             1.062 V      1.127 V      1.003 V
-VCC current with the copy       0.71 mA      0.71 mA      0.72 mA
+VCC current with the copy       0.71 mA      0.71 mA      0.73 mA
 bias_ok rises at VCC            2.25 V       2.15 V       2.30 V
 tail within 1 % after ramp      10.04 us     10.25 us     10.02 us
 bias_ok after en rises          0.24 us      0.34 us      0.16 us
@@ -158,7 +163,22 @@ vbn with en low                 0 V          0 V          0 V
 ==============================  ===========  ===========  ===========
 
 VCC ramps from 0 to its corner value in 10 us. No HBT warning was printed in
-these runs.
+these runs. The tail at V_DS 0.6 V read 8.015, 8.039 and 8.069 mA after the
+start-up change of section 5, against 8.02, 8.04 and 8.07 mA before it.
+``bias_kick`` gave 21.9, 24.1 and 19.0 mV and was back within 1 mV 108, 283
+and 71 ns after the kick.
+
+The tail at V_DS 0.6 V at the crossed corners, all at 2.375 V, is in the
+following table (schematic, ``bias_tail``). No HBT warning was printed.
+
+=============  ==========================================  =====  ==========  =======
+Corner         MOS, passives and HBTs, temperature         Code   Tail        Error
+=============  ==========================================  =====  ==========  =======
+ss_cold        ss, wcs, wcs, -20 C                         23     8.028 mA    +0.4 %
+ff_hot_low     ff, bcs, bcs, 105 C                         6      7.983 mA    -0.2 %
+ff_wcs_cold    ff, wcs, wcs, -20 C                         22     8.205 mA    +2.6 %
+ss_bcs_hot     ss, bcs, bcs, 105 C                         7      7.886 mA    -1.4 %
+=============  ==========================================  =====  ==========  =======
 
 The tail holds 8 mA within 3 % from V_DS 0.46 to 0.83 V at every corner
 (0.43 to 0.93 V at tt), which covers the output-stage tail at the three
@@ -168,7 +188,68 @@ spread comes from the output conductance of the unit tail itself, about 7 %
 from 0.4 to 1.0 V at tt and 9 % at ss, so no choice of reference V_DS can
 bring both ends within 3 %. A cascode or a longer unit would.
 
-5. Output resistance
+5. Start-up
+-----------
+
+``bench/blocks/bias_startup.sp`` holds the bias, its leg copy and the real
+output stage on ``vbn``, its pads on two pull-up legs and its inputs at VCC
+less 0.95 V through 50 ohm. VCC and VDD rise from 0 in 10 us and again in
+100 ns, with ``en`` rising with VDD. The deck runs at 2.625 V and -20 C at
+every corner, since its control block overrides the corner's supplies and
+temperature. It counts every time point at which an HBT of the bias or the
+output stage is past vce_max or vbe_max (1.6 V), which is the number of SOA
+warnings that ngspice prints with its warning limit lifted. The figures are
+in the following table (schematic, ``bias_startup``, code found at 2.625 V
+and -20 C, about 45 CPU s a corner).
+
+===================================  ==========  ==========  ==========
+Figure                               tt          ss          ff
+===================================  ==========  ==========  ==========
+code                                 13          23          5
+SOA warnings, 10 us ramp             0           0           0
+SOA warnings, 100 ns ramp            0           0           0
+V_CE xqbl1, 10 us / 100 ns           1.06/1.23   0.87/1.06   1.22/1.31 V
+V_CE xqf, 10 us / 100 ns             1.22/1.13   0.99/0.92   1.40/1.41 V
+V_CE xqb, 10 us / 100 ns             1.01/1.05   0.67/0.84   1.17/1.30 V
+highest V_CE, 10 us / 100 ns         1.40/1.43   1.37/1.52   1.55/1.55 V
+bias_ok rises, 10 us ramp            8.57 us     8.17 us     8.77 us
+VCC when bias_ok rises, 10 us ramp   2.25 V      2.14 V      2.30 V
+bias_ok rises, 100 ns ramp           164 ns      200 ns      124 ns
+rises of bias_ok in each run         1           1           1
+tail at the end                      8.09 mA     8.08 mA     8.19 mA
+===================================  ==========  ==========  ==========
+
+The highest V_CE at ff (1.55 V) is ``xq2`` of the core at its operating
+point, not a start-up peak.
+
+6. Operating point
+------------------
+
+``bench/blocks/bias_op.sp`` holds the bias, its copy at code 14 and the output
+stage with its pads, and runs ``.op`` enabled and disabled. Enabled, ngspice
+finds the operating point by dynamic gmin stepping at tt, ss and ff in 0.3 to
+1.4 s. Disabled, it does the same at ss and ff, and at tt the dynamic stepping
+fails and the true gmin stepping finds it (0.75 s). No run needs the
+transient operating point.
+
+Direct Newton from zero fails at every corner on its first step. ngspice starts every HBT junction at its
+critical voltage, about 18 mA, and the input pair of the leg regulator and
+the first pair of the settled detector put that current into PMOS mirror
+nodes that have no other DC path. The first solution is then kilovolts away
+and the HBT temperature turns it into NaN. The bandgap core with its
+followers alone converges directly. Shunts of 1 Mohm on every node did not
+help, and a resistive path low enough to hold those nodes would take the
+gain out of both stages, so the pairs keep their mirror loads.
+
+With every node set to its own operating point (``.nodeset``), as the lane
+does, Newton converges directly at tt (0.13 s) and ff (0.09 s). At ss
+(105 C) it does not, and the transient operating point takes over. With the
+same nodesets on the ss models it converges directly at 80 C and fails at
+95 C. Self-heating off in every HBT and 20 kohm in the collectors of the
+followers on VCC changed nothing, which fits the effect above about 90 C
+that the lane found on every emitter follower with its collector on VCC.
+
+7. Output resistance
 --------------------
 
 ``bench/rout.sp`` holds one pad as the pull-up leg, the output stage at its
@@ -186,7 +267,7 @@ ss      26     50.30
 ff      5      49.95
 ======  =====  ===========
 
-6. Design notes
+8. Design notes
 ---------------
 
 A copy built by narrowing the switches read 0.6 % low at code 31. Fingers
@@ -243,7 +324,33 @@ At ss the transient stopped with a time step too small at the ``en`` edges
 with the default step. A 1 ns maximum step runs through, with the same
 results elsewhere.
 
-7. Interface
+With a 100 ns supply ramp at 2.625 V and -20 C the first start-up let the
+regulator run ahead of a dead bandgap. The start-up PMOS (0.3/20 um) only
+conducted once VCC passed about 1.8 V, and its pull-down on the mirror gate
+fought the follower that drives that gate, so the core stayed off until
+about 200 ns. Meanwhile ``xq2``, ``xq3``, ``xqfp``, the sinks and the
+mirror bleeds sat with their collectors near VCC and their emitters at 0 V
+(1462 SOA warnings on 8 devices, up to 2.62 V, at ff), and ``bias_ok`` rose
+at 68 ns with VCC at 1.79 V and fell again, because a dead bandgap leaves
+both of its conditions true. The 10 us ramp was clean. The start-up now
+pulls ``p`` up and draws ``c2`` down while ``st`` is high, ``st`` comes from
+a resistor so that it follows VCC from 0 V, and ``st`` holds ``bias_ok``
+low. Moving the pull-down to ``c2`` alone left 114 warnings on 7 devices,
+and a resistor on ``st`` without the pull-up on ``p`` left 18 on 3. Without
+the 50 kohm path on ``c2``, ``c2`` was coupled up to VCC as ``p`` rose and
+``xq2`` reached 1.63 V at tt and 1.70 V at ss. Every corner is now clean at
+both ramps (section 5).
+
+The first runs of the start-up deck read a tail of 6.3 to 7.7 mA because
+``reset`` before each ramp put the code back to 0. The deck now sets the
+code after each ``reset``.
+
+With the supplies rising in 300 ps, the start of the lane run, the bias
+still exceeds vce_max (143 warnings on 11 devices, up to 2.59 V, at ff) and
+``bias_ok`` rises three times, because nothing in the core can follow such a
+step. No supply of the specification rises that fast.
+
+9. Interface
 ------------
 
 The ports as built follow the block interface contract and are in the
@@ -268,10 +375,11 @@ contract, to center the output-stage tail. A unit at 0.5 V carries 1.5 to 2 %
 less. ``bias_ok`` leads the tail's 1 % settling after ``en`` by up to 0.22 us
 (ss), which the sequencer's 16 cycles of ``clk_cfg`` cover.
 
-8. Not run
-----------
+10. Not run
+-----------
 
-The crossed corners (slow and cold, fast and hot at low supply) were not run.
+The crossed corners were run on ``bias_tail`` only. The start-up deck was run
+at 2.625 V and -20 C only, so a ramp at 2.375 V or at 105 C was not run.
 No mismatch sample was run, so the copy against the leg and the 12/25 ratio
 are covered only by the unit stripe matching. The rout deck has no predriver,
 takes its code as a parameter rather than from the sequencer on the replica,
