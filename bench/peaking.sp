@@ -17,9 +17,17 @@ peaking  driver gain at 5 GHz over DC, minimum and maximum peaking code
 vcc    vcc   0  {vcc}
 vdd    vdd   0  {vdd}
 
-* Ideal 100 uA into a unit tail stands for the bias block.
-ibias  vcc   vbn  100u
-xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+* bias stand-in
+* vbn comes through 50 ohm from a source, as from the bias block's follower,
+* set in the control section to the gate voltage that gives one unit 100 uA at
+* V_DS = 0.6 V. A current into a diode-connected unit leaves vbn without
+* conductance from a zero start, which sent the operating point to the
+* transient fallback at ff.
+vbnset vbnset 0  1.05
+rbnout vbnset vbn  50
+vgref  gref   0  1.05
+vdsref dref   0  0.6
+xmref  dref   gref  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * ==================================================================
 * codes
@@ -69,6 +77,15 @@ rlinen padn  vcc   50
 * analysis
 * ==================================================================
 .control
+* unit gate for 100 uA at V_DS = 0.6 V
+dc vgref 0.85 1.35 0.01
+meas dc vgate when i(vdsref)=-100u
+if vgate lt 0.5
+  echo "Error: no unit gate voltage for 100 uA"
+  quit 1
+end
+alter vbnset dc = $&vgate
+
 * calibration code nearest 50 ohm
 dc vsweep 0 31 1
 let miss = abs(0.2/i(vcalpad) - 50)

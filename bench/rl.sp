@@ -17,9 +17,17 @@ rl  differential return loss at the pads, 10 MHz to 5 GHz
 vcc    vcc   0  {vcc}
 vdd    vdd   0  {vdd}
 
-* Ideal 100 uA into a unit tail stands for the bias block.
-ibias  vcc   vbn  100u
-xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+* bias stand-in
+* vbn comes through 50 ohm from a source, as from the bias block's follower,
+* set in the control section to the gate voltage that gives one unit 100 uA at
+* V_DS = 0.6 V. A current into a diode-connected unit leaves vbn without
+* conductance from a zero start, which sent the operating point to the
+* transient fallback at ff.
+vbnset vbnset 0  1.05
+rbnout vbnset vbn  50
+vgref  gref   0  1.05
+vdsref dref   0  0.6
+xmref  dref   gref  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * ==================================================================
 * codes
@@ -50,9 +58,12 @@ vcalpad calpad 0  {vcc-0.2}
 * ==================================================================
 * driver and pad load
 * ==================================================================
-* inputs held at one data state, as between transitions
-vip    ip    0  {vcc-0.15}
-vin    in    0  {vcc-0.45}
+* inputs held at one data state, as between transitions, through the
+* 50 ohm of mux2_halfrate
+vip    sp    0  {vcc-0.15}
+vin    sn    0  {vcc-0.45}
+rsp    sp    ip  50
+rsn    sn    in  50
 
 xdrv   ip in padp padn leg  pk0 pk1 pk2 pk3  cal0 cal1 cal2 cal3 cal4
 +      vcc vdd 0 vbn  driver
@@ -68,6 +79,15 @@ iprobn 0     padn  dc 0 ac -1
 * analysis
 * ==================================================================
 .control
+* unit gate for 100 uA at V_DS = 0.6 V
+dc vgref 0.85 1.35 0.01
+meas dc vgate when i(vdsref)=-100u
+if vgate lt 0.5
+  echo "Error: no unit gate voltage for 100 uA"
+  quit 1
+end
+alter vbnset dc = $&vgate
+
 * calibration code nearest 50 ohm
 dc vsweep 0 31 1
 let miss = abs(0.2/i(vcalpad) - 50)

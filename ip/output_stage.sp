@@ -9,7 +9,7 @@
 * steering at the steady level, so the predriver peaking reaches the pads.
 xq1   ca   ip   ep   vss  npn13G2 Nx=4
 xq2   cb   in   en   vss  npn13G2 Nx=4
-xre   ep   en   vss  rppd w=20u l=0.5u    $ 10 ohm, with 7 ohm of emitter resistance in each HBT
+xre   ep   en   vss  rppd w=28u l=0.5u    $ 7 ohm, with 7 ohm of emitter resistance in each HBT
 xm1   ep   vbn  vss  vss  sg13_hv_nmos w=10u l=1u ng=2 m=40 as=2.65p ad=2.65p ps=16.1u pd=16.1u  $ split tail, 80 units in all
 xm2   en   vbn  vss  vss  sg13_hv_nmos w=10u l=1u ng=2 m=40 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 

@@ -80,7 +80,7 @@ xrs2n  l2n   bn    vss  rppd w=2u l=0.82u
 xcx2n  g2n   l2n   cap_cmim w=3.46u l=3.46u
 
 * base resistance, p side
-xrb2p  vcc   g2p   vss  rppd w=0.5u l=2.65u    $ 1.5 kohm at code 15, 0.19 kohm at code 0
+xrb2p  vcc   g2p   vss  rppd w=0.5u l=4u       $ 2.2 kohm at code 15, 0.2 kohm at code 0
 xrb2p0 g2p   s2p0  vss  rppd w=0.5u l=2.84u
 xrb2p1 g2p   s2p1  vss  rppd w=0.5u l=1.28u
 xrb2p2 g2p   s2p2  vss  rppd w=0.5u l=0.51u
@@ -91,7 +91,7 @@ xmb2p2 s2p2  pk2   vcc   vcc  sg13_hv_pmos w=14.8u l=0.4u as=5.03p ad=5.03p ps=3
 xmb2p3 s2p3  pk3   vcc   vcc  sg13_hv_pmos w=29.6u l=0.4u as=10.06p ad=10.06p ps=59.9u pd=59.9u
 
 * base resistance, n side
-xrb2n  vcc   g2n   vss  rppd w=0.5u l=2.65u
+xrb2n  vcc   g2n   vss  rppd w=0.5u l=4u
 xrb2n0 g2n   s2n0  vss  rppd w=0.5u l=2.84u
 xrb2n1 g2n   s2n1  vss  rppd w=0.5u l=1.28u
 xrb2n2 g2n   s2n2  vss  rppd w=0.5u l=0.51u
@@ -125,7 +125,7 @@ xrs3n  l3n   on    vss  rppd w=3u l=0.81u
 xcx3n  g3n   l3n   cap_cmim w=8.16u l=8.16u
 
 * base resistance, p side
-xrb3p  vcc   g3p   vss  rppd w=0.5u l=1.67u    $ 1 kohm at code 15, 0.13 kohm at code 0
+xrb3p  vcc   g3p   vss  rppd w=0.5u l=5u       $ 2.7 kohm at code 15, 0.14 kohm at code 0
 xrb3p0 g3p   s3p0  vss  rppd w=0.5u l=1.82u
 xrb3p1 g3p   s3p1  vss  rppd w=0.5u l=0.77u
 xrb3p2 g3p   s3p2  vss  rppd w=1u l=0.77u
@@ -136,7 +136,7 @@ xmb3p2 s3p2  pk2   vcc   vcc  sg13_hv_pmos w=22.4u l=0.4u as=7.62p ad=7.62p ps=4
 xmb3p3 s3p3  pk3   vcc   vcc  sg13_hv_pmos w=44.8u l=0.4u as=15.23p ad=15.23p ps=90.3u pd=90.3u
 
 * base resistance, n side
-xrb3n  vcc   g3n   vss  rppd w=0.5u l=1.67u
+xrb3n  vcc   g3n   vss  rppd w=0.5u l=5u
 xrb3n0 g3n   s3n0  vss  rppd w=0.5u l=1.82u
 xrb3n1 g3n   s3n1  vss  rppd w=0.5u l=0.77u
 xrb3n2 g3n   s3n2  vss  rppd w=1u l=0.77u

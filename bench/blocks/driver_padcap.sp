@@ -14,9 +14,17 @@ driver_padcap  driver capacitance at one pad and at the input
 vcc    vcc   0  {vcc}
 vdd    vdd   0  {vdd}
 
-* Ideal 100 uA into a unit tail stands for the bias block.
-ibias  vcc   vbn  100u
-xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+* bias stand-in
+* vbn comes through 50 ohm from a source, as from the bias block's follower,
+* set in the control section to the gate voltage that gives one unit 100 uA at
+* V_DS = 0.6 V. A current into a diode-connected unit leaves vbn without
+* conductance from a zero start, which sent the operating point to the
+* transient fallback at ff.
+vbnset vbnset 0  1.05
+rbnout vbnset vbn  50
+vgref  gref   0  1.05
+vdsref dref   0  0.6
+xmref  dref   gref  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * peaking code 8, calibration code 14
 vlow   low   0  0
@@ -40,6 +48,15 @@ xesd   pade  vcc 0  esd
 vpade  pade  0  dc {vcc-0.2} ac 1
 
 .control
+* unit gate for 100 uA at V_DS = 0.6 V
+dc vgref 0.85 1.35 0.01
+meas dc vgate when i(vdsref)=-100u
+if vgate lt 0.5
+  echo "Error: no unit gate voltage for 100 uA"
+  quit 1
+end
+alter vbnset dc = $&vgate
+
 ac lin 1 5e9 5e9
 let ctotal = -imag(i(vpadp)) / (2*pi*5e9) * 1e15
 let cesd   = -imag(i(vpade)) / (2*pi*5e9) * 1e15

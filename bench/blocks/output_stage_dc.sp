@@ -8,10 +8,14 @@ output_stage DC levels at the supply and temperature extremes
 .option warn=1
 
 * supplies and bias
-* Ideal 100 uA into a unit tail stands for the bias block.
+* vbn from a follower through 50 ohm, set in the control section so that one
+* unit carries 100 uA at V_DS = 0.6 V, as the bias block does
 vcc    vcc   0    {vcc}
-ibias  vcc   vbn  100u
-xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+vbnset vbnset 0   1.05
+rbnout vbnset vbn 50
+vgref  gref  0    1.05
+vdsref dref  0    0.6
+xmref  dref  gref 0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * peaking code 15 for the largest base drop, calibration code 14 (50 ohm at tt)
 vpk    pk    0    {vcc}
@@ -40,6 +44,13 @@ foreach celsius -20 105
 alterparam vcc = $supply
 reset
 option temp = $celsius
+dc vgref 0.85 1.35 0.01
+meas dc vgate when i(vdsref)=-100u
+if vgate lt 0.5
+  echo "Error: no unit gate voltage for 100 uA"
+  quit 1
+end
+alter vbnset dc = $&vgate
 op
 echo "condition vcc $supply V, $celsius C"
 let vcemax = 0
