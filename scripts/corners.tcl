@@ -1,0 +1,279 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# corners.tcl  block benches at the crossed corners
+# ------------------------------------------------------------------
+# usage: tclsh scripts/corners.tcl [-corners LIST] [-blocks LIST] [-jobs N] [-out FOLDER] [-commit HASH]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# ------------------------------------------------------------------
+# blocks, corners and criteria
+# ------------------------------------------------------------------
+# The shortest deck in bench/blocks that judges each block alone.
+set decks {
+    clock_receiver  clock_receiver_tb
+    cml_to_cmos     cml_to_cmos_tb
+    cmos_divider    cmos_divider_tb
+    mux4_cmos       mux4_cmos_tb
+    cmos_to_cml     cmos_to_cml_tb
+    cml_latch       cml_latch_tb
+    cml_divider     cml_divider_tb
+    ser2            ser2_2g5_tb
+    mux2_halfrate   mux2_halfrate_tb
+    bias            bias_kick
+    predriver       driver_tran
+    output_stage    output_stage_dc
+    pullup          pullup_dc
+    level_shifter   level_shifter_dc
+    esd             channel_esd_cap
+}
+
+set crossed {ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold}
+
+# deck  figure  lowest  highest
+set criteria {
+    clock_receiver_tb  swing_mv                      200     400
+    cml_to_cmos_tb     duty                          0.40    0.60
+    cmos_divider_tb    shift625                      12.75   12.85
+    cmos_divider_tb    shift312                      12.75   12.85
+    cmos_divider_tb    shift156                      12.75   12.85
+    mux4_cmos_tb       bit_errors                    0       0
+    cmos_to_cml_tb     settled_mv                    200     400
+    cmos_to_cml_tb     latch_min_mv                  100     {}
+    cmos_to_cml_tb     stress_dg                     {}      1.32
+    cmos_to_cml_tb     stress_ds                     {}      1.32
+    cmos_to_cml_tb     off_dg                        {}      1.32
+    cmos_to_cml_tb     off_db                        {}      1.32
+    cml_divider_tb     spread1                       {}      1e-12
+    cml_divider_tb     spread2                       {}      1e-12
+    cml_divider_tb     swing1                        0.4     0.8
+    cml_divider_tb     swing2                        0.4     0.8
+    ser2_2g5_tb        bits_checked                  1       {}
+    ser2_2g5_tb        errors                        0       0
+    mux2_halfrate_tb   bits_checked                  1       {}
+    mux2_halfrate_tb   errors                        0       0
+    pullup_dc          cal_code                      1       30
+    driver_tran        min_load_share_stage3_code15  0.2     {}
+}
+
+# figures shown beside the criteria
+set shown {
+    cml_to_cmos_tb     {delay_ps}
+    cmos_divider_tb    {delay625}
+    mux4_cmos_tb       {setup_margin_ps hold_margin_ps}
+    cml_latch_tb       {track_vds track_ratio track_swing}
+    ser2_2g5_tb        {eye_height_mv eye_width_ps}
+    mux2_halfrate_tb   {eye_height_mv eye_width_ps}
+    bias_kick          {vbn_v settle_after_kick_s}
+    pullup_dc          {rcal_ohm}
+    driver_tran        {tran_ratio_code15_db}
+    level_shifter_dc   {out_high_v out_low_v delay_ps}
+    channel_esd_cap    {esd_cap_ff}
+}
+
+# ------------------------------------------------------------------
+# options
+# ------------------------------------------------------------------
+set corners $crossed
+set blocks  [dict keys $decks]
+set jobs    2
+set out     [file join $root build corners run]
+foreach {option value} $argv {
+    switch -- $option {
+        -corners { set corners $value }
+        -blocks  { set blocks $value }
+        -jobs    { set jobs $value }
+        -out     { set out [file normalize $value] }
+        -commit  { set commit $value }
+        default  { puts stderr "corners.tcl: unknown option $option"; exit 2 }
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
+    puts stderr "corners.tcl: -jobs must be 1 or 2"; exit 2
+}
+foreach block $blocks {
+    if {![dict exists $decks $block]} { puts stderr "corners.tcl: no deck listed for $block"; exit 2 }
+}
+foreach corner $corners {
+    if {![file exists [file join $root bench corners $corner.spi]]} {
+        puts stderr "corners.tcl: no corner file $corner.spi"; exit 2
+    }
+}
+file mkdir $out
+
+# ------------------------------------------------------------------
+# reading a run
+# ------------------------------------------------------------------
+set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+# Every line name = number, except the memory report at the end of a run.
+# A deck that repeats a measurement at other conditions keeps the first,
+# which is taken at the corner.
+proc figures {text} {
+    global number
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_.\]*)\\s*=\\s*($number)(\\s|$)" $line -> name value]
+            && $name ni {Stack} && ![dict exists $found $name]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc first_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|bench.tcl:} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Safe-operating-area warnings of the kit models.
+proc soa_events {text} {
+    return [regexp -all -line {has exceeded\s+\w+_max} $text]
+}
+
+proc cpu_seconds {text} {
+    set total 0.0
+    foreach {-> value} [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)} $text] {
+        set total [expr {$total + $value}]
+    }
+    return [format %.1f $total]
+}
+
+# Returns the verdict and the figures it was drawn from. Every block must
+# keep its HBTs inside their safe operating area.
+proc judge {deck status found soa} {
+    global criteria
+    if {$status ne "ran"} { return [list failed {}] }
+    set verdict ran
+    set shown {}
+    if {$soa > 0} {
+        set verdict miss
+        lappend shown "$soa SOA warnings"
+    }
+    foreach {name figure lowest highest} $criteria {
+        if {$name ne $deck} continue
+        if {$verdict eq "ran"} { set verdict pass }
+        if {![dict exists $found $figure]} {
+            set verdict miss
+            lappend shown "$figure missing"
+            continue
+        }
+        set value [dict get $found $figure]
+        lappend shown "$figure [format %.4g $value]"
+        if {($lowest ne "" && $value < $lowest) || ($highest ne "" && $value > $highest)} {
+            set verdict miss
+        }
+    }
+    if {[dict exists $::shown $deck]} {
+        foreach figure [dict get $::shown $deck] {
+            if {[dict exists $found $figure]} {
+                lappend shown "$figure [format %.4g [dict get $found $figure]]"
+            }
+        }
+    }
+    return [list $verdict $shown]
+}
+
+# ------------------------------------------------------------------
+# runs, at most $jobs ngspice at a time
+# ------------------------------------------------------------------
+set queue {}
+foreach corner $corners {
+    foreach block $blocks {
+        lappend queue [list $block $corner]
+    }
+}
+set running 0
+set results {}
+
+proc start {} {
+    global queue running jobs root decks out
+    while {$running < $jobs && [llength $queue]} {
+        set queue [lassign $queue job]
+        lassign $job block corner
+        set deck [dict get $decks $block]
+        set folder [file join $out ${deck}_$corner]
+        set command [list [info nameofexecutable] [file join $root scripts bench.tcl] \
+                         [file join $root bench blocks $deck.sp] $corner $folder]
+        set channel [open "|$command 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $block $corner ""]
+        incr running
+        puts stderr "corners.tcl: $deck at $corner"
+    }
+}
+
+proc collect {channel block corner text} {
+    global running results decks done
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list collect $channel $block $corner $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ran
+    if {[catch {close $channel}]} { set status failed }
+    set deck [dict get $decks $block]
+    set found [figures $text]
+    set error [first_error $text]
+
+    # An ngspice error that the runner let through still fails the run.
+    if {$error ne ""} { set status failed }
+    set soa [soa_events $text]
+    lassign [judge $deck $status $found $soa] verdict shown
+    lappend results [dict create block $block deck $deck corner $corner verdict $verdict \
+                         figures $found shown $shown error $error soa $soa cpu [cpu_seconds $text]]
+    incr running -1
+    start
+    if {$running == 0} { set done 1 }
+}
+
+start
+if {$running} { vwait done }
+
+# ------------------------------------------------------------------
+# tables
+# ------------------------------------------------------------------
+if {![info exists commit]} {
+    set commit unknown
+    catch {set commit [exec git -C $root rev-parse --short HEAD]}
+}
+
+set table [open [file join $out results.txt] w]
+puts $table "crossed corners at commit $commit"
+puts $table [format "%-15s %-18s %-12s %-7s %4s %7s  %s" block deck corner verdict soa cpu_s figures]
+set failed 0
+foreach corner $corners {
+    foreach block $blocks {
+        foreach result $results {
+            if {[dict get $result block] ne $block || [dict get $result corner] ne $corner} continue
+            set verdict [dict get $result verdict]
+            if {$verdict eq "failed"} { incr failed }
+            set note [join [dict get $result shown] ", "]
+            if {[dict get $result error] ne ""} { set note [dict get $result error] }
+            puts $table [format "%-15s %-18s %-12s %-7s %4d %7s  %s" $block [dict get $result deck] \
+                             $corner $verdict [dict get $result soa] [dict get $result cpu] $note]
+        }
+    }
+}
+close $table
+
+set list [open [file join $out figures.txt] w]
+foreach result $results {
+    dict for {name value} [dict get $result figures] {
+        puts $list [format "%-12s %-18s %-24s %s" [dict get $result corner] [dict get $result deck] $name $value]
+    }
+}
+close $list
+
+set source [open [file join $out results.txt]]
+puts -nonewline [read $source]
+close $source
+if {$failed} {
+    puts stderr "corners.tcl: $failed deck runs failed, see $out"
+    exit 1
+}
