@@ -2,10 +2,10 @@
 # ------------------------------------------------------------------
 # lane.tcl  PRBS7 lane through pads and channel
 # ------------------------------------------------------------------
-# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS] [--settle NS] [--behavioural all|missing|BLOCK,...]
+# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts words.tcl]
+source [file join $root bench op stage.tcl]
 
 # ==================================================================
 # settings
@@ -15,73 +15,48 @@ source [file join $root scripts words.tcl]
 set unit_interval  100e-12
 set word_period    3.2e-9
 set release        2e-9
-set word_start     1.0e-9
-set first_sample   11e-9
-set stop           28e-9
-set max_step       2e-12
-set print_step     1e-12
+set first_sample   12e-9
+set stop           25.3e-9
+set max_step       3e-12
 
 # The buffers stand for the logic's clock tree, 0.6 ns of insertion delay
 # (finding R7). Seven in a row and one leaf buffer into 45 fF measured 0.58 ns
 # at tt, 0.81 ns at ss and 0.43 ns at ff.
 set tree_depth     7
 
-# Driver codes stand in for the logic's calibration and the model's peaking
-# table until both exist. The calibration codes are those that pullup_dc finds
-# for 50 ohm, and peaking code 15 gave the best eye in driver_prbs.
-set codes {
-    tt  {peaking 15  calibration 14}
-    ss  {peaking 15  calibration 26}
-    ff  {peaking 15  calibration 5}
-}
+# The calibration codes stand in for the logic's search until it runs
+# against the replica in the lane. They are those that pullup_dc finds for
+# 50 ohm. The peaking code is the model's best for the 6 dB channel.
+set calibration_codes {tt 14  ss 26  ff 5}
 
-# leaf blocks, in the order their files are included
+# leaf blocks, in the order their files are included by hand
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
-            mux4_cmos cmos_to_cml ser2 mux2_halfrate bias}
-set driver_leaves {level_shifter predriver output_stage pullup esd}
-set composites {clock_chain serializer lane_tx}
+            mux4_cmos cmos_to_cml ser2 mux2_halfrate bias
+            level_shifter predriver output_stage pullup esd}
+set composites {clock_chain serializer driver lane_tx}
 set channel_files {channel_6db pads}
+set cell_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # ==================================================================
 # options
 # ==================================================================
 
 set corner tt
-set settle 0
 set folder ""
-set behavioural ""
 foreach {option value} $argv {
     switch -- $option {
-        --corner      { set corner $value }
-        --folder      { set folder $value }
-        --behavioural { set behavioural [split $value ,] }
-        --stop        { set stop [expr {$value * 1e-9}] }
-        --settle      { set settle [expr {$value * 1e-9}] }
+        --corner { set corner $value }
+        --folder { set folder $value }
+        --stop   { set stop [expr {$value * 1e-9}] }
         default {
-            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\] \[--settle NS\] \[--behavioural all|missing|BLOCK,...\]"
+            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\]"
             exit 2
         }
     }
 }
 
-# With --settle the lane starts from zero and holds its clock and reset while
-# the bias settles, so every event moves by that time. The quiet start takes
-# steps of up to 50 ps, and KLU, which refuses the initial conditions of the
-# other start, is used.
-set solver ""
-if {$settle > 0} {
-    set word_start   [expr {$word_start + $settle}]
-    set first_sample [expr {$first_sample + $settle}]
-    set release      [expr {$release + $settle}]
-    set stop         [expr {$stop + $settle}]
-    set max_step     50e-12
-    set print_step   10e-12
-    set solver       " klu"
-}
-
 set signoff [info exists ::env(SIGNOFF_DIR)]
 if {$signoff} {
-    if {$behavioural ne ""} { puts stderr "lane.tcl: stand-ins are never used under sign-off"; exit 2 }
     set corner $::env(SIGNOFF_CORNER)
     set folder $::env(SIGNOFF_DIR)
 } elseif {$folder eq ""} {
@@ -89,191 +64,182 @@ if {$signoff} {
 }
 file mkdir $folder
 set folder [file normalize $folder]
-if {![dict exists $codes $corner]} { puts stderr "lane.tcl: no driver codes for corner $corner"; exit 2 }
+if {![dict exists $calibration_codes $corner]} { puts stderr "lane.tcl: no calibration code for corner $corner"; exit 2 }
+set calibration [dict get $calibration_codes $corner]
 
 proc fail {message} {
     puts stderr "lane.tcl: $message"
     exit 1
 }
 
+stage::setup $corner $folder
+
 # ==================================================================
-# files
+# model
 # ==================================================================
 
-proc stand_in {name {folder ip}} {
-    global behavioural root
-    set real [file exists [file join $root $folder $name.sp]]
-    expr {[file exists [file join $root bench behavioural $name.sp]] &&
-          ("all" in $behavioural || $name in $behavioural || ("missing" in $behavioural && !$real))}
+# The model runs first, in a folder of its own, for the peaking code and
+# the eye it expects of this pattern.
+set model_folder [file join $folder model]
+set command [list tclsh [file join $root bench model.tcl] --folder $model_folder]
+if {!$signoff} { lappend command --corner $corner }
+if {[catch {exec {*}$command >[file join $folder model.out] 2>@1} result]} {
+    fail "the model failed, see [file join $folder model.out]"
 }
-
-proc leaf_file {name} {
-    global root
-    if {[stand_in $name]} { return [file join $root bench behavioural $name.sp] }
-    set path [file join $root ip $name.sp]
-    if {![file exists $path]} { fail "no $path" }
-    return $path
+set model {}
+foreach line [split [stage::read_text [file join $model_folder model.txt]] \n] {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} { dict set model $name $value }
 }
-
-proc defines {path name} {
-    set source [open $path]
-    set text [read $source]
-    close $source
-    regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text
+foreach name {peaking_code_6db pattern_eye_height_mv} {
+    if {![dict exists $model $name] || ![string is double -strict [dict get $model $name]]} {
+        fail "no $name in [file join $model_folder model.txt]"
+    }
 }
+set peaking [dict get $model peaking_code_6db]
+if {![string is integer -strict $peaking] || $peaking < 0 || $peaking > 15} { fail "peaking code $peaking out of range" }
 
 set includes {}
 if {$signoff} {
     lappend includes $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
-    if {![defines $::env(SIGNOFF_NETLIST) driver]} {
-        lappend includes [file join $root ip driver.sp]
+    foreach name $composites {
+        if {![stage::defined $name]} { lappend includes [file join $root ip $name.sp] }
     }
 } else {
-    foreach name $leaves {
-        lappend includes [leaf_file $name]
+    foreach name [concat $leaves $composites] {
+        lappend includes [file join $root ip $name.sp]
     }
-    if {[stand_in driver]} {
-        lappend includes [file join $root bench behavioural driver.sp]
-    } else {
-        foreach name $driver_leaves {
-            lappend includes [leaf_file $name]
-        }
-        lappend includes [leaf_file driver]
-    }
-}
-foreach name $composites {
-    lappend includes [file join $root ip $name.sp]
 }
 foreach name $channel_files {
-    set path [file join $root channel $name.sp]
-    if {!$signoff && [stand_in $name channel]} {
-        set path [file join $root bench behavioural $name.sp]
-    }
+    lappend includes [file join $root channel $name.sp]
+}
+lappend includes $cell_library
+foreach path $includes {
     if {![file exists $path]} { fail "no $path" }
-    lappend includes $path
-}
-if {!$signoff && ("all" in $behavioural || "sg13g2_stdcell" in $behavioural)} {
-    lappend includes [file join $root bench behavioural sg13g2_stdcell.sp]
-} else {
-    lappend includes [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 }
 
 # ==================================================================
-# simulation runs
+# launch delay of the kit flip-flop
 # ==================================================================
 
-# Run one deck of the run folder and return its log. Under sign-off ngspice
-# runs in the folder itself; by hand scripts/bench.tcl adds the corner.
-proc simulate {deck logname} {
-    global signoff folder root corner
-    if {$signoff} {
-        set log [file join $folder $logname]
-        set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $deck > $logname 2>&1"} result]
-    } else {
-        set log [file join $folder run.log]
-        set status [catch {exec tclsh [file join $root scripts bench.tcl] [file join $folder $deck] $corner $folder >/dev/null 2>@1} result]
-        file rename -force $log [file join $folder $logname]
-        set log [file join $folder $logname]
-    }
-    set source [open $log]
-    set text [read $source]
-    close $source
-    if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $text]} {
-        fail "ngspice failed, see $log"
-    }
-    return $log
-}
-
-# ==================================================================
-# start state
-# ==================================================================
-
-# The whole lane has no DC operating point that ngspice finds, so the lane
-# starts from zero as the supplies rise. The bias, which takes about 0.3 us to
-# settle from zero, starts from its own operating point with the lane's code,
-# and the clock source takes the receiver's common mode from the same run.
-# This start still stops at the first time point; the lane notes hold the runs.
-proc start_state {includes calibration} {
+# The launch flip-flops are digital, each driving one kit buffer, so their
+# delay is the kit flip-flop's clock to output less the buffer's, both at
+# this corner and into the same load.
+proc launch_delay {includes} {
     global folder
     set deck {}
-    lappend deck "start  bias and clock receiver operating point"
-    foreach path $includes {
-        lappend deck ".include $path"
-    }
-    lappend deck "vvcc  vcc  0  {vcc}" "vvdd  vdd  0  {vdd}" "ven   en   0  {vdd}"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($calibration >> $bit) & 1 ? "0" : "{vcc}"}]
-        lappend deck "vcb$bit  cb$bit  0  $level"
-    }
-    lappend deck "xcopy leg cb0 cb1 cb2 cb3 cb4 vcc pullup scale=20"
-    lappend deck "xbias en leg vbn bias_ok vcc vdd 0 bias"
-    lappend deck "xreceiver clk5g_p clk5g_n ck5p ck5n vcc 0 vbn clock_receiver"
-    lappend deck ".control" "op" "print all" ".endc" ".end"
-    set out [open [file join $folder start_op.sp] w]
+    lappend deck "launch_delay  kit flip-flop and buffer delays"
+    foreach path $includes { lappend deck ".include $path" }
+    lappend deck "vvdd  vdd  0  {vdd}"
+    lappend deck "vclk  clock 0  pulse(0 {vdd} 1n 50p 50p 1.55n 3.2n)"
+    lappend deck "vd    data  0  pulse(0 {vdd} 2.2n 50p 50p 3.15n 6.4n)"
+    lappend deck "xtree tree  clock vdd 0  sg13g2_buf_4"
+    lappend deck "xflop q qb  tree data vdd vdd 0  sg13g2_dfrbp_1"
+    lappend deck "xbuf  b     data vdd 0  sg13g2_buf_1"
+    lappend deck "cq    q     0  20f"
+    lappend deck "cb    b     0  20f"
+    lappend deck ".tran 1p 9n 0 2p"
+    lappend deck ".meas tran flop_rise trig v(tree) val={vdd/2} rise=2 targ v(q) val={vdd/2} rise=1"
+    lappend deck ".meas tran flop_fall trig v(tree) val={vdd/2} rise=3 targ v(q) val={vdd/2} fall=1 td=7n"
+    lappend deck ".meas tran buffer_rise trig v(data) val={vdd/2} rise=1 targ v(b) val={vdd/2} rise=1"
+    lappend deck ".meas tran buffer_fall trig v(data) val={vdd/2} fall=1 targ v(b) val={vdd/2} fall=1"
+    lappend deck ".end"
+    set out [open [file join $folder launch_delay.sp] w]
     puts $out [join $deck \n]
     close $out
-
-    set log [simulate start_op.sp start_op.log]
-    set source [open $log]
-    set text [read $source]
-    close $source
-    set state {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
-        switch -glob -- $node {
-            xbias.*       { dict set state xlane.$node $value }
-            vbn - leg     { dict set state xlane.$node $value }
-            clk5g_p       { dict set state $node $value }
+    set text [stage::read_text [stage::simulate launch_delay.sp launch_delay.log]]
+    foreach name {flop_rise flop_fall buffer_rise buffer_fall} {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            fail "no $name in launch_delay.log"
         }
+        set delay($name) $value
     }
-    foreach node {xlane.vbn clk5g_p} {
-        if {![dict exists $state $node]} { fail "no start state for $node in $log" }
-    }
-    return $state
+    set flop   [expr {($delay(flop_rise) + $delay(flop_fall)) / 2}]
+    set buffer [expr {($delay(buffer_rise) + $delay(buffer_fall)) / 2}]
+    # the bridge's 50 ps edge reaches half swing after 25 ps
+    set launch [expr {$flop - $buffer - 25e-12}]
+    if {$launch <= 0 || $flop > 2e-9} { fail "launch delay [format %.3g $launch] s out of range" }
+    return $launch
 }
 
-set peaking     [dict get $codes $corner peaking]
-set calibration [dict get $codes $corner calibration]
-set state [start_state $includes $calibration]
+if {$signoff} {
+    set launch [launch_delay [list $::env(SIGNOFF_HEADER) $cell_library]]
+} else {
+    set launch [launch_delay [list $cell_library]]
+}
 
 # ==================================================================
 # words
 # ==================================================================
 
-set count [expr {int(ceil(($stop - $word_start) / $word_period)) + 1}]
-words::write [file join $folder words.sp] [file join $folder sent.txt] $word_start $count word
-lappend includes [file join $folder words.sp]
+# The logic's RTL in Icarus writes the words, one line a word with
+# character k sent k-th, and its share of the latency. The launch module
+# reads them as Verilog binary, most significant bit first.
+set count [expr {int(ceil($stop / $word_period)) + 1}]
+set sent [file join $folder sent.txt]
+if {[catch {exec tclsh [file join $root scripts rtl_words.tcl] --words $count --out $sent 2>@1} result]
+    || ![regexp -line {^logic_latency_ns = ([0-9.eE+-]+)$} $result -> logic_latency]} {
+    fail "no words from the logic: $result"
+}
+set out [open [file join $folder launch_words.txt] w]
+foreach word [split [string trim [stage::read_text $sent]] \n] {
+    puts $out [string reverse $word]
+}
+close $out
+
+if {[catch {exec iverilog -g2012 -o [file join $folder launch] \
+        -P lane_launch.Delay=[expr {round($launch * 1e12)}] -P lane_launch.Words=$count \
+        [file join $root bench lane_launch.v] 2>@1} result]} {
+    fail "iverilog failed: $result"
+}
+
+# ==================================================================
+# operating point
+# ==================================================================
+
+# Every node of the lane takes its value from the operating points of the
+# lane's parts at this corner. At reset the launch logic holds zero and the
+# launch clock is low, so its nodes start at zero.
+set start [stage::parts [list peaking $peaking calibration $calibration]]
+for {set bit 0} {$bit < 32} {incr bit} {
+    dict set start d$bit 0
+}
+for {set stage 1} {$stage <= $tree_depth} {incr stage} {
+    dict set start tree$stage 0
+}
+for {set group 0} {$group < 4} {incr group} {
+    dict set start leaf$group 0
+}
+
+# Newton under held nodesets alternates on every emitter follower above about
+# 90 C, so at ss every node is set by .ic and ngspice settles the lane in a
+# 500 ns transient operating point (optran) before the run. Elsewhere the
+# transient's own operating point is found by Newton from the nodesets. A
+# separate op command would leave the Icarus launch module without ports.
+set hot [expr {$corner eq "ss"}]
 
 # ==================================================================
 # deck
 # ==================================================================
 
-set ns          [expr {1e9}]
+set ns [expr {1e9}]
 
 set deck {}
 lappend deck "lane  PRBS7 through pads and channel at corner $corner"
 foreach path $includes {
     lappend deck ".include $path"
 }
-lappend deck "" ".option warn=1$solver" ""
+lappend deck "" ".option warn=1 klu" ""
 
 lappend deck "* supplies, the slice's own and the bench logic's"
-lappend deck "* The supplies rise in 300 ps, so that no junction starts far forward."
-lappend deck "vvcc     vcc       0  pwl(0 0 300p {vcc})"
-lappend deck "vvdd     vdd       0  pwl(0 0 300p {vdd})"
-lappend deck "vbench   vddbench  0  pwl(0 0 300p {vdd})"
+lappend deck "vvcc     vcc       0  {vcc}"
+lappend deck "vvdd     vdd       0  {vdd}"
+lappend deck "vbench   vddbench  0  {vdd}"
 lappend deck ""
 
 lappend deck "* 5 GHz clock, 600 mVppd into the receiver's 100 ohm"
-lappend deck "* The board's coupling capacitors settle in about 60 us to the receiver's"
-lappend deck "* own common mode, so the source sits at that level instead, rising with"
-lappend deck "* the supply. It carries no DC current either way."
-set common [dict get $state clk5g_p]
-lappend deck [format "vcmp     commonp   0  pwl(0 0 300p %.6g)" $common]
-lappend deck [format "vcmn     commonn   0  pwl(0 0 300p %.6g)" $common]
-set delay [format %.4gn [expr {$settle * $ns}]]
-lappend deck "vclkp    sourcep   commonp  pulse(-0.3 0.3 $delay 25p 25p 75p 200p)"
-lappend deck "vclkn    sourcen   commonn  pulse(0.3 -0.3 $delay 25p 25p 75p 200p)"
+lappend deck "* The source floats between its two 50 ohm resistors, so the receiver sets"
+lappend deck "* its own common mode as it does behind the board's coupling capacitors."
+lappend deck "vclk     sourcen   sourcep  pulse(0.6 -0.6 0 25p 25p 75p 200p)"
 lappend deck "rclkp    sourcep   clk5g_p  50"
 lappend deck "rclkn    sourcen   clk5g_n  50"
 lappend deck ""
@@ -283,7 +249,6 @@ set edge_start [format %.6gn [expr {$release * $ns}]]
 set edge_end   [format %.6gn [expr {($release + 50e-12) * $ns}]]
 lappend deck "vrst     rstsource 0  pwl(0 {vdd} $edge_start {vdd} $edge_end 0)"
 lappend deck "rrst     rstsource rst      50"
-lappend deck "vrstb    rstb      0  pwl(0 0 $edge_start 0 $edge_end {vdd})"
 lappend deck "ren      vddbench  en       1k"
 lappend deck ""
 
@@ -306,16 +271,27 @@ for {set stage 1} {$stage <= $tree_depth} {incr stage} {
 }
 for {set group 0} {$group < 4} {incr group} {
     lappend deck [format "xleaf%-3d leaf%-5d %-9s vddbench 0  sg13g2_buf_4" $group $group $previous]
-    lappend deck [format "cwleaf%d  leaf%d     0  20f       \$ 100 um to eight flops" $group $group]
+    lappend deck [format "cwleaf%d  leaf%d     0  36f       \$ 100 um and eight flip-flop clock pins" $group $group]
 }
 lappend deck "xword    ck156load ck156    vddbench 0  sg13g2_buf_4"
 lappend deck ""
 
-lappend deck "* launch flops"
+lappend deck "* launch flip-flops"
+lappend deck "* The 32 flip-flops are one Icarus module on leaf0, each bit leaving through"
+lappend deck "* a kit buffer, so that edges and source impedance stay those of a cell."
+set launched {}
+set bridged {}
+for {set bit 0} {$bit < 32} {incr bit} { lappend launched word$bit }
+for {set bit 31} {$bit >= 0} {incr bit -1} { lappend bridged word$bit }
+lappend deck "aclock   \[leaf0\] \[launch_clock\] clock_bridge"
+lappend deck "alaunch  \[launch_clock\] \[[join $bridged { }]\] null launch_flops"
+lappend deck "abits    \[[join $launched { }]\] \[[join [lmap name $launched {string map {word level} $name}] { }]\] bit_bridge"
+lappend deck ".model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)"
+lappend deck ".model launch_flops d_cosim simulation=\"ivlng\" sim_args=\[\"launch\"\] delay=1e-13"
+lappend deck ".model bit_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"
 for {set bit 0} {$bit < 32} {incr bit} {
-    lappend deck [format "xlaunch%-2d d%-2d qb%-2d leaf%d word%-2d rstb vddbench 0  sg13g2_dfrbp_1" \
-        $bit $bit $bit [expr {$bit / 8}] $bit]
-    lappend deck [format "cwd%-2d    d%-2d 0  20f" $bit $bit]
+    lappend deck [format "xbit%-3d  d%-3d level%-3d vddbench 0  sg13g2_buf_1" $bit $bit $bit]
+    lappend deck [format "cwd%-2d    d%-3d 0  20f" $bit $bit]
 }
 lappend deck ""
 
@@ -333,28 +309,35 @@ lappend deck "xchannel txp txn rxp rxn 0  channel_6db"
 lappend deck "xfar     rxp rxn 0          far_end"
 lappend deck ""
 
-lappend deck "* run"
-lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst) v(bias_ok) v(xlane.vbn)"
-lappend deck "* bias from its own operating point"
-dict for {node value} $state {
-    if {$node ne "clk5g_p" && $settle == 0} { lappend deck ".ic v($node)=$value" }
+lappend deck "* start"
+if {$hot} {
+    eval lappend deck [stage::lines $start ic]
+} else {
+    eval lappend deck [stage::lines $start nodeset]
 }
-lappend deck [format ".tran %.4gp %.6gn 0 %.4gp uic" [expr {$print_step * 1e12}] [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
-lappend deck ".meas tran tree_delay trig v(ck312) val={vdd/2} rise=2 targ v(leaf0) val={vdd/2} rise=2"
+lappend deck ""
+
+lappend deck "* run"
+lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst)"
 lappend deck ".control"
 lappend deck "set wr_singlescale"
 lappend deck "set wr_vecnames"
 lappend deck "option numdgt=8"
-lappend deck "run"
+if {$hot} {
+    lappend deck "optran 0 0 0 1n 500n 0"
+}
+lappend deck [format "tran %.4gp %.6gn 0 %.4gp" [expr {$max_step * 1e12}] [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
 lappend deck "let far = v(rxp) - v(rxn)"
 lappend deck "let vcc_volts = v(vcc)"
 lappend deck "let vcc_amps = -i(vvcc)"
 lappend deck "let vdd_volts = v(vdd)"
 lappend deck "let vdd_amps = -i(vvdd)"
-lappend deck "let launch_clock = v(leaf0)"
+lappend deck "let pad = v(txp) - v(txn)"
+lappend deck "let ck312 = v(ck312)"
 lappend deck "wrdata far.dat far"
+lappend deck "wrdata pad.dat pad"
 lappend deck "wrdata supply.dat vcc_volts vcc_amps vdd_volts vdd_amps"
-lappend deck "wrdata clock.dat launch_clock"
+lappend deck "wrdata clock.dat ck312"
 lappend deck "rusage all"
 lappend deck "* Batch mode would run the analysis a second time without this."
 lappend deck "quit"
@@ -369,21 +352,46 @@ close $out
 # simulation
 # ==================================================================
 
-set deck_name lane.sp
-foreach name {far.dat supply.dat clock.dat} {
+foreach name {far.dat pad.dat supply.dat clock.dat} {
     file delete -force [file join $folder $name]
 }
-set log [simulate lane.sp lane.log]
+set log [stage::simulate lane.sp lane.log]
+set text [stage::read_text $log]
+set method [expr {$hot ? "transient after .ic" : [stage::method $text]}]
+lappend stage::record [format "%-14s %-16s" lane $method]
+set out [open [file join $folder operating_points.txt] w]
+puts $out [join $stage::record \n]
+close $out
+puts stderr "lane.tcl: operating points\n[join $stage::record \n]"
 
 # ==================================================================
 # measurement
 # ==================================================================
 
+# CPU time of every simulation the bench ran, the model's included
+proc child_cpu {} {
+    set text [stage::read_text /proc/[pid]/stat]
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
+    expr {double($ticks) / [exec getconf CLK_TCK]}
+}
+
+# The latency's analog share runs from the rising ck312 edge at the slice,
+# the root of the launch clock tree, that launches a word to the zero
+# crossing of the pad voltage where that word's first bit starts. The tree
+# and the launch flip-flop are therefore part of it.
 set command [list python3 [file join $root model rovex measure.py] \
     --far [file join $folder far.dat] --supply [file join $folder supply.dat] \
-    --sent [file join $folder sent.txt] --log $log \
-    --first-sample $first_sample --unit-interval $unit_interval --word-period $word_period]
+    --sent $sent --log $log \
+    --first-sample $first_sample --unit-interval $unit_interval --word-period $word_period \
+    --pad [file join $folder pad.dat] --launch [file join $folder clock.dat] \
+    --logic-latency $logic_latency --cpu-seconds [child_cpu]]
 if {[catch {exec {*}$command 2>@1} result]} {
     fail "measurement failed: $result"
 }
 puts $result
+
+if {![regexp -line {^eye_height_mv = (\S+)$} $result -> height] || $height <= 0} {
+    fail "no open eye to compare with the model"
+}
+puts [format "model_error_pct = %.2f" [expr {100.0 * abs([dict get $model pattern_eye_height_mv] - $height) / $height}]]

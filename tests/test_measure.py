@@ -125,6 +125,72 @@ def test_open_region_follows_the_best_margin():
 
 
 # ==================================================================
+# latency
+# ==================================================================
+
+# The record starts with stream bit LAG at 0.35 ns, so stream bit 0 would
+# start at 0.35 ns - 37 UI. Words of 32 bits are launched every 3.2 ns from
+# an edge 3.45 ns before that, so each word's bit 0 starts 3.45 ns after
+# its launching edge.
+RECORD_START = 0.35e-9
+FIRST_EDGE = RECORD_START - LAG * UI - 3.45e-9
+
+
+def launch_clock(first_edge, period=3.2e-9, end=40e-9):
+    """Clock low until its first rising edge, as the slice's clock is in reset."""
+    time = np.arange(first_edge - 1e-9, end, 1e-12)
+    phase = np.mod(time - first_edge, period)
+    volts = np.where(phase < period / 2, 1.2, 0.0)
+    return time, volts
+
+
+def test_stream_start_of_a_known_record():
+    bits = SENT[LAG:LAG + 200]
+    time, volts = nrz(bits, 0.2, 0.0, 80e-12, start=RECORD_START)
+    start = measure.stream_start(time, volts, SENT, RECORD_START + 10 * UI, UI)
+    assert start == pytest.approx(RECORD_START - LAG * UI, abs=1e-12)
+
+
+def test_rising_edges_ignore_falling_ones():
+    time, volts = launch_clock(0.2e-9, end=10e-9)
+    edges = measure.rising_edges(time, volts, 0.6)
+    assert edges == pytest.approx([0.2e-9, 3.4e-9, 6.6e-9, 9.8e-9], abs=1e-12)
+    falling = measure.rising_edges(time, 1.2 - volts, 0.6)
+    assert falling[0] == pytest.approx(1.8e-9, abs=1e-12)
+
+
+def test_analog_latency_of_a_known_launch():
+    start = RECORD_START - LAG * UI
+    edges = FIRST_EDGE + 3.2e-9 * np.arange(20)
+    latency = measure.analog_latency(edges, start, UI, (1e-9, 20e-9))
+    assert latency == pytest.approx(3.45e-9, abs=1e-12)
+
+
+def test_analog_latency_counts_words_from_the_first_edge():
+    start = RECORD_START - LAG * UI
+    edges = FIRST_EDGE + 3.2e-9 * np.arange(20)
+    assert measure.analog_latency(edges[1:], start, UI, (1e-9, 20e-9)) == pytest.approx(0.25e-9, abs=1e-12)
+
+
+def test_analog_latency_refuses_an_irregular_clock():
+    start = RECORD_START - LAG * UI
+    edges = FIRST_EDGE + 3.2e-9 * np.arange(20)
+    edges[4] += 0.5e-9
+    with pytest.raises(measure.MeasureError):
+        measure.analog_latency(edges, start, UI, (1e-9, 20e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.analog_latency(edges, start, UI, (100e-9, 110e-9))
+
+
+def test_stream_start_refuses_a_record_with_errors():
+    bits = SENT[LAG:LAG + 200].copy()
+    bits[50] ^= 1
+    time, volts = nrz(bits, 0.2, 0.05, 80e-12, start=RECORD_START)
+    with pytest.raises(measure.MeasureError):
+        measure.stream_start(time, volts, SENT, RECORD_START + 10 * UI, UI)
+
+
+# ==================================================================
 # energy and log
 # ==================================================================
 
@@ -212,6 +278,39 @@ def test_command_prints_exactly_the_figures(tmp_path, capsys):
     assert float(figures["eye_height_mv"]) == pytest.approx(300, abs=2)
     assert float(figures["energy_pj_per_bit"]) == pytest.approx(13.5, abs=0.01)
     assert int(figures["soa_events"]) == 2
+
+
+def write_latency(folder, arguments):
+    bits = SENT[LAG:LAG + 200]
+    time, volts = nrz(bits, 0.2, 0.0, 80e-12, start=RECORD_START)
+    np.savetxt(folder / "pad.dat", np.column_stack([time, volts]), header="time pad", comments="")
+    time, volts = launch_clock(FIRST_EDGE, end=time[-1])
+    np.savetxt(folder / "clock.dat", np.column_stack([time, volts]), header="time ck312", comments="")
+    return arguments + ["--pad", str(folder / "pad.dat"), "--launch", str(folder / "clock.dat"),
+                        "--logic-latency", "9.6"]
+
+
+def test_command_prints_latency(tmp_path, capsys):
+    arguments = write_latency(tmp_path, write_run(tmp_path))
+    arguments[arguments.index("--first-sample") + 1] = str(RECORD_START + 10 * UI)
+    measure.main(arguments)
+    lines = capsys.readouterr().out.strip().split("\n")
+    figures = dict(line.split(" = ") for line in lines)
+    assert list(figures)[-2:] == ["latency_ns", "cpu_seconds"]
+    assert float(figures["latency_ns"]) == pytest.approx(9.6 + 3.45, abs=0.002)
+
+
+def test_command_refuses_latency_without_logic_share(tmp_path):
+    arguments = write_latency(tmp_path, write_run(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(arguments[:-2])
+
+
+def test_command_takes_the_cpu_time_given(tmp_path, capsys):
+    measure.main(write_run(tmp_path) + ["--cpu-seconds", "812.5"])
+    assert "cpu_seconds = 812.5" in capsys.readouterr().out
+    with pytest.raises(measure.MeasureError):
+        measure.main(write_run(tmp_path) + ["--cpu-seconds", "0"])
 
 
 def test_command_fails_on_missing_record(tmp_path):

@@ -112,8 +112,8 @@ def sample(time, volts, instants):
     return np.interp(instants, time, volts)
 
 
-def eye(time, volts, sent, first_sample, unit_interval):
-    """Errors, compared bits, eye height (V) and eye width (UI) at the best phase."""
+def best_phase(time, volts, sent, first_sample, unit_interval):
+    """Sampling phase with the fewest errors, then the largest height: (phase, lag, errors, expected, height)."""
     step = unit_interval / PHASE_STEPS
     count = int(np.floor((time[-1] - first_sample - 2 * unit_interval) / unit_interval)) + 1
     if first_sample - unit_interval < time[0] or count < 1:
@@ -129,11 +129,19 @@ def eye(time, volts, sent, first_sample, unit_interval):
         lag, errors = align(received, sent)
         expected = sent[lag:lag + count]
         height = eye_height(volts_at, expected)
-        if best is None or (-errors, height) > (-best[2], best[0]):
-            best = (height, phase, errors, expected)
-    height, phase, errors, expected = best
+        if best is None or (-errors, height) > (-best[2], best[4]):
+            best = (phase, lag, errors, expected, height)
+    return best
+
+
+def eye(time, volts, sent, first_sample, unit_interval):
+    """Errors, compared bits, eye height (V) and eye width (UI) at the best phase."""
+    phase, lag, errors, expected, height = best_phase(time, volts, sent, first_sample, unit_interval)
+    count = len(expected)
+    instants = first_sample + unit_interval * np.arange(count)
 
     # The second pass centres the window on the open region found by the first.
+    step = unit_interval / PHASE_STEPS
     offsets = step * np.arange(-PHASE_STEPS // 2, PHASE_STEPS // 2 + 1)
     centre = phase
     for _ in range(2):
@@ -142,6 +150,66 @@ def eye(time, volts, sent, first_sample, unit_interval):
         width, middle = open_region(offsets, margins)
         centre += middle
     return errors, count, height, min(width / unit_interval, 1.0)
+
+
+# ==================================================================
+# latency
+# ==================================================================
+
+def rising_edges(time, volts, threshold):
+    """Times at which the record rises through the threshold, interpolated."""
+    above = volts > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    start, end = time[index], time[index + 1]
+    low, high = volts[index], volts[index + 1]
+    return start + (threshold - low) / (high - low) * (end - start)
+
+
+def stream_start(time, volts, sent, first_sample, unit_interval):
+    """Time at which bit 0 of the sent stream would start in a differential record.
+
+    Bit n starts where the record crosses zero between bits n - 1 and n, and
+    the start of bit 0 is the median over every such crossing less n unit
+    intervals."""
+    phase, lag, errors, expected, height = best_phase(time, volts, sent, first_sample, unit_interval)
+    if errors:
+        raise MeasureError(f"{errors} bit errors in the record that sets the bit boundaries")
+    starts = []
+    for m in range(1, len(expected)):
+        if expected[m] == expected[m - 1]:
+            continue
+        low = first_sample + phase + (m - 1) * unit_interval
+        inside = (time >= low) & (time <= low + unit_interval)
+        window_time, window_volts = time[inside], volts[inside]
+        sign = 1 if expected[m] else -1
+        after = np.nonzero(sign * window_volts > 0)[0]
+        if len(after) == 0 or after[0] == 0:
+            raise MeasureError("no crossing between two different bits")
+        k = after[0]
+        crossing = window_time[k - 1] + window_volts[k - 1] / (window_volts[k - 1] - window_volts[k]) * (
+            window_time[k] - window_time[k - 1])
+        starts.append(crossing - (lag + m) * unit_interval)
+    if not starts:
+        raise MeasureError("the record holds no transition")
+    return float(np.median(starts))
+
+
+def analog_latency(launch_edges, start, unit_interval, window, width=32):
+    """Time from the launching edge of word j to the start of its bit 0 at the pad.
+
+    launch_edges[j] launches word j, whose bit 0 is stream bit width * j. Only
+    words whose bit 0 falls inside the window (first, last) count, and they
+    must agree to a tenth of a unit interval."""
+    latencies = []
+    for word, edge in enumerate(launch_edges):
+        first_bit = start + width * word * unit_interval
+        if window[0] <= first_bit <= window[1]:
+            latencies.append(first_bit - edge)
+    if not latencies:
+        raise MeasureError("no word's first bit inside the record")
+    if max(latencies) - min(latencies) > unit_interval / 10:
+        raise MeasureError("launch edges and bits disagree from word to word")
+    return float(np.median(latencies))
 
 
 # ==================================================================
@@ -185,7 +253,14 @@ def main(arguments=None):
     parser.add_argument("--first-sample", type=float, required=True)
     parser.add_argument("--unit-interval", type=float, default=100e-12)
     parser.add_argument("--word-period", type=float, default=3.2e-9)
+    parser.add_argument("--pad", help="pad record, column pad")
+    parser.add_argument("--launch", help="launch clock record, column ck312")
+    parser.add_argument("--logic-latency", type=float, help="logic share, ns")
+    parser.add_argument("--cpu-seconds", type=float, help="CPU time of every simulation of the run")
     options = parser.parse_args(arguments)
+    latency_inputs = [options.pad, options.launch, options.logic_latency]
+    if any(value is not None for value in latency_inputs) and None in latency_inputs:
+        raise MeasureError("latency needs --pad, --launch and --logic-latency together")
 
     time, (far,) = read_table(options.far, ["far"])
     supply_time, (vcc_volts, vcc_amps, vdd_volts, vdd_amps) = read_table(
@@ -203,7 +278,17 @@ def main(arguments=None):
     print(f"eye_width_ui = {width:.3f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
     print(f"soa_events = {soa_events(log)}")
-    print(f"cpu_seconds = {cpu_seconds(log):.1f}")
+    if options.pad is not None:
+        pad_time, (pad,) = read_table(options.pad, ["pad"])
+        clock_time, (clock,) = read_table(options.launch, ["ck312"])
+        start = stream_start(pad_time, pad, sent, options.first_sample, options.unit_interval)
+        edges = rising_edges(clock_time, clock, (clock.max() + clock.min()) / 2)
+        analog = analog_latency(edges, start, options.unit_interval, (options.first_sample, pad_time[-1]))
+        print(f"latency_ns = {options.logic_latency + analog * 1e9:.3f}")
+    total = cpu_seconds(log) if options.cpu_seconds is None else options.cpu_seconds
+    if total <= 0:
+        raise MeasureError("no CPU time")
+    print(f"cpu_seconds = {total:.1f}")
 
 
 if __name__ == "__main__":

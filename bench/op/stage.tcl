@@ -1,0 +1,422 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# stage.tcl  operating points of lane parts and their nodesets
+# ------------------------------------------------------------------
+# usage: tclsh bench/op/stage.tcl clock_chain|serializer|lane_tx [--corner CORNER] [--folder DIR]
+
+namespace eval stage {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable signoff [info exists ::env(SIGNOFF_DIR)]
+    variable corner tt
+    variable folder ""
+    variable cells {}
+    variable subckts [dict create]
+    variable record {}
+}
+
+proc stage::fail {message} {
+    puts stderr "stage: $message"
+    exit 1
+}
+
+proc stage::read_text {path} {
+    set source [open $path]
+    set text [read $source]
+    close $source
+    return $text
+}
+
+# ==================================================================
+# netlists
+# ==================================================================
+
+# Each subcircuit keeps its ports, its instances and, for every net, the
+# kinds of element on it, so that the nodes KLU refuses can be left out.
+proc stage::parse {path} {
+    variable subckts
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim [regsub {[$;].*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set stack {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] < 0} { lappend ports $word }
+            }
+            dict set subckts $name [dict create ports $ports instances {} nets {}]
+            lappend stack $name
+            continue
+        }
+        if {$first eq ".ends"} {
+            set stack [lrange $stack 0 end-1]
+            continue
+        }
+        if {![llength $stack] || [string index $first 0] eq "."} continue
+        set owner [lindex $stack end]
+        set plain {}
+        foreach word $words {
+            if {[string first = $word] >= 0} break
+            lappend plain $word
+        }
+        switch -- [string index $first 0] {
+            x {
+                set model [lindex $plain end]
+                set nodes [lrange $plain 1 end-1]
+                dict set subckts $owner instances $first [list $model $nodes]
+                if {$model eq "rppd"} { set nodes [lrange $nodes 0 1] }
+            }
+            c { set model capacitor ; set nodes [lrange $plain 1 2] }
+            r { set model resistor  ; set nodes [lrange $plain 1 2] }
+            default { set model other ; set nodes [lrange $plain 1 2] }
+        }
+        foreach node $nodes {
+            dict update subckts $owner entry {
+                dict update entry nets nets {
+                    dict lappend nets $node $model
+                }
+            }
+        }
+    }
+}
+
+proc stage::ports {name} {
+    variable subckts
+    dict get $subckts $name ports
+}
+
+# net of the parent that port PORT of instance INSTANCE (in PARENT) sits on
+proc stage::connection {parent instance port} {
+    variable subckts
+    lassign [dict get $subckts $parent instances $instance] model nodes
+    set index [lsearch -exact [ports $model] $port]
+    if {$index < 0} { return "" }
+    lindex $nodes $index
+}
+
+# subcircuit and net that a hierarchical name below lane_tx ends in
+proc stage::resolve {path} {
+    variable subckts
+    set owner lane_tx
+    set parts [split $path .]
+    foreach instance [lrange $parts 0 end-1] {
+        if {![dict exists $subckts $owner instances $instance]} { return {} }
+        set owner [lindex [dict get $subckts $owner instances $instance] 0]
+        if {![dict exists $subckts $owner]} { return {} }
+    }
+    list $owner [lindex $parts end]
+}
+
+# A net that only kit resistors and capacitors reach takes no nodeset
+# under KLU ("doAnalyses: out of memory").
+proc stage::resistive {path} {
+    variable subckts
+    set found [resolve $path]
+    if {![llength $found]} { return 1 }
+    lassign $found owner net
+    if {![dict exists $subckts $owner nets $net]} { return 0 }
+    foreach kind [dict get $subckts $owner nets $net] {
+        if {$kind ni {rppd capacitor cap_cmim}} { return 0 }
+    }
+    return 1
+}
+
+# ==================================================================
+# runs
+# ==================================================================
+
+# Write deck NAME into the run folder from bench/op/NAME.sp with its
+# parameters replaced and its includes made absolute or, under sign-off,
+# taken from the sign-off netlist.
+proc stage::prepare {name params {extra {}}} {
+    variable root
+    variable signoff
+    variable folder
+    set template [file join $root bench op $name.sp]
+    set lines [split [read_text $template] \n]
+    set body [list [lindex $lines 0]]
+    if {$signoff} {
+        lappend body ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            set path [file normalize [file join [file dirname $template] $path]]
+            set cell [file rootname [file tail $path]]
+            if {$signoff && [defined $cell]} continue
+            set line ".include $path"
+        }
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            dict for {key value} $params {
+                regsub -nocase "(\\s$key)=\\S+" $line "\\1=$value" line
+            }
+        }
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            foreach added $extra { lappend body $added }
+        }
+        lappend body $line
+    }
+    set out [open [file join $folder $name.sp] w]
+    puts $out [join $body \n]
+    close $out
+}
+
+proc stage::defined {cell} {
+    variable cells
+    expr {$cell in $cells}
+}
+
+# Run one deck of the run folder and return its log. By hand
+# scripts/bench.tcl adds the corner.
+proc stage::simulate {deck logname} {
+    variable signoff
+    variable folder
+    variable root
+    variable corner
+    set log [file join $folder $logname]
+    if {$signoff} {
+        set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $deck > $logname 2>&1"} result]
+    } else {
+        set status [catch {exec tclsh [file join $root scripts bench.tcl] [file join $folder $deck] $corner $folder >/dev/null 2>@1} result]
+        file rename -force [file join $folder run.log] $log
+    }
+    set text [read_text $log]
+    if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $text]} {
+        fail "ngspice failed, see $log"
+    }
+    return $log
+}
+
+# how ngspice found the operating point in a log
+proc stage::method {text} {
+    if {[regexp {Transient op started} $text]} { return transient }
+    if {[regexp {source stepping} $text]}     { return source_stepping }
+    if {[regexp {gmin stepping} $text]}       { return gmin_stepping }
+    return direct
+}
+
+# Run op deck NAME and return the node voltages it printed.
+proc stage::op {name {params {}} {extra {}}} {
+    variable record
+    prepare $name $params $extra
+    set start [clock milliseconds]
+    set log [simulate $name.sp $name.log]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set text [read_text $log]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} {
+            dict set values [string tolower $node] $value
+        }
+    }
+    if {![dict size $values]} { fail "no node voltages in $log" }
+    lappend record [format "%-14s %-16s %6.1f s" $name [method $text] $seconds]
+    return $values
+}
+
+# ==================================================================
+# names
+# ==================================================================
+
+# Names of a part deck run on COMPOSITE, placed at INSTANCE in lane_tx
+# (empty for lane_tx itself), as names of the lane deck, whose lane_tx
+# instance is xlane. Device-internal nodes, resistor thermal nodes and nets
+# the composite does not hold are left out.
+proc stage::lane_names {values composite instance} {
+    variable subckts
+    set lane_ports [ports lane_tx]
+    set mapped [dict create]
+    dict for {node value} $values {
+        if {[string first # $node] >= 0 || [string match n.* $node] || [string match *.dt $node]} continue
+        set parts [split $node .]
+        if {[llength $parts] > 1} {
+            if {![dict exists $subckts $composite instances [lindex $parts 0]]} continue
+            set net [expr {$instance eq "" ? $node : "$instance.$node"}]
+        } elseif {$node in [ports $composite]} {
+            set net [expr {$instance eq "" ? $node : [connection lane_tx $instance $node]}]
+        } elseif {[dict exists $subckts $composite nets $node]} {
+            set net [expr {$instance eq "" ? $node : "$instance.$node"}]
+        } else {
+            continue
+        }
+        if {$net in $lane_ports} {
+            if {$net in {vcc vdd vss}} continue
+            set name $net
+        } else {
+            if {[resistive $net]} continue
+            set name xlane.$net
+        }
+        if {![dict exists $mapped $name]} { dict set mapped $name $value }
+    }
+    return $mapped
+}
+
+proc stage::merge {args} {
+    set merged [dict create]
+    foreach values $args {
+        dict for {node value} $values {
+            if {![dict exists $merged $node]} { dict set merged $node $value }
+        }
+    }
+    return $merged
+}
+
+proc stage::lines {values keyword} {
+    set lines {}
+    dict for {node value} $values {
+        lappend lines [format ".%s v(%s)=%.6g" $keyword $node $value]
+    }
+    return $lines
+}
+
+# ==================================================================
+# setup
+# ==================================================================
+
+proc stage::setup {corner_name run_folder} {
+    variable root
+    variable signoff
+    variable corner
+    variable folder
+    variable cells
+    set corner $corner_name
+    set folder $run_folder
+    file mkdir $folder
+    if {$signoff} {
+        set netlist $::env(SIGNOFF_NETLIST)
+        foreach {all cell} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [read_text $netlist]] {
+            lappend cells [string tolower $cell]
+        }
+        parse $netlist
+    } else {
+        foreach path [glob [file join $root ip *.sp]] {
+            parse $path
+        }
+    }
+    foreach name {clock_chain serializer driver lane_tx} {
+        parse [file join $root ip $name.sp]
+    }
+}
+
+# ==================================================================
+# parts of the lane
+# ==================================================================
+
+# deck parameters cal0 to cal4 or pk0 to pk3 of the codes
+proc stage::code_params {codes kind} {
+    set params {}
+    if {$kind eq "cal"} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict set params cal$bit [expr {([dict get $codes calibration] >> $bit) & 1}]
+        }
+    } else {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set params pk$bit [expr {([dict get $codes peaking] >> $bit) & 1}]
+        }
+    }
+    return $params
+}
+
+# ==================================================================
+# operating points of the parts
+# ==================================================================
+
+# Operating points of the lane's parts at the corner, in the names of the
+# lane deck. CODES holds peaking and calibration.
+proc stage::parts {codes} {
+    set cal [code_params $codes cal]
+    set pk  [code_params $codes pk]
+
+    set bias [op bias_op $cal]
+    set vbn [dict get $bias vbn]
+    set leg [dict get $bias leg]
+    set common [list vbn_volts $vbn]
+
+    set clock_cml   [op clock_cml_op $common]
+    set clock_reset [op clock_reset_op $common]
+    set clock_cmos  [op clock_cmos_op $common]
+    set cells       [op cells_op $common]
+    set tree        [op cml_tree_op $common]
+    set driver [op driver_op [dict merge $common $cal $pk \
+        [list leg_volts $leg serp_volts [dict get $tree qp] sern_volts [dict get $tree qn]]]]
+
+    merge \
+        [lane_names $bias lane_tx ""] \
+        [lane_names $clock_cml clock_chain xclock] \
+        [lane_names $clock_reset clock_chain xclock] \
+        [lane_names $clock_cmos clock_chain xclock] \
+        [lane_names $cells serializer xser] \
+        [lane_names $tree serializer xser] \
+        [lane_names $driver lane_tx ""]
+}
+
+# ==================================================================
+# composites by hand
+# ==================================================================
+
+proc stage::composite {name} {
+    variable record
+    set codes {peaking 15 calibration 14}
+    set merged [parts $codes]
+    set vbn [dict get $merged xlane.vbn]
+    switch -- $name {
+        clock_chain {
+            op clock_chain_op [list vbn_volts $vbn] [lines [local_names $merged clock_chain xclock] nodeset]
+        }
+        serializer {
+            op serializer_op [list vbn_volts $vbn] [lines [local_names $merged serializer xser] nodeset]
+        }
+        lane_tx {
+            op lane_tx_op [dict merge [code_params $codes cal] [code_params $codes pk]] [lines $merged nodeset]
+        }
+        default { fail "no composite $name" }
+    }
+    puts [join $record \n]
+}
+
+# Lane names of one composite's nodes as named in its own op deck, where
+# the composite keeps its lane_tx instance name and its ports the lane_tx
+# nets they sit on.
+proc stage::local_names {values composite instance} {
+    set nets {}
+    foreach port [ports $composite] {
+        lappend nets [connection lane_tx $instance $port]
+    }
+    set local [dict create]
+    dict for {node value} $values {
+        if {[string match xlane.* $node]} { set node [string range $node 6 end] }
+        if {[string match $instance.* $node] || $node in $nets} {
+            dict set local $node $value
+        }
+    }
+    return $local
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set name [lindex $argv 0]
+    set corner tt
+    set folder ""
+    foreach {option value} [lrange $argv 1 end] {
+        switch -- $option {
+            --corner { set corner $value }
+            --folder { set folder $value }
+            default  { set name "" }
+        }
+    }
+    if {$name eq ""} {
+        puts stderr "usage: stage.tcl clock_chain|serializer|lane_tx \[--corner CORNER\] \[--folder DIR\]"
+        exit 2
+    }
+    if {$folder eq ""} { set folder [file join $stage::root build op $name $corner] }
+    stage::setup $corner [file normalize $folder]
+    stage::composite $name
+}
