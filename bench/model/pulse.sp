@@ -10,9 +10,15 @@ pulse  far-end single-bit response and noise of the driver for every peaking cod
 vcc    vcc   0  {vcc}
 vdd    vdd   0  {vdd}
 
-* Ideal 100 uA into a unit tail stands for the bias block.
-ibias  vcc   vbn  100u
-xmbias vbn   vbn  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+* bias stand-in
+* vbn comes through 50 ohm from a source, as from the bias block's follower,
+* set in the control section to the gate voltage that gives one unit 100 uA
+* at V_DS = 0.6 V, as in the driver benches.
+vbnset vbnset 0  1.05
+rbnout vbnset vbn  50
+vgref  gref   0  1.05
+vdsref dref   0  0.6
+xmref  dref   gref  0  0  sg13_hv_nmos w=10u l=1u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * static CMOS codes, decoded from one number each
 vpk    npk   0  0
@@ -62,6 +68,16 @@ xfar   rxp  rxn  0  far_end
 * ==================================================================
 .control
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+
+* unit gate for 100 uA at V_DS = 0.6 V
+dc vgref 0.85 1.35 0.01
+meas dc vgate when i(vdsref)=-100u
+if vgate lt 0.5
+  echo "Error: no unit gate voltage for 100 uA"
+  quit 1
+end
+alter vbnset dc = $&vgate
+destroy all
 
 * calibration code nearest 50 ohm
 dc vsweep 0 31 1

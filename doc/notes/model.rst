@@ -10,8 +10,10 @@ bench ``bench/model.tcl`` runs one ngspice deck (``bench/model/pulse.sp``)
 that contains the driver of ``ip/driver.sp`` with its leaves, the transmit
 pads, the 6 dB ladder and the far-end load of ``channel/pads.sp``. The
 driver's input is fed at the top CML level of ``mux2_halfrate`` through its
-250 Ω collector loads, with 25 ps edges. The calibration code is the one
-nearest 50 Ω from a DC sweep of a separate pull-up leg. For each peaking code
+250 Ω collector loads, with 25 ps edges. The tails take vbn through 50 Ω
+from a source set for 100 µA a unit at V_DS = 0.6 V, as in the driver
+benches. The calibration code is the one nearest 50 Ω from a DC sweep of a
+separate pull-up leg. For each peaking code
 0 to 15 the deck runs a ``.noise`` analysis of the pad voltage and a 2.5 ns
 transient of one 1 bit after a steady 0, with steps of at most 3 ps (within
 1 mV of a 2 ps run in the eye, at half its time).
@@ -53,8 +55,8 @@ splitting it into two copies shifted by :math:`\pm c_k/2`, rounded to the
 nearest bin. Offsets are 1 ps apart over 1.5 UI, and the far-end record is
 8 ns long.
 
-The bench takes 70 s of CPU at tt, 124 s at ss and 100 s at ff, of which
-the model itself takes 17 to 25 s.
+The bench takes 74 s of CPU at tt, 86 s at ss and 61 s at ff, of which the
+model itself takes 16 to 20 s.
 
 The pattern eye repeats PRBS7 (x^7 + x^6 + 1) by the same superposition and
 takes the lowest sampled 1 less the highest sampled 0 at the best offset,
@@ -79,7 +81,7 @@ rate.
      - stated, not simulated: the board's 5 GHz clock, the clock receiver
        and the half-rate mux, which sit ahead of the driver runs
    * - Voltage noise
-     - 0.68 to 0.89 mV RMS at the 6 dB far end, best code
+     - 0.74 to 0.96 mV RMS at the 6 dB far end, best code
      - ``.noise`` of the pad voltage, 1 MHz to 30 GHz, at each code and
        corner, carried to each far end by :math:`|T_{line}(f)|^2`
    * - Target BER
@@ -87,11 +89,12 @@ rate.
      - the specification's eye rows
 
 The noise run holds every device of the driver, the 250 Ω source resistors
-and the bias stand-in (a diode-connected unit tail). The far-end termination
+and the bias stand-in (a source behind 50 Ω on vbn). The far-end termination
 and the line's resistance are left out. A trial run of the far-end noise
-directly at tt, code 15, gave 0.823 mV, the same as the pad route, so they
-add nothing visible. The transient runs carry no noise, because trnoise
-cannot be seeded, so noise enters the eye only through this figure.
+taken directly, at tt and code 15 with the earlier 10 Ω output degeneration,
+gave 0.823 mV, the same as the pad route, so they add nothing visible. The
+transient runs carry no noise, because trnoise cannot be seeded, so noise
+enters the eye only through this figure.
 
 3. Results
 ----------
@@ -113,48 +116,46 @@ with the largest statistical eye height.
    * - tt
      - 6 dB
      - 15
-     - 177.2 mV
-     - 0.808 UI
-     - 198.9 mV
+     - 195.3 mV
+     - 0.827 UI
+     - 214.4 mV
    * - tt
      - 2 dB
+     - 15
+     - 257.3 mV
+     - 0.820 UI
+     - 275.9 mV
+   * - ss
+     - 6 dB
      - 14
-     - 236.5 mV
-     - 0.843 UI
-     - 252.1 mV
-   * - ss
-     - 6 dB
-     - 15
-     - 166.9 mV
-     - 0.795 UI
-     - 186.5 mV
+     - 178.4 mV
+     - 0.798 UI
+     - 199.1 mV
    * - ss
      - 2 dB
      - 15
-     - 203.8 mV
-     - 0.807 UI
-     - 222.5 mV
+     - 231.7 mV
+     - 0.787 UI
+     - 252.7 mV
    * - ff
      - 6 dB
      - 15
-     - 165.2 mV
-     - 0.783 UI
-     - 190.2 mV
+     - 189.8 mV
+     - 0.811 UI
+     - 214.0 mV
    * - ff
      - 2 dB
      - 15
-     - 252.1 mV
-     - 0.844 UI
-     - 270.3 mV
+     - 266.9 mV
+     - 0.842 UI
+     - 285.8 mV
 
-The driver alone with a 50 Ω source and PRBS7 through the 6 dB ladder
-(``bench/blocks/driver_prbs.sp``) gave 197 mV at tt and 192 mV at ss at
-code 15, against 198.9 mV and 186.5 mV for the model's pattern eye. The
-lane's one transistor run, at ff, gave 183.3 mV against the model's
-190.2 mV. On the
-6 dB channel the best code is the highest at every corner, so the driver has
-no peaking to spare there. ``doc/bathtub.png`` holds the bathtub at ss,
-6 dB channel, best code, from the same model run.
+The driver is the one with 7 Ω output degeneration and 2.7 kΩ of stage-3
+base resistance at the top code. On the 6 dB channel the best code is the
+highest or next to it at every corner, so the driver has little peaking to
+spare there, and the statistical eye stays below the specification's 200 mV
+at every corner. ``doc/bathtub.png`` holds the bathtub at ss, 6 dB channel,
+best code, from the same model run.
 
 4. Limits
 ---------
