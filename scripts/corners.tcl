@@ -135,14 +135,6 @@ proc soa_events {text} {
     return [regexp -all -line {has exceeded\s+\w+_max} $text]
 }
 
-proc cpu_seconds {text} {
-    set total 0.0
-    foreach {-> value} [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)} $text] {
-        set total [expr {$total + $value}]
-    }
-    return [format %.1f $total]
-}
-
 # Returns the verdict and the figures it was drawn from. Every block must
 # keep its HBTs inside their safe operating area.
 proc judge {deck status found soa} {
@@ -201,19 +193,20 @@ proc start {} {
                          [file join $root bench blocks $deck.sp] $corner $folder]
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $block $corner ""]
+        fileevent $channel readable [list collect $channel $block $corner [clock milliseconds] ""]
         incr running
         puts stderr "corners.tcl: $deck at $corner"
     }
 }
 
-proc collect {channel block corner text} {
+proc collect {channel block corner started text} {
     global running results decks done
     append text [read $channel]
     if {![eof $channel]} {
-        fileevent $channel readable [list collect $channel $block $corner $text]
+        fileevent $channel readable [list collect $channel $block $corner $started $text]
         return
     }
+    set seconds [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]
     fconfigure $channel -blocking 1
     set status ran
     if {[catch {close $channel}]} { set status failed }
@@ -226,7 +219,7 @@ proc collect {channel block corner text} {
     set soa [soa_events $text]
     lassign [judge $deck $status $found $soa] verdict shown
     lappend results [dict create block $block deck $deck corner $corner verdict $verdict \
-                         figures $found shown $shown error $error soa $soa cpu [cpu_seconds $text]]
+                         figures $found shown $shown error $error soa $soa seconds $seconds]
     incr running -1
     start
     if {$running == 0} { set done 1 }
@@ -245,7 +238,7 @@ if {![info exists commit]} {
 
 set table [open [file join $out results.txt] w]
 puts $table "crossed corners at commit $commit"
-puts $table [format "%-15s %-18s %-12s %-7s %4s %7s  %s" block deck corner verdict soa cpu_s figures]
+puts $table [format "%-15s %-18s %-12s %-7s %4s %7s  %s" block deck corner verdict soa wall_s figures]
 set failed 0
 foreach corner $corners {
     foreach block $blocks {
@@ -256,7 +249,7 @@ foreach corner $corners {
             set note [join [dict get $result shown] ", "]
             if {[dict get $result error] ne ""} { set note [dict get $result error] }
             puts $table [format "%-15s %-18s %-12s %-7s %4d %7s  %s" $block [dict get $result deck] \
-                             $corner $verdict [dict get $result soa] [dict get $result cpu] $note]
+                             $corner $verdict [dict get $result soa] [dict get $result seconds] $note]
         }
     }
 }
