@@ -326,6 +326,24 @@ proc stage::code_params {codes kind} {
     return $params
 }
 
+# At ss the CML tree converges only by gmin stepping, which leaves every
+# held latch metastable (qp = qn). Such a pair is put back 0.15 V either side
+# of its middle, low on the p side as the zero words have it, so that the
+# lane's transient operating point starts from a valid state.
+proc stage::firm {values} {
+    dict for {node value} $values {
+        if {![string match *p $node]} continue
+        set twin [string range $node 0 end-1]n
+        if {![dict exists $values $twin]} continue
+        set middle [expr {($value + [dict get $values $twin]) / 2}]
+        if {abs($value - [dict get $values $twin]) < 0.1} {
+            dict set values $node [expr {$middle - 0.15}]
+            dict set values $twin [expr {$middle + 0.15}]
+        }
+    }
+    return $values
+}
+
 # ==================================================================
 # operating points of the parts
 # ==================================================================
@@ -345,7 +363,7 @@ proc stage::parts {codes} {
     set clock_reset [op clock_reset_op $common]
     set clock_cmos  [op clock_cmos_op $common]
     set cells       [op cells_op $common]
-    set tree        [op cml_tree_op $common]
+    set tree        [firm [op cml_tree_op $common]]
     set driver [op driver_op [dict merge $common $cal $pk \
         [list leg_volts $leg serp_volts [dict get $tree qp] sern_volts [dict get $tree qn]]]]
 

@@ -129,12 +129,12 @@ in the following table.
 ===========================================  =======  =======  =======
 Figure                                       tt       ss       ff
 ===========================================  =======  =======  =======
-2.5 GHz first edge after release edge, ps    436.7    445.0    430.2
-1.25 GHz first edge after release edge, ps   881.6    899.8    867.5
-spread over three releases, fs               37       51       34
-output during reset, mV                      -299     -322     -276
-output swing, mVppd                          591      617      557
-current of two dividers, mA                  6.39     6.34     6.46
+2.5 GHz first edge after release edge, ps    437.6    446.7    430.8
+1.25 GHz first edge after release edge, ps   882.9    901.2    868.8
+spread over three releases, fs               26       19       33
+output during reset, mV                      -299     -323     -276
+output swing, mVppd                          589      615      556
+current of two dividers, mA                  6.40     6.34     6.47
 ===========================================  =======  =======  =======
 
 The serializer benches drive ``a`` with the even and ``b`` with the odd bits
@@ -148,16 +148,16 @@ PRBS7 order. The results of ``ser2_1g25_tb``, ``ser2_2g5_tb`` and
 ================================  ==========  ==========  ==========
 Figure                            tt          ss          ff
 ================================  ==========  ==========  ==========
-ser2 1.25 GHz eye height, mV      589         640         540
+ser2 1.25 GHz eye height, mV      590         641         541
 ser2 1.25 GHz eye width, ps       374 of 400  366 of 400  380 of 400
 ser2 1.25 GHz bits, errors        50, 0       50, 0       50, 0
-ser2 1.25 GHz current, mA         1.81        1.80        1.82
-ser2 2.5 GHz eye height, mV       587         629         544
+ser2 1.25 GHz current, mA         1.80        1.80        1.82
+ser2 2.5 GHz eye height, mV       588         630         544
 ser2 2.5 GHz eye width, ps        180 of 200  176 of 200  184 of 200
 ser2 2.5 GHz bits, errors         62, 0       62, 0       62, 0
-ser2 2.5 GHz current, mA          2.70        2.68        2.72
-mux eye height, mV                581         619         541
-mux eye width, ps                 80 of 100   76 of 100   84 of 100
+ser2 2.5 GHz current, mA          2.69        2.68        2.72
+mux eye height, mV                581         618         541
+mux eye width, ps                 80 of 100   74 of 100   84 of 100
 mux bits, errors                  70, 0       70, 0       70, 0
 mux current, mA                   3.98        3.96        4.01
 ================================  ==========  ==========  ==========
@@ -214,4 +214,40 @@ as an error.
 
 A DC operating point of the latch in hold failed at ss, since the state is
 bistable and the search does not know which one to take. ``cml_latch_tb``
-walks through track, hold, reset and release in one transient instead.
+walks through track, hold and track again in one transient instead. The
+operating-point decks of the lane (``bench/op``) set every held latch to a
+valid state with ``.nodeset``, because gmin stepping follows the symmetric
+branch and leaves a held latch with ``qp`` equal to ``qn``.
+
+5.5 Unused reset path without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One ``ser2`` with its clock held low and static data had no operating point
+at tt: every ngspice step failed with every node at NaN. In the latch the
+reset device ``xq7``, its HBT cascode ``xq8`` (base on VCC) and the 1 uA
+bleed ``xm2`` left node ``er`` on the bleed and two off junctions, where
+Newton swung it by about 1.6 kV and the HBT self-heating turned that into
+NaN. ``ser2`` and ``mux2_halfrate`` never use the reset, so ``cml_latch`` no
+longer has one. The divider's latch (``divider_latch``, inside
+``cml_divider``) keeps it with an hv NMOS cascode whose gate is on VCC, so
+``er`` always has a channel to ``qp``. A reset device straight on ``qp``
+would have needed no cascode but reaches V_CE of 1.82 V after release. The
+emitter nodes of the select pairs of ``ser2`` and ``mux2_halfrate`` sat on
+off junctions in the same way and got 1 uA bleeds.
+
+The highest V_CE of a reset device after a release in ``cml_divider_tb`` is
+in the following table (schematic, same runs as section 4). No run printed
+an SOA warning.
+
+================================  =======  =======  =======
+V_CE after release, V             tt       ss       ff
+================================  =======  =======  =======
+2.5 GHz divider, ``xlm.xq7``      1.137    1.026    1.222
+1.25 GHz divider, ``xlm.xq7``     1.147    1.049    1.215
+sampler, ``xls2.xq7``             1.122    1.010    1.202
+================================  =======  =======  =======
+
+The tables of section 4 are from the runs with these changes. Against the
+HBT cascode and the latch with its unused reset, the first edges after
+release moved by 0.6 to 1.7 ps, the serializer eye heights by at most 1 mV
+and the mux eye width at ss from 76 to 74 ps, on a 2 ps grid.
