@@ -16,8 +16,10 @@ output pair can pass without full steering. The capacitors are now 5, 18 and
 With split tails, the drain capacitance of the unit tails sits across the
 1.7 kohm degeneration of the first stage and puts a zero near 3 GHz. That
 stage alone peaked by 3 dB at code 0. A 30 fF cmim between the first-stage
-outputs adds a pole at about the same frequency, and code 0 is now within
-0.3 dB of flat at every corner (``peaking.sp``, tt, ss and ff).
+outputs adds a pole at about the same frequency, and code 0 was within
+0.3 dB of flat at every corner (``peaking.sp``, tt, ss and ff). With the
+changes of section 10 it is 0.28, 0.32 and 0.39 dB above flat at tt, ss and
+ff.
 
 3. Output pair gain below the estimate
 --------------------------------------
@@ -77,21 +79,124 @@ ff, code 15).
 9. Open: compression at the top codes
 -------------------------------------
 
-The DC gain of the driver is 3.1 dB higher at ff than at ss (``peaking.sp``),
-mostly in the output pair, whose 1/gm and emitter resistance both grow from ff
-to ss. The gain is set so that code 15 still agrees with the AC peaking at ss,
-where the transition over the steady level is 0.7 dB short of it
-(``driver_tran``, ss). At tt and ff the output pair then reaches full steering
-on a transition, and at code 15 the ratio falls 2.4 dB short of the AC peaking
-at tt and 3.2 dB short at ff (``driver_tran``).
+The DC gain of the driver is about 3 dB higher at ff than at ss
+(``peaking.sp``), mostly in the output pair, whose 1/gm and emitter resistance
+both grow from ff to ss. The gain is set so that code 15 still agrees with the
+AC peaking at ss, where the transition over the steady level is 0.71 dB short
+of it (``driver_tran``, ss). At tt and ff the output pair reaches full
+steering on a transition, and at code 15 the ratio falls 2.83 dB short of the
+AC peaking at tt and 3.99 dB short at ff (``driver_tran``). Every figure in
+this section comes from the schematic with the bias stand-in of section 11.
 
-10. Open: far-end eye height
-----------------------------
+10. Far-end eye height at 8 mA
+------------------------------
 
-With a 0.3 V source swing the driver launches 272 to 280 mVppd at its steady
-level at tt and up to 366 mVppd on a transition at code 15 (``driver_tran``,
-tt). Through the 6 dB channel the far-end eye rises with the code and is best
-at code 15, with 197 mV at tt and 192 mV at ss (``driver_prbs``, 127 bits),
-short of the specification's 200 mV. A 16.5 ohm output degeneration gave 179 mV
-at ss. Less degeneration raises the eye further only by giving up the
-agreement with AC peaking at ss, which was 0.85 dB short at 8 ohm.
+The specification asks for 200 mV of far-end eye at ss. The figures here come
+from ``driver_prbs`` on the schematic (127 bits of PRBS7 through pads, the
+6 dB channel and the 100 ohm far end) at the best peaking code. Every run
+sets the tail for the specification's 8 mA, and section 11 covers the first
+bias stand-in, which fell short of it.
+
+Each change was first weighed by one ``driver_prbs`` run at ss and code 15,
+on the first design and the first bias stand-in, against 191.9 mV for the
+unchanged design. The results are in the following table.
+
+=====================================================  ==========
+Change                                                 Eye at ss
+=====================================================  ==========
+pad strap 40 fF to 20 fF                               192.5 mV
+pad strap 40 fF to 1 fF                                193.1 mV
+predriver-to-pair wire 10 fF to 1 fF                   192.8 mV
+source edges 25 ps to 15 ps                            192.7 mV
+stage 3 base resistance at code 15, 1.0 to 1.5 kohm    196.5 mV
+stage 3 base resistance at code 15, 1.0 to 2.0 kohm    198.8 mV
+stage 3 base resistance at code 15, 1.0 to 2.7 kohm    201.0 mV
+stage 3 base resistance at code 15, 1.0 to 4.5 kohm    200.1 mV
+stage 3 at 2.7 kohm, stage 2 at 2.2 kohm               202.1 mV
+as above, output degeneration 10 to 7 ohm              205.0 mV
+as above, output degeneration 10 to 5 ohm              205.9 mV
+=====================================================  ==========
+
+A femtofarad at the pad is worth about 0.03 mV, because the pad pole (25 ohm
+and 316 fF, 8 ps) costs only 0.26 dB at 5 GHz. A femtofarad at the pair's
+base is worth about 0.1 mV, and a picosecond of edge at the predriver input
+about 0.09 mV. The eye was still rising by 10 mV a code at code 15, so the
+peaking range, not the capacitance, held it back.
+
+The three attempts at 8 mA are in the following table, at code 15, which was
+the best code of every sweep. The figures in brackets come from the first
+bias stand-in, which ran the output tail at 7.66 mA at ss and 7.76 mA at tt
+(section 11), and the others from the present one.
+
+=======  ===============================================  ==================  ==================
+Attempt  Change                                           ss                  tt
+=======  ===============================================  ==================  ==================
+1        code sweep of the first design                   197.9 mV (191.9)    203.0 mV (197)
+2        pad strap 40 fF to 20 fF                         198.2 mV (192.5)    203.7 mV
+3        code-15 base resistance 2.7 kohm in stage 3 and  212.4 mV (205.0)    213.0 mV (206.1)
+         2.2 kohm in stage 2, output degeneration 7 ohm
+=======  ===============================================  ==================  ==================
+
+Attempt 2 gave 0.3 mV and rests on a floorplan that is not drawn, so the
+strap stays at 40 fF. Attempt 3 is the design. The longer fixed base resistor
+raises the inductance of the load at code 15 most, since the switched
+branches still set codes 0 to 14. Over the whole code sweep the eye rises
+with the code, to 212.4 mV at ss, 213.0 mV at tt and 204.9 mV at ff
+(``driver_prbs``, 626 s of CPU at ss). At 5 ohm of degeneration the
+transition at ss fell 0.99 dB short of the AC peaking, at the edge of the
+1 dB that the ROVEX design review allows (finding R3), so the design keeps
+7 ohm (0.71 dB short, ``driver_tran``, ss).
+
+At ss the HBT current gain is about 120, and the base current through
+2.7 kohm adds about 20 ohm to each last-stage load at DC. The DC gain at
+code 15 therefore rises, and the peaking range at ss falls from 3.88 dB to
+3.42 dB (``peaking.sp``, both with the present bias stand-in), while the eye
+still gains.
+
+The driver's figures after attempt 3 are in the following table, all from
+the schematic with the present bias stand-in.
+
+==================================  ========  ========  ========  ====================
+Figure                              tt        ss        ff        Run
+==================================  ========  ========  ========  ====================
+far-end eye, code 15                213.0 mV  212.4 mV  204.9 mV  ``driver_prbs``
+peaking range, code 15 less code 0  4.78 dB   3.42 dB   4.89 dB   ``peaking.sp``
+return loss, found code and one up  12.28 dB  12.80 dB  11.88 dB  ``rl.sp``
+transition less AC peaking, 15      -2.83 dB  -0.71 dB  -3.99 dB  ``driver_tran``
+lowest load share, code 15          27.5 %    30.7 %    23.1 %    ``driver_tran``
+worst HBT V_CE, four extremes       1.20 V    1.25 V    1.17 V    ``output_stage_dc``
+output tail at the operating point  8.02 mA   7.96 mA   8.09 mA   section 11
+==================================  ========  ========  ========  ====================
+
+11. Bias stand-in of the driver benches
+---------------------------------------
+
+The first benches fed an ideal 100 uA into a diode-connected unit, which put
+that unit at V_DS = V_GS (about 1.05 V). The tails at their own 0.6 V carried
+3 to 4 % less, and the output tail was 7.76 mA at tt and 7.66 mA at ss
+(operating point with sense sources in a copy of ``output_stage``). The
+benches now take vbn through 50 ohm from a source set to the gate voltage for
+which one unit carries 100 uA at V_DS = 0.6 V, as the bias block does. The
+output tail is then 8.02, 7.96 and 8.09 mA at tt, ss and ff, against 8.02,
+8.04 and 8.07 mA from ``bias_tail`` with the bias block itself.
+
+12. Operating point
+-------------------
+
+The ``rl`` bench at ff reached its first operating point only through
+ngspice's transient fallback. The node was vbn: an ideal current into a
+diode-connected unit gives it no conductance from a zero start, and that
+unit alone needs gmin stepping at ff. The inputs of ``rl`` were also held by
+ideal sources without the 50 ohm of ``mux2_halfrate``. With vbn from a source
+through 50 ohm and the inputs through 50 ohm, the driver composite reaches
+its operating point at tt, ss and ff by dynamic gmin stepping
+(``driver_op``), and no bench of the driver needs the transient fallback.
+
+Direct Newton still fails. At ss (105 C) a single npn13G2 follower, its base
+on a source and 2 kohm to ground, fails direct Newton too, and converges
+directly with ``selft=0``, so self-heating at that temperature decides it,
+not the circuit. At tt and ff the first Newton iterate is NaN at every node,
+with or without HBT self-heating. It goes away when the ESD cells are left
+out, without self-heating also when the code level shifters are left out,
+and with a complete nodeset taken from the tt operating point (direct Newton
+at tt only). No node without a DC path was found behind it.
