@@ -143,10 +143,10 @@ raises the inductance of the load at code 15 most, since the switched
 branches still set codes 0 to 14. Over the whole code sweep the eye rises
 with the code, to 212.4 mV at ss, 213.0 mV at tt and 204.9 mV at ff
 (``driver_prbs``, 626 s of CPU at ss). At 5 ohm of degeneration the
-transition at ss fell 0.99 dB short of the AC peaking with the first stand-in
-(0.79 dB at 7 ohm), at the edge of the
-1 dB that the ROVEX design review allows (finding R3), so the design keeps
-7 ohm (0.71 dB short, ``driver_tran``, ss).
+transition at ss fell 0.99 dB short of the AC peaking with the first
+stand-in (0.79 dB at 7 ohm), at the edge of the 1 dB that the ROVEX design
+review allows (finding R3), so the design keeps 7 ohm (0.71 dB short,
+``driver_tran``, ss).
 
 At ss the HBT current gain is about 120, and the base current through
 2.7 kohm adds about 20 ohm to each last-stage load at DC. The DC gain at
