@@ -196,8 +196,12 @@ its operating point at tt, ss and ff by dynamic gmin stepping
 Direct Newton still fails. At ss (105 C) a single npn13G2 follower, its base
 on a source and 2 kohm to ground, fails direct Newton too, and converges
 directly with ``selft=0``, so self-heating at that temperature decides it,
-not the circuit. At tt and ff the first Newton iterate is NaN at every node,
-with or without HBT self-heating. It goes away when the ESD cells are left
-out, without self-heating also when the code level shifters are left out,
-and with a complete nodeset taken from the tt operating point (direct Newton
-at tt only). No node without a DC path was found behind it.
+not the circuit. At tt and ff the first Newton iterate is NaN at every node.
+The smallest deck that shows it at tt is the output stage alone, its bases on
+sources, each pad on 50 ohm to VCC with both kit ESD diodes. It converges
+directly at tt with either diode alone, with ``off`` on both diodes (which
+starts them at 0 V instead of their critical voltage), or with the output
+stage's self-heating off, and at ff with none of these. The whole composite
+also converges directly at tt from a complete nodeset taken from its tt
+operating point. No node without a DC path was found behind it, and the
+kit's ESD cells take no ``off``.
