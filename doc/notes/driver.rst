@@ -204,7 +204,6 @@ starts them at 0 V instead of their critical voltage), or with the output
 stage's self-heating off. At ff the output pair alone, two Nx=4 HBTs with
 their collectors on VCC, their bases 150 mV apart on sources and their split
 tails joined by 10 ohm, already fails direct Newton, while the same pair with
-equal bases converges. The whole composite
-also converges directly at tt from a complete nodeset taken from its tt
-operating point. No node without a DC path was found behind it, and the
+equal bases converges. The whole composite also converges directly at tt
+from a complete nodeset taken from its tt operating point. No node without a DC path was found behind it, and the
 kit's ESD cells take no ``off``.
