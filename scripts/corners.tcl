@@ -26,6 +26,8 @@ set decks {
     pullup          pullup_dc
     level_shifter   level_shifter_dc
     esd             channel_esd_cap
+    comparator      comparator_tb
+    replica         replica_dc
 }
 
 set crossed {ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold}
@@ -54,6 +56,9 @@ set criteria {
     mux2_halfrate_tb   errors                        0       0
     pullup_dc          cal_code                      1       30
     driver_tran        min_load_share_stage3_code15  0.2     {}
+    comparator_tb      decision_rise_ns              {}      75
+    comparator_tb      decision_fall_ns              {}      75
+    replica_dc         trip_code                     1       30
 }
 
 # figures shown beside the criteria
@@ -69,6 +74,8 @@ set shown {
     driver_tran        {tran_ratio_code15_db}
     level_shifter_dc   {out_high_v out_low_v delay_ps}
     channel_esd_cap    {esd_cap_ff}
+    comparator_tb      {offset_mv}
+    replica_dc         {replica_ma}
 }
 
 # ------------------------------------------------------------------
