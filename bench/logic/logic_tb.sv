@@ -13,6 +13,7 @@ module logic_tb;
   localparam real WordPeriod    = 6.4;
   localparam real UnitInterval  = 0.1;
   localparam real Skew          = 0.3;
+  localparam real DividerStart  = 2.8;
 
   localparam int  BiasTimeout   = 4096;
   localparam int  LatencySeeds  = 16;
@@ -84,6 +85,18 @@ module logic_tb;
   always @(skew_on) begin
     if (skew_on) force dut.u_frame.cross_mode_i = skewed_mode;
     else release dut.u_frame.cross_mode_i;
+  end
+
+  // or one identification bit
+  logic       skew_id_on = 1'b0;
+  logic       skewed_id_bit;
+  logic [3:0] skewed_id;
+  assign #(Skew) skewed_id_bit = dut.u_registers.cross_id_q[0];
+  assign skewed_id = {dut.u_registers.cross_id_q[3:1], skewed_id_bit};
+
+  always @(skew_id_on) begin
+    if (skew_id_on) force dut.u_frame.cross_id_i = skewed_id;
+    else release dut.u_frame.cross_id_i;
   end
 
   rovex_logic dut (
@@ -162,6 +175,13 @@ module logic_tb;
   realtime word_edge = 0;
   always @(posedge clk_word) word_edge = $realtime;
 
+  realtime first_edge = 0;
+  bit      first_edge_armed = 0;
+  always @(posedge clk_word) begin
+    if (first_edge_armed) first_edge = $realtime;
+    first_edge_armed = 0;
+  end
+
   // ================================================================
   // independent frame reference
   // ================================================================
@@ -236,6 +256,9 @@ module logic_tb;
   logic [6:0]  prbs_last;
   logic [3:0]  frame_id;
   logic [3:0]  last_id;
+  logic [3:0]  first_id;
+  bit          first_id_allowed;
+  bit          new_id_seen;
   bit          last_framed;
   bit          reload_allowed;
   int          frames;
@@ -244,22 +267,25 @@ module logic_tb;
   int          mode_frames [0:2];
 
   task automatic checker_start(input logic [1:0] mode, input logic [3:0] id);
-    started        = 0;
-    waiting        = 0;
-    mode_old       = mode;
-    mode_new       = mode;
-    changed        = 1;
-    write_seen     = 0;
-    history        = seed_history();
-    prbs_last      = PrbsSeed;
-    frame_id       = id;
-    last_framed    = 0;
-    reload_allowed = 0;
-    frames         = 0;
-    longest_run    = 0;
-    run_length     = 0;
-    mode_frames    = '{0, 0, 0};
-    checking       = 1;
+    started          = 0;
+    waiting          = 0;
+    mode_old         = mode;
+    mode_new         = mode;
+    changed          = 1;
+    write_seen       = 0;
+    history          = seed_history();
+    prbs_last        = PrbsSeed;
+    frame_id         = id;
+    first_id         = id;
+    first_id_allowed = 0;
+    new_id_seen      = 0;
+    last_framed      = 0;
+    reload_allowed   = 0;
+    frames           = 0;
+    longest_run      = 0;
+    run_length       = 0;
+    mode_frames      = '{0, 0, 0};
+    checking         = 1;
   endtask
 
   function automatic bit frame_matches(input logic [1:0] mode, input logic [63:0] frame,
@@ -272,6 +298,8 @@ module logic_tb;
         id = last_framed ? last_id + 1'b1 : frame_id;
         framed = reference_framed(slot[47:0], history, id);
         if (frame === framed[63:0]) return 1;
+        framed = reference_framed(slot[47:0], history, first_id);
+        if (!last_framed && first_id_allowed && frame === framed[63:0]) return 1;
         framed = reference_framed(slot[47:0], history, frame_id);
         return reload_allowed && frame === framed[63:0];
       end
@@ -288,11 +316,15 @@ module logic_tb;
                               input logic [63:0] slot);
     logic [121:0] framed;
     logic [70:0]  prbs;
+    logic [3:0]   id;
     mode_frames[mode]++;
     if (mode == Framed) begin
       framed  = reference_framed(slot[47:0], history, 4'd0);
       history = framed[121:64];
-      last_id = {frame[60], frame[61], frame[62], frame[63]};
+      id      = {frame[60], frame[61], frame[62], frame[63]};
+      if (id == frame_id && !(last_framed && last_id + 1'b1 == id)) new_id_seen = 1;
+      last_id = id;
+      first_id_allowed = 0;
       if (last_id == frame_id) reload_allowed = 0;
     end else if (mode == Prbs) begin
       prbs      = reference_prbs(prbs_last);
@@ -419,6 +451,7 @@ module logic_tb;
     bias_broken = broken_bias;
     decisions   = table_bits;
     rst_n       = 1'b1;
+    skew_id_on  = 1'b0;
 
     seed    = power_seed;
     unknown = !random_state;
@@ -607,6 +640,103 @@ module logic_tb;
           $sformatf("%0d of %0d frames in mode %0d", mode_frames[mode_last], frames, mode_last));
   endtask
 
+  // A write whose clk_cfg cycle holds the first word edge after the clear, that
+  // edge swept over a word after the write's clk_cfg edge, one crossing bit
+  // late. The divider stand-in is held in reset for about one clk_cfg cycle
+  // past its release, so the first word edge falls where the sweep puts it,
+  // DividerStart after the first 5 GHz edge that sees the release.
+  logic [31:0] first_bins = '0;
+
+  task automatic case_first_boundary(input string name, input bit id_write);
+    // Old and new differ in the late bit and in another, so a mixed value is
+    // neither. The count from the old value reaches the new one only after 13
+    // frames, well after the toggle has arrived.
+    localparam logic [3:0] IdOld = 4'd7;
+    localparam logic [3:0] IdNew = 4'd4;
+
+    bit      reached;
+    realtime clear_edge, write_edge, phase;
+    longint  edge_ps, release_ps;
+    int      step;
+
+    current    = name;
+    first_bins = '0;
+
+    for (int bin = 0; bin < PhaseSteps; bin++) begin
+      power_up(500 + 37 * bin + id_write, 1, 0, 0, table_50);
+      data_source = 1;
+      skew_on     = !id_write;
+      skew_id_on  = id_write;
+
+      if (id_write) begin
+        checker_start(Framed, IdNew);
+        first_id         = IdOld;
+        first_id_allowed = 1;
+        reload_allowed   = 1;
+      end else begin
+        checker_start(Prbs, 4'd0);
+        mode_new = Transparent;
+        changed  = 0;
+      end
+
+      // old value in BIAS
+      repeat (3) @(posedge clk_cfg);
+      if (id_write) write_register(4'd4, {4'd0, IdOld});
+      else write_register(4'd0, {6'd0, Prbs});
+
+      // release of the word-domain clear
+      wait_state(2'd2, 2000, reached);
+      check(reached, "ALIGN not reached");
+      for (int cycles = 0; cycles < 64; cycles++) begin
+        @(posedge clk_cfg);
+        #0.01;
+        if (dut.word_clear === 1'b0) break;
+      end
+      check(dut.word_clear === 1'b0, "word-domain clear not released");
+      clear_edge       = $realtime - 0.01;
+      first_edge_armed = 1;
+
+      // first word edge bin steps after the second clk_cfg edge from the release
+      edge_ps    = longint'((clear_edge + 4 * CfgHalfPeriod) * 1000.0 + 0.5);
+      release_ps = 100 + 200 * ((edge_ps - longint'(DividerStart * 1000.0) - 100 + 200) / 200 + bin);
+      u_clocks.held_until = (release_ps - 50) / 1000.0;
+
+      // the write, sampled on that edge
+      @(posedge clk_cfg);
+      #1 reg_addr = id_write ? 4'd4 : 4'd0;
+      reg_wdata = id_write ? {4'd0, IdNew} : {6'd0, Transparent};
+      reg_write = 1'b1;
+      @(posedge clk_cfg);
+      write_edge  = $realtime;
+      since_write = 0;
+      write_seen  = 1;
+      #1 reg_write = 1'b0;
+      reg_addr = 4'd0;
+
+      for (int cycles = 0; cycles < 4 && first_edge_armed; cycles++) @(posedge clk_cfg);
+      check(!first_edge_armed, "no word edge after the divider release");
+      phase = first_edge_armed ? 0.0 : first_edge - write_edge;
+      step  = $rtoi((phase - 0.001) / (WordPeriod / PhaseSteps));
+      first_bins[bin] = phase > 0 && step == bin;
+
+      wait_state(2'd3, 400, reached);
+      check(reached, "RUN not reached");
+      repeat (64) @(posedge clk_word);
+      if (id_write) begin
+        check(started && frames > 32 && mode_frames[Framed] == frames,
+              $sformatf("%0d of %0d frames framed", mode_frames[Framed], frames));
+        check(new_id_seen, $sformatf("identification %0d never loaded", IdNew));
+      end else begin
+        check(started && frames > 32 && changed,
+              $sformatf("no change from mode %0d to %0d", Prbs, Transparent));
+      end
+    end
+
+    check(&first_bins, "first word edge not swept over every step of a word");
+    skew_on    = 1'b0;
+    skew_id_on = 1'b0;
+  endtask
+
   // calibration against an out-of-range reference
   task automatic case_cal_timeout(input string name, input logic [31:0] table_bits);
     logic [7:0] status, code;
@@ -707,6 +837,8 @@ module logic_tb;
     case_writes("transparent_two_writes", Prbs, Transparent, 2, 0, 0, 0);
     case_writes("frame_id_one_write", Framed, Framed, 0, 0, 4'd7, 1);
     case_writes("frame_id_two_writes", Prbs, Framed, 2, 4'd3, 4'd12, 2);
+    case_first_boundary("first_boundary_control", 0);
+    case_first_boundary("first_boundary_frame_id", 1);
     case_cal_timeout("cal_25_ohm", table_25);
     case_cal_timeout("cal_100_ohm", table_100);
     case_bias_never();

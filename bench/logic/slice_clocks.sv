@@ -7,7 +7,9 @@
 // stages are a binary counter on the rising edge of the 1.25 GHz clock, so
 // clk_word rises where clk_fast falls. The stages start in whatever state
 // start() gives them and run freely until divider_rst_i, retimed on the 5 GHz
-// clock, clears them. A stuck chain never toggles.
+// clock, clears them. A stuck chain never toggles. The retiming chain sees the
+// reset as asserted before held_until, so a bench can move the first word edge
+// after a release to any 5 GHz edge.
 module slice_clocks (
   input  logic divider_rst_i,
   output logic clk_word_o,
@@ -20,6 +22,7 @@ module slice_clocks (
   logic [2:0] retime;
   logic [4:0] stage;
   logic       stuck;
+  realtime    held_until = 0.0;
 
   initial begin
     retime     = '0;
@@ -35,6 +38,7 @@ module slice_clocks (
     stage  = 5'($random(state));
     retime = 3'($random(state));
     stuck  = stuck_chain;
+    held_until = 0.0;
     clk_fast_o = stage[3];
     clk_word_o = stage[4];
   endtask
@@ -42,7 +46,7 @@ module slice_clocks (
   always #(HalfPeriod) clk5g = !clk5g;
 
   always @(posedge clk5g) begin
-    retime = {retime[1:0], divider_rst_i};
+    retime = {retime[1:0], divider_rst_i || $realtime < held_until};
     if (retime[2]) begin
       stage = '0;
     end else if (!stuck) begin

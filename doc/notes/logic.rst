@@ -120,7 +120,11 @@ registers and the toggle rests at 0, and the word domain loads the crossing
 register unconditionally at its first frame boundary after the clear. Writes
 made before ALIGN therefore take effect whatever their number. From the
 release of the clear until RUN the crossing register is frozen, and in RUN it
-changes only after the previous write has been acknowledged.
+changes only after the previous write has been acknowledged. Because the
+divider is released one ``clk_cfg`` cycle after the clear, the first word edge
+comes at least 25 ns after the crossing register last changed, whatever the
+phase of ``clk_word``. A write made after the release waits, and goes over
+with the toggle in RUN.
 
 The word-domain clear is a ``clk_cfg`` flop used as an asynchronous reset of
 ``rovex_frame`` and ``rovex_gearbox``. It is asserted from reset until ALIGN
@@ -142,7 +146,9 @@ to the 312.5 MHz edge that launches ``d[0]`` of that word is one word cycle and
 the RTL in Icarus and runs it in ``$SIGNOFF_DIR`` (by hand in
 ``build/logic/``). The testbench models the 5 GHz clock, a three-flop retiming
 of the divider reset and a divider chain with CML stages and a CMOS counter,
-``bias_ok`` 0.3 us after the enable, and the comparator on the table. Its frame
+``bias_ok`` 0.3 us after the enable, and the comparator on the table. The
+divider stand-in can be held in reset past its release, which the
+first-boundary cases use to place the first word edge. Its frame
 reference is its own: a bit-serial scrambler, the CRC as a polynomial
 remainder and PRBS7 from its recurrence. Every frame sent after ready is
 checked. The cases are in the following table.
@@ -162,6 +168,13 @@ prbs_one_write           one CONTROL write in BIAS, PRBS7 from the first frame
 transparent_two_writes   two CONTROL writes in BIAS, transparent from the first frame
 frame_id_one_write       one FRAME_ID write in BIAS, first identification value 7
 frame_id_two_writes      two CONTROL and two FRAME_ID writes in BIAS, framed from 12
+first_boundary_control   CONTROL written from PRBS7 to transparent on the clk_cfg edge that opens
+                         the cycle of the first word edge after the clear, that word edge swept
+                         0.2 to 6.4 ns after it in 32 steps, mode bit 0 of the crossing 0.3 ns
+                         late; each frame in the old or new mode, the change within 32 frames
+first_boundary_frame_id  the same with FRAME_ID written from 7 to 4 in framed mode and
+                         identification bit 0 late; the first frame carries 7 or 4, then the
+                         count goes on or reloads 4 once, and 4 is loaded within 64 frames
 cal_25_ohm, cal_100_ohm  cal_timeout and fault set, code 16, RUN reached
 bias_never               bias_timeout and fault, stays in BIAS
 divider_stuck            align_timeout and fault, stays in ALIGN
@@ -171,14 +184,14 @@ latency_0 to latency_15  random divider, retiming and flop states and clk_cfg ph
 
 Any output bit that is X or Z from 1 ns after reset is asserted until the end
 of the run counts once in ``unknown_outputs``. The results are in the
-following table (RTL in Icarus on the replica model, ``bench/logic.tcl``,
-about 30 s).
+following table (RTL in Icarus on the replica model, ``bench/logic.tcl`` run
+in ``build/logic2/final``, 60 s on a shared machine).
 
 ========================  ========
 Figure                    Value
 ========================  ========
 failures                  0
-checks                    28669
+checks                    33417
 unknown_outputs           0
 latency_spread_ui         0
 latency_ui                112
@@ -218,10 +231,29 @@ the gearbox's upper half left out of the reset gave 32 unknown outputs and
 113 failures, and the planted fault ``tests/faults/logic_crc_tap.patch`` gives
 8618 failures.
 
+A load of CONTROL and FRAME_ID that samples the crossing register while a
+write changes it would send frames in a mode nobody wrote (01 to 10 read as
+11, sent as framed) until the toggle corrects it. The cause would be a
+crossing register that still follows the registers when the first word edge
+after the clear comes. The RTL stops that following at the release of the
+clear, a cycle before the divider is released, and the first-boundary cases
+now guard that order. They pass on the present RTL, which needed no change for
+them. On a copy whose crossing register follows the registers until RUN, with
+the write still handed over by the toggle, the bench gave 1930 failures. With
+the word edge 0.2 ns after the write, five frames went out as framed between
+PRBS7 and transparent, and the first framed frame carried identification 5, a
+mix of 7 and 4. In the other 31 steps of the FRAME_ID case the new value was
+loaded twice, so the count restarted at 4 a few frames after it had started
+there. With the first-boundary cases in the bench the planted CRC fault gives
+10726 failures.
+
 8. Not run
 ----------
 
 The replica table is the Python model at tt, not a transistor table, and the
-bench does not apply a comparator offset. The stock OpenROAD flow was not run
+bench does not apply a comparator offset. The first-boundary cases hold the
+bench divider in reset about one ``clk_cfg`` cycle past the release the logic
+asks for, to reach every phase of the first word edge, and so they do not show
+the start-up delay of the transistor divider. The stock OpenROAD flow was not run
 on this RTL here; Yosys ``read_slang`` and ``synth`` read it without a
 warning.
