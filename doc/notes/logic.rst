@@ -232,8 +232,8 @@ the gearbox's upper half left out of the reset gave 32 unknown outputs and
 8618 failures.
 
 A load of CONTROL and FRAME_ID that samples the crossing register while a
-write changes it would send frames in a mode nobody wrote (01 to 10 read as
-11, sent as framed) until the toggle corrects it. The cause would be a
+write changes it would send frames in a mode that was never written (01 to 10
+read as 11, sent as framed) until the toggle corrects it. The cause would be a
 crossing register that still follows the registers when the first word edge
 after the clear comes. The RTL stops that following at the release of the
 clear, a cycle before the divider is released, and the first-boundary cases
@@ -253,7 +253,7 @@ there. With the first-boundary cases in the bench the planted CRC fault gives
 The replica table is the Python model at tt, not a transistor table, and the
 bench does not apply a comparator offset. The first-boundary cases hold the
 bench divider in reset about one ``clk_cfg`` cycle past the release the logic
-asks for, to reach every phase of the first word edge, and so they do not show
-the start-up delay of the transistor divider. The stock OpenROAD flow was not run
-on this RTL here; Yosys ``read_slang`` and ``synth`` read it without a
+asks for, to reach every phase of the first word edge, so they cover a wider
+range of start-up delay than the divider can have. The stock OpenROAD flow was
+not run on this RTL here; Yosys ``read_slang`` and ``synth`` read it without a
 warning.
