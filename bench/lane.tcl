@@ -210,12 +210,11 @@ for {set group 0} {$group < 4} {incr group} {
     dict set start leaf$group 0
 }
 
-# Newton under held nodesets alternates on every emitter follower above about
-# 90 C, so at ss every node is set by .ic and ngspice settles the lane in a
-# 500 ns transient operating point (optran) before the run. Elsewhere the
-# transient's own operating point is found by Newton from the nodesets. A
-# separate op command would leave the Icarus launch module without ports.
-set hot [expr {$corner eq "ss"}]
+# The transient's own operating point is found from the nodesets. At tt and
+# ff Newton converges directly. At ss (105 C) it alternates on every emitter
+# follower whose collector is on vcc, and ngspice's gmin stepping finds the
+# operating point. A separate op command would leave the Icarus launch module
+# without ports.
 
 # ==================================================================
 # deck
@@ -310,22 +309,16 @@ lappend deck "xfar     rxp rxn 0          far_end"
 lappend deck ""
 
 lappend deck "* start"
-if {$hot} {
-    eval lappend deck [stage::lines $start ic]
-} else {
-    eval lappend deck [stage::lines $start nodeset]
-}
+eval lappend deck [stage::lines $start nodeset]
 lappend deck ""
 
 lappend deck "* run"
 lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst)"
+lappend deck ".meas tran tree_delay trig v(ck312) val={vdd/2} rise=2 targ v(leaf0) val={vdd/2} rise=2"
 lappend deck ".control"
 lappend deck "set wr_singlescale"
 lappend deck "set wr_vecnames"
 lappend deck "option numdgt=8"
-if {$hot} {
-    lappend deck "optran 0 0 0 1n 500n 0"
-}
 lappend deck [format "tran %.4gp %.6gn 0 %.4gp" [expr {$max_step * 1e12}] [expr {$stop * $ns}] [expr {$max_step * 1e12}]]
 lappend deck "let far = v(rxp) - v(rxn)"
 lappend deck "let vcc_volts = v(vcc)"
@@ -357,7 +350,7 @@ foreach name {far.dat pad.dat supply.dat clock.dat} {
 }
 set log [stage::simulate lane.sp lane.log]
 set text [stage::read_text $log]
-set method [expr {$hot ? "transient after .ic" : [stage::method $text]}]
+set method [stage::method $text]
 lappend stage::record [format "%-14s %-16s" lane $method]
 set out [open [file join $folder operating_points.txt] w]
 puts $out [join $stage::record \n]

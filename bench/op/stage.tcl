@@ -121,6 +121,7 @@ proc stage::resolve {path} {
 # under KLU ("doAnalyses: out of memory").
 proc stage::resistive {path} {
     variable subckts
+    if {[regexp {\.(t|s1)$} $path]} { return 0 }
     set found [resolve $path]
     if {![llength $found]} { return 1 }
     lassign $found owner net
