@@ -5,54 +5,199 @@ Lane notes
 --------
 
 The lane bench (``bench/lane.tcl``) builds one deck per corner from the
-composites ``lane_tx``, ``clock_chain`` and ``serializer``, the channel and
-pads, 32 kit flip-flops (``sg13g2_dfrbp_1``) and a chain of ``sg13g2_buf_4``
-standing for the logic's clock tree. The flip-flops take their words from
-``scripts/words.tcl``, which stands in for the logic until the logic exists.
-``model/rovex/measure.py`` reads the far-end voltage, the supply record, the
-sent bits and the ngspice log.
+composites ``lane_tx``, ``clock_chain``, ``serializer`` and ``driver``, the
+6 dB channel with its pads and far-end termination, and the launch logic. It
+runs as ``tclsh bench/lane.tcl`` under sign-off and as
+``tclsh bench/lane.tcl --corner CORNER`` by hand, with the run folder in
+``build/lane/CORNER``.
 
-The wire loads in the composites assume 0.2 fF/um over the distances given
-beside each capacitor.
+The run has these steps, all at the corner of the run:
 
-2. Stand-in runs
-----------------
+1. ``bench/model.tcl`` runs in the subfolder ``model`` and gives the peaking
+   code (the model's best for the 6 dB channel) and the eye it expects for the
+   lane's PRBS7 pattern with jitter and noise off.
+2. ``scripts/rtl_words.tcl`` runs the RTL in Icarus in PRBS7 mode and writes
+   the launch words and the logic's share of the latency.
+3. A short deck measures the kit flip-flop (``sg13g2_dfrbp_1``) and buffer
+   (``sg13g2_buf_1``) delays into 20 fF.
+4. The operating points of the lane's parts are computed (section 2).
+5. The lane deck runs 25.3 ns with KLU and a 3 ps maximum step.
+6. ``model/rovex/measure.py`` compares the bits and prints the figures.
 
-The following table holds the runs with behavioural stand-ins at tt. They
-check the bench, the comparison and the measurement, and say nothing about
-the transistors.
+The 32 launch flip-flops are one Icarus module (``bench/lane_launch.v``,
+``d_cosim``) clocked through an ``adc_bridge`` from the last buffer of the
+clock-tree stand-in. Each bit leaves through a ``dac_bridge`` with 50 ps
+edges and one ``sg13g2_buf_1``, so the slice sees a kit cell's edges and
+source impedance. The module's delay is the kit flip-flop's clock to output
+less the buffer's and half the bridge edge, 97 ps at tt. The clock-tree
+stand-in is kept as it was (seven ``sg13g2_buf_4`` in a row on the slice's
+own ``ck312`` and four leaf buffers, each loaded with 36 fF for 100 um of wire
+and eight clock pins).
 
-==========================  =================  ======  ====  ==========  =========
-Run                         Channel            Errors  Bits  Eye height  Eye width
-==========================  =================  ======  ====  ==========  =========
-``--behavioural all``       stand-in line      0       169   47.3 mV     0.172 UI
-every block a stand-in      ``channel_6db``    2       169   -27.1 mV    0 UI
-==========================  =================  ======  ====  ==========  =========
+The calibration codes are fixed per corner (14 at tt, 26 at ss, 5 at ff,
+from ``pullup_dc``) until the logic's search runs in the lane.
 
-The stand-in driver has no peaking, so the 6 dB channel closes its eye. A
-lone 1 after three 0s reached -27 mV at the best phase.
+The printed figures are in the following table.
 
-3. Design failures
+===================  ======================================================
+Figure               Definition
+===================  ======================================================
+errors, bits         far-end bits at the best sampling phase against PRBS7,
+                     from 12 ns to the end of the run
+eye_height_mv        lowest sampled 1 less highest sampled 0 at that phase
+eye_width_ui         phases with every bit on its side of zero
+energy_pj_per_bit    power of the slice's VCC and VDD over whole word cycles
+                     from 12 ns, clocks included, bench logic excluded
+soa_events           HBT SOA warnings in the lane log (``.option warn=1``)
+latency_ns           logic share from the RTL plus the analog share
+model_error_pct      model pattern eye against the lane eye height
+cpu_seconds          CPU time of every simulation of the run, the model's
+                     included
+===================  ======================================================
+
+The analog share of the latency runs from the rising ``ck312`` crossing at
+the slice that launches a word to the zero crossing of the pad voltage
+(``txp - txn``) where that word's first bit starts. ``ck312`` is the root of
+the launch clock tree, so the tree and the launch flip-flop are inside it.
+Every transition of the pad record gives the start of bit 0 of the stream,
+and their median is taken.
+
+2. Operating point
 ------------------
 
-3.1 Instance name clash
+The lane starts from its DC operating point at every corner, with no
+``uic``, quiet start or supply ramp. Newton from zero fails for the lane and
+for every composite, although each part converges alone, so the lane's
+nodeset is merged from the operating points of its parts. The parts are
+decks in ``bench/op``, run in the run folder at the corner with the bias's
+``vbn`` and leg voltage, the codes of the run and the serializer's output
+levels. They are listed in the following table.
+
+==================  ==========================================================
+Deck                Part
+==================  ==========================================================
+``bias_op``         bias with the 1:20 leg copy at the calibration code
+``clock_cml_op``    clock receiver and both CML dividers, reset from sources
+``clock_reset_op``  reset inverter and its ``cmos_to_cml``
+``clock_cmos_op``   ``cml_to_cmos`` and ``cmos_divider``
+``cells_op``        eight ``mux4_cmos`` cells and eight ``cmos_to_cml``
+``cml_tree_op``     four 8:4 and two 4:2 ``ser2`` and ``mux2_halfrate``
+``driver_op``       driver into pads, channel and far end
+==================  ==========================================================
+
+The lane deck holds the reset, so every divider and counter takes its reset
+state. The clock is held with ``ckp`` low and the words are zero, so the
+latches that hold are set to the zero their inputs carry. ``bench/op/stage.tcl``
+maps each part's node names onto the lane's and leaves out the nodes that KLU
+refuses a nodeset on: nodes on voltage sources alone, resistor thermal
+nodes, nodes inside the kit's compiled devices, and nets that only kit
+resistors and capacitors reach. The HBTs' thermal and substrate nodes are
+kept. It also runs the composites alone with the same nodesets
+(``tclsh bench/op/stage.tcl clock_chain|serializer|lane_tx --corner CORNER``).
+
+At tt and ff the transient's own operating point is found by Newton from
+the merged nodeset. At ss (105 C) Newton under the nodesets alternates on
+every emitter follower whose collector is on VCC, a numerical effect of the
+HBT model above about 90 C, and ngspice's gmin stepping finds the operating
+point. No corner needs the transient operating point (section 5.7).
+
+At ss and ff the CML tree alone converges only by gmin stepping, which leaves
+every held latch with ``qp`` equal to ``qn``. Such pairs are put back 0.15 V
+either side of their middle, low on the ``p`` side as the zero words have
+it, before they go into the nodeset.
+
+The parts' operating points took 18 s together at tt and 40 s at ss, most
+of it ``cml_tree_op`` and ``cells_op``. The lane's own operating point took
+7 s by Newton at tt (19 iterations), 6 s at ff (22 iterations) and 232 s by true gmin
+stepping at ss, from the analysis and transient times in the run logs.
+
+The composites alone, each from the merged nodeset of its parts, reach their
+operating points as in the following table (``bench/op/stage.tcl``, Sparse).
+
+=====================================  ==============  ==============  ==============
+Composite                              tt              ss              ff
+=====================================  ==============  ==============  ==============
+``clock_chain``, both reset states     gmin, 4.6 s     gmin, 25.0 s    gmin, 7.5 s
+``serializer``                         Newton, 6.8 s   gmin, 114 s     Newton, 7.5 s
+``lane_tx`` with pads and channel      Newton, 15.9 s  gmin, 335 s     Newton, 20.7 s
+=====================================  ==============  ==============  ==============
+
+3. Runs
+-------
+
+Every figure below comes from the schematic with its estimated wire loads,
+each run by ``signoff sim`` on a copy of the sign-off configuration whose
+lane command is ``tclsh bench/lane.tcl`` (run folders
+``build/signoff/lane_CORNER.sim.lane``). The runs are in the following table.
+
+===========================  ============  ============  ============
+Figure                       tt            ss            ff
+===========================  ============  ============  ============
+operating point              Newton        gmin          Newton
+bit errors                   0             0             0
+bits compared                132           132           132
+eye height                   210.2 mV      205.4 mV      199.1 mV
+eye width                    0.938 UI      0.909 UI      0.947 UI
+energy                       12.00 pJ/bit  11.27 pJ/bit  12.85 pJ/bit
+HBT SOA warnings             0             0             0
+latency                      15.311 ns     15.071 ns     15.468 ns
+peaking code (model)         15            14            15
+model pattern eye height     214.4 mV      199.1 mV      214.0 mV
+model error                  2.00 %        3.06 %        7.48 %
+CPU, whole run               897 s         1074 s        1114 s
+CPU, lane deck               771 s         947 s         1020 s
+CPU per simulated bit        3.55 s        4.25 s        4.40 s
+===========================  ============  ============  ============
+
+The logic's share of the latency is 11.2 ns at every corner, so the analog
+share is 4.11 ns at tt, 3.87 ns at ss and 4.27 ns at ff. It is shortest at
+ss because the launch runs from ``ck312``, which leaves the CMOS divider
+later there, while the bits at the pad are retimed by the faster CML
+clocks. A simulated bit is
+100 ps of the 25.3 ns run, and the whole run counts the model's driver runs
+(79 to 104 s) and the parts' operating points. The launch tree's
+insertion delay was 0.588 ns at tt.
+
+An earlier ff run of the same bench before the held CML latches were set
+firm in the nodeset gave 0 errors in 132 bits, 200.2 mV, 0.951 UI and
+12.85 pJ/bit, with the model at 208.4 mV (model and bench changed between
+the two runs). Every run printed "XSPICE time is behind vtime" one to a
+few times, when ngspice stepped back over a time point that the launch
+module had already passed. No bit error followed from it.
+
+4. Cost
+-------
+
+The lane deck ran at 30 CPU s per simulated ns at tt and 37 and 40 s/ns at
+ss and ff. Against the first lane (about 80 s/ns under Sparse with 2 ps
+steps), the gain comes from KLU with an explicit 3 ps maximum step (about
+47 s/ns) and from the launch logic. The 32 kit flip-flops and their clock
+buffers held about 1,140 of the 2,456 lv MOS, and the PSP model takes about
+90 % of the device evaluation. The Icarus module and 32 ``sg13g2_buf_1``
+leave 128 lv MOS there, with the eleven tree buffers kept for the insertion
+delay. With the model and the parts, a whole run costs 3.55 CPU s per
+simulated bit at tt and 4.25 and 4.40 s at ss and ff.
+
+5. Design failures
+------------------
+
+5.1 Instance name clash
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The first serializer named its 4:1 cells ``xmux0`` to ``xmux7`` and its final
 2:1 stage ``xmux2``, so ngspice stopped with "device already exists". The
 cells are now ``xcell0`` to ``xcell7`` and the final stage is ``xfinal``.
 
-3.2 Kit flip-flops dominate a lane on stand-ins
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+5.2 Kit flip-flops dominate the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With every slice block as a behavioural stand-in, 3 ns of lane took 159 s of
 analysis with the 32 kit flip-flops and 1.3 s with the flip-flops left out,
-at the same number of time points. The stand-in closure therefore uses
-behavioural flip-flops and buffers (``--behavioural all`` or
-``sg13g2_stdcell``). Runs with transistor blocks keep the kit cells, and the
-sign-off run always does.
+at the same number of time points. In the transistor lane they were about
+half the lv MOS. They are now the Icarus module with one kit buffer a bit
+(section 1), and the behavioural stand-ins are no longer used by the lane.
 
-3.3 Reset retiming
+5.3 Reset retiming
 ~~~~~~~~~~~~~~~~~~
 
 The first clock chain retimed the CML reset with two ``cml_latch`` stages on
@@ -60,123 +205,71 @@ the 5 GHz clock. ``cml_divider`` samples its own reset on its own clock and
 ``cmos_divider`` synchronises its reset to ``ck1g25``, so the retiming stages
 were removed.
 
-3.4 Operating point of the transistor lane
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+5.4 No operating point for the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The operating point of the whole transistor lane at tt fails after gmin
-stepping, source stepping and the transient operating point, with every node
-at NaN and the message that the HBT temperature limiting function received
-NaN. Each leaf converges in its own bench. The lane converged with
-``cml_divider``, ``mux4_cmos``, ``cmos_to_cml``, ``ser2`` and
-``mux2_halfrate`` as stand-ins, and failed with only the driver, bias and
-divider as stand-ins. The serializer alone, with ideal clocks, a 100 uA unit
-tail and static data, fails in the same way, and it fails again with
-``mux4_cmos`` and ``cmos_to_cml`` as stand-ins, which leaves the chain of
-``ser2`` and ``mux2_halfrate`` latches. With those two as stand-ins the
-serializer converges. A clock-chain deck also failed while a pull-up copy
-hung on a floating ``leg``, and converged without it.
-KLU, ``gmin=1e-9``, ``rshunt``, a longer transient operating point and a
-``.nodeset`` on every latch output did not help. This is open, and no
-transistor lane has run.
+The operating point of the whole lane failed at tt after gmin stepping,
+source stepping and the transient operating point, with every node at NaN
+after the HBT temperature limiting function received NaN. One ``ser2`` with
+its clock held low failed alike. The cause was the unused reset path of
+``cml_latch``: the reset device, its HBT cascode with the base on VCC and a
+1 uA bleed left node ``er`` on the bleed and two off junctions, where Newton
+swung it by about 1.6 kV and the self-heating turned that into NaN. The
+latch of ``ser2`` and ``mux2_halfrate`` now has no reset, the divider's own
+latch has an hv NMOS cascode with its gate on VCC, so ``er`` always has a
+channel to ``qp``, and the select pairs got emitter bleeds (CML notes).
 
-3.5 Start from initial conditions
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With that fixed, the clock chain still failed as a whole at tt while each of
+its parts converged, and nodesets on the chain's own clock levels did not
+help. A nodeset merged from the parts' operating points made it converge, so
+the lane's start was built that way (section 2). A pair whose tail gate
+hangs on a current-fed diode got NaN on the first step, so the part decks
+take ``vbn`` from a source at the bias's value.
 
-The lane now skips the operating point and starts its transient from initial
-conditions (``uic``). The runs at tt, each a short transient of the whole
-transistor lane, are in the following table. "First point" means that ngspice
-stopped at its initial time point with "timestep too small", naming the input
-pair of ``clock_receiver``, after the HBT temperature limiting function
-received NaN.
+The first lane without a converged operating point started from zero with
+the supplies rising in 300 ps and the clock held for 400 ns while the bias
+settled (``--settle 400``). It ran at ff only (0 errors in 169 bits, 183.3 mV,
+1869 s of analysis) and stopped in the bias at tt and ss. That start is gone.
 
-=======================================================  ===========================
-Start                                                    Result
-=======================================================  ===========================
-supplies at full value, bias nodes and ``vbn`` from a    first point
-bias operating point, board capacitors charged to the
-receiver's common mode
-supplies rising in 300 ps, bias nodes from the bias      first point
-operating point, board capacitors charged
-supplies rising in 300 ps, bias nodes from the bias      first point
-operating point, DC source at the receiver's common
-mode rising with the supplies
-the same with only ``vbn`` and ``leg`` set               first point
-the same with nothing set                                runs, more than 3 CPU
-                                                         minutes a simulated ns
-the same with ``itl4=300``                               first point
-supplies at full value, bias nodes set, source rising    first point, or out of
-                                                         memory under KLU
-supplies at full value, only ``vbn`` and ``leg`` set     first point
-supplies at full value, nothing set                      timestep too small at
-                                                         17 fs, in the bias
-self-heating off in every npn13G2, supplies rising,      first point, without the
-bias nodes set                                           NaN
-=======================================================  ===========================
+5.5 Launch module without ports after an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An operating point of the lane with the bias disabled (``en`` low, 2.625 V,
-105 C, case C1 of the design review) failed in the same way
-after gmin and source stepping, and its transient operating point had not
-finished after 10 minutes.
+The first run at tt (``build/lane/tt1``) computed the operating point with a
+separate ``op`` command before ``tran``. ngspice then reported
+"mismatched XSPICE/co-simulator input counts: 1/0", the launch words stayed
+at zero, and 64 of 132 bits were wrong with the eye closed (-3.1 mV). A small
+deck showed the same with ``op`` or ``op`` and ``reset`` before ``tran``, and
+none without. The lane now takes the transient's own operating point. The
+warning is still printed once in every run and does no harm there, since the
+words arrive (0 errors).
 
-Every start that sets ``vbn`` fails at the first point, with or without
-self-heating, and the one start that passes leaves the bias to settle from
-zero, which takes about 0.3 us
-(``bias_kick`` and ``bias_tail`` in the bias notes), far longer than the
-28 ns lane. The cause is not found. It is not the self-heating alone, since the
-start fails without it too. The lane bench keeps the start that sets the
-bias, so that it fails in minutes rather than running for an hour with the
-tails off.
+5.6 Output order of the co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two costs were measured on the way. KLU ran 0.5 ns of the lane started from
-zero in 35 s, about five times faster than the default solver, but refuses
-``.ic`` on some of the nodes that the bias start sets. Batch mode ran the
-analysis a second time after the ``.control`` block, so the deck now ends
-that block with ``quit``.
+``d_cosim`` with Icarus lists a vector port most significant bit first, and
+its own ``delay`` defaults to 1 ns. A small deck with one bit set in each
+word showed both, so the lane lists the module's outputs from ``d[31]`` down
+and sets the delay to 0.1 ps.
 
-3.6 A quiet start while the bias settles
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+5.7 Transient operating point at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bench/lane.tcl --settle 400`` starts the lane from zero as the supplies rise
-in 300 ps, holds the 5 GHz clock and the reset for 400 ns while the bias
-settles from zero, and moves every later event by the same time. It uses KLU
-and steps of up to 50 ps, so the quiet part is cheap. The sign-off run uses it. The runs by hand are
-in the following table.
+The first ss runs set every node of the lane by ``.ic`` from the parts'
+operating points and took the operating point from a 500 ns transient in
+1 ns steps (``optran 0 0 0 1n 500n 0``). The transient stopped at its first
+step with "timestep too small" after the HBT temperature limiting function
+received NaN, under KLU and under Sparse, and again with the HBT thermal and
+substrate nodes added to the ``.ic``. The devices' own internal nodes cannot
+be reached by ``.ic`` ("IC on non-existent node"), and they start at zero
+while the terminals sit near VCC. Newton with every node held by ``.ic``
+also failed. ``lane_tx_op`` converged at ss by true gmin stepping from the
+merged nodeset (334 s under Sparse), so the ss lane takes its operating
+point the same way.
 
-======  ========================================  ==========================================
-Corner  Start                                     Result
-======  ========================================  ==========================================
-ff      ``--settle 400``                          runs, 1869 s of analysis
-tt      ``--settle 400``                          timestep too small at 0.24 ns, in the bias
-ss      ``--settle 400``                          timestep too small at 0.22 ns, in the bias
-tt      the same with the supplies rising in      timestep too small at 414.6 ns, in the
-        3 ns                                      bias, 20 minutes into the run
-tt      the same with the supplies rising in      timestep too small at 0.73 ns, in the bias
-        1 ns
-tt      ``--settle 400`` with steps of up to      timestep too small at 0.26 ns, in the bias
-        20 ps
-tt      ``--settle 400`` with steps of up to      passed the supply rise, then ended by its
-        10 ps                                     60-minute limit before the end of the run
-======  ========================================  ==========================================
+5.8 Reset converter and dividers at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every stop names the same bias device, ``xqf``, which also exceeds vce_max at
-ff while the supplies rise.
-
-The ff run is the first transistor lane that carried PRBS7 through pads and
-the 6 dB channel. Its figures (schematic, ``model/rovex/measure.py`` with
-the first sample 411 ns into the run) are in the following table.
-
-=====================  ===========
-Figure                 ff
-=====================  ===========
-bit errors             0
-bits compared          169
-eye height             183.3 mV
-eye width              0.938 UI
-energy                 12.78 pJ/bit
-HBT SOA warnings       5
-=====================  ===========
-
-The five SOA warnings all come from the bias (``xqbl1``, ``xqf``, ``xqb``)
-between 0.23 and 0.28 ns, while the supplies rise in 300 ps, with V_CE up to
-1.84 V. A real supply rises far slower, but the bias start must be checked
-against vce_max before the warnings are put down to the bench.
+The first ``clock_reset_op`` held the reset converter together with both CML
+dividers. At ss it found no operating point by any method, and the lane run
+stopped there. The dividers' reset inputs are hv NMOS gates, so the
+converter now runs alone and the dividers come from ``clock_cml_op``.
