@@ -273,3 +273,16 @@ The first ``clock_reset_op`` held the reset converter together with both CML
 dividers. At ss it found no operating point by any method, and the lane run
 stopped there. The dividers' reset inputs are hv NMOS gates, so the
 converter now runs alone and the dividers come from ``clock_cml_op``.
+
+5.9 Operating point with the bias off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/op/bias_off.tcl`` holds the slice in reset with ``en`` low at
+2.625 V and 1.26 V (``bias_off_op``), takes its operating point at -20 C and
+105 C, and prints the highest voltage between any two terminals of every
+sg13_lv device of ``lane_tx``. At tt models ngspice found no operating point
+at -20 C by Newton, gmin stepping, source stepping or the transient operating
+point, and the run at 105 C was still in the transient operating point when
+its 25-minute limit ended it. With the bias off every tail is off and the
+nodes of the CML blocks hang on leakage, and the parts' operating points
+give no nodeset for that state. The check therefore has no result yet.
