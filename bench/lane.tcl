@@ -309,6 +309,10 @@ lappend deck "xfar     rxp rxn 0          far_end"
 lappend deck ""
 
 lappend deck "* start"
+lappend deck "* Nodesets from the operating points of the lane's parts at this corner."
+lappend deck "* Newton converges from them at tt and ff. At ss it alternates on the emitter"
+lappend deck "* followers and gmin stepping finds the operating point, since the transient"
+lappend deck "* operating point after a complete .ic stopped at its first step."
 eval lappend deck [stage::lines $start nodeset]
 lappend deck ""
 
