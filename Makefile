@@ -26,7 +26,8 @@ signoff:
 
 # lane at one corner
 lane:
-	tclsh bench/lane.tcl --corner $(CORNER) --settle 400
+	tclsh bench/lane.tcl --corner $(CORNER)
+	cp build/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:

@@ -392,3 +392,13 @@ if {![regexp -line {^eye_height_mv = (\S+)$} $result -> height] || $height <= 0}
     fail "no open eye to compare with the model"
 }
 puts [format "model_error_pct = %.2f" [expr {100.0 * abs([dict get $model pattern_eye_height_mv] - $height) / $height}]]
+
+# eye diagram of a hand run
+if {!$signoff} {
+    set command [list python3 [file join $root model rovex eye_plot.py] \
+        --far [file join $folder far.dat] --sent $sent --out [file join $folder eye.png] \
+        --title "schematic lane, $corner" --first-sample $first_sample --unit-interval $unit_interval]
+    if {[catch {exec {*}$command 2>@1} result]} {
+        fail "eye plot failed: $result"
+    }
+}
