@@ -31,7 +31,9 @@ says so.
      - ``bench/blocks/bias_tail.sp`` at tt, ss and ff: an m=80 tail gives
        8.02, 8.04 and 8.07 mA at V_DS = 0.6 V. Between V_DS = 0.4 and 1.0 V
        the unit tail itself moves it from −5.2 to +4.1 %, outside ±3 %
-       (finding S1). The lane eye at ss is not yet measured.
+       (finding S1). After the bias start-up change 8.015, 8.039 and
+       8.069 mA. At the crossed corners (2.375 V) from −1.4 to +2.6 %.
+       The lane from its operating point gives 205.4 mV at ss.
    * - R2
      - The output pair's base two V_BE below VCC put its emitter below ground
        and gave the follower V_CE of 1.76 to 1.94 V.
@@ -51,9 +53,10 @@ says so.
      - rppd in series with every active-inductor load, degenerated pairs
        and no load below 20 % of its stage current (lowest 22 % at ff).
      - ``bench/blocks/driver_tran.sp`` at ss, both code limits: transition
-       over steady level agrees with the AC peaking within +0.12 dB
-       (code 0) and −0.69 dB (code 15). At tt and ff the output pair
-       steers fully on transitions and code 15 falls 2.4 and 3.2 dB short.
+       over steady level agrees with the AC peaking within +0.05 dB
+       (code 0) and −0.71 dB (code 15), lowest load share 23.1 % (ff).
+       At tt and ff the output pair still steers fully on transitions and
+       code 15 falls 2.8 and 4.0 dB short (finding T2).
    * - R4
      - The kit diodes were counted on top of the 200 fF of pad and ESD, so
        the pad carried 400 fF and the return loss fell to 10.0 dB at 55 Ω.
@@ -62,35 +65,46 @@ says so.
        49 fF at the pad's bias.
      - ``bench/blocks/channel_esd_cap.sp`` (49.0 fF at tt) and
        ``bench/rl.sp`` at tt, ss and ff with the found code and one step
-       toward higher resistance: worst 12.3, 12.8 and 11.9 dB.
+       toward higher resistance: worst 12.28, 12.80 and 11.88 dB after
+       the driver's eye-height change.
    * - R5
      - Mismatch samples of the output resistance all used one code found
        without mismatch, so a 25 mV comparator offset would pass.
      - row measures too little
      - Replica table and comparator decisions come from the same mismatch
        sample, and the logic searches on that table.
-     - Not covered: the replica, comparator and logic are not built.
+     - ``bench/rout.tcl``: the comparator's decisions for every code come
+       from the transistors in the same mismatch sample, and the RTL
+       sequencer searches on them. Ten samples at tt give 49.92 to
+       50.99 Ω. The planted fault ``comparator_offset`` (27 mV of offset)
+       gives 43.3 to 44.1 Ω and fails ``rout_mismatch``.
    * - R6
      - Planted faults on lane rows rerun nine lanes, 52 CPU minutes of lanes.
      - CI time
      - Short lane deck, circuit faults aimed at short benches, CPU seconds
        printed by the lane.
-     - The lane prints ``cpu_seconds``. No fault is planted yet.
+     - The lane prints ``cpu_seconds``: 897, 1074 and 1114 s at tt, ss and
+       ff (``signoff sim``). The three faults rerun the logic, model and
+       rout benches, never the lane. The CI time is in the README.
    * - R7
      - The logic's launch at the slow corner plus its clock tree uses up the
        half-cycle window at ``mux4_cmos``.
      - risk at ss
      - Output delay in the flow's constraints, and the lane launches through
        buffers standing for the clock tree.
-     - The lane launches through eight ``sg13g2_buf_4`` (0.58 ns at tt,
-       0.81 ns at ss). The flow is not built.
+     - The lane launches through a chain of ``sg13g2_buf_4`` on the
+       slice's own ``ck312`` (0.588 ns at tt), and the launch cells take
+       the kit flip-flop's delay at the corner. The lane carries PRBS7 at
+       ss with 0 errors. The flow is not built.
    * - R8
      - rext returned to board VCC while the replica returned to on-chip VCC,
        so 0.2 Ω of package and grid moves Rout to 44.8 Ω.
      - Rout in silicon
      - The replica leg has its own pad, vcc_ref.
-     - ``bench/rout.sp`` carries 0.2 Ω and 1 nH in the main VCC feed. The
-       replica is not built, so the finding itself is not covered.
+     - ``bench/rout.tcl`` puts 0.2 Ω and 1 nH in ``vcc_ref``, in the rext
+       pin and in the main feed, which carries the slice's 50 mA. With the
+       replica on the shared on-chip VCC a trial found code 19 instead of
+       14 (47.65 Ω); on ``vcc_ref`` it gives 50.32 Ω.
    * - R9
      - The hv PMOS on-resistance rises 1.8 times from −20 to 105 °C, so a
        leg with 10 % in the PMOS drifts 9 % after calibration.
@@ -100,14 +114,18 @@ says so.
        4.8 % at ss, above the plan's 4 %.
      - ``bench/blocks/pullup_drift.sp``: calibrated at one end of the
        temperature range and read at the other, the leg moves at most
-       2.8 % (ss).
+       2.8 % (ss). ``make rout-drift`` runs the whole loop the same way:
+       +3.3 and −2.2 % at ss, +2.7 and −1.3 % at ff.
    * - R10
      - Mode bits crossing bit by bit could send one word in an unselected
        mode, and a clear through a stopped clock never acts.
      - risk, no row
      - CONTROL and FRAME_ID cross as one toggle and load at a frame
        boundary; word-domain state clears asynchronously at ALIGN.
-     - Not covered: the logic is not built.
+     - ``bench/logic.tcl``, case ``mode_pairs``: every ordered pair of
+       modes written during RUN, 32 clk_cfg phases 0.2 ns apart over a
+       word, mode bit 0 late by 0.3 ns. No word leaves in an unselected
+       mode (``logic_bench``).
 
 2. Cases from the second reading of the plan
 --------------------------------------------
@@ -132,17 +150,20 @@ without simulation. They are in the following table.
      - Every tail under an HBT stack is an sg13_hv_nmos. The few lv devices
        on VCC nets (``cmos_to_cml``) have hv cascodes and bleeds.
      - ``bench/blocks/cmos_to_cml_tb.sp``: worst lv stress 0.95, 0.84 and
-       1.08 V unbiased at tt, ss and ff. An operating point of the whole
-       lane with the bias off at 2.625 V and 105 °C was tried, and ngspice
-       found none, so the lane-wide check stays on the pending list.
+       1.08 V unbiased at tt, ss and ff. ``bench/op/bias_off.tcl`` tries
+       the operating point of the whole slice with the bias off at
+       2.625 V. ngspice found none at −20 °C, and the 105 °C run did not
+       finish in 25 minutes, so the lane-wide check stays on the pending
+       list.
    * - C2
      - A scrambler cleared to zero sends an all-zero payload unscrambled, so
        an idle detector puts 61 zeros in a row on the line.
      - line balance
      - The scrambler resets to a fixed non-zero seed, and a logic check
        sends zero payloads from reset and bounds the run length.
-     - Not covered: the logic is not built. The rule stands in the pending
-       list.
+     - ``bench/logic.tcl``, case ``reset_framed``: 1024 zero-payload
+       frames from reset against the bench's own frame reference, longest
+       run of equal bits 14 against a bound of 24.
    * - C3
      - After an even number of register writes the toggle and its copy are
        both 0 after ALIGN, so the cleared mode and identification value go
@@ -151,8 +172,8 @@ without simulation. They are in the following table.
      - The word domain loads CONTROL and FRAME_ID unconditionally at the
        first frame boundary after its clear, and uses the toggle only for
        later writes.
-     - Not covered: the logic is not built. The rule and a test of both
-       write parities stand in the pending list.
+     - ``bench/logic.tcl``, one- and two-write cases for CONTROL and
+       FRAME_ID before ALIGN.
    * - C4
      - Off pull-up segments still conduct through their drain capacitance,
        so at 5 GHz a fully switched leg takes about 13 % of the launch.
@@ -231,3 +252,120 @@ findings are in the following table.
      - None needed so far.
      - The lane at ff gives 12.78 pJ/bit. The typical corner is not yet
        measured.
+
+4. Review of the first lane
+---------------------------
+
+The first transistor lane was read as a design review, and its operating
+point failure was traced by trial decks. The findings are in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 11 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - One ``ser2`` with its clock held low had no operating point. Node
+       ``er`` of the unused reset path hung on a 1 µA bleed and two off
+       junctions, Newton swung it by kilovolts and the HBT self-heating
+       turned that into NaN. The whole lane had no operating point either.
+     - blocks every lane row
+     - ``cml_latch`` has no reset path. The divider's own latch keeps its
+       reset with an hv NMOS cascode (V_CE at most 1.22 V after release).
+       The lane's nodeset is merged from its parts' operating points at the
+       corner, with held latches set to a valid state.
+     - ``bench/op/stage.tcl`` for each composite at tt, ss and ff. The lane
+       (``bench/lane.tcl``) takes its operating point by Newton at tt
+       (7 s) and ff (6 s) and by gmin stepping at ss (232 s), with no
+       transient fallback, and prints its CPU seconds.
+   * - R12
+     - With the supplies rising in 300 ps at ff, ``xqbl1``, ``xqf`` and
+       ``xqb`` in the bias reached V_CE 1.84 V. A 100 ns ramp at 2.625 V
+       and −20 °C left the core off until about 200 ns, with 1462 SOA
+       warnings up to 2.62 V and ``bias_ok`` high while the bandgap was
+       dead.
+     - hbt_soa
+     - While the bandgap is dead, a start-up node pulls the core mirror
+       output up, draws the mirror input down through 50 kΩ and holds
+       ``bias_ok`` low.
+     - ``bench/blocks/bias_startup.sp`` at tt, ss and ff with 10 µs and
+       100 ns ramps at 2.625 V and −20 °C: no SOA warning, highest V_CE
+       1.55 V, ``bias_ok`` rises once. A 300 ps ramp still exceeds
+       vce_max, and no lane uses one. The lane from its operating point
+       gives no SOA warning at any corner.
+   * - R13
+     - At 8 mA the 6 dB line with 200 fF at each end leaves about 187 mV
+       for an ideal-edge launch, and the first driver gave 192 mV at ss.
+     - eye_height
+     - Three recorded attempts at 8 mA in the driver notes: the code
+       sweep, a shorter pad strap, and more base resistance at the top
+       code with 7 Ω of output degeneration (212.4 mV at ss, driver
+       alone).
+     - Lane from its operating point: 210.2, 205.4 and 199.1 mV at tt, ss
+       and ff. The row stays pending at ff, with that figure, until the
+       driver is drawn and extracted.
+
+5. Review of the plan as built
+------------------------------
+
+The plan with the changes made while building (CML latches without reset,
+the divider latch, the bias start-up, the driver's peaking, the replica and
+comparator, the gearbox timing and the lane bench) was reviewed again by a
+reviewer who had only the specification and the changed plan. Its findings
+are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 11 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At 2.375 V and −20 °C the output tail sits at V_DS 0.34 V, where a
+       unit gives 94.5 µA, so the 8 mA tail falls 5.5 % and the eye scales
+       to about 194 mV. The divider latch's tail has about 0.18 V, where a
+       unit gives 78 µA.
+     - eye height and divider margin at slow and cold
+     - Not fixed yet. Wider units or a reference held at the output
+       tail's own V_DS would remove it (with finding S1).
+     - ``make corners`` runs the block benches at slow and cold; the
+       corner notes hold the result.
+   * - T2
+     - The peaking row is met in AC, but the boost that transitions get is
+       the AC range less the transition shortfall: 2.71 dB at ss,
+       1.98 dB at tt and 0.89 dB at ff, because the 7 Ω pair steers fully
+       at 156 to 206 mV of overshoot.
+     - the technique's real range at tt and ff
+     - Not changed. The lower degeneration is what lifted the eye at ss
+       over 200 mV, and the lane eye, which the boost serves, is measured
+       at every corner.
+     - ``bench/blocks/driver_tran.sp`` prints the shortfall at each
+       corner. The lane eye covers the effect on the data.
+   * - T3
+     - At the first lane's 80 CPU s per simulated ns, three lanes would
+       take 88 CPU minutes, about 59 minutes on 2 cores.
+     - CI time
+     - Launch flip-flops in Icarus behind kit output cells, KLU with a
+       3 ps step.
+     - The lane prints its CPU seconds: 3.55 to 4.40 s per simulated bit.
+       The CI time is in the README.
+   * - T4
+     - If the crossing register followed the registers until RUN, a
+       CONTROL write in the clk_cfg cycle of the first frame boundary after
+       the clear could be captured half old and half new (mode 11).
+     - a word in a mode never selected
+     - None needed. The crossing register is frozen when the word-domain
+       clear is released, one clk_cfg cycle before the divider, and later
+       changes go only through the toggle handshake.
+     - ``bench/logic.tcl``, cases ``first_boundary_control`` and
+       ``first_boundary_frame_id``. They pass on the RTL, and gave 1930
+       failures on a copy whose crossing register follows the registers
+       until RUN.
