@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/model
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build check test signoff lane bench clean
+.PHONY: all build check test signoff lane bench corners rout-drift clean
 
 all: build
 
@@ -32,6 +32,14 @@ lane:
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:
 	tclsh scripts/bench.tcl $(DECK) $(CORNER)
+
+# crossed corners, outside CI
+corners:
+	tclsh scripts/corners.tcl
+
+# calibration at one end of the temperature range, rout at the other
+rout-drift:
+	tclsh bench/rout_drift.tcl ss ff
 
 clean:
 	rm -rf build

@@ -4,11 +4,11 @@
 
 ROVEX is a 10 Gb/s NRZ transmitter slice for a detector-readout ASIC on IHP SG13G2, designed at transistor level. It takes a 64-bit word at 156.25 MHz and drives CML through pad, package and a short trace into an optical module's laser-driver input. npn13G2 HBTs on VCC = 2.5 V carry the fast path, and sg13_lv CMOS on VDD = 1.2 V carries the slow stages. Both supplies are ±5 %, and the junction range is −20 to 105 °C.
 
-The serializer is a binary tree with deterministic latency. The 5 GHz half-rate clock from the board is divided by a resettable CML and CMOS divider chain into every slower clock. The pre-driver peaks the signal with HBT active-inductor loads whose base resistance is set by a 4-bit code, which is the technique this design is built around. The output stage is an HBT pair with an 8 mA tail behind calibrated 50 Ω pull-ups.
+The serializer is a binary tree with deterministic latency. The 5 GHz half-rate clock from the board is divided by a resettable CML and CMOS divider chain into every slower clock. The pre-driver peaks the signal with HBT active-inductor loads whose base resistance is set by a 4-bit code, which is the technique this design is built around. The output stage is an HBT pair with an 8 mA tail behind 50 Ω pull-ups, which a replica leg, a comparator and the sequencer calibrate against an off-chip 50 Ω reference.
 
 ```
- words from the logic (32 bits at 312.5 MHz)
-   │
+ data[63:0] ─► logic (SystemVerilog): frame builder, gearbox, sequencer, registers
+   │ 32 bits at 312.5 MHz
    ├─► 8 × mux4_cmos (4:1, retimed at 1.25 GHz) ─► 8 × cmos_to_cml
    │        ─► 4 × ser2 (8:4) ─► 2 × ser2 (4:2) ─► mux2_halfrate (5 GHz)
    │        ─► predriver (3 stages, peaking code) ─► output_stage (8 mA)
@@ -16,43 +16,61 @@ The serializer is a binary tree with deterministic latency. The 5 GHz half-rate 
    │
  clk5g ─► clock_receiver ─► cml_divider ÷2 ÷2 ─► cml_to_cmos ─► cmos_divider ÷2 ÷2 ÷2
  bias: bandgap forced across a 1:20 copy of the pull-up leg, mirrored into every tail
+ rext, vcc_ref ─► replica (pull-up leg, 4 mA in CAL) ─► comparator ─► sequencer
 ```
 
-The block interfaces are in `doc/blocks.rst`, the review findings and the runs that cover them in `doc/design_review.rst`, and the design notes of each block in `doc/notes/`.
+The block interfaces are in `doc/blocks.rst`, the review findings and the runs that cover them in `doc/design_review.rst`, and the design notes of each block, the logic, the model and the lane in `doc/notes/`.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Each figure names the run that made it, and the benches are in `bench/` (sign-off benches) and `bench/blocks/` (block benches, run by `make bench`).
+The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane figures come from `signoff sim` runs of the lane bench at each corner, and the CI run repeats them.
 
-| Figure | tt | ss | ff | Run |
+| Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 lane on transistors, bit errors in 169 bits | stops | stops | 0 | `bench/lane.tcl --settle 400` (section 3) |
-| Lane far-end eye height | | | 183.3 mV | `bench/lane.tcl --settle 400` |
-| Lane far-end eye width | | | 0.938 UI | `bench/lane.tcl --settle 400` |
-| Lane energy, both supplies, clocks included | | | 12.78 pJ/bit | `bench/lane.tcl --settle 400` |
-| Lane HBT SOA warnings | | | 5, all in the bias while the supplies rise | `bench/lane.tcl --settle 400` |
-| Peaking range at 5 GHz, code 15 less code 0 | 4.55 dB | 3.93 dB | 4.24 dB | `bench/peaking.sp` |
-| Return loss, worst 10 MHz to 5 GHz | 12.3 dB | 12.8 dB | 11.9 dB | `bench/rl.sp` |
-| Output resistance at the tt calibration code 14 | 50.3 Ω | uncalibrated | uncalibrated | `bench/rout.sp` |
-| Output resistance, ten mismatch samples at tt | 50.28 to 50.49 Ω | | | `bench/rout.sp` |
-| Far-end eye, driver alone, PRBS7, best code 15 | 197 mV | 192 mV | | `bench/blocks/driver_prbs.sp` |
-| Output-stage tail, m=80 at V_DS = 0.6 V | 8.02 mA | 8.04 mA | 8.07 mA | `bench/blocks/bias_tail.sp` |
+| PRBS7 lane, bit errors in 132 bits | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
+| Lane far-end eye height | 210.2 mV | 205.4 mV | 199.1 mV | schematic, `bench/lane.tcl` |
+| Lane far-end eye width | 0.938 UI | 0.909 UI | 0.947 UI | schematic, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.85 pJ/bit | schematic, `bench/lane.tcl` |
+| Lane HBT SOA warnings | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
+| Latency, word clock edge to first bit at the pad | 15.31 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), schematic share `bench/lane.tcl` |
+| Model pattern eye against the lane eye | 2.00 % | 3.06 % | 7.48 % | model and schematic, `bench/lane.tcl` |
+| Statistical eye height at BER 1e-12, 6 dB channel | 195.3 mV | 178.4 mV | 189.8 mV | model estimate, `bench/model.tcl` |
+| Statistical eye width at BER 1e-12, 6 dB channel | 0.827 UI | 0.798 UI | 0.811 UI | model estimate, `bench/model.tcl` |
+| Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.55 Ω (4) | schematic, `bench/rout.tcl` |
+| Output resistance, ten mismatch samples | 49.92 to 50.99 Ω, codes 13 to 15 | | | schematic, `bench/rout.tcl` |
+| Peaking range at 5 GHz, code 15 less code 0 | 4.78 dB | 3.42 dB | 4.89 dB | schematic, `bench/peaking.sp` |
+| Return loss, worst 10 MHz to 5 GHz | 12.28 dB | 12.80 dB | 11.88 dB | schematic, `bench/rl.sp` |
+| Far-end eye, driver alone, PRBS7, code 15 | 213.0 mV | 212.4 mV | 204.9 mV | schematic, `bench/blocks/driver_prbs.sp` |
+| Output-stage tail, m=80 at V_DS = 0.6 V | 8.015 mA | 8.039 mA | 8.069 mA | schematic, `bench/blocks/bias_tail.sp` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | RTL in Icarus, `bench/logic.tcl` |
+| Latency spread over 16 resets | 0 UI | | | RTL in Icarus, `bench/logic.tcl` |
 | Channel loss at 5 GHz, line alone | 6.03 dB | | | `bench/blocks/channel_loss.sp` |
 
-The far-end eye of the driver alone is below the specification's 200 mV at the best peaking code. A 400 mVppd launch through the 6 dB line leaves a main cursor of 0.70 and residual ISI of 0.254 of the launch, so the unpeaked eye is about 179 mV and peaking recovers only part of the rest.
+The model states its jitter and noise in `doc/notes/model.rst`. A rate from the model is an estimate under those assumptions, and a lane of 132 bits proves no low error rate. The far-end eye at ss is in `doc/eye_ss.png` and the model's bathtub at ss in `doc/bathtub.png`.
+
+The peaking code that the model finds best is in the following table (model on the schematic driver, `bench/model.tcl`).
+
+| Channel | tt | ss | ff |
+|---|---|---|---|
+| 6 dB | 15 | 14 | 15 |
+| 2 dB | 15 | 15 | 15 |
 
 ## 3. Status
 
-The transistor lane has carried PRBS7 through pads and the 6 dB channel at ff only, in a hand run. Every block passes its own bench at tt, ss and ff, but ngspice finds no DC operating point for the whole lane. Every start that sets the bias from its own operating point stops at the first time point, with or without HBT self-heating. The hand run `bench/lane.tcl --settle 400` starts from zero instead and holds the clock and reset for 400 ns while the bias settles. It ran at ff in 1869 s of analysis, and at tt and ss it stopped in the bias within the first nanosecond. The sign-off run uses the same start. `doc/notes/lane.rst` records the runs. Every row that the lane makes stands in `signoff/pending` with its reason, and so does every part that is not built yet (replica, comparator, logic, model, flow, layout and the planted faults).
+The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error. Its operating point is found by Newton at tt and ff and by gmin stepping at ss. The lane runs the model first and takes its peaking code, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells with the kit flip-flop's delay.
+
+The open items stand in `signoff/pending`, each with its reason. The far-end eye height misses the specification's 200 mV at ff by 0.9 mV on the schematic lane, after three recorded attempts at 8 mA (driver notes), and the model's statistical eye height at BER 1e-12 is below 200 mV at every corner. The bias-off check of the whole slice has no operating point yet. The logic's stock OpenROAD flow, the drawn and extracted driver and the layout fault are not built.
 
 ## 4. Use
 
-The project needs ngspice, Tcl, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command, which judges the design against the locked rows in `signoff/rovex.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs ngspice, Icarus Verilog, Tcl, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command, which judges the design against the locked rows in `signoff/rovex.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane at one corner (CORNER=tt by default) with the start that sign-off uses, printing errors and the eye; no eye plot yet |
+| `make lane` | the lane at one corner (CORNER=tt by default), printing errors and the eye, with the eye diagram in `doc/eye_CORNER.png` |
 | `make check` | regenerates the channel ladders, runs pytest, then `signoff run signoff/rovex.toml` |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
+| `make corners` | each block's shortest bench at the crossed corners, outside CI |
+| `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other, outside CI |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 31 minutes and ended in `SIGNOFF OPEN`. Its lane ran through at ff (0 errors in 169 bits, 1816 s of analysis) and stopped in the bias at tt and ss.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
