@@ -1,0 +1,197 @@
+Crossed-corner notes
+====================
+
+1. Crossings
+------------
+
+The locked corners tt, ss and ff move process, supplies and temperature
+together. The specification allows each supply 5 % either way and a junction
+temperature from -20 to 105 C at any process corner, so four crossings of
+these ranges are run once, outside CI. Each has a file in ``bench/corners``
+in the form of the locked ones, and ``scripts/bench.tcl`` takes its name as
+the corner. The crossings are in the following table.
+
+===========  ===  =============================  ===========  ======  =======
+Corner       MOS  Resistors, capacitors, HBTs    Temperature  VDD     VCC
+===========  ===  =============================  ===========  ======  =======
+ss_cold      ss   wcs                            -20 C        1.14 V  2.375 V
+ff_hot_low   ff   bcs                            105 C        1.14 V  2.375 V
+ss_bcs_hot   ss   bcs                            105 C        1.14 V  2.375 V
+ff_wcs_cold  ff   wcs                            -20 C        1.14 V  2.375 V
+===========  ===  =============================  ===========  ======  =======
+
+The locked ss corner is hot. MOS thresholds and HBT V_BE are highest at
+-20 C, so ss_cold has the slowest CMOS gates at 1.14 V and the least headroom
+in every stack of V_GS and V_BE.
+
+The locked ff corner is cold and at the high supplies. In ff_hot_low the fast
+MOS have their lowest drive, the HBTs their lowest V_BE, and the bcs
+resistors give the smallest CML swings, because the block benches fix the
+tail currents with a reference current.
+
+The two crossings of MOS against passives and HBTs test the stages where both
+meet. In ss_bcs_hot a MOS tail under a MOS pair, as in ``cmos_to_cml``, loses
+headroom to the slow MOS while the low resistance takes swing, and slow CMOS
+timing meets fast HBT timing at the hand-over from the 4:1 cells to the
+serializer. In ff_wcs_cold the wcs resistors give the largest swings and the
+cold wcs HBTs the largest V_BE, so the series-gated HBT stacks have the least
+headroom, while fast CMOS sits on the other side of the hand-over. Both keep
+the low supplies, because they test headroom and swing.
+
+2. Benches and criteria
+-----------------------
+
+Every block runs the shortest deck in ``bench/blocks`` that judges it alone.
+``ser2_2g5_tb`` is used for ``ser2`` because it simulates 14.4 ns against
+24 ns, and ``bias_kick`` for ``bias`` because it simulates 3 us against
+40 us. A run fails when ngspice stops or prints an error line. It misses when
+a figure falls outside its criterion or when the kit models print a
+safe-operating-area warning. A block without a criterion is judged by a clean
+run and by its figures against the locked corners. The decks and criteria are
+in the following table.
+
+==============  =================  ===================================================
+Block           Deck               Criterion
+==============  =================  ===================================================
+clock_receiver  clock_receiver_tb  output swing 200 to 400 mV single-ended
+cml_to_cmos     cml_to_cmos_tb     ``ck`` duty cycle 40 to 60 %
+cmos_divider    cmos_divider_tb    every output starts 12.80 ns later after the second
+                                   release than after the first, within 50 ps
+mux4_cmos       mux4_cmos_tb       no bit error in 32
+cmos_to_cml     cmos_to_cml_tb     swing 200 to 400 mV, latch margin at least 100 mV,
+                                   no lv terminal pair above 1.32 V
+cml_latch       cml_latch_tb       clean run
+cml_divider     cml_divider_tb     first-edge spread over three releases at most 1 ps,
+                                   output 0.4 to 0.8 Vppd
+ser2            ser2_2g5_tb        no bit error, bits checked
+mux2_halfrate   mux2_halfrate_tb   no bit error, bits checked
+bias            bias_kick          clean run
+predriver       driver_tran        last-stage load share at code 15 at least 20 %
+output_stage    output_stage_dc    clean run
+pullup          pullup_dc          calibration code inside 1 to 30
+level_shifter   level_shifter_dc   clean run
+esd             channel_esd_cap    clean run
+comparator      comparator_tb      decision in at most 75 ns either way
+replica         replica_dc         trip code inside 1 to 30
+==============  =================  ===================================================
+
+The duty-cycle window of ``cml_to_cmos`` catches a lost or an extra edge, the
+code windows of ``pullup`` and ``replica`` a calibration that ran into an end
+of its range, and the 75 ns of ``comparator`` are three periods of
+``clk_cfg``.
+
+3. Results
+----------
+
+Every block ran at every crossing, and none missed its criterion or printed
+a safe-operating-area warning. The verdicts are in the following table (run
+``corners/final_0fd5832`` of ``scripts/corners.tcl`` on an export of commit
+0fd5832, schematic, 2945 s of wall time in all). A pass meets every
+criterion, and a clean run of a block without one is marked ran.
+
+==============  =======  ==========  ==========  ===========
+Block           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold
+==============  =======  ==========  ==========  ===========
+clock_receiver  pass     pass        pass        pass
+cml_to_cmos     pass     pass        pass        pass
+cmos_divider    pass     pass        pass        pass
+mux4_cmos       pass     pass        pass        pass
+cmos_to_cml     pass     pass        pass        pass
+cml_latch       ran      ran         ran         ran
+cml_divider     pass     pass        pass        pass
+ser2            pass     pass        pass        pass
+mux2_halfrate   pass     pass        pass        pass
+bias            ran      ran         ran         ran
+predriver       pass     pass        pass        pass
+output_stage    ran      ran         ran         ran
+pullup          pass     pass        pass        pass
+level_shifter   ran      ran         ran         ran
+esd             ran      ran         ran         ran
+comparator      pass     pass        pass        pass
+replica         pass     pass        pass        pass
+==============  =======  ==========  ==========  ===========
+
+The figures of each block at the crossings are in the following table (same
+run). Spread and swing of ``cml_divider`` are the larger spread and the
+smaller swing of its two outputs, and the stress of ``cmos_to_cml`` is the
+largest lv terminal-pair voltage, biased or not.
+
+===============================  =======  ==========  ==========  ===========
+Figure                           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold
+===============================  =======  ==========  ==========  ===========
+clock_receiver swing, mV         378      318         316         381
+cml_to_cmos duty cycle, %        49.5     51.0        49.9        50.4
+cml_to_cmos delay, ps            474      382         534         344
+cmos_divider shift, ns           12.80    12.80       12.80       12.80
+cmos_divider ck625 delay, ps     451      339         462         334
+mux4_cmos bit errors of 32       0        0           0           0
+mux4_cmos setup, ps              354      511         351         513
+mux4_cmos hold, ps               352      239         360         233
+cmos_to_cml swing, mV            310      264         239         327
+cmos_to_cml latch margin, mV     320      276         274         321
+cmos_to_cml lv stress, V         0.83     0.98        0.84        0.98
+cml_latch tail V_DS, V           0.426    0.704       0.705       0.424
+cml_latch tail current, %        98.5     103.3       103.4       98.6
+cml_divider spread, fs           49       9           9           51
+cml_divider swing, mVppd         612      542         540         616
+ser2 bits, errors                62, 0    62, 0       62, 0       62, 0
+ser2 eye height, mV              622      541         538         626
+ser2 eye width, ps               180      182         182         180
+mux2_halfrate bits, errors       70, 0    70, 0       70, 0       70, 0
+mux2_halfrate eye height, mV     615      536         532         619
+mux2_halfrate eye width, ps      78       80          80          78
+bias vbn, V                      1.116    1.008       1.122       1.006
+bias settling after kick, ns     186      107         201         126
+predriver last load share, %     23.3     25.3        24.8        24.2
+predriver code 15 ratio, dB      1.86     2.20        2.10        1.95
+pullup code                      23       6           7           22
+pullup leg at code, ohm          50.06    50.08       49.83       49.87
+level_shifter delay, ps          920      1036        1262        740
+esd capacitance, fF              47.7     51.4        51.4        47.7
+comparator rising decision, ns   56       52          58          52
+comparator falling decision, ns  34       35          38          32
+replica trip code                24       7           7           22
+===============================  =======  ==========  ==========  ===========
+
+The smallest margins sit where the crossings were aimed. The ``cmos_to_cml``
+swing is lowest at ss_bcs_hot (239 mV), and the ``cml_latch`` tail has its
+least V_DS at the cold crossings (0.424 V), near the 0.422 V that the latch
+notes give for ss models at 2.375 V and -20 C. The ``mux4_cmos`` hold margin
+is lowest at ff_wcs_cold (233 ps), above the 190 ps of the locked ff corner.
+The ``pullup`` and ``replica`` codes come to 6 and 7 at the bcs corners,
+inside the low end of the range by that many codes.
+
+4. Failures
+-----------
+
+No block failed at a crossing in the final run, so nothing is listed for
+the owners.
+
+One run before the final one failed. With ``ser2`` as it stood at commit
+70a2b66, with reset paths, ``cmos_to_cml_tb`` found no operating point at
+ff_hot_low and ss_bcs_hot (time step too small at a clock follower of
+``ser2``). ``ser2`` without reset paths (commit 232f886) converges at both.
+
+Before the converter repair described in the clocking notes, section 4.5,
+``cmos_to_cml`` gave 210 mV of swing at ss_bcs_hot. That is inside the
+200 to 400 mV of the CML inputs, but with 10 mV to spare. The wider pair and
+larger loads raised it to 239 mV.
+
+5. Running
+----------
+
+``make corners`` runs ``scripts/corners.tcl``, which runs each deck through
+``scripts/bench.tcl`` at each crossing, two ngspice processes at a time. It
+writes ``results.txt`` (verdicts and the judged figures) and ``figures.txt``
+(every printed figure) in ``build/corners/run`` and exits non-zero when a
+deck fails to run. ``-blocks``, ``-corners`` and ``-out`` select a part of
+the run, and ``-commit`` names the commit when the tree is an export without
+its repository.
+
+Not run at the crossings: the composites and the lane, mismatch, the other
+decks of each block, the extracted driver and the high supplies. The largest
+HBT V_CE comes at 2.625 V and -20 C, which the locked ff corner covers with
+bcs HBTs. ``output_stage_dc`` sweeps 2.375 and 2.625 V at -20 and 105 C on
+the models of each corner, so only that block saw 2.625 V with wcs HBTs.
+``cml_latch_tb`` repeats its run at 2.375 V and -20 C, and the table keeps
+the run at the corner.
