@@ -204,8 +204,9 @@ zero_payload_longest_run  14
 the model's tt tables it gives code 14 in 48 cycles at 50 ohm and code 16 with
 cal_timeout after 1024 cycles at 25 and 100 ohm. On the model's ss and ff legs
 at 50 ohm it gives code 26 and code 4. ``scripts/rtl_words.tcl`` writes the
-PRBS7 launch words of the top from the first RUN word, which agree with
-``scripts/words.tcl``, and prints the latency above.
+PRBS7 launch words of the top from the first RUN word, which agreed with
+the script that stood in for the logic before it (since removed), and prints
+the latency above.
 
 7. Failures found and fixed
 ---------------------------

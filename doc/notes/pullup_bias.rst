@@ -252,11 +252,12 @@ that the lane found on every emitter follower with its collector on VCC.
 7. Output resistance
 --------------------
 
-``bench/rout.sp`` holds one pad as the pull-up leg, the output stage at its
+The first output-resistance bench, since replaced by the calibration loop
+of ``bench/rout.tcl``, held one pad as the pull-up leg, the output stage at its
 DC current (inputs static and balanced), the kit ESD diodes and the bias with
 its copy, all at the code in parameter ``code`` (default 14, the tt code).
-The main VCC feed has 0.2 ohm and 1 nH and carries 50 mA for the slice. It
-prints ``rout_ohm`` at 1 MHz. The predriver is not in the deck. The figures
+Its main VCC feed had 0.2 ohm and 1 nH and carried 50 mA for the slice. It
+printed ``rout_ohm`` at 1 MHz, without the predriver. Its figures
 at the code of each corner are in the following table (schematic).
 
 ======  =====  ===========
