@@ -352,7 +352,7 @@ close $out
 foreach name {far.dat pad.dat supply.dat clock.dat} {
     file delete -force [file join $folder $name]
 }
-set log [stage::simulate lane.sp lane.log]
+set log [stage::simulate lane.sp lane.log $max_step]
 set text [stage::read_text $log]
 set method [stage::method $text]
 lappend stage::record [format "%-14s %-16s" lane $method]
@@ -387,6 +387,7 @@ if {[catch {exec {*}$command 2>@1} result]} {
     fail "measurement failed: $result"
 }
 puts $result
+puts "cosim_reversals = $stage::reversals"
 
 if {![regexp -line {^eye_height_mv = (\S+)$} $result -> height] || $height <= 0} {
     fail "no open eye to compare with the model"

@@ -125,7 +125,7 @@ if {![file exists $log]} { fail "ngspice left no log in $folder" }
 set source [open $log]
 set text [read $source]
 close $source
-if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $text]} {
+if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
     fail "ngspice failed, see $log"
 }
 

@@ -12,6 +12,7 @@ namespace eval stage {
     variable cells {}
     variable subckts [dict create]
     variable record {}
+    variable reversals 0
 }
 
 proc stage::fail {message} {
@@ -178,11 +179,12 @@ proc stage::defined {cell} {
 
 # Run one deck of the run folder and return its log. By hand
 # scripts/bench.tcl adds the corner.
-proc stage::simulate {deck logname} {
+proc stage::simulate {deck logname {reversal_limit 0}} {
     variable signoff
     variable folder
     variable root
     variable corner
+    variable reversals
     set log [file join $folder $logname]
     if {$signoff} {
         set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $deck > $logname 2>&1"} result]
@@ -191,7 +193,27 @@ proc stage::simulate {deck logname} {
         file rename -force [file join $folder run.log] $log
     }
     set text [read_text $log]
-    if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $text]} {
+
+    # The Icarus shim of d_cosim cannot step back. When ngspice rejects a
+    # time step after the shim has passed it, the shim reports a time
+    # reversal and goes on from its own time, so its events may sit up to
+    # that step late. Reversals within reversal_limit are counted and
+    # removed before the error check; any longer one fails the run.
+    set reversals 0
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$} $line -> from to]} {
+            if {$from - $to > $reversal_limit} {
+                fail "co-simulation stepped back [expr {($from - $to) * 1e12}] ps, see $log"
+            }
+            incr reversals
+            continue
+        }
+        lappend kept $line
+    }
+    set text [join $kept \n]
+
+    if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
         fail "ngspice failed, see $log"
     }
     return $log

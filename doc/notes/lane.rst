@@ -286,3 +286,18 @@ point, and the run at 105 C was still in the transient operating point when
 its 25-minute limit ended it. With the bias off every tail is off and the
 nodes of the CML blocks hang on leakage, and the parts' operating points
 give no nodeset for that state. The check therefore has no result yet.
+
+5.10 Error lines that never failed a run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The scripts that run ngspice looked for error lines with ``\b``, which in a
+Tcl regular expression is a backspace, not a word boundary, so an
+``Error:`` line never failed a run. The pattern is now ``\y``. With it, the
+ff lane of section 3 would have failed on six lines of the form
+"Error: time reversal (12.785 ns -> 12.7835 ns) in Icarus Shim VPI!". The
+Icarus shim of ``d_cosim`` cannot step back, so when ngspice rejects a time
+step that the shim has already passed, the shim goes on from its own time
+and its events can sit up to that step late. The six reversals were 1.3 to
+1.6 ps, inside the lane's 3 ps maximum step, at three ``ck312`` edges, and
+tt and ss had none. The lane now counts reversals up to its maximum step,
+prints their number as ``cosim_reversals``, and fails on any longer one.
