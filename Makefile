@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/model
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all build check test signoff lane bench corners rout-drift clean
+.PHONY: all build check test signoff lane bench bathtub corners rout-drift clean
 
 all: build
 
@@ -32,6 +32,11 @@ lane:
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:
 	tclsh scripts/bench.tcl $(DECK) $(CORNER)
+
+# model bathtub at ss
+bathtub:
+	tclsh bench/model.tcl --corner ss
+	$(PYTHON) model/rovex/bathtub.py --folder build/model/ss --out doc/bathtub.png --corner ss
 
 # crossed corners, outside CI
 corners:
