@@ -75,17 +75,18 @@ says so.
        sample, and the logic searches on that table.
      - ``bench/rout.tcl``: the comparator's decisions for every code come
        from the transistors in the same mismatch sample, and the RTL
-       sequencer searches on them. Ten samples at tt give 49.92 to
-       50.99 Ω. The planted fault ``comparator_offset`` (27 mV of offset)
+       sequencer searches on them. Ten samples at tt give 49.76 to
+       51.10 Ω (CI run). The planted fault ``comparator_offset`` (27 mV of offset)
        gives 43.3 to 44.1 Ω and fails ``rout_mismatch``.
    * - R6
      - Planted faults on lane rows rerun nine lanes, 52 CPU minutes of lanes.
      - CI time
      - Short lane deck, circuit faults aimed at short benches, CPU seconds
        printed by the lane.
-     - The lane prints ``cpu_seconds``: 897, 1074 and 1114 s at tt, ss and
-       ff (``signoff sim``). The three faults rerun the logic, model and
-       rout benches, never the lane. The CI time is in the README.
+     - The lane prints ``cpu_seconds``: 1013, 1196 and 1232 s at tt, ss
+       and ff in the CI run, which took 24 minutes on 8 cores. The three
+       faults rerun the logic, model and rout benches, never the lane
+       (156 s together).
    * - R7
      - The logic's launch at the slow corner plus its clock tree uses up the
        half-cycle window at ``mux4_cmos``.
@@ -355,8 +356,9 @@ are in the following table.
      - CI time
      - Launch flip-flops in Icarus behind kit output cells, KLU with a
        3 ps step.
-     - The lane prints its CPU seconds: 3.55 to 4.40 s per simulated bit.
-       The CI time is in the README.
+     - The lane prints its CPU seconds: 3.55 to 4.40 s per simulated bit
+       in hand runs, 4.0 to 4.9 s in the CI run, which took 24 minutes on
+       8 cores.
    * - T4
      - If the crossing register followed the registers until RUN, a
        CONTROL write in the clk_cfg cycle of the first frame boundary after

@@ -32,12 +32,13 @@ The results are in the following table. Every transistor figure comes from the s
 | Lane far-end eye width | 0.938 UI | 0.909 UI | 0.947 UI | schematic, `bench/lane.tcl` |
 | Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.85 pJ/bit | schematic, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
+| Lane CPU seconds, whole bench in the CI run | 1013 s | 1196 s | 1232 s | `bench/lane.tcl`, 253 simulated bits |
 | Latency, word clock edge to first bit at the pad | 15.31 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), schematic share `bench/lane.tcl` |
 | Model pattern eye against the lane eye | 2.00 % | 3.06 % | 7.48 % | model and schematic, `bench/lane.tcl` |
 | Statistical eye height at BER 1e-12, 6 dB channel | 195.3 mV | 178.4 mV | 189.8 mV | model estimate, `bench/model.tcl` |
 | Statistical eye width at BER 1e-12, 6 dB channel | 0.827 UI | 0.798 UI | 0.811 UI | model estimate, `bench/model.tcl` |
 | Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.55 Ω (4) | schematic, `bench/rout.tcl` |
-| Output resistance, ten mismatch samples | 49.92 to 50.99 Ω, codes 13 to 15 | | | schematic, `bench/rout.tcl` |
+| Output resistance, ten mismatch samples, both pads | 49.76 to 51.10 Ω | | | schematic, `bench/rout.tcl` in the CI run |
 | Peaking range at 5 GHz, code 15 less code 0 | 4.78 dB | 3.42 dB | 4.89 dB | schematic, `bench/peaking.sp` |
 | Return loss, worst 10 MHz to 5 GHz | 12.28 dB | 12.80 dB | 11.88 dB | schematic, `bench/rl.sp` |
 | Far-end eye, driver alone, PRBS7, code 15 | 213.0 mV | 212.4 mV | 204.9 mV | schematic, `bench/blocks/driver_prbs.sp` |
@@ -73,4 +74,4 @@ The project needs ngspice, Icarus Verilog, Tcl, Python 3 with numpy, scipy, scik
 | `make corners` | each block's shortest bench at the crossed corners, outside CI |
 | `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other, outside CI |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 24 minutes (1441 s) and ended in `SIGNOFF OPEN`: 16 of 23 rows met, the far-end eye height at ff, the model's statistical eye height and the five flow rows open as listed, and the three planted faults caught. Its figures agree with the table above. The lane ran three corners side by side at 4.0 to 4.9 CPU s per simulated bit.
