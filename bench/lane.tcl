@@ -24,11 +24,6 @@ set max_step       3e-12
 # at tt, 0.81 ns at ss and 0.43 ns at ff.
 set tree_depth     7
 
-# The calibration codes stand in for the logic's search until it runs
-# against the replica in the lane. They are those that pullup_dc finds for
-# 50 ohm. The peaking code is the model's best for the 6 dB channel.
-set calibration_codes {tt 14  ss 26  ff 5}
-
 # leaf blocks, in the order their files are included by hand
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
             mux4_cmos cmos_to_cml ser2 mux2_halfrate bias
@@ -64,8 +59,6 @@ if {$signoff} {
 }
 file mkdir $folder
 set folder [file normalize $folder]
-if {![dict exists $calibration_codes $corner]} { puts stderr "lane.tcl: no calibration code for corner $corner"; exit 2 }
-set calibration [dict get $calibration_codes $corner]
 
 proc fail {message} {
     puts stderr "lane.tcl: $message"
@@ -97,6 +90,30 @@ foreach name {peaking_code_6db pattern_eye_height_mv} {
 }
 set peaking [dict get $model peaking_code_6db]
 if {![string is integer -strict $peaking] || $peaking < 0 || $peaking > 15} { fail "peaking code $peaking out of range" }
+
+# ==================================================================
+# calibration
+# ==================================================================
+
+# The calibration code is the one the RTL sequencer finds on the replica's
+# comparator decisions at this corner, from the rout bench in a folder of
+# its own.
+set calibration_folder [file join $folder calibration]
+set command [list tclsh [file join $root bench rout.tcl]]
+if {$signoff} {
+    set lane_dir $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $calibration_folder
+    set status [catch {exec {*}$command >[file join $folder calibration.out] 2>@1} result]
+    set ::env(SIGNOFF_DIR) $lane_dir
+} else {
+    lappend command --corner $corner --folder $calibration_folder
+    set status [catch {exec {*}$command >[file join $folder calibration.out] 2>@1} result]
+}
+if {$status} { fail "the calibration failed, see [file join $folder calibration.out]" }
+set text [stage::read_text [file join $folder calibration.out]]
+if {![regexp -line {^cal_code = (\d+)$} $text -> calibration] || ![regexp -line {^cal_timeout = 0$} $text]} {
+    fail "no calibration code, see [file join $folder calibration.out]"
+}
 
 set includes {}
 if {$signoff} {

@@ -307,7 +307,7 @@ table.
        sweep, a shorter pad strap, and more base resistance at the top
        code with 7 Ω of output degeneration (212.4 mV at ss, driver
        alone).
-     - Lane from its operating point: 210.2, 205.4 and 199.1 mV at tt, ss
+     - Lane from its operating point: 210.2, 205.4 and 197.8 mV at tt, ss
        and ff. The row stays pending at ff, with that figure, until the
        driver is drawn and extracted.
 

@@ -16,13 +16,16 @@ The run has these steps, all at the corner of the run:
 1. ``bench/model.tcl`` runs in the subfolder ``model`` and gives the peaking
    code (the model's best for the 6 dB channel) and the eye it expects for the
    lane's PRBS7 pattern with jitter and noise off.
-2. ``scripts/rtl_words.tcl`` runs the RTL in Icarus in PRBS7 mode and writes
+2. ``bench/rout.tcl`` runs in the subfolder ``calibration``, where the RTL
+   sequencer searches on the replica's comparator decisions, and gives the
+   calibration code.
+3. ``scripts/rtl_words.tcl`` runs the RTL in Icarus in PRBS7 mode and writes
    the launch words and the logic's share of the latency.
-3. A short deck measures the kit flip-flop (``sg13g2_dfrbp_1``) and buffer
+4. A short deck measures the kit flip-flop (``sg13g2_dfrbp_1``) and buffer
    (``sg13g2_buf_1``) delays into 20 fF.
-4. The operating points of the lane's parts are computed (section 2).
-5. The lane deck runs 25.3 ns with KLU and a 3 ps maximum step.
-6. ``model/rovex/measure.py`` compares the bits and prints the figures.
+5. The operating points of the lane's parts are computed (section 2).
+6. The lane deck runs 25.3 ns with KLU and a 3 ps maximum step.
+7. ``model/rovex/measure.py`` compares the bits and prints the figures.
 
 The 32 launch flip-flops are one Icarus module (``bench/lane_launch.v``,
 ``d_cosim``) clocked through an ``adc_bridge`` from the last buffer of the
@@ -34,8 +37,9 @@ stand-in is kept as it was (seven ``sg13g2_buf_4`` in a row on the slice's
 own ``ck312`` and four leaf buffers, each loaded with 36 fF for 100 um of wire
 and eight clock pins).
 
-The calibration codes are fixed per corner (14 at tt, 26 at ss, 5 at ff,
-from ``pullup_dc``) until the logic's search runs in the lane.
+The calibration code comes from the rout bench at the corner (14 at tt,
+26 at ss and 4 at ff in the CI run). The runs of section 3 still used the
+codes that ``pullup_dc`` finds for 50 ohm (14, 26 and 5), which differ at ff.
 
 The printed figures are in the following table.
 
@@ -164,6 +168,12 @@ firm in the nodeset gave 0 errors in 132 bits, 200.2 mV, 0.951 UI and
 the two runs). Every run printed "XSPICE time is behind vtime" one to a
 few times, when ngspice stepped back over a time point that the launch
 module had already passed. No bit error followed from it.
+
+With the calibration code from the rout bench, the ff lane takes code 4
+instead of 5 and gives 0 errors in 132 bits, 197.8 mV, 0.947 UI,
+12.70 pJ/bit, a latency of 15.465 ns and a model error of 8.19 %, in
+1136.5 CPU s (``signoff sim``, run folder ``build/signoff/rovex.sim.lane``).
+The codes at tt and ss are unchanged.
 
 4. Cost
 -------

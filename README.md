@@ -23,18 +23,18 @@ The block interfaces are in `doc/blocks.rst`, the review findings and the runs t
 
 ## 2. Results
 
-The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane figures come from `signoff sim` runs of the lane bench at each corner, and the CI run repeats them.
+The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane figures at tt and ss come from the CI run, and those at ff from a `signoff sim` run of the lane at ff after the lane took its calibration code from the RTL sequencer (code 4 instead of the fixed code 5 of the CI run, which gave 199.1 mV).
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 lane, bit errors in 132 bits | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
-| Lane far-end eye height | 210.2 mV | 205.4 mV | 199.1 mV | schematic, `bench/lane.tcl` |
+| Lane far-end eye height | 210.2 mV | 205.4 mV | 197.8 mV | schematic, `bench/lane.tcl` |
 | Lane far-end eye width | 0.938 UI | 0.909 UI | 0.947 UI | schematic, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.85 pJ/bit | schematic, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.70 pJ/bit | schematic, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench in the CI run | 1013 s | 1196 s | 1232 s | `bench/lane.tcl`, 253 simulated bits |
+| Lane CPU seconds, whole bench | 1013 s | 1196 s | 1137 s | `bench/lane.tcl`, 253 simulated bits |
 | Latency, word clock edge to first bit at the pad | 15.31 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), schematic share `bench/lane.tcl` |
-| Model pattern eye against the lane eye | 2.00 % | 3.06 % | 7.48 % | model and schematic, `bench/lane.tcl` |
+| Model pattern eye against the lane eye | 2.00 % | 3.06 % | 8.19 % | model and schematic, `bench/lane.tcl` |
 | Statistical eye height at BER 1e-12, 6 dB channel | 195.3 mV | 178.4 mV | 189.8 mV | model estimate, `bench/model.tcl` |
 | Statistical eye width at BER 1e-12, 6 dB channel | 0.827 UI | 0.798 UI | 0.811 UI | model estimate, `bench/model.tcl` |
 | Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.55 Ω (4) | schematic, `bench/rout.tcl` |
@@ -58,9 +58,9 @@ The peaking code that the model finds best is in the following table (model on t
 
 ## 3. Status
 
-The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error. Its operating point is found by Newton at tt and ff and by gmin stepping at ss. The lane runs the model first and takes its peaking code, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells with the kit flip-flop's delay.
+The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error. Its operating point is found by Newton at tt and ff and by gmin stepping at ss. The lane runs the model first and takes its peaking code, takes the calibration code that the RTL sequencer finds on the replica's comparator decisions, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells with the kit flip-flop's delay.
 
-The open items stand in `signoff/pending`, each with its reason. The far-end eye height misses the specification's 200 mV at ff by 0.9 mV on the schematic lane, after three recorded attempts at 8 mA (driver notes), and the model's statistical eye height at BER 1e-12 is below 200 mV at every corner. The bias-off check of the whole slice has no operating point yet. The logic's stock OpenROAD flow, the drawn and extracted driver and the layout fault are not built.
+The open items stand in `signoff/pending`, each with its reason. The far-end eye height misses the specification's 200 mV at ff by 2.2 mV on the schematic lane, after three recorded attempts at 8 mA (driver notes), and the model's statistical eye height at BER 1e-12 is below 200 mV at every corner. The bias-off check of the whole slice has no operating point yet. The logic's stock OpenROAD flow, the drawn and extracted driver and the layout fault are not built.
 
 ## 4. Use
 
