@@ -34,7 +34,7 @@ clock has stopped still takes it, and is released synchronously to the
 divider's own input clock.
 
 The unit tail is ``sg13_hv_nmos w=10u l=1u ng=2``. The bias block sets
-``vbn`` so that one unit carries 100 uA at V_DS = 0.5 V, and a tail of N times
+``vbn`` so that one unit carries 100 uA at V_DS = 0.6 V, and a tail of N times
 100 uA is the unit with ``m=N``. Tails are hv devices because with the bias off
 the emitters above them float up to about 1.8 V at 2.625 V and 105 C, which no
 sg13_lv device may see.
