@@ -83,10 +83,10 @@ says so.
      - CI time
      - Short lane deck, circuit faults aimed at short benches, CPU seconds
        printed by the lane.
-     - The lane prints ``cpu_seconds``: 1013, 1196 and 1232 s at tt, ss
-       and ff in the CI run, which took 24 minutes on 8 cores. The three
+     - The lane prints ``cpu_seconds``: 955, 1138 and 1136 s at tt, ss
+       and ff in the CI run, which took 23 minutes on 8 cores. The three
        faults rerun the logic, model and rout benches, never the lane
-       (156 s together).
+       (177 s together).
    * - R7
      - The logic's launch at the slow corner plus its clock tree uses up the
        half-cycle window at ``mux4_cmos``.
@@ -357,7 +357,7 @@ are in the following table.
      - Launch flip-flops in Icarus behind kit output cells, KLU with a
        3 ps step.
      - The lane prints its CPU seconds: 3.55 to 4.40 s per simulated bit
-       in hand runs, 4.0 to 4.9 s in the CI run, which took 24 minutes on
+       in hand runs, 3.8 to 4.5 s in the CI run, which took 23 minutes on
        8 cores.
    * - T4
      - If the crossing register followed the registers until RUN, a

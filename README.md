@@ -23,7 +23,7 @@ The block interfaces are in `doc/blocks.rst`, the review findings and the runs t
 
 ## 2. Results
 
-The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane figures at tt and ss come from the CI run, and those at ff from a `signoff sim` run of the lane at ff after the lane took its calibration code from the RTL sequencer (code 4 instead of the fixed code 5 of the CI run, which gave 199.1 mV).
+The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane, model, rout, return-loss, peaking and logic figures come from the last CI run.
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The results are in the following table. Every transistor figure comes from the s
 | Lane far-end eye width | 0.938 UI | 0.909 UI | 0.947 UI | schematic, `bench/lane.tcl` |
 | Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.70 pJ/bit | schematic, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 1013 s | 1196 s | 1137 s | `bench/lane.tcl`, 253 simulated bits |
+| Lane CPU seconds, whole bench | 955 s | 1138 s | 1136 s | `bench/lane.tcl`, 253 simulated bits |
 | Latency, word clock edge to first bit at the pad | 15.31 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), schematic share `bench/lane.tcl` |
 | Model pattern eye against the lane eye | 2.00 % | 3.06 % | 8.19 % | model and schematic, `bench/lane.tcl` |
 | Statistical eye height at BER 1e-12, 6 dB channel | 195.3 mV | 178.4 mV | 189.8 mV | model estimate, `bench/model.tcl` |
@@ -74,4 +74,4 @@ The project needs ngspice, Icarus Verilog, Tcl, Python 3 with numpy, scipy, scik
 | `make corners` | each block's shortest bench at the crossed corners, outside CI |
 | `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other, outside CI |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 24 minutes (1441 s) and ended in `SIGNOFF OPEN`: 16 of 23 rows met, the far-end eye height at ff, the model's statistical eye height and the five flow rows open as listed, and the three planted faults caught. Its figures agree with the table above. The lane ran three corners side by side at 4.0 to 4.9 CPU s per simulated bit.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 23 minutes (1362 s) and ended in `SIGNOFF OPEN`: 16 of 23 rows met, the far-end eye height at ff, the model's statistical eye height and the five flow rows open as listed, and the three planted faults caught. The lane ran three corners side by side at 3.8 to 4.5 CPU s per simulated bit.
