@@ -5,6 +5,7 @@
 # usage: tclsh bench/rout.tcl [--corner CORNER] [--folder DIR] [--cal-temp C] [--read-temp C] [--search SCRIPT]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench op stage.tcl]
 
 # ==================================================================
 # options
@@ -69,22 +70,16 @@ if {$signoff} {
 # simulation runs
 # ==================================================================
 
-# Run one deck of the run folder and return its log. Under sign-off ngspice
-# runs in the folder itself; by hand scripts/bench.tcl adds the corner.
+# Run one deck of the run folder and return its log text, through the
+# lane's runner, which also fails on ngspice's error lines. A table sweep
+# must also converge at every code.
 proc simulate {deck logname} {
-    global signoff folder root corner
-    set log [file join $folder $logname]
-    if {$signoff} {
-        set status [catch {exec -ignorestderr sh -c "cd '$folder' && exec ngspice -b $deck > $logname 2>&1"} result]
-    } else {
-        set status [catch {exec tclsh [file join $root scripts bench.tcl] [file join $folder $deck] $corner $folder >/dev/null 2>@1} result]
-        file rename -force [file join $folder run.log] $log
-    }
-    set source [open $log]
-    set text [read $source]
-    close $source
-    if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small|no convergence} $text]} {
-        fail "ngspice failed, see $log"
+    global folder corner
+    set stage::folder $folder
+    set stage::corner $corner
+    set text [stage::read_text [stage::simulate $deck $logname]]
+    if {[regexp -line {no convergence} $text]} {
+        fail "ngspice did not converge, see [file join $folder $logname]"
     }
     return $text
 }
