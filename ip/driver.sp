@@ -4,13 +4,10 @@
 .subckt driver ip in padp padn leg pk0 pk1 pk2 pk3 cal0 cal1 cal2 cal3 cal4
 + vcc vdd vss vbn
 
-* signal path
-xpre   ip  in  op  on  pkh0 pkh1 pkh2 pkh3  vcc vss vbn  predriver
-xout   op  on  padp padn  vcc vss vbn  output_stage
+* drawn core
+xcore  ip  in  padp padn  pkh0 pkh1 pkh2 pkh3  cb0 cb1 cb2 cb3 cb4  vcc vss vbn  driver_core
 
-* pull-ups and calibration copy
-xpup   padp  cb0 cb1 cb2 cb3 cb4  vcc  pullup
-xpun   padn  cb0 cb1 cb2 cb3 cb4  vcc  pullup
+* calibration copy
 xcopy  leg   cb0 cb1 cb2 cb3 cb4  vcc  pullup scale=20
 
 * ESD
@@ -30,9 +27,7 @@ xlsc2  cal2  cbh2  cb2   vdd vcc vss  level_shifter
 xlsc3  cal3  cbh3  cb3   vdd vcc vss  level_shifter
 xlsc4  cal4  cbh4  cb4   vdd vcc vss  level_shifter
 
-* wires
-cwop   op    vss  10f     $ 50 um, predriver to output pair
-cwon   on    vss  10f
-cwpadp padp  vss  40f     $ 120 um of wide pad strap
+* pad straps beyond the drawn core
+cwpadp padp  vss  40f     $ 120 um of wide strap
 cwpadn padn  vss  40f
 .ends

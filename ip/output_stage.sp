@@ -4,18 +4,20 @@
 .subckt output_stage ip in padp padn vcc vss vbn
 
 * pair
+* Every HBT is a set of single-emitter kit cells in parallel, because the kit
+* draws only its fixed npn13G2 cell clean.
 * Split tails carry no DC current through the degeneration, which the tail
 * headroom at 2.375 V and -20 C cannot spare. The pair stays short of full
 * steering at the steady level, so the predriver peaking reaches the pads.
-xq1   ca   ip   ep   vss  npn13G2 Nx=4
-xq2   cb   in   en   vss  npn13G2 Nx=4
+xq1   ca   ip   ep   vss  npn13G2 Nx=1 m=4    $ 2 mA a cell at the 8 mA peak
+xq2   cb   in   en   vss  npn13G2 Nx=1 m=4
 xre   ep   en   vss  rppd w=28u l=0.5u    $ 7 ohm, with 7 ohm of emitter resistance in each HBT
 xm1   ep   vbn  vss  vss  sg13_hv_nmos w=10u l=1u ng=2 m=40 as=2.65p ad=2.65p ps=16.1u pd=16.1u  $ split tail, 80 units in all
 xm2   en   vbn  vss  vss  sg13_hv_nmos w=10u l=1u ng=2 m=40 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * cascode
-xq3   padn vcb  ca   vss  npn13G2 Nx=4
-xq4   padp vcb  cb   vss  npn13G2 Nx=4
+xq3   padn vcb  ca   vss  npn13G2 Nx=1 m=4
+xq4   padp vcb  cb   vss  npn13G2 Nx=1 m=4
 
 * cascode base
 * The drop tracks rppd because the sink follows the calibrated bias, and the
@@ -24,7 +26,4 @@ xrcb  vcc  vcb  vss  rppd w=1u  l=2.3u    $ 660 ohm at 0.5 mA
 xmcb  vcb  vbn  vss  vss  sg13_hv_nmos w=10u l=1u ng=2 m=5  as=2.65p ad=2.65p ps=16.1u pd=16.1u
 xccb  vcb  vcc  cap_cmim w=26u l=26u      $ 1 pF
 
-* wires
-cwa   ca   vss  3f
-cwb   cb   vss  3f
 .ends

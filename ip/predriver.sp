@@ -56,9 +56,6 @@ xmb1n1 s1n1  pk1   vcc   vcc  sg13_hv_pmos w=3.8u l=0.4u as=1.29p ad=1.29p ps=8.
 xmb1n2 s1n2  pk2   vcc   vcc  sg13_hv_pmos w=7.6u l=0.4u as=2.58p ad=2.58p ps=15.9u pd=15.9u
 xmb1n3 s1n3  pk3   vcc   vcc  sg13_hv_pmos w=15.2u l=0.4u as=5.17p ad=5.17p ps=31.1u pd=31.1u
 
-* wires
-cw1p   ap    vss   5f
-cw1n   an    vss   5f
 
 * ==================================================================
 * stage 2, 2 mA
@@ -101,26 +98,23 @@ xmb2n1 s2n1  pk1   vcc   vcc  sg13_hv_pmos w=7.4u l=0.4u as=2.52p ad=2.52p ps=15
 xmb2n2 s2n2  pk2   vcc   vcc  sg13_hv_pmos w=14.8u l=0.4u as=5.03p ad=5.03p ps=30.3u pd=30.3u
 xmb2n3 s2n3  pk3   vcc   vcc  sg13_hv_pmos w=29.6u l=0.4u as=10.06p ad=10.06p ps=59.9u pd=59.9u
 
-* wires
-cw2p   bp    vss   5f
-cw2n   bn    vss   5f
 
 * ==================================================================
 * stage 3, 3 mA
 * ==================================================================
 
 * pair
-xq31   on    bp    e3p   vss  npn13G2 Nx=2
-xq32   op    bn    e3n   vss  npn13G2 Nx=2
+xq31   on    bp    e3p   vss  npn13G2 Nx=1 m=2    $ two single-emitter kit cells
+xq32   op    bn    e3n   vss  npn13G2 Nx=1 m=2
 xre3   e3p   e3n   vss  rppd w=2u l=1.18u      $ unity gain at DC
 xm31   e3p   vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=15 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 xm32   e3n   vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=15 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
 * active-inductor loads
-xql3p  vcc   g3p   l3p   vss  npn13G2 Nx=2
+xql3p  vcc   g3p   l3p   vss  npn13G2 Nx=1 m=2
 xrs3p  l3p   op    vss  rppd w=3u l=0.81u      $ output at VCC - V_BE - 0.15 V
 xcx3p  g3p   l3p   cap_cmim w=8.16u l=8.16u    $ 100 fF, sets the inductance with the base resistance
-xql3n  vcc   g3n   l3n   vss  npn13G2 Nx=2
+xql3n  vcc   g3n   l3n   vss  npn13G2 Nx=1 m=2
 xrs3n  l3n   on    vss  rppd w=3u l=0.81u
 xcx3n  g3n   l3n   cap_cmim w=8.16u l=8.16u
 
@@ -146,7 +140,4 @@ xmb3n1 s3n1  pk1   vcc   vcc  sg13_hv_pmos w=11.2u l=0.4u as=3.81p ad=3.81p ps=2
 xmb3n2 s3n2  pk2   vcc   vcc  sg13_hv_pmos w=22.4u l=0.4u as=7.62p ad=7.62p ps=45.5u pd=45.5u
 xmb3n3 s3n3  pk3   vcc   vcc  sg13_hv_pmos w=44.8u l=0.4u as=15.23p ad=15.23p ps=90.3u pd=90.3u
 
-* wires
-cw3p   op    vss   10f
-cw3n   on    vss   10f
 .ends

@@ -39,8 +39,4 @@ xr2   s2   pad  vcc  rppd w=0.5u l={lstripe}   m=4
 xr3   s3   pad  vcc  rppd w=0.5u l={lstripe}   m=8
 xr4   s4   pad  vcc  rppd w=0.5u l={lstripe}   m=16
 
-* wire load
-cwpad pad  vcc  {4f/scale}
-cws3  s3   vcc  {1f/scale}
-cws4  s4   vcc  {2f/scale}
 .ends
