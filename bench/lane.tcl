@@ -27,7 +27,7 @@ set tree_depth     7
 # leaf blocks, in the order their files are included by hand
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
             mux4_cmos cmos_to_cml ser2 mux2_halfrate bias
-            level_shifter predriver output_stage pullup esd}
+            level_shifter predriver output_stage pullup driver_core esd}
 set composites {clock_chain serializer driver lane_tx}
 set channel_files {channel_6db pads}
 set cell_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -118,7 +118,7 @@ if {![regexp -line {^cal_code = (\d+)$} $text -> calibration] || ![regexp -line 
 set includes {}
 if {$signoff} {
     lappend includes $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
-    foreach name $composites {
+    foreach name [concat $leaves $composites] {
         if {![stage::defined $name]} { lappend includes [file join $root ip $name.sp] }
     }
 } else {

@@ -12,7 +12,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set usage "usage: tclsh bench/model.tcl \[--folder DIR\] \[--corner CORNER\]"
 
-set driver_leaves {level_shifter predriver output_stage pullup esd}
+set driver_leaves {level_shifter predriver output_stage pullup driver_core esd}
 set channel_files {pads channel_6db}
 
 # ==================================================================
@@ -67,8 +67,10 @@ proc defines {path name} {
 set includes {}
 if {$signoff} {
     lappend includes $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
-    if {![defines $::env(SIGNOFF_NETLIST) driver]} {
-        lappend includes [file join $root ip driver.sp]
+    foreach name [concat $driver_leaves driver] {
+        if {![defines $::env(SIGNOFF_NETLIST) $name]} {
+            lappend includes [file join $root ip $name.sp]
+        }
     }
 } else {
     foreach name [concat $driver_leaves driver] {

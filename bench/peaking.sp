@@ -6,6 +6,7 @@ peaking  driver gain at 5 GHz over DC, minimum and maximum peaking code
 .include ../ip/output_stage.sp
 .include ../ip/level_shifter.sp
 .include ../ip/pullup.sp
+.include ../ip/driver_core.sp
 .include ../ip/esd.sp
 .include ../ip/driver.sp
 .include ../channel/pads.sp

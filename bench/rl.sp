@@ -6,6 +6,7 @@ rl  differential return loss at the pads, 10 MHz to 5 GHz
 .include ../ip/output_stage.sp
 .include ../ip/level_shifter.sp
 .include ../ip/pullup.sp
+.include ../ip/driver_core.sp
 .include ../ip/esd.sp
 .include ../ip/driver.sp
 .include ../channel/pads.sp

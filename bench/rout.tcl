@@ -54,16 +54,17 @@ if {![file exists $search]} { fail "no search script $search" }
 # files
 # ==================================================================
 
-set leaves {pullup bias output_stage esd replica comparator}
+set leaves {predriver output_stage pullup driver_core bias esd replica comparator}
 set includes {}
 if {$signoff} {
     lappend includes $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
-} else {
-    foreach name $leaves {
-        set path [file join $root ip $name.sp]
-        if {![file exists $path]} { fail "no $path" }
-        lappend includes $path
-    }
+    set netlist [stage::read_text $::env(SIGNOFF_NETLIST)]
+}
+foreach name $leaves {
+    if {$signoff && [regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $netlist]} continue
+    set path [file join $root ip $name.sp]
+    if {![file exists $path]} { fail "no $path" }
+    lappend includes $path
 }
 
 # ==================================================================
@@ -178,8 +179,9 @@ proc read_decisions {path} {
 # output resistance
 # ==================================================================
 
-# One pad after the other is probed at 1 MHz, with the output stage at its
-# DC current and the bias copy at the same code.
+# One pad after the other is probed at 1 MHz, with the driver's inputs
+# balanced so that each side of the output stage carries its DC current, and
+# the bias copy at the same code.
 proc rout_deck {includes code temp} {
     global supplies
     set deck [list "rout output resistance of both pads at the found code"]
@@ -192,12 +194,10 @@ proc rout_deck {includes code temp} {
     lappend deck \
         "xcopy  leg    cb0 cb1 cb2 cb3 cb4 vcc pullup scale=20" \
         "xbias  en leg vbn bias_ok vcc vdd vss bias" \
-        "xstage ip in padp padn vcc vss vbn output_stage" \
-        "xpullp padp   cb0 cb1 cb2 cb3 cb4 vcc pullup" \
-        "xpulln padn   cb0 cb1 cb2 cb3 cb4 vcc pullup" \
+        "xcore  ip in padp padn vcc vcc vcc vcc cb0 cb1 cb2 cb3 cb4 vcc vss vbn driver_core" \
         "xesdp  padp   vcc vss esd" \
         "xesdn  padn   vcc vss esd" \
-        "vin    vin    0       {vcc-0.95}" \
+        "vin    vin    0       {vcc-0.3}" \
         "rinp   vin    ip      50" \
         "rinn   vin    in      50" \
         "iprobp 0      padp    dc 0 ac 1" \

@@ -6,6 +6,7 @@ driver_op  operating point of the driver composite into the channel
 .include ../../ip/output_stage.sp
 .include ../../ip/level_shifter.sp
 .include ../../ip/pullup.sp
+.include ../../ip/driver_core.sp
 .include ../../ip/esd.sp
 .include ../../ip/driver.sp
 .include ../../channel/pads.sp

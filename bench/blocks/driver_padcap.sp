@@ -6,6 +6,7 @@ driver_padcap  driver capacitance at one pad and at the input
 .include ../../ip/output_stage.sp
 .include ../../ip/level_shifter.sp
 .include ../../ip/pullup.sp
+.include ../../ip/driver_core.sp
 .include ../../ip/esd.sp
 .include ../../ip/driver.sp
 .option warn=1

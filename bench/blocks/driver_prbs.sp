@@ -6,6 +6,7 @@ driver_prbs  far-end eye height against peaking code, PRBS7 through the 6 dB cha
 .include ../../ip/output_stage.sp
 .include ../../ip/level_shifter.sp
 .include ../../ip/pullup.sp
+.include ../../ip/driver_core.sp
 .include ../../ip/esd.sp
 .include ../../ip/driver.sp
 .include ../../channel/pads.sp

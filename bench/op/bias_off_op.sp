@@ -16,6 +16,7 @@ bias_off_op operating point of the slice with the bias off
 .include ../../ip/predriver.sp
 .include ../../ip/output_stage.sp
 .include ../../ip/pullup.sp
+.include ../../ip/driver_core.sp
 .include ../../ip/esd.sp
 .include ../../ip/clock_chain.sp
 .include ../../ip/serializer.sp

@@ -6,6 +6,7 @@ driver_op operating point of the driver into pads and channel
 .include ../../ip/predriver.sp
 .include ../../ip/output_stage.sp
 .include ../../ip/pullup.sp
+.include ../../ip/driver_core.sp
 .include ../../ip/esd.sp
 .include ../../ip/driver.sp
 .include ../../channel/channel_6db.sp
