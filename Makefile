@@ -5,15 +5,23 @@ export PDK_ROOT   ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/model
 PYTHON ?= python3
 CORNER ?= tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test signoff lane bench bathtub corners rout-drift clean
+.PHONY: all build layout layout-png check test signoff lane bench bathtub corners rout-drift clean
 
 all: build
 
-# generated sources
-build:
+# generated sources and the drawn driver
+build: layout
 	tclsh channel/ladder.tcl
 	git diff --exit-code -- channel/
+
+layout:
+	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -r layout/driver_core.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -rd png=doc/layout.png -r layout/driver_core.py
 
 # README test command
 check: build test signoff
@@ -21,8 +29,9 @@ check: build test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and any failure fails the target
 signoff:
-	signoff run signoff/rovex.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # lane at one corner
 lane:
