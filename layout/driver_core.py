@@ -1149,10 +1149,7 @@ def draw_driver_core():
         codes["cb%d" % bit] = pya.DBox(x, -1.0, x + CODE_WIDTH, 1.0)
 
     # ports
-    ports = {}
-    for net in ("ip", "in", "vss", "vbn", "pk0", "pk1", "pk2", "pk3"):
-        metal, box = predriver.ports[net]
-        ports[net] = (metal, box)
+    ports = {net: predriver.ports[net] for net in ("ip", "in", "pk0", "pk1", "pk2", "pk3")}
     ports["vss"] = ("metal3", pya.DBox(0, -VSS_RAIL, 1.0, VSS_RAIL))
     ports["vbn"] = ("metal4", pya.DBox(0, -VBN_LINE, 1.0, VBN_LINE))
     ports["vcc"] = ("metal3", pya.DBox(right - 2.0, rail_low, right, top))

@@ -1,0 +1,106 @@
+Drawn driver notes
+==================
+
+1. Floorplan
+------------
+
+The drawn leaf ``driver_core`` holds the predriver, the output stage and both
+pull-up legs, 240.5 by 105.0 um (25,252 um2, the area that sign-off reports).
+``layout/driver_core.py`` places the kit's PCells (library SG13_dev) and the
+kit's fixed npn13G2 cell, and draws every wire as a rectangle at computed
+coordinates. ``make layout`` writes ``build/layout/driver_core.gds`` and
+``make layout-png`` also writes ``doc/layout.png``.
+
+The p and n halves mirror about the horizontal axis. vss runs along the axis
+on Metal3 with vbn over it on Metal4, the tails sit next to the axis, and the
+loads and base-resistor banks sit toward the vcc rails at the outer edges.
+From left to right the predriver's followers and three stages stand in a row,
+then the output stage, whose pair and cascode mirror about the axis inside a
+substrate-tap guard ring, with the 1 pF cascode-base capacitor at its left end
+and the split tails at its right. The output stage is placed mirrored, so the
+predriver's op meets the pair's ip in the lower half without a crossing. Each
+pull-up leg sits beside its TopMetal1 pad strap, above and below the output
+stage's tails, with its switches toward the outer vcc rail, so the PMOS drains
+load the group nodes and not the pad. The five calibration lines run down the
+right edge from one leg to the other.
+
+Every HBT is a set of single-emitter npn13G2 cells in parallel (four for
+each device of the output stage, two in the predriver's last stage), because
+the kit's npn generator gives GDS that the kit's DRC deck refuses. The
+schematic states them the same way (``npn13G2 Nx=1 m=4``).
+
+2. Checks
+---------
+
+``signoff run signoff/driver.toml`` checks the layout with the kit's KLayout
+DRC deck, matches it against the schematic of ``driver_core`` with its three
+children in Magic and Netgen, and extracts capacitance only. The extracted
+netlist replaces the schematic in every bench of both configurations. The
+first complete run gave no DRC violation, an LVS match of 124 merged devices
+and 16 ports, and 1847 fF of wiring capacitance. Antenna and density rules are
+not run on the leaf.
+
+The planted layout fault (``tests/faults/layout_pad_via.patch``) draws the via
+array between the lower pad strap and its leg's pad bus in the wrong half. DRC
+still passes and LVS fails with the lower leg's stripes open from padn.
+
+3. Extracted capacitance
+------------------------
+
+The following table compares the wiring capacitance of the extracted layout
+with the estimates that the schematic carried before the driver was drawn.
+Each figure is the sum of the extracted capacitors on the net, to every other
+net, from the netlist of ``signoff run signoff/driver.toml --only drc,lvs,pex``
+on the first complete layout.
+
+=====================================  ===============  =========
+Net                                    Schematic (fF)   Layout (fF)
+=====================================  ===============  =========
+padp, padn (drawn part)                4                48.1
+op, on (last stage to output pair)     20               14.6
+ap, an (first stage outputs)           5                6.8, 7.8
+bp, bn (second stage outputs)          5                5.6
+fp, fn (follower outputs)              none             6.6
+ca, cb (pair to cascode)               3                15.4
+ep, en (output pair emitters)          none             96.2
+e3p, e3n (last stage emitters)         none             16.6
+s3, s4 of each leg                     1, 2             38.9, 68.7
+=====================================  ===============  =========
+
+The pad figure covers the TopMetal1 strap from the cascode to the core's edge
+and the leg's pad bus. The 40 fF estimate of the strap beyond the core, to the
+pad, stays in ``ip/driver.sp``. The output emitters carry a Metal4 bar over the
+tails, which costs little because 7 ohm of degeneration sits between them.
+
+4. Traps met
+------------
+
+- Each rppd PCell draws its own pSD and EXTBlock, which left gaps under the
+  minimum between closely pitched stripes (pSD.b, EXTB.b). One pSD and one
+  EXTBlock now cover each stripe array.
+- An rppd's pSD 0.21 um from an npn13G2 cell's pSD violates pSD.b (0.31 um).
+  The series resistors of the predriver loads were moved up.
+- The deck grows nBuLay under an NWell wider than 3 um, 1 um inside its edge.
+  An ntap1 near the well edge then left nBuLay slivers under 1 um (NBL.a), so
+  the wells now extend 1.3 um beyond their ties.
+- The cmim PCell's TopMetal1 on the small predriver capacitors is 1.26 um
+  wide, under TM1.a. Each top plate leaves on a 1.64 um strip over it.
+- Via arrays centred in a box whose side is not a whole 10 nm land off the
+  5 nm grid. The via boxes are trimmed to whole 10 nm.
+- Neighbouring hv NMOS rows put their own ThickGateOx closer than TGO.e
+  (0.86 um). One ThickGateOx covers each group of rows.
+- The PCells' Metal1 on source and drain is 0.16 um, too narrow for Via1, and
+  a one-cut landing of 0.29 by 0.30 um is under M1.d. Landings are widened to
+  0.29 by 0.32 um.
+- Magic extracts each rppd body of a cell without substrate ties as a floating
+  net. In the core every body lands on vss through the blocks' substrate ties.
+
+5. Wire resistance
+------------------
+
+Sign-off extracts capacitance only. A hand check of one leg with Magic's
+resistance extraction (ngspice at tt, 27 C) gave 43.98 ohm with every switch
+on against 42.64 ohm in the schematic (+3.2 %), and 60.12 ohm against
+58.61 ohm for the fixed part alone (+2.6 %). The calibration copy and the
+replica are not drawn, so the calibrated pad resistance would sit about 3 %
+above the figure of the extracted benches, within the specification's 10 %.
