@@ -5,6 +5,10 @@ import os
 
 import pya
 
+# ==================================================================
+# technology and drawing helpers
+# ==================================================================
+
 PR_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 LAYERS = {
@@ -110,9 +114,6 @@ class Block:
         self.cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
         return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
-    def path(self, name, points, width):
-        self.cell.shapes(layer(name)).insert(pya.DPath([pya.DPoint(x, y) for x, y in points], width))
-
     def pcell(self, kind, x, y, rot=0, mirror=False, **params):
         # parameters go as strings, as the kit's PCells expect
         params = {key: (value if isinstance(value, (str, int)) else str(value)) for key, value in params.items()}
@@ -156,11 +157,10 @@ class Block:
             self.rect("metal1", x1, y1, x2, y2)
 
     def pin(self, metal, net, x1, y1, x2, y2):
-        # drawn metal, its pin shape and the label, for ports of a cell built alone or of the top cell
+        # port metal with its pin shape and label
         box = self.rect(metal, x1, y1, x2, y2)
         self.cell.shapes(_pins[metal]).insert(box)
         self.cell.shapes(_texts[metal]).insert(pya.DText(net, box.center().x, box.center().y))
-
 
 
 # ==================================================================
@@ -568,11 +568,6 @@ def draw_predriver():
     return block
 
 
-def label_predriver(block):
-    for net, (metal, box) in block.ports.items():
-        block.pin(metal, net, box.left, box.bottom, box.right, box.top)
-
-
 # ==================================================================
 # output stage
 # ==================================================================
@@ -831,11 +826,6 @@ def draw_output_stage():
     return block
 
 
-def label_output_stage(block):
-    for net, (metal, box) in block.ports.items():
-        block.pin(metal, net, box.left, box.bottom, box.right, box.top)
-
-
 # ==================================================================
 # pull-up leg
 # ==================================================================
@@ -1051,11 +1041,6 @@ def draw_pullup():
 
     block.ports = ports
     return block
-
-
-def label_pullup(block):
-    for net, (metal, box) in block.ports.items():
-        block.pin(metal, net, box.left, box.bottom, box.right, box.top)
 
 
 # ==================================================================
