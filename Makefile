@@ -8,17 +8,22 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-png check test signoff lane bench bathtub corners rout-drift clean
+.PHONY: all build layout extract layout-png check test signoff lane bench bathtub corners rout-drift clean
 
 all: build
 
 # generated sources and the drawn driver
-build: layout
+build: extract
 	tclsh channel/ladder.tcl
 	git diff --exit-code -- channel/
 
 layout:
 	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -r layout/driver_core.py
+
+# extracted driver for the benches, one device for each set of parallel fingers
+extract: layout
+	signoff extract signoff/driver.toml driver_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/driver_core.spice build/extracted/driver_core_merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -rd png=doc/layout.png -r layout/driver_core.py
