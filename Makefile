@@ -38,10 +38,10 @@ test:
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# lane at one corner
-lane:
-	tclsh bench/lane.tcl --corner $(CORNER)
-	cp build/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+# lane at one corner, with the extracted driver as in sign-off
+lane: extract
+	signoff sim signoff/rovex.toml lane --corner $(CORNER)
+	cp build/signoff/rovex.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:

@@ -411,12 +411,14 @@ if {![regexp -line {^eye_height_mv = (\S+)$} $result -> height] || $height <= 0}
 }
 puts [format "model_error_pct = %.2f" [expr {100.0 * abs([dict get $model pattern_eye_height_mv] - $height) / $height}]]
 
-# eye diagram of a hand run
-if {!$signoff} {
-    set command [list python3 [file join $root model rovex eye_plot.py] \
-        --far [file join $folder far.dat] --sent $sent --out [file join $folder eye.png] \
-        --title "schematic lane, $corner" --first-sample $first_sample --unit-interval $unit_interval]
-    if {[catch {exec {*}$command 2>@1} result]} {
-        fail "eye plot failed: $result"
-    }
+# eye diagram
+set title "schematic lane, $corner"
+if {$signoff && [regexp -line {^\*.*extracted by} [stage::read_text $::env(SIGNOFF_NETLIST)]]} {
+    set title "lane with the extracted driver, $corner"
+}
+set command [list python3 [file join $root model rovex eye_plot.py] \
+    --far [file join $folder far.dat] --sent $sent --out [file join $folder eye.png] \
+    --title $title --first-sample $first_sample --unit-interval $unit_interval]
+if {[catch {exec {*}$command 2>@1} result]} {
+    fail "eye plot failed: $result"
 }

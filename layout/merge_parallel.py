@@ -106,6 +106,7 @@ def main(argv):
         sys.stderr.write("merge_parallel.py: %s\n" % error)
         return 1
     with open(argv[2], "w") as target:
+        target.write("* parallel MOS fingers merged by layout/merge_parallel.py from %s\n" % argv[1])
         target.write("\n".join(merged) + "\n")
     return 0
 
