@@ -50,6 +50,8 @@ def bench(tmp_path):
     search.write_text(FAKE_SEARCH)
     folder = tmp_path / "run"
     folder.mkdir()
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.subckt driver_core ip in\n.ends\n")
 
     def run(table, pads_log, table_log="", search_path=search):
         table_file = tmp_path / "decisions.in"
@@ -111,6 +113,13 @@ def test_pad_deck_takes_the_found_code(bench):
 
 
 # failures
+def test_missing_netlist_fails(bench, tmp_path):
+    (tmp_path / "cells.spice").unlink()
+    result = bench(decisions(9), "pad_rout padp = 50\npad_rout padn = 50")
+    assert result.returncode != 0
+    assert "rout_ohm" not in result.stdout
+
+
 def test_short_table_fails(bench):
     result = bench(decisions(9, rows=31), "pad_rout padp = 50\npad_rout padn = 50")
     assert result.returncode != 0
