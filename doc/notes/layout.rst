@@ -104,3 +104,26 @@ on against 42.64 ohm in the schematic (+3.2 %), and 60.12 ohm against
 58.61 ohm for the fixed part alone (+2.6 %). The calibration copy and the
 replica are not drawn, so the calibrated pad resistance would sit about 3 %
 above the figure of the extracted benches, within the specification's 10 %.
+
+6. Extracted netlist in the benches
+-----------------------------------
+
+Magic extracts every MOS finger as a device of its own, 1568 in the core
+against about 40 multi-finger devices in the schematic, and the model bench
+at ss took 504 CPU s instead of about 90 s. ``make extract`` runs
+``signoff extract`` and then ``layout/merge_parallel.py``, which writes each
+set of fingers on the same nets with the same sizes as one device with m set
+to their count (83 MOS devices). Both configurations sign off on that netlist
+(the ``extracted`` key), and sign-off matches it against the schematic. The
+return loss at ss was 11.6425 dB from both netlists. Under mismatch a merged
+device takes one draw for all its fingers, which is no smaller a spread than
+the separate fingers give (ten rout samples at ss spanned 49.50 to 51.11 ohm
+merged, 49.61 to 51.06 ohm separate).
+
+The extraction also leaves each of the 143 rppd bodies as a net of its own,
+coupled only by capacitance and held by 1e15 ohm to ground. Newton then
+needed gmin stepping with a nearly singular matrix, and each operating point
+took about four times as long. Both configurations add 1 Tohm from every node
+(``rshunt``), which gave the same return loss (11.6425 dB) in 5.9 s instead of
+23.5 s, and the same model eye at ss (175.48 mV, 0.789 UI) in 139 CPU s
+instead of 504 s.
