@@ -22,7 +22,7 @@ layout:
 
 # extracted driver for the benches, one device for each set of parallel fingers
 extract: layout
-	signoff extract signoff/driver.toml driver_core
+	signoff extract signoff/driver.toml driver_core -D driver_netlist= --out build/signoff/extract
 	$(PYTHON) layout/merge_parallel.py build/extracted/driver_core.spice build/extracted/driver_core_merged.spice
 
 layout-png: layout
