@@ -412,9 +412,9 @@ if {![regexp -line {^eye_height_mv = (\S+)$} $result -> height] || $height <= 0}
 puts [format "model_error_pct = %.2f" [expr {100.0 * abs([dict get $model pattern_eye_height_mv] - $height) / $height}]]
 
 # eye diagram
-set title "schematic lane, $corner"
+set title "schematic, $corner"
 if {$signoff && [regexp -line {^\*.*extracted by} [stage::read_text $::env(SIGNOFF_NETLIST)]]} {
-    set title "lane with the extracted driver, $corner"
+    set title "extracted driver, $corner"
 }
 set command [list python3 [file join $root model rovex eye_plot.py] \
     --far [file join $folder far.dat] --sent $sent --out [file join $folder eye.png] \
