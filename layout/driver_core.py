@@ -597,7 +597,7 @@ SINK_FINGERS    = 5
 SINK_ROW        = 1.0
 
 # rails
-OUTPUT_VCC_RAIL        = (17.0, 20.0)
+OUTPUT_VCC_RAIL = (17.0, 20.0)
 INPUT_WIDTH     = 0.6
 
 # cascode base network
@@ -610,7 +610,7 @@ BASE_RESISTOR   = (29.8, 12.3)
 SINK_X          = 32.6
 
 # pair and cascode
-OUTPUT_PAIR_Y          = 4.5
+OUTPUT_PAIR_Y   = 4.5
 CASCODE_Y       = OUTPUT_PAIR_Y + NPN_PITCH_Y
 RING_WIDTH      = 1.0
 RING_LEFT       = 41.5
