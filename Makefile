@@ -20,10 +20,10 @@ build: extract
 layout:
 	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -r layout/driver_core.py
 
-# extracted driver for the benches, one device for each set of parallel fingers
+# extracted driver for the benches, parallel fingers merged
 extract: layout
 	signoff extract signoff/driver.toml driver_core -D driver_netlist= --out build/signoff/extract
-	$(PYTHON) layout/merge_parallel.py build/extracted/driver_core.spice build/extracted/driver_core_merged.spice
+	$(PYTHON) layout/reduce_netlist.py build/extracted/driver_core.spice build/extracted/driver_core_reduced.spice
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/driver_core.gds -rd png=doc/layout.png -r layout/driver_core.py

@@ -111,7 +111,7 @@ above the figure of the extracted benches, within the specification's 10 %.
 Magic extracts every MOS finger as a device of its own, 1568 in the core
 against about 40 multi-finger devices in the schematic, and the model bench
 at ss took 504 CPU s instead of about 90 s. ``make extract`` runs
-``signoff extract`` and then ``layout/merge_parallel.py``, which writes each
+``signoff extract`` and then ``layout/reduce_netlist.py``, which writes each
 set of fingers on the same nets with the same sizes as one device with m set
 to their count (83 MOS devices). Both configurations sign off on that netlist
 (the ``extracted`` key), and sign-off matches it against the schematic. The
@@ -121,9 +121,13 @@ the separate fingers give (ten rout samples at ss spanned 49.50 to 51.11 ohm
 merged, 49.61 to 51.06 ohm separate).
 
 The extraction also leaves each of the 143 rppd bodies as a net of its own,
-coupled only by capacitance and held by 1e15 ohm to ground. Newton then
-needed gmin stepping with a nearly singular matrix, and each operating point
-took about four times as long. Both configurations add 1 Tohm from every node
-(``rshunt``), which gave the same return loss (11.6425 dB) in 5.9 s instead of
-23.5 s, and the same model eye at ss (175.48 mV, 0.789 UI) in 139 CPU s
-instead of 504 s.
+coupled only by capacitance and held by 1e15 ohm to ground. Newton then works
+on a nearly singular matrix: every operating point took about four times as
+long, and the driver's operating point at ff failed by every method in the
+first CI run with the drawn driver (``driver_op`` of the lane). A 1 Tohm shunt
+on every node (``rshunt``) made tt and ss faster but did not help at ff, and
+the old schematic driver failed there with it too. The reduction now lowers
+each of those resistors to 1 Gohm, which at 10 MHz is still 60 times the
+impedance of a body's 1 fF. The driver's operating point at ff then converged
+by true gmin stepping, as the schematic's does, and the return loss at ss was
+the same 11.6425 dB in 5.1 s instead of 23.5 s.

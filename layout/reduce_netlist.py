@@ -1,10 +1,15 @@
 # ------------------------------------------------------------------
-# merge_parallel.py  identical parallel MOS fingers as one device
+# reduce_netlist.py  extracted driver made fit for the benches
 # ------------------------------------------------------------------
 # Magic extracts every finger of a MOS as its own device, which made the
 # benches of the drawn driver 30 times slower. Fingers on the same nets with
 # the same sizes become one instance with m set to their count, which ngspice
-# simulates exactly as the separate fingers. Every other line, the wiring
+# simulates exactly as the separate fingers.
+#
+# The extraction also leaves every rppd body as a net of its own that only
+# capacitors reach, held by 1e15 ohm to ground, and Newton then fails on the
+# nearly singular matrix at ff. That resistor is lowered to 1 Gohm, which at
+# 10 MHz is still 60 times the body's 1 fF. Every other line, the wiring
 # capacitors included, is copied unchanged.
 
 import re
@@ -14,6 +19,9 @@ MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 
 # parameters that follow the drain and the source
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+FLOAT_RESISTOR = re.compile(r"^(Rfloat\d+)\s+(\S+)\s+0\s+(\S+)$")
+FLOAT_OHMS     = "1e9"
 
 
 class NetlistError(ValueError):
@@ -49,7 +57,22 @@ def canonical(nets, params):
     return (drain, gate, source, bulk), params
 
 
-def merge(lines):
+def float_resistor(line):
+    """A floating net's resistor to ground, at FLOAT_OHMS."""
+    found = FLOAT_RESISTOR.match(line)
+    if not found:
+        raise NetlistError("not a floating-net resistor: %s" % line)
+    name, net, ohms = found.groups()
+    try:
+        high = float(ohms) >= float(FLOAT_OHMS)
+    except ValueError:
+        high = False
+    if not high:
+        raise NetlistError("floating-net resistor under %s ohm: %s" % (FLOAT_OHMS, line))
+    return "%s %s 0 %s" % (name, net, FLOAT_OHMS)
+
+
+def reduce(lines):
     """Lines of a netlist with identical parallel MOS merged into the first."""
     out = []
     groups = {}
@@ -66,6 +89,9 @@ def merge(lines):
             inside = False
         elif inside and stripped.startswith("+"):
             raise NetlistError("continuation lines are not read: %s" % stripped)
+        if inside and stripped.startswith("Rfloat"):
+            out.append(float_resistor(stripped))
+            continue
         device = parse_device(stripped) if inside and stripped[:1] in ("X", "x") else None
         if device is None:
             out.append(line)
@@ -93,20 +119,20 @@ def render(name, nets, model, params, count):
 
 def main(argv):
     if len(argv) != 3:
-        sys.stderr.write("usage: merge_parallel.py EXTRACTED.spice MERGED.spice\n")
+        sys.stderr.write("usage: reduce_netlist.py EXTRACTED.spice REDUCED.spice\n")
         return 2
     with open(argv[1]) as source:
         text = source.read()
     if not re.search(r"^\s*\.subckt\s", text, re.IGNORECASE | re.MULTILINE):
-        sys.stderr.write("merge_parallel.py: no .subckt in %s\n" % argv[1])
+        sys.stderr.write("reduce_netlist.py: no .subckt in %s\n" % argv[1])
         return 1
     try:
-        merged = merge(text.splitlines())
+        merged = reduce(text.splitlines())
     except NetlistError as error:
-        sys.stderr.write("merge_parallel.py: %s\n" % error)
+        sys.stderr.write("reduce_netlist.py: %s\n" % error)
         return 1
     with open(argv[2], "w") as target:
-        target.write("* parallel MOS fingers merged by layout/merge_parallel.py from %s\n" % argv[1])
+        target.write("* reduced by layout/reduce_netlist.py from %s\n" % argv[1])
         target.write("\n".join(merged) + "\n")
     return 0
 

@@ -10,6 +10,8 @@ X6 d2 g vdd vdd sg13_hv_pmos ad=57f pd=0.68u as=57f ps=0.68u w=0.3u l=0.4u pre_l
 X7 d1 g s s npn13g2 nx=1
 X8 d1 g s s npn13g2 nx=1
 Cw0 d1 s 1.2e-16
+Cw1 net_12_3 s 5.2e-16
+Rfloat0 net_12_3 0 1e15
 .ends pair
 .subckt other d1 g s
 X9 d1 g s s sg13_hv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=1u pre_layout=0

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_merge_parallel.py  merging of extracted MOS fingers
+# test_reduce_netlist.py  extracted driver made fit for the benches
 # ------------------------------------------------------------------
 import subprocess
 import sys
@@ -10,10 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
-import merge_parallel  # noqa: E402
+import reduce_netlist  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "merge_fingers.spice"
-SCRIPT = ROOT / "layout" / "merge_parallel.py"
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+SCRIPT = ROOT / "layout" / "reduce_netlist.py"
 
 
 def devices(lines):
@@ -30,7 +30,7 @@ def devices(lines):
 
 
 def merged_case():
-    return merge_parallel.merge(CASE.read_text().splitlines())
+    return reduce_netlist.reduce(CASE.read_text().splitlines())
 
 
 def test_fingers_in_both_orientations_merge_with_their_count():
@@ -46,7 +46,7 @@ def test_swapped_finger_first_gives_the_same_device():
     lines = CASE.read_text().splitlines()
     first = next(index for index, line in enumerate(lines) if line.startswith("X0"))
     lines[first], lines[first + 1] = lines[first + 1], lines[first]
-    found = devices(merge_parallel.merge(lines))
+    found = devices(reduce_netlist.reduce(lines))
     nets, _, params = found["X1"]
     assert nets == ["d1", "g", "s", "s"]
     assert params["m"] == "4"
@@ -62,7 +62,14 @@ def test_other_nets_sizes_models_and_cells_stay_apart():
     assert "m" not in found["X7"][2] and "m" not in found["X8"][2]
     text = "\n".join(merged_case())
     assert "Cw0 d1 s 1.2e-16" in text
+    assert "Cw1 net_12_3 s 5.2e-16" in text
     assert found["X9"][0] == ["d1", "g", "s", "s"] and found["X9"][2]["m"] == "1"
+
+
+def test_floating_net_resistor_is_lowered_to_one_gigaohm():
+    text = "\n".join(merged_case())
+    assert "Rfloat0 net_12_3 0 1e9" in text
+    assert "1e15" not in text
 
 
 def test_total_gate_width_is_kept():
@@ -80,10 +87,12 @@ def test_total_gate_width_is_kept():
     lambda text: text.replace("w=2.5u", "w="),
     lambda text: text.replace(".ends other", ""),
     lambda text: text.replace("X4 d1 g s s sg13_hv_nmos ad=1.7p", "X4 d1 g s s sg13_hv_nmos\n+ ad=1.7p"),
+    lambda text: text.replace("Rfloat0 net_12_3 0 1e15", "Rfloat0 net_12_3 s 1e15"),
+    lambda text: text.replace("Rfloat0 net_12_3 0 1e15", "Rfloat0 net_12_3 0 1k"),
 ])
 def test_garbled_netlists_fail(damage):
-    with pytest.raises(merge_parallel.NetlistError):
-        merge_parallel.merge(damage(CASE.read_text()).splitlines())
+    with pytest.raises(reduce_netlist.NetlistError):
+        reduce_netlist.reduce(damage(CASE.read_text()).splitlines())
 
 
 def test_command_fails_on_a_file_without_a_subcircuit(tmp_path):
@@ -95,7 +104,7 @@ def test_command_fails_on_a_file_without_a_subcircuit(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
-def test_command_writes_the_merged_netlist(tmp_path):
+def test_command_writes_the_reduced_netlist(tmp_path):
     target = tmp_path / "out.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASE), str(target)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
