@@ -125,8 +125,8 @@ coupled only by capacitance and held by 1e15 ohm to ground. Newton then works
 on a nearly singular matrix: every operating point took about four times as
 long, and the driver's operating point at ff failed by every method in the
 first CI run with the drawn driver (``driver_op`` of the lane). A 1 Tohm shunt
-on every node (``rshunt``) made tt and ss faster but did not help at ff, and
-the old schematic driver failed there with it too. The reduction now lowers
+on every node (``rshunt``) made tt and ss faster, but with it even the old
+schematic driver, which converges at ff without it, failed there. The reduction now lowers
 each of those resistors to 1 Gohm, which at 10 MHz is still 60 times the
 impedance of a body's 1 fF. The driver's operating point at ff then converged
 by true gmin stepping, as the schematic's does, and the return loss at ss was
