@@ -131,3 +131,21 @@ each of those resistors to 1 Gohm, which at 10 MHz is still 60 times the
 impedance of a body's 1 fF. The driver's operating point at ff then converged
 by true gmin stepping, as the schematic's does, and the return loss at ss was
 the same 11.6425 dB in 5.1 s instead of 23.5 s.
+
+7. Slow corner before and after extraction
+------------------------------------------
+
+The following table compares the last sign-off run on the schematic driver,
+with its estimated wire loads and Nx=4 HBTs, with the first sign-off run on
+the extracted driver (CI runs, ss). The change covers the single-emitter
+cells as well as the drawn wiring.
+
+==========================================  ================  =================
+Row at ss                                   Schematic driver  Extracted driver
+==========================================  ================  =================
+Far-end eye height, lane                    205.4 mV          206.5 mV
+Far-end eye width, lane                     0.909 UI          0.892 UI
+Return loss, 10 MHz to 5 GHz                12.80 dB          11.64 dB
+Peaking range at 5 GHz                      3.42 dB           4.12 dB
+Statistical eye height at BER 1e-12, model  178.4 mV          175.5 mV
+==========================================  ================  =================
