@@ -83,10 +83,11 @@ says so.
      - CI time
      - Short lane deck, circuit faults aimed at short benches, CPU seconds
        printed by the lane.
-     - The lane prints ``cpu_seconds``: 955, 1138 and 1136 s at tt, ss
-       and ff in the CI run, which took 23 minutes on 8 cores. The three
-       faults rerun the logic, model and rout benches, never the lane
-       (177 s together).
+     - The lane prints ``cpu_seconds``: 1028, 1267 and 1238 s at tt, ss
+       and ff in the CI run with the extracted driver, which took 28
+       minutes on 8 cores. The three circuit and logic faults rerun the
+       logic, model and rout benches, never the lane (311 s together), and
+       the layout fault reruns LVS of the drawn driver.
    * - R7
      - The logic's launch at the slow corner plus its clock tree uses up the
        half-cycle window at ``mux4_cmos``.
@@ -307,9 +308,10 @@ table.
        sweep, a shorter pad strap, and more base resistance at the top
        code with 7 Ω of output degeneration (212.4 mV at ss, driver
        alone).
-     - Lane from its operating point: 210.2, 205.4 and 197.8 mV at tt, ss
-       and ff. The row stays pending at ff, with that figure, until the
-       driver is drawn and extracted.
+     - Lane from its operating point with the extracted driver: 205.4,
+       206.5 and 188.1 mV at tt, ss and ff (CI run; 210.2, 205.4 and
+       197.8 mV on the schematic). The row stays pending at ff with that
+       figure.
 
 5. Review of the plan as built
 ------------------------------

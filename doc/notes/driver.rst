@@ -169,6 +169,12 @@ worst HBT V_CE, four extremes       1.20 V    1.25 V    1.17 V    ``output_stage
 output tail at the operating point  8.02 mA   7.96 mA   8.09 mA   section 11
 ==================================  ========  ========  ========  ====================
 
+The drawn and extracted driver changes these figures. The lane's far-end eye
+with the extracted core is 205.4, 206.5 and 188.1 mV at tt, ss and ff (CI
+run), against 210.2, 205.4 and 197.8 mV with the schematic, and the row stays
+pending at ff. The drawing, its capacitance and the slow corner before and
+after extraction are in the drawn driver notes.
+
 11. Bias stand-in of the driver benches
 ---------------------------------------
 

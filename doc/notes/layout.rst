@@ -135,10 +135,11 @@ the same 11.6425 dB in 5.1 s instead of 23.5 s.
 7. Slow corner before and after extraction
 ------------------------------------------
 
-The following table compares the last sign-off run on the schematic driver,
-with its estimated wire loads and Nx=4 HBTs, with the first sign-off run on
-the extracted driver (CI runs, ss). The change covers the single-emitter
-cells as well as the drawn wiring.
+The following table compares the last CI run on the schematic driver, with
+its estimated wire loads and Nx=4 HBTs, with the CI run on the extracted
+driver, at ss. The change covers the single-emitter cells as well as the
+drawn wiring. At ff the lane's eye fell from 197.8 to 188.1 mV and at tt
+from 210.2 to 205.4 mV.
 
 ==========================================  ================  =================
 Row at ss                                   Schematic driver  Extracted driver

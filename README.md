@@ -25,33 +25,35 @@ The block interfaces are in `doc/blocks.rst`, the review findings and the runs t
 
 ## 2. Results
 
-The results are in the following table. Every transistor figure comes from the schematic with estimated wire loads, since nothing is drawn or extracted yet, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane, model, rout, return-loss, peaking and logic figures come from the last CI run.
+The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. The sign-off benches are in `bench/` and the block benches in `bench/blocks/`. The lane, model, rout, return-loss, peaking, layout and logic figures come from the last CI run.
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 lane, bit errors in 132 bits | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
-| Lane far-end eye height | 210.2 mV | 205.4 mV | 197.8 mV | schematic, `bench/lane.tcl` |
-| Lane far-end eye width | 0.938 UI | 0.909 UI | 0.947 UI | schematic, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.27 pJ/bit | 12.70 pJ/bit | schematic, `bench/lane.tcl` |
-| Lane HBT SOA warnings | 0 | 0 | 0 | schematic, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 955 s | 1138 s | 1136 s | `bench/lane.tcl`, 253 simulated bits |
-| Latency, word clock edge to first bit at the pad | 15.31 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), schematic share `bench/lane.tcl` |
-| Model pattern eye against the lane eye | 2.00 % | 3.06 % | 8.19 % | model and schematic, `bench/lane.tcl` |
-| Statistical eye height at BER 1e-12, 6 dB channel | 195.3 mV | 178.4 mV | 189.8 mV | model estimate, `bench/model.tcl` |
-| Statistical eye width at BER 1e-12, 6 dB channel | 0.827 UI | 0.798 UI | 0.811 UI | model estimate, `bench/model.tcl` |
-| Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.55 Ω (4) | schematic, `bench/rout.tcl` |
-| Output resistance, ten mismatch samples, both pads | 49.76 to 51.10 Ω | | | schematic, `bench/rout.tcl` in the CI run |
-| Peaking range at 5 GHz, code 15 less code 0 | 4.78 dB | 3.42 dB | 4.89 dB | schematic, `bench/peaking.sp` |
-| Return loss, worst 10 MHz to 5 GHz | 12.28 dB | 12.80 dB | 11.88 dB | schematic, `bench/rl.sp` |
-| Far-end eye, driver alone, PRBS7, code 15 | 213.0 mV | 212.4 mV | 204.9 mV | schematic, `bench/blocks/driver_prbs.sp` |
+| PRBS7 lane, bit errors in 132 bits | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height | 205.4 mV | 206.5 mV | 188.1 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye width | 0.922 UI | 0.892 UI | 0.941 UI | extracted driver, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 11.97 pJ/bit | 11.27 pJ/bit | 12.65 pJ/bit | extracted driver, `bench/lane.tcl` |
+| Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
+| Lane CPU seconds, whole bench | 1028 s | 1267 s | 1238 s | `bench/lane.tcl`, 253 simulated bits |
+| Latency, word clock edge to first bit at the pad | 15.32 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
+| Model pattern eye against the lane eye | 0.49 % | 4.91 % | 8.16 % | model and extracted driver, `bench/lane.tcl` |
+| Statistical eye height at BER 1e-12, 6 dB channel | 186.2 mV | 175.5 mV | 180.3 mV | model estimate on the extracted driver, `bench/model.tcl` |
+| Statistical eye width at BER 1e-12, 6 dB channel | 0.819 UI | 0.789 UI | 0.805 UI | model estimate on the extracted driver, `bench/model.tcl` |
+| Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.54 Ω (4) | extracted driver, `bench/rout.tcl` |
+| Output resistance, ten mismatch samples, both pads | 49.84 to 51.18 Ω | | | extracted driver, `bench/rout.tcl` |
+| Peaking range at 5 GHz, code 15 less code 0 | 5.48 dB | 4.12 dB | 5.54 dB | extracted driver, `bench/peaking.sp` |
+| Return loss, worst 10 MHz to 5 GHz | 10.99 dB | 11.64 dB | 10.36 dB | extracted driver, `bench/rl.sp` (both configurations) |
+| Driver core area, DRC violations, LVS | 25,252 µm², 0, match | | | layout, `signoff run signoff/driver.toml` |
+| Wiring capacitance at each pad, in the core | 48.1 fF | | | extracted layout, `signoff/driver.toml` pex |
+| Far-end eye, driver alone, PRBS7, code 15 | 213.0 mV | 212.4 mV | 204.9 mV | schematic before the drawing, `bench/blocks/driver_prbs.sp` |
 | Output-stage tail, m=80 at V_DS = 0.6 V | 8.015 mA | 8.039 mA | 8.069 mA | schematic, `bench/blocks/bias_tail.sp` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | RTL in Icarus, `bench/logic.tcl` |
 | Latency spread over 16 resets | 0 UI | | | RTL in Icarus, `bench/logic.tcl` |
 | Channel loss at 5 GHz, line alone | 6.03 dB | | | `bench/blocks/channel_loss.sp` |
 
-The model states its jitter and noise in `doc/notes/model.rst`. A rate from the model is an estimate under those assumptions, and a lane of 132 bits proves no low error rate. The far-end eye at ss is in `doc/eye_ss.png` and the model's bathtub at ss in `doc/bathtub.png`.
+The model states its jitter and noise in `doc/notes/model.rst`. A rate from the model is an estimate under those assumptions, and a lane of 132 bits proves no low error rate. The far-end eye at ss with the extracted driver is in `doc/eye_ss.png` (a `make lane` run at ss), the model's bathtub at ss in `doc/bathtub.png` (schematic driver) and the layout in `doc/layout.png`. The extracted capacitance of the pads and of the predriver's inner nodes, beside the schematic's estimates, and the slow corner before and after extraction are in `doc/notes/layout.rst`.
 
-The peaking code that the model finds best is in the following table (model on the schematic driver, `bench/model.tcl`).
+The peaking code that the model finds best is in the following table (model on the extracted driver, `bench/model.tcl` in the CI run).
 
 | Channel | tt | ss | ff |
 |---|---|---|---|
@@ -60,9 +62,11 @@ The peaking code that the model finds best is in the following table (model on t
 
 ## 3. Status
 
-The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error. Its operating point is found by Newton at tt and ff and by gmin stepping at ss. The lane runs the model first and takes its peaking code, takes the calibration code that the RTL sequencer finds on the replica's comparator decisions, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells with the kit flip-flop's delay.
+The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error, with the driver's core extracted from its layout. The lane runs the model first and takes its peaking code, takes the calibration code that the RTL sequencer finds on the replica's comparator decisions, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells with the kit flip-flop's delay.
 
-The open items stand in `signoff/pending`, each with its reason. The far-end eye height misses the specification's 200 mV at ff by 2.2 mV on the schematic lane, after three recorded attempts at 8 mA (driver notes), and the model's statistical eye height at BER 1e-12 is below 200 mV at every corner. The bias-off check of the whole slice has no operating point yet. The logic's stock OpenROAD flow, the drawn and extracted driver and the layout fault are not built.
+The open items stand in `signoff/pending`, each with its reason. The far-end eye height misses the specification's 200 mV at ff by 11.9 mV with the extracted driver (188.1 mV; 205.4 mV at tt and 206.5 mV at ss meet it), after three recorded attempts at 8 mA (driver notes), and the model's statistical eye height at BER 1e-12 is below 200 mV at every corner. The bias-off check of the whole slice has no operating point yet. The logic's stock OpenROAD flow is not built.
+
+The four planted faults are caught in CI: `comparator_offset` by `rout_mismatch`, `logic_crc_tap` by `logic_bench`, `pad_strap_cap` (a 40 pF slip in the pad strap of the driver composite) by `model_eye_width`, and `layout_pad_via` (the lower leg's pad via array drawn in the wrong half) by LVS of the drawn driver. The circuit fault of the model moved from the predriver, which is now simulated from its extraction, to the driver composite, which stays a schematic.
 
 ## 4. Use
 
@@ -78,4 +82,4 @@ The project needs ngspice, Icarus Verilog, Tcl, KLayout, Magic and Netgen, Pytho
 | `make corners` | each block's shortest bench at the crossed corners, outside CI |
 | `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other, outside CI |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 23 minutes (1362 s) and ended in `SIGNOFF OPEN`: 16 of 23 rows met, the far-end eye height at ff, the model's statistical eye height and the five flow rows open as listed, and the three planted faults caught. The lane ran three corners side by side at 3.8 to 4.5 CPU s per simulated bit.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 28 minutes (1663 s) and ended in `SIGNOFF PASS` for `signoff/driver.toml` and `SIGNOFF OPEN` for `signoff/rovex.toml`: 16 of 23 rows met, the far-end eye height at ff, the model's statistical eye height and the five flow rows open as listed, and the four planted faults caught. The lane ran three corners side by side at 4.1 to 5.0 CPU s per simulated bit.
