@@ -76,6 +76,7 @@ mux2_halfrate    ap an bp bn ckp ckn qp qn vcc vss vbn                          
 predriver        ip in op on pk0 pk1 pk2 pk3 vcc vss vbn                         ip/predriver.sp
 output_stage     ip in padp padn vcc vss vbn                                     ip/output_stage.sp
 pullup           pad cb0 cb1 cb2 cb3 cb4 vcc                                     ip/pullup.sp
+driver_core      ip in padp padn pk0 pk1 pk2 pk3 cb0 cb1 cb2 cb3 cb4 vcc vss vbn  ip/driver_core.sp
 esd              pad vcc vss                                                     ip/esd.sp
 bias             en leg vbn bias_ok vcc vdd vss                                  ip/bias.sp
 level_shifter    in out outb vdd vcc vss                                         ip/level_shifter.sp
@@ -86,6 +87,12 @@ pair sits one V_BE below the top level, and its parameter ``units`` sets the
 tail. It has no reset. The divider's latches need one, so ``cml_divider``
 holds its own latch with a reset input (``divider_latch``) as a subcircuit
 inside its file.
+
+``driver_core`` is the drawn part of the driver: ``predriver``,
+``output_stage`` and the two pull-up legs, whose code inputs are already at
+VCC levels. It is the one leaf that instantiates other blocks, because it is
+drawn as one layout. Sign-off takes it as one cell, whose schematic is its
+own file with those three, and every bench simulates its extracted layout.
 
 The ``pullup`` subcircuit takes a parameter ``scale`` (default 1) that
 multiplies every resistance of the leg and divides every switch width, so
