@@ -76,7 +76,7 @@ mux2_halfrate    ap an bp bn ckp ckn qp qn vcc vss vbn                          
 predriver        ip in op on pk0 pk1 pk2 pk3 vcc vss vbn                         ip/predriver.sp
 output_stage     ip in padp padn vcc vss vbn                                     ip/output_stage.sp
 pullup           pad cb0 cb1 cb2 cb3 cb4 vcc                                     ip/pullup.sp
-driver_core      ip in padp padn pk0 pk1 pk2 pk3 cb0 cb1 cb2 cb3 cb4 vcc vss vbn  ip/driver_core.sp
+driver_core      ip in padp padn pk0 ... pk3 cb0 ... cb4 vcc vss vbn             ip/driver_core.sp
 esd              pad vcc vss                                                     ip/esd.sp
 bias             en leg vbn bias_ok vcc vdd vss                                  ip/bias.sp
 level_shifter    in out outb vdd vcc vss                                         ip/level_shifter.sp
