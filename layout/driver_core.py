@@ -1152,9 +1152,9 @@ def draw_driver_core():
 # ==================================================================
 
 # klayout -zz -rd gds=PATH [-rd png=PATH] -r layout/driver_core.py
-def plot(path, box):
+def plot(layout_path, image_path, box):
     view = pya.LayoutView()
-    view.load_layout(gds, 0)
+    view.load_layout(layout_path, 0)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0), (128, 0)}
@@ -1166,7 +1166,7 @@ def plot(path, box):
             view.set_layer_properties(layers, props)
         layers.next()
     view.zoom_box(box.enlarged(2.0, 2.0))
-    view.save_image(path, 1200, int(1200 * box.height() / box.width()))
+    view.save_image(image_path, 1200, int(1200 * box.height() / box.width()))
 
 
 gds = globals().get("gds", "build/layout/driver_core.gds")
@@ -1175,4 +1175,4 @@ os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
 ly.write(gds)
 print("driver_core: %.2f x %.2f um, written to %s" % (top_cell.cell.dbbox().width(), top_cell.cell.dbbox().height(), gds))
 if "png" in globals():
-    plot(png, top_cell.cell.dbbox())
+    plot(gds, png, top_cell.cell.dbbox())
