@@ -47,10 +47,10 @@ lane: extract
 bench:
 	tclsh scripts/bench.tcl $(DECK) $(CORNER)
 
-# model bathtub at ss
-bathtub:
-	tclsh bench/model.tcl --corner ss
-	$(PYTHON) model/rovex/bathtub.py --folder build/model/ss --out doc/bathtub.png --corner ss
+# model bathtub at ss, with the extracted driver as in sign-off
+bathtub: extract
+	signoff sim signoff/rovex.toml model --corner ss
+	$(PYTHON) model/rovex/bathtub.py --folder build/signoff/rovex.sim.model/spec/model/ss --out doc/bathtub.png --corner ss
 
 # crossed corners, outside CI
 corners:

@@ -21,7 +21,7 @@ def read_model(folder):
     return values
 
 
-def plot(folder, out, corner):
+def plot(folder, out, corner, driver):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -42,7 +42,7 @@ def plot(folder, out, corner):
     axes.set_xlim(offset[0], offset[-1])
     axes.set_xlabel("sampling offset from the pulse centre (UI)")
     axes.set_ylabel("BER")
-    axes.set_title(f"model, {corner}, 6 dB channel, code {code}: "
+    axes.set_title(f"model on the {driver} driver, {corner}, 6 dB, code {code}: "
                    f"{width / eye.BIT_TIME:.3f} UI at 1e-12", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -55,8 +55,9 @@ def main():
     parser.add_argument("--folder", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--corner", default="ss")
+    parser.add_argument("--driver", default="extracted")
     options = parser.parse_args()
-    plot(options.folder, options.out, options.corner)
+    plot(options.folder, options.out, options.corner, options.driver)
 
 
 if __name__ == "__main__":
