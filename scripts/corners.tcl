@@ -3,6 +3,7 @@
 # corners.tcl  block benches at the crossed corners
 # ------------------------------------------------------------------
 # usage: tclsh scripts/corners.tcl [-corners LIST] [-blocks LIST] [-jobs N] [-out FOLDER] [-commit HASH]
+#                                  [-netlist FILE]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -28,6 +29,19 @@ set decks {
     esd             channel_esd_cap
     comparator      comparator_tb
     replica         replica_dc
+    drawn_rl        rl
+    drawn_peaking   peaking
+    drawn_rout      rout
+}
+
+# The drawn driver runs the benches of its rows. The decks take the
+# extracted core in place of ip/driver_core.sp. The rout command bench can
+# only include the schematics when run by hand, which gives the same DC
+# figures because the extraction adds capacitance only.
+set drawn {
+    rl       {deck bench/rl.sp}
+    peaking  {deck bench/peaking.sp}
+    rout     {command bench/rout.tcl}
 }
 
 set crossed {ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold}
@@ -59,6 +73,10 @@ set criteria {
     comparator_tb      decision_rise_ns              {}      75
     comparator_tb      decision_fall_ns              {}      75
     replica_dc         trip_code                     1       30
+    rl                 rl_db                         10      {}
+    peaking            range_db                      3       {}
+    rout               rout_ohm                      45      55
+    rout               rout_ohm_2                    45      55
 }
 
 # figures shown beside the criteria
@@ -76,6 +94,9 @@ set shown {
     channel_esd_cap    {esd_cap_ff}
     comparator_tb      {offset_mv}
     replica_dc         {replica_ma}
+    rl                 {cal_code rl_found_db rl_high_db}
+    peaking            {cal_code peaking_code0_db peaking_code15_db}
+    rout               {cal_code}
 }
 
 # ------------------------------------------------------------------
@@ -85,6 +106,7 @@ set corners $crossed
 set blocks  [dict keys $decks]
 set jobs    2
 set out     [file join $root build corners run]
+set netlist [file join $root build extracted driver_core_reduced.spice]
 foreach {option value} $argv {
     switch -- $option {
         -corners { set corners $value }
@@ -92,6 +114,7 @@ foreach {option value} $argv {
         -jobs    { set jobs $value }
         -out     { set out [file normalize $value] }
         -commit  { set commit $value }
+        -netlist { set netlist [file normalize $value] }
         default  { puts stderr "corners.tcl: unknown option $option"; exit 2 }
     }
 }
@@ -100,6 +123,11 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
 }
 foreach block $blocks {
     if {![dict exists $decks $block]} { puts stderr "corners.tcl: no deck listed for $block"; exit 2 }
+}
+foreach block $blocks {
+    if {[string match drawn_* $block] && ![file exists $netlist]} {
+        puts stderr "corners.tcl: no extracted driver $netlist, run make extract first"; exit 2
+    }
 }
 foreach corner $corners {
     if {![file exists [file join $root bench corners $corner.spi]]} {
@@ -115,14 +143,17 @@ set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 # Every line name = number, except the memory report at the end of a run.
 # A deck that repeats a measurement at other conditions keeps the first,
-# which is taken at the corner.
+# which is taken at the corner, under its name, and the repeats as NAME_2
+# and so on (the second pad of rout).
 proc figures {text} {
     global number
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_.\]*)\\s*=\\s*($number)(\\s|$)" $line -> name value]
-            && $name ni {Stack} && ![dict exists $found $name]} {
-            dict set found $name $value
+            && $name ni {Stack}} {
+            set key $name
+            for {set n 2} {[dict exists $found $key]} {incr n} { set key ${name}_$n }
+            dict set found $key $value
         }
     }
     return $found
@@ -189,15 +220,57 @@ foreach corner $corners {
 set running 0
 set results {}
 
+# Deck of the drawn driver in FOLDER, with every include absolute and the
+# extracted core in place of the schematic one.
+proc drawn_deck {path folder} {
+    global netlist
+    set source [open $path]
+    set lines [split [read $source] \n]
+    close $source
+    set body {}
+    set swapped 0
+    foreach line $lines {
+        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line -> head include]} {
+            set include [file normalize [file join [file dirname $path] $include]]
+            if {[file tail $include] eq "driver_core.sp"} {
+                set include $netlist
+                incr swapped
+            }
+            set line $head$include
+        }
+        lappend body $line
+    }
+    if {$swapped != 1} { error "$path does not include ip/driver_core.sp once" }
+    set deck [file join $folder deck.sp]
+    set file [open $deck w]
+    puts -nonewline $file [join $body \n]
+    close $file
+    return $deck
+}
+
 proc start {} {
-    global queue running jobs root decks out
+    global queue running jobs root decks drawn out
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue job]
         lassign $job block corner
         set deck [dict get $decks $block]
         set folder [file join $out ${deck}_$corner]
-        set command [list [info nameofexecutable] [file join $root scripts bench.tcl] \
-                         [file join $root bench blocks $deck.sp] $corner $folder]
+        file mkdir $folder
+        set tclsh [info nameofexecutable]
+        if {![dict exists $drawn $deck]} {
+            set command [list $tclsh [file join $root scripts bench.tcl] \
+                             [file join $root bench blocks $deck.sp] $corner $folder]
+        } elseif {[lindex [dict get $drawn $deck] 0] eq "deck"} {
+            if {[catch {drawn_deck [file join $root [lindex [dict get $drawn $deck] 1]] $folder} path]} {
+                lappend ::results [dict create block $block deck $deck corner $corner verdict failed \
+                                       figures {} shown {} error $path soa 0 seconds 0]
+                continue
+            }
+            set command [list $tclsh [file join $root scripts bench.tcl] $path $corner $folder]
+        } else {
+            set command [list $tclsh [file join $root [lindex [dict get $drawn $deck] 1]] \
+                             --corner $corner --folder $folder]
+        }
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list collect $channel $block $corner [clock milliseconds] ""]
@@ -207,7 +280,7 @@ proc start {} {
 }
 
 proc collect {channel block corner started text} {
-    global running results decks done
+    global running results decks done out
     append text [read $channel]
     if {![eof $channel]} {
         fileevent $channel readable [list collect $channel $block $corner $started $text]
@@ -223,7 +296,13 @@ proc collect {channel block corner started text} {
 
     # An ngspice error that the runner let through still fails the run.
     if {$error ne ""} { set status failed }
-    set soa [soa_events $text]
+    if {$status eq "failed" && $error eq ""} { set error [lindex [split [string trim $text] \n] end] }
+    set soa 0
+    foreach log [glob -nocomplain -directory [file join $out ${deck}_$corner] *.log] {
+        set source [open $log]
+        incr soa [soa_events [read $source]]
+        close $source
+    }
     lassign [judge $deck $status $found $soa] verdict shown
     lappend results [dict create block $block deck $deck corner $corner verdict $verdict \
                          figures $found shown $shown error $error soa $soa seconds $seconds]
