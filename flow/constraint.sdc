@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------
+# constraint.sdc  clocks and port budgets of the slice logic
+# ------------------------------------------------------------------
+current_design rovex_logic
+
+# 4:1 cell setup with the divider-to-cell clock delay, ss, mux4_cmos_tb
+set word_output_delay 0.35
+
+# clocks
+create_clock -name clk_fast -period 3.2                   [get_ports clk_fast_i]
+create_clock -name clk_word -period 6.4  -waveform {1.6 4.8} [get_ports clk_word_i]
+create_clock -name clk_cfg  -period 25.0                  [get_ports clk_cfg_i]
+
+# clk_cfg comes from off the slice, and its crossings into the word domain
+# are toggle handshakes and an asynchronous clear.
+set_clock_groups -asynchronous -group clk_cfg -group {clk_fast clk_word}
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ports
+set cfg_inputs  [get_ports {rst_ni reg_addr_i* reg_wdata_i* reg_write_i bias_ok_i cal_above_i}]
+set cfg_outputs [get_ports {reg_rdata_o* bias_en_o replica_en_o cal_code_o* peaking_o* divider_rst_o ready_o fault_o}]
+set_input_delay  1.28 -clock clk_word [get_ports data_i*]
+set_input_delay  5.0  -clock clk_cfg  $cfg_inputs
+set_output_delay 5.0  -clock clk_cfg  $cfg_outputs
+
+# The 4:1 cells capture word_o on the falling edge straight from the divider.
+set_output_delay $word_output_delay -clock clk_fast -clock_fall [get_ports word_o*]
+set_load 0.0075 [get_ports word_o*]
