@@ -1,0 +1,389 @@
+ROVEX 10 Gb/s NRZ transmitter slice
+===================================
+
+1. Description
+--------------
+
+ROVEX is a 10 Gb/s NRZ transmitter slice for a detector-readout ASIC on IHP
+SG13G2. It takes a 64-bit word at 156.25 MHz and drives CML through pad,
+package and a short trace into an optical module's laser-driver input. The
+fast path is npn13G2 HBT CML on VCC (2.5 V), and the slow stages are sg13_lv
+CMOS on VDD (1.2 V).
+
+The logic builds a 64-bit frame in one word cycle and hands it to the
+transistors as two 32-bit words at 312.5 MHz. Eight static CMOS 4:1 cells
+make 8 streams at 1.25 Gb/s, and HBT CML latches serialize them 8:4 and 4:2.
+A half-rate 2:1 mux clocked at 5 GHz makes the 10 Gb/s stream. Every slower
+clock comes from the board's 5 GHz clock through one resettable CML and CMOS
+divider chain, so the latency is the same after every reset.
+
+The predriver is three CML stages with HBT active-inductor loads. Their base
+resistance is set by a 4-bit peaking code, so the peaking at 5 GHz is tuned
+to the channel. This tunable shunt peaking is the technique of the design.
+The output stage is an HBT pair with an 8 mA tail behind two 50 ohm pull-up
+legs of rppd switched by hv PMOS. A sequencer in the logic calibrates the
+legs against an off-chip 50 ohm resistor through a replica leg and a
+comparator.
+
+The driver's core (predriver, output stage and both pull-up legs) is drawn
+from the kit's cells and measures 240.5 by 105.0 um. Every figure marked
+extracted in this datasheet simulates its extracted capacitance, with every
+other block a schematic with estimated wire loads.
+
+2. Block diagram
+----------------
+
+The data path, clock chain and calibration loop are shown below.
+
+::
+
+   data[63:0] ──► logic: frame, gearbox, sequencer, registers
+        │ 32 bits at 312.5 MHz
+        ▼
+   mux4_cmos × 8 (4:1, retimed at 1.25 GHz) ──► cmos_to_cml × 8
+        ──► ser2 × 4 (8:4) ──► ser2 × 2 (4:2) ──► mux2_halfrate (5 GHz)
+        ──► predriver (3 stages, peaking code) ──► output_stage (8 mA)
+        ──► pullup × 2 (calibration code), esd ──► txp, txn
+
+   clk5g ──► clock_receiver ──► cml_divider ÷2 ÷2 ──► cml_to_cmos
+        ──► cmos_divider ÷2 ÷2 ÷2 ──► 625, 312.5 and 156.25 MHz (clk_word)
+
+   bias: bandgap across a 1:20 copy of the pull-up leg ──► vbn to every tail
+   vcc_ref, rext ──► replica (4 mA in CAL) ──► comparator ──► sequencer
+
+3. Pins
+-------
+
+The pins of the slice are in the following table.
+
+================  =========  ============================  ================================================
+Pin               Direction  Domain and level              Description
+================  =========  ============================  ================================================
+clk5g_p, clk5g_n  input      CML, AC-coupled on the board  5 GHz half-rate clock, 100 ohm on chip to the
+                                                           receiver's own common mode
+txp, txn          output     CML at VCC                    10 Gb/s serial data, about 400 mVppd into the
+                                                           100 ohm double termination
+rext              analog     about 0.2 V under VCC in CAL  off-chip 50 ohm reference to the board node of
+                                                           vcc_ref
+vcc_ref           supply     2.5 V                         supply of the replica leg alone, loaded in CAL only
+data[63:0]        input      CMOS, clk_word                word, captured on the rising edge of clk_word,
+                                                           of which framed mode sends data[47:0]
+clk_word          output     CMOS                          156.25 MHz word clock from the divider chain
+clk_cfg           input      CMOS                          40 MHz free-running sequencer and register clock
+rst_n             input      CMOS, clk_cfg                 asynchronous reset, released synchronously to
+                                                           clk_cfg
+reg_addr[3:0]     input      CMOS, clk_cfg                 register address
+reg_wdata[7:0]    input      CMOS, clk_cfg                 register write data
+reg_write         input      CMOS, clk_cfg                 high writes at the rising edge of clk_cfg
+reg_rdata[7:0]    output     CMOS                          read data of the addressed register
+ready             output     CMOS, clk_cfg                 high in RUN
+fault             output     CMOS, clk_cfg                 any time-out flag set
+VCC               supply     2.5 V                         HBT fast path, bias, pull-ups and converters
+VDD               supply     1.2 V                         CMOS stages and logic
+VSS               supply     0 V                           ground
+================  =========  ============================  ================================================
+
+4. Registers
+------------
+
+The register map is in the following table. Registers sit on the register
+bus in the clk_cfg domain, and bits not listed read 0.
+
+=======  ========  ======  ======  =====  =========================================================
+Address  Register  Bits    Access  Reset  Description
+=======  ========  ======  ======  =====  =========================================================
+0        CONTROL   1:0     RW      0      mode: 0 framed, 1 PRBS7, 2 transparent, 3 sent as framed
+0        CONTROL   2       W       0      start, restarts the sequence from BIAS and clears the
+                                          time-out flags, self-clearing and read as 0
+0        CONTROL   3       RW      0      cal_override, the CAL_CODE write value is used outside CAL
+1        PEAKING   3:0     RW      0      peaking code, higher codes peak more
+2        CAL_CODE  4:0     RW      16     reads the code found by the sequencer, and a write sets
+                                          the code used while cal_override is set
+3        STATUS    1:0     R       0      state: 0 BIAS, 1 CAL, 2 ALIGN, 3 RUN
+3        STATUS    2       R       0      ready
+3        STATUS    3       R       0      bias_timeout
+3        STATUS    4       R       0      cal_timeout
+3        STATUS    5       R       0      align_timeout
+4        FRAME_ID  3:0     RW      0      first identification value after a load
+=======  ========  ======  ======  =====  =========================================================
+
+A write of CONTROL.mode or FRAME_ID reaches the word domain at a frame
+boundary, so no frame leaves in a mode that was not selected. Writes made
+before ALIGN take effect at the first frame, whatever their number.
+
+5. Operating conditions
+-----------------------
+
+The slice is specified over the conditions in the following table.
+
+==============================  ========  ========  ========  =====
+Parameter                       Min       Typ       Max       Unit
+==============================  ========  ========  ========  =====
+VCC and vcc_ref                 2.375     2.5       2.625     V
+VDD                             1.14      1.2       1.26      V
+junction temperature            -20       27        105       C
+clk5g frequency                           5                   GHz
+clk5g amplitude, differential             300                 mVpp
+clk_cfg frequency                         40                  MHz
+rext                            49.95     50        50.05     ohm
+==============================  ========  ========  ========  =====
+
+The clock receiver was simulated at 300 mVppd, and at 800 mVppd it still
+gives no HBT operating-area warning at any corner (schematic,
+``clock_receiver_max_tb``). The sign-off corners are in the following
+table. Four crossed corners were run on every block
+alone and are described in the crossed-corner notes, section 1.
+
+======  ===  =============================  ======  =======  ===========
+Corner  MOS  Resistors, capacitors, HBTs    VDD     VCC      Temperature
+======  ===  =============================  ======  =======  ===========
+tt      tt   typical                        1.2 V   2.5 V    27 C
+ss      ss   wcs                            1.14 V  2.375 V  105 C
+ff      ff   bcs                            1.26 V  2.625 V  -20 C
+======  ===  =============================  ======  =======  ===========
+
+The channel is the project's own model, an RLGC ladder with skin and
+dielectric loss of 6.03 dB at 5 GHz (line alone), 200 fF of pad and ESD at
+each end and a 100 ohm differential termination at the far end. A 2 dB line
+serves the model's peaking table. No compliance with any standard is
+claimed.
+
+6. Bring-up and calibration
+---------------------------
+
+The sequencer brings the slice up from reset on clk_cfg without a command.
+It enables the bias and waits for 16 cycles of bias_ok, then switches the
+replica on and steps the calibration code from 16 by one code every 16
+cycles until the comparator changes sign. Of the two codes around the change
+it keeps the one whose replica leg is still above rext. ALIGN then clears the
+word domain, holds the divider chain in reset for 8 cycles and releases it,
+and the sequencer enters RUN once clk_word has run for 16 cycles. A time-out
+in BIAS (4096 cycles) or ALIGN (256 cycles) stops the sequence with its flag
+set. A time-out in CAL (1024 cycles) sets the code to 16, sets its flag and
+goes on.
+
+The training trace below comes from the RTL in Icarus on the replica model
+at ss with rext at 50 ohm, where bias_ok follows the enable after 0.3 us
+(``bench/training.tcl``). The code rises from 16 to 27, where the comparator
+falls, and 26 is kept. CAL takes 192 cycles (4.8 us), and RUN is reached
+5.93 us after the reset release. On the tt and ff tables the same bench finds
+code 14 in 48 cycles and code 4 in 208 cycles.
+
+.. image:: training.png
+   :alt: calibration code and comparator decision against time, RTL on the replica model at ss
+
+The codes that the loop finds with the transistor replica and comparator,
+and the pad resistance they give, are in section 7.
+
+7. Results
+----------
+
+The results at the three corners are in the following table. They come from
+the CI run at commit 4444255 unless the source says otherwise. In every
+figure marked extracted, the driver's core is the extracted layout and every
+other block is a schematic with estimated wire loads. Model figures are
+estimates of the model under the jitter and noise stated below.
+
+======================================  ===========  =========  =========  =========  =========  ===============================
+Figure                                  Limit        tt         ss         ff         Source     Run
+======================================  ===========  =========  =========  =========  =========  ===============================
+PRBS7 bit errors                        0            0          0          0          extracted  ``bench/lane.tcl``
+bits compared on transistors            127 min      132        132        132        extracted  ``bench/lane.tcl``, 253 bits
+                                                                                                 simulated a corner
+far-end eye height                      200 mV min   205.4 mV   206.5 mV   188.1 mV   extracted  ``bench/lane.tcl``
+far-end eye width                       0.65 UI min  0.922 UI   0.892 UI   0.941 UI   extracted  ``bench/lane.tcl``
+energy, both supplies, clocks           24 pJ/bit    11.97      11.27      12.65      extracted  ``bench/lane.tcl``
+                                        max at tt    pJ/bit     pJ/bit     pJ/bit
+latency, clk_word edge to pad           20 ns max    15.32 ns   15.07 ns   15.47 ns   extracted  ``bench/lane.tcl``, logic share
+                                                                                                 ``bench/logic.tcl``
+HBT operating-area warnings             0            0          0          0          extracted  ``bench/lane.tcl``
+model pattern eye against lane eye      20 % max     0.49 %     4.91 %     8.16 %     model and  ``bench/lane.tcl``
+                                                                                      extracted
+statistical eye height, BER 1e-12       200 mV min   186.2 mV   175.5 mV   180.3 mV   model      ``bench/model.tcl``, 6 dB
+                                                                                                 channel
+statistical eye width, BER 1e-12        0.65 UI min  0.819 UI   0.789 UI   0.805 UI   model      ``bench/model.tcl``, 6 dB
+                                                                                                 channel
+output resistance after calibration     45 to        50.32 ohm  50.30 ohm  50.54 ohm  extracted  ``bench/rout.tcl``, code found
+                                        55 ohm       (14)       (26)       (4)                   in brackets
+output resistance, 10 mismatch samples  45 to        49.84 to                         extracted  ``bench/rout.tcl``, both pads
+                                        55 ohm       51.18 ohm
+return loss, worst 10 MHz to 5 GHz      10 dB min    10.99 dB   11.64 dB   10.36 dB   extracted  ``bench/rl.sp``
+peaking range at 5 GHz, code 15 less 0  3 dB min     5.48 dB    4.12 dB    5.54 dB    extracted  ``bench/peaking.sp``
+driver core DRC violations, LVS         0, match     0, match                         layout     ``signoff/driver.toml``
+logic bench failures                    0            0                                RTL        ``bench/logic.tcl``
+outputs unknown after reset             0            0                                RTL        ``bench/logic.tcl``
+latency spread over 16 resets           0 UI         0 UI                             RTL        ``bench/logic.tcl``
+======================================  ===========  =========  =========  =========  =========  ===============================
+
+The lane simulates 253 bit periods at each corner on transistors and compares
+132 of them with the PRBS7 sent, 396 bits in all, with no error. A run of
+that length proves no low error rate. The statistical eye is an estimate of
+the model, built from the driver's single-bit response at the corner, with
+1 ps RMS of random jitter (stated, not simulated) and 0.99, 0.97 and 0.76 mV
+RMS of voltage noise at the 6 dB far end at tt, ss and ff (``.noise`` of the
+driver at the best code, CI run). Its method is in the model notes,
+sections 1 and 2.
+
+8. Peaking code
+---------------
+
+The peaking code that the model finds best for each channel is in the
+following table, with the statistical eye height at BER 1e-12 that it gives
+(model on the extracted driver, ``bench/model.tcl``, CI run). The best code
+is the one with the largest statistical eye height.
+
+=======  ======  ===============  ======  ===============  ======  ===============
+Channel  tt      eye height       ss      eye height       ff      eye height
+=======  ======  ===============  ======  ===============  ======  ===============
+6 dB     15      186.2 mV         14      175.5 mV         15      180.3 mV
+2 dB     15      249.0 mV         15      225.7 mV         15      254.0 mV
+=======  ======  ===============  ======  ===============  ======  ===============
+
+The lane takes the model's 6 dB code at its corner. PEAKING resets to code
+0, so the code for the channel must be written after every reset.
+
+9. Latency
+----------
+
+Latency runs from the clk_word edge that captures a word to the zero
+crossing at the pad where that word's first bit starts. Its parts are in the
+following table (CI run). The logic share is 112 UI from the RTL in Icarus
+(``bench/logic.tcl``), and the analog share is the rest of the lane's figure
+(extracted driver, ``bench/lane.tcl``).
+
+===============================  ==========  ==========  ==========
+Part                             tt          ss          ff
+===============================  ==========  ==========  ==========
+logic, word cycle and gearbox    11.20 ns    11.20 ns    11.20 ns
+launch, 4:1, serializer, driver  4.12 ns     3.87 ns     4.27 ns
+total                            15.32 ns    15.07 ns    15.47 ns
+===============================  ==========  ==========  ==========
+
+The latency is the same after every reset. Over 16 resets from random
+divider, retiming and flop states, the logic bench finds a spread of 0 UI.
+The CML divider's first edge after a reset release moves by 26, 19 and 33 fs
+over three releases at tt, ss and ff (schematic, ``cml_divider_tb``), and the
+CMOS divider starts on the same edge after both releases of its bench at
+every corner (schematic, ``cmos_divider_tb``).
+
+10. Energy by block
+-------------------
+
+The supply current and power of each block group at tt are in the following
+table. Each figure comes from the block's own bench, and the run is named.
+CML blocks draw the constant current of their tails, so an operating point
+or a transient average gives their figure. CMOS blocks draw charge on every
+edge, so their figures are transient averages. Every block figure is from
+the schematic at tt.
+
+===============================  ======  ========  =========  =======  ====================================
+Group                            Supply  Current   Power      Kind     Run
+===============================  ======  ========  =========  =======  ====================================
+output stage and pull-ups        VCC     8.57 mA   21.42 mW   static   ``driver_split``, .op
+predriver                        VCC     6.89 mA   17.22 mW   static   ``driver_split``, .op
+CML serializer tree              VCC     16.56 mA  41.40 mW   static   ``ser2_1g25_tb`` 1.80 mA x 4,
+                                                                       ``ser2_2g5_tb`` 2.69 mA x 2,
+                                                                       ``mux2_halfrate_tb`` 3.98 mA
+clock chain, CML part            VCC     9.15 mA   22.88 mW   static   ``clock_receiver_tb`` 2.63 mA,
+                                                                       ``cml_divider_tb`` 6.40 mA for two,
+                                                                       ``cml_to_cmos_tb`` 0.12 mA
+cmos_to_cml, 8 data and 1 reset  VCC     3.78 mA   9.45 mW    static   ``cmos_to_cml_tb`` 0.42 mA x 9
+CMOS 4:1 cells and dividers      VDD     2.06 mA   2.48 mW    dynamic  ``mux4_cmos_tb`` 0.138 mA x 8,
+                                                                       ``cmos_divider_tb`` 0.29 mA,
+                                                                       ``cml_to_cmos_tb`` 0.67 mA
+bias with the 1:20 leg copy      VCC     0.71 mA   1.78 mW    static   ``bias_tail``
+level shifters                   VDD     < 1 nA    0          static   ``driver_op`` of the CI run
+sum                                                116.62 mW           11.66 pJ/bit
+lane, CI run                     VCC     46.88 mA  117.21 mW  dynamic  ``bench/lane.tcl``, extracted driver
+                                 VDD     2.11 mA   2.53 mW             11.97 pJ/bit
+===============================  ======  ========  =========  =======  ====================================
+
+The predriver and output-stage figures were measured for this table with
+``driver_split``, an operating point of the schematic core with the
+predriver on one VCC source and the output stage with both pull-up legs on
+another. It holds vbn at the bias's 1.062 V of the CI run, the input at the
+serializer's held levels, peaking code 15 and calibration code 14, and
+drives the pads, the 6 dB channel and the far end. The mux4_cmos figure was
+measured for this table with ``mux4_cmos_tb`` at tt (``make bench``),
+averaged from 12 to 35.6 ns over its eight known words with 0 bit errors.
+The other figures are those of the CML latch, divider and serializer notes,
+section 4, the clock receiver, converters, CMOS divider and 4:1 notes,
+section 3, and the pull-up leg and bias notes, section 4. The lane's split between the supplies comes
+from its supply record in the CI run, averaged over whole word cycles from
+12 ns as the lane's own energy figure is.
+
+The sum is 11.66 pJ/bit, 0.31 pJ/bit (2.6 %) below the lane's 11.97 pJ/bit.
+Nearly all of the difference is at VCC, where the sum is 1.23 mA short. The
+block benches set their tails with 100 uA into a diode-connected unit, which
+holds that unit at V_DS = V_GS, while the bias sets 100 uA at V_DS = 0.6 V.
+Tails at a lower V_DS therefore carry 3 to 4 % less in the benches (driver
+notes, section 11). The lane's own operating-point decks in the CI run, on
+the bias's vbn, give the static VCC currents in the following table.
+
+=================================================  =========  ==========
+Lane part at its operating point (CI run, tt)      VCC        Block sum
+=================================================  =========  ==========
+driver, without the leg copy                       15.35 mA   15.46 mA
+CML serializer tree                                17.21 mA   16.56 mA
+clock receiver and both CML dividers               9.61 mA    9.03 mA
+cmos_to_cml, 8 data and 1 reset                    4.00 mA    3.78 mA
+cml_to_cmos                                        0.12 mA    0.12 mA
+bias with the leg copy                             0.71 mA    0.71 mA
+total                                              47.00 mA   45.66 mA
+=================================================  =========  ==========
+
+Their total equals the lane's own VCC current at its operating point
+(47.00 mA), against 46.88 mA averaged while it runs. The CML serializer tree
+and the clock chain draw 0.65 and 0.58 mA more in the lane than in their
+benches, which accounts for most of the difference. At VDD the block sum is
+0.05 mA below the lane. The launch buffers and the bench logic of the lane
+are on a separate supply and are not counted.
+
+The calibration replica draws current only in CAL, which lasts 1.2 us at tt,
+and is not in the lane. Its figures at tt are in the following table.
+
+=====================================  =========  ========  ========  ==================================
+Part                                   Supply     Current   Power     Run
+=====================================  =========  ========  ========  ==================================
+replica leg                            vcc_ref    4.11 mA   10.27 mW  ``replica_cal``, .op
+rext, from the board node of vcc_ref   board      4.11 mA   10.27 mW  ``replica_cal``, .op
+replica mirror and bandgap             VCC        0.16 mA   0.41 mW   ``replica_cal``, .op
+comparator                             VCC        0.11 mA   0.26 mW   ``comparator_tb``, 0.105 mA
+=====================================  =========  ========  ========  ==================================
+
+``replica_cal`` is the operating point of ``replica_dc`` at code 14 with the
+board current printed. Outside CAL both blocks draw less than 1 nA.
+
+11. Logic timing
+----------------
+
+The logic goes through the kit's stock OpenROAD flow, and its slack figures
+are in the flow notes.
+
+12. Not met
+-----------
+
+The far-end eye height at ff is 188.1 mV with the extracted driver, 11.9 mV
+below the specification's 200 mV (CI run). The schematic driver gave
+197.8 mV there, and three attempts at 8 mA are recorded in the driver notes,
+section 10.
+
+The model's statistical eye height at BER 1e-12 on the 6 dB channel is
+186.2, 175.5 and 180.3 mV at tt, ss and ff, below the specification's
+200 mV at every corner (model estimate on the extracted driver, CI run).
+
+The stretch eye height of 280 mV is missed at every corner (188.1 mV at ff
+is the worst). The stretch energy of 14 pJ/bit is met with 11.97 pJ/bit.
+
+The operating point of the whole slice with the bias off at 2.625 V has not
+been found. ngspice found none at -20 C, and the run at 105 C did not finish
+in 25 minutes, so no lane-wide check of the lv device voltages with the bias
+off exists (lane notes, section 5.9). Unbiased, the lv devices of
+``cmos_to_cml`` alone see at most 1.11 V (schematic, ``cmos_to_cml_tb``).
+
+The following were not run: the lane at the crossed corners, the lane with
+mismatch, and wire resistance in the extraction. A hand extraction of one
+pull-up leg with resistance put it 3.2 % above the schematic, so the
+calibrated pad resistance would sit about 3 % above the extracted figures
+(drawn driver notes, section 5). The replica and the calibration copy are
+not drawn.
