@@ -303,7 +303,8 @@ The predriver and output-stage figures were measured for this table with
 predriver on one VCC source and the output stage with both pull-up legs on
 another. It holds vbn at the bias's 1.062 V of the CI run, the input at the
 serializer's held levels, peaking code 15 and calibration code 14, and
-drives the pads, the 6 dB channel and the far end. The mux4_cmos figure was
+drives the pads, the 6 dB channel and the far end (run folder
+``build/datasheet/energy/driver_split_tt``). The mux4_cmos figure was
 measured for this table with ``mux4_cmos_tb`` at tt (``make bench``),
 averaged from 12 to 35.6 ns over its eight known words with 0 bit errors.
 The other figures are those of the CML latch, divider and serializer notes,
@@ -352,7 +353,7 @@ comparator                             VCC        0.11 mA   0.26 mW   ``comparat
 =====================================  =========  ========  ========  ==================================
 
 ``replica_cal`` is the operating point of ``replica_dc`` at code 14 with the
-board current printed. Outside CAL both blocks draw less than 1 nA.
+board current printed (run folder ``build/datasheet/energy/replica_cal_tt``). Outside CAL both blocks draw less than 1 nA.
 
 11. Logic timing
 ----------------
