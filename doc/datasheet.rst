@@ -143,8 +143,9 @@ ff      ff   bcs                            1.26 V  2.625 V  -20 C
 ======  ===  =============================  ======  =======  ===========
 
 The channel is the project's own model, an RLGC ladder with skin and
-dielectric loss of 6.03 dB at 5 GHz (line alone), 200 fF of pad and ESD at
-each end and a 100 ohm differential termination at the far end. A 2 dB line
+dielectric loss of 6.03 dB at 5 GHz for the line alone (schematic,
+``channel_loss``), 200 fF of pad and ESD at each end and a 100 ohm
+differential termination at the far end. A 2 dB line
 serves the model's peaking table. No compliance with any standard is
 claimed.
 
@@ -309,9 +310,9 @@ measured for this table with ``mux4_cmos_tb`` at tt (``make bench``),
 averaged from 12 to 35.6 ns over its eight known words with 0 bit errors.
 The other figures are those of the CML latch, divider and serializer notes,
 section 4, the clock receiver, converters, CMOS divider and 4:1 notes,
-section 3, and the pull-up leg and bias notes, section 4. The lane's split between the supplies comes
-from its supply record in the CI run, averaged over whole word cycles from
-12 ns as the lane's own energy figure is.
+section 3, and the pull-up leg and bias notes, section 4. The lane's split
+between the supplies comes from its supply record in the CI run, averaged
+over whole word cycles from 12 ns as the lane's own energy figure is.
 
 The sum is 11.66 pJ/bit, 0.31 pJ/bit (2.6 %) below the lane's 11.97 pJ/bit.
 Nearly all of the difference is at VCC, where the sum is 1.23 mA short. The
