@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane bench bathtub corners rout-drift clean
+.PHONY: all build layout extract layout-png check test signoff lane bench bathtub training corners rout-drift clean
 
 all: build
 
@@ -51,6 +51,10 @@ bench:
 bathtub: extract
 	signoff sim signoff/rovex.toml model --corner ss
 	$(PYTHON) model/rovex/bathtub.py --folder build/signoff/rovex.sim.model/spec/model/ss --out doc/bathtub.png --corner ss
+
+# calibration trace of the RTL on the replica model at ss
+training:
+	tclsh bench/training.tcl --corner ss --out doc/training.png
 
 # crossed corners, outside CI
 corners:

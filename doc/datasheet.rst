@@ -304,8 +304,8 @@ The predriver and output-stage figures were measured for this table with
 predriver on one VCC source and the output stage with both pull-up legs on
 another. It holds vbn at the bias's 1.062 V of the CI run, the input at the
 serializer's held levels, peaking code 15 and calibration code 14, and
-drives the pads, the 6 dB channel and the far end (run folder
-``build/datasheet/energy/driver_split_tt``). The mux4_cmos figure was
+drives the pads, the 6 dB channel and the far end
+(``make bench DECK=bench/blocks/driver_split.sp CORNER=tt``). The mux4_cmos figure was
 measured for this table with ``mux4_cmos_tb`` at tt (``make bench``),
 averaged from 12 to 35.6 ns over its eight known words with 0 bit errors.
 The other figures are those of the CML latch, divider and serializer notes,
@@ -347,14 +347,15 @@ and is not in the lane. Its figures at tt are in the following table.
 =====================================  =========  ========  ========  ==================================
 Part                                   Supply     Current   Power     Run
 =====================================  =========  ========  ========  ==================================
-replica leg                            vcc_ref    4.11 mA   10.27 mW  ``replica_cal``, .op
-rext, from the board node of vcc_ref   board      4.11 mA   10.27 mW  ``replica_cal``, .op
-replica mirror and bandgap             VCC        0.16 mA   0.41 mW   ``replica_cal``, .op
+replica leg                            vcc_ref    4.11 mA   10.27 mW  ``replica_dc``, .op
+rext, from the board node of vcc_ref   board      4.11 mA   10.27 mW  ``replica_dc``, .op
+replica mirror and bandgap             VCC        0.16 mA   0.41 mW   ``replica_dc``, .op
 comparator                             VCC        0.11 mA   0.26 mW   ``comparator_tb``, 0.105 mA
 =====================================  =========  ========  ========  ==================================
 
-``replica_cal`` is the operating point of ``replica_dc`` at code 14 with the
-board current printed (run folder ``build/datasheet/energy/replica_cal_tt``). Outside CAL both blocks draw less than 1 nA.
+The replica figures are the operating point of ``replica_dc`` at code 14
+(``make bench DECK=bench/blocks/replica_dc.sp CORNER=tt``), whose ``ifeed``
+is the VCC current. Outside CAL both blocks draw less than 1 nA.
 
 11. Logic timing
 ----------------

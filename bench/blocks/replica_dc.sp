@@ -50,7 +50,8 @@ let iref  = -i(vboard)
 let irep  = (v(board) - v(vcc_ref))/0.2
 let iext  = (v(board) - v(ext))/50.2
 let vbg   = v(xrep.vbg)
-print vbg irep iext v(rep) v(ext) v(xrep.p) v(xrep.dref) v(xrep.nd) v(xrep.vsw)
+let ifeed = (v(board) - v(vfeed))/0.2
+print vbg irep iext ifeed v(rep) v(ext) v(xrep.p) v(xrep.dref) v(xrep.nd) v(xrep.vsw)
 dc vcode 0 31 1
 let irep  = (v(board) - v(vcc_ref))/0.2
 let iext  = (v(board) - v(ext))/50.2
