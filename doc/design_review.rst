@@ -75,8 +75,8 @@ says so.
        sample, and the logic searches on that table.
      - ``bench/rout.tcl``: the comparator's decisions for every code come
        from the transistors in the same mismatch sample, and the RTL
-       sequencer searches on them. Ten samples at tt give 49.76 to
-       51.10 Ω (CI run). The planted fault ``comparator_offset`` (27 mV of offset)
+       sequencer searches on them. Ten samples at tt give 49.84 to
+       51.18 Ω (CI run with the extracted driver). The planted fault ``comparator_offset`` (27 mV of offset)
        gives 43.3 to 44.1 Ω and fails ``rout_mismatch``.
    * - R6
      - Planted faults on lane rows rerun nine lanes, 52 CPU minutes of lanes.
@@ -151,8 +151,8 @@ without simulation. They are in the following table.
      - device stress
      - Every tail under an HBT stack is an sg13_hv_nmos. The few lv devices
        on VCC nets (``cmos_to_cml``) have hv cascodes and bleeds.
-     - ``bench/blocks/cmos_to_cml_tb.sp``: worst lv stress 0.95, 0.84 and
-       1.08 V unbiased at tt, ss and ff. ``bench/op/bias_off.tcl`` tries
+     - ``bench/blocks/cmos_to_cml_tb.sp``: worst lv stress 0.98, 0.86 and
+       1.11 V unbiased at tt, ss and ff (run ``corners/partA_70a2b66``). ``bench/op/bias_off.tcl`` tries
        the operating point of the whole slice with the bias off at
        2.625 V. ngspice found none at −20 °C, and the 105 °C run did not
        finish in 25 minutes, so the lane-wide check stays on the pending
@@ -181,7 +181,7 @@ without simulation. They are in the following table.
        so at 5 GHz a fully switched leg takes about 13 % of the launch.
      - eye height
      - The leg is a fixed 58.6 Ω rppd part and 31 equal switched units.
-     - ``bench/blocks/pullup_ac.sp``: at the found code |Y(5 GHz)| / Y(DC)
+     - ``bench/blocks/pullup_ac.sp``: at the found code \|Y(5 GHz)\| / Y(DC)
        is 1.035, 1.016 and 1.048 at tt, ss and ff, against 1.236, 1.127 and
        1.324 for the fully switched leg.
 
@@ -221,8 +221,8 @@ findings are in the following table.
      - blocks latency
      - Reset is asserted asynchronously in every divider and released on
        the divider's own clock.
-     - ``bench/blocks/cml_divider_tb.sp`` (first-edge spread 37 to 51 fs
-       over three releases) and ``bench/blocks/cmos_divider_tb.sp``
+     - ``bench/blocks/cml_divider_tb.sp`` (first-edge spread 26, 19 and 33 fs
+       over three releases at tt, ss and ff) and ``bench/blocks/cmos_divider_tb.sp``
        (same start after two releases at every corner).
    * - S3
      - The board's AC-coupling capacitors charge to the clock source's first
@@ -252,8 +252,9 @@ findings are in the following table.
        puts the stretch energy near 14.75 pJ/bit.
      - stretch margin
      - None needed so far.
-     - The lane at ff gives 12.78 pJ/bit. The typical corner is not yet
-       measured.
+     - The lane with the extracted driver gives 11.97, 11.27 and
+       12.65 pJ/bit at tt, ss and ff (CI run), under the 14 pJ/bit stretch
+       row at every corner.
 
 4. Review of the first lane
 ---------------------------

@@ -102,7 +102,7 @@ Address  Register  Fields                                                      R
                    used while cal_override is set
 3        STATUS    state[1:0], ready[2], bias_timeout[3], cal_timeout[4],      0
                    align_timeout[5]
-4        FRAME_ID  first identification value[3:0]                            0
+4        FRAME_ID  first identification value[3:0]                             0
 =======  ========  ==========================================================  =======
 
 The override applies outside CAL, so the replica always sees the search.
