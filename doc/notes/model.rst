@@ -82,8 +82,8 @@ rate.
        and the half-rate mux, which sit ahead of the driver runs
    * - Voltage noise
      - 0.74 to 0.96 mV RMS at the 6 dB far end, best code, on the
-       schematic driver; 0.76 to 0.99 mV on the extracted driver (CI run
-       at commit 4444255)
+       schematic driver, and 0.76 to 0.99 mV on the extracted driver (CI
+       run at commit 4444255)
      - ``.noise`` of the pad voltage, 1 MHz to 30 GHz, at each code and
        corner, carried to each far end by :math:`|T_{line}(f)|^2`
    * - Target BER
