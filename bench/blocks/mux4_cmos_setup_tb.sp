@@ -261,10 +261,12 @@ end
 * arrival x below which every point takes the new value, the hold limit the
 * earliest x above which every point keeps the old one.
 let sweep_errors = 0
-let setup_worst = -1
-let hold_worst  = -1
+let setup_worst = -1e6
+let hold_worst  = -1e6
 let p = 0
 while p < 4
+  let setup_pin = -1e6
+  let hold_pin  = -1e6
   let sense = 0
   while sense < 2
     let setupx = -1
@@ -319,20 +321,29 @@ while p < 4
       echo "setup_fall_d$&p = $&su"
       echo "hold_fall_d$&p = $&ho"
     end
-    if su > setup_worst
-      let setup_worst = su
+    if su > setup_pin
+      let setup_pin = su
     end
-    if ho > hold_worst
-      let hold_worst = ho
+    if ho > hold_pin
+      let hold_pin = ho
     end
     let sense = sense+1
+  end
+  echo "setup_d$&p = $&setup_pin"
+  echo "hold_d$&p = $&hold_pin"
+  if setup_pin > setup_worst
+    let setup_worst = setup_pin
+  end
+  if hold_pin > hold_worst
+    let hold_worst = hold_pin
   end
   let p = p+1
 end
 let setup_ps = setup_worst
 let hold_ps  = hold_worst
+let output_delay_ps = setup_ps+clock_delay_ps
 echo "lag_ns = $lagns"
-print clock_delay_ps order_errors sweep_errors setup_ps hold_ps
+print clock_delay_ps order_errors sweep_errors setup_ps hold_ps output_delay_ps
 if order_errors > 0 | sweep_errors > 0
   echo "Error: bit order or sweep range wrong, figures void"
 end
