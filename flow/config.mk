@@ -11,9 +11,9 @@ export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export CORE_UTILIZATION   = 40
 
-# Liberty's fanout limit of 8 holds on the clock tree too.
+# Liberty's fanout limit of 8 holds on the clock tree, its root too.
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 50
 
 # tracks on the cells' grid
 export MAKE_TRACKS        = $(dir $(DESIGN_CONFIG))tracks.tcl

@@ -7,13 +7,17 @@ current_design rovex_logic
 set word_output_delay 0.35
 
 # clocks
-create_clock -name clk_fast -period 3.2                   [get_ports clk_fast_i]
-create_clock -name clk_word -period 6.4  -waveform {1.6 4.8} [get_ports clk_word_i]
-create_clock -name clk_cfg  -period 25.0                  [get_ports clk_cfg_i]
+create_clock -name clk_fast -period 3.2                       [get_ports clk_fast_i]
+create_clock -name clk_word -period 6.4  -waveform {1.6 4.8}  [get_ports clk_word_i]
+create_clock -name clk_cfg  -period 25.0                      [get_ports clk_cfg_i]
 
-# clk_cfg comes from off the slice, and its crossings into the word domain
-# are toggle handshakes and an asynchronous clear.
-set_clock_groups -asynchronous -group clk_cfg -group {clk_fast clk_word}
+# clk_cfg comes from off the slice. Its crossings, toggle handshakes and the
+# word-domain clear, stand still for a word cycle before they are sampled, so
+# each is bounded to one word cycle and has no hold check.
+set_max_delay  6.4 -ignore_clock_latency -from [get_clocks clk_cfg]  -to [get_clocks {clk_word clk_fast}]
+set_max_delay  6.4 -ignore_clock_latency -from [get_clocks clk_word] -to [get_clocks clk_cfg]
+set_false_path -hold                     -from [get_clocks clk_cfg]  -to [get_clocks {clk_word clk_fast}]
+set_false_path -hold                     -from [get_clocks clk_word] -to [get_clocks clk_cfg]
 
 # derate
 set_timing_derate -early 0.95
@@ -28,4 +32,4 @@ set_output_delay 5.0  -clock clk_cfg  $cfg_outputs
 
 # The 4:1 cells capture word_o on the falling edge straight from the divider.
 set_output_delay $word_output_delay -clock clk_fast -clock_fall [get_ports word_o*]
-set_load 0.0075 [get_ports word_o*]
+set_load 0.0075 [get_ports word_o*]   ;# 4:1 cell data input at ff

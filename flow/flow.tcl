@@ -66,15 +66,23 @@ proc corner_figures {path} {
     return $figures
 }
 
-proc route_violations {path} {
+# A count from the flow's own metrics.
+proc metric_count {path key} {
     if {[catch {json::json2dict [read_text $path]} metrics]} {
         error "garbled metrics in $path"
     }
-    set key detailedroute__route__drc_errors
     if {![dict exists $metrics $key] || ![string is digit -strict [dict get $metrics $key]]} {
         error "no $key in $path"
     }
     return [dict get $metrics $key]
+}
+
+proc drive_violations {path} {
+    set count 0
+    foreach limit {slew cap fanout} {
+        incr count [metric_count $path finish__timing__drv__max_$limit]
+    }
+    return $count
 }
 
 # ==================================================================
@@ -127,8 +135,12 @@ proc main {root} {
             fail "$figures($corner), see $corner_log"
         }
     }
-    if {[catch {route_violations [file join $logs 5_2_route.json]} violations]} {
+    if {[catch {metric_count [file join $logs 5_2_route.json] \
+                    detailedroute__route__drc_errors} violations]} {
         fail $violations
+    }
+    if {[catch {drive_violations [file join $logs 6_report.json]} drive]} {
+        fail $drive
     }
 
     # figures
@@ -137,6 +149,7 @@ proc main {root} {
         puts "hold_slack_${corner}_ns = [dict get $figures($corner) hold_slack_ns]"
     }
     puts "route_violations = $violations"
+    puts "drive_violations = $drive"
     foreach corner {slow fast} {
         puts "insertion_${corner}_ns = [dict get $figures($corner) insertion_ns]"
     }

@@ -12,12 +12,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "flow.tcl"
 CASES = ROOT / "tests" / "cases"
+ROUTE_KEY = "detailedroute__route__drc_errors"
 
 
-def call(procedure, path):
+def call(procedure, *words):
     """Runs one reader of flow.tcl in tclsh; its result or its error."""
+    command = " ".join([procedure] + [f"{{{word}}}" for word in words])
     program = (f"source {{{SCRIPT}}}\n"
-               f"if {{[catch {{{procedure} {{{path}}}}} result]}} {{puts stderr $result; exit 1}}\n"
+               f"if {{[catch {{{command}}} result]}} {{puts stderr $result; exit 1}}\n"
                "puts $result\n")
     run = subprocess.run(["tclsh"], input=program, capture_output=True, text=True)
     return run.returncode, run.stdout.strip(), run.stderr
@@ -113,7 +115,7 @@ def test_missing_corner_fails(tmp_path):
 
 def test_route_violations_known_answer():
     # The case file's earlier iterations left 643, 181 and 132.
-    assert call("route_violations", CASES / "flow_route.json")[1] == "0"
+    assert call("metric_count", CASES / "flow_route.json", ROUTE_KEY)[1] == "0"
 
 
 def test_route_violations_counted(tmp_path):
@@ -121,7 +123,7 @@ def test_route_violations_counted(tmp_path):
     metrics["detailedroute__route__drc_errors"] = 7
     path = tmp_path / "route.json"
     path.write_text(json.dumps(metrics))
-    assert call("route_violations", path)[1] == "7"
+    assert call("metric_count", path, ROUTE_KEY)[1] == "7"
 
 
 def test_route_without_count_fails(tmp_path):
@@ -129,11 +131,33 @@ def test_route_without_count_fails(tmp_path):
     del metrics["detailedroute__route__drc_errors"]
     path = tmp_path / "route.json"
     path.write_text(json.dumps(metrics))
-    assert call("route_violations", path)[0] != 0
+    assert call("metric_count", path, ROUTE_KEY)[0] != 0
 
 
 def test_garbled_route_fails():
-    assert call("route_violations", CASES / "flow_route_garbled.json")[0] != 0
+    assert call("metric_count", CASES / "flow_route_garbled.json", ROUTE_KEY)[0] != 0
+
+
+def test_drive_violations_known_answer():
+    # The case run's clock roots drove 16 buffers against a limit of 8.
+    assert call("drive_violations", CASES / "flow_report.json")[1] == "2"
+
+
+def test_drive_violations_add_up(tmp_path):
+    metrics = json.loads((CASES / "flow_report.json").read_text())
+    metrics["finish__timing__drv__max_slew"] = 3
+    metrics["finish__timing__drv__max_cap"] = 5
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(metrics))
+    assert call("drive_violations", path)[1] == "10"
+
+
+def test_drive_without_count_fails(tmp_path):
+    metrics = json.loads((CASES / "flow_report.json").read_text())
+    del metrics["finish__timing__drv__max_cap"]
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(metrics))
+    assert call("drive_violations", path)[0] != 0
 
 
 # ==================================================================
@@ -148,6 +172,7 @@ logs = os.path.join(work, "logs", "ihp-sg13g2", "rovex_logic", "base")
 os.makedirs(logs, exist_ok=True)
 if os.environ["FAKE_ROUTE"]:
     shutil.copy(os.environ["FAKE_ROUTE"], os.path.join(logs, "5_2_route.json"))
+shutil.copy(os.environ["FAKE_REPORT"], os.path.join(logs, "6_report.json"))
 sys.exit(int(os.environ["FAKE_MAKE_STATUS"]))
 """
 
@@ -175,6 +200,7 @@ def flow(tmp_path):
             SIGNOFF_DIR=str(tmp_path / "run"),
             FAKE_MAKE_STATUS=str(make_status),
             FAKE_ROUTE=str(route) if route else "",
+            FAKE_REPORT=str(CASES / "flow_report.json"),
             FAKE_SLOW=str(CASES / "flow_figures_slow.log"),
             FAKE_FAST=str(fast),
         )
@@ -190,6 +216,7 @@ def test_figures_printed(flow):
     assert figures["setup_slack_slow_ns"] == "0.4119"
     assert figures["hold_slack_fast_ns"] == "0.1178"
     assert figures["route_violations"] == "0"
+    assert figures["drive_violations"] == "2"
     assert figures["insertion_slow_ns"] == "0.3658"
     assert figures["insertion_fast_ns"] == "0.1890"
 
