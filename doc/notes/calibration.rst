@@ -231,7 +231,38 @@ printed an error and an empty value. ``bench/rout.tcl`` uses ``\y``.
 ----------
 
 The replica against a pad leg under mismatch was not separated from the
-rest of the loop. The crossed corners were not run. The drift run has no
-mismatch. The comparator was not run against the sequencer's own timing,
+rest of the loop. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
 so the wait between a code change and the sampled decision rests on the
 decision times above.
+
+10. Temperature drift on the extracted core
+-------------------------------------------
+
+``make rout-drift`` now runs the drift through ``signoff sim``, so the
+driver core is the extracted netlist of the drawn layout, as in sign-off.
+``bench/rout_drift.tcl`` writes a configuration into its run folder that
+includes ``signoff/rovex.toml`` and adds two command testbenches on
+``bench/rout.tcl``, one calibrated at -20 C and read at 105 C and one the
+other way round, and runs both at ss and ff. Each deck sets its own
+temperature after the corner's, which ngspice takes in place of the
+corner's, so the models and supplies stay those of the corner.
+``--schematic`` runs the schematics instead. The results are in the
+following table (extracted, run ``build/sweeps/rout_drift_90445dc`` at
+commit 90445dc, 28 CPU s for the four runs).
+
+======  =============  =======  =====  =========  =========  =========
+Corner  Calibrated at  Read at  Code   padp       padn       To 50 ohm
+======  =============  =======  =====  =========  =========  =========
+ss      -20 C          105 C    23     51.65 ohm  51.65 ohm  +3.3 %
+ss      105 C          -20 C    26     48.87 ohm  48.87 ohm  -2.3 %
+ff      -20 C          105 C    4      51.36 ohm  51.36 ohm  +2.7 %
+ff      105 C          -20 C    6      49.36 ohm  49.36 ohm  -1.3 %
+======  =============  =======  =====  =========  =========  =========
+
+The same script with ``--schematic`` gave the same codes and figures within
+1 mohm (run ``build/sweeps/rout_drift_062ff79_schematic``, script of
+commit e1837f1 on the tree of commit 062ff79), as expected at
+1 MHz from an extraction of capacitance only, and both agree with the
+schematic table of section 6. Every case stays inside the 45 to 55 ohm of
+the specification, the largest drift being +3.3 % at ss after a cold
+calibration.
