@@ -11,9 +11,10 @@ create_clock -name clk_fast -period 3.2                       [get_ports clk_fas
 create_clock -name clk_word -period 6.4  -waveform {1.6 4.8}  [get_ports clk_word_i]
 create_clock -name clk_cfg  -period 25.0                      [get_ports clk_cfg_i]
 
-# clk_cfg comes from off the slice. Its crossings, toggle handshakes and the
-# word-domain clear, stand still for a word cycle before they are sampled, so
-# each is bounded to one word cycle and has no hold check.
+# clk_cfg comes from off the slice. The crossing register stands still for a
+# word cycle before it is loaded, single bits pass two-flop synchronisers and
+# the clear moves only while the word clocks stop, so every crossing is bounded
+# to one word cycle and has no hold check.
 set_max_delay  6.4 -ignore_clock_latency -from [get_clocks clk_cfg]  -to [get_clocks {clk_word clk_fast}]
 set_max_delay  6.4 -ignore_clock_latency -from [get_clocks clk_word] -to [get_clocks clk_cfg]
 set_false_path -hold                     -from [get_clocks clk_cfg]  -to [get_clocks {clk_word clk_fast}]
