@@ -1,0 +1,214 @@
+Logic flow
+==========
+
+1. Design
+---------
+
+The slice logic (``rtl/``, top ``rovex_logic``) goes through the stock
+OpenROAD-flow-scripts on the ihp-sg13g2 platform. ``tclsh flow/flow.tcl``
+runs the flow's own Makefile with ``flow/config.mk`` in ``$SIGNOFF_DIR``
+(by hand in ``build/flow/``), sends its output to ``flow.log`` there, and
+then times the routed database in ``flow/figures.tcl``, one corner at a time
+in its own openroad session, with the flow's extracted parasitics. The script
+prints its figures as ``name = number`` lines, so sign-off reads them as
+``flow.NAME``. It exits non-zero and prints no figure when a flow step fails
+or a report, a metric or a figure line is missing or unreadable. The flow
+itself needs ``$FLOW_HOME`` and falls back to ``/opt/orfs/flow``.
+
+The figures are in the following table.
+
+========================  ==================================================================
+Figure                    Source
+========================  ==================================================================
+setup_slack_slow_ns       worst setup and recovery slack, slow Liberty, derate applied
+hold_slack_slow_ns        worst hold and removal slack, slow Liberty, derate applied
+setup_slack_fast_ns       as above, fast Liberty
+hold_slack_fast_ns        as above, fast Liberty
+route_violations          ``detailedroute__route__drc_errors`` of the route step's metrics
+drive_violations          slew, capacitance and fanout violations in the flow's final metrics
+insertion_slow_ns         latest clock arrival at the 32 ``word_o`` launch flops, slow
+insertion_fast_ns         the same, fast
+cells                     instances of the routed design less fill cells
+core_area_um2             core area of the floorplan
+wall_seconds              wall time of the flow, without the timing sessions
+========================  ==================================================================
+
+The readers in ``flow/flow.tcl`` are tested by ``tests/test_flow_figures.py``
+on log and metric files of the flow in ``tests/cases/flow_*``.
+
+2. Settings
+-----------
+
+``flow/config.mk`` sets the following, beside the platform's defaults.
+
+==================  ================================  ==================================================
+Setting             Value                             Reason
+==================  ================================  ==================================================
+SYNTH_HDL_FRONTEND  slang                             Yosys reads the SystemVerilog with its built-in
+                                                      ``read_slang``
+CORNERS             slow fast                         every repair step sees the kit's
+                                                      sg13g2_stdcell_slow_1p08V_125C and
+                                                      sg13g2_stdcell_fast_1p32V_m40C libraries, which
+                                                      bound the slice's own corners (1.14 V at 105 C,
+                                                      1.26 V at -20 C)
+HOLD_SLACK_MARGIN   0.1 ns                            hold is repaired with margin at the fast corner
+CORE_UTILIZATION    40 %                              the first value tried, which routes clean
+CTS_CLUSTER_SIZE    8                                 Liberty's fanout limit of 8 holds on clock nets
+CTS_BUF_DISTANCE    50 um                             keeps each tree root within the same limit
+MAKE_TRACKS         ``flow/tracks.tcl``               Metal1 to Metal5 tracks on the cells' grid
+                                                      (0.48 um in x, 0.42 um in y)
+FASTROUTE_TCL       ``flow/fastroute.tcl``            layer adjustment of 0.3
+FILL_CELLS          sg13g2_fill_1, sg13g2_fill_2      decap cells break the kit's rule M1.b
+OR_SEED             1                                 the flow's only seed, fixed
+NUM_CORES           4                                 CI runs the flow beside three lane simulations
+==================  ================================  ==================================================
+
+``flow/flow.tcl`` sets ``TMPDIR`` to ``/tmp``, because Yosys's ABC hangs
+where ``TERM`` is unset and ``TMPDIR`` is long, as in CI. The flow's
+``make lvs`` is not used.
+
+3. Constraints
+--------------
+
+All three clocks enter on ports. The two word clocks come from the CMOS
+divider, and ``clk_word`` rises where ``clk_fast`` falls, so they are timed
+as related clocks. The clocks are in the following table.
+
+========  ==========  =========  ================  ======================
+Clock     Port        Period     Waveform          Source
+========  ==========  =========  ================  ======================
+clk_fast  clk_fast_i  3.2 ns     0, 1.6 ns         CMOS divider
+clk_word  clk_word_i  6.4 ns     1.6, 4.8 ns       CMOS divider
+clk_cfg   clk_cfg_i   25.0 ns    0, 12.5 ns        off the slice
+========  ==========  =========  ================  ======================
+
+``clk_cfg`` is asynchronous to the word clocks. Its crossings are the
+configuration's crossing register with its toggle and acknowledge, the
+``run`` and ``alive`` flags and the word-domain clear (slice logic notes,
+section 5). The crossing register stands still for at least one word cycle
+before it is loaded, the single bits pass two-flop synchronisers, and the
+clear moves only while the word clocks stop. Every crossing path is therefore
+bounded by ``set_max_delay 6.4 -ignore_clock_latency`` and has no hold
+check. The frame path from ``clk_word`` into the gearbox has
+1.5 ``clk_fast`` cycles by design, and the timer checks it as half a cycle,
+which it meets, so it has no exception. A derate of 0.95 early and 1.05 late
+applies to every cell and net, so the flow repairs against it.
+
+The port budgets are in the following table.
+
+===============================================  ========  ============================
+Ports                                            Clock     Delay
+===============================================  ========  ============================
+data_i                                           clk_word  1.28 ns input (20 %)
+rst_ni, reg_addr_i, reg_wdata_i, reg_write_i,    clk_cfg   5.0 ns input (20 %)
+bias_ok_i, cal_above_i
+reg_rdata_o, bias_en_o, replica_en_o,            clk_cfg   5.0 ns output (20 %)
+cal_code_o, peaking_o, divider_rst_o, ready_o,
+fault_o
+word_o                                           clk_fast  0.35 ns output, falling edge,
+                                                           7.5 fF load
+===============================================  ========  ============================
+
+4. Output word budget
+---------------------
+
+``word_o`` is launched on the rising edge of ``clk_fast`` through the flow's
+clock tree, and the 4:1 cells capture it on the falling edge, which they take
+straight from the divider. The output delay is the 4:1 cell's setup with the
+divider-to-cell clock delay, 0.35 ns from the ss capture figures of
+``mux4_cmos_tb`` (clock receiver, converters, CMOS divider and 4:1 notes,
+section 3), held in one variable at the top of ``flow/constraint.sdc``. The clock at the port is the reference, and
+the timer gives the output port no clock latency, so the tree's insertion
+delay counts against the half cycle. The budget of the worst bit
+(``word_o[25]``) is in the following table (routed layout with the flow's
+extracted parasitics, run in ``/tmp/rovex/flow/final2`` at commit 3745591,
+derate applied).
+
+==============================================  ========  ========
+Item                                            Slow      Fast
+==============================================  ========  ========
+Launch, rising edge of clk_fast                 0 ns      0 ns
+Clock tree insertion, four sg13g2_buf_16        0.456 ns  0.214 ns
+Flip-flop clock to output                       0.281 ns  0.118 ns
+Output buffer and wire                          0.141 ns  0.058 ns
+Arrival at word_o                               0.878 ns  0.390 ns
+Capture, falling edge of clk_fast               1.600 ns  1.600 ns
+4:1 setup with the divider-to-cell delay        0.350 ns  0.350 ns
+Slack                                           0.372 ns  0.860 ns
+==============================================  ========  ========
+
+The latest insertion over the 32 bits is 0.457 ns at slow (``word_o[20]``)
+and 0.214 ns at fast. The lane's launch buffers stand for this figure.
+
+5. Results
+----------
+
+The figures of the final run are in the following table (``tclsh
+flow/flow.tcl`` with a bare environment, ``SIGNOFF_DIR=/tmp/rovex/flow/final2``,
+commit 3745591, on 4 cores of a shared 8-core machine).
+
+===================  ============
+Figure               Value
+===================  ============
+setup_slack_slow_ns  0.3716
+hold_slack_slow_ns   0.2805
+setup_slack_fast_ns  0.8598
+hold_slack_fast_ns   0.1186
+route_violations     0
+drive_violations     0
+insertion_slow_ns    0.4566
+insertion_fast_ns    0.2142
+cells                2032
+core_area_um2        82736.6
+wall_seconds         278
+===================  ============
+
+Three runs of these settings gave the same figures and took 278 to 321 s.
+``signoff sim`` with the bench added to a copy of the configuration read the
+same figures and met the five flow rows.
+
+Of the 2032 cells, 369 are flip-flops and 120 are clock buffers and
+inverters. Synthesis gives 1761 cells and 33,300 um2 of cell area. The detailed
+router starts from 561 violations and clears them in five passes, and the
+route step takes 167 s of the wall time. The worst path of each group is in
+the following table (slow and fast).
+
+===============  =====================================================  ========  ========
+Group            Worst endpoint                                         Slow      Fast
+===============  =====================================================  ========  ========
+clk_fast setup   ``word_o[25]``                                         0.372 ns  0.860 ns
+clk_word setup   ``u_frame.frame_o[52]``, scrambler and CRC             0.50 ns   3.98 ns
+gearbox frame    ``u_gearbox.word_o[28]`` from ``u_frame.frame_o[28]``  0.73 ns   1.24 ns
+crossings        ``u_frame.data_q[6]`` reset, word-domain clear         3.82 ns   5.32 ns
+clk_cfg setup    ``reg_rdata_o[2]``                                     13.59 ns  14.42 ns
+hold             synchroniser first-to-second stage                     0.28 ns   0.12 ns
+===============  =====================================================  ========  ========
+
+The routed flow warns that ``reg_wdata_i[7:5]`` drive nothing, because no
+register holds a field above bit 4.
+
+6. Failures found and fixed
+---------------------------
+
+The first runs declared ``clk_cfg`` and the word clocks as asynchronous clock
+groups. Every crossing was then untimed, and the word-domain clear reached
+the word-domain reset pins through a chain of twelve placement buffers,
+4.9 ns at slow. The crossings are now bounded to one word cycle, and the
+clear takes 2.3 ns at slow.
+
+With ``CTS_BUF_DISTANCE`` at 100 um the roots of ``clk_fast`` and ``clk_cfg``
+drove 16 buffers each against Liberty's limit of 8, which the flow's final
+metrics counted as two fanout violations, while every slack was met. At 50 um
+the trees have a level more. The ``word_o`` insertion at slow rose from
+0.363 to 0.457 ns and its slack fell from 0.465 to 0.372 ns.
+
+7. Not run
+----------
+
+The clock ports are timed with ideal edges, and the divider's own edge rate is
+not applied. Both corners use the flow's single extraction of nominal
+parasitics, not the minimum and maximum RC. The output delay of ``word_o``
+comes from ``mux4_cmos_tb``, whose flip-flops were clocked through eight
+buffers rather than through this tree, and is to be replaced by the
+measurement on the 4:1 cells fed from the divider. KLayout's DRC and LVS of
+the flow's GDS were not run.
