@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane bench bathtub training corners rout-drift clean
+.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift clean
 
 all: build
 
@@ -42,6 +42,10 @@ signoff:
 lane: extract
 	signoff sim signoff/rovex.toml lane --corner $(CORNER)
 	cp build/signoff/rovex.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+
+# logic through the stock flow, figures on standard output
+flow:
+	tclsh flow/flow.tcl
 
 # one deck at one corner: make bench DECK=bench/blocks/cml_latch.sp CORNER=ss
 bench:
