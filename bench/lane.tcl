@@ -19,10 +19,12 @@ set first_sample   12e-9
 set stop           25.3e-9
 set max_step       3e-12
 
-# The buffers stand for the logic's clock tree, 0.6 ns of insertion delay
-# (finding R7). Seven in a row and one leaf buffer into 45 fF measured 0.58 ns
-# at tt, 0.81 ns at ss and 0.43 ns at ff.
-set tree_depth     7
+# The buffers stand for the logic's clock tree, whose insertion delay the
+# stock flow gives as 0.457 ns at the slow library and 0.214 ns at the fast
+# one (finding R7). Four in a row and one leaf buffer into 36 fF, driven from
+# 50 ohm, measured 0.52, 0.28 and 0.38 ns at ss, ff and tt (launch_tree_tb),
+# the shortest chain that is not faster than the flow's slow figure at ss.
+set tree_depth     4
 
 # leaf blocks, in the order their files are included by hand
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
