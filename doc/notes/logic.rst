@@ -255,6 +255,6 @@ The replica table is the Python model at tt, not a transistor table, and the
 bench does not apply a comparator offset. The first-boundary cases hold the
 bench divider in reset about one ``clk_cfg`` cycle past the release the logic
 asks for, to reach every phase of the first word edge, so they cover a wider
-range of start-up delay than the divider can have. The stock OpenROAD flow was
-not run on this RTL here; Yosys ``read_slang`` and ``synth`` read it without a
-warning.
+range of start-up delay than the divider can have. The logic's place and route
+through the stock OpenROAD flow, with its timing at the slow and fast
+libraries, is described in the flow notes.
