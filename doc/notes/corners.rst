@@ -186,12 +186,131 @@ writes ``results.txt`` (verdicts and the judged figures) and ``figures.txt``
 (every printed figure) in ``build/corners/run`` and exits non-zero when a
 deck fails to run. ``-blocks``, ``-corners`` and ``-out`` select a part of
 the run, and ``-commit`` names the commit when the tree is an export without
-its repository.
+its repository. The drawn driver's testbenches (section 7) need the
+extracted core from ``make extract``, and ``-netlist`` names another copy.
 
 Not run at the crossings: the composites and the lane, mismatch, the other
-decks of each block, the extracted driver and the high supplies. The largest
+decks of each block and the high supplies. The largest
 HBT V_CE comes at 2.625 V and -20 C, which the locked ff corner covers with
 bcs HBTs. ``output_stage_dc`` sweeps 2.375 and 2.625 V at -20 and 105 C on
 the models of each corner, so only that block saw 2.625 V with wcs HBTs.
 ``cml_latch_tb`` repeats its run at 2.375 V and -20 C, and the table keeps
 the run at the corner.
+
+6. Results at commit 062ff79
+----------------------------
+
+The block testbenches were run again after the driver core was drawn and
+extracted (run ``build/sweeps/corners_062ff79`` of ``scripts/corners.tcl``
+on an export of commit 062ff79, one process, schematic, 3320 CPU s and
+56 minutes of wall time). The verdicts are in the following table, with the
+same meaning as in section 3. No run printed a safe-operating-area warning.
+
+==============  =======  ==========  ==========  ===========
+Block           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold
+==============  =======  ==========  ==========  ===========
+clock_receiver  pass     pass        pass        pass
+cml_to_cmos     pass     pass        pass        pass
+cmos_divider    pass     pass        pass        pass
+mux4_cmos       pass     pass        pass        pass
+cmos_to_cml     pass     pass        pass        pass
+cml_latch       ran      ran         ran         ran
+cml_divider     pass     pass        pass        pass
+ser2            pass     pass        pass        pass
+mux2_halfrate   pass     pass        pass        pass
+bias            ran      ran         ran         ran
+predriver       failed   failed      failed      failed
+output_stage    ran      ran         ran         ran
+pullup          pass     pass        pass        pass
+level_shifter   ran      ran         ran         ran
+esd             ran      ran         ran         ran
+comparator      pass     pass        pass        pass
+replica         pass     pass        pass        pass
+==============  =======  ==========  ==========  ===========
+
+Every figure of the blocks that ran is the one given in the table of
+section 3, to the digits shown there, so those blocks did not change
+between the two commits.
+
+``driver_tran`` failed at every crossing. Its control section probes the
+predriver as ``xdrv.xpre`` and the output-stage inputs as ``xdrv.op`` and
+``xdrv.on``, but the driver composite now holds them inside the drawn core
+instance (``xdrv.xcore.xpre``, ``xdrv.xcore.op``, ``xdrv.xcore.on``). The
+vectors do not exist, ngspice prints an error for each load share, and the
+load shares come out empty. The transition figures before them are still
+printed (``tran_ratio_code15_db`` 1.70 dB at ss_cold). A copy of the deck
+with the probes renamed, kept outside the tree, ran at every corner
+without an error line or a safe-operating-area warning (schematic,
+``scripts/bench.tcl``). Its figures are in the following table.
+
+=====================================  =======  ==========  ==========  ===========  ======  ======  ======
+Figure                                 ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold  tt      ss      ff
+=====================================  =======  ==========  ==========  ===========  ======  ======  ======
+last-stage load share, code 15, %      19.5     21.2        20.6        20.2         22.9    29.8    15.8
+last-stage load share, code 0, %       16.9     24.8        23.4        18.7         26.0    31.5    21.2
+code 15 transition ratio, dB           1.70     1.88        1.76        1.75         1.85    2.95    1.44
+=====================================  =======  ==========  ==========  ===========  ======  ======  ======
+
+With the probes repaired, ``predriver`` would miss its criterion of 20 % at
+ss_cold (19.5 %), and the locked ff corner gives 15.8 %, against the 23.1 %
+that the driver notes give for the schematic before the core was drawn.
+
+7. Drawn driver at the crossings
+--------------------------------
+
+The drawn driver runs the testbenches of its own rows: ``rl`` (return loss
+at least 10 dB), ``peaking`` (range at least 3 dB) and ``rout`` (each pad
+45 to 55 ohm). For the two decks the script writes a copy with every
+include made absolute and the extracted core
+(``build/extracted/driver_core_reduced.spice``) in place of
+``ip/driver_core.sp``. At tt the copy of ``rl`` gave 10.99 dB, the figure
+that ``signoff sim`` gives with the extracted core, against 12.39 dB with
+the schematic. The ``rout`` command testbench includes the schematics when
+run by hand, so its figures are schematic. The extraction adds capacitance
+only, so the 1 MHz resistance does not change: ``signoff sim`` with the
+extracted core at ss and -20 C (the ss_cold crossing) gave 50.24 ohm at
+code 23, and at ff, 105 C, 1.14 V and 2.375 V (ff_hot_low) 50.27 ohm at
+code 6, both as in the table below (runs
+``build/sweeps/rout_ss_at_cold_062ff79`` and
+``build/sweeps/rout_ff_at_hot_low_062ff79``). The other two crossings mix
+MOS and passive corners, which only the corner files hold.
+
+The figures are in the following table (run ``build/sweeps/drawn_90445dc``
+of ``scripts/corners.tcl`` on an export of commit 90445dc with the core
+extracted from the layout of commit 062ff79, one process, 105 s of wall
+time). The locked corners are given beside the crossings for comparison. Every run
+passed, and none printed a safe-operating-area warning.
+
+===============================  =======  ==========  ==========  ===========  ======  ======  ======
+Figure                           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold  tt      ss      ff
+===============================  =======  ==========  ==========  ===========  ======  ======  ======
+return loss, worst, dB           11.64    10.33       10.37       11.65        10.99   11.64   10.36
+return loss at found code, dB    11.72    10.41       10.44       11.73        11.07   11.72   10.44
+code of the rl deck              23       6           7           22           14      26      5
+peaking range, dB                5.27     5.65        5.12        5.77         5.48    4.12    5.54
+peaking at code 15, dB           5.45     4.98        4.83        5.56         4.91    3.75    4.97
+rout, padp and padn, ohm         50.24    50.27       50.53       50.56        50.32   50.30   50.54
+calibration code of rout         23       6           6           21           14      26      4
+===============================  =======  ==========  ==========  ===========  ======  ======  ======
+
+The return loss is lowest where the resistors are bcs: 10.33 dB at
+ff_hot_low and 10.37 dB at ss_bcs_hot, against 10.36 dB at the locked ff
+corner. The margin to the 10 dB of the specification is therefore about
+0.3 dB at three corners, and it is set by the bcs resistance rather than by
+temperature or MOS corner. The ``rl`` deck finds its own code nearest
+50 ohm, which is one above the loop's code at ss_bcs_hot, ff_wcs_cold
+and ff.
+
+8. Failures at commit 062ff79
+-----------------------------
+
+``driver_tran`` fails at all four crossings on the stale probe names
+described in section 6. The deck belongs to the driver, and the failure
+stays in the results until the deck is repaired. The load share at code 15
+of the repaired copy is below the 20 % criterion at ss_cold and at the
+locked ff corner. Nothing else failed or missed.
+
+Not run: mismatch at the crossings, the lane and the driver's composite
+benches other than ``rl``, ``peaking`` and ``rout``, the drawn driver's
+``rout`` on the extracted core at ss_bcs_hot and ff_wcs_cold (the
+schematic stands in, equal at DC), and the high supplies.
