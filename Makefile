@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift clean
+.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift mismatch clean
 
 all: build
 
@@ -60,13 +60,20 @@ bathtub: extract
 training:
 	tclsh bench/training.tcl --corner ss --out doc/training.png
 
-# crossed corners, outside CI
-corners:
+# crossed corners, outside CI, with the drawn driver on its extracted core
+corners: extract
 	tclsh scripts/corners.tcl
 
-# calibration at one end of the temperature range, rout at the other
-rout-drift:
+# calibration at one end of the temperature range, rout at the other, extracted core
+rout-drift: extract
 	tclsh bench/rout_drift.tcl ss ff
+
+# rout over 100 fixed-seed mismatch samples at tt, ss and ff, outside CI
+mismatch: extract
+	status=0; \
+	signoff sim signoff/rovex.toml rout --corner tt,ss,ff --samples 100 -j 2 --out build/mismatch || status=1; \
+	tclsh scripts/mismatch_summary.tcl build/mismatch || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
