@@ -116,8 +116,10 @@ says so.
        4.8 % at ss, above the plan's 4 %.
      - ``bench/blocks/pullup_drift.sp``: calibrated at one end of the
        temperature range and read at the other, the leg moves at most
-       2.8 % (ss). ``make rout-drift`` runs the whole loop the same way:
-       +3.3 and −2.2 % at ss, +2.7 and −1.3 % at ff.
+       2.8 % (ss). ``make rout-drift`` runs the whole loop the same way on
+       the extracted core: +3.3 and −2.3 % at ss, +2.7 and −1.3 % at ff
+       (run ``build/sweeps/rout_drift_90445dc``, calibration notes,
+       section 10).
    * - R10
      - Mode bits crossing bit by bit could send one word in an unselected
        mode, and a clear through a stopped clock never acts.

@@ -135,9 +135,9 @@ echo "ac_peaking_code0_db = $ac_c0"
 echo "tran_minus_ac_code0_db = $&diff"
 
 * Load current share of each stage, from the drops across the series rppd.
-let f1 = (v(xdrv.xpre.l1p) - v(xdrv.xpre.ap)) / (v(xdrv.xpre.l1p) - v(xdrv.xpre.ap) + v(xdrv.xpre.l1n) - v(xdrv.xpre.an))
-let f2 = (v(xdrv.xpre.l2p) - v(xdrv.xpre.bp)) / (v(xdrv.xpre.l2p) - v(xdrv.xpre.bp) + v(xdrv.xpre.l2n) - v(xdrv.xpre.bn))
-let f3 = (v(xdrv.xpre.l3p) - v(xdrv.op)) / (v(xdrv.xpre.l3p) - v(xdrv.op) + v(xdrv.xpre.l3n) - v(xdrv.on))
+let f1 = (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap)) / (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap) + v(xdrv.xcore.xpre.l1n) - v(xdrv.xcore.xpre.an))
+let f2 = (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp)) / (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp) + v(xdrv.xcore.xpre.l2n) - v(xdrv.xcore.xpre.bn))
+let f3 = (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op)) / (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op) + v(xdrv.xcore.xpre.l3n) - v(xdrv.xcore.on))
 let m1 = vecmin(f1) * (vecmin(f1) lt vecmin(1 - f1)) + vecmin(1 - f1) * (vecmin(f1) ge vecmin(1 - f1))
 let m2 = vecmin(f2) * (vecmin(f2) lt vecmin(1 - f2)) + vecmin(1 - f2) * (vecmin(f2) ge vecmin(1 - f2))
 let m3 = vecmin(f3) * (vecmin(f3) lt vecmin(1 - f3)) + vecmin(1 - f3) * (vecmin(f3) ge vecmin(1 - f3))
@@ -178,9 +178,9 @@ echo "ac_peaking_code15_db = $ac_c15"
 echo "tran_minus_ac_code15_db = $&diff"
 
 * Load current share of each stage, from the drops across the series rppd.
-let f1 = (v(xdrv.xpre.l1p) - v(xdrv.xpre.ap)) / (v(xdrv.xpre.l1p) - v(xdrv.xpre.ap) + v(xdrv.xpre.l1n) - v(xdrv.xpre.an))
-let f2 = (v(xdrv.xpre.l2p) - v(xdrv.xpre.bp)) / (v(xdrv.xpre.l2p) - v(xdrv.xpre.bp) + v(xdrv.xpre.l2n) - v(xdrv.xpre.bn))
-let f3 = (v(xdrv.xpre.l3p) - v(xdrv.op)) / (v(xdrv.xpre.l3p) - v(xdrv.op) + v(xdrv.xpre.l3n) - v(xdrv.on))
+let f1 = (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap)) / (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap) + v(xdrv.xcore.xpre.l1n) - v(xdrv.xcore.xpre.an))
+let f2 = (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp)) / (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp) + v(xdrv.xcore.xpre.l2n) - v(xdrv.xcore.xpre.bn))
+let f3 = (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op)) / (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op) + v(xdrv.xcore.xpre.l3n) - v(xdrv.xcore.on))
 let m1 = vecmin(f1) * (vecmin(f1) lt vecmin(1 - f1)) + vecmin(1 - f1) * (vecmin(f1) ge vecmin(1 - f1))
 let m2 = vecmin(f2) * (vecmin(f2) lt vecmin(1 - f2)) + vecmin(1 - f2) * (vecmin(f2) ge vecmin(1 - f2))
 let m3 = vecmin(f3) * (vecmin(f3) lt vecmin(1 - f3)) + vecmin(1 - f3) * (vecmin(f3) ge vecmin(1 - f3))

@@ -76,6 +76,15 @@ transition without more current. Its capacitors are 100 fF, against 18 and
 5 fF in the stages before, and the lowest share is now 22 % (``driver_tran``,
 ff, code 15).
 
+The change to single-emitter kit HBT cells for the drawing undid part of
+this. ``driver_tran`` on the schematic core as drawn gives 15.8 % at ff and
+code 15 (``make bench DECK=bench/blocks/driver_tran.sp CORNER=ff`` at commit
+ec211c8 with its probes moved into ``xcore``), 22.9 % at tt and 29.8 % at ss,
+and 19.5 % at the crossed corner ss_cold (crossed-corner notes, section 6).
+The last stage therefore falls below the 20 % floor at ff and ss_cold. It is
+not mended: the lane carries PRBS7 at ff without error, and a change of the
+last stage's load would mean drawing and extracting the core again.
+
 9. Open: compression at the top codes
 -------------------------------------
 
