@@ -20,7 +20,7 @@ set stop           25.3e-9
 set max_step       3e-12
 
 # The buffers stand for the logic's clock tree, whose insertion delay the
-# stock flow gives as 0.457 ns at the slow library and 0.214 ns at the fast
+# stock flow gives as 0.452 ns at the slow library and 0.213 ns at the fast
 # one (finding R7). Four in a row and one leaf buffer into 36 fF, driven from
 # 50 ohm, measured 0.52, 0.28 and 0.38 ns at ss, ff and tt (launch_tree_tb),
 # the shortest chain that is not faster than the flow's slow figure at ss.

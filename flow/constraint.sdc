@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------
 current_design rovex_logic
 
-# 4:1 cell setup with the divider-to-cell clock delay, ss, mux4_cmos_tb
-set word_output_delay 0.35
+# 4:1 cells at ss (mux4_cmos_setup_tb): setup -53.5 ps plus the 3.3 ps
+# divider-to-cell clock delay, and hold 196 ps after the edge
+set word_setup  -0.05
+set word_hold    0.20
 
 # clocks
 create_clock -name clk_fast -period 3.2                       [get_ports clk_fast_i]
@@ -32,5 +34,6 @@ set_input_delay  5.0  -clock clk_cfg  $cfg_inputs
 set_output_delay 5.0  -clock clk_cfg  $cfg_outputs
 
 # The 4:1 cells capture word_o on the falling edge straight from the divider.
-set_output_delay $word_output_delay -clock clk_fast -clock_fall [get_ports word_o*]
+set_output_delay -max $word_setup         -clock clk_fast -clock_fall [get_ports word_o*]
+set_output_delay -min [expr {-$word_hold}] -clock clk_fast -clock_fall [get_ports word_o*]
 set_load 0.0075 [get_ports word_o*]   ;# 4:1 cell data input at ff
