@@ -105,8 +105,9 @@ bias_ok_i, cal_above_i
 reg_rdata_o, bias_en_o, replica_en_o,            clk_cfg   5.0 ns output (20 %)
 cal_code_o, peaking_o, divider_rst_o, ready_o,
 fault_o
-word_o                                           clk_fast  0.35 ns output, falling edge,
-                                                           7.5 fF load
+word_o                                           clk_fast  -0.05 ns output (setup) and
+                                                           -0.20 ns (hold), falling
+                                                           edge, 7.5 fF load
 ===============================================  ========  ============================
 
 4. Output word budget
@@ -114,75 +115,79 @@ word_o                                           clk_fast  0.35 ns output, falli
 
 ``word_o`` is launched on the rising edge of ``clk_fast`` through the flow's
 clock tree, and the 4:1 cells capture it on the falling edge, which they take
-straight from the divider. The output delay is the 4:1 cell's setup with the
-divider-to-cell clock delay, 0.35 ns from the ss capture figures of
-``mux4_cmos_tb`` (clock receiver, converters, CMOS divider and 4:1 notes,
-section 3), held in one variable at the top of ``flow/constraint.sdc``. The clock at the port is the reference, and
-the timer gives the output port no clock latency, so the tree's insertion
-delay counts against the half cycle. The budget of the worst bit
-(``word_o[25]``) is in the following table (routed layout with the flow's
-extracted parasitics, run in ``/tmp/rovex/flow/final2`` at commit 3745591,
+straight from the divider. The output delay for setup is the 4:1 cell's setup
+plus the divider-to-cell clock delay, -53.5 ps + 3.3 ps at ss, rounded to
+-0.05 ns, and the one for hold is the cell's hold of 196 ps at ss, rounded to
+-0.20 ns (``mux4_cmos_setup_tb``, clock receiver, converters, CMOS divider
+and 4:1 notes, section 5). The cells take data that arrives after the ``ck312``
+fall at their pins, so the setup figure is negative. Both sit in two
+variables at the top of ``flow/constraint.sdc``. The clock at the port is the
+reference, and the timer gives the output port no clock latency, so the
+tree's insertion delay counts against the half cycle. The budget of the worst
+bit (``word_o[1]``) is in the following table (routed layout with the flow's
+extracted parasitics, run ``/tmp/rovex/flowc/run1`` with the constraints of commit 43cfd6e,
 derate applied).
 
 ==============================================  ========  ========
 Item                                            Slow      Fast
 ==============================================  ========  ========
 Launch, rising edge of clk_fast                 0 ns      0 ns
-Clock tree insertion, four sg13g2_buf_16        0.456 ns  0.214 ns
-Flip-flop clock to output                       0.281 ns  0.118 ns
-Output buffer and wire                          0.141 ns  0.058 ns
-Arrival at word_o                               0.878 ns  0.390 ns
+Clock tree insertion                            0.450 ns  0.210 ns
+Flip-flop clock to output                       0.308 ns  0.128 ns
+Output buffer and wire                          0.156 ns  0.062 ns
+Arrival at word_o                               0.914 ns  0.400 ns
 Capture, falling edge of clk_fast               1.600 ns  1.600 ns
-4:1 setup with the divider-to-cell delay        0.350 ns  0.350 ns
-Slack                                           0.372 ns  0.860 ns
+4:1 setup with the divider-to-cell delay        -0.05 ns  -0.05 ns
+Slack                                           0.736 ns  1.250 ns
 ==============================================  ========  ========
 
-The latest insertion over the 32 bits is 0.457 ns at slow (``word_o[20]``)
-and 0.214 ns at fast. The lane's launch buffers stand for this figure.
+The latest insertion over the 32 bits is 0.452 ns at slow (``word_o[16]``)
+and 0.213 ns at fast. The lane's launch buffers stand for this figure.
 
 5. Results
 ----------
 
-The figures of the final run are in the following table (``tclsh
-flow/flow.tcl`` with a bare environment, ``SIGNOFF_DIR=/tmp/rovex/flow/final2``,
-commit 3745591, on 4 cores of a shared 8-core machine).
+The figures of the last hand run are in the following table (``tclsh
+flow/flow.tcl`` with ``SIGNOFF_DIR=/tmp/rovex/flowc/run1``, the constraints
+of commit 43cfd6e, on 4 cores of a shared 8-core machine). The CI run prints
+the same figures as ``flow.NAME`` and is recorded in the README.
 
 ===================  ============
 Figure               Value
 ===================  ============
-setup_slack_slow_ns  0.3716
-hold_slack_slow_ns   0.2805
-setup_slack_fast_ns  0.8598
-hold_slack_fast_ns   0.1186
+setup_slack_slow_ns  0.5233
+hold_slack_slow_ns   0.2615
+setup_slack_fast_ns  1.2320
+hold_slack_fast_ns   0.1083
 route_violations     0
 drive_violations     0
-insertion_slow_ns    0.4566
-insertion_fast_ns    0.2142
-cells                2032
+insertion_slow_ns    0.4521
+insertion_fast_ns    0.2128
+cells                2036
 core_area_um2        82736.6
-wall_seconds         278
+wall_seconds         330
 ===================  ============
 
-Three runs of these settings gave the same figures and took 278 to 321 s.
-``signoff sim`` with the bench added to a copy of the configuration read the
-same figures and met the five flow rows.
+Three runs of the earlier settings, with a 0.35 ns output delay, gave the
+same figures as each other and took 278 to 321 s. ``signoff sim`` with the
+bench added to a copy of the configuration read the figures and met the five
+flow rows.
 
-Of the 2032 cells, 369 are flip-flops and 120 are clock buffers and
-inverters. Synthesis gives 1761 cells and 33,300 um2 of cell area. The detailed
-router starts from 561 violations and clears them in five passes, and the
-route step takes 167 s of the wall time. The worst path of each group is in
-the following table (slow and fast).
+In the earlier run, 369 of the 2032 cells were flip-flops and 120 were clock
+buffers and inverters, synthesis gave 1761 cells and 33,300 um2 of cell area,
+and the route step took 167 s of the wall time. The worst setup path of each group
+is in the following table (same run).
 
-===============  =====================================================  ========  ========
-Group            Worst endpoint                                         Slow      Fast
-===============  =====================================================  ========  ========
-clk_fast setup   ``word_o[25]``                                         0.372 ns  0.860 ns
-clk_word setup   ``u_frame.frame_o[52]``, scrambler and CRC             0.50 ns   3.98 ns
-gearbox frame    ``u_gearbox.word_o[28]`` from ``u_frame.frame_o[28]``  0.73 ns   1.24 ns
-crossings        ``u_frame.data_q[6]`` reset, word-domain clear         3.82 ns   5.32 ns
-clk_cfg setup    ``reg_rdata_o[2]``                                     13.59 ns  14.42 ns
-hold             synchroniser first-to-second stage                     0.28 ns   0.12 ns
-===============  =====================================================  ========  ========
+===============  =============================================  ========  ========
+Group            Worst endpoint                                 Slow      Fast
+===============  =============================================  ========  ========
+clk_fast         ``word_o[1]``                                  0.736 ns  1.250 ns
+clk_word         ``u_frame.frame_o[53]``, scrambler and CRC     0.523 ns  3.984 ns
+gearbox frame    ``u_gearbox.upper_q[3]``                       0.700 ns  1.232 ns
+crossings        ``u_frame.frame_o[50]`` reset, word clear      3.743 ns  5.277 ns
+===============  =============================================  ========  ========
+
+The worst hold slack is 0.262 ns at slow and 0.108 ns at fast.
 
 The routed flow warns that ``reg_wdata_i[7:5]`` drive nothing, because no
 register holds a field above bit 4.
@@ -202,13 +207,15 @@ metrics counted as two fanout violations, while every slack was met. At 50 um
 the trees have a level more. The ``word_o`` insertion at slow rose from
 0.363 to 0.457 ns and its slack fell from 0.465 to 0.372 ns.
 
+The first constraints carried a placeholder output delay of 0.35 ns for
+``word_o``, taken from the capture margin of ``mux4_cmos_tb``, whose
+flip-flops were clocked through eight buffers. The measured setup of the
+4:1 cells replaced it, and hold got its own figure.
+
 7. Not run
 ----------
 
 The clock ports are timed with ideal edges, and the divider's own edge rate is
 not applied. Both corners use the flow's single extraction of nominal
-parasitics, not the minimum and maximum RC. The output delay of ``word_o``
-comes from ``mux4_cmos_tb``, whose flip-flops were clocked through eight
-buffers rather than through this tree, and is to be replaced by the
-measurement on the 4:1 cells fed from the divider. KLayout's DRC and LVS of
-the flow's GDS were not run.
+parasitics, not the minimum and maximum RC. KLayout's DRC and LVS of the
+flow's GDS were not run.
