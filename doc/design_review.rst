@@ -94,10 +94,15 @@ says so.
      - risk at ss
      - Output delay in the flow's constraints, and the lane launches through
        buffers standing for the clock tree.
-     - The lane launches through a chain of ``sg13g2_buf_4`` on the
-       slice's own ``ck312`` (0.588 ns at tt), and the launch cells take
-       the kit flip-flop's delay at the corner. The lane carries PRBS7 at
-       ss with 0 errors. The flow is not built.
+     - The flow's constraints hold ``word_o`` to the 4:1 cells' setup
+       plus the divider-to-cell delay, -0.05 ns, and their hold, measured
+       on transistors (``mux4_cmos_setup_tb``). The stock flow meets it
+       with 0.736 ns of slack at the slow library, and ``flow_setup_slow``
+       holds the whole logic to no negative slack. The lane launches
+       through four ``sg13g2_buf_4`` and a leaf buffer standing for the
+       flow's 0.452 ns insertion delay (0.52 ns at ss,
+       ``launch_tree_tb``), and the launch cells take the kit flip-flop's
+       delay at the corner. The lane carries PRBS7 at ss with 0 errors.
    * - R8
      - rext returned to board VCC while the replica returned to on-chip VCC,
        so 0.2 Ω of package and grid moves Rout to 44.8 Ω.
