@@ -360,8 +360,27 @@ is the VCC current. Outside CAL both blocks draw less than 1 nA.
 11. Logic timing
 ----------------
 
-The logic goes through the kit's stock OpenROAD flow, and its slack figures
-are in the flow notes.
+The logic goes through the kit's stock OpenROAD flow on ihp-sg13g2 by one
+short script (``flow/flow.tcl``), timed at the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) libraries with a 5 % derate and the flow's
+extracted parasitics. The 32 outputs are held to the 4:1 cells' capture
+window on the falling edge of the 312.5 MHz clock, measured on transistors.
+The results of the routed layout are in the following table (CI run).
+
+====================================  ==========  ==========  =========
+Figure                                Slow        Fast        Limit
+====================================  ==========  ==========  =========
+worst setup slack                     0.523 ns    1.232 ns    0 min
+worst hold slack                      0.262 ns    0.108 ns    0 min
+word_o setup slack at the 4:1 cells   0.736 ns    1.250 ns    0 min
+clock insertion at word_o             0.452 ns    0.213 ns
+detailed-route violations             0                       0
+cells                                 2036
+core area                             82,737 um2
+====================================  ==========  ==========  =========
+
+The flow took 330 s on 4 cores. The budget of the output word and the flow's
+settings are in the flow notes, sections 2 to 4.
 
 12. Not met
 -----------
