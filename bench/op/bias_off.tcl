@@ -2,31 +2,44 @@
 # ------------------------------------------------------------------
 # bias_off.tcl  lv MOS terminal voltages with the bias off
 # ------------------------------------------------------------------
-# usage: tclsh bench/op/bias_off.tcl [--corner CORNER] [--folder DIR]
+# usage: tclsh bench/op/bias_off.tcl [--corner CORNER] [--folder DIR] [--logs DIR]
 
 source [file join [file dirname [info script]] stage.tcl]
 
 set corner tt
 set folder ""
+set logs ""
 foreach {option value} $argv {
     switch -- $option {
         --corner { set corner $value }
         --folder { set folder $value }
+        --logs   { set logs $value }
         default {
-            puts stderr "usage: bias_off.tcl \[--corner CORNER\] \[--folder DIR\]"
+            puts stderr "usage: bias_off.tcl \[--corner CORNER\] \[--folder DIR\] \[--logs DIR\]"
             exit 2
         }
     }
 }
+# With --logs the logs of an earlier run are read again and nothing is
+# simulated.
+if {$logs ne ""} { set folder $logs }
+if {$folder eq "" && $stage::signoff} { set folder $::env(SIGNOFF_DIR) }
 if {$folder eq ""} { set folder [file join $stage::root build op bias_off $corner] }
-stage::setup $corner [file normalize $folder]
+set base [file normalize $folder]
+stage::setup $corner $base
+
+set temperatures {-20 105}
+set composites {clock_chain serializer driver}
+set terminal_names {d g s b}
 
 # ==================================================================
 # lv devices of the slice
 # ==================================================================
 
-# Every sg13_lv instance below xlane with the full names of its terminals.
-proc devices {model_name path nets} {
+# Every sg13_lv instance below PATH with the full names of its terminals
+# and the composite and block it sits in.
+proc devices {model_name path nets {composite ""} {block ""}} {
+    global composites
     set found {}
     dict for {instance entry} [dict get $stage::subckts $model_name instances] {
         lassign $entry model nodes
@@ -41,51 +54,237 @@ proc devices {model_name path nets} {
                 lappend full $path.$node
             }
         }
+        set owner [expr {$block eq "" ? $model_name : $block}]
         if {[string match sg13_lv_* $model]} {
-            lappend found [list $path.$instance $full]
+            lappend found [list $path.$instance $full $composite $owner]
         } elseif {[dict exists $stage::subckts $model]} {
-            lappend found {*}[devices $model $path.$instance $full]
+            if {$model_name eq "lane_tx"} {
+                lappend found {*}[devices $model $path.$instance $full $model ""]
+            } elseif {$model_name in $composites} {
+                lappend found {*}[devices $model $path.$instance $full $composite ""]
+            } else {
+                lappend found {*}[devices $model $path.$instance $full $composite $owner]
+            }
         }
     }
     return $found
 }
 
+# nets of the lane instance in the slice deck
 set top_nets {}
-foreach port [stage::ports lane_tx] {
-    lappend top_nets [expr {$port eq "vss" ? 0 : $port}]
+set text [regsub -all {\n\+} [stage::read_text [file join $stage::root bench op bias_off_op.sp]] " "]
+foreach line [split [string tolower $text] \n] {
+    if {[lindex $line 0] eq "xlane"} { set top_nets [lrange $line 1 end-1] }
 }
+if {[llength $top_nets] != [llength [stage::ports lane_tx]]} { stage::fail "no lane instance in bias_off_op.sp" }
 set lv [devices lane_tx xlane $top_nets]
+if {![llength $lv]} { stage::fail "no sg13_lv device found in lane_tx" }
 
-# ==================================================================
-# run
-# ==================================================================
-
-stage::prepare bias_off_op {}
-set log [stage::simulate bias_off_op.sp bias_off_op.log]
-set text [stage::read_text $log]
-puts [stage::method $text]
-
-foreach {temperature section} [lrange [split [regsub -all {temperature (-?\d+)} $text "\x01\\1\x01"] \x01] 1 end] {
-    set volts [dict create 0 0.0]
-    foreach line [split $section \n] {
-        if {[regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} {
-            dict set volts [string tolower $node] $value
-        }
-    }
-    set worst 0.0
-    set where ""
+# Largest voltage between two terminals of each device, as a list of
+# {volts device composite block pair}, highest first. The first of PREFIXES
+# that a node name starts with is cut from it, so a part deck that names its
+# instances as the lane does can be read too. With COMPLETE at 0, devices
+# that the deck does not hold are skipped.
+proc stress {values {prefixes {}} {complete 1}} {
+    global lv terminal_names
+    set rows {}
     set missing 0
     foreach device $lv {
-        lassign $device name terminals
+        lassign $device name terminals composite block
         set levels {}
         foreach terminal $terminals {
-            if {![dict exists $volts $terminal]} { incr missing; continue }
-            lappend levels [dict get $volts $terminal]
+            foreach prefix $prefixes {
+                if {[string match $prefix* $terminal]} {
+                    set terminal [string range $terminal [string length $prefix] end]
+                    break
+                }
+            }
+            if {![dict exists $values $terminal]} { incr missing ; continue }
+            lappend levels [dict get $values $terminal]
         }
-        if {[llength $levels] < 2} continue
-        set span [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
-        if {$span > $worst} { set worst $span ; set where $name }
+        if {[llength $levels] != [llength $terminals]} continue
+        set high [tcl::mathfunc::max {*}$levels]
+        set low  [tcl::mathfunc::min {*}$levels]
+        set pair "[lindex $terminal_names [lsearch -exact $levels $high]]-[lindex $terminal_names [lsearch -exact $levels $low]]"
+        lappend rows [list [expr {$high - $low}] $name $composite $block $pair]
     }
-    if {$missing} { stage::fail "$missing terminals without a voltage at $temperature C" }
-    puts [format "lv_max_v_%s = %.3f  (%s, %d devices)" [string map {- m} $temperature] $worst $where [llength $lv]]
+    if {$missing && $complete} { stage::fail "$missing lv terminals without a voltage" }
+    lsort -real -decreasing -index 0 $rows
 }
+
+# highest level on any lv terminal, with its node
+proc highest_terminal {values} {
+    global lv
+    set highest [list -1e9 ""]
+    foreach device $lv {
+        foreach terminal [lindex $device 1] {
+            set level [dict get $values $terminal]
+            if {$level > [lindex $highest 0]} { set highest [list $level $terminal] }
+        }
+    }
+    return $highest
+}
+
+# highest row of each block
+proc worst_by_block {rows} {
+    set worst [dict create]
+    foreach row $rows {
+        set key "[lindex $row 2] [lindex $row 3]"
+        if {![dict exists $worst $key]} { dict set worst $key $row }
+    }
+    return $worst
+}
+
+# ==================================================================
+# runs
+# ==================================================================
+
+set record {}
+set cpu 0.0
+
+# Run deck NAME at TEMPERATURE in the current run folder and return its
+# node voltages. The decks set their temperature in the control block,
+# after the corner's own.
+proc run {name temperature params {extra {}}} {
+    global record cpu logs
+    set log [file join $stage::folder $name.log]
+    if {$logs eq ""} {
+        stage::prepare $name $params $extra
+        set path [file join $stage::folder $name.sp]
+        set text [stage::read_text $path]
+        if {![regsub {(?n)^option temp=\S+$} $text "option temp=$temperature" text]} {
+            stage::fail "no temperature line in $name"
+        }
+        set out [open $path w]
+        puts -nonewline $out $text
+        close $out
+        stage::simulate $name.sp $name.log
+    } elseif {![file exists $log]} {
+        stage::fail "no log $log"
+    }
+    set text [stage::read_text $log]
+    if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+        stage::fail "ngspice failed, see $log"
+    }
+    if {![regexp "Doing analysis at TEMP = [format %.6f $temperature]" $text]} {
+        stage::fail "$log is not at $temperature C"
+    }
+    set values [dict create 0 0.0]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} {
+            dict set values [string tolower $node] $value
+        }
+    }
+    if {[dict size $values] < 2} { stage::fail "no node voltages in $log" }
+    if {![regexp {Total iterations = (\d+)} $text -> iterations]} {
+        stage::fail "no iteration count in $log"
+    }
+    set seconds 0.0
+    foreach {all value} [regexp -all -inline {Total analysis time \(seconds\) = ([-+0-9.eE]+)} $text] {
+        set seconds $value
+    }
+    set cpu [expr {$cpu + $seconds}]
+    lappend record [format "%-20s %5s C  %-16s %5d iterations  %8.1f s" \
+        $name $temperature [stage::method $text] $iterations $seconds]
+    return $values
+}
+
+# The composites are run first, each with the levels its neighbours have
+# with the bias off. Their node voltages, named as in the lane, are the
+# nodeset of the slice.
+foreach temperature $temperatures {
+    set label [string map {- m} $temperature]
+    set stage::folder [file join $base $label]
+    if {$logs eq ""} { file mkdir $stage::folder }
+
+    set bias [run bias_off_bias $temperature {}]
+    set vbn [dict get $bias vbn]
+    set reset [run bias_off_clock_reset $temperature [list vbn_volts $vbn]]
+    set clock_cml [run bias_off_clock_cml $temperature [list vbn_volts $vbn \
+        resetp_volts [dict get $reset resetp] resetn_volts [dict get $reset resetn]]]
+    set clock_cmos [run bias_off_clock_cmos $temperature [list vbn_volts $vbn \
+        ck1g25p_volts [dict get $clock_cml ck1g25p] ck1g25n_volts [dict get $clock_cml ck1g25n]]]
+    set cells [run bias_off_cells $temperature [list vbn_volts $vbn \
+        ck312_volts [dict get $clock_cmos ck312] ck625_volts [dict get $clock_cmos ck625] \
+        ck1g25_volts [dict get $clock_cmos ck1g25]]]
+    set inputs [list vbn_volts $vbn]
+    foreach net {ck1g25p ck1g25n ck2g5p ck2g5n ck5p ck5n} {
+        lappend inputs ${net}_volts [dict get $clock_cml $net]
+    }
+    for {set cell 0} {$cell < 8} {incr cell} {
+        foreach side {p n} {
+            lappend inputs cml$cell${side}_volts [dict get $cells cml$cell$side]
+        }
+    }
+    set tree [run bias_off_tree $temperature $inputs]
+    set driver [run bias_off_driver $temperature [list vbn_volts $vbn \
+        leg_volts [dict get $bias leg] serp_volts [dict get $tree qp] \
+        sern_volts [dict get $tree qn]]]
+
+    set nodeset [stage::merge \
+        [stage::lane_names $bias lane_tx ""] \
+        [stage::lane_names $reset clock_chain xclock] \
+        [stage::lane_names $clock_cml clock_chain xclock] \
+        [stage::lane_names $clock_cmos clock_chain xclock] \
+        [stage::lane_names $cells serializer xser] \
+        [stage::lane_names $tree serializer xser] \
+        [stage::lane_names $driver lane_tx ""]]
+    set slice [run bias_off_op $temperature {} [stage::lines $nodeset nodeset]]
+
+    # parts alone, each against its neighbours' levels
+    set covered {}
+    set part_rows {}
+    foreach {values prefixes} [list $bias {xlane.} $reset {xlane.xclock. xlane.} \
+            $clock_cmos {xlane.xclock. xlane.} $cells {xlane.xser. xlane.}] {
+        foreach row [stress $values $prefixes 0] {
+            lappend part_rows $row
+            lappend covered [lindex $row 1]
+        }
+    }
+    if {[llength [lsort -unique $covered]] != [llength $lv]} {
+        stage::fail "the parts hold [llength [lsort -unique $covered]] of [llength $lv] lv devices"
+    }
+    set part_worst($label) [worst_by_block [lsort -real -decreasing -index 0 $part_rows]]
+
+    set rows($label) [stress $slice]
+    set top($label) [highest_terminal $slice]
+    set soa($label) [regexp -all -line {has exceeded\s+\w+_max} \
+        [stage::read_text [file join $stage::folder bias_off_op.log]]]
+}
+
+# ==================================================================
+# report
+# ==================================================================
+
+puts [join $record \n]
+foreach temperature $temperatures {
+    set label [string map {- m} $temperature]
+    puts ""
+    puts "slice at $temperature C, worst lv device of each block"
+    dict for {key row} [worst_by_block $rows($label)] {
+        lassign $row volts name composite block pair
+        puts [format "  %-12s %-14s %-34s %-4s %7.4f V" $composite $block $name $pair $volts]
+    }
+    puts [format "  highest lv terminal %s at %.4f V" [lindex $top($label) 1] [lindex $top($label) 0]]
+    puts "parts alone at $temperature C, worst lv device of each block"
+    dict for {key row} $part_worst($label) {
+        lassign $row volts name composite block pair
+        puts [format "  %-12s %-14s %-34s %-4s %7.4f V" $composite $block $name $pair $volts]
+    }
+}
+puts ""
+puts "lv_devices = [llength $lv]"
+foreach temperature $temperatures {
+    set label [string map {- m} $temperature]
+    puts [format "lv_max_v_%s = %.4f" $label [lindex $rows($label) 0 0]]
+    foreach composite {bias clock_chain serializer} {
+        set highest 0.0
+        foreach row $rows($label) {
+            if {[lindex $row 2] eq $composite} { set highest [lindex $row 0] ; break }
+        }
+        puts [format "lv_max_v_%s_%s = %.4f" $label $composite $highest]
+    }
+    puts [format "lv_terminal_max_v_%s = %.4f" $label [lindex $top($label) 0]]
+    puts "soa_events_$label = $soa($label)"
+}
+puts [format "cpu_seconds = %.1f" $cpu]

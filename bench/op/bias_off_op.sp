@@ -67,13 +67,11 @@ xchannel txp txn rxp rxn 0  channel_6db
 xfar     rxp rxn 0          far_end
 
 .control
-option temp=-20
+option temp=27
+rusage time
 op
-echo "temperature -20"
 print all
-option temp=105
-op
-echo "temperature 105"
-print all
+rusage totiter
+rusage time
 .endc
 .end
