@@ -80,13 +80,21 @@ if {[llength $top_nets] != [llength [stage::ports lane_tx]]} { stage::fail "no l
 set lv [devices lane_tx xlane $top_nets]
 if {![llength $lv]} { stage::fail "no sg13_lv device found in lane_tx" }
 
+# The calibration replica and comparator sit beside the lane with their own
+# enable, so they have a deck of their own, held with cal low.
+set calibration_lv [concat \
+    [devices replica xrep {cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd 0} calibration ""] \
+    [devices comparator xcmp {cal ext rep out vcc vdd 0} calibration ""]]
+if {![llength $calibration_lv]} { stage::fail "no sg13_lv device found in replica and comparator" }
+
 # Largest voltage between two terminals of each device, as a list of
 # {volts device composite block pair}, highest first. The first of PREFIXES
 # that a node name starts with is cut from it, so a part deck that names its
 # instances as the lane does can be read too. With COMPLETE at 0, devices
 # that the deck does not hold are skipped.
-proc stress {values {prefixes {}} {complete 1}} {
-    global lv terminal_names
+proc stress {values {prefixes {}} {complete 1} {list_name lv}} {
+    global terminal_names
+    upvar #0 $list_name lv
     set rows {}
     set missing 0
     foreach device $lv {
@@ -113,8 +121,8 @@ proc stress {values {prefixes {}} {complete 1}} {
 }
 
 # highest level on any lv terminal, with its node
-proc highest_terminal {values} {
-    global lv
+proc highest_terminal {values {list_name lv}} {
+    upvar #0 $list_name lv
     set highest [list -1e9 ""]
     foreach device $lv {
         foreach terminal [lindex $device 1] {
@@ -248,6 +256,10 @@ foreach temperature $temperatures {
 
     set rows($label) [stress $slice]
     set top($label) [highest_terminal $slice]
+
+    set calibration [run bias_off_calibration $temperature {}]
+    set calibration_rows($label) [stress $calibration {} 1 calibration_lv]
+    set calibration_top($label) [highest_terminal $calibration calibration_lv]
     set soa($label) [regexp -all -line {has exceeded\s+\w+_max} \
         [stage::read_text [file join $stage::folder bias_off_op.log]]]
 }
@@ -266,6 +278,9 @@ foreach temperature $temperatures {
         puts [format "  %-12s %-14s %-34s %-4s %7.4f V" $composite $block $name $pair $volts]
     }
     puts [format "  highest lv terminal %s at %.4f V" [lindex $top($label) 1] [lindex $top($label) 0]]
+    set row [lindex $calibration_rows($label) 0]
+    puts "calibration replica and comparator at $temperature C"
+    puts [format "  %-12s %-14s %-34s %-4s %7.4f V" [lindex $row 2] [lindex $row 3] [lindex $row 1] [lindex $row 4] [lindex $row 0]]
     puts "parts alone at $temperature C, worst lv device of each block"
     dict for {key row} $part_worst($label) {
         lassign $row volts name composite block pair
@@ -285,6 +300,8 @@ foreach temperature $temperatures {
         puts [format "lv_max_v_%s_%s = %.4f" $label $composite $highest]
     }
     puts [format "lv_terminal_max_v_%s = %.4f" $label [lindex $top($label) 0]]
+    puts [format "lv_max_v_%s_calibration = %.4f" $label [lindex $calibration_rows($label) 0 0]]
+    puts [format "lv_terminal_max_v_%s_calibration = %.4f" $label [lindex $calibration_top($label) 0]]
     puts "soa_events_$label = $soa($label)"
 }
 puts [format "cpu_seconds = %.1f" $cpu]
