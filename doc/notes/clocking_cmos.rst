@@ -248,3 +248,97 @@ alone and ngspice finds on its search path.
 During gmin stepping at ss and ff, ngspice prints vmax warnings for rppd
 resistors. They come from intermediate solutions of the operating point and
 not from the transient.
+
+5. Capture window
+-----------------
+
+The logic launches its 32-bit word on the rising edge of ``ck312`` through
+its clock tree, and every ``mux4_cmos`` captures it on the falling edge that
+comes straight from ``cmos_divider``. The output delay of ``word_o`` in the
+flow is the setup time t_su of the cell plus the clock delay t_ck from the
+divider output to the ``ck312`` pin of the cell. Both come from
+``mux4_cmos_setup_tb`` on the schematic.
+
+The bench has the clock path of ``mux4_cmos_tb``, an ``sg13g2_buf_4`` as the
+root of the logic's clock tree, and a row of eight ``mux4_cmos``, each loaded
+by its ``cmos_to_cml`` with 4 fF of wire per line. The serializer puts the
+eight cells on the divider node with 40 fF. In the bench the 200 um row is
+Metal3 at the minimum width of 0.2 um and 0.103 ohm/sq, which gives 103 ohm
+and 40 fF in eight RC sections with a cell at the end of each. ``ck625`` and
+``ck1g25`` take the same route. The ``ser2`` input behind each converter is
+left out, because it cannot reach the capture and leaves the deck without an
+operating point. Each data pin is driven by an ``sg13g2_buf_1`` through
+10 fF of wire, from a source with 60 ps edges.
+
+Every data pin toggles once per ``ck312`` period. A first short run finds
+the first ``ck312`` fall at the first cell and the delay from the data
+source to the pin, and places the data on that edge. The first two words
+arrive 1 ns before the edge and check the bit order. After them the data
+crossing x, taken at VDD/2 at the pin against the ``ck312`` fall at VDD/2 at
+the same cell, covers -40 ps to +275 ps once rising and once falling at
+every pin. The eight cells are 5 ps apart and the offset grows by 40 ps
+every second word, so the measured steps of x are 4 ps to 10 ps. A point
+takes the new bit when the bit read at ``q`` is within 20 % of VDD of the
+new value, and keeps the old bit when it is within 20 % of the old one. The
+setup limit is the latest x up to which every point takes the new bit, and
+t_su is its negative, so a positive t_su is before the edge. The hold limit
+is the earliest x from which every point keeps the old bit. t_ck is the
+largest delay over 18 falls from the divider output to the last cell of the
+row.
+
+The results are in the following table. t_su is the worse of the two data
+senses at each pin, the hold column is the largest hold limit of all pins,
+and both are rounded up to 1 ps. The output delay is the worst t_su plus
+t_ck, rounded up to 10 ps.
+
+======  ========  ========  ========  ========  ======  ======  ============  =======
+Corner  t_su d0   t_su d1   t_su d2   t_su d3   Hold    t_ck    Output delay  CPU
+======  ========  ========  ========  ========  ======  ======  ============  =======
+ss      -144 ps   -107 ps   -57 ps    -57 ps    196 ps  3.3 ps  -50 ps        1005 s
+tt      -72 ps    -80 ps    -44 ps    -41 ps    141 ps  3.4 ps  -30 ps        1035 s
+ff      -58 ps    -62 ps    -29 ps    -28 ps    101 ps  3.4 ps  -20 ps        882 s
+======  ========  ========  ========  ========  ======  ======  ============  =======
+
+Every pin takes data that arrives after ``ck312`` falls at its pin. The
+latches close after the two inverters of ``h1`` and their own clock pair,
+and the flip-flops after ``h0`` and their own local clock. The flip-flops of
+``d2`` and ``d3`` with falling data set the limit at every corner. The
+output delay at ss is -57.15 ps + 3.29 ps = -53.86 ps, so the constraints carry
+-50 ps. This counts t_ck as a loss, although the cell captures t_ck after
+the divider edge. The figure is therefore pessimistic by 2 t_ck, which is
+6.6 ps at ss.
+
+Hold is a check only. The next word leaves the logic half a period (1.6 ns)
+after the capture edge plus its tree delay and clock to output, far beyond
+the largest hold limit of 196 ps. For every pin and sense the setup and
+hold limits are adjacent points of the sweep, so the capture window is no
+wider than one step.
+
+``d0`` and ``d1`` are held in identical latches, yet with rising data at ss ``d0``
+takes the new bit up to 144 ps and ``d1`` only up to 107 ps. A sweep on a
+10 ps grid (commit 3621017, run ``build/capture/ss_3621017``) gave ``d0``
+the old bit at 121 ps to 140 ps, the new bit at 150 ps and 159 ps and the
+old bit again from 169 ps. ``d0`` is retimed in the first slot after the
+edge, so a latch that closed on a changing input has likely not settled
+when its bit is sent, and the bit follows the unsettled latch. This was not
+traced further. It lies 50 ps beyond the binding limit of ``d3``, so it
+does not move the output delay.
+
+The runs are ``build/capture/ss_88b7c07``, ``build/capture/tt_88b7c07`` and
+``build/capture/ff_88b7c07`` at commit 88b7c07, each started as
+``tclsh scripts/bench.tcl bench/blocks/mux4_cmos_setup_tb.sp CORNER FOLDER``,
+which is ``make bench`` with a run folder. The CPU column is the user time of
+the whole run. Every corner reaches its operating point with ``op`` by
+dynamic gmin stepping, with no transient fallback. At tt that stepping
+prints vmax warnings for the rppd resistors of the converters, as in
+section 4.6.
+
+The first runs (commit db0aee1, ``build/capture/ss_db0aee1`` and
+``build/capture/tt_db0aee1``) printed a worst setup of -1 ps, because the
+running maximum started at -1 ps and every setup is negative. The maximum
+now starts at -1e6. The next runs (commit 3621017) swept -280 ps to +350 ps
+on a 10 ps grid. The clock reaches the last cell of the row 3 ps after the
+first, so the measured steps grew to 14 ps at the change of word, and the
+binding pin at ff was bracketed by two points 12.9 ps apart. The grid is
+now 5 ps over the narrower range. Both earlier runs agree with the table
+within their step, except for ``d0`` above.
