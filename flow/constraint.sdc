@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 current_design rovex_logic
 
-# 4:1 cells at ss (mux4_cmos_setup_tb): setup -53.5 ps plus the 3.3 ps
+# 4:1 cells at ss (mux4_cmos_setup_tb): setup -57.2 ps plus the 3.3 ps
 # divider-to-cell clock delay, and hold 196 ps after the edge
 set word_setup  -0.05
 set word_hold    0.20

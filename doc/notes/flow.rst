@@ -116,7 +116,7 @@ word_o                                           clk_fast  -0.05 ns output (setu
 ``word_o`` is launched on the rising edge of ``clk_fast`` through the flow's
 clock tree, and the 4:1 cells capture it on the falling edge, which they take
 straight from the divider. The output delay for setup is the 4:1 cell's setup
-plus the divider-to-cell clock delay, -53.5 ps + 3.3 ps at ss, rounded to
+plus the divider-to-cell clock delay, -57.2 ps + 3.3 ps at ss, rounded to
 -0.05 ns, and the one for hold is the cell's hold of 196 ps at ss, rounded to
 -0.20 ns (``mux4_cmos_setup_tb``, clock receiver, converters, CMOS divider
 and 4:1 notes, section 5). The cells take data that arrives after the ``ck312``
