@@ -403,6 +403,12 @@ in 25 minutes, so no lane-wide check of the lv device voltages with the bias
 off exists (lane notes, section 5.9). Unbiased, the lv devices of
 ``cmos_to_cml`` alone see at most 1.11 V (schematic, ``cmos_to_cml_tb``).
 
+The last predriver stage's load carries 15.8 % of the stage current at ff
+and code 15, and 19.5 % at the crossed corner ss_cold, below the 20 % floor
+of the design (schematic core, ``driver_tran``, driver notes, section 8). The
+return loss at the crossed corners with bcs resistors is 10.33 to 10.37 dB,
+met with 0.3 dB to spare (extracted driver, crossed-corner notes).
+
 The following were not run: the lane at the crossed corners, the lane with
 mismatch, and wire resistance in the extraction. A hand extraction of one
 pull-up leg with resistance put it 3.2 % above the schematic, so the
