@@ -60,7 +60,7 @@ file delete -force $program $trace
 set sources [list [file join $root bench logic training_tb.sv] \
                   [file join $root bench logic slice_clocks.sv] \
                   {*}[lsort [glob [file join $root rtl *.sv]]]]
-if {[catch {exec iverilog -g2012 -o $program -s training_tb {*}$sources \
+if {[catch {exec iverilog -g2012 -I [file join $root bench logic] -o $program -s training_tb {*}$sources \
                 >& [file join $folder iverilog.log]} message]} {
     fail "iverilog failed, see [file join $folder iverilog.log]"
 }

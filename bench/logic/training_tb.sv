@@ -66,22 +66,7 @@ module training_tb;
   // replica table
   // ================================================================
 
-  task automatic load_table(output logic [31:0] bits);
-    string path;
-    int    file, code, value, count;
-    bits = 'x;
-    if (!$value$plusargs("table=%s", path)) $fatal(1, "no +table");
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "cannot read %s", path);
-    count = 0;
-    while ($fscanf(file, "%d %d\n", code, value) == 2) begin
-      if (code < 0 || code > 31 || value < 0 || value > 1) $fatal(1, "%s: bad line", path);
-      bits[code] = value[0];
-      count++;
-    end
-    $fclose(file);
-    if (count != 32 || $isunknown(bits)) $fatal(1, "%s: %0d lines, 32 expected", path, count);
-  endtask
+  `include "replica_table.svh"
 
   // ================================================================
   // trace from reset to RUN
@@ -92,7 +77,7 @@ module training_tb;
     int    trace, cycles, cal_cycles, after_run;
     real   released;
 
-    load_table(decisions);
+    load_table("table", decisions);
     if (!$value$plusargs("trace=%s", path)) $fatal(1, "no +trace");
     trace = $fopen(path, "w");
     if (trace == 0) $fatal(1, "cannot write %s", path);
