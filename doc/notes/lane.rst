@@ -288,14 +288,105 @@ converter now runs alone and the dividers come from ``clock_cml_op``.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``bench/op/bias_off.tcl`` holds the slice in reset with ``en`` low at
-2.625 V and 1.26 V (``bias_off_op``), takes its operating point at -20 C and
-105 C, and prints the highest voltage between any two terminals of every
-sg13_lv device of ``lane_tx``. At tt models ngspice found no operating point
-at -20 C by Newton, gmin stepping, source stepping or the transient operating
-point, and the run at 105 C was still in the transient operating point when
-its 25-minute limit ended it. With the bias off every tail is off and the
-nodes of the CML blocks hang on leakage, and the parts' operating points
-give no nodeset for that state. The check therefore has no result yet.
+2.625 V and 1.26 V (``bias_off_op``), takes its DC operating point with
+``op`` at -20 C and 105 C, and prints the highest voltage between any two
+terminals of each of the 1316 sg13_lv devices of ``lane_tx``. It runs as
+``tclsh bench/op/bias_off.tcl --corner CORNER`` by hand, with the run folder
+in ``build/op/bias_off/CORNER``, and in ``$SIGNOFF_DIR`` under sign-off.
+``--logs DIR`` reads the logs of an earlier run again without simulating.
+
+With the bias off every tail is off, so the emitter and tail nodes of the
+CML blocks hang on junction and channel leakage. The first version of the
+check ran the slice alone, and ngspice found no operating point at -20 C by
+Newton, gmin stepping, source stepping or the transient operating point,
+while the 105 C run was still in the transient operating point when its
+25-minute limit ended it. The biased parts of section 2 give no nodeset for
+that state. The slice's nodeset is now merged, in the same way, from
+bias-off operating points of its parts. Each part deck takes ``vbn`` from
+the disabled bias and its inputs from the bias-off operating point of the
+part that drives it, in the order of the following table.
+
+=========================  ===============================================  ================================
+Deck                       Part                                             Inputs from
+=========================  ===============================================  ================================
+``bias_off_bias``          bias with the 1:20 leg copy, ``en`` low          (none)
+``bias_off_clock_reset``   reset inverter and its ``cmos_to_cml``           ``vbn``
+``bias_off_clock_cml``     clock receiver and both CML dividers             ``vbn``, reset converter
+``bias_off_clock_cmos``    ``cml_to_cmos`` and ``cmos_divider``             ``vbn``, ``ck1g25p/n``
+``bias_off_cells``         eight ``mux4_cmos`` and eight ``cmos_to_cml``    ``vbn``, CMOS clocks
+``bias_off_tree``          four 8:4, two 4:2 and the 2:1 stage              ``vbn``, CML clocks, converters
+``bias_off_driver``        driver into pads, channel and far end            ``vbn``, leg, serializer output
+=========================  ===============================================  ================================
+
+The calibration replica and comparator sit beside the lane with their own
+enable, so ``bias_off_calibration`` holds them with ``cal`` low, connected
+as in the rout bench, at the same supplies and temperatures.
+
+No deck uses ``uic``, a transient or added elements, and no node of the IP
+was found without a DC path. The runs below are from the schematic with
+estimated wire loads and the extracted driver core, run by ``signoff sim``
+on a copy of the sign-off configuration with a bench ``bias_off`` whose
+command is ``tclsh bench/op/bias_off.tcl`` (run folders
+``build/biasoff/signoff/spec/bias_off/CORNER``). CPU seconds are the
+analysis times in the logs, and the parts are summed over both
+temperatures.
+
+=========================  ==================  ==================  ==================
+Run                        tt                  ss                  ff
+=========================  ==================  ==================  ==================
+parts, both temperatures   6800 it., 7.5 s     8274 it., 12.9 s    7488 it., 14.6 s
+slice at -20 C             Newton, 13 it.,     Newton, 14 it.,     Newton, 14 it.,
+                           9.3 s               10.4 s              14.8 s
+slice at 105 C             true gmin, 3276     true gmin, 3328     true gmin, 2441
+                           it., 429.3 s        it., 370.8 s        it., 400.2 s
+whole run                  446.3 s             394.1 s             429.6 s
+=========================  ==================  ==================  ==================
+
+At 105 C Newton under the nodesets does not converge and dynamic gmin
+stepping fails, as for the biased lane at ss (section 2), and true gmin
+stepping finds the operating point. Runs by hand through
+``scripts/bench.tcl`` before the calibration deck was added gave the same
+methods and figures.
+
+The worst lv stress of each block is in the following table. It is the
+same at every corner and temperature, and it is VDD itself, between a
+terminal on VDD and one on ground, so every device is within the 1.32 V
+limit. Many devices of a block share that value, and the table names the
+one printed at tt and 105 C. No lv terminal is above VDD, and no HBT SOA
+warning was printed.
+
+===============================  ======================================  ==========  =========
+Block                            Device                                  Terminals   Voltage
+===============================  ======================================  ==========  =========
+bias enable and ``bias_ok``      ``xlane.xbias.xmp5``                    b-g         1.260 V
+clock chain reset inverter       ``xlane.xclock.xrstn``                  g-s         1.260 V
+reset ``cmos_to_cml``            ``xlane.xclock.xrstcml.xm1``            g-b         1.260 V
+``cml_to_cmos``                  ``xlane.xclock.xtocmos.xb4n``           d-s         1.260 V
+``cmos_divider``                 ``xlane.xclock.xcmosdiv.xsy1.xt1n``     d-b         1.260 V
+``mux4_cmos``                    ``xlane.xser.xcell0.xr0.xt1p``          b-d         1.260 V
+data ``cmos_to_cml``             ``xlane.xser.xconv0.xm1``               g-b         1.260 V
+replica and comparator enable    ``xrep.xmip``                           s-g         1.260 V
+===============================  ======================================  ==========  =========
+
+The nodes that float with the tails off stay below VDD. The cascode sources
+of ``cmos_to_cml`` (``cp``, ``cn``) sit at 0.85 to 0.99 V and the comparator
+tails of ``cml_to_cmos`` (``t1``, ``t2``) at 0.93 to 1.14 V over the three
+corners and both temperatures. The emitter and tail nodes of the CML
+receiver, dividers and serializer float to 2.13 to 2.62 V, where only HBTs
+and hv NMOS reach them.
+
+The same decks give a weaker check for each part alone, with its inputs at
+its neighbour's bias-off levels, and the script prints it beside the slice's.
+It gives the same 1.260 V for every block.
+
+Two part decks of the first version failed and were split. The whole
+serializer as one deck found no operating point at tt and 105 C by gmin or
+source stepping and went into the transient operating point, so it is now
+the cells and the CML tree, as in section 2. The whole clock chain as one
+deck failed at ff and 105 C by every method, the transient operating point
+included (38293 iterations, 111 s, "timestep too small" at the receiver's
+input HBT), so it is now the reset converter, the CML part and the CMOS part.
+The receiver and dividers alone converge there by true gmin stepping.
 
 5.10 Error lines that never failed a run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
