@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift mismatch clean
+.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift mismatch bias-off clean
 
 all: build
 
@@ -67,6 +67,10 @@ corners: extract
 # calibration at one end of the temperature range, rout at the other, extracted core
 rout-drift: extract
 	tclsh bench/rout_drift.tcl ss ff
+
+# slice with the bias off at 2.625 V, -20 and 105 C, lv stress, outside CI
+bias-off:
+	tclsh bench/op/bias_off.tcl --corner $(CORNER)
 
 # rout over 100 fixed-seed mismatch samples at tt, ss and ff, outside CI
 mismatch: extract

@@ -159,11 +159,12 @@ without simulation. They are in the following table.
      - Every tail under an HBT stack is an sg13_hv_nmos. The few lv devices
        on VCC nets (``cmos_to_cml``) have hv cascodes and bleeds.
      - ``bench/blocks/cmos_to_cml_tb.sp``: worst lv stress 0.98, 0.86 and
-       1.11 V unbiased at tt, ss and ff (run ``corners/partA_70a2b66``). ``bench/op/bias_off.tcl`` tries
-       the operating point of the whole slice with the bias off at
-       2.625 V. ngspice found none at −20 °C, and the 105 °C run did not
-       finish in 25 minutes, so the lane-wide check stays on the pending
-       list.
+       1.11 V unbiased at tt, ss and ff (run ``corners/partA_70a2b66``). ``bench/op/bias_off.tcl``
+       (``make bias-off``) takes the operating point of the whole slice
+       with the bias off at 2.625 V and 1.26 V, at −20 and 105 °C, from
+       nodesets merged from bias-off operating points of its parts: the
+       worst lv stress is 1.260 V (VDD) at tt, ss and ff and both
+       temperatures, with no SOA warning (lane notes, section 5.9).
    * - C2
      - A scrambler cleared to zero sends an all-zero payload unscrambled, so
        an idle detector puts 61 zeros in a row on the line.
