@@ -397,11 +397,11 @@ The model's statistical eye height at BER 1e-12 on the 6 dB channel is
 The stretch eye height of 280 mV is missed at every corner (188.1 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 11.97 pJ/bit.
 
-The operating point of the whole slice with the bias off at 2.625 V has not
-been found. ngspice found none at -20 C, and the run at 105 C did not finish
-in 25 minutes, so no lane-wide check of the lv device voltages with the bias
-off exists (lane notes, section 5.9). Unbiased, the lv devices of
-``cmos_to_cml`` alone see at most 1.11 V (schematic, ``cmos_to_cml_tb``).
+With the bias off at 2.625 V and 1.26 V, the whole slice reaches its DC
+operating point at -20 C and 105 C at tt, ss and ff, and no lv device sees
+more than VDD (1.260 V), within the 1.32 V limit (schematic with the
+extracted driver core, ``bench/op/bias_off.tcl``, lane notes, section 5.9).
+No row of the specification judges it, so it runs outside CI.
 
 The last predriver stage's load carries 15.8 % of the stage current at ff
 and code 15, and 19.5 % at the crossed corner ss_cold, below the 20 % floor
