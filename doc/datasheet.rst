@@ -149,6 +149,12 @@ differential termination at the far end. A 2 dB line
 serves the model's peaking table. No compliance with any standard is
 claimed.
 
+With the bias off at 2.625 V and 1.26 V, the whole slice reaches its DC
+operating point at -20 C and 105 C at tt, ss and ff, and no lv device sees
+more than VDD (1.260 V), within the 1.32 V limit (schematic with the
+extracted driver core, ``bench/op/bias_off.tcl``, lane notes, section 5.9).
+No row of the specification judges it, so it runs outside CI.
+
 6. Bring-up and calibration
 ---------------------------
 
@@ -396,12 +402,6 @@ The model's statistical eye height at BER 1e-12 on the 6 dB channel is
 
 The stretch eye height of 280 mV is missed at every corner (188.1 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 11.97 pJ/bit.
-
-With the bias off at 2.625 V and 1.26 V, the whole slice reaches its DC
-operating point at -20 C and 105 C at tt, ss and ff, and no lv device sees
-more than VDD (1.260 V), within the 1.32 V limit (schematic with the
-extracted driver core, ``bench/op/bias_off.tcl``, lane notes, section 5.9).
-No row of the specification judges it, so it runs outside CI.
 
 The last predriver stage's load carries 15.8 % of the stage current at ff
 and code 15, and 19.5 % at the crossed corner ss_cold, below the 20 % floor
