@@ -5,6 +5,7 @@
 # usage: tclsh bench/op/bias_off.tcl [--corner CORNER] [--folder DIR] [--logs DIR]
 
 source [file join [file dirname [info script]] stage.tcl]
+source [file join [file dirname [info script]] stress.tcl]
 
 set corner tt
 set folder ""
@@ -29,46 +30,10 @@ set base [file normalize $folder]
 stage::setup $corner $base
 
 set temperatures {-20 105}
-set composites {clock_chain serializer driver}
-set terminal_names {d g s b}
 
 # ==================================================================
 # lv devices of the slice
 # ==================================================================
-
-# Every sg13_lv instance below PATH with the full names of its terminals
-# and the composite and block it sits in.
-proc devices {model_name path nets {composite ""} {block ""}} {
-    global composites
-    set found {}
-    dict for {instance entry} [dict get $stage::subckts $model_name instances] {
-        lassign $entry model nodes
-        set full {}
-        foreach node $nodes {
-            set index [lsearch -exact [stage::ports $model_name] $node]
-            if {$index >= 0} {
-                lappend full [lindex $nets $index]
-            } elseif {$node in {0 gnd}} {
-                lappend full 0
-            } else {
-                lappend full $path.$node
-            }
-        }
-        set owner [expr {$block eq "" ? $model_name : $block}]
-        if {[string match sg13_lv_* $model]} {
-            lappend found [list $path.$instance $full $composite $owner]
-        } elseif {[dict exists $stage::subckts $model]} {
-            if {$model_name eq "lane_tx"} {
-                lappend found {*}[devices $model $path.$instance $full $model ""]
-            } elseif {$model_name in $composites} {
-                lappend found {*}[devices $model $path.$instance $full $composite ""]
-            } else {
-                lappend found {*}[devices $model $path.$instance $full $composite $owner]
-            }
-        }
-    }
-    return $found
-}
 
 # nets of the lane instance in the slice deck
 set top_nets {}
@@ -77,71 +42,15 @@ foreach line [split [string tolower $text] \n] {
     if {[lindex $line 0] eq "xlane"} { set top_nets [lrange $line 1 end-1] }
 }
 if {[llength $top_nets] != [llength [stage::ports lane_tx]]} { stage::fail "no lane instance in bias_off_op.sp" }
-set lv [devices lane_tx xlane $top_nets]
+set lv [stress::devices lane_tx xlane $top_nets]
 if {![llength $lv]} { stage::fail "no sg13_lv device found in lane_tx" }
 
 # The calibration replica and comparator sit beside the lane with their own
 # enable, so they have a deck of their own, held with cal low.
 set calibration_lv [concat \
-    [devices replica xrep {cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd 0} calibration ""] \
-    [devices comparator xcmp {cal ext rep out vcc vdd 0} calibration ""]]
+    [stress::devices replica xrep {cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd 0} calibration ""] \
+    [stress::devices comparator xcmp {cal ext rep out vcc vdd 0} calibration ""]]
 if {![llength $calibration_lv]} { stage::fail "no sg13_lv device found in replica and comparator" }
-
-# Largest voltage between two terminals of each device, as a list of
-# {volts device composite block pair}, highest first. The first of PREFIXES
-# that a node name starts with is cut from it, so a part deck that names its
-# instances as the lane does can be read too. With COMPLETE at 0, devices
-# that the deck does not hold are skipped.
-proc stress {values {prefixes {}} {complete 1} {list_name lv}} {
-    global terminal_names
-    upvar #0 $list_name lv
-    set rows {}
-    set missing 0
-    foreach device $lv {
-        lassign $device name terminals composite block
-        set levels {}
-        foreach terminal $terminals {
-            foreach prefix $prefixes {
-                if {[string match $prefix* $terminal]} {
-                    set terminal [string range $terminal [string length $prefix] end]
-                    break
-                }
-            }
-            if {![dict exists $values $terminal]} { incr missing ; continue }
-            lappend levels [dict get $values $terminal]
-        }
-        if {[llength $levels] != [llength $terminals]} continue
-        set high [tcl::mathfunc::max {*}$levels]
-        set low  [tcl::mathfunc::min {*}$levels]
-        set pair "[lindex $terminal_names [lsearch -exact $levels $high]]-[lindex $terminal_names [lsearch -exact $levels $low]]"
-        lappend rows [list [expr {$high - $low}] $name $composite $block $pair]
-    }
-    if {$missing && $complete} { stage::fail "$missing lv terminals without a voltage" }
-    lsort -real -decreasing -index 0 $rows
-}
-
-# highest level on any lv terminal, with its node
-proc highest_terminal {values {list_name lv}} {
-    upvar #0 $list_name lv
-    set highest [list -1e9 ""]
-    foreach device $lv {
-        foreach terminal [lindex $device 1] {
-            set level [dict get $values $terminal]
-            if {$level > [lindex $highest 0]} { set highest [list $level $terminal] }
-        }
-    }
-    return $highest
-}
-
-# highest row of each block
-proc worst_by_block {rows} {
-    set worst [dict create]
-    foreach row $rows {
-        set key "[lindex $row 2] [lindex $row 3]"
-        if {![dict exists $worst $key]} { dict set worst $key $row }
-    }
-    return $worst
-}
 
 # ==================================================================
 # runs
@@ -170,31 +79,12 @@ proc run {name temperature params {extra {}}} {
     } elseif {![file exists $log]} {
         stage::fail "no log $log"
     }
-    set text [stage::read_text $log]
-    if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
-        stage::fail "ngspice failed, see $log"
-    }
-    if {![regexp "Doing analysis at TEMP = [format %.6f $temperature]" $text]} {
-        stage::fail "$log is not at $temperature C"
-    }
-    set values [dict create 0 0.0]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([^\s#=]+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> node value]} {
-            dict set values [string tolower $node] $value
-        }
-    }
-    if {[dict size $values] < 2} { stage::fail "no node voltages in $log" }
-    if {![regexp {Total iterations = (\d+)} $text -> iterations]} {
-        stage::fail "no iteration count in $log"
-    }
-    set seconds 0.0
-    foreach {all value} [regexp -all -inline {Total analysis time \(seconds\) = ([-+0-9.eE]+)} $text] {
-        set seconds $value
-    }
+    set found [stress::read_log $log $temperature]
+    set seconds [dict get $found seconds]
     set cpu [expr {$cpu + $seconds}]
     lappend record [format "%-20s %5s C  %-16s %5d iterations  %8.1f s" \
-        $name $temperature [stage::method $text] $iterations $seconds]
-    return $values
+        $name $temperature [dict get $found method] [dict get $found iterations] $seconds]
+    return [dict get $found values]
 }
 
 # The composites are run first, each with the levels its neighbours have
@@ -244,7 +134,7 @@ foreach temperature $temperatures {
     set part_rows {}
     foreach {values prefixes} [list $bias {xlane.} $reset {xlane.xclock. xlane.} \
             $clock_cmos {xlane.xclock. xlane.} $cells {xlane.xser. xlane.}] {
-        foreach row [stress $values $prefixes 0] {
+        foreach row [stress::rows $values $lv $prefixes 0] {
             lappend part_rows $row
             lappend covered [lindex $row 1]
         }
@@ -252,16 +142,15 @@ foreach temperature $temperatures {
     if {[llength [lsort -unique $covered]] != [llength $lv]} {
         stage::fail "the parts hold [llength [lsort -unique $covered]] of [llength $lv] lv devices"
     }
-    set part_worst($label) [worst_by_block [lsort -real -decreasing -index 0 $part_rows]]
+    set part_worst($label) [stress::worst_by_block [lsort -real -decreasing -index 0 $part_rows]]
 
-    set rows($label) [stress $slice]
-    set top($label) [highest_terminal $slice]
+    set rows($label) [stress::rows $slice $lv]
+    set top($label) [stress::highest_terminal $slice $lv]
 
     set calibration [run bias_off_calibration $temperature {}]
-    set calibration_rows($label) [stress $calibration {} 1 calibration_lv]
-    set calibration_top($label) [highest_terminal $calibration calibration_lv]
-    set soa($label) [regexp -all -line {has exceeded\s+\w+_max} \
-        [stage::read_text [file join $stage::folder bias_off_op.log]]]
+    set calibration_rows($label) [stress::rows $calibration $calibration_lv]
+    set calibration_top($label) [stress::highest_terminal $calibration $calibration_lv]
+    set soa($label) [stress::soa_events [file join $stage::folder bias_off_op.log]]
 }
 
 # ==================================================================
@@ -273,7 +162,7 @@ foreach temperature $temperatures {
     set label [string map {- m} $temperature]
     puts ""
     puts "slice at $temperature C, worst lv device of each block"
-    dict for {key row} [worst_by_block $rows($label)] {
+    dict for {key row} [stress::worst_by_block $rows($label)] {
         lassign $row volts name composite block pair
         puts [format "  %-12s %-14s %-34s %-4s %7.4f V" $composite $block $name $pair $volts]
     }
