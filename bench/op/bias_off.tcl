@@ -182,10 +182,11 @@ foreach temperature $temperatures {
     set label [string map {- m} $temperature]
     puts [format "lv_max_v_%s = %.4f" $label [lindex $rows($label) 0 0]]
     foreach composite {bias clock_chain serializer} {
-        set highest 0.0
+        set highest ""
         foreach row $rows($label) {
             if {[lindex $row 2] eq $composite} { set highest [lindex $row 0] ; break }
         }
+        if {$highest eq ""} { stage::fail "no lv device in $composite" }
         puts [format "lv_max_v_%s_%s = %.4f" $label $composite $highest]
     }
     puts [format "lv_terminal_max_v_%s = %.4f" $label [lindex $top($label) 0]]
