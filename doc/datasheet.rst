@@ -186,7 +186,7 @@ and the pad resistance they give, are in section 7.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run at commit 4444255 unless the source says otherwise. In every
+the CI run at commit 230f79b unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.
@@ -385,7 +385,7 @@ cells                                 2036
 core area                             82,737 um2
 ====================================  ==========  ==========  =========
 
-The flow took 330 s on 4 cores. The budget of the output word and the flow's
+The flow took 220 s on 4 cores in the CI run. The budget of the output word and the flow's
 settings are in the flow notes, sections 2 to 4.
 
 12. Not met

@@ -83,11 +83,12 @@ says so.
      - CI time
      - Short lane deck, circuit faults aimed at short benches, CPU seconds
        printed by the lane.
-     - The lane prints ``cpu_seconds``: 1028, 1267 and 1238 s at tt, ss
-       and ff in the CI run with the extracted driver, which took 28
-       minutes on 8 cores. The three circuit and logic faults rerun the
-       logic, model and rout benches, never the lane (311 s together), and
-       the layout fault reruns LVS of the drawn driver.
+     - The lane prints ``cpu_seconds``: 891, 1176 and 1119 s at tt, ss
+       and ff in the final CI run (commit 230f79b), which took 25.5
+       minutes on 8 cores with the logic's stock flow beside the lanes.
+       The three circuit and logic faults rerun the logic, model and rout
+       benches, never the lane (255 s together), and the layout fault
+       reruns LVS of the drawn driver.
    * - R7
      - The logic's launch at the slow corner plus its clock tree uses up the
        half-cycle window at ``mux4_cmos``.
@@ -318,8 +319,8 @@ table.
        code with 7 Ω of output degeneration (212.4 mV at ss, driver
        alone).
      - Lane from its operating point with the extracted driver: 205.4,
-       206.5 and 188.1 mV at tt, ss and ff (CI run; 210.2, 205.4 and
-       197.8 mV on the schematic). The row stays pending at ff with that
+       206.5 and 188.1 mV at tt, ss and ff (CI runs at commits 4444255
+       and 230f79b; 210.2, 205.4 and 197.8 mV on the schematic). The row stays pending at ff with that
        figure.
 
 5. Review of the plan as built
@@ -367,9 +368,9 @@ are in the following table.
      - CI time
      - Launch flip-flops in Icarus behind kit output cells, KLU with a
        3 ps step.
-     - The lane prints its CPU seconds: 3.55 to 4.40 s per simulated bit
-       in hand runs, 3.8 to 4.5 s in the CI run, which took 23 minutes on
-       8 cores.
+     - The lane prints its CPU seconds: 3.5 to 4.6 s per simulated bit
+       (253 bits a corner) in the final CI run, which took 25.5 minutes
+       on 8 cores.
    * - T4
      - If the crossing register followed the registers until RUN, a
        CONTROL write in the clk_cfg cycle of the first frame boundary after

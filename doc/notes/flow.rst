@@ -149,8 +149,9 @@ and 0.213 ns at fast. The lane's launch buffers stand for this figure.
 
 The figures of the last hand run are in the following table (``tclsh
 flow/flow.tcl`` with ``SIGNOFF_DIR=/tmp/rovex/flowc/run1``, the constraints
-of commit 43cfd6e, on 4 cores of a shared 8-core machine). The CI run prints
-the same figures as ``flow.NAME`` and is recorded in the README.
+of commit 43cfd6e, on 4 cores of a shared 8-core machine). The final CI run,
+of commit 230f79b, printed the same figures as ``flow.NAME`` with a wall
+time of 220 s beside the three lane simulations.
 
 ===================  ============
 Figure               Value

@@ -21,7 +21,7 @@ The driver's core (predriver, output stage and both pull-up legs) is drawn from 
 
 ## 1. Results
 
-The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the final CI run (section 3).
+The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the final CI run at commit 230f79b (section 3), whose lane, model, rout, return-loss and peaking figures equal those of the CI run at commit 4444255.
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
@@ -30,7 +30,8 @@ The results are in the following table. In every figure marked "extracted driver
 | Lane far-end eye width | 0.922 UI | 0.892 UI | 0.941 UI | extracted driver, `bench/lane.tcl` |
 | Lane energy, both supplies, clocks included | 11.97 pJ/bit | 11.27 pJ/bit | 12.65 pJ/bit | extracted driver, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 1028 s | 1267 s | 1238 s | `bench/lane.tcl`, 253 simulated bits |
+| Lane CPU seconds, whole bench | 891 s | 1176 s | 1119 s | `bench/lane.tcl`, 253 simulated bits |
+| Launch buffers standing for the logic's clock tree | 0.392 ns | 0.550 ns | 0.289 ns | kit cells in the lane, `bench/lane.tcl` (flow: 0.452 ns slow, 0.213 ns fast) |
 | Latency, word clock edge to first bit at the pad | 15.32 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
 | Model pattern eye against the lane eye | 0.49 % | 4.91 % | 8.16 % | model and extracted driver, `bench/lane.tcl` |
 | Statistical eye height at BER 1e-12, 6 dB channel | 186.2 mV | 175.5 mV | 180.3 mV | model estimate on the extracted driver, `bench/model.tcl` |
@@ -73,7 +74,14 @@ With the bias off at 2.625 V, the whole slice reaches its DC operating point at 
 
 Design criteria of the plan that are missed without a row: the last predriver stage's load carries 15.8 % of its current at ff and code 15, below the plan's 20 % floor, since the change to single-emitter HBT cells for the drawing (driver notes, section 8). The return loss at the crossed corners with bcs resistors is 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB (crossed-corner notes).
 
-The four planted faults are caught in CI: `comparator_offset` (27 mV of comparator offset) by `rout_mismatch`, `logic_crc_tap` (a wrong CRC-8 tap) by `logic_bench`, `pad_strap_cap` (a 40 pF slip in the pad strap of the driver composite) by `model_eye_width`, and `layout_pad_via` (the lower leg's pad via array drawn in the wrong half) by LVS of the drawn driver.
+The four planted faults were run once more against the finished design in the final CI run, and each is caught by the check in the following table.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `comparator_offset` | 27 mV of offset in the calibration comparator | `rout_mismatch`: 43.27 to 44.28 Ω over the samples |
+| `logic_crc_tap` | a wrong tap of the CRC-8 | `logic_bench`: 10726 failed checks |
+| `pad_strap_cap` | 40 pF for 40 fF in the pad strap of the driver composite | `model_eye_width`: 0 to 0.18 UI |
+| `layout_pad_via` | the lower leg's pad via array drawn in the wrong half | LVS of the drawn driver (`signoff/driver.toml`): `padn` lacks six rppd ends |
 
 Release state: `signoff run --release` passes on `signoff/driver.toml` (SIGNOFF PASS). On `signoff/rovex.toml` it refuses while the rows above stand open.
 
@@ -102,4 +110,4 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The last run, from a clean clone with an empty HOME on 8 cores, took 28 minutes (1663 s) and ended in `SIGNOFF PASS` for `signoff/driver.toml` and `SIGNOFF OPEN` for `signoff/rovex.toml`. The stock flow of the logic took 330 s on 4 cores in a hand run.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 230f79b from a clean clone with an empty HOME on 8 cores, took 25.5 minutes (1529 s): 202 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with 21 of 23 rows met, the two open rows as listed in section 2, and its three planted faults caught (255 s). The stock flow of the logic took 220 s on 4 cores inside that run, beside the three lane simulations.
