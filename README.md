@@ -83,7 +83,7 @@ The four planted faults were run once more against the finished design in the fi
 | `pad_strap_cap` | 40 pF for 40 fF in the pad strap of the driver composite | `model_eye_width`: 0 to 0.18 UI |
 | `layout_pad_via` | the lower leg's pad via array drawn in the wrong half | LVS of the drawn driver (`signoff/driver.toml`): `padn` lacks six rppd ends |
 
-Release state: `signoff run --release` passes on `signoff/driver.toml` (SIGNOFF PASS). On `signoff/rovex.toml` it refuses while the rows above stand open.
+Release state: `signoff run --release` was tried on both configurations. On `signoff/driver.toml` it ends in `SIGNOFF PASS`. On `signoff/rovex.toml` (commit 230f79b, from the clean clone of the final CI run) it ends in `SIGNOFF FAIL`, because a release takes no pending row: it refuses `eye_height` (best figure 188.1 mV at ff, 205.4 and 206.5 mV at tt and ss) and `model_eye_height` (175.5 mV at ss, the worst corner; 186.2 and 180.3 mV at tt and ff), while the other 21 rows are met and the three faults caught. Only a row that the lock marks out of reach may stand at a release. `eye_height` has its three recorded attempts at 8 mA and the analysis of its limit (driver notes, section 10, and the review's finding T2), and `model_eye_height` has the same cause, but neither carries that mark, so no release is cut.
 
 ## 3. Use
 
