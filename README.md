@@ -70,7 +70,7 @@ The open items stand in `signoff/pending`, each with its reason:
 - The far-end eye height misses the specification's 200 mV at ff with the extracted driver (188.1 mV; 205.4 mV at tt and 206.5 mV at ss meet it), after three recorded attempts at 8 mA (driver notes, section 10).
 - The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (186.2, 175.5 and 180.3 mV).
 
-With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`make bias-off`, schematic with the extracted driver core through a copy of the sign-off configuration, lane notes, section 5.9). No locked row judges it, so it runs outside CI.
+With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`bench/op/bias_off.tcl` on the schematic with the extracted driver core, through a copy of the sign-off configuration, lane notes, section 5.9). `make bias-off` runs the same check by hand on the schematic core, which differs from the extracted one in capacitance only. No locked row judges it, so it runs outside CI.
 
 Design criteria of the plan that are missed without a row: the last predriver stage's load carries 15.8 % of its current at ff and code 15, below the plan's 20 % floor, since the change to single-emitter HBT cells for the drawing (driver notes, section 8). The return loss at the crossed corners with bcs resistors is 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB (crossed-corner notes).
 
