@@ -147,9 +147,9 @@ cbqn  qn   0  5f
 * The windows start after the last falling edge of m before each, so a
 * select glitch cannot be counted.
 .meas tran m_setup    when v(xdut.m)={vdd/2}  rise=1 td=14.15n
-.meas tran rck_setup  when v(xdut.rck)={vdd/2} rise=19
+.meas tran rck_setup  when v(ck)={vdd/2} rise=19
 .meas tran setup_margin_ps param='(rck_setup-m_setup)*1e12'
-.meas tran rck_hold   when v(xdut.rck)={vdd/2} rise=31
+.meas tran rck_hold   when v(ck)={vdd/2} rise=31
 .meas tran m_hold     when v(xdut.m)={vdd/2}  rise=1 td=24.45n
 .meas tran hold_margin_ps param='(m_hold-rck_hold)*1e12'
 
