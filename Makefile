@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners rout-drift mismatch bias-off clean
+.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners retime-corners rout-drift mismatch bias-off clean
 
 all: build
 
@@ -63,6 +63,14 @@ training:
 # crossed corners, outside CI, with the drawn driver on its extracted core
 corners: extract
 	tclsh scripts/corners.tcl
+
+# serializer crossings at the crossed corners, outside CI, each run listed in build/retime
+retime-corners:
+	mkdir -p build/retime
+	status=0; for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do \
+	  tclsh bench/retime.tcl --corner $$corner > build/retime/$$corner.txt || status=1; \
+	  cat build/retime/$$corner.txt; \
+	done; exit $$status
 
 # calibration at one end of the temperature range, rout at the other, extracted core
 rout-drift: extract
