@@ -25,10 +25,18 @@ edge after ``rst`` falls.
 
 ``mux4_cmos`` holds ``d0`` and ``d1`` in latches that are open while
 ``ck312`` is high and ``d2`` and ``d3`` in flip-flops on the falling edge of
-``ck312``. A transmission-gate tree selects with the ``ck312`` level and then
-with the ``ck625`` level, and a flip-flop on the rising edge of ``ck1g25``
-retimes the bit. That flip-flop is clocked through four inverters, which
-move the sampling point about a quarter bit later.
+``ck312``. A transmission-gate tree selects the bit and a flip-flop on the
+rising edge of ``ck1g25`` retimes it. The selects do not come from the
+divider outputs directly. Two select flip-flops on ``ck1g25`` take the
+``ck312`` and ``ck625`` levels of the slot before, so every select moves one
+flip-flop delay after the ``ck1g25`` edge that starts its slot, and the
+even-bit select (``d0`` or ``d2``) moves a whole slot before it is used. Each
+select flip-flop has matched complementary outputs (two inverters against
+one inverter and an always-on gate), so both halves of every select gate
+switch together. The ``d1``/``d3`` select keeps the ``ck312`` level, which
+changes a slot before it is used, with the same matching. The retiming
+flip-flop takes ``ck1g25`` without a delay of its own and drives the output
+inverters with three times the standard output stage.
 
 ``cmos_to_cml`` is a 10 um lv NMOS pair on a tail of four units, cascoded by
 hv NMOS whose gates sit at 0.68 VCC, with 810 ohm loads to VCC.
@@ -43,7 +51,8 @@ Block           Edge and action
 ==============  ===========================================================
 cmos_divider    rising ``ck`` counts, ``rst`` high holds all outputs low
 mux4_cmos       ``ck312`` high opens the ``d0``/``d1`` latches, falling
-                ``ck312`` captures ``d2``/``d3``, rising ``ck1g25`` retimes
+                ``ck312`` captures ``d2``/``d3``, rising ``ck1g25`` moves
+                the selects and retimes
 cml_to_cmos     ``ck`` is in phase with ``ckp``
 ==============  ===========================================================
 
@@ -55,7 +64,8 @@ release closer to the edge than the setup time of the synchronizer can move
 the start by one ``ck`` period.
 
 Input capacitances from ``mux4_cmos_pins_tb`` and ``cmos_divider_pins_tb``
-(schematic, tt unless noted) are in the following table.
+(schematic, tt) are in the following table. The ``mux4_cmos`` rows come
+from the cell of commit 3fdedf9.
 
 ==================  ==========================================
 Pin                 Capacitance
@@ -64,8 +74,9 @@ clock_receiver      100 ohm termination with 20 fF per pin
 cml_to_cmos ckp     1.9 fF (tt), 2.5 fF (ss), 1.6 fF (ff)
 cmos_divider ck     19.9 fF
 cmos_divider rst    12.4 fF
-mux4_cmos ck312     2.8 fF, ck625 and ck1g25 alike
-mux4_cmos d0        7.1 fF with the latch open, 7.5 fF at ff
+mux4_cmos ck312     3.0 fF, ck625 alike
+mux4_cmos ck1g25    11.0 fF, three flip-flops
+mux4_cmos d0        7.3 fF with the latch open
 ==================  ==========================================
 
 3. Results
@@ -127,6 +138,15 @@ ss      0 of 32     888 ps      383 ps   352 ps  360 ps        604 ps
 ff      0 of 32     465 ps      967 ps   566 ps  190 ps        318 ps
 ======  ==========  ==========  =======  ======  ============  ==========
 
+These runs are of the cell before the select change of section 4.4. With
+the cell of commit 3fdedf9, ``mux4_cmos_tb`` at tt (``make bench
+DECK=bench/blocks/mux4_cmos_tb.sp CORNER=tt``, 476 CPU s) gave 0 bit errors
+of 32, with ``m`` settled 570 ps before the ``ck1g25`` edge that samples it
+and changing 256 ps after that edge. Its ``ck_to_q_ps`` and ``ck_to_cml_ps``
+read negative, because ``q`` now first rises on the cell's start-up state
+before edge 11, so they are void until the deck gets a window. The deck was
+not rerun at ss and ff.
+
 The converter figures in the following table come from ``cmos_to_cml_tb``
 (run ``corners/partA_70a2b66`` at commit 70a2b66). Kit inverters drive it at
 1.25 Gb/s, and it feeds the ``a`` input of one ``ser2`` whose ``b`` input has a
@@ -182,6 +202,17 @@ The first 4:1 cell captured all four bits in flip-flops on the falling edge of
 the ``ck1g25`` edge that started its slot, which left 225 ps of setup and
 little hope at ss. The ``d0``/``d1`` latches and the four-inverter delay of the
 retiming clock were added for that reason.
+
+That cell still selected with the divider outputs. Node ``m`` then settled
+92 to 93 ps before ``rck`` at ss (design review, review of the built slice,
+V3). The even-bit select gate had its NMOS half on ``h0`` and its PMOS half
+on ``h1`` one inverter later, so ``e`` rose only once the PMOS half opened,
+after the divider delay of 462 to 519 ps, and the four-inverter ``rck`` delay
+only moved time from hold to setup. Its output also reached the 8:4 stage
+late (section 6). The selects now come from flip-flops on ``ck1g25`` with
+matched complementary outputs, the even-bit select moves a slot early, the
+``rck`` delay is gone and the retiming flip-flop drives three times harder
+(section 1).
 
 4.5 Converter tail headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,6 +355,14 @@ when its bit is sent, and the bit follows the unsettled latch. This was not
 traced further. It lies 50 ps beyond the binding limit of ``d3``, so it
 does not move the output delay.
 
+The table is of the cell before the select change of section 4.4, and
+``mux4_cmos_setup_tb`` was not rerun on the new cell. The capture latches
+and flip-flops and their clocks ``h0`` and ``h1`` are unchanged, but the
+figures are not carried over. The output delay of -50 ps in the
+constraints therefore still comes from ``d2`` and ``d3``, although the
+design review (review of the built slice, V4) found ``d0`` rising binding
+at about -39 ps.
+
 The runs are ``build/capture/ss_88b7c07``, ``build/capture/tt_88b7c07`` and
 ``build/capture/ff_88b7c07`` at commit 88b7c07, each started as
 ``tclsh scripts/bench.tcl bench/blocks/mux4_cmos_setup_tb.sp CORNER FOLDER``,
@@ -342,3 +381,100 @@ first, so the measured steps grew to 14 ps at the change of word, and the
 binding pin at ff was bracketed by two points 12.9 ps apart. The grid is
 now 5 ps over the narrower range. Both earlier runs agree with the table
 within their step, except for ``d0`` above.
+
+6. Retiming windows
+-------------------
+
+The serializer has three places where data crosses from one clock to
+another of the chain. The 4:1 cells take the divider's ``ck312`` and
+``ck625`` levels into their select flip-flops and retiming flip-flop on
+``ck1g25``. The 8:4 stages capture the converted 4:1 outputs on ``ck1g25p``
+and ``ck1g25n``, and the 4:2 stages take the 8:4 outputs on ``ck2g5p`` and
+``ck2g5n``. The specification's limit is 100 ps of setup and of hold margin
+at the first two, and the third is measured beside them. A margin is the
+shift of the data against its capture clock at which the first bit goes
+wrong.
+
+6.1 Bench
+~~~~~~~~~
+
+The command bench ``retime`` (``bench/retime.tcl``) holds two copies of
+``clock_chain``, chain a and chain r, each fed from its own 5 GHz source of
+600 mVppd through 50 ohm and reset from its own source. The two feeds and
+resets are identical except for a delay, which is the shift. Chain a
+clocks ``ck1g25`` of two 4:1 cells and an 8:4 stage, and chain r clocks the
+cells' ``ck312`` and ``ck625``, the lane's launch tree with kit
+flip-flops and one kit buffer a bit, and the CML stages that take the
+cells' bits. The flip-flops are held in reset with chain r, so that the
+operating point holds no undecided latch. A positive shift delays chain a, so it is the hold side of the
+4:1 crossing and the setup side of the two CML crossings. Every chain
+output carries the lane's wire load, and the lane's blocks that the bench
+leaves out stand as their clock pins (3.0 fF, 3.0 fF and 11.0 fF for a
+4:1 cell, from ``mux4_cmos_pins_tb`` at tt, and the emitter followers of a
+ser2 clock input). The operating point comes from the part decks of the
+lane (``bench/op``) as nodesets.
+
+The crossings and what the bench reads are in the following table.
+
+=========  ===============================================  ====================================
+Crossing   Data and capture                                 Bit read
+=========  ===============================================  ====================================
+cell       ``ck312``, ``ck625`` and launch of chain r into   ``q`` 600 ps after each ``ck1g25``
+           cells r0 and r1 on ``ck1g25`` of chain a          edge, against the word at the pins
+capture    converted bits of r0 and r1 into an 8:4 stage     master latch at the end of its hold,
+           on chain r                                        against its input at the capture
+                                                             edge of chain a
+handover   8:4 stage on chain a into input b of a 4:2        the same, on ``ck2g5``
+           stage on chain r
+=========  ===============================================  ====================================
+
+Every launch bit is ``ck156`` or its inverse, so each word is the inverse
+of the one before. Cell r0 changes at three slot boundaries of every word
+and r1 at the other three, so every boundary is crossed in both senses
+over two words, and the bench fails when a crossing's bits do not change in
+both senses. The 8:4 result of a run counts only while the 4:1 outputs
+change within 10 ps of their nominal times after ``ck1g25``.
+
+The bench first runs the nominal deck and two guesses at -150 ps and
++150 ps in parallel. The nominal run must be error-free and gives the
+slack of every crossing. Later rounds run up to three shifts at once, each
+the middle of the widest open bracket or, while no failure is known, a
+shift 40 ps past the measured slack. The bench stops when every edge lies
+within 8 ps and prints the largest passing shift of each edge. It fails
+when a run fails, a figure cannot be read, the nominal run has an error,
+a window is not one interval or an edge is not found within 780 ps or
+within eight rounds. The bit check is ``bench/retime_bits.py``, tested by
+``tests/test_retime_bits.py``.
+
+The figures are in the following table.
+
+==============================  ===========================================
+Figure                          Definition
+==============================  ===========================================
+setup_margin_ps                 least setup margin of the cell and capture
+                                crossings
+hold_margin_ps                  least hold margin of the same
+cell_setup_margin_ps and so on  each edge of each crossing, handover
+                                included, with its first failing shift as
+                                ``_fail_ps``
+runs, cpu_seconds,              simulations, CPU time of the bench and its
+wall_seconds                    children, and wall time
+==============================  ===========================================
+
+6.2 Runs
+~~~~~~~~
+
+No full search has run at any corner, so the bench has no figures yet and
+is not in the sign-off configuration. Its cost is the reason. One clock
+chain costs about 5 CPU s per simulated ns at tt with a 5 ps step, because
+its CMOS divider and converter are PSP devices at about 3.7 Newton
+iterations a time point (a deck of both chains and their clock pins alone,
+104 s for 10 ns, 2608 time points). Two shifted chains, two 4:1 cells, the
+launch tree and the CML stages put a 13.6 ns run above 15 CPU minutes, and
+a search of six edges to 8 ps needs five to eight rounds of three runs,
+about an hour a corner against the 600 CPU s that CI can give it. A form
+with four chains, one for each crossing's shift, was dropped for the same
+reason, and a form with digital launch flip-flops did not reach its
+operating point without gmin stepping. Making each run cheaper, for
+example by fewer chain devices in the shifted chain's CMOS part or a
+shorter start, comes before the bench can go into CI.

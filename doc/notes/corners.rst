@@ -314,3 +314,15 @@ Not run: mismatch at the crossings, the lane and the driver's composite
 benches other than ``rl``, ``peaking`` and ``rout``, the drawn driver's
 ``rout`` on the extracted core at ss_bcs_hot and ff_wcs_cold (the
 schematic stands in, equal at DC), and the high supplies.
+
+9. Serializer crossings
+-----------------------
+
+``make retime-corners`` runs the retime bench (clock receiver, converters,
+CMOS divider and 4:1 notes, section 6) at the four crossings, one after the
+other, each with its own three runs at a time, and writes each corner's
+figures to ``build/retime/CORNER.txt``. Its edges are expected to sit at
+the crossings: the slowest 4:1 outputs reach the 8:4 stages at ss_cold and
+ss_bcs_hot, and the earliest at ff_wcs_cold. The target was not run. One
+run of the bench costs more than 15 CPU minutes on this machine, so a full
+search takes about an hour a corner.
