@@ -464,8 +464,16 @@ wall_seconds                    children, and wall time
 6.2 Runs
 ~~~~~~~~
 
-No full search has run at any corner, so the bench has no figures yet and
-is not in the sign-off configuration. Its cost is the reason. One clock
+No search has run to its end at any corner, so the bench has no figures
+yet and is not in the sign-off configuration. As committed it does not
+reach its operating point at tt: the three runs of its first round
+(``tclsh bench/retime.tcl --corner tt --rounds 1``, commit 55a7d8a) went
+through dynamic and true gmin stepping and source stepping, and the
+transient operating point then stopped on a time step too small at the
+receiver's input HBT of chain a, after about 20 CPU minutes each. An
+earlier form with the chains named a and b, four cells and the same kit
+launch flip-flops reached its operating point directly from the same kind
+of nodeset, and the difference was not traced. The other reason is cost. One clock
 chain costs about 5 CPU s per simulated ns at tt with a 5 ps step, because
 its CMOS divider and converter are PSP devices at about 3.7 Newton
 iterations a time point (a deck of both chains and their clock pins alone,
