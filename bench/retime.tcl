@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------
-# retime.tcl  capture windows of the serializer's CMOS crossings
+# retime.tcl  capture windows of the serializer's crossings
 # ------------------------------------------------------------------
-# usage: tclsh bench/retime.tcl [--corner CORNER] [--folder DIR] [--rounds N]
+# usage: tclsh bench/retime.tcl [--corner CORNER] [--folder DIR] [--jobs N] [--shifts PS,PS,..]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
@@ -12,24 +12,29 @@ source [file join $root bench op stage.tcl]
 # ==================================================================
 
 # timing, seconds
-set release     0.3e-9
-set stop        13.6e-9
-set max_step    10e-12
-set jobs        3
-
+set bit          800e-12
+set lead         50e-12
+set first_edge   1.2e-9
+set word_change  3.2e-9
+set tail         0.1e-9
+set max_step     10e-12
 
 # search, picoseconds
-# A shift of a whole 1.25 GHz bit brings the neighbouring bit, so every
-# edge lies inside one bit on either side.
-set reach       780
-set resolution  8
-set rounds      8
+set reach        700
+set resolution   10
+set copies_max   1
+set jobs         3
+set rounds       8
 
-# clock pin capacitance of one 4:1 cell (mux4_cmos_pins_tb, tt)
-set pins {ck312 3.0f ck625 3.0f ck1g25 11.0f}
+# first and second word of each copy's two cells, d0 first
+set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
+
+# clock pins of the lane's blocks that a deck leaves out (mux4_cmos_pins_tb,
+# cmos_divider_pins_tb, tt)
+set pins {ck312 3.0f ck625 3.0f ck1g25 11.0f divider_ck 19.9f divider_rst 12.4f}
 
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
-            mux4_cmos cmos_to_cml ser2 mux2_halfrate}
+            mux4_cmos cmos_to_cml ser2}
 set cell_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 # ==================================================================
@@ -38,21 +43,18 @@ set cell_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell 
 
 set corner tt
 set folder ""
+set probe  {}
 foreach {option value} $argv {
     switch -- $option {
         --corner { set corner $value }
         --folder { set folder $value }
-        --rounds { set rounds $value }
+        --jobs   { set jobs $value }
+        --shifts { set probe [split $value ,] }
         default {
-            puts stderr "usage: retime.tcl \[--corner CORNER\] \[--folder DIR\] \[--rounds N\]"
+            puts stderr "usage: retime.tcl \[--corner CORNER\] \[--folder DIR\] \[--jobs N\] \[--shifts PS,PS,..\]"
             exit 2
         }
     }
-}
-
-if {![string is integer -strict $rounds] || $rounds < 1} {
-    puts stderr "retime.tcl: --rounds must be a positive count"
-    exit 2
 }
 
 set signoff [info exists ::env(SIGNOFF_DIR)]
@@ -69,6 +71,12 @@ proc fail {message} {
     puts stderr "retime.tcl: $message"
     exit 1
 }
+
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} { fail "--jobs must be 1, 2 or 3" }
+foreach shift $probe {
+    if {![string is integer -strict $shift] || abs($shift) > $reach} { fail "shift $shift is not a whole number of ps within $reach" }
+}
+if {[llength $probe] > $copies_max} { fail "at most $copies_max shifts a run" }
 
 set includes {}
 if {$signoff} {
@@ -91,182 +99,236 @@ foreach path $includes {
 # deck
 # ==================================================================
 
-# Two copies of the slice's clock chain take the same 5 GHz feed and reset.
-# Chain a clocks the 4:1 cells' ck1g25 and an 8:4 stage, chain r the cells'
-# ck312, ck625 and launch and the CML stages that take their bits. A
-# positive shift delays chain a's feed and reset, a negative one chain r's,
-# and nothing inside the slice is changed. Every chain output carries the
-# lane's load, the blocks that the bench leaves out standing as their clock
-# pins. A positive shift is therefore the hold side of the first crossing
-# below and the setup side of the other two.
+# One run holds the reference side and up to four shifted copies.
 #
-#   cell      4:1 cells r0 and r1, ck1g25 of chain a against ck312 and ck625
-#             of chain r
-#   capture   8:4 stage on ck1g25p and ck1g25n of chain r, taking the
-#             converted bits of r0 and r1
-#   handover  4:2 stage on ck2g5p and ck2g5n of chain r, input b taking the
-#             output of an 8:4 stage on chain a
+# The reference side is a whole clock_chain from its own 5 GHz feed. Its
+# ck312 and ck625 clock the 4:1 cells of every copy and its ck1g25p and
+# ck1g25n the 8:4 stage of every copy.
+#
+# A copy is the rest of a clock chain (receiver, reset converter, both CML
+# dividers and cml_to_cmos, the CMOS divider standing as its pins) on a
+# feed of its own that starts later by the copy's shift. Its ck1g25 clocks
+# two 4:1 cells, whose converted bits go to the inputs of an 8:4 stage on
+# the reference clock, and its ck2g5 clocks a 4:2 stage that takes the
+# output of that 8:4 stage. A positive shift is therefore the hold side of
+# the 4:1 crossing, the setup side of the 8:4 capture and the hold side of
+# the hand-over.
+#
+# Every chain starts released from a held clock, its CML dividers with the
+# reset still sampled and the CMOS counter at 2, so that the second rising
+# ck1g25 edge of the reference captures a word. The first ck1g25 period of
+# a chain is short, so it is left to select the bit before the first word. The first word stands at
+# the data pins from the start and the second changes inside the capture
+# window, both through one kit buffer a bit as in the lane.
 
-proc deck_text {shift vbn} {
-    global includes release stop max_step
-    set delays [dict create a [expr {max(0, $shift)}] r [expr {max(0, -$shift)}]]
+proc copy_subckt {} {
+    global pins
+    set deck {}
+    lappend deck ".subckt retime_copy clkp clkn ck312 ck625 ck1g25pr ck1g25nr"
+    lappend deck "+ da0 da1 da2 da3 db0 db1 db2 db3 vcc vdd vss vbn"
+    lappend deck ""
+    lappend deck "* clock chain, CMOS divider left out"
+    lappend deck "xreceiver clkp clkn ck5p ck5n vcc vss vbn  clock_receiver"
+    lappend deck "xrstp     rstb  vss  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    lappend deck "xrstn     rstb  vss  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+    lappend deck "xrstcml   vss rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
+    lappend deck "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider"
+    lappend deck "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider"
+    lappend deck "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos"
+    lappend deck "cwrstb    rstb      vss  2f"
+    lappend deck "cwresetp  resetp    vss  16f"
+    lappend deck "cwresetn  resetn    vss  16f"
+    lappend deck "cwck1g25b ck1g25b   vss  2f"
+    lappend deck ""
+    lappend deck "* lane wires on the chain outputs"
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f ck1g25 70f} {
+        lappend deck [format "cw%-9s %-9s vss  %s" $net $net $cap]
+    }
+    lappend deck ""
+    lappend deck "* pins of the blocks the copy leaves out"
+    lappend deck [format "cpdivck    ck1g25  vss  %s" [dict get $pins divider_ck]]
+    lappend deck [format "cpcells    ck1g25  vss  {6*%s}" [dict get $pins ck1g25]]
+    for {set index 0} {$index < 4} {incr index} {
+        lappend deck [format "xpin84%d    ck1g25p ck1g25n vcc vss vbn  clock_pin units=2" $index]
+    }
+    lappend deck "xpin42     ck2g5p ck2g5n vcc vss vbn  clock_pin units=3"
+    lappend deck "xpin21     ck5p ck5n vcc vss vbn  clock_pin units=4"
+    lappend deck ""
+    lappend deck "* 4:1 cells and converters"
+    foreach cell {a b} {
+        lappend deck [format "xcell%s  d%s0 d%s1 d%s2 d%s3  ck312 ck625 ck1g25  q%s qb%s  vdd vss  mux4_cmos" \
+            $cell $cell $cell $cell $cell $cell $cell]
+        lappend deck [format "xconv%s  q%s qb%s  cml%sp cml%sn  vcc vdd vss vbn  cmos_to_cml" $cell $cell $cell $cell $cell]
+        lappend deck [format "cwq%s    q%s    vss  4f" $cell $cell]
+        lappend deck [format "cwqb%s   qb%s   vss  4f" $cell $cell]
+        lappend deck [format "cwcml%sp cml%sp vss  10f" $cell $cell]
+        lappend deck [format "cwcml%sn cml%sn vss  10f" $cell $cell]
+    }
+    lappend deck ""
+    lappend deck "* 8:4 on the reference clock, inverted as in the serializer"
+    lappend deck "x84  cmlap cmlan cmlbp cmlbn  ck1g25nr ck1g25pr  halfp halfn  vcc vss vbn  ser2"
+    lappend deck "cwhalfp  halfp  vss  12f"
+    lappend deck "cwhalfn  halfn  vss  12f"
+    lappend deck ""
+    lappend deck "* 4:2 on this copy's clock, its b input from a converter at rest"
+    lappend deck "xrest    vss vdd  restp restn  vcc vdd vss vbn  cmos_to_cml"
+    lappend deck "cwrestp  restp  vss  12f"
+    lappend deck "cwrestn  restn  vss  12f"
+    lappend deck "x42  halfp halfn restp restn  ck2g5p ck2g5n  quarterp quartern  vcc vss vbn  ser2 units=3"
+    lappend deck "cwquarp  quarterp vss  8f"
+    lappend deck "cwquarn  quartern vss  8f"
+    lappend deck ".ends retime_copy"
+    return $deck
+}
+
+# Emitter followers of a CML stage's clock input, for the stages a deck
+# leaves out.
+proc pin_subckt {} {
+    list \
+        ".subckt clock_pin ckp ckn vcc vss vbn units=2" \
+        "xqc1  vcc ckp cbp vss  npn13G2 Nx=1" \
+        "xqc2  vcc ckn cbn vss  npn13G2 Nx=1" \
+        "xmc1  cbp vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u" \
+        "xmc2  cbn vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u" \
+        "cwc1  cbp vss  30f      \$ wire and the clock pairs it drives" \
+        "cwc2  cbn vss  30f" \
+        ".ends clock_pin"
+}
+
+# Start of the reference feed and end of a run with SHIFTS, seconds.
+proc timing {shifts} {
+    global lead first_edge word_change bit tail
+    set earliest 0
+    set latest 0
+    foreach shift $shifts {
+        set earliest [expr {min($earliest, $shift)}]
+        set latest [expr {max($latest, $shift)}]
+    }
+    set start [expr {$lead - $earliest * 1e-12}]
+    set stop [expr {$start + $first_edge + 9.5 * $bit + $latest * 1e-12 + $tail}]
+    list $start $stop
+}
+
+proc deck_text {shifts} {
+    global includes pins words vbn_volts word_change first_edge max_step start_values held
+    lassign [timing $shifts] start stop
+    set count [llength $shifts]
 
     set deck {}
-    lappend deck "retime  serializer crossings, chain a later by $shift ps"
+    lappend deck "retime  serializer crossings, copies shifted by [join $shifts {, }] ps"
     foreach path $includes { lappend deck ".include $path" }
     lappend deck "" ".option warn=1 klu" ""
-    lappend deck "* clock pin capacitance of one 4:1 cell (mux4_cmos_pins_tb, tt)"
-    lappend deck ".param cpin_ck312=[dict get $::pins ck312] cpin_ck625=[dict get $::pins ck625] cpin_ck1g25=[dict get $::pins ck1g25]"
-    lappend deck ""
 
     lappend deck "* supplies and tail gate"
     lappend deck "vvcc   vcc   0  {vcc}"
     lappend deck "vvdd   vdd   0  {vdd}"
     lappend deck "vbench vddl  0  {vdd}"
-    lappend deck [format "vvbn   vbn   0  %.6g" $vbn]
+    lappend deck [format "vvbn   vbn   0  %.6g" $vbn_volts]
     lappend deck "cwvbn  vbn   0  100f"
-    lappend deck "vlow   low   0  {vcc-0.3}"
     lappend deck ""
 
-    lappend deck "* 5 GHz feeds and resets, 600 mVppd into each receiver's 100 ohm"
-    dict for {side delay} $delays {
-        set edge [expr {$release * 1e12 + $delay}]
-        lappend deck [format "vclk%s  sn%s sp%s  pulse(0.6 -0.6 %.6gp 25p 25p 75p 200p)" $side $side $side $delay]
+    lappend deck "* 5 GHz feeds, 600 mVppd into each receiver's 100 ohm, floating between"
+    lappend deck "* their 50 ohm resistors as behind the board's coupling capacitors"
+    set feeds [list r $start]
+    set index 0
+    foreach shift $shifts {
+        lappend feeds [incr index] [expr {$start + $shift * 1e-12}]
+    }
+    foreach {side delay} $feeds {
+        lappend deck [format "vclk%s  sn%s sp%s  pulse(0.6 -0.6 %.6gp 25p 25p 75p 200p)" $side $side $side [expr {$delay * 1e12}]]
         lappend deck "rclkp$side sp$side clkp$side 50"
         lappend deck "rclkn$side sn$side clkn$side 50"
-        lappend deck [format "vrst%s  rs%s 0  pwl(0 {vdd} %.6gp {vdd} %.6gp 0)" $side $side $edge [expr {$edge + 50}]]
-        lappend deck "rrst$side  rs$side rst$side 50"
     }
     lappend deck ""
 
-    lappend deck "* clock chains"
-    foreach side {a r} {
-        lappend deck "x$side  clkp$side clkn$side rst$side ck5p$side ck5n$side ck2g5p$side ck2g5n$side"
-        lappend deck "+   ck1g25p$side ck1g25n$side ck1g25$side ck625$side ck312$side ck156$side vcc vdd 0 vbn  clock_chain"
-        foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f
-                           ck1g25 70f ck625 70f ck312 70f} {
-            lappend deck [format "cw%-10s %-10s 0  %s" $net$side $net$side $cap]
-        }
-        lappend deck "xword$side  word$side  ck156$side vddl 0  sg13g2_buf_4"
-    }
+    lappend deck "* reset, released"
+    lappend deck "vrst   rstsource 0  0"
+    lappend deck "rrst   rstsource rst  50"
     lappend deck ""
 
-    lappend deck "* clock pins of the lane's blocks that the bench leaves out"
-    foreach {net cells} {ck312a 8 ck625a 8 ck1g25a 6 ck312r 6 ck625r 6 ck1g25r 8} {
-        lappend deck [format "cp%-10s %-10s 0  {%d*cpin_%s}" $net $net $cells [string range $net 0 end-1]]
-    }
-    lappend deck "xroota  roota  ck312a vddl 0  sg13g2_buf_4"
-    set pin 0
-    foreach {side clock count units} {a ck1g25 3 2  a ck2g5 2 3  a ck5 1 4
-                                      r ck1g25 3 2  r ck2g5 1 3} {
-        for {set index 0} {$index < $count} {incr index} {
-            lappend deck [format "xpin%-3d %sp%s %sn%s vcc 0 vbn  clock_pin units=%d" $pin $clock $side $clock $side $units]
-            incr pin
-        }
-    }
-    lappend deck ".subckt clock_pin ckp ckn vcc vss vbn units=2"
-    lappend deck "xqc1  vcc ckp cbp vss  npn13G2 Nx=1"
-    lappend deck "xqc2  vcc ckn cbn vss  npn13G2 Nx=1"
-    lappend deck "xmc1  cbp vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u"
-    lappend deck "xmc2  cbn vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u"
-    lappend deck "cwc1  cbp vss  30f      \$ wire and the clock pairs it drives"
-    lappend deck "cwc2  cbn vss  30f"
-    lappend deck ".ends clock_pin"
-    lappend deck ""
-
-    lappend deck "* launch tree on ck312 of chain r, as in the lane"
-    set previous ck312r
-    for {set stage 1} {$stage <= 4} {incr stage} {
-        lappend deck [format "xtree%d  tree%d  %-7s vddl 0  sg13g2_buf_4" $stage $stage $previous]
-        set previous tree$stage
-    }
-    for {set group 0} {$group < 4} {incr group} {
-        lappend deck [format "xleaf%d  leaf%d  %-7s vddl 0  sg13g2_buf_4" $group $group $previous]
-        lappend deck [format "cwleaf%d leaf%d  0  36f" $group $group]
-    }
-    lappend deck ""
-
-    lappend deck "* launch flip-flops"
-    lappend deck "* Kit flip-flops on leaf0, each bit leaving through a kit buffer. Every bit is"
-    lappend deck "* ck156 or its inverse at the launch edge, so each word is the inverse of the"
-    lappend deck "* one before. Pattern 0 (s, s', s, s') of r0 changes at three slot boundaries"
-    lappend deck "* of every word and pattern 1 (s, s, s', s) of r1 at the other three, in both"
-    lappend deck "* senses over two words. They are held in reset with chain r, so that the"
-    lappend deck "* operating point holds no undecided latch."
-    lappend deck "xlrstr  lrstbr rstr   vddl 0  sg13g2_inv_1"
-    foreach {cell bits} {r0 {0 1 0 1} r1 {0 0 1 0}} {
-        set bit 0
-        foreach inverted $bits {
-            set q [expr {$inverted ? "lb$cell$bit" : "l$cell$bit"}]
-            set qb [expr {$inverted ? "l$cell$bit" : "lb$cell$bit"}]
-            lappend deck [format "xflop%s%d  %-6s %-6s leaf0 ck156r lrstbr vddl 0  sg13g2_dfrbp_1" $cell $bit $q $qb]
-            incr bit
-        }
-    }
-    foreach cell {r0 r1} {
+    lappend deck "* words, the first from the start and the second inside the capture window"
+    set change [expr {($start + $first_edge + $word_change) * 1e12}]
+    foreach cell {a b} {
+        set pattern [dict get $words $cell]
         for {set bit 0} {$bit < 4} {incr bit} {
-            lappend deck [format "xbuf%s%d  d%s%d  l%s%d  vddl 0  sg13g2_buf_1" $cell $bit $cell $bit $cell $bit]
-            lappend deck [format "cwd%s%d   d%s%d  0  20f" $cell $bit $cell $bit]
+            set first [expr {[lindex $pattern $bit] ? "{vdd}" : "0"}]
+            set second [expr {[lindex $pattern [expr {$bit + 4}]] ? "{vdd}" : "0"}]
+            lappend deck [format "vw%s%d  w%s%d 0  pwl(0 %s %.6gp %s %.6gp %s)" $cell $bit $cell $bit \
+                $first $change $first [expr {$change + 50}] $second]
+        }
+    }
+    lappend deck "* One kit buffer a bit drives that pin of every copy, each through 20 fF."
+    lappend deck "* The second word changes far from every capture edge, so its edge rate"
+    lappend deck "* does not reach the crossings measured."
+    foreach cell {a b} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend deck [format "xbuf%s%d  d%s%d  w%s%d  vddl 0  sg13g2_buf_1" $cell $bit $cell $bit $cell $bit]
+            lappend deck [format "cwd%s%d   d%s%d  0  {%d*20f}" $cell $bit $cell $bit $count]
         }
     }
     lappend deck ""
 
-    lappend deck "* 4:1 cells and converters"
-    foreach cell {r0 r1} {
-        lappend deck [format "x%s  d%s0 d%s1 d%s2 d%s3  ck312r ck625r ck1g25a  q%s qb%s  vdd 0  mux4_cmos" \
-            $cell $cell $cell $cell $cell $cell $cell]
-        lappend deck [format "xconv%s  q%s qb%s  cml%sp cml%sn  vcc vdd 0 vbn  cmos_to_cml" $cell $cell $cell $cell $cell]
-        lappend deck [format "cwq%s   q%s   0  4f" $cell $cell]
-        lappend deck [format "cwqb%s  qb%s  0  4f" $cell $cell]
-        lappend deck [format "cwcp%s  cml%sp 0  10f" $cell $cell]
-        lappend deck [format "cwcn%s  cml%sn 0  10f" $cell $cell]
+    lappend deck "* reference chain"
+    lappend deck "xref  clkpr clknr rst  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
+    lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  clock_chain"
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f
+                       ck1g25 70f ck625 70f ck312 70f} {
+        lappend deck [format "cw%-9s %-9s 0  %s" $net $net $cap]
     }
     lappend deck ""
 
-    lappend deck "* bits for the 8:4 stage of chain a"
-    lappend deck "* Kit flip-flops on ck1g25 of chain a retime ck625 and ck312 as a 4:1 cell"
-    lappend deck "* retimes its bits, and converters take them to CML. They are held in reset"
-    lappend deck "* with the chain, so that the operating point holds no undecided latch."
-    lappend deck "xlrst   lrstb  rsta   vddl 0  sg13g2_inv_1"
-    foreach {name source} {h0 ck625a h1 ck312a} {
-        lappend deck [format "xflop%s  f%s  fb%s  ck1g25a %-6s lrstb vddl 0  sg13g2_dfrbp_1" $name $name $name $source]
-        lappend deck [format "xconv%s  f%s fb%s  cml%sp cml%sn  vcc vdd 0 vbn  cmos_to_cml" $name $name $name $name $name]
-        lappend deck [format "cwf%s   f%s   0  4f" $name $name]
-        lappend deck [format "cwfb%s  fb%s  0  4f" $name $name]
-        lappend deck [format "cwcp%s  cml%sp 0  10f" $name $name]
-        lappend deck [format "cwcn%s  cml%sn 0  10f" $name $name]
+    lappend deck "* pins of the lane's blocks that the run leaves out"
+    lappend deck [format "cpck1g25  ck1g25  0  {8*%s}" [dict get $pins ck1g25]]
+    set others [expr {8 - 2 * $count}]
+    if {$others > 0} {
+        lappend deck [format "cpck312   ck312   0  {%d*%s}" $others [dict get $pins ck312]]
+        lappend deck [format "cpck625   ck625   0  {%d*%s}" $others [dict get $pins ck625]]
     }
+    for {set index $count} {$index < 4} {incr index} {
+        lappend deck [format "xpin84%d   ck1g25p ck1g25n vcc 0 vbn  clock_pin units=2" $index]
+    }
+    lappend deck "xpin42a   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
+    lappend deck "xpin42b   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
+    lappend deck "xpin21    ck5p ck5n vcc 0 vbn  clock_pin units=4"
+    lappend deck "xtree     tree  ck312  vddl 0  sg13g2_buf_4"
+    lappend deck "cwtree    tree  0  10f"
+    lappend deck "xword     word  ck156  vddl 0  sg13g2_buf_4"
     lappend deck ""
 
-    lappend deck "* CML stages, clock inverted at the 8:4 stages as in the serializer"
-    lappend deck "xs84c  cmlr0p cmlr0n cmlr1p cmlr1n  ck1g25nr ck1g25pr  halfcp halfcn  vcc 0 vbn  ser2"
-    lappend deck "xs84h  cmlh0p cmlh0n cmlh1p cmlh1n  ck1g25na ck1g25pa  halfhp halfhn  vcc 0 vbn  ser2"
-    lappend deck "xs42   halfcp halfcn halfhp halfhn  ck2g5pr ck2g5nr  quarterp quartern  vcc 0 vbn  ser2 units=3"
-    lappend deck "xs21   quarterp quartern low vcc  ck5pr ck5nr  serp sern  vcc 0 vbn  mux2_halfrate"
-    foreach net {halfcp halfcn halfhp halfhn} {
-        lappend deck [format "cw%-8s %-8s 0  12f" $net $net]
+    lappend deck "* shifted copies"
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend deck [format "xc%d  clkp%d clkn%d ck312 ck625 ck1g25p ck1g25n" $index $index $index]
+        lappend deck "+     da0 da1 da2 da3 db0 db1 db2 db3  vcc vdd 0 vbn  retime_copy"
     }
-    foreach net {quarterp quartern} { lappend deck [format "cw%-8s %-8s 0  8f" $net $net] }
-    foreach net {serp sern} { lappend deck [format "cw%-8s %-8s 0  20f" $net $net] }
+    lappend deck ""
+    foreach line [copy_subckt] { lappend deck $line }
+    lappend deck ""
+    foreach line [pin_subckt] { lappend deck $line }
     lappend deck ""
 
     lappend deck "* start"
-    lappend deck "* Nodesets from the operating points of the chain's and the serializer's"
-    lappend deck "* parts at this corner, every held latch at the reset state."
-    eval lappend deck [stage::lines $::start nodeset]
+    lappend deck "* Node voltages of the parts at this corner. Every flip-flop that holds"
+    lappend deck "* while the clocks stand is set by .ic to the state it has just before the"
+    lappend deck "* first edge, so that no held state is left to the solver."
+    foreach line [stage::lines [names $start_values $count] nodeset] { lappend deck $line }
+    foreach line [stage::lines [names $held $count] ic] { lappend deck $line }
     lappend deck ""
 
-    set saved {ck1g25a ck1g25r ck312r ck625r ck1g25pa ck1g25na ck2g5pa ck2g5na ck1g25pr ck1g25nr ck2g5pr ck2g5nr
-               qr0 qr1 cmlr0p cmlr0n cmlr1p cmlr1n halfhp halfhn
-               xs84c.a1p xs84c.a1n xs84c.b1p xs84c.b1n xs42.b1p xs42.b1n}
-    foreach cell {r0 r1} { for {set bit 0} {$bit < 4} {incr bit} { lappend saved d$cell$bit } }
+    set saved {ck1g25 ck312 ck1g25p ck1g25n}
+    for {set index 1} {$index <= $count} {incr index} {
+        foreach net {ck1g25 qa qb cmlap cmlan cmlbp cmlbn halfp halfn ck2g5p ck2g5n
+                     x84.a1p x84.a1n x84.b1p x84.b1n x42.a1p x42.a1n
+                     xcella.h0 xcella.f0 xcella.m} {
+            lappend saved xc$index.$net
+        }
+    }
     set vectors [join [lmap net $saved {string cat v( $net )}] { }]
     lappend deck ".control"
     lappend deck "set wr_singlescale"
     lappend deck "set wr_vecnames"
     lappend deck "option numdgt=7"
     lappend deck "save $vectors"
-    lappend deck [format "tran %gp %gn 0 %gp" [expr {$max_step * 1e12}] [expr {$stop * 1e9}] [expr {$max_step * 1e12}]]
+    lappend deck [format "tran %gp %.6gn 0 %gp" [expr {$max_step * 1e12}] [expr {$stop * 1e9}] [expr {$max_step * 1e12}]]
     lappend deck "wrdata waves.dat $vectors"
     lappend deck "rusage all"
     lappend deck "quit"
@@ -288,6 +350,7 @@ proc start_run {name text} {
     puts $out $text
     close $out
     if {$signoff} {
+        foreach init [glob -nocomplain -directory $folder .spiceinit] { file copy -force $init $run }
         set command [list sh -c "cd '$run' && exec ngspice -b deck.sp > run.log 2>&1"]
     } else {
         set command [list [info nameofexecutable] [file join $root scripts bench.tcl] [file join $run deck.sp] $corner $run]
@@ -297,12 +360,16 @@ proc start_run {name text} {
     return $channel
 }
 
-# Run the decks of NAMES (a dict of name and text), at most $jobs at a
-# time, and fail on any that failed.
+# Run the decks of DECKS (a dict of name and text), at most $jobs at a
+# time, and fail on any that failed. The self-heating of an npn13G2 can
+# take a Newton iterate to NaN after a singular matrix and stop a run on a
+# time step too small at any instant. Such a run is repeated with a step
+# 10 % shorter, which moves every time point, and then with half the step.
 proc run_all {decks} {
-    global jobs folder finished
+    global jobs folder finished max_step
     set queue [dict keys $decks]
     set running {}
+    set repeats [dict create]
     array unset finished
     while {[llength $queue] || [llength $running]} {
         while {[llength $running] < $jobs && [llength $queue]} {
@@ -313,13 +380,28 @@ proc run_all {decks} {
         }
         vwait finished(any)
         foreach name $running {
-            if {[info exists finished($name)]} {
-                set running [lsearch -all -inline -not -exact $running $name]
-                if {$finished($name)} { fail "ngspice failed, see [file join $folder $name run.log]" }
-                set text [stage::read_text [file join $folder $name run.log]]
-                if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
-                    fail "ngspice failed, see [file join $folder $name run.log]"
-                }
+            if {![info exists finished($name)]} continue
+            set running [lsearch -all -inline -not -exact $running $name]
+            set log [file join $folder $name run.log]
+            set text [stage::read_text $log]
+            set count [expr {[dict exists $repeats $name] ? [dict get $repeats $name] : 0}]
+            if {[regexp {Timestep too small} $text] && [regexp {temperature limiting function received NaN} $text]
+                && $count < 2} {
+                set step [format %gp [expr {[lindex {0.9 0.5} $count] * $max_step * 1e12}]]
+                puts stderr "retime.tcl: $name stopped on a NaN of an HBT thermal node, repeated with a $step step"
+                file rename -force $log [file join $folder $name stopped[incr count].log]
+                dict set repeats $name $count
+                dict set decks $name [regsub -line {^tran \S+ (\S+) 0 \S+$} [dict get $decks $name] "tran $step \\1 0 $step"]
+                lappend queue $name
+                unset finished($name)
+                continue
+            }
+            if {$finished($name)} { fail "ngspice failed, see $log" }
+            if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
+                fail "ngspice failed, see $log"
+            }
+            if {[regexp {Transient op started|source stepping|gmin stepping} $text]} {
+                fail "no direct operating point, see $log"
             }
         }
     }
@@ -339,19 +421,20 @@ proc drain {channel name} {
 # ==================================================================
 
 # The tails hang on one hv NMOS diode at 100 uA, the unit of every tail.
-# Its gate voltage at the corner then drives vbn from a source, because a
-# CML pair whose tail gate hangs on a current-fed diode gets NaN on the
-# first Newton step.
+# Its gate voltage at the corner drives vbn from a source, because a CML
+# pair whose tail gate hangs on a current-fed diode gets NaN on the first
+# Newton step.
 proc tail_gate {} {
-    global folder includes
-    global signoff
+    global folder signoff
     set deck [list "retime_vbn  unit tail gate"]
     if {$signoff} { lappend deck ".include $::env(SIGNOFF_HEADER)" }
     lappend deck "vvcc  vcc  0  {vcc}" "ibn   vcc  vbn  100u" \
         "xmbn  vbn  vbn  0  0  sg13_hv_nmos  w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u" \
         ".control" "op" "print v(vbn)" ".endc" ".end"
-    run_all [dict create vbn [join $deck \n]]
-    set text [stage::read_text [file join $folder vbn run.log]]
+    set out [open [file join $folder vbn.sp] w]
+    puts $out [join $deck \n]
+    close $out
+    set text [stage::read_text [stage::simulate vbn.sp vbn.log]]
     if {![regexp -line {^v\(vbn\)\s*=\s*([-+0-9.eE]+)} $text -> volts]} { fail "no tail gate voltage" }
     return $volts
 }
@@ -360,13 +443,11 @@ proc tail_gate {} {
 # operating point
 # ==================================================================
 
-# The bench's instances of each block and the part deck names they take
-# their node voltages from.
-set copies {
-    clock_chain {xa a xr r}
-    cells       {xr0 r0 xr1 r1}
-    converters  {xconvr0 r0 xconvr1 r1 xconvh0 h0 xconvh1 h1}
-    tree        {xs84c {xser84_0 c} xs84h {xser84_0 h} xs42 {xser42_0 ""} xs21 {xfinal ""}}
+# Node voltages of the part decks (bench/op), named as in a copy or in the
+# reference chain. A name that starts with @ stands for the copies: @.xcella.m
+# becomes xc1.xcella.m, xc2.xcella.m and so on.
+proc usable {node} {
+    expr {[string first # $node] < 0 && ![string match n.* $node] && ![string match *.dt $node]}
 }
 
 # A net that only kit resistors and capacitors reach takes no nodeset
@@ -388,102 +469,168 @@ proc resistive {subckt node} {
     return 1
 }
 
-proc usable {node} {
-    expr {[string first # $node] < 0 && ![string match n.* $node] && ![string match *.dt $node]}
-}
-
-# Node voltages of the part decks in the names of the bench deck.
-proc start_values {vbn} {
-    global copies
-    set common [list vbn_volts $vbn]
+proc part_values {} {
+    global vbn_volts words
+    set common [list vbn_volts $vbn_volts reset 0]
     set values [dict create]
 
-    # clock chains
-    set chain_ports {clk5g_p clkp clk5g_n clkn rst rst ck5p ck5p ck5n ck5n ck2g5p ck2g5p ck2g5n ck2g5n
-                     ck1g25p ck1g25p ck1g25n ck1g25n ck1g25 ck1g25 ck625 ck625 ck312 ck312 ck156 ck156}
-    foreach part {clock_cml_op clock_reset_op clock_cmos_op} {
+    # clock chains, the copies without their CMOS divider
+    set chain_ports {ck5p ck5p ck5n ck5n ck2g5p ck2g5p ck2g5n ck2g5n ck1g25p ck1g25p ck1g25n ck1g25n
+                     ck1g25 ck1g25 ck625 ck625 ck312 ck312 ck156 ck156}
+    foreach part {clock_cml_op clock_reset_op retime_cmos_op} {
         dict for {node value} [stage::op $part $common] {
             if {![usable $node]} continue
-            if {$node in [stage::ports clock_chain] && ![dict exists $chain_ports $node]} continue
-            foreach {instance side} [dict get $copies clock_chain] {
-                if {[dict exists $chain_ports $node]} {
-                    set name [dict get $chain_ports $node]$side
-                } elseif {![resistive clock_chain $node]} {
-                    set name $instance.$node
-                } else {
-                    continue
-                }
-                if {![dict exists $values $name]} { dict set values $name $value }
+            if {[dict exists $values xref.$node] || [dict exists $values $node]} continue
+            if {[dict exists $chain_ports $node]} {
+                dict set values [dict get $chain_ports $node] $value
+                dict set values @.$node $value
+            } elseif {$node in {clk5g_p clk5g_n}} {
+                dict set values [expr {$node eq "clk5g_p" ? "clkpr" : "clknr"}] $value
+                dict set values [expr {$node eq "clk5g_p" ? "clkp@" : "clkn@"}] $value
+            } elseif {![resistive clock_chain $node]} {
+                dict set values xref.$node $value
+                if {![string match xcmosdiv.* $node]} { dict set values @.$node $value }
             }
         }
     }
 
-    # 4:1 cells and converters, words at zero
-    dict for {node value} [stage::op cells_op $common] {
+    # 4:1 cells and converters, first word at the pins
+    set params [list vbn_volts $vbn_volts]
+    foreach cell {a b} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set params $cell$bit [lindex [dict get $words $cell] $bit]
+        }
+    }
+    dict for {node value} [stage::op retime_cells_op $params] {
         if {![usable $node]} continue
-        if {[string match xcell0.* $node] && ![resistive mux4_cmos [string range $node 7 end]]} {
-            foreach {instance cell} [dict get $copies cells] {
-                dict set values $instance.[string range $node 7 end] $value
-            }
-        } elseif {[string match xconv0.* $node] && ![resistive cmos_to_cml [string range $node 7 end]]} {
-            foreach {instance cell} [dict get $copies converters] {
-                dict set values $instance.[string range $node 7 end] $value
-            }
-        } elseif {$node in {mux0 muxb0}} {
-            foreach {instance cell} [dict get $copies cells] {
-                dict set values [expr {$node eq "mux0" ? "q$cell" : "qb$cell"}] $value
-            }
-        } elseif {$node in {cml0p cml0n}} {
-            foreach {instance cell} [dict get $copies converters] {
-                dict set values cml$cell[string index $node end] $value
-            }
+        if {[regexp {^x(cell|conv)[ab]\.(.*)$} $node -> kind inner]} {
+            set model [expr {$kind eq "cell" ? "mux4_cmos" : "cmos_to_cml"}]
+            if {![resistive $model $inner]} { dict set values @.$node $value }
+        } elseif {[regexp {^(q[ab]|qb[ab]|cml[ab][pn]|d[ab][0-3])$} $node]} {
+            dict set values @.$node $value
         }
     }
 
     # CML stages, every held latch at the zero its inputs carry
-    set tree [stage::firm [stage::op cml_tree_op $common]]
-    dict for {node value} $tree {
-        if {![usable $node]} continue
-        foreach {instance source} [dict get $copies tree] {
-            lassign $source part suffix
-            if {[string match $part.* $node]} {
-                set inner [string range $node [string length $part.] end]
-                set model [expr {$instance eq "xs21" ? "mux2_halfrate" : "ser2"}]
-                if {![resistive $model $inner]} { dict set values $instance.$inner $value }
-            }
-        }
-        if {[regexp {^half0([pn])$} $node -> polarity]} {
-            foreach side {c h} { dict set values half$side$polarity $value }
-        } elseif {[regexp {^quarter0([pn])$} $node -> polarity]} {
-            dict set values quarter$polarity $value
-        } elseif {$node in {qp qn}} {
-            dict set values ser[string index $node end] $value
+    set tree [stage::firm [stage::op cml_tree_op [list vbn_volts $vbn_volts]]]
+    foreach {part instance} {xser84_0 x84 xser42_0 x42} {
+        set model ser2
+        dict for {node value} $tree {
+            if {![usable $node] || ![string match $part.* $node]} continue
+            set inner [string range $node [string length $part.] end]
+            if {![resistive $model $inner]} { dict set values @.$instance.$inner $value }
         }
     }
+    foreach {from to} {half0p halfp half0n halfn half1p restp half1n restn quarter0p quarterp quarter0n quartern} {
+        if {[dict exists $tree $from]} { dict set values @.$to [dict get $tree $from] }
+    }
     return $values
+}
+
+# The flip-flops that hold while the clocks stand, at the state they have
+# just before the first edge: the divider's synchronizer let go and its
+# count at 2, and in each cell the zero word before in the d2, d3 and
+# retiming flip-flops, the ck312 select low and the ck625 select high.
+proc held_states {} {
+    global vdd_volts
+    set high $vdd_volts
+    set states {}
+    foreach {flop q} {xsy1 1 xsy2 1 xb0 0 xb1 1 xb2 0} {
+        lappend states xref.xcmosdiv.$flop $q
+    }
+    foreach cell {xcella xcellb} {
+        foreach {flop q} {xr2 0 xr3 0 xrt 0 xp312 1 xp625 0} {
+            lappend states @.$cell.$flop $q
+        }
+    }
+    set values [dict create]
+    foreach {flop q} $states {
+        set s [expr {$q ? 0 : $high}]
+        dict set values $flop.s $s
+        dict set values $flop.sb [expr {$high - $s}]
+        dict set values $flop.fs $s
+    }
+    return $values
+}
+
+# VALUES with every @ name given once for each of COUNT copies, and the
+# names that no net of the deck carries left out
+proc names {values count} {
+    set named [dict create]
+    dict for {node value} $values {
+        if {[string match xref.* $node]} {
+            set inner [string range $node 5 end]
+            if {$inner in [stage::ports clock_chain] || [resistive clock_chain $inner]} continue
+        } elseif {[string match @.* $node]} {
+            set inner [string range $node 2 end]
+            if {$inner in [stage::ports retime_copy] || [resistive retime_copy $inner]} continue
+        }
+        if {[string first @ $node] < 0} {
+            dict set named $node $value
+            continue
+        }
+        for {set index 1} {$index <= $count} {incr index} {
+            set name [string map [list @. xc$index. @ $index] $node]
+            dict set named $name $value
+        }
+    }
+    return $named
 }
 
 # ==================================================================
 # measurement of one run
 # ==================================================================
 
-# Bits and slack of the run in folder NAME, as a dict.
-proc check {name shift} {
-    global folder root vdd_volts
+# Bits of each copy of the run in folder NAME, as a dict of copy index and
+# figure dicts.
+proc check {name shifts} {
+    global folder root vdd_volts words bit
+    lassign [timing $shifts] start stop
     set command [list python3 [file join $root bench retime_bits.py] \
-        --waves [file join $folder $name waves.dat] --shift-ps $shift --vdd $vdd_volts]
+        --waves [file join $folder $name waves.dat] --shifts=[join $shifts ,] --vdd $vdd_volts \
+        --words-a [join [dict get $words a] {}] --words-b [join [dict get $words b] {}] \
+        --word-change [expr {$start + $::first_edge + $::word_change}]]
     if {[catch {exec {*}$command 2>@1} result]} { fail "bit check of $name failed: $result" }
     set found [dict create]
     foreach line [split $result \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> key value]} { dict set found $key $value }
-    }
-    foreach point {cell capture handover} {
-        foreach key [list ${point}_bits ${point}_errors ${point}_setup_slack_ps ${point}_hold_slack_ps] {
-            if {![dict exists $found $key]} { fail "no $key from the bit check of $name" }
+        if {[regexp {^copy(\d+)_(\w+) = ([-+0-9.eE]+)$} $line -> index key value]} {
+            dict set found $index $key $value
         }
-        if {[dict get $found ${point}_bits] < 8} { fail "too few $point bits in $name" }
+    }
+    for {set index 1} {$index <= [llength $shifts]} {incr index} {
+        foreach point {cell capture handover} {
+            if {![dict exists $found $index ${point}_errors]} { fail "no $point errors for copy $index of $name" }
+        }
     }
     return $found
+}
+
+# ==================================================================
+# main
+# ==================================================================
+
+set started [clock milliseconds]
+stage::setup $corner $folder
+if {$signoff} {
+    set vdd_volts $::env(SIGNOFF_VDD)
+} elseif {![regexp {vdd=([0-9.]+)} [stage::read_text [file join $root bench corners $corner.spi]] -> vdd_volts]} {
+    fail "no vdd in the corner file of $corner"
+}
+set vbn_volts [tail_gate]
+set start_values [part_values]
+set held [held_states]
+set out [open [file join $folder retime_copy.sp] w]
+puts $out [join [concat [copy_subckt] [pin_subckt]] \n]
+close $out
+stage::parse [file join $folder retime_copy.sp]
+
+if {[llength $probe]} {
+    run_all [dict create probe [deck_text $probe]]
+    set found [check probe $probe]
+    dict for {index figures} $found {
+        dict for {key value} $figures { puts "copy${index}_$key = $value" }
+    }
+    exit 0
 }
 
 # ==================================================================
@@ -492,67 +639,28 @@ proc check {name shift} {
 
 # Each crossing has a setup and a hold edge, each known by the largest
 # shift that passed and the smallest that failed. A positive shift is the
-# hold side of the 4:1 cells and the setup side of the CML stages. Each
-# round runs up to $jobs shifts at once, taken from the open edges with the
-# widest brackets: the middle of a bracket, or, while no failure is known,
-# a shift past the slack that the nominal run measured.
+# hold side of the cell crossing and the hand-over and the setup side of the
+# 8:4 capture. The nominal run measures the slack of every crossing, which
+# places the first guesses. Each later round divides every open bracket,
+# or steps past a guess that has not yet failed, with up to $copies_max
+# shifts in each of $jobs runs.
 
-set points {cell capture handover}
-
-proc side_of {point shift} {
-    if {$point eq "cell"} { return [expr {$shift > 0 ? "hold" : "setup"}] }
-    return [expr {$shift > 0 ? "setup" : "hold"}]
-}
+set points {select capture handover}
 
 proc sign_of {point side} {
-    if {$point eq "cell"} { return [expr {$side eq "hold" ? 1 : -1}] }
-    return [expr {$side eq "setup" ? 1 : -1}]
+    if {$point eq "capture"} { return [expr {$side eq "setup" ? 1 : -1}] }
+    return [expr {$side eq "hold" ? 1 : -1}]
+}
+
+proc side_of {point shift} {
+    if {[sign_of $point setup] * $shift > 0} { return setup }
+    return hold
 }
 
 proc edge_open {point side} {
     global edges resolution
     set fail [dict get $edges $point $side fail]
     expr {$fail eq "" || $fail - [dict get $edges $point $side pass] > $resolution}
-}
-
-proc next_shifts {} {
-    global edges points reach resolution jobs
-    set wanted {}
-    foreach point $points {
-        foreach side {setup hold} {
-            if {![edge_open $point $side]} continue
-            set pass [dict get $edges $point $side pass]
-            set fail [dict get $edges $point $side fail]
-            if {$fail eq ""} {
-                set target [expr {min($reach, max($pass + 2 * $resolution, [dict get $edges $point $side slack] + 40))}]
-                if {$target <= $pass} { fail "the $point $side edge is not bracketed within $reach ps" }
-                set width 1e9
-            } else {
-                set target [expr {($pass + $fail) / 2.0}]
-                set width [expr {$fail - $pass}]
-            }
-            lappend wanted [list $width [expr {[sign_of $point $side] * round($target)}] $pass $fail [sign_of $point $side]]
-        }
-    }
-    set chosen {}
-    foreach item [lsort -real -decreasing -index 0 $wanted] {
-        lassign $item width shift
-        set near 0
-        foreach taken $chosen { if {abs($taken - $shift) <= $resolution} { set near 1 } }
-        if {!$near && [llength $chosen] < $jobs} { lappend chosen $shift }
-    }
-
-    # spare runs split the widest bracket further
-    set item [lindex [lsort -real -decreasing -index 0 $wanted] 0]
-    lassign $item width shift pass fail sign
-    if {$fail ne ""} {
-        set spare [expr {$jobs - [llength $chosen]}]
-        for {set k 1} {$k <= $spare} {incr k} {
-            set extra [expr {$sign * round($pass + ($fail - $pass) * ($k + 0.5) / ($spare + 1.5))}]
-            if {$extra ni $chosen} { lappend chosen $extra }
-        }
-    }
-    return $chosen
 }
 
 proc record {point shift passed} {
@@ -574,69 +682,127 @@ proc record {point shift passed} {
     }
 }
 
-# ==================================================================
-# main
-# ==================================================================
+# Shifts of the next round, in ps.
+proc next_shifts {} {
+    global edges points reach resolution jobs copies_max
+    set open {}
+    foreach point $points {
+        foreach side {setup hold} {
+            if {[edge_open $point $side]} { lappend open [list $point $side] }
+        }
+    }
+    set slots [expr {$jobs * $copies_max}]
+    set wanted {}
+    foreach item $open {
+        lassign $item point side
+        set sign [sign_of $point $side]
+        set pass [dict get $edges $point $side pass]
+        set fail [dict get $edges $point $side fail]
+        set guess [dict get $edges $point $side guess]
+        if {$fail eq ""} {
+            if {$pass >= $reach} { fail "the $point $side edge is not bracketed within $reach ps" }
+            # two shifts at the slack, then steps of 20 and 40 ps past the last pass
+            if {$guess ne "" && $guess > $pass + $resolution} {
+                set targets [list [expr {max($pass + $resolution, $guess - 10)}] [expr {$guess + 10}]]
+            } else {
+                set targets [list [expr {$pass + 20}] [expr {$pass + 40}]]
+            }
+            set targets [lmap target $targets {expr {min($reach, $target)}}]
+        } elseif {$fail - $pass > 80} {
+            # a guess that failed at once, the edge likely close below it
+            set targets [list [expr {$fail - 20}] [expr {$fail - 40}]]
+        } else {
+            # middle first, then the quarters
+            set width [expr {$fail - $pass}]
+            set targets [list [expr {$pass + $width / 2.0}] [expr {$pass + $width / 4.0}] [expr {$pass + $width * 3 / 4.0}]]
+        }
+        lappend wanted [list [lmap target $targets {expr {$sign * round($target)}}] \
+            [expr {$fail eq "" ? 1e9 : $fail - $pass}]]
+    }
 
-set started [clock milliseconds]
-stage::setup $corner $folder
-if {$signoff} {
-    set vdd_volts $::env(SIGNOFF_VDD)
-} elseif {![regexp {vdd=([0-9.]+)} [stage::read_text [file join $root bench corners $corner.spi]] -> vdd_volts]} {
-    fail "no vdd in the corner file of $corner"
+    # one shift for every edge before a second for any, the widest brackets
+    # first, shifts closer than 2 ps merged
+    set wanted [lsort -real -decreasing -index 1 $wanted]
+    set chosen {}
+    for {set rank 0} {[llength $chosen] < $slots} {incr rank} {
+        set more 0
+        foreach item $wanted {
+            set shift [lindex $item 0 $rank]
+            if {$shift eq ""} continue
+            set more 1
+            set near 0
+            foreach taken $chosen { if {abs($taken - $shift) <= 2} { set near 1 } }
+            if {!$near && [llength $chosen] < $slots} { lappend chosen $shift }
+        }
+        if {!$more} break
+    }
+    return [lsort -integer $chosen]
 }
-set vbn [tail_gate]
-set start [start_values $vbn]
+
+# SHIFTS in runs of neighbouring shifts, as few copies a run as the jobs allow
+proc pack {shifts} {
+    global jobs copies_max
+    set count [llength $shifts]
+    set runs [expr {min($jobs, $count)}]
+    set size [expr {max(int(ceil(double($count) / $runs)), 1)}]
+    if {$size > $copies_max} { fail "more shifts than one round can run" }
+    set packed {}
+    for {set index 0} {$index < $count} {incr index $size} {
+        lappend packed [lrange $shifts $index [expr {$index + $size - 1}]]
+    }
+    return $packed
+}
 
 set edges [dict create]
 foreach point $points {
-    foreach side {setup hold} { dict set edges $point $side [dict create pass 0 fail "" slack $reach] }
+    foreach side {setup hold} { dict set edges $point $side [dict create pass 0 fail "" guess ""] }
 }
 
-# The nominal run gives the slack that places later shifts; two first
-# guesses run beside it.
-set shifts {0 -150 150}
+set shifts {0}
 set count 0
+set copies 0
 set nominal ""
-for {set round 0} {$round < $rounds} {incr round} {
+for {set round 1} {$round <= $rounds} {incr round} {
     set decks [dict create]
     set names {}
-    foreach shift $shifts {
+    foreach group [pack $shifts] {
         set name run[incr count]
-        dict set decks $name [deck_text $shift $vbn]
-        lappend names $name $shift
+        dict set decks $name [deck_text $group]
+        lappend names $name $group
+        incr copies [llength $group]
     }
     run_all $decks
-    foreach {name shift} $names {
-        set found [check $name $shift]
-        if {$shift == 0} {
-            set nominal $found
-            foreach point $points {
-                foreach side {setup hold} {
-                    dict set edges $point $side slack [dict get $found ${point}_${side}_slack_ps]
+    foreach {name group} $names {
+        set found [check $name $group]
+        set index 0
+        foreach shift $group {
+            set figures [dict get $found [incr index]]
+            if {$shift == 0} {
+                set nominal $figures
+                foreach {point side key} {select setup cell_setup_slack_ps  select hold cell_hold_slack_ps
+                                          capture setup capture_setup_slack_ps  capture hold capture_hold_slack_ps
+                                          handover setup handover_setup_slack_ps  handover hold handover_hold_slack_ps} {
+                    dict set edges $point $side guess [dict get $figures $key]
                 }
             }
+            record select $shift [expr {[dict get $figures cell_errors] == 0}]
+            if {[dict get $figures capture_void] == 0} {
+                record capture $shift [expr {[dict get $figures capture_errors] == 0}]
+            }
+            record handover $shift [expr {[dict get $figures handover_errors] == 0}]
+            puts stderr [format "retime.tcl: %s at %s ps: errors select %s, capture %s (%s void), handover %s" \
+                $name $shift [dict get $figures cell_errors] [dict get $figures capture_errors] \
+                [dict get $figures capture_void] [dict get $figures handover_errors]]
         }
-        if {$nominal eq ""} { fail "no nominal run" }
-        set cell_passed [expr {[dict get $found cell_errors] == 0}]
-        record cell $shift $cell_passed
-        record handover $shift [expr {[dict get $found handover_errors] == 0}]
-
-        # The 8:4 stage takes the 4:1 cells' bits, so its result counts only
-        # while their timing is the nominal one.
-        set timed [expr {abs([dict get $found cell_q_early_ps] - [dict get $nominal cell_q_early_ps]) < 10
-                      && abs([dict get $found cell_q_late_ps] - [dict get $nominal cell_q_late_ps]) < 10}]
-        if {$cell_passed || $timed} {
-            record capture $shift [expr {[dict get $found capture_errors] == 0}]
-        }
-        puts stderr [format "retime.tcl: %s at %s ps: errors cell %s capture %s handover %s" $name $shift \
-            [dict get $found cell_errors] [dict get $found capture_errors] [dict get $found handover_errors]]
     }
+    if {$nominal eq ""} { fail "no nominal run" }
     set open 0
     foreach point $points { foreach side {setup hold} { if {[edge_open $point $side]} { incr open } } }
     if {!$open} break
+    if {$round == $rounds} break
     set shifts [next_shifts]
 }
+
 set unfound {}
 foreach point $points {
     foreach side {setup hold} {
@@ -654,7 +820,7 @@ if {[llength $unfound]} { fail "edges not found to $resolution ps in $rounds rou
 proc child_cpu {} {
     set text [stage::read_text /proc/[pid]/stat]
     set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
+    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
     expr {double($ticks) / [exec getconf CLK_TCK]}
 }
 
@@ -665,8 +831,10 @@ foreach point $points {
         puts [format "%s_%s_fail_ps = %d" $point $side [dict get $edges $point $side fail]]
     }
 }
-puts [format "setup_margin_ps = %d" [expr {min($margin(cell,setup), $margin(capture,setup))}]]
-puts [format "hold_margin_ps = %d" [expr {min($margin(cell,hold), $margin(capture,hold))}]]
+puts [format "setup_margin_ps = %d" [expr {min($margin(select,setup), $margin(capture,setup))}]]
+puts [format "hold_margin_ps = %d" [expr {min($margin(select,hold), $margin(capture,hold))}]]
+puts [format "retiming_slack_ps = %s" [dict get $nominal retiming_setup_slack_ps]]
 puts "runs = $count"
+puts "copies = $copies"
 puts [format "cpu_seconds = %.0f" [child_cpu]]
 puts [format "wall_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -2,17 +2,18 @@
 # retime_bits.py  bit check of one retime run
 # ------------------------------------------------------------------
 """Reads the waves of one run of bench/retime.tcl and prints, for each
-crossing, the bits checked, the wrong ones and the timing slack of the data
-on its own chain, as name = number lines."""
+shifted copy, the bits checked and the wrong ones at each crossing, and the
+timing slack of the CML crossings, as name = number lines."""
 import argparse
 import sys
 
 import numpy as np
 
-SAMPLE_DELAY = 600e-12     # a 4:1 output is read this long after its edge
+BIT = 800e-12              # one 1.25 GHz bit
 HOLD_END = 5e-12           # a latch is read this long before it opens again
-SETTLED = 0.1              # volts of CML, or fraction of VDD from the rails
-ALIGN = 100e-12            # largest error of the chains' edge pairing
+CML_SETTLED = 0.1          # volts of a CML difference
+CMOS_SETTLED = 0.2         # fraction of VDD from a rail
+ALIGN = 30e-12             # largest error of a copy's edges against its shift
 
 
 class RunError(Exception):
@@ -32,6 +33,8 @@ def read_waves(path):
     if names[0] != "time":
         raise RunError(f"{path} does not start with time")
     time = rows[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RunError(f"{path} has a time column that does not rise")
     waves = {}
     for column, name in enumerate(names[1:], start=1):
         key = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -58,179 +61,296 @@ def crossings(time, values, level, rising):
 
 
 def value_at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise RunError(f"no value at {instant * 1e9:.4f} ns, outside the run")
     return float(np.interp(instant, time, values))
 
 
-def pair_edges(data_edges, capture_edges, shift):
-    """The capture chain repeats the data chain shifted, so edge k of one is
-    edge k of the other. Returns the pairs that both records hold."""
-    count = min(len(data_edges), len(capture_edges))
-    if count == 0:
-        raise RunError("a clock has no edges")
-    error = np.abs(capture_edges[:count] - data_edges[:count] - shift)
-    if np.max(error) > ALIGN:
-        raise RunError(f"the chains' edges are {np.max(error) * 1e12:.0f} ps off the shift")
-    return data_edges[:count], capture_edges[:count]
+def cmos_bit(level, vdd):
+    """1, 0, or None while the level is between the rails."""
+    if level > (1 - CMOS_SETTLED) * vdd:
+        return 1
+    if level < CMOS_SETTLED * vdd:
+        return 0
+    return None
 
 
-def transitions(bits):
-    """(position, sense) of every change in a list of (position, bit)."""
-    found = set()
-    for (_, before), (position, after) in zip(bits, bits[1:]):
-        if before != after:
-            found.add((position, after))
-    return found
+def cml_bit(level):
+    if level > CML_SETTLED:
+        return 1
+    if level < -CML_SETTLED:
+        return 0
+    return None
 
 
-def check_cells(time, waves, shift, vdd, cells):
-    """4:1 cells: every word captured on a falling ck312 of chain r must leave
-    q bit by bit, bit k read after rising edge j + k + 1 of the cells' own
-    ck1g25 from chain a, where edge j of chain r starts the word's slot 0.
-    Also returns the earliest and latest change of q after its edge."""
-    data_ck = crossings(time, signal(waves, "ck1g25r"), vdd / 2, True)
-    own_ck = crossings(time, signal(waves, "ck1g25a"), vdd / 2, True)
-    data_ck, own_ck = pair_edges(data_ck, own_ck, shift)
-    falls = crossings(time, signal(waves, "ck312r"), vdd / 2, False)
-    checked = errors = 0
-    covered = set()
+def last_before(edges, instant):
+    """Index of the last edge before instant, or None."""
+    index = np.searchsorted(edges, instant) - 1
+    return int(index) if index >= 0 else None
+
+
+def capture_edges(reference, ck312_falls):
+    """Index of the first reference ck1g25 edge that captures a word, and
+    check that the next capture comes four edges later."""
+    found = []
+    for fall in ck312_falls:
+        index = last_before(reference, fall)
+        if index is not None:
+            found.append(index)
+    if len(found) < 2:
+        raise RunError("fewer than two word captures in the run")
+    if found[1] != found[0] + 4:
+        raise RunError(f"word captures at edges {found[0]} and {found[1]}, not four apart")
+    return found[0]
+
+
+def paired_edges(reference, copy, shift):
+    """The copy's edges, which must be the reference edges moved by shift."""
+    count = min(len(reference), len(copy))
+    if count < 4:
+        raise RunError("fewer than four clock edges in the run")
+    error = copy[:count] - reference[:count] - shift
+    if np.max(np.abs(error)) > ALIGN:
+        raise RunError(f"copy edges do not follow the shift {shift * 1e12:.0f} ps "
+                       f"(off by up to {np.max(np.abs(error)) * 1e12:.1f} ps)")
+    return copy[:count]
+
+
+def median_delay(edges, transitions):
+    """Median time from the last edge to each transition."""
     delays = []
-    for cell in cells:
-        q = signal(waves, f"q{cell}")
-        stream = []
-        for fall in falls:
-            j = int(np.searchsorted(data_ck, fall)) - 1
-            if j < 0:
-                continue
-            for bit in range(4):
-                if j + bit + 1 >= len(own_ck) or own_ck[j + bit + 1] + SAMPLE_DELAY > time[-1]:
-                    break
-                pin = signal(waves, f"d{cell}{bit}")
-                level = value_at(time, pin, fall)
-                if SETTLED * vdd < level < (1 - SETTLED) * vdd:
-                    raise RunError(f"d{cell}{bit} is not settled at the capture edge {fall * 1e9:.3f} ns")
-                sent = int(level > vdd / 2)
-                read = value_at(time, q, own_ck[j + bit + 1] + SAMPLE_DELAY)
-                right = read > (1 - SETTLED) * vdd if sent else read < SETTLED * vdd
-                checked += 1
-                errors += 0 if right else 1
-                stream.append((bit, sent))
-        covered |= transitions(stream)
-        for rising in (True, False):
-            for change in crossings(time, q, vdd / 2, rising):
-                k = int(np.searchsorted(own_ck, change)) - 1
-                if k >= 0:
-                    delays.append(change - own_ck[k])
+    for instant in transitions:
+        index = last_before(edges, instant)
+        if index is not None:
+            delays.append(instant - edges[index])
     if not delays:
-        raise RunError("the 4:1 outputs never change")
-    return checked, errors, covered, min(delays), max(delays)
+        raise RunError("no transition to time")
+    return float(np.median(delays))
 
 
-def divider_slack(time, waves, vdd):
-    """Time from each rising ck1g25 of chain r to the ck312 and ck625 changes
-    it makes, and from those changes to the next rising edge."""
-    edges = crossings(time, signal(waves, "ck1g25r"), vdd / 2, True)
-    changes = []
-    for name in ("ck312r", "ck625r"):
-        values = signal(waves, name)
-        changes += list(crossings(time, values, vdd / 2, True)) + list(crossings(time, values, vdd / 2, False))
-    late = early = None
-    for change in changes:
-        k = int(np.searchsorted(edges, change)) - 1
-        if k < 0 or k + 1 >= len(edges):
+def senses(values):
+    """Set of (before, after) pairs where a sequence changes."""
+    return {(a, b) for a, b in zip(values[:-1], values[1:]) if a != b and None not in (a, b)}
+
+
+def check_cell(time, q, edges, first, expected, vdd):
+    """Bits read at mid-slot after each edge, against the expected ones."""
+    errors = 0
+    for index, want in enumerate(expected):
+        edge = first + 1 + index
+        if edge >= len(edges):
+            raise RunError("the run ends before the last bit of a cell")
+        got = cmos_bit(value_at(time, q, edges[edge] + BIT / 2), vdd)
+        if got != want:
+            errors += 1
+    return errors
+
+
+def cell_slack(time, edges, first, count, data, select_clock, retiming_clock, m, vdd):
+    """Setup and hold slack of the select flip-flops, whose data h0 and f0
+    come from the reference divider, at each ck1g25 edge at the cell's pin;
+    and the setup slack of the retiming flip-flop, the time from the last
+    change of m to the edge that takes it."""
+    level = vdd / 2
+    changes = np.sort(np.concatenate([crossings(time, wave, level, rising)
+                                      for wave in data for rising in (True, False)]))
+    selects = crossings(time, select_clock, level, True)
+    retiming = crossings(time, retiming_clock, level, True)
+    m_changes = np.sort(np.concatenate([crossings(time, m, level, True), crossings(time, m, level, False)]))
+    setup = hold = retime = np.inf
+    for index in range(first + 1, min(first + 1 + count, len(edges))):
+        window = (edges[index] - BIT / 2, edges[index] + BIT / 2)
+        near = selects[(selects > window[0]) & (selects < window[1])]
+        if len(near) != 1:
+            raise RunError("no single select clock edge at a copy edge")
+        before = changes[changes < near[0]]
+        after = changes[changes > near[0]]
+        if len(before):
+            setup = min(setup, near[0] - before[-1])
+        if len(after):
+            hold = min(hold, after[0] - near[0])
+        near = retiming[(retiming > window[0]) & (retiming < window[1])]
+        if len(near) != 1:
+            raise RunError("no single retiming clock edge at a copy edge")
+        before = m_changes[m_changes < near[0]]
+        if len(before):
+            retime = min(retime, near[0] - before[-1])
+    return setup, hold, retime
+
+
+def check_capture(time, data, master, edges, nominal, first, count, falls, rises):
+    """Each bit slot of data at the 8:4 input against what the master latch
+    holds after the reference falling edge inside that slot's unshifted
+    place. Returns errors, bits, void slots, setup slack and hold slack."""
+    transitions = np.sort(np.concatenate([crossings(time, data, 0.0, True),
+                                          crossings(time, data, 0.0, False)]))
+    delay = median_delay(edges, transitions)
+    if not 0 < delay < BIT:
+        raise RunError(f"converter output {delay * 1e12:.0f} ps after its edge")
+    errors = bits = void = 0
+    values = []
+    setup = hold = np.inf
+    for index in range(count):
+        edge = first + 1 + index
+        if edge + 1 >= len(edges):
+            break
+        start, end = edges[edge] + delay, edges[edge + 1] + delay
+        place = nominal[edge] + delay
+        inside = falls[(falls >= place) & (falls < place + BIT)]
+        if len(inside) != 1:
+            raise RunError("no single capture edge in a bit's place")
+        fall = inside[0]
+        opening = rises[rises > fall]
+        if not len(opening) or opening[0] > time[-1]:
+            break
+        want = cml_bit(value_at(time, data, (start + end) / 2))
+        values.append(want)
+        if want is None:
+            void += 1
             continue
-        after, before = change - edges[k], edges[k + 1] - change
-        late = after if late is None else min(late, after)
-        early = before if early is None else min(early, before)
-    if late is None:
-        raise RunError("the divider outputs do not change between ck1g25 edges")
-    return early, late
+        got = cml_bit(value_at(time, master, opening[0] - HOLD_END))
+        bits += 1
+        if got != want:
+            errors += 1
+        before = values[-2] if len(values) > 1 else None
+        if before is not None and before != want:
+            setup = min(setup, fall - start)
+        after = cml_bit(value_at(time, data, end + BIT / 2)) if end + BIT / 2 < time[-1] else None
+        if after is not None and after != want:
+            hold = min(hold, end - fall)
+    return errors, bits, void, values, setup, hold
 
 
-def check_latches(time, waves, shift, latches, data_clock, capture_clock, capture_rising):
-    """CML master latches on the capture chain: the bit each holds at the end
-    of its hold phase must be the bit on its input at the matching capture
-    instant of the data chain. Returns the bits, the wrong ones, the
-    transitions seen and the setup and hold slack of the input at its own
-    capture instants."""
-    def differential(name):
-        return signal(waves, name + "p") - signal(waves, name + "n")
+def check_handover(time, data, master, reference_crossings, clock_rises, clock_falls, shift):
+    """Each capture of the 4:2 master against the 8:4 output slot that its
+    edge would sit in without the shift."""
+    transitions = np.sort(np.concatenate([crossings(time, data, 0.0, True),
+                                          crossings(time, data, 0.0, False)]))
+    if len(transitions) < 2:
+        raise RunError("the 8:4 output does not change")
+    delay = median_delay(reference_crossings, transitions)
+    half = BIT / 2
+    if not 0 < delay < half:
+        raise RunError(f"8:4 output {delay * 1e12:.0f} ps after its edge")
+    errors = bits = 0
+    values = []
+    setup = hold = np.inf
+    first_change = transitions[0]
+    for rise in clock_rises:
+        slot = last_before(reference_crossings + delay, rise - shift)
+        if slot is None or slot + 1 >= len(reference_crossings):
+            continue
+        start = reference_crossings[slot] + delay
+        end = reference_crossings[slot + 1] + delay
+        if end < first_change - half:
+            continue
+        closing = clock_falls[clock_falls > rise]
+        if not len(closing) or closing[0] > time[-1]:
+            break
+        want = cml_bit(value_at(time, data, (start + end) / 2))
+        if want is None:
+            raise RunError("the 8:4 output is not settled in a slot")
+        got = cml_bit(value_at(time, master, closing[0] - HOLD_END))
+        bits += 1
+        values.append(want)
+        if got != want:
+            errors += 1
+        before = cml_bit(value_at(time, data, start - half / 2))
+        if before is not None and before != want:
+            setup = min(setup, rise - start)
+        if end + half / 2 < time[-1]:
+            after = cml_bit(value_at(time, data, end + half / 2))
+            if after is not None and after != want:
+                hold = min(hold, end - rise)
+    return errors, bits, values, setup, hold
 
-    def clock(name):
-        return signal(waves, name[:-1] + "p" + name[-1]) - signal(waves, name[:-1] + "n" + name[-1])
 
-    data_edges = crossings(time, clock(data_clock), 0.0, capture_rising)
-    capture = clock(capture_clock)
-    capture_edges = crossings(time, capture, 0.0, capture_rising)
-    ends = crossings(time, capture, 0.0, not capture_rising)
-    data_edges, capture_edges = pair_edges(data_edges, capture_edges, shift)
-    checked = errors = 0
-    covered = set()
-    setup = hold = None
-    for latch, source in latches:
-        held = differential(latch)
-        sent = differential(source)
-        changes = np.sort(np.concatenate([crossings(time, sent, 0.0, True), crossings(time, sent, 0.0, False)]))
-        stream = []
-        for index, (data_edge, capture_edge) in enumerate(zip(data_edges, capture_edges)):
-            later = ends[ends > capture_edge]
-            if not len(later) or later[0] > time[-1]:
-                continue
-            level = value_at(time, sent, data_edge)
-            if abs(level) < SETTLED:
-                raise RunError(f"{source} is not settled at the capture edge {data_edge * 1e9:.3f} ns")
-            bit = int(level > 0)
-            read = value_at(time, held, later[0] - HOLD_END)
-            right = read > SETTLED if bit else read < -SETTLED
-            checked += 1
-            errors += 0 if right else 1
-            stream.append((latch, bit))
-            before = changes[changes < data_edge]
-            after = changes[changes > data_edge]
-            if len(before):
-                setup = data_edge - before[-1] if setup is None else min(setup, data_edge - before[-1])
-            if len(after):
-                hold = after[0] - data_edge if hold is None else min(hold, after[0] - data_edge)
-        covered |= transitions(stream)
-    if setup is None or hold is None:
-        raise RunError(f"no data changes at {latches[0][0]}")
-    return checked, errors, covered, setup, hold
+def report(args):
+    time, waves = read_waves(args.waves)
+    vdd = args.vdd
+    shifts = [float(value) * 1e-12 for value in args.shifts.split(",")]
+    expected = {cell: [int(c) for c in text] for cell, text in (("a", args.words_a), ("b", args.words_b))}
+    for cell, bits in expected.items():
+        if len(bits) != 8 or set(bits) - {0, 1}:
+            raise RunError(f"words of cell {cell} are not eight bits")
+
+    reference = crossings(time, signal(waves, "ck1g25"), vdd / 2, True)
+    ck312_falls = crossings(time, signal(waves, "ck312"), vdd / 2, False)
+    first = capture_edges(reference, ck312_falls)
+    if not ck312_falls[0] + 0.3e-9 < args.word_change < ck312_falls[1] - 0.5e-9:
+        raise RunError("the second word does not change inside the capture window")
+    clock = signal(waves, "ck1g25p") - signal(waves, "ck1g25n")
+    falls = crossings(time, clock, 0.0, False)
+    rises = crossings(time, clock, 0.0, True)
+    reference_crossings = np.sort(np.concatenate([falls, rises]))
+
+    lines = []
+    for number, shift in enumerate(shifts, start=1):
+        name = f"xc{number}."
+        edges = paired_edges(reference, crossings(time, signal(waves, name + "ck1g25"), vdd / 2, True), shift)
+        cell_errors = 0
+        cell_setup, cell_hold, retiming_setup = cell_slack(
+            time, edges, first, 8, [signal(waves, name + "xcella.h0"), signal(waves, name + "xcella.f0")],
+            signal(waves, name + "ck1g25"), signal(waves, name + "ck1g25"),
+            signal(waves, name + "xcella.m"), vdd)
+        capture_errors = capture_bits = capture_void = 0
+        capture_values = []
+        capture_setup = capture_hold = np.inf
+        for cell in ("a", "b"):
+            cell_errors += check_cell(time, signal(waves, name + "q" + cell), edges, first, expected[cell], vdd)
+            data = signal(waves, name + f"cml{cell}p") - signal(waves, name + f"cml{cell}n")
+            master = signal(waves, name + f"x84.{cell}1p") - signal(waves, name + f"x84.{cell}1n")
+            errors, bits, void, values, setup, hold = check_capture(
+                time, data, master, edges, reference, first, 8, falls, rises)
+            capture_errors += errors
+            capture_bits += bits
+            capture_void += void
+            capture_values.append(values)
+            capture_setup = min(capture_setup, setup)
+            capture_hold = min(capture_hold, hold)
+        if len(set().union(*(senses(values) for values in capture_values))) < 2:
+            raise RunError(f"copy {number}: the 8:4 inputs do not change in both senses")
+
+        clock2 = signal(waves, name + "ck2g5p") - signal(waves, name + "ck2g5n")
+        handover = check_handover(
+            time, signal(waves, name + "halfp") - signal(waves, name + "halfn"),
+            signal(waves, name + "x42.a1p") - signal(waves, name + "x42.a1n"),
+            reference_crossings, crossings(time, clock2, 0.0, True), crossings(time, clock2, 0.0, False), shift)
+        handover_errors, handover_bits, handover_values, handover_setup, handover_hold = handover
+        if len(senses(handover_values)) < 2:
+            raise RunError(f"copy {number}: the 8:4 output does not change in both senses")
+
+        figures = [
+            ("cell_errors", cell_errors), ("cell_bits", 16),
+            ("capture_errors", capture_errors), ("capture_bits", capture_bits), ("capture_void", capture_void),
+            ("handover_errors", handover_errors), ("handover_bits", handover_bits),
+        ]
+        for key, value in (("cell_setup_slack_ps", cell_setup), ("cell_hold_slack_ps", cell_hold),
+                           ("retiming_setup_slack_ps", retiming_setup),
+                           ("capture_setup_slack_ps", capture_setup), ("capture_hold_slack_ps", capture_hold),
+                           ("handover_setup_slack_ps", handover_setup), ("handover_hold_slack_ps", handover_hold)):
+            if not np.isfinite(value):
+                raise RunError(f"copy {number}: no {key}")
+            figures.append((key, round(value * 1e12, 1)))
+        lines += [f"copy{number}_{key} = {value}" for key, value in figures]
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waves", required=True)
-    parser.add_argument("--shift-ps", type=float, required=True)
+    parser.add_argument("--shifts", required=True, help="shift of each copy, ps, comma separated")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--words-a", required=True, help="eight bits of cell a, d0 of the first word first")
+    parser.add_argument("--words-b", required=True)
+    parser.add_argument("--word-change", type=float, required=True, help="time the second word is applied, s")
     args = parser.parse_args(argv)
-    shift = args.shift_ps * 1e-12
     try:
-        time, waves = read_waves(args.waves)
-        lines = []
-
-        checked, errors, covered, early, late = check_cells(time, waves, shift, args.vdd, ("r0", "r1"))
-        if covered != {(bit, sense) for bit in range(4) for sense in (0, 1)}:
-            raise RunError("the 4:1 words do not change at every slot boundary in both senses")
-        lines += [("cell_bits", checked), ("cell_errors", errors),
-                  ("cell_q_early_ps", early * 1e12), ("cell_q_late_ps", late * 1e12)]
-        before, after = divider_slack(time, waves, args.vdd)
-        lines += [("cell_setup_slack_ps", before * 1e12), ("cell_hold_slack_ps", after * 1e12)]
-
-        # chain r, which clocks the CML stages under test, runs ahead of
-        # chain a by the shift
-        for name, latches, data_clock, capture_clock, rising in (
-                ("capture", (("xs84c.a1", "cmlr0"), ("xs84c.b1", "cmlr1")), "ck1g25a", "ck1g25r", False),
-                ("handover", (("xs42.b1", "halfh"),), "ck2g5a", "ck2g5r", True)):
-            checked, errors, covered, setup, hold = check_latches(
-                time, waves, -shift, latches, data_clock, capture_clock, rising)
-            if {sense for _, sense in covered} != {0, 1}:
-                raise RunError(f"the {name} bits do not change in both senses")
-            lines += [(f"{name}_bits", checked), (f"{name}_errors", errors),
-                      (f"{name}_setup_slack_ps", setup * 1e12), (f"{name}_hold_slack_ps", hold * 1e12)]
+        for line in report(args):
+            print(line)
     except RunError as error:
         print(f"retime_bits: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
