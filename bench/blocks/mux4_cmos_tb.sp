@@ -154,9 +154,12 @@ cbqn  qn   0  5f
 .meas tran hold_margin_ps param='(m_hold-rck_hold)*1e12'
 
 * delays
-.meas tran ck_first   when v(ck)={vdd/2}     rise=11
-.meas tran q_first    when v(q)={vdd/2}      rise=1
-.meas tran cml_first  when v(qp)=v(qn)       rise=1
+* q can follow the cell's start-up state before the first word, so the
+* delays are taken at bit 5, the first rising bit after four zeros, which
+* leaves at rising ck edge 16, 12.3 to 12.5 ns in.
+.meas tran ck_first   when v(ck)={vdd/2}     rise=16
+.meas tran q_first    when v(q)={vdd/2}      rise=1  td=12.2n
+.meas tran cml_first  when v(qp)=v(qn)       rise=1  td=12.2n
 .meas tran ck_to_q_ps   param='(q_first-ck_first)*1e12'
 .meas tran ck_to_cml_ps param='(cml_first-ck_first)*1e12'
 .meas tran ck_fall_312 when v(ck)={vdd/2}    rise=10
