@@ -64,13 +64,17 @@ training:
 corners: extract
 	tclsh scripts/corners.tcl
 
-# serializer crossings at the crossed corners, outside CI, each run listed in build/retime
+# serializer crossings at the crossed corners, outside CI, one run at a time each
 retime-corners:
 	mkdir -p build/retime
-	status=0; for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do \
-	  tclsh bench/retime.tcl --corner $$corner > build/retime/$$corner.txt || status=1; \
-	  cat build/retime/$$corner.txt; \
-	done; exit $$status
+	status=0; pids=""; \
+	for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do \
+	  tclsh bench/retime.tcl --corner $$corner --jobs 1 > build/retime/$$corner.txt 2> build/retime/$$corner.log & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do echo "$$corner:"; cat build/retime/$$corner.txt; done; \
+	exit $$status
 
 # calibration at one end of the temperature range, rout at the other, extracted core
 rout-drift: extract

@@ -24,7 +24,7 @@ set reach        700
 set resolution   10
 set copies_max   1
 set jobs         3
-set rounds       8
+set runs_max     24
 
 # first and second word of each copy's two cells, d0 first
 set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
@@ -762,7 +762,7 @@ set shifts {0}
 set count 0
 set copies 0
 set nominal ""
-for {set round 1} {$round <= $rounds} {incr round} {
+while {1} {
     set decks [dict create]
     set names {}
     foreach group [pack $shifts] {
@@ -798,9 +798,8 @@ for {set round 1} {$round <= $rounds} {incr round} {
     if {$nominal eq ""} { fail "no nominal run" }
     set open 0
     foreach point $points { foreach side {setup hold} { if {[edge_open $point $side]} { incr open } } }
-    if {!$open} break
-    if {$round == $rounds} break
-    set shifts [next_shifts]
+    if {!$open || $count >= $runs_max} break
+    set shifts [lrange [next_shifts] 0 [expr {$runs_max - $count - 1}]]
 }
 
 set unfound {}
@@ -811,7 +810,7 @@ foreach point $points {
         if {[edge_open $point $side]} { lappend unfound "$point $side" }
     }
 }
-if {[llength $unfound]} { fail "edges not found to $resolution ps in $rounds rounds: [join $unfound {, }]" }
+if {[llength $unfound]} { fail "edges not found to $resolution ps in $runs_max runs: [join $unfound {, }]" }
 
 # ==================================================================
 # figures
