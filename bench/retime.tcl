@@ -17,7 +17,7 @@ set lead         50e-12
 set first_edge   1.2e-9
 set word_change  3.2e-9
 set tail         0.1e-9
-set max_step     10e-12
+set max_step     5e-12
 
 # search, picoseconds
 set reach        700
@@ -364,7 +364,7 @@ proc start_run {name text} {
 # time, and fail on any that failed. The self-heating of an npn13G2 can
 # take a Newton iterate to NaN after a singular matrix and stop a run on a
 # time step too small at any instant. Such a run is repeated with a step
-# 10 % shorter, which moves every time point, and then with half the step.
+# 10 % shorter, which moves every time point, and then with 0.6 of it.
 proc run_all {decks} {
     global jobs folder finished max_step
     set queue [dict keys $decks]
@@ -387,7 +387,7 @@ proc run_all {decks} {
             set count [expr {[dict exists $repeats $name] ? [dict get $repeats $name] : 0}]
             if {[regexp {Timestep too small} $text] && [regexp {temperature limiting function received NaN} $text]
                 && $count < 2} {
-                set step [format %gp [expr {[lindex {0.9 0.5} $count] * $max_step * 1e12}]]
+                set step [format %gp [expr {[lindex {0.9 0.6} $count] * $max_step * 1e12}]]
                 puts stderr "retime.tcl: $name stopped on a NaN of an HBT thermal node, repeated with a $step step"
                 file rename -force $log [file join $folder $name stopped[incr count].log]
                 dict set repeats $name $count
@@ -709,8 +709,13 @@ proc next_shifts {} {
             }
             set targets [lmap target $targets {expr {min($reach, $target)}}]
         } elseif {$fail - $pass > 80} {
-            # a guess that failed at once, the edge likely close below it
-            set targets [list [expr {$fail - 20}] [expr {$fail - 40}]]
+            # a wide bracket, about the guess when it lies inside, else just
+            # below the failure
+            if {$guess ne "" && $guess > $pass + 10 && $guess < $fail - 10} {
+                set targets [list [expr {$guess - 10}] [expr {$guess + 10}]]
+            } else {
+                set targets [list [expr {$fail - 20}] [expr {$fail - 40}]]
+            }
         } else {
             # middle first, then the quarters
             set width [expr {$fail - $pass}]

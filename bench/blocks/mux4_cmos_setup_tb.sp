@@ -158,21 +158,23 @@ cwqn7  qn7 0  10f
 * Every data net toggles once per ck312 period, d0 and d3 of each cell in
 * one sense and d1 and d2 in the other. Without lag, transition k crosses
 * at 2 ns + (k - 1) x 3.2 ns + x(k). The first two have x = -1 ns and check
-* the bit order. From the third on, x steps by 40 ps every second
-* transition from -40 ps, and cell c adds c x 5 ps, so each pin sees both
-* senses on a 5 ps grid from -40 ps to +275 ps. The control section sets
+* the bit order. From the third on, x steps by 80 ps every second
+* transition from -280 ps, and cell c adds c x 10 ps, so each pin sees both
+* senses on a 10 ps grid from -280 ps to +350 ps. The control section sets
 * lag so that x(k) lands near the ck312 fall at the cell pin.
 .subckt word_driver d0 d1 d2 d3 vdd vss delay=0
-vtrue  true  vss  pwl(0 0 970p 0 1030p {vdd} 4170p {vdd} 4230p 0 8330p 0 8390p {vdd}
-+ 11530p {vdd} 11590p 0 14770p 0 14830p {vdd} 17970p {vdd} 18030p 0 21210p 0 21270p {vdd}
-+ 24410p {vdd} 24470p 0 27650p 0 27710p {vdd} 30850p {vdd} 30910p 0 34090p 0 34150p {vdd}
-+ 37290p {vdd} 37350p 0 40530p 0 40590p {vdd} 43730p {vdd} 43790p 0 46970p 0 47030p {vdd}
-+ 50170p {vdd} 50230p 0 53410p 0 53470p {vdd} 56610p {vdd} 56670p 0) td={lag+delay}
-vinv   inv   vss  pwl(0 {vdd} 970p {vdd} 1030p 0 4170p 0 4230p {vdd} 8330p {vdd} 8390p 0
-+ 11530p 0 11590p {vdd} 14770p {vdd} 14830p 0 17970p 0 18030p {vdd} 21210p {vdd} 21270p 0
-+ 24410p 0 24470p {vdd} 27650p {vdd} 27710p 0 30850p 0 30910p {vdd} 34090p {vdd} 34150p 0
-+ 37290p 0 37350p {vdd} 40530p {vdd} 40590p 0 43730p 0 43790p {vdd} 46970p {vdd} 47030p 0
-+ 50170p 0 50230p {vdd} 53410p {vdd} 53470p 0 56610p 0 56670p {vdd}) td={lag+delay}
+vtrue  true  vss  pwl(0 0 970p 0 1030p {vdd} 4170p {vdd} 4230p 0 8090p 0 8150p {vdd}
++ 11290p {vdd} 11350p 0 14570p 0 14630p {vdd} 17770p {vdd} 17830p 0
++ 21050p 0 21110p {vdd} 24250p {vdd} 24310p 0 27530p 0 27590p {vdd}
++ 30730p {vdd} 30790p 0 34010p 0 34070p {vdd} 37210p {vdd} 37270p 0
++ 40490p 0 40550p {vdd} 43690p {vdd} 43750p 0 46970p 0 47030p {vdd}
++ 50170p {vdd} 50230p 0 53450p 0 53510p {vdd} 56650p {vdd} 56710p 0) td={lag+delay}
+vinv   inv   vss  pwl(0 {vdd} 970p {vdd} 1030p 0 4170p 0 4230p {vdd} 8090p {vdd} 8150p 0
++ 11290p 0 11350p {vdd} 14570p {vdd} 14630p 0 17770p 0 17830p {vdd}
++ 21050p {vdd} 21110p 0 24250p 0 24310p {vdd} 27530p {vdd} 27590p 0
++ 30730p 0 30790p {vdd} 34010p {vdd} 34070p 0 37210p 0 37270p {vdd}
++ 40490p {vdd} 40550p 0 43690p 0 43750p {vdd} 46970p {vdd} 47030p 0
++ 50170p 0 50230p {vdd} 53450p {vdd} 53510p 0 56650p 0 56710p {vdd}) td={lag+delay}
 xb0  d0  true  vdd vss  sg13g2_buf_1
 xb1  d1  inv   vdd vss  sg13g2_buf_1
 xb2  d2  inv   vdd vss  sg13g2_buf_1
@@ -184,13 +186,13 @@ cwd3 d3  vss  10f
 .ends word_driver
 
 xw0  d0  d1  d2  d3   vdd 0  word_driver delay=0
-xw1  d4  d5  d6  d7   vdd 0  word_driver delay=5p
-xw2  d8  d9  d10 d11  vdd 0  word_driver delay=10p
-xw3  d12 d13 d14 d15  vdd 0  word_driver delay=15p
-xw4  d16 d17 d18 d19  vdd 0  word_driver delay=20p
-xw5  d20 d21 d22 d23  vdd 0  word_driver delay=25p
-xw6  d24 d25 d26 d27  vdd 0  word_driver delay=30p
-xw7  d28 d29 d30 d31  vdd 0  word_driver delay=35p
+xw1  d4  d5  d6  d7   vdd 0  word_driver delay=10p
+xw2  d8  d9  d10 d11  vdd 0  word_driver delay=20p
+xw3  d12 d13 d14 d15  vdd 0  word_driver delay=30p
+xw4  d16 d17 d18 d19  vdd 0  word_driver delay=40p
+xw5  d20 d21 d22 d23  vdd 0  word_driver delay=50p
+xw6  d24 d25 d26 d27  vdd 0  word_driver delay=60p
+xw7  d28 d29 d30 d31  vdd 0  word_driver delay=70p
 
 * ------------------------------------------------------------------
 * runs and measurements
