@@ -709,10 +709,12 @@ proc next_shifts {} {
             }
             set targets [lmap target $targets {expr {min($reach, $target)}}]
         } elseif {$fail - $pass > 80} {
-            # a wide bracket, about the guess when it lies inside, else just
-            # below the failure
+            # a wide bracket: about the guess when it lies inside, else on
+            # the side of the bracket nearer the guess
             if {$guess ne "" && $guess > $pass + 10 && $guess < $fail - 10} {
                 set targets [list [expr {$guess - 10}] [expr {$guess + 10}]]
+            } elseif {$guess ne "" && $guess <= $pass + 10} {
+                set targets [list [expr {$pass + 20}] [expr {$pass + 40}]]
             } else {
                 set targets [list [expr {$fail - 20}] [expr {$fail - 40}]]
             }
