@@ -714,9 +714,9 @@ proc next_shifts {} {
             if {$guess ne "" && $guess > $pass + 10 && $guess < $fail - 10} {
                 set targets [list [expr {$guess - 10}] [expr {$guess + 10}]]
             } elseif {$guess ne "" && $guess <= $pass + 10} {
-                set targets [list [expr {$pass + 20}] [expr {$pass + 40}]]
+                set targets [list [expr {$pass + 20}] [expr {$pass + 40}] [expr {($pass + $fail) / 2.0}]]
             } else {
-                set targets [list [expr {$fail - 20}] [expr {$fail - 40}]]
+                set targets [list [expr {$fail - 20}] [expr {$fail - 40}] [expr {($pass + $fail) / 2.0}]]
             }
         } else {
             # middle first, then the quarters
