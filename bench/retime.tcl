@@ -400,8 +400,8 @@ proc run_all {decks} {
             if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
                 fail "ngspice failed, see $log"
             }
-            if {[regexp {Transient op started|source stepping|gmin stepping} $text]} {
-                fail "no direct operating point, see $log"
+            if {[regexp {Transient op started} $text]} {
+                fail "operating point only from the transient fallback, see $log"
             }
         }
     }

@@ -196,6 +196,8 @@ def check_capture(time, data, master, edges, nominal, first, count, falls, rises
             break
         start, end = edges[edge] + delay, edges[edge + 1] + delay
         place = nominal[edge] + delay
+        if place + BIT > time[-1]:
+            break
         inside = falls[(falls >= place) & (falls < place + BIT)]
         if len(inside) != 1:
             raise RunError("no single capture edge in a bit's place")

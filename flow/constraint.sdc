@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------
 current_design rovex_logic
 
-# 4:1 cells at ss (mux4_cmos_setup_tb): setup -57.2 ps plus the 3.3 ps
-# divider-to-cell clock delay, and hold 196 ps after the edge
-set word_setup  -0.05
-set word_hold    0.20
+# 4:1 cells at ss (mux4_cmos_setup_tb): d0 rising binds with a setup of
+# 100.8 ps before the edge, plus the 3.3 ps divider-to-cell clock delay, and
+# d1 falling with a hold of 242.8 ps after it
+set word_setup   0.11
+set word_hold    0.25
 
 # clocks
 create_clock -name clk_fast -period 3.2                       [get_ports clk_fast_i]
