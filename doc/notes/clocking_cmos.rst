@@ -138,14 +138,31 @@ ss      0 of 32     888 ps      383 ps   352 ps  360 ps        604 ps
 ff      0 of 32     465 ps      967 ps   566 ps  190 ps        318 ps
 ======  ==========  ==========  =======  ======  ============  ==========
 
-These runs are of the cell before the select change of section 4.4. With
-the cell of commit 3fdedf9, ``mux4_cmos_tb`` at tt (``make bench
-DECK=bench/blocks/mux4_cmos_tb.sp CORNER=tt``, 476 CPU s) gave 0 bit errors
-of 32, with ``m`` settled 570 ps before the ``ck1g25`` edge that samples it
-and changing 256 ps after that edge. Its ``ck_to_q_ps`` and ``ck_to_cml_ps``
-read negative, because ``q`` now first rises on the cell's start-up state
-before edge 11, so they are void until the deck gets a window. The deck was
-not rerun at ss and ff.
+These runs are of the cell before the select change of section 4.4. The
+cell of commit 3fdedf9 gave the figures in the following table
+(``make bench DECK=bench/blocks/mux4_cmos_tb.sp CORNER=X``, schematic,
+commit c47711e, CPU as the deck's analysis time). Its delays are now taken
+at bit 5, because ``q`` can follow the cell's start-up state before the
+first word. The deck's retiming margins, whose windows were placed for the
+earlier cell, read 545 and 231 ps at tt, 360 and 328 ps at ss, and -1767
+and 167 ps at ff, so they are void, and the retime bench's
+``retiming_slack_ps`` (section 6) takes their place.
+
+======  ==========  =======  ==========  =====
+Corner  Bit errors  Capture  ck to CML   CPU
+======  ==========  =======  ==========  =====
+tt      0 of 32     735 ps   323 ps      418 s
+ss      0 of 32     383 ps   450 ps      567 s
+ff      0 of 32     967 ps   241 ps      568 s
+======  ==========  =======  ==========  =====
+
+The lane with this cell at ff (``signoff sim signoff/rovex.toml lane
+--corner ff --out build/signoff/lane_ff``, extracted driver core, commit
+1adffc0, whose cell is that of commit 3fdedf9) gave 0 errors in 132 bits,
+an eye of 188.1 mV and 0.941 UI and a latency of 15.458 ns, in 2231.5 CPU s
+on a machine loaded by eight simulations, twice the 1136.5 s of the lane
+notes. The same lane at ss (``make lane CORNER=ss``) did not finish within
+its 45 minutes on that machine and has no figures.
 
 The converter figures in the following table come from ``cmos_to_cml_tb``
 (run ``corners/partA_70a2b66`` at commit 70a2b66). Kit inverters drive it at
@@ -306,9 +323,9 @@ the first ``ck312`` fall at the first cell and the delay from the data
 source to the pin, and places the data on that edge. The first two words
 arrive 1 ns before the edge and check the bit order. After them the data
 crossing x, taken at VDD/2 at the pin against the ``ck312`` fall at VDD/2 at
-the same cell, covers -40 ps to +275 ps once rising and once falling at
-every pin. The eight cells are 5 ps apart and the offset grows by 40 ps
-every second word, so the measured steps of x are 4 ps to 10 ps. A point
+the same cell, covers -280 ps to +350 ps once rising and once falling at
+every pin. The eight cells are 10 ps apart and the offset grows by 80 ps
+every second word, so the measured steps of x are about 10 ps. A point
 takes the new bit when the bit read at ``q`` is within 20 % of VDD of the
 new value, and keeps the old bit when it is within 20 % of the old one. The
 setup limit is the latest x up to which every point takes the new bit, and
@@ -317,172 +334,262 @@ is the earliest x from which every point keeps the old bit. t_ck is the
 largest delay over 18 falls from the divider output to the last cell of the
 row.
 
-The results are in the following table. t_su is the worse of the two data
-senses at each pin, the hold column is the largest hold limit of all pins,
-and both are rounded up to 1 ps. The output delay is the worst t_su plus
+The results with the cell of commit 3fdedf9 are in the following table
+(schematic, deck of commit 4621b6b). t_su is the worse of the two data
+senses at each pin, positive before the edge, and the hold column is the
+largest hold limit of all pins. The output delay is the worst t_su plus
 t_ck, rounded up to 10 ps.
 
-======  ========  ========  ========  ========  ======  ======  ============  =======
-Corner  t_su d0   t_su d1   t_su d2   t_su d3   Hold    t_ck    Output delay  CPU
-======  ========  ========  ========  ========  ======  ======  ============  =======
-ss      -144 ps   -107 ps   -57 ps    -57 ps    196 ps  3.3 ps  -50 ps        1005 s
-tt      -72 ps    -80 ps    -44 ps    -41 ps    141 ps  3.4 ps  -30 ps        1035 s
-ff      -58 ps    -62 ps    -29 ps    -28 ps    101 ps  3.4 ps  -20 ps        882 s
-======  ========  ========  ========  ========  ======  ======  ============  =======
+======  ========  ========  ========  ========  ======  ======  ============  ======
+Corner  t_su d0   t_su d1   t_su d2   t_su d3   Hold    t_ck    Output delay  Wall
+======  ========  ========  ========  ========  ======  ======  ============  ======
+ss      101 ps    -147 ps   -93 ps    -91 ps    243 ps  3.3 ps  110 ps        31 min
+ff      -69 ps    -69 ps    -38 ps    -38 ps    118 ps  3.4 ps  -30 ps        33 min
+======  ========  ========  ========  ========  ======  ======  ============  ======
 
-Every pin takes data that arrives after ``ck312`` falls at its pin. The
-latches close after the two inverters of ``h1`` and their own clock pair,
-and the flip-flops after ``h0`` and their own local clock. The flip-flops of
-``d2`` and ``d3`` with falling data set the limit at every corner. The
-output delay at ss is -57.15 ps + 3.29 ps = -53.86 ps, so the constraints carry
--50 ps. This counts t_ck as a loss, although the cell captures t_ck after
-the divider edge. The figure is therefore pessimistic by 2 t_ck, which is
-6.6 ps at ss.
+At ss ``d0`` with rising data binds. ``d0`` is held in a latch that is open while
+``ck312`` is high and sent in the first slot after the capture edge. The
+even-bit select takes the latch a slot early and ``m`` takes ``e`` at the
+capture edge, so the retiming flip-flop takes ``d0`` at the next ``ck1g25``
+edge, one period less the divider delay (519 ps at ss) after ``ck312``
+falls. Data that reaches the open latch later than 101 ps before the fall
+misses that edge, so the window of ``d0`` at ss runs from 101 ps to 45 ps
+before the fall and is set by the retiming flip-flop, not by the latch. At
+ff the divider delay is 268 ps, the retiming edge comes 530 ps after the
+fall, and the ``d2`` and ``d3`` flip-flops bind as in the earlier cell. In
+the cell before the select change the four-inverter delay of the retiming
+clock gave ``d0`` that time back, and its t_su was -144 ps at ss. The
+logic's word reaches the pins 0.69 ns before the fall at the slow corner
+(flow notes, section 4), so the new limit costs slack in the flow and no
+bit. The hold limit comes from ``d1`` with falling data at ss and ``d0``
+at ff. The next word leaves the logic half a period (1.6 ns) after the
+capture edge plus its tree delay and clock to output, far beyond it.
 
-Hold is a check only. The next word leaves the logic half a period (1.6 ns)
-after the capture edge plus its tree delay and clock to output, far beyond
-the largest hold limit of 196 ps. For every pin and sense the setup and
-hold limits are adjacent points of the sweep, so the capture window is no
-wider than one step.
-
-``d0`` and ``d1`` are held in identical latches, yet with rising data at ss ``d0``
-takes the new bit up to 144 ps and ``d1`` only up to 107 ps. A sweep on a
-10 ps grid (commit 3621017, run ``build/capture/ss_3621017``) gave ``d0``
-the old bit at 121 ps to 140 ps, the new bit at 150 ps and 159 ps and the
-old bit again from 169 ps. ``d0`` is retimed in the first slot after the
-edge, so a latch that closed on a changing input has likely not settled
-when its bit is sent, and the bit follows the unsettled latch. This was not
-traced further. It lies 50 ps beyond the binding limit of ``d3``, so it
-does not move the output delay.
-
-The table is of the cell before the select change of section 4.4, and
-``mux4_cmos_setup_tb`` was not rerun on the new cell. The capture latches
-and flip-flops and their clocks ``h0`` and ``h1`` are unchanged, but the
-figures are not carried over. The output delay of -50 ps in the
-constraints therefore still comes from ``d2`` and ``d3``, although the
-design review (review of the built slice, V4) found ``d0`` rising binding
-at about -39 ps.
-
-The runs are ``build/capture/ss_88b7c07``, ``build/capture/tt_88b7c07`` and
-``build/capture/ff_88b7c07`` at commit 88b7c07, each started as
-``tclsh scripts/bench.tcl bench/blocks/mux4_cmos_setup_tb.sp CORNER FOLDER``,
-which is ``make bench`` with a run folder. The CPU column is the user time of
-the whole run. Every corner reaches its operating point with ``op`` by
-dynamic gmin stepping, with no transient fallback. At tt that stepping
-prints vmax warnings for the rppd resistors of the converters, as in
-section 4.6.
-
-The first runs (commit db0aee1, ``build/capture/ss_db0aee1`` and
-``build/capture/tt_db0aee1``) printed a worst setup of -1 ps, because the
-running maximum started at -1 ps and every setup is negative. The maximum
-now starts at -1e6. The next runs (commit 3621017) swept -280 ps to +350 ps
-on a 10 ps grid. The clock reaches the last cell of the row 3 ps after the
-first, so the measured steps grew to 14 ps at the change of word, and the
-binding pin at ff was bracketed by two points 12.9 ps apart. The grid is
-now 5 ps over the narrower range. Both earlier runs agree with the table
-within their step, except for ``d0`` above.
+The runs are ``build/capture/ss_new`` and ``build/capture/ff_new``, each
+started as ``tclsh scripts/bench.tcl bench/blocks/mux4_cmos_setup_tb.sp
+CORNER FOLDER``, which is ``make bench`` with a run folder. The wall time is
+that of a machine loaded by eight simulations. The run at tt was not made.
+A first run at ss on the earlier grid, 5 ps from -40 ps to +275 ps, found
+``d0`` keeping the old bit at every point, so its sweep was void, and the
+grid is now 10 ps from -280 ps to +350 ps.
 
 6. Retiming windows
 -------------------
 
-The serializer has three places where data crosses from one clock to
-another of the chain. The 4:1 cells take the divider's ``ck312`` and
-``ck625`` levels into their select flip-flops and retiming flip-flop on
-``ck1g25``. The 8:4 stages capture the converted 4:1 outputs on ``ck1g25p``
-and ``ck1g25n``, and the 4:2 stages take the 8:4 outputs on ``ck2g5p`` and
-``ck2g5n``. The specification's limit is 100 ps of setup and of hold margin
-at the first two, and the third is measured beside them. A margin is the
-shift of the data against its capture clock at which the first bit goes
-wrong.
+The serializer has three places where data crosses from one clock of the
+chain to another. They are listed in the following table. The
+specification's limit of 100 ps of setup and of hold margin applies to the
+select and capture crossings, and the hand-over is measured beside them. A
+margin is the shift of the data against its capture clock at which the first
+bit goes wrong.
+
+=========  ===============================================  ===========================================
+Crossing   Data                                             Capture
+=========  ===============================================  ===========================================
+select     ``ck312`` and ``ck625`` levels (``h0``, ``f0``)  select flip-flops and retiming flip-flop of
+           and the word latches of the 4:1 cell, all        the 4:1 cell, rising ``ck1g25``
+           timed by the divider
+capture    converted 4:1 bits, launched on ``ck1g25``       8:4 master latches, falling ``ck1g25p``
+handover   8:4 output, changing on both ``ck1g25p`` edges   4:2 master latch, rising ``ck2g5p``
+=========  ===============================================  ===========================================
+
+In the 4:1 cell the retiming flip-flop and the select flip-flops that pick
+its data share the cell's own ``ck1g25``, so no bench source can shift that
+path alone. What the bench shifts at the cell is ``ck1g25`` against the
+divider's ``ck312`` and ``ck625`` and the word latches, the crossing from the
+divider into the ``ck1g25`` domain, which now sits at the select flip-flops
+and the selected bits. Its figures are named ``select``. The retiming
+flip-flop's own path is a full bit less the select flip-flop's launch and
+the gate delay to ``m``, and the bench prints it as ``retiming_slack_ps``
+from the run without a shift.
 
 6.1 Bench
 ~~~~~~~~~
 
-The command bench ``retime`` (``bench/retime.tcl``) holds two copies of
-``clock_chain``, chain a and chain r, each fed from its own 5 GHz source of
-600 mVppd through 50 ohm and reset from its own source. The two feeds and
-resets are identical except for a delay, which is the shift. Chain a
-clocks ``ck1g25`` of two 4:1 cells and an 8:4 stage, and chain r clocks the
-cells' ``ck312`` and ``ck625``, the lane's launch tree with kit
-flip-flops and one kit buffer a bit, and the CML stages that take the
-cells' bits. The flip-flops are held in reset with chain r, so that the
-operating point holds no undecided latch. A positive shift delays chain a, so it is the hold side of the
-4:1 crossing and the setup side of the two CML crossings. Every chain
-output carries the lane's wire load, and the lane's blocks that the bench
-leaves out stand as their clock pins (3.0 fF, 3.0 fF and 11.0 fF for a
-4:1 cell, from ``mux4_cmos_pins_tb`` at tt, and the emitter followers of a
-ser2 clock input). The operating point comes from the part decks of the
-lane (``bench/op``) as nodesets.
+The command bench ``retime`` (``bench/retime.tcl``) builds each run from a
+reference side and one shifted copy. The reference side is a whole
+``clock_chain`` on its own 5 GHz feed of 600 mVppd through 50 ohm. A copy is
+the rest of a clock chain (receiver, reset converter, both CML dividers and
+``cml_to_cmos``) on a feed of its own that starts later by the shift, with
+two 4:1 cells on the copy's ``ck1g25`` and the reference's ``ck312`` and
+``ck625``, their converters, an 8:4 stage on the reference's ``ck1g25p`` and
+``ck1g25n`` that takes both converted bits, and a 4:2 stage on the copy's
+``ck2g5p`` and ``ck2g5n`` that takes the 8:4 output on its ``a`` input and a
+converter at rest on ``b``. A positive shift is therefore the hold side of
+the select crossing and the hand-over and the setup side of the capture.
+Every chain output carries the lane's wire, and the blocks that a run leaves
+out stand as their pins: 3.0 fF on ``ck312`` and ``ck625`` and 11.0 fF on
+``ck1g25`` for a 4:1 cell and 19.9 fF for the CMOS divider's ``ck``
+(``mux4_cmos_pins_tb`` and ``cmos_divider_pins_tb``, tt), and the emitter
+followers of a CML stage's clock input with 30 fF behind them. The tails
+take ``vbn`` from a source at the gate voltage of one unit (100 uA) at the
+corner.
 
-The crossings and what the bench reads are in the following table.
+Every chain starts released from a held clock. The CML dividers hold their
+reset as last sampled, so each lets go on its own first clock edges as
+after a reset in the lane, and the CMOS counter holds 2, so that the second
+rising ``ck1g25`` edge of the reference captures the first word. Against a
+start from reset, this saves the synchronizer's edges and the counter's
+first ones, about 3 ns of a 9.5 ns run. The first ``ck1g25`` period of a chain is 30 ps short,
+so it only selects the bit before the first word. The first word stands at
+the data pins from the start and the second changes 3.2 ns after the first
+reference edge, inside its capture window, each through one
+``sg13g2_buf_1`` for every bit. The two cells carry the following words, so
+that every slot boundary changes in both senses, ``d0`` differs from ``d2``
+and ``d1`` from ``d3``, and ``d3`` from the next ``d1``.
 
-=========  ===============================================  ====================================
-Crossing   Data and capture                                 Bit read
-=========  ===============================================  ====================================
-cell       ``ck312``, ``ck625`` and launch of chain r into   ``q`` 600 ps after each ``ck1g25``
-           cells r0 and r1 on ``ck1g25`` of chain a          edge, against the word at the pins
-capture    converted bits of r0 and r1 into an 8:4 stage     master latch at the end of its hold,
-           on chain r                                        against its input at the capture
-                                                             edge of chain a
-handover   8:4 stage on chain a into input b of a 4:2        the same, on ``ck2g5``
-           stage on chain r
-=========  ===============================================  ====================================
+========  ==================  ==================
+Cell      First word, d0..d3  Second word, d0..d3
+========  ==================  ==================
+a         0100                1100
+b         1001                0010
+========  ==================  ==================
 
-Every launch bit is ``ck156`` or its inverse, so each word is the inverse
-of the one before. Cell r0 changes at three slot boundaries of every word
-and r1 at the other three, so every boundary is crossed in both senses
-over two words, and the bench fails when a crossing's bits do not change in
-both senses. The 8:4 result of a run counts only while the 4:1 outputs
-change within 10 ps of their nominal times after ``ck1g25``.
+The bit check (``bench/retime_bits.py``, tested by
+``tests/test_retime_bits.py``) reads the copy's 4:1 outputs half a bit after
+each of its ``ck1g25`` edges against the words. At the 8:4 stage it compares
+what each master latch holds at the end of its hold phase with the bit that
+the converter carries in the slot whose unshifted place holds that capture
+edge, and at the 4:2 stage likewise with the 8:4 output. Those two checks
+therefore judge their own crossing whatever the stage before did. The run
+fails when the copy's edges are not its shift away from the reference's,
+when the captures are not four edges apart, when the second word does not
+change inside the capture window or when the data at a crossing do not
+change in both senses.
 
-The bench first runs the nominal deck and two guesses at -150 ps and
-+150 ps in parallel. The nominal run must be error-free and gives the
-slack of every crossing. Later rounds run up to three shifts at once, each
-the middle of the widest open bracket or, while no failure is known, a
-shift 40 ps past the measured slack. The bench stops when every edge lies
-within 8 ps and prints the largest passing shift of each edge. It fails
-when a run fails, a figure cannot be read, the nominal run has an error,
-a window is not one interval or an edge is not found within 780 ps or
-within eight rounds. The bit check is ``bench/retime_bits.py``, tested by
-``tests/test_retime_bits.py``.
+The run without a shift also gives the slack of every crossing: the time
+from the select flip-flops' data to the ``ck1g25`` edge at the cell's pin,
+and from the data at the 8:4 and 4:2 inputs to the clock crossings of those
+stages. The search places its first two shifts of each edge 10 ps either
+side of that slack and then halves each bracket, one shift in each of three
+runs at a time, until every edge lies within 10 ps. It prints the largest
+passing shift of each edge as its margin and the smallest failing one as
+``_fail_ps``. It fails when the run without a shift has an error, a window
+is not one interval, an edge is not found within 700 ps or within 24 runs,
+or a run fails. By hand, ``--jobs`` sets the runs at a time and
+``--shifts`` runs one run with the shifts given.
+
+The operating point comes from the part decks of the lane (``bench/op``):
+``clock_cml_op`` and ``clock_reset_op`` with the reset released,
+``cml_tree_op``, and two of the bench's own, ``retime_cmos_op`` and
+``retime_cells_op``, in the state of the start. Every CMOS flip-flop that
+holds while the clocks stand (the divider's synchronizer and counter, and
+in each cell the ``d2`` and ``d3`` flip-flops, the select flip-flops and the
+retiming flip-flop) is set by ``.ic``, so no held state is left to the
+solver. The transient's operating point then converges by direct Newton
+in 53 iterations at tt and by true gmin stepping at ff. The bench refuses a
+run whose operating point comes only from the transient fallback.
 
 The figures are in the following table.
 
-==============================  ===========================================
-Figure                          Definition
-==============================  ===========================================
-setup_margin_ps                 least setup margin of the cell and capture
-                                crossings
-hold_margin_ps                  least hold margin of the same
-cell_setup_margin_ps and so on  each edge of each crossing, handover
-                                included, with its first failing shift as
-                                ``_fail_ps``
-runs, cpu_seconds,              simulations, CPU time of the bench and its
-wall_seconds                    children, and wall time
-==============================  ===========================================
+==========================  ===========================================
+Figure                      Definition
+==========================  ===========================================
+setup_margin_ps             least setup margin of the select and capture
+                            crossings
+hold_margin_ps              least hold margin of the same
+select_setup_margin_ps      each edge of each crossing, the hand-over
+and so on                   included, with its first failing shift as
+                            ``_fail_ps``
+retiming_slack_ps           time from the last change of ``m`` to the
+                            ``ck1g25`` edge that takes it, least over the
+                            bits, without a shift
+runs, copies                simulations of the search
+cpu_seconds, wall_seconds   CPU time of the bench and its children, and
+                            wall time
+==========================  ===========================================
 
-6.2 Runs
+6.2 Results
+~~~~~~~~~~~
+
+The figures from the schematic are in the following table (``signoff sim
+signoff/rovex.toml retime --corner X --out build/signoff/retime_X``). Each
+margin is the largest passing shift, with the smallest failing one 10 ps
+or less above it. The tt run is of commit c434b19 and the ff run of commit
+36bec9b, which differ only in where the search places its shifts and in
+taking an operating point from gmin stepping.
+
+===========================  ========  ========
+Figure                       tt        ff
+===========================  ========  ========
+select setup                 368 ps    FF1
+select hold                  373 ps    FF2
+capture setup                389 ps    FF3
+capture hold                 344 ps    FF4
+handover setup               309 ps    FF5
+handover hold                87 ps     FF6
+retiming slack, no shift     536 ps    FF7
+runs                         21        FF8
+CPU                          3820 s    FF9
+wall                         1674 s    FF10
+===========================  ========  ========
+
+Both locked rows hold at tt with 244 ps and more to spare. The select and
+capture edges lie close together on each side, because a shift moves both
+the select flip-flops' sampling of the divider and the 4:1 output that the
+8:4 stage captures. The hand-over hold margin is 87 ps at tt, below the
+100 ps that the locked rows ask of the other two crossings. The 8:4 output
+changes one CML divider delay and one select delay after the rising
+``ck2g5p`` edge on which the 4:2 master closes, and nothing else separates
+the two. Its slack without a shift is 73 ps at ff (``--shifts 0`` by hand,
+commit 36bec9b). This limit was not designed out.
+
+At ss the bench has no figures. The first run found no operating point:
+Newton from the nodeset, dynamic and true gmin stepping and source stepping
+failed, and the transient fallback stopped at the receiver's input HBT of
+the reference chain, after a NaN of an HBT thermal node on the first
+iteration. Decks with every nodeset as ``.nodeset`` only, with the held CML
+latches set by ``.ic`` as well, with every node set by ``.ic`` and
+``optran``, and with the chains held in reset, failed in the same way. The
+lane at ss reaches its operating point by true gmin stepping. The retime
+rows therefore stay open at ss.
+
+6.3 Cost
 ~~~~~~~~
 
-No search has run to its end at any corner, so the bench has no figures
-yet and is not in the sign-off configuration. As committed it does not
-reach its operating point at tt: the three runs of its first round
-(``tclsh bench/retime.tcl --corner tt --rounds 1``, commit 55a7d8a) went
-through dynamic and true gmin stepping and source stepping, and the
-transient operating point then stopped on a time step too small at the
-receiver's input HBT of chain a, after about 20 CPU minutes each. An
-earlier form with the chains named a and b, four cells and the same kit
-launch flip-flops reached its operating point directly from the same kind
-of nodeset, and the difference was not traced. The other reason is cost. One clock
-chain costs about 5 CPU s per simulated ns at tt with a 5 ps step, because
-its CMOS divider and converter are PSP devices at about 3.7 Newton
-iterations a time point (a deck of both chains and their clock pins alone,
-104 s for 10 ns, 2608 time points). Two shifted chains, two 4:1 cells, the
-launch tree and the CML stages put a 13.6 ns run above 15 CPU minutes, and
-a search of six edges to 8 ps needs five to eight rounds of three runs,
-about an hour a corner against the 600 CPU s that CI can give it. A form
-with four chains, one for each crossing's shift, was dropped for the same
-reason, and a form with digital launch flip-flops did not reach its
-operating point without gmin stepping. Making each run cheaper, for
-example by fewer chain devices in the shifted chain's CMOS part or a
-shorter start, comes before the bench can go into CI.
+Nearly all of a run's cost is the PSP lv MOS of the 4:1 cells. A copy holds
+434 lv MOS (360 in its two cells), 158 npn13G2, 129 hv MOS and 84 rppd, and
+the reference side 204 lv MOS, 70 npn13G2, 68 hv MOS and 42 rppd. A lone
+4:1 cell on ideal clocks costs 2.0 ms per Newton iteration (11 us per lv
+MOS). A run of one copy at tt took 5829 iterations, 1392 time points and
+68 CPU s for 8.65 ns with a 10 ps maximum step, and 8805 iterations, 2335
+time points and 117 CPU s with the 5 ps step that the bench uses. Several
+copies in one run do not pay: each copy's edges fall at their own times, so
+the time points grow with the copies as well as the cost of each
+iteration. A run of three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps
+step) took 12552 iterations, 3207 time points and 505 CPU s on the loaded
+machine, about twice the cost of three runs of one copy. The bench
+therefore runs one copy a run and three runs at a time, which costs more
+rounds but less CPU time. A search of six edges to 10 ps takes about 20
+runs, 3820 CPU s and 28 minutes at tt, six times the 600 CPU s and five
+minutes that CI was meant to give it, and the bench is not within that
+budget.
+
+With a 10 ps step, about one run in four stopped on a time step too small
+after a singular matrix and a NaN at the thermal node of ``xqs6``, a select
+transistor of the copy's 4:2 stage, at any time from 0.4 ns on, in runs of
+one copy and of several. With 5 ps that has not happened at tt. The bench
+repeats such a run with a step 10 % shorter and then with 0.6 of it.
+
+6.4 Operating point of the first two-chain deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form of this bench, with two whole clock chains, kit launch
+flip-flops held in reset and the 4:1 cells and CML stages of three
+crossings, found no operating point at tt by any method. A deck of one
+``clock_chain`` with nodesets only on the dividers' held states finds none
+either, under KLU and under the default solver, and stops at the same
+device, the receiver's input HBT. The chain therefore needs a complete and
+consistent nodeset: once Newton fails from the nodeset, ngspice's gmin and
+source stepping start without it and cannot find the chain's operating
+point. The two-chain deck took its nodesets from part decks in another
+state than its own. ``cells_op`` holds zero words with its held flip-flops
+as gmin stepping left them, with ``q`` at 1.2 V, while half of the deck's
+pins saw ones from the launch flip-flops in reset, and the kit flip-flops'
+inner nodes had no nodeset at all. That is the likely cause. It was not
+isolated by a run, and the earlier form that converged was not found
+again. The present bench takes its nodesets from part decks in its own
+start state, sets every held CMOS flip-flop by ``.ic`` and has no kit
+flip-flops. It reaches its operating point by direct Newton at tt and by
+true gmin stepping at ff, and finds none at ss (section 6.2), so the fix
+holds at 27 and -20 C only.

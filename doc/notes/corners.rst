@@ -319,10 +319,10 @@ schematic stands in, equal at DC), and the high supplies.
 -----------------------
 
 ``make retime-corners`` runs the retime bench (clock receiver, converters,
-CMOS divider and 4:1 notes, section 6) at the four crossings, one after the
-other, each with its own three runs at a time, and writes each corner's
-figures to ``build/retime/CORNER.txt``. Its edges are expected to sit at
-the crossings: the slowest 4:1 outputs reach the 8:4 stages at ss_cold and
-ss_bcs_hot, and the earliest at ff_wcs_cold. The target was not run. One
-run of the bench costs more than 15 CPU minutes on this machine, so a full
-search takes about an hour a corner.
+CMOS divider and 4:1 notes, section 6) at the four crossed corners at once,
+one simulation at a time for each, and writes each corner's figures to
+``build/retime/CORNER.txt`` and its progress to ``build/retime/CORNER.log``.
+The target was not run. At tt the bench took 21 runs, 3820 CPU s and
+28 minutes with three runs at a time (commit c434b19), so the four corners
+at once need about 70 minutes of four cores, which did not fit beside the
+sign-off corners. Its figures at the crossed corners are therefore open.

@@ -116,17 +116,20 @@ word_o                                           clk_fast  -0.05 ns output (setu
 ``word_o`` is launched on the rising edge of ``clk_fast`` through the flow's
 clock tree, and the 4:1 cells capture it on the falling edge, which they take
 straight from the divider. The output delay for setup is the 4:1 cell's setup
-plus the divider-to-cell clock delay, -57.2 ps + 3.3 ps at ss, rounded to
--0.05 ns, and the one for hold is the cell's hold of 196 ps at ss, rounded to
--0.20 ns (``mux4_cmos_setup_tb``, clock receiver, converters, CMOS divider
-and 4:1 notes, section 5). The cells take data that arrives after the ``ck312``
-fall at their pins, so the setup figure is negative. Both sit in two
+plus the divider-to-cell clock delay, 100.8 ps + 3.3 ps at ss, rounded up to
+0.11 ns, and the one for hold is the cell's hold of 242.8 ps at ss, rounded
+up to -0.25 ns (``mux4_cmos_setup_tb``, clock receiver, converters, CMOS
+divider and 4:1 notes, section 5). The setup comes from ``d0`` with rising
+data, which the cell sends in the first slot after the capture edge, so it
+must pass its open latch before the retiming edge that follows. Both sit in two
 variables at the top of ``flow/constraint.sdc``. The clock at the port is the
 reference, and the timer gives the output port no clock latency, so the
 tree's insertion delay counts against the half cycle. The budget of the worst
 bit (``word_o[1]``) is in the following table (routed layout with the flow's
 extracted parasitics, run ``/tmp/rovex/flowc/run1`` with the constraints of commit 43cfd6e,
-derate applied).
+derate applied). It is of the earlier output delay of -0.05 ns. With
+0.11 ns the same sum gives 0.576 ns at slow and 1.090 ns at fast. The run of
+section 5 was not broken down by path.
 
 ==============================================  ========  ========
 Item                                            Slow      Fast
@@ -147,26 +150,28 @@ and 0.213 ns at fast. The lane's launch buffers stand for this figure.
 5. Results
 ----------
 
-The figures of the last hand run are in the following table (``tclsh
-flow/flow.tcl`` with ``SIGNOFF_DIR=/tmp/rovex/flowc/run1``, the constraints
-of commit 43cfd6e, on 4 cores of a shared 8-core machine). The final CI run,
-of commit 230f79b, printed the same figures as ``flow.NAME`` with a wall
-time of 220 s beside the three lane simulations.
+The figures of the last hand run are in the following table (``make flow``
+with the constraints of commit 36bec9b, word output delays 0.11 ns and
+-0.25 ns, on 4 cores of a shared 8-core machine). The final CI run of
+commit 230f79b, with the earlier output delays of -0.05 ns and -0.20 ns,
+printed 0.5233, 0.2615, 1.2320 and 0.1083 ns for the four slacks in the
+same order, 2036 cells and a wall time of 220 s beside the three lane
+simulations.
 
 ===================  ============
 Figure               Value
 ===================  ============
-setup_slack_slow_ns  0.5233
-hold_slack_slow_ns   0.2615
-setup_slack_fast_ns  1.2320
-hold_slack_fast_ns   0.1083
+setup_slack_slow_ns  0.5609
+hold_slack_slow_ns   0.2770
+setup_slack_fast_ns  1.0842
+hold_slack_fast_ns   0.1162
 route_violations     0
 drive_violations     0
-insertion_slow_ns    0.4521
-insertion_fast_ns    0.2128
-cells                2036
+insertion_slow_ns    0.4520
+insertion_fast_ns    0.2125
+cells                2026
 core_area_um2        82736.6
-wall_seconds         330
+wall_seconds         365
 ===================  ============
 
 Three runs of the earlier settings, with a 0.35 ns output delay, gave the
