@@ -31,7 +31,7 @@ set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
 
 # clock pins of the lane's blocks that a deck leaves out (mux4_cmos_pins_tb,
 # cmos_divider_pins_tb, tt)
-set pins {ck312 3.0f ck625 3.0f ck1g25 11.0f divider_ck 19.9f divider_rst 12.4f}
+set pins {ck312 3.0f ck625 3.0f ck1g25 11.0f divider_ck 19.9f}
 
 set leaves {clock_receiver cml_latch cml_divider cml_to_cmos cmos_divider
             mux4_cmos cmos_to_cml ser2}
@@ -76,7 +76,7 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} { fail "--jobs
 foreach shift $probe {
     if {![string is integer -strict $shift] || abs($shift) > $reach} { fail "shift $shift is not a whole number of ps within $reach" }
 }
-if {[llength $probe] > $copies_max} { fail "at most $copies_max shifts a run" }
+if {[llength $probe] > 4} { fail "at most four shifts a run" }
 
 set includes {}
 if {$signoff} {
@@ -99,7 +99,8 @@ foreach path $includes {
 # deck
 # ==================================================================
 
-# One run holds the reference side and up to four shifted copies.
+# One run holds the reference side and one shifted copy, or up to four
+# copies when run by hand with --shifts.
 #
 # The reference side is a whole clock_chain from its own 5 GHz feed. Its
 # ck312 and ck625 clock the 4:1 cells of every copy and its ck1g25p and
@@ -117,9 +118,10 @@ foreach path $includes {
 # Every chain starts released from a held clock, its CML dividers with the
 # reset still sampled and the CMOS counter at 2, so that the second rising
 # ck1g25 edge of the reference captures a word. The first ck1g25 period of
-# a chain is short, so it is left to select the bit before the first word. The first word stands at
-# the data pins from the start and the second changes inside the capture
-# window, both through one kit buffer a bit as in the lane.
+# a chain is short, so it is left to select the bit before the first word.
+# The first word stands at the data pins from the start and the second
+# changes inside the capture window, both through one kit buffer a bit as
+# in the lane.
 
 proc copy_subckt {} {
     global pins

@@ -174,6 +174,15 @@ def test_capture_errors_once_the_data_passes_the_edge():
     assert errors == 0
 
 
+def test_capture_stops_at_the_end_of_the_run():
+    time, data, master, edges, nominal, falls, rises = capture_case(0)
+    end = np.searchsorted(time, 7.5e-9)
+    errors, bits, *_ = rb.check_capture(time[:end], data[:end], master[:end], edges, nominal, 1, 8,
+                                        falls[falls < 7.5e-9], rises[rises < 7.5e-9])
+    assert errors == 0
+    assert 0 < bits < 8
+
+
 # ------------------------------------------------------------------
 # hand-over
 # ------------------------------------------------------------------
