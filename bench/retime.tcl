@@ -725,8 +725,16 @@ proc next_shifts {} {
             set width [expr {$fail - $pass}]
             set targets [list [expr {$pass + $width / 2.0}] [expr {$pass + $width / 4.0}] [expr {$pass + $width * 3 / 4.0}]]
         }
-        lappend wanted [list [lmap target $targets {expr {$sign * round($target)}}] \
-            [expr {$fail eq "" ? 1e9 : $fail - $pass}]]
+        # only shifts that are not known yet
+        set inside {}
+        foreach target $targets {
+            set target [expr {round($target)}]
+            if {$target > $pass + 2 && ($fail eq "" || $target < $fail - 2)} { lappend inside [expr {$sign * $target}] }
+        }
+        if {![llength $inside]} {
+            set inside [list [expr {$sign * round($fail eq "" ? $pass + 20 : ($pass + $fail) / 2.0)}]]
+        }
+        lappend wanted [list $inside [expr {$fail eq "" ? 1e9 : $fail - $pass}]]
     }
 
     # one shift for every edge before a second for any, the widest brackets
