@@ -215,11 +215,11 @@ class Half:
 # stage sizes of the schematic
 # Resistors are (w, l) in um and a cap is its side in um.
 PREDRIVER_STAGES = [
-    dict(hbts=1, tail=5,  degeneration=(1, 6.34), series=(1, 0.82), cap=1.83, base=(0.5, 5.56),
+    dict(hbts=1, tail=5,  degeneration=(1, 5.55), series=(1, 0.82), cap=1.83, base=(0.5, 5.56),
          branches=[(0.5, 6.00), (0.5, 2.86), (0.5, 1.30), (0.5, 0.51)], finger=1.9),
     dict(hbts=1, tail=10, degeneration=(1, 0.82), series=(2, 0.82), cap=3.46, base=(0.5, 4.0),
          branches=[(0.5, 2.84), (0.5, 1.28), (0.5, 0.51), (1, 0.51)], finger=3.7),
-    dict(hbts=2, tail=15, degeneration=(2, 1.18), series=(3, 0.81), cap=8.16, base=(0.5, 5.0),
+    dict(hbts=2, tail=15, degeneration=(2, 1.18), series=(2.5, 0.81), cap=8.16, base=(0.5, 5.0),
          branches=[(0.5, 1.82), (0.5, 0.77), (1, 0.77), (2, 0.77)], finger=5.6),
 ]
 FOLLOWER_TAIL   = 4                              # fingers of 10 um
@@ -607,6 +607,7 @@ MIM_TAP         = (6.0, 8.6)
 VCB_SPINE       = (29.6, 31.0)
 VCB_STACK_X     = (29.2, 32.0)
 BASE_RESISTOR   = (29.8, 12.3)
+BASE_LENGTH     = 1.25
 SINK_X          = 32.6
 
 # pair and cascode
@@ -615,9 +616,12 @@ CASCODE_Y       = OUTPUT_PAIR_Y + NPN_PITCH_Y
 RING_WIDTH      = 1.0
 RING_LEFT       = 41.5
 NPN_X           = RING_LEFT + RING_WIDTH + 1.5 + 0.4 + NPN_HALF_X
-DEGENERATION_W  = 28.0
-RESISTOR_X      = NPN_X + NPN_PITCH_X * (NPN_CELLS - 1) / 2 - DEGENERATION_W / 2
-RING_RIGHT      = RESISTOR_X + DEGENERATION_W + 0.68 + RING_WIDTH
+DEGENERATION_W  = 8.0
+BAR_WIDTH       = 28.0                           # Metal2 bar under every emitter strip
+PAIR_CENTER_X   = NPN_X + NPN_PITCH_X * (NPN_CELLS - 1) / 2
+RESISTOR_X      = PAIR_CENTER_X - DEGENERATION_W / 2
+BAR_X           = PAIR_CENTER_X - BAR_WIDTH / 2
+RING_RIGHT      = BAR_X + BAR_WIDTH + 0.68 + RING_WIDTH
 STRAP_Y         = (11.2, 15.8)
 
 # tails and right edge
@@ -777,7 +781,7 @@ def draw_output_stage():
     for half in halves:
         half.rect("metal1", RESISTOR_X + 0.02, 0.38, RESISTOR_X + DEGENERATION_W - 0.02, 1.3)
         half.via(RESISTOR_X + 0.1, 0.75, RESISTOR_X + DEGENERATION_W - 0.1, 1.3)
-        half.rect("metal2", RESISTOR_X, 0.75, RESISTOR_X + DEGENERATION_W, 2.6)
+        half.rect("metal2", BAR_X, 0.75, BAR_X + BAR_WIDTH, 2.6)
 
     # guard ring
     guard_ring(block, RING_LEFT, -CASCODE_Y - 5.12, RING_RIGHT, CASCODE_Y + 5.12)
@@ -810,10 +814,10 @@ def draw_output_stage():
     # vcb spine, base resistor and MIM
     block.rect("metal2", VCB_SPINE[0], -CASCODE_Y + 0.84, VCB_SPINE[1], BASE_RESISTOR[1] - 0.13)
     x, y = BASE_RESISTOR
-    block.pcell("rppd", x, y, w="1u", l="2.3u", b=0)
+    block.pcell("rppd", x, y, w="1u", l="%gu" % BASE_LENGTH, b=0)
     grid_via(block, x, y - 0.8, x + 1.0, y - 0.13)
-    grid_via(block, x, y + 2.43, x + 1.0, y + 3.5, "metal1", "metal3")
-    block.rect("metal3", x, y + 2.73, x + 1.0, OUTPUT_VCC_RAIL[0])
+    grid_via(block, x, y + BASE_LENGTH + 0.13, x + 1.0, y + BASE_LENGTH + 1.2, "metal1", "metal3")
+    block.rect("metal3", x, y + BASE_LENGTH + 0.43, x + 1.0, OUTPUT_VCC_RAIL[0])
     block.pcell("cmim", MIM_X, -MIM_SIZE / 2, w="%gu" % MIM_SIZE, l="%gu" % MIM_SIZE)
     for half in halves:
         draw_mim_half(half)
