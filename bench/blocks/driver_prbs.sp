@@ -59,7 +59,9 @@ vcalpad calpad 0  {vcc-0.2}
 * source, driver, pads and channel
 * ==================================================================
 * PRBS7 (x^7 + x^6 + 1, seed all ones) at 10 Gb/s after its own last
-* 24 bits, 25 ps edges, 50 ohm per side at the top CML level.
+* 24 bits, 25 ps edges, 50 ohm per side at the top CML level, into a copy
+* of the select stage of mux2_halfrate, so the predriver sees the lane's
+* swing and source at every corner.
 vip    sp    0  pwl(
 + 0p {vcc}  100p {vcc}  125p {vcc-0.3}  300p {vcc-0.3}  325p {vcc}  400p {vcc}
 + 425p {vcc-0.3}  500p {vcc-0.3}  525p {vcc}  800p {vcc}  825p {vcc-0.3}  900p {vcc-0.3}
@@ -116,8 +118,17 @@ vin    sn    0  pwl(
 + 14125p {vcc-0.3}  14300p {vcc-0.3}  14325p {vcc}  14500p {vcc}  14525p {vcc-0.3}  14600p {vcc-0.3}
 + 14625p {vcc}  14700p {vcc}  14725p {vcc-0.3}  14800p {vcc-0.3}  14825p {vcc}  14900p {vcc}
 + 14925p {vcc-0.3}  15000p {vcc-0.3}  15025p {vcc}  15100p {vcc} )
-rsp    sp    ip  50
-rsn    sn    in  50
+rsp    sp    bsp  50
+rsn    sn    bsn  50
+
+* select stage copy
+xrsp   vcc   ip   0  rppd w=2u l=1.67u
+xrsn   vcc   in   0  rppd w=2u l=1.67u
+xqsp   in    bsp  ts   0  npn13G2 Nx=2
+xqsn   ip    bsn  ts   0  npn13G2 Nx=2
+xmst   ts    vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=12 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+cwip   ip    0  30f     $ mux output and 100 um to the driver
+cwin   in    0  30f
 
 xdrv   ip in txp txn leg  pk0 pk1 pk2 pk3  cal0 cal1 cal2 cal3 cal4
 +      vcc vdd 0 vbn  driver
@@ -207,5 +218,6 @@ end
 echo "bits_per_code = $bits"
 echo "best_code = $best"
 echo "best_eye_height_mv = $besteye"
+rusage time
 .endc
 .end

@@ -1,6 +1,6 @@
-driver_tran  large-signal peaking at both code limits
+driver_tran  settled steering, worst V_BC and large-signal peaking at every code
 * ------------------------------------------------------------------
-* driver_tran.sp  transition over steady level at the pads
+* driver_tran.sp  output pair steering and transitions at the pads
 * ------------------------------------------------------------------
 .include ../../ip/predriver.sp
 .include ../../ip/output_stage.sp
@@ -56,23 +56,33 @@ vcalpad calpad 0  {vcc-0.2}
 * ==================================================================
 * source, driver and pad load
 * ==================================================================
-* 10 Gb/s pattern at the top CML level, 25 ps edges, 50 ohm per side.
-* Runs of eight bits give the steady level, and the bit after each run
-* gives the transition level.
-vip    sp    0  dc {vcc-0.15} ac  0.5 pwl(
-+ 0p {vcc-0.3}  800p {vcc-0.3}  825p {vcc}  1600p {vcc}  1625p {vcc-0.3}  2400p {vcc-0.3}
-+ 2425p {vcc}  3200p {vcc}  3225p {vcc-0.3}  4000p {vcc-0.3}  4025p {vcc}  4100p {vcc}
-+ 4125p {vcc-0.3}  4200p {vcc-0.3}  4225p {vcc}  4300p {vcc}  4325p {vcc-0.3}  4400p {vcc-0.3}
-+ 4425p {vcc}  4500p {vcc}  4525p {vcc-0.3}  4600p {vcc-0.3}  4625p {vcc}  4700p {vcc}
-+ 4725p {vcc-0.3}  4800p {vcc-0.3}  4825p {vcc}  5600p {vcc} )
-vin    sn    0  dc {vcc-0.15} ac -0.5 pwl(
-+ 0p {vcc}  800p {vcc}  825p {vcc-0.3}  1600p {vcc-0.3}  1625p {vcc}  2400p {vcc}
-+ 2425p {vcc-0.3}  3200p {vcc-0.3}  3225p {vcc}  4000p {vcc}  4025p {vcc-0.3}  4100p {vcc-0.3}
-+ 4125p {vcc}  4200p {vcc}  4225p {vcc-0.3}  4300p {vcc-0.3}  4325p {vcc}  4400p {vcc}
-+ 4425p {vcc-0.3}  4500p {vcc-0.3}  4525p {vcc}  4600p {vcc}  4625p {vcc-0.3}  4700p {vcc-0.3}
-+ 4725p {vcc}  4800p {vcc}  4825p {vcc-0.3}  5600p {vcc-0.3} )
-rsp    sp    ip  50
-rsn    sn    in  50
+* The predriver is fed by a copy of the select stage of mux2_halfrate, with
+* its 250 ohm rppd loads, its 1.2 mA tail and the lane's wire loads, so the
+* input swing follows the corner as in the lane. Its bases are driven at the
+* top CML level through 50 ohm with 25 ps edges.
+* Runs of sixteen bits give the settled level, the bit after each run gives
+* the transition level, and eight alternating bits follow.
+vdp    dp    0  dc {vcc} pwl(
++ 0p {vcc-0.3}  200p {vcc-0.3}  225p {vcc}  1800p {vcc}  1825p {vcc-0.3}  3400p {vcc-0.3}
++ 3425p {vcc}  3500p {vcc}  3525p {vcc-0.3}  3600p {vcc-0.3}  3625p {vcc}  3700p {vcc}
++ 3725p {vcc-0.3}  3800p {vcc-0.3}  3825p {vcc}  3900p {vcc}  3925p {vcc-0.3}  4000p {vcc-0.3}
++ 4025p {vcc}  4100p {vcc}  4125p {vcc-0.3}  4200p {vcc-0.3}  4225p {vcc}  5000p {vcc} )
+vdn    dn    0  dc {vcc-0.3} pwl(
++ 0p {vcc}  200p {vcc}  225p {vcc-0.3}  1800p {vcc-0.3}  1825p {vcc}  3400p {vcc}
++ 3425p {vcc-0.3}  3500p {vcc-0.3}  3525p {vcc}  3600p {vcc}  3625p {vcc-0.3}  3700p {vcc-0.3}
++ 3725p {vcc}  3800p {vcc}  3825p {vcc-0.3}  3900p {vcc-0.3}  3925p {vcc}  4000p {vcc}
++ 4025p {vcc-0.3}  4100p {vcc-0.3}  4125p {vcc}  4200p {vcc}  4225p {vcc-0.3}  5000p {vcc-0.3} )
+rdp    dp    bap  50
+rdn    dn    ban  50
+
+* select stage copy
+xrsp   vcc   ip   0  rppd w=2u l=1.67u
+xrsn   vcc   in   0  rppd w=2u l=1.67u
+xqsp   in    bdp  ts   0  npn13G2 Nx=2
+xqsn   ip    bdn  ts   0  npn13G2 Nx=2
+xmst   ts    vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=12 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+cwip   ip    0  30f     $ mux output and 100 um to the driver
+cwin   in    0  30f
 
 xdrv   ip in padp padn leg  pk0 pk1 pk2 pk3  cal0 cal1 cal2 cal3 cal4
 +      vcc vdd 0 vbn  driver
@@ -83,6 +93,9 @@ xpads  padp  padn  0  pad_tx
 rlinep padp  vcc   50
 rlinen padn  vcc   50
 
+* AC drive at the select stage's bases
+vacp   bdp   bap  dc 0 ac  0.5
+vacn   bdn   ban  dc 0 ac -0.5
 * ==================================================================
 * analysis
 * ==================================================================
@@ -101,91 +114,98 @@ let miss = abs(0.2/i(vcalpad) - 50)
 let hit = miss eq vecmin(miss)
 let code_cal = vecmax(hit*v(nsw))
 alter vcal dc = $&code_cal
+destroy all
 
-* code 0
-alter vpk dc = 0
-ac dec 40 1e6 2e10
-let gd = db(v(padp) - v(padn))
-meas ac g0_c0 find gd at=1e6
-meas ac g5_c0 find gd at=5e9
-let acpk = g5_c0 - g0_c0
-set ac_c0 = "$&acpk"
-tran 1p 5.6n
-let vd = v(padp) - v(padn)
-meas tran tr_c0 when vd=0 rise=2
-meas tran tf_c0 when vd=0 fall=2
-let t1 = tr_c0 + 50p
-let t2 = tf_c0 + 50p
-let t3 = tr_c0 + 750p
-let t4 = tf_c0 + 750p
-meas tran vth_c0 find vd at=$&t1
-meas tran vtl_c0 find vd at=$&t2
-meas tran vsh_c0 find vd at=$&t3
-meas tran vsl_c0 find vd at=$&t4
-let trans = vth_c0 - vtl_c0
-let steady = vsh_c0 - vsl_c0
-let ratio = db(trans / steady)
-let diff = ratio - $ac_c0
-let trans_mv = trans * 1e3
-let steady_mv = steady * 1e3
-echo "transition_code0_mvpp = $&trans_mv"
-echo "steady_code0_mvpp = $&steady_mv"
-echo "tran_ratio_code0_db = $&ratio"
-echo "ac_peaking_code0_db = $ac_c0"
-echo "tran_minus_ac_code0_db = $&diff"
+set failed = 0
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+foreach code $codes
+  alter vpk dc = $code
 
-* Load current share of each stage, from the drops across the series rppd.
-let f1 = (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap)) / (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap) + v(xdrv.xcore.xpre.l1n) - v(xdrv.xcore.xpre.an))
-let f2 = (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp)) / (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp) + v(xdrv.xcore.xpre.l2n) - v(xdrv.xcore.xpre.bn))
-let f3 = (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op)) / (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op) + v(xdrv.xcore.xpre.l3n) - v(xdrv.xcore.on))
-let m1 = vecmin(f1) * (vecmin(f1) lt vecmin(1 - f1)) + vecmin(1 - f1) * (vecmin(f1) ge vecmin(1 - f1))
-let m2 = vecmin(f2) * (vecmin(f2) lt vecmin(1 - f2)) + vecmin(1 - f2) * (vecmin(f2) ge vecmin(1 - f2))
-let m3 = vecmin(f3) * (vecmin(f3) lt vecmin(1 - f3)) + vecmin(1 - f3) * (vecmin(f3) ge vecmin(1 - f3))
-echo "min_load_share_stage1_code0 = $&m1"
-echo "min_load_share_stage2_code0 = $&m2"
-echo "min_load_share_stage3_code0 = $&m3"
+  * AC peaking of the driver alone, from the select stage's outputs
+  ac dec 40 1e6 2e10
+  let gd = db((v(padp) - v(padn)) / (v(ip) - v(in)))
+  meas ac g0 find gd at=1e6
+  meas ac g5 find gd at=5e9
+  let acpk = g5 - g0
+  set acpeak = "$&acpk"
+  destroy all
 
-* code 15
-alter vpk dc = 15
-ac dec 40 1e6 2e10
-let gd = db(v(padp) - v(padn))
-meas ac g0_c15 find gd at=1e6
-meas ac g5_c15 find gd at=5e9
-let acpk = g5_c15 - g0_c15
-set ac_c15 = "$&acpk"
-tran 1p 5.6n
-let vd = v(padp) - v(padn)
-meas tran tr_c15 when vd=0 rise=2
-meas tran tf_c15 when vd=0 fall=2
-let t1 = tr_c15 + 50p
-let t2 = tf_c15 + 50p
-let t3 = tr_c15 + 750p
-let t4 = tf_c15 + 750p
-meas tran vth_c15 find vd at=$&t1
-meas tran vtl_c15 find vd at=$&t2
-meas tran vsh_c15 find vd at=$&t3
-meas tran vsl_c15 find vd at=$&t4
-let trans = vth_c15 - vtl_c15
-let steady = vsh_c15 - vsl_c15
-let ratio = db(trans / steady)
-let diff = ratio - $ac_c15
-let trans_mv = trans * 1e3
-let steady_mv = steady * 1e3
-echo "transition_code15_mvpp = $&trans_mv"
-echo "steady_code15_mvpp = $&steady_mv"
-echo "tran_ratio_code15_db = $&ratio"
-echo "ac_peaking_code15_db = $ac_c15"
-echo "tran_minus_ac_code15_db = $&diff"
+  save v(ip) v(in) v(padp) v(padn) v(xdrv.xcore.op) v(xdrv.xcore.on)
+  save v(xdrv.xcore.xout.ca) v(xdrv.xcore.xout.cb)
+  save v(xdrv.xcore.xpre.l1p) v(xdrv.xcore.xpre.l1n) v(xdrv.xcore.xpre.ap) v(xdrv.xcore.xpre.an)
+  save v(xdrv.xcore.xpre.l2p) v(xdrv.xcore.xpre.l2n) v(xdrv.xcore.xpre.bp) v(xdrv.xcore.xpre.bn)
+  save v(xdrv.xcore.xpre.l3p) v(xdrv.xcore.xpre.l3n)
+  save @q.xdrv.xcore.xout.xq1.qnpn13g2[ic] @q.xdrv.xcore.xout.xq2.qnpn13g2[ic]
+  tran 1p 5n 0 2p
+  let vd = v(padp) - v(padn)
+  let ic1 = @q.xdrv.xcore.xout.xq1.qnpn13g2[ic]
+  let ic2 = @q.xdrv.xcore.xout.xq2.qnpn13g2[ic]
+  let share = (ic1 - ic2) / (ic1 + ic2)
+  let vin = v(ip) - v(in)
 
-* Load current share of each stage, from the drops across the series rppd.
-let f1 = (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap)) / (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap) + v(xdrv.xcore.xpre.l1n) - v(xdrv.xcore.xpre.an))
-let f2 = (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp)) / (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp) + v(xdrv.xcore.xpre.l2n) - v(xdrv.xcore.xpre.bn))
-let f3 = (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op)) / (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op) + v(xdrv.xcore.xpre.l3n) - v(xdrv.xcore.on))
-let m1 = vecmin(f1) * (vecmin(f1) lt vecmin(1 - f1)) + vecmin(1 - f1) * (vecmin(f1) ge vecmin(1 - f1))
-let m2 = vecmin(f2) * (vecmin(f2) lt vecmin(1 - f2)) + vecmin(1 - f2) * (vecmin(f2) ge vecmin(1 - f2))
-let m3 = vecmin(f3) * (vecmin(f3) lt vecmin(1 - f3)) + vecmin(1 - f3) * (vecmin(f3) ge vecmin(1 - f3))
-echo "min_load_share_stage1_code15 = $&m1"
-echo "min_load_share_stage2_code15 = $&m2"
-echo "min_load_share_stage3_code15 = $&m3"
+  * settled level at the end of each 16-bit run
+  meas tran sh find share at=1750p
+  meas tran sl find share at=3350p
+  meas tran vsh find vd at=1750p
+  meas tran vsl find vd at=3350p
+  meas tran vih find vin at=1750p
+  meas tran vil find vin at=3350p
+  let steering = (sh - sl) / 2
+  let steady = vsh - vsl
+  let swing = vih - vil
+
+  * transition level 50 ps after the first crossing out of each run
+  meas tran tf when vd=0 fall=1 from=1750p
+  meas tran tr when vd=0 rise=1 from=3350p
+  let t1 = tr + 50p
+  let t2 = tf + 50p
+  meas tran vth find vd at=$&t1
+  meas tran vtl find vd at=$&t2
+  let trans = vth - vtl
+  let ratio = db(trans / steady)
+  let diff = ratio - $acpeak
+
+  * forward V_BC of the output pair over the whole pattern
+  let vbc = vecmax(v(xdrv.xcore.op) - v(xdrv.xcore.xout.ca))
+  let vbcn = vecmax(v(xdrv.xcore.on) - v(xdrv.xcore.xout.cb))
+  if vbcn gt vbc
+    let vbc = vbcn
+  end
+
+  * load share of each stage, from the drops across the series rppd
+  let f1 = (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap)) / (v(xdrv.xcore.xpre.l1p) - v(xdrv.xcore.xpre.ap) + v(xdrv.xcore.xpre.l1n) - v(xdrv.xcore.xpre.an))
+  let f2 = (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp)) / (v(xdrv.xcore.xpre.l2p) - v(xdrv.xcore.xpre.bp) + v(xdrv.xcore.xpre.l2n) - v(xdrv.xcore.xpre.bn))
+  let f3 = (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op)) / (v(xdrv.xcore.xpre.l3p) - v(xdrv.xcore.op) + v(xdrv.xcore.xpre.l3n) - v(xdrv.xcore.on))
+  let m1 = vecmin(f1) * (vecmin(f1) lt vecmin(1 - f1)) + vecmin(1 - f1) * (vecmin(f1) ge vecmin(1 - f1))
+  let m2 = vecmin(f2) * (vecmin(f2) lt vecmin(1 - f2)) + vecmin(1 - f2) * (vecmin(f2) ge vecmin(1 - f2))
+  let m3 = vecmin(f3) * (vecmin(f3) lt vecmin(1 - f3)) + vecmin(1 - f3) * (vecmin(f3) ge vecmin(1 - f3))
+
+  * a steering outside 0 to 1 or an unsettled run means a broken measure
+  if steering le 0 or steering ge 1 or swing le 0 or steady le 0
+    echo "Error: no settled level at code $code"
+    set failed = 1
+  end
+
+  let swing_mv = swing * 1e3
+  let trans_mv = trans * 1e3
+  let steady_mv = steady * 1e3
+  echo "input_swing_code{$code}_mvpp = $&swing_mv"
+  echo "settled_steering_code$code = $&steering"
+  echo "worst_vbc_code{$code}_v = $&vbc"
+  echo "transition_code{$code}_mvpp = $&trans_mv"
+  echo "steady_code{$code}_mvpp = $&steady_mv"
+  echo "tran_ratio_code{$code}_db = $&ratio"
+  echo "ac_peaking_code{$code}_db = $acpeak"
+  echo "tran_minus_ac_code{$code}_db = $&diff"
+  echo "min_load_share_stage1_code$code = $&m1"
+  echo "min_load_share_stage2_code$code = $&m2"
+  echo "min_load_share_stage3_code$code = $&m3"
+  destroy all
+end
+
+rusage time
+if $failed gt 0
+  quit 1
+end
 .endc
 .end
