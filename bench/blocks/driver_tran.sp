@@ -78,9 +78,15 @@ rdn    dn    ban  50
 * select stage copy
 xrsp   vcc   ip   0  rppd w=2u l=1.67u
 xrsn   vcc   in   0  rppd w=2u l=1.67u
-xqsp   in    bdp  ts   0  npn13G2 Nx=2
-xqsn   ip    bdn  ts   0  npn13G2 Nx=2
+xqsp   in    bdp  es   0  npn13G2 Nx=2
+xqsn   ip    bdn  es   0  npn13G2 Nx=2
+xqsc   es    ckh  ts   0  npn13G2 Nx=2
 xmst   ts    vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=12 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
+* The clock pair is held on from a follower at the clock's top level, so the
+* tail sits two V_BE under VCC as in the mux and carries the lane's current.
+xqcf   vcc   vcc  ckh  0  npn13G2 Nx=1
+xmcf   ckh   vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=4 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 cwip   ip    0  30f     $ mux output and 100 um to the driver
 cwin   in    0  30f
 
