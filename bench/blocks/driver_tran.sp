@@ -61,17 +61,18 @@ vcalpad calpad 0  {vcc-0.2}
 * input swing follows the corner as in the lane. Its bases are driven at the
 * top CML level through 50 ohm with 25 ps edges.
 * Runs of sixteen bits give the settled level, the bit after each run gives
-* the transition level, and eight alternating bits follow.
-vdp    dp    0  dc {vcc} pwl(
+* the transition level, and eight alternating bits follow. The DC level is
+* mid-swing, so the AC runs about the balanced point.
+vdp    dp    0  dc {vcc-0.15} pwl(
 + 0p {vcc-0.3}  200p {vcc-0.3}  225p {vcc}  1800p {vcc}  1825p {vcc-0.3}  3400p {vcc-0.3}
 + 3425p {vcc}  3500p {vcc}  3525p {vcc-0.3}  3600p {vcc-0.3}  3625p {vcc}  3700p {vcc}
 + 3725p {vcc-0.3}  3800p {vcc-0.3}  3825p {vcc}  3900p {vcc}  3925p {vcc-0.3}  4000p {vcc-0.3}
-+ 4025p {vcc}  4100p {vcc}  4125p {vcc-0.3}  4200p {vcc-0.3}  4225p {vcc}  5000p {vcc} )
-vdn    dn    0  dc {vcc-0.3} pwl(
++ 4025p {vcc}  4100p {vcc}  4125p {vcc-0.3}  4200p {vcc-0.3}  4225p {vcc}  5200p {vcc} )
+vdn    dn    0  dc {vcc-0.15} pwl(
 + 0p {vcc}  200p {vcc}  225p {vcc-0.3}  1800p {vcc-0.3}  1825p {vcc}  3400p {vcc}
 + 3425p {vcc-0.3}  3500p {vcc-0.3}  3525p {vcc}  3600p {vcc}  3625p {vcc-0.3}  3700p {vcc-0.3}
 + 3725p {vcc}  3800p {vcc}  3825p {vcc-0.3}  3900p {vcc-0.3}  3925p {vcc}  4000p {vcc}
-+ 4025p {vcc-0.3}  4100p {vcc-0.3}  4125p {vcc}  4200p {vcc}  4225p {vcc-0.3}  5000p {vcc-0.3} )
++ 4025p {vcc-0.3}  4100p {vcc-0.3}  4125p {vcc}  4200p {vcc}  4225p {vcc-0.3}  5200p {vcc-0.3} )
 rdp    dp    bap  50
 rdn    dn    ban  50
 

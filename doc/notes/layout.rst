@@ -29,6 +29,14 @@ each device of the output stage, two in the predriver's last stage), because
 the kit's npn generator gives GDS that the kit's DRC deck refuses. The
 schematic states them the same way (``npn13G2 Nx=1 m=4``).
 
+The output pair's degeneration is an rppd 8 um wide and 0.5 um long (25 ohm)
+centred under the pair. Its Metal2 bar keeps the full 28 um width of the first
+drawing, so every emitter strip of the four cells lands on it and the guard
+ring and tails keep their places. The cascode base resistor is 1.25 um long,
+and the series resistors of the last predriver stage are 2.5 um wide and
+0.81 um long, which leaves the pSD of each clear of the load HBT above it
+(a 1.0 um length at 3 um width broke pSD.b by 0.1 um).
+
 2. Checks
 ---------
 
@@ -38,7 +46,11 @@ children in Magic and Netgen, and extracts capacitance only. The extracted
 netlist replaces the schematic in every bench of both configurations. The
 first complete run gave no DRC violation, an LVS match of 124 merged devices
 and 16 ports, and 1847 fF of wiring capacitance. Antenna and density rules are
-not run on the leaf.
+not run on the leaf. After the steering change of the driver notes (section 9)
+the whole configuration passed again (``signoff run signoff/driver.toml`` at
+commit b35fdeb): no DRC violation, 124 devices and 16 ports matched, 1838 fF
+of wiring, the return loss met at tt, ss and ff (10.36 dB at ff) and the planted
+via fault caught by LVS. The area is unchanged at 25,252 um2.
 
 The planted layout fault (``tests/faults/layout_pad_via.patch``) draws the via
 array between the lower pad strap and its leg's pad bus in the wrong half. DRC
@@ -70,7 +82,8 @@ s3, s4 of each leg                     1, 2             38.9, 68.7
 The pad figure covers the TopMetal1 strap from the cascode to the core's edge
 and the leg's pad bus. The 40 fF estimate of the strap beyond the core, to the
 pad, stays in ``ip/driver.sp``. The output emitters carry a Metal4 bar over the
-tails, which costs little because 7 ohm of degeneration sits between them.
+tails, which costs little because the degeneration between them (7 ohm when
+this table was made, 25 ohm now) is small against the bar's impedance.
 
 4. Traps met
 ------------
