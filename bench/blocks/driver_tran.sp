@@ -143,7 +143,9 @@ foreach code $codes
   save v(xdrv.xcore.xpre.l2p) v(xdrv.xcore.xpre.l2n) v(xdrv.xcore.xpre.bp) v(xdrv.xcore.xpre.bn)
   save v(xdrv.xcore.xpre.l3p) v(xdrv.xcore.xpre.l3n)
   save @q.xdrv.xcore.xout.xq1.qnpn13g2[ic] @q.xdrv.xcore.xout.xq2.qnpn13g2[ic]
-  tran 1p 5n 0 2p
+  * A 2 ps maximum step ended some codes with a time step too small at the
+  * stop time, so the step stays at 1 ps.
+  tran 1p 5n
   let vd = v(padp) - v(padn)
   let ic1 = @q.xdrv.xcore.xout.xq1.qnpn13g2[ic]
   let ic2 = @q.xdrv.xcore.xout.xq2.qnpn13g2[ic]
