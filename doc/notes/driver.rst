@@ -26,9 +26,10 @@ ff.
 
 The output stage gave 0.65 of the gain expected from a 42 ohm degeneration.
 The npn13G2 model carries an emitter resistance of 7.1 ohm at Nx=4 (28.5 ohm
-at Nx=1), which adds to the degeneration of every pair. The output pair now
-has 10 ohm of rppd between its emitters, which with the two emitter
-resistances keeps it about as linear as the 42 ohm design was meant to be.
+at Nx=1), which adds to the degeneration of every pair. The output pair then
+had 10 ohm of rppd between its emitters, which with the two emitter
+resistances kept it about as linear as the 42 ohm design was meant to be. It
+now has 25 ohm (section 9).
 
 4. Range lost to base current at ss
 -----------------------------------
@@ -63,7 +64,9 @@ comparisons are written ``gt`` and ``lt``. An ``option temp`` given before
 ``reset`` is lost when the netlist is reloaded, so ``output_stage_dc`` sets it
 after the reset. A measure from one AC run is gone once the next analysis
 opens a new plot, so ``peaking.sp`` keeps the code 0 results in ``set``
-variables.
+variables. With a 2 ps maximum step, ``driver_tran`` ended some codes with a
+time step too small at the stop time, at every stop time tried, so it keeps a
+1 ps step.
 
 8. Last load below 20 % at ff
 -----------------------------
@@ -81,21 +84,86 @@ this. ``driver_tran`` on the schematic core as drawn gives 15.8 % at ff and
 code 15 (``make bench DECK=bench/blocks/driver_tran.sp CORNER=ff`` at commit
 ec211c8 with its probes moved into ``xcore``), 22.9 % at tt and 29.8 % at ss,
 and 19.5 % at the crossed corner ss_cold (crossed-corner notes, section 6).
-The last stage therefore falls below the 20 % floor at ff and ss_cold. It is
-not mended: the lane carries PRBS7 at ff without error, and a change of the
-last stage's load would mean drawing and extracting the core again.
+The last stage therefore fell below the 20 % floor at ff and ss_cold. The
+lowest share is now 23.5 % at ff and code 15 (``driver_tran`` with the sizes of section 9
+and the lane's input swing, every code). The two changes were not separated,
+and the crossed corners were not rerun.
 
-9. Open: compression at the top codes
--------------------------------------
+9. Settled steering of the output pair
+--------------------------------------
 
-The DC gain of the driver is about 3 dB higher at ff than at ss
-(``peaking.sp``), mostly in the output pair, whose 1/gm and emitter resistance
-both grow from ff to ss. The gain is set so that code 15 still agrees with the
-AC peaking at ss, where the transition over the steady level is 0.71 dB short
-of it (``driver_tran``, ss). At tt and ff the output pair reaches full
-steering on a transition, and at code 15 the ratio falls 2.83 dB short of the
-AC peaking at tt and 3.99 dB short at ff (``driver_tran``). Every figure in
-this section comes from the schematic with the bias stand-in of section 11.
+The predriver's peaking reaches the pads only while the output pair is short
+of full steering at the settled level, because a transition can steer no more
+than the whole tail. The settled steering is the difference of the pair's
+collector currents over their sum at the end of a run of sixteen equal bits,
+so 1 is the whole tail on one side. It must lie between 0.60 and 0.75 at tt,
+ss and ff for every code from 0 to 15, the range that the model searches.
+
+With 7 ohm of degeneration the steering at code 15 was 0.76 at tt, 0.71 at ss
+and 0.85 at ff (design review of the built slice, finding V2), and the pair
+reached full steering on every transition at tt and ff. The pair's
+transconductance came mostly from its own emitter resistance and 1/gm, about
+27 ohm across the pair against 7 ohm of rppd, and both fall from ss (105 C,
+wcs) to ff (-20 C, bcs). The predriver's DC gain does not follow them, since
+every stage divides an rppd load by an rppd degeneration (0.40, 0.99 and 0.96
+to 0.99 at code 0 over tt, ss and ff).
+
+The fix is a gain set by resistor ratios. The input swing is the 250 ohm rppd
+load of ``mux2_halfrate`` times its 1.2 mA tail, the predriver multiplies it by
+rppd ratios, and the output pair now has 25 ohm of rppd between its emitters,
+about half of its linear range. Both ends are then an rppd times a calibrated
+tail current, and only the HBT half of the pair's range still moves with the
+corner. The alternatives were weighed and dropped. A predriver swing that
+tracks the pair would need loads whose DC impedance is mostly the HBT, which
+gives up the level shift that keeps the pair's V_BC down and raises the code
+error below. A DC gain that falls with the code needs switched elements and
+code lines that the drawn core does not have.
+
+The code still moves the DC gain. The load HBTs' base current flows through
+the base resistance, which code 15 raises most, and at ss, where the current
+gain is lowest, the steering at code 15 is about 15 % above code 0. That sets
+most of the spread, and the window holds it with a few percent to spare at each
+end. The other sizes follow from the window and from V_BC:
+
+* first-stage degeneration 1.72 to 1.51 kohm (``xre1``, gain 0.40 to 0.45), which
+  centres the steering;
+* last-stage series rppd 93 to 112 ohm (``xrs3p``, ``xrs3n``), which lowers the
+  pair's base by about 30 mV;
+* cascode base resistor 660 to 395 ohm (``xrcb``), which puts the cascode base
+  0.20 V (ff) to 0.25 V (ss) below VCC.
+
+The larger degeneration needs a larger drive on a transition, and the two
+level changes keep the pair's base-collector junction under 0.4 V forward.
+
+``driver_tran`` feeds the predriver through a copy of the select stage of
+``mux2_halfrate`` (its rppd loads, its 1.2 mA tail, the clock pair held on from
+a follower, 30 fF of mux and wire load), with the bias stand-in of section 11,
+so the input swing follows the corner as in the lane. The earlier benches fed
+300 mV through 50 ohm at every corner, while the mux gives 306, 333 and 282 mV
+a side at tt, ss and ff, which is why the lane steered harder than the bench at
+ss (0.83 against 0.71 with the first drawing). Its figures are in the
+following table, from ``make bench DECK=bench/blocks/driver_tran.sp
+CORNER=X`` on the schematic at commit 2308f93. The steering rises
+monotonically with the code at every corner, and the worst V_BC is at code 15.
+
+=========================================  ==============  ==============  ==============
+Figure                                     tt              ss              ff
+=========================================  ==============  ==============  ==============
+input swing from the select stage, mVppd   612             665             563
+settled steering, code 15                  0.713           0.728           0.733
+settled steering over codes 0 to 15        0.679 to 0.713  0.635 to 0.728  0.720 to 0.733
+worst pair V_BC on transitions, code 15    0.342 V         0.362 V         0.317 V
+transition at the pads, code 15, mVppd     415             406             394
+settled level at the pads, code 15, mVppd  285             285             295
+AC peaking at 5 GHz, code 15               5.01 dB         4.14 dB         4.95 dB
+transition less AC peaking, code 15        -1.73 dB        -1.09 dB        -2.42 dB
+lowest load share, any stage and code      24.3 %          25.7 %          23.5 %
+=========================================  ==============  ==============  ==============
+
+The lowest load share is now above the 20 % floor at every corner and code,
+and the transition falls 1.1 to 2.4 dB short of the AC peaking at code 15,
+against 0.7 to 4.0 dB before. Each corner's run took 686 to 792 s of analysis
+time for the sixteen codes (``rusage`` in the log).
 
 10. Far-end eye height at 8 mA
 ------------------------------
@@ -183,6 +251,54 @@ with the extracted core is 205.4, 206.5 and 188.1 mV at tt, ss and ff (CI
 run), against 210.2, 205.4 and 197.8 mV with the schematic, and the row stays
 pending at ff. The drawing, its capacitance and the slow corner before and
 after extraction are in the drawn driver notes.
+
+With the steering of section 9 the eye was weighed first on the schematic by
+``driver_prbs`` with its code list cut to 15 and the select-stage copy as its
+source, at ff, where the row is missed. The results are in the following
+table (scratch copies of the deck at commit 4f59dd8 with the sizes as
+parameters).
+
+=====================================================  ==========
+Change at ff, code 15                                  Eye at ff
+=====================================================  ==========
+design of section 9                                    206.2 mV
+as above, last-stage capacitors 100 to 150 fF          208.6 mV
+as above instead, second-stage capacitors 18 to 30 fF  206.3 mV
+=====================================================  ==========
+
+Before the clock pair was added to the copy, its tail sat at a V_DS of 1.65 V
+and gave 5 % more swing than the mux. With that source a code-15 base
+resistance of 3.5 kohm in the last stage gave +0.5 mV at ff and -0.9 mV at ss,
+and a first-stage degeneration 0.25 um longer (lower steering everywhere)
+gave +0.3 mV at ff, so neither was kept.
+
+The lane results with the extracted core of section 9 are in the following
+table (``signoff sim signoff/rovex.toml lane --corner tt,ss,ff -j 3`` at commit
+b35fdeb, and @SSRUN@ for ss).
+
+@LANETABLE@
+
+The lane takes its code from the model, whose peaking table was rerun on the
+extracted core of section 9 (``signoff sim signoff/rovex.toml model --corner
+X``, core of commit b35fdeb). Its choices and estimates are in the following
+table.
+
+===========================================  ========  ========  ========
+Model figure                                 tt        ss        ff
+===========================================  ========  ========  ========
+peaking code, 6 dB channel                   15        14        15
+peaking code, 2 dB channel                   13        15        15
+PRBS7 pattern eye, 6 dB channel              199.1 mV  186.3 mV  205.5 mV
+statistical eye at BER 1e-12                 182.1 mV  167.6 mV  185.3 mV
+statistical eye width                        0.791 UI  0.783 UI  0.828 UI
+===========================================  ========  ========  ========
+
+The eye at ff is 5.8 mV above the lane of the first drawing and still
+6.1 mV short of the specification's limit, so the row stays pending at ff.
+Note that ``driver_prbs`` gives 206.2 mV there on the schematic, 12.3 mV more
+than the lane. The extracted core and the real mux with its 5 GHz clock both
+enter that difference, and they were not separated. The larger capacitors of
+the last stage were not drawn and not run in the lane.
 
 11. Bias stand-in of the driver benches
 ---------------------------------------
