@@ -273,10 +273,25 @@ and a first-stage degeneration 0.25 um longer (lower steering everywhere)
 gave +0.3 mV at ff, so neither was kept.
 
 The lane results with the extracted core of section 9 are in the following
-table (``signoff sim signoff/rovex.toml lane --corner tt,ss,ff -j 3`` at commit
-b35fdeb, and @SSRUN@ for ss).
+table (``signoff sim signoff/rovex.toml lane --corner tt,ss,ff -j 3``, core of
+commit b35fdeb). The run at ss was stopped by the bench's 45-minute limit,
+and so was a second run at ss alone, while other runs shared the machine
+(tt and ff needed 1833 and 2184 CPU s against 891 to 1176 s in the CI run of
+the first drawing). The ss lane of this design has therefore not been
+measured.
 
-@LANETABLE@
+===========================  ==========  ==========  ==========
+Lane figure                  tt          ss          ff
+===========================  ==========  ==========  ==========
+far-end eye height, PRBS7    207.8 mV    timed out   193.9 mV
+far-end eye width            0.914 UI    timed out   0.934 UI
+bit errors in compared bits  0 of 132    timed out   0 of 132
+energy per bit               11.97 pJ    timed out   12.64 pJ
+latency                      15.315 ns   timed out   15.468 ns
+HBT operating-area warnings  0           timed out   0
+model against lane           4.2 %       timed out   5.97 %
+CPU seconds of the lane      1832.8      timed out   2184.4
+===========================  ==========  ==========  ==========
 
 The lane takes its code from the model, whose peaking table was rerun on the
 extracted core of section 9 (``signoff sim signoff/rovex.toml model --corner
