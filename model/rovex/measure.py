@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# measure.py  lane bit errors, far-end eye and energy
+# measure.py  lane bit errors, far-end eyes and energy
 # ------------------------------------------------------------------
 import argparse
 import re
@@ -11,6 +11,12 @@ import numpy as np
 BIT_RATE = 10e9
 PHASE_STEPS = 100
 MIN_ALIGNED_BITS = 32
+
+# fitted single-bit response
+PRE_CURSORS = 2
+POST_CURSORS = 14
+ROWS_PER_UNKNOWN = 4
+FIT_ERROR_LIMIT = 0.05          # RMS error against the main cursor
 
 SOA_WARNING = re.compile(r"^Instance:\s+\S+\s+Model:\s+\S*npn\S*\s+Time:\s+\S+\s+.*has exceeded\s+\w+_max", re.I | re.M)
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
@@ -153,6 +159,62 @@ def eye(time, volts, sent, first_sample, unit_interval):
 
 
 # ==================================================================
+# worst-pattern eye
+# ==================================================================
+
+def fit_cursors(volts, sent, lag, pre=PRE_CURSORS, post=POST_CURSORS):
+    """Cursors from -pre to +post UI, offset and RMS error (V) of a least-squares fit.
+
+    Sample k of volts belongs to sent bit lag + k and is modelled as the
+    offset plus the sum of cursor j times the symbol (+1 or -1) of bit
+    lag + k - j."""
+    unknowns = pre + post + 2
+    rows = np.arange(len(volts))
+    rows = rows[(lag + rows - post >= 0) & (lag + rows + pre < len(sent))]
+    if len(rows) < ROWS_PER_UNKNOWN * unknowns:
+        raise MeasureError(f"{len(rows)} compared bits for {unknowns} unknowns of the fit, "
+                           f"at least {ROWS_PER_UNKNOWN * unknowns} needed")
+    symbols = 2.0 * sent - 1
+    matrix = np.column_stack([symbols[lag + rows - j] for j in range(-pre, post + 1)] + [np.ones(len(rows))])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, volts[rows], rcond=None)
+    if rank < unknowns:
+        raise MeasureError("the compared bits do not determine every cursor")
+    cursors, offset = solution[:-1], solution[-1]
+
+    residual = volts[rows] - matrix @ solution
+    error = float(np.sqrt(np.mean(residual ** 2)))
+    main = cursors[pre]
+    if main <= 0:
+        raise MeasureError(f"main cursor {main * 1e3:.1f} mV is not positive")
+    if error > FIT_ERROR_LIMIT * main:
+        raise MeasureError(f"fit error {error * 1e3:.2f} mV RMS exceeds {FIT_ERROR_LIMIT:.0%} "
+                           f"of the {main * 1e3:.1f} mV main cursor")
+    return cursors, float(offset), error
+
+
+def worst_eye_height(cursors, pre=PRE_CURSORS):
+    """Main cursor less the magnitudes of all others, doubled: the eye of the worst pattern."""
+    main = cursors[pre]
+    return 2 * (main - (np.sum(np.abs(cursors)) - abs(main)))
+
+
+def largest_post_cursor(cursors, pre=PRE_CURSORS):
+    """Post-cursor of largest magnitude, the earliest on a tie: (volts, position in UI)."""
+    post = np.asarray(cursors[pre + 1:])
+    if not len(post):
+        raise MeasureError("no post-cursor")
+    index = int(np.argmax(np.abs(post)))
+    return float(post[index]), index + 1
+
+
+def pulse_response(time, volts, sent, first_sample, unit_interval):
+    """Cursors, offset and fit error at the phase of the best eye."""
+    phase, lag, errors, expected, height = best_phase(time, volts, sent, first_sample, unit_interval)
+    instants = first_sample + phase + unit_interval * np.arange(len(expected))
+    return fit_cursors(sample(time, volts, instants), sent, lag)
+
+
+# ==================================================================
 # latency
 # ==================================================================
 
@@ -269,6 +331,8 @@ def main(arguments=None):
     log = Path(options.log).read_text(errors="replace")
 
     errors, bits, height, width = eye(time, far, sent, options.first_sample, options.unit_interval)
+    cursors, offset, fit_error = pulse_response(time, far, sent, options.first_sample, options.unit_interval)
+    post_cursor, post_position = largest_post_cursor(cursors)
     power = vcc_volts * vcc_amps + vdd_volts * vdd_amps
     energy = energy_per_bit(supply_time, power, options.first_sample, options.word_period)
 
@@ -276,6 +340,12 @@ def main(arguments=None):
     print(f"bits = {bits}")
     print(f"eye_height_mv = {height * 1e3:.1f}")
     print(f"eye_width_ui = {width:.3f}")
+    print(f"worst_eye_height_mv = {worst_eye_height(cursors) * 1e3:.1f}")
+    print(f"pulse_fit_rms_mv = {fit_error * 1e3:.2f}")
+    print(f"pre_cursor_mv = {cursors[PRE_CURSORS - 1] * 1e3:.2f}")
+    print(f"main_cursor_mv = {cursors[PRE_CURSORS] * 1e3:.2f}")
+    print(f"largest_post_cursor_mv = {post_cursor * 1e3:.2f}")
+    print(f"largest_post_cursor_ui = {post_position}")
     print(f"energy_pj_per_bit = {energy * 1e12:.2f}")
     print(f"soa_events = {soa_events(log)}")
     if options.pad is not None:
