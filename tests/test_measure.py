@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_measure.py  lane measurement on signals with known answers
 # ------------------------------------------------------------------
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,7 @@ import pytest
 from rovex import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
+MEASURE = Path(measure.__file__)
 UI = 100e-12
 
 
@@ -125,6 +128,126 @@ def test_open_region_follows_the_best_margin():
 
 
 # ==================================================================
+# worst-pattern eye
+# ==================================================================
+
+# Cursors from -2 to +14 UI in mV, for symbols of +1 and -1, with the echo
+# at +4 UI. The others sum to 25.4 mV in magnitude and 4.6 mV with their
+# signs, so the worst eye is 2 (110 - 25.4) = 169.2 mV. A sign slip gives
+# 210.8 mV and a lost factor of two 84.6 mV.
+CURSORS = np.array([1.0, -4.4, 110.0, -6.0, 2.0, 3.0, 2.4, 1.5, 1.2,
+                    1.0, 0.8, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1]) * 1e-3
+OFFSET = 3e-3
+WORST = 169.2e-3
+
+
+def levels(cursors, offset=OFFSET):
+    """Level of every sent bit for the response, bits before the first taken as zero."""
+    symbols = 2.0 * SENT - 1
+    full = np.convolve(symbols, cursors)
+    return offset + full[measure.PRE_CURSORS:measure.PRE_CURSORS + len(SENT)]
+
+
+def peaked(values, symbols, dip=20e-3, shoulder=30e-12):
+    """Each value at its bit centre, less dip times the bit's symbol 30 ps either side.
+
+    The peak at the centre makes it the only best sampling phase, with the
+    samples there exactly the given values."""
+    times, volts = [], []
+    for k, (value, symbol) in enumerate(zip(values, symbols)):
+        centre = (k + 0.5) * UI
+        times += [centre - shoulder, centre, centre + shoulder]
+        volts += [value - dip * symbol, value, value - dip * symbol]
+    grid = np.arange(0.0, len(values) * UI, 1e-12)
+    return grid, np.interp(grid, times, volts)
+
+
+def response_record(cursors, count=200, noise=0.0):
+    values = levels(cursors)[LAG:LAG + count]
+    values = values + noise * np.random.default_rng(7).standard_normal(count)
+    return peaked(values, 2.0 * SENT[LAG:LAG + count] - 1)
+
+
+def test_fit_finds_the_known_response():
+    time, volts = response_record(CURSORS)
+    cursors, offset, error = measure.pulse_response(time, volts, SENT, 10 * UI, UI)
+    assert cursors == pytest.approx(CURSORS, abs=1e-6)
+    assert offset == pytest.approx(OFFSET, abs=1e-6)
+    assert error < 1e-6
+    assert measure.worst_eye_height(cursors) == pytest.approx(WORST, abs=1e-5)
+    assert measure.largest_post_cursor(cursors) == pytest.approx((-6.0e-3, 1), abs=1e-6)
+
+
+def test_pattern_eye_hides_part_of_the_margin():
+    time, volts = response_record(CURSORS)
+    height = measure.eye(time, volts, SENT, 10 * UI, UI)[2]
+    assert WORST + 5e-3 < height < 2 * CURSORS[2]
+
+
+@pytest.mark.parametrize("index", [1, 3, 6])
+def test_flipped_cursor_keeps_the_worst_eye(index):
+    flipped = CURSORS.copy()
+    flipped[index] *= -1
+    time, volts = response_record(flipped)
+    cursors, offset, error = measure.pulse_response(time, volts, SENT, 10 * UI, UI)
+    assert cursors == pytest.approx(flipped, abs=1e-6)
+    assert measure.worst_eye_height(cursors) == pytest.approx(WORST, abs=1e-5)
+
+
+def test_worst_eye_of_known_cursors():
+    assert measure.worst_eye_height(np.array([0.01, 0.1, -0.02, 0.005]), pre=1) == pytest.approx(0.13)
+    assert measure.worst_eye_height(np.array([-0.01, 0.1, 0.02, -0.005]), pre=1) == pytest.approx(0.13)
+
+
+@pytest.mark.parametrize("post, expected", [([0.5, 2.0, -3.0], (-3.0, 3)), ([-3.0, 2.0, 0.5], (-3.0, 1)),
+                                            ([2.5, -2.0, 0.5], (2.5, 1)), ([0.5, -2.0, 2.5], (2.5, 3))])
+def test_largest_post_cursor_in_both_orders(post, expected):
+    cursors = np.array([0.1, -0.2, 10.0, *post])
+    assert measure.largest_post_cursor(cursors) == pytest.approx(expected)
+
+
+def test_fit_error_of_a_noisy_record():
+    time, volts = response_record(CURSORS, noise=2e-3)
+    cursors, offset, error = measure.pulse_response(time, volts, SENT, 10 * UI, UI)
+    assert error == pytest.approx(2e-3, rel=0.2)
+    assert measure.worst_eye_height(cursors) == pytest.approx(WORST, abs=8e-3)
+
+
+def test_fit_refuses_a_large_error():
+    time, volts = response_record(CURSORS, noise=8e-3)
+    with pytest.raises(measure.MeasureError, match="fit error"):
+        measure.pulse_response(time, volts, SENT, 10 * UI, UI)
+
+
+def test_fit_refuses_an_inverted_record():
+    values = -levels(CURSORS)[LAG:LAG + 150]
+    with pytest.raises(measure.MeasureError, match="main cursor"):
+        measure.fit_cursors(values, SENT, LAG)
+
+
+def test_fit_needs_four_bits_an_unknown():
+    values = levels(CURSORS)
+    needed = measure.ROWS_PER_UNKNOWN * (measure.PRE_CURSORS + measure.POST_CURSORS + 2)
+    cursors = measure.fit_cursors(values[LAG:LAG + needed], SENT, LAG)[0]
+    assert cursors == pytest.approx(CURSORS, abs=1e-6)
+    with pytest.raises(measure.MeasureError, match="compared bits"):
+        measure.fit_cursors(values[LAG:LAG + needed - 1], SENT, LAG)
+
+
+def test_fit_drops_bits_without_history():
+    values = levels(CURSORS)
+    needed = measure.ROWS_PER_UNKNOWN * (measure.PRE_CURSORS + measure.POST_CURSORS + 2)
+    with pytest.raises(measure.MeasureError, match="compared bits"):
+        measure.fit_cursors(values[5:5 + needed], SENT, 5)
+
+
+def test_short_record_fails():
+    time, volts = response_record(CURSORS, count=80)
+    with pytest.raises(measure.MeasureError, match="compared bits"):
+        measure.pulse_response(time, volts, SENT, 10 * UI, UI)
+
+
+# ==================================================================
 # latency
 # ==================================================================
 
@@ -228,7 +351,7 @@ def test_log_without_analysis_time_fails():
 # inputs
 # ==================================================================
 
-@pytest.mark.parametrize("name", ["far_garbled.dat", "far_backwards.dat"])
+@pytest.mark.parametrize("name", ["far_garbled.dat", "far_backwards.dat", "far_cut_short.dat"])
 def test_garbled_table_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / name, ["far"])
@@ -255,8 +378,8 @@ def test_missing_file_fails(tmp_path):
 # command
 # ==================================================================
 
-def write_run(folder):
-    time, volts = record()
+def write_run(folder, far=None):
+    time, volts = record() if far is None else far
     np.savetxt(folder / "far.dat", np.column_stack([time, volts]), header="time far", comments="")
     supply = np.column_stack([time, np.full_like(time, 2.5), np.full_like(time, 0.048),
                               np.full_like(time, 1.2), np.full_like(time, 0.0125)])
@@ -272,12 +395,45 @@ def test_command_prints_exactly_the_figures(tmp_path, capsys):
     measure.main(write_run(tmp_path))
     lines = capsys.readouterr().out.strip().split("\n")
     figures = dict(line.split(" = ") for line in lines)
-    assert list(figures) == ["errors", "bits", "eye_height_mv", "eye_width_ui",
-                             "energy_pj_per_bit", "soa_events", "cpu_seconds"]
+    assert list(figures) == ["errors", "bits", "eye_height_mv", "eye_width_ui", "worst_eye_height_mv",
+                             "pulse_fit_rms_mv", "pre_cursor_mv", "main_cursor_mv", "largest_post_cursor_mv",
+                             "largest_post_cursor_ui", "energy_pj_per_bit", "soa_events", "cpu_seconds"]
     assert int(figures["errors"]) == 0
     assert float(figures["eye_height_mv"]) == pytest.approx(300, abs=2)
+    assert float(figures["worst_eye_height_mv"]) == pytest.approx(300, abs=0.1)
+    assert float(figures["largest_post_cursor_mv"]) == pytest.approx(50, abs=0.01)
     assert float(figures["energy_pj_per_bit"]) == pytest.approx(13.5, abs=0.01)
     assert int(figures["soa_events"]) == 2
+
+
+def test_command_prints_the_fitted_response(tmp_path, capsys):
+    measure.main(write_run(tmp_path, response_record(CURSORS)))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["worst_eye_height_mv"]) == pytest.approx(169.2, abs=0.05)
+    assert float(figures["pulse_fit_rms_mv"]) == pytest.approx(0, abs=0.005)
+    assert float(figures["pre_cursor_mv"]) == pytest.approx(-4.4, abs=0.005)
+    assert float(figures["main_cursor_mv"]) == pytest.approx(110, abs=0.005)
+    assert float(figures["largest_post_cursor_mv"]) == pytest.approx(-6, abs=0.005)
+    assert int(figures["largest_post_cursor_ui"]) == 1
+
+
+def test_command_fails_on_a_short_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.main(write_run(tmp_path, response_record(CURSORS, count=80)))
+
+
+@pytest.mark.parametrize("case", ["far_garbled.dat", "far_cut_short.dat", None])
+def test_script_exits_non_zero_on_a_bad_record(tmp_path, case):
+    arguments = write_run(tmp_path)
+    far = tmp_path / "far.dat"
+    if case is None:
+        far.unlink()
+    else:
+        far.write_text((CASES / case).read_text())
+    result = subprocess.run([sys.executable, str(MEASURE), *arguments], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "measure.py:" in result.stderr
+    assert "eye_height_mv" not in result.stdout
 
 
 def write_latency(folder, arguments):
