@@ -50,6 +50,13 @@ errors, bits         far-end bits at the best sampling phase against PRBS7,
                      from 12 ns to the end of the run
 eye_height_mv        lowest sampled 1 less highest sampled 0 at that phase
 eye_width_ui         phases with every bit on its side of zero
+worst_eye_height_mv  eye of the worst pattern from the fitted single-bit
+                     response (section 1.1)
+pulse_fit_rms_mv     RMS error of that fit
+pre_cursor_mv        fitted cursor at -1 UI
+main_cursor_mv       fitted main cursor
+largest_post_cursor  post-cursor of largest magnitude (``_mv``) and its
+                     position (``_ui``)
 energy_pj_per_bit    power of the slice's VCC and VDD over whole word cycles
                      from 12 ns, clocks included, bench logic excluded
 soa_events           HBT SOA warnings in the lane log (``.option warn=1``)
@@ -65,6 +72,86 @@ the slice that launches a word to the zero crossing of the pad voltage
 the launch clock tree, so the tree and the launch flip-flop are inside it.
 Every transition of the pad record gives the start of bit 0 of the stream,
 and their median is taken.
+
+1.1 Worst-pattern eye
+~~~~~~~~~~~~~~~~~~~~~
+
+The 132 compared bits of PRBS7 need not hold the pattern that closes the
+eye most, so the lane also gives the eye of the worst pattern, from a
+single-bit response fitted to its own far-end record. At the sampling phase
+of ``eye_height_mv``, the far-end sample :math:`y_k` of compared bit k is
+fitted by linear least squares against the sent bits as
+
+.. math::
+
+   y_k = d + \sum_{j=-2}^{14} h_j\, s_{k-j}
+
+where :math:`s = +1` for a sent 1 and -1 for a sent 0, d is an offset and
+:math:`h_j` are the cursors, half the far-end response to a single 1 bit.
+The 14 post-cursors reach 1.4 ns, well past the reflection between the
+transmit pads and the far end. The worst-pattern eye is
+
+.. math::
+
+   H_{worst} = 2 \left( h_0 - \sum_{j \ne 0} |h_j| \right)
+
+which is the lowest 1 less the highest 0 when every other cursor takes the
+sign that closes the eye, the definition of ``eye_height_mv`` applied to
+every 17-bit pattern. The fit error is not included in it.
+
+The fit fails the run (``measure.py`` exits 1) in the cases of the following
+table.
+
+======================  =====================================================
+Case                    Rule
+======================  =====================================================
+too few bits            fewer than 72 compared bits, four for each of the
+                        18 unknowns, whose 16 neighbours are all in the sent
+                        words
+undetermined cursors    fit matrix of less than full rank
+main cursor             :math:`h_0` not positive
+fit error               RMS residual above 5 % of :math:`h_0`
+record                  far-end record or sent words missing or unreadable
+======================  =====================================================
+
+The figure was checked at ss on the lane with the extracted driver core and
+every other block from its schematic with estimated wire loads, at commit
+1482b0d. ``make lane CORNER=ss`` ran the model, the calibration and the
+parts' operating points and wrote the lane deck, but ``signoff sim`` stopped
+the bench at its 45-minute limit in the transient, after about 21 minutes of
+gmin stepping for the operating point. The deck it wrote was then run alone
+by ngspice in a copy of its run folder, with the start-up file of
+``scripts/bench.tcl``, and ``measure.py`` was run on its records with the
+bench's arguments. That deck took 2609 CPU s, about 1250 s for the operating
+point and 1354 s of transient, against 947 s in the schematic runs of
+section 3. The figures are in the following table.
+
+==========================  ==============
+Figure                      ss
+==========================  ==============
+bit errors                  0 in 132
+PRBS7 eye height            206.5 mV
+worst-pattern eye height    195.0 mV
+fit error                   2.21 mV RMS
+offset                      -0.50 mV
+pre-cursor (-1 UI)          4.54 mV
+main cursor                 117.04 mV
+largest post-cursor         3.57 mV, +1 UI
+==========================  ==============
+
+The cursor at -2 UI is 0.04 mV and the one at +2 UI the only negative one
+(-0.95 mV). From +3 to +14 UI every post-cursor is positive and together they
+come to 10.4 mV, with the reflection between the two ends of the channel at
++4 UI (2.46 mV). The PRBS7 pattern therefore hides 11.5 mV of the eye.
+
+The design review (Review of the built slice, finding V8) gave 196.2 mV from
+its own 17-tap fit with 2.1 mV RMS error, on an ss record whose PRBS7 eye was
+also 206.5 mV. The 1.2 mV between the two is of the size that the split of
+the taps moves the figure: one to four pre-cursors with 12 to 16
+post-cursors give 194.5 to 195.6 mV on the same samples. Each cursor carries
+about 0.2 mV of fit uncertainty (the RMS error over the square root of the
+132 bits), which the sum of magnitudes counts against the eye. The lane was
+not run at tt or ff for this figure.
 
 2. Operating point
 ------------------
