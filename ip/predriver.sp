@@ -18,7 +18,7 @@ xmf2   fn    vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=4 as=2.65p ad=2.65p
 * pair
 xq11   an    fp    e1p   vss  npn13G2 Nx=1
 xq12   ap    fn    e1n   vss  npn13G2 Nx=1
-xre1   e1p   e1n   vss  rppd w=1u l=5.55u      $ gain 0.45, sets the output pair's settled steering
+xre1   e1p   e1n   vss  rppd w=1u l=6.25u      $ gain 0.40, sets the output pair's settled steering
 xm11   e1p   vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 xm12   e1n   vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=5 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 
@@ -113,10 +113,10 @@ xm32   e3n   vbn   vss   vss  sg13_hv_nmos w=10u l=1u ng=2 m=15 as=2.65p ad=2.65
 * active-inductor loads
 xql3p  vcc   g3p   l3p   vss  npn13G2 Nx=1 m=2
 xrs3p  l3p   op    vss  rppd w=2.5u l=0.81u    $ output at VCC - V_BE - 0.17 V
-xcx3p  g3p   l3p   cap_cmim w=8.16u l=8.16u    $ 100 fF, sets the inductance with the base resistance
+xcx3p  g3p   l3p   cap_cmim w=10.3u l=10.3u  $ 160 fF, sets the inductance with the base resistance
 xql3n  vcc   g3n   l3n   vss  npn13G2 Nx=1 m=2
 xrs3n  l3n   on    vss  rppd w=2.5u l=0.81u
-xcx3n  g3n   l3n   cap_cmim w=8.16u l=8.16u
+xcx3n  g3n   l3n   cap_cmim w=10.3u l=10.3u
 
 * base resistance, p side
 xrb3p  vcc   g3p   vss  rppd w=0.5u l=5u       $ 2.7 kohm at code 15, 0.14 kohm at code 0

@@ -215,11 +215,11 @@ class Half:
 # stage sizes of the schematic
 # Resistors are (w, l) in um and a cap is its side in um.
 PREDRIVER_STAGES = [
-    dict(hbts=1, tail=5,  degeneration=(1, 5.55), series=(1, 0.82), cap=1.83, base=(0.5, 5.56),
+    dict(hbts=1, tail=5,  degeneration=(1, 6.25), series=(1, 0.82), cap=1.83, base=(0.5, 5.56),
          branches=[(0.5, 6.00), (0.5, 2.86), (0.5, 1.30), (0.5, 0.51)], finger=1.9),
     dict(hbts=1, tail=10, degeneration=(1, 0.82), series=(2, 0.82), cap=3.46, base=(0.5, 4.0),
          branches=[(0.5, 2.84), (0.5, 1.28), (0.5, 0.51), (1, 0.51)], finger=3.7),
-    dict(hbts=2, tail=15, degeneration=(2, 1.18), series=(2.5, 0.81), cap=8.16, base=(0.5, 5.0),
+    dict(hbts=2, tail=15, degeneration=(2, 1.18), series=(2.5, 0.81), cap=10.3, base=(0.5, 5.0),
          branches=[(0.5, 1.82), (0.5, 0.77), (1, 0.77), (2, 0.77)], finger=5.6),
 ]
 FOLLOWER_TAIL   = 4                              # fingers of 10 um
@@ -877,7 +877,7 @@ PULLUP_RAIL_HEIGHT     = 3.0
 PULLUP_PORT_WIDTH      = 0.6
 PULLUP_PORT_HEIGHT     = 0.5
 PULLUP_FIXED_STRAPS    = [(2.6, 6.0), (8.0, 11.4), (13.4, 16.8), (18.8, 22.2), (24.2, 27.6)]
-PULLUP_ARRAY_STRAPS    = [(43.0, 49.0), (53.0, 63.0)]
+PULLUP_ARRAY_STRAPS    = []
 
 
 def pullup_implants(block, first, last):
