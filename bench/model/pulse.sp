@@ -46,16 +46,32 @@ vcalpad calpad 0  {vcc-0.2}
 * ==================================================================
 * source
 * ==================================================================
-* One 1 bit after a steady 0, 25 ps edges, at the top CML level of
-* mux2_halfrate, whose 250 ohm collector loads are the source impedance.
+* One 1 bit after a steady 0, 25 ps edges, through 50 ohm into a copy of
+* the select stage of mux2_halfrate, so the predriver sees the lane's swing
+* and source impedance at every corner.
 vip    sp    0  dc {vcc-0.3} ac  0.5 pwl(0 {vcc-0.3} 100p {vcc-0.3} 125p {vcc} 200p {vcc} 225p {vcc-0.3})
 vin    sn    0  dc {vcc}     ac -0.5 pwl(0 {vcc} 100p {vcc} 125p {vcc-0.3} 200p {vcc-0.3} 225p {vcc})
+rsp    sp    bsp  50
+rsn    sn    bsn  50
+
+* select stage copy
+xrsp   vcc   ip   0  rppd w=2u l=1.67u
+xrsn   vcc   in   0  rppd w=2u l=1.67u
+xqsp   in    bsp  es   0  npn13G2 Nx=2
+xqsn   ip    bsn  es   0  npn13G2 Nx=2
+xqsc   es    ckh  ts   0  npn13G2 Nx=2
+xmst   ts    vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=12 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
+* The clock pair is held on from a follower at the clock's top level, so the
+* tail sits two V_BE under VCC as in the mux and carries the lane's current.
+xqcf   vcc   vcc  ckh  0  npn13G2 Nx=1
+xmcf   ckh   vbn  0    0  sg13_hv_nmos w=10u l=1u ng=2 m=4 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+cwip   ip    0  30f     $ mux output and 100 um to the driver
+cwin   in    0  30f
 
 * ==================================================================
 * driver, pads and channel
 * ==================================================================
-rsp    sp    ip  250
-rsn    sn    in  250
 xdrv   ip in txp txn leg  pk0 pk1 pk2 pk3  cal0 cal1 cal2 cal3 cal4
 +      vcc vdd 0 vbn  driver
 vleg   leg   0  {vcc-0.53}
@@ -67,7 +83,9 @@ xfar   rxp  rxn  0  far_end
 * analysis
 * ==================================================================
 .control
-set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+* The search stops at codes 14 and 15, the only ones whose settled steering
+* stays inside 0.60 to 0.75 of the tail at tt, ss and ff.
+set codes = ( 14 15 )
 
 * unit gate for 100 uA at V_DS = 0.6 V
 dc vgref 0.85 1.35 0.01
