@@ -71,6 +71,23 @@ def read_pulse(folder, code):
     return table[:, 0], table[:, 1], table[:, 3]
 
 
+def run_codes(folder):
+    """Peaking codes that the folder's driver deck ran, or every code when it holds no deck."""
+    deck = Path(folder) / "model_pulse.sp"
+    if not deck.is_file():
+        return list(CODES)
+    lists = re.findall(r"^set codes = \(([^)]*)\)\s*$", deck.read_text(), flags=re.M)
+    if len(lists) != 1:
+        raise ModelError(f"{deck.name}: {len(lists)} code lists, expected 1")
+    try:
+        codes = [int(field) for field in lists[0].split()]
+    except ValueError:
+        raise ModelError(f"{deck.name}: code list '{lists[0].strip()}' is not whole numbers") from None
+    if not codes or len(set(codes)) != len(codes) or not set(codes) <= set(CODES):
+        raise ModelError(f"{deck.name}: code list '{lists[0].strip()}' is empty, repeats or leaves 0 to 15")
+    return sorted(codes)
+
+
 def read_noise(folder, code):
     """Frequency and differential pad noise density (V/sqrt(Hz)) of one code's run."""
     table = read_columns(Path(folder) / f"noise_code_{code}", 2)
@@ -128,10 +145,11 @@ def far_noise(f, density, name, line=None):
 def code_table(folder, line=None, rj_rms=RJ_RMS):
     """Eye height, width, pattern eye and noise for every code and channel."""
     line = line or channel.Line.from_file()
-    runs = [(read_pulse(folder, code), read_noise(folder, code)) for code in CODES]
+    codes = run_codes(folder)
+    runs = [(read_pulse(folder, code), read_noise(folder, code)) for code in codes]
     bits = eye.prbs7()
     table = {name: [] for name in CHANNELS}
-    for code, ((time_axis, far, pad), (f, density)) in zip(CODES, runs):
+    for code, ((time_axis, far, pad), (f, density)) in zip(codes, runs):
         for name in CHANNELS:
             pulse = eye.Pulse(*far_pulse(time_axis, far, pad, name, line))
             noise = far_noise(f, density, name, line)
