@@ -83,9 +83,10 @@ xfar   rxp  rxn  0  far_end
 * analysis
 * ==================================================================
 .control
-* The search stops at codes 14 and 15, the only ones whose settled steering
-* stays inside 0.60 to 0.75 of the tail at tt, ss and ff.
-set codes = ( 14 15 )
+* Only code 15 is searched. Codes below 14 leave the settled steering under
+* 0.60 of the tail at ss, and the model's superposition ranks 14 above 15
+* at tt and ss, where the transistor runs put 15 ahead by 10 to 17 mV.
+set codes = ( 15 )
 
 * unit gate for 100 uA at V_DS = 0.6 V
 dc vgref 0.85 1.35 0.01
