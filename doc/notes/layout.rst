@@ -52,6 +52,16 @@ commit b35fdeb): no DRC violation, 124 devices and 16 ports matched, 1838 fF
 of wiring, the return loss met at tt, ss and ff (10.36 dB at ff) and the planted
 via fault caught by LVS. The area is unchanged at 25,252 um2.
 
+The far-end eye change of the driver notes (section 13) drew the last-stage
+capacitors 10.3 um square (160 fF), the first-stage degeneration 6.25 um long,
+and left out the two vcc straps on Metal3 over each leg's switch rows. The
+rows' ntap bars still reach the vcc rail through the five straps over the
+fixed stripes, and the switches carry at most about 1 mA a leg, so the bars
+drop about 1 mV. ``signoff run signoff/driver.toml`` at commit c77e3e7
+passed whole: no DRC violation, LVS matched, 1823 fF of wiring, the return
+loss met at tt, ss and ff (10.38 dB at the worst corner) and the planted via
+fault caught by LVS. The area is unchanged.
+
 The planted layout fault (``tests/faults/layout_pad_via.patch``) draws the via
 array between the lower pad strap and its leg's pad bus in the wrong half. DRC
 still passes and LVS fails with the lower leg's stripes open from padn.
@@ -84,6 +94,20 @@ and the leg's pad bus. The 40 fF estimate of the strap beyond the core, to the
 pad, stays in ``ip/driver.sp``. The output emitters carry a Metal4 bar over the
 tails, which costs little because the degeneration between them (7 ohm when
 this table was made, 25 ohm now) is small against the bar's impedance.
+
+The group nodes of the legs cost the most eye. Each switch group's drains
+run along its rows on a Metal2 bus beside the ntap bar and under the gate
+strap, so the nodes of groups 3 and 4 carry 38.9 and 68.7 fF of wiring in
+each leg (42.7 fF of the group 4 node to vcc and 18.7 fF to its gate line),
+where the schematic of the leg has only the switches' own drain junctions.
+A group that the calibration code turns off hangs its node on the pad
+through its stripes. At ff the lane's code is 4, so groups 3 and 4 are both
+off, and removing the wiring capacitance of those two nodes alone from the
+extracted netlist raised the far-end eye of ``driver_prbs`` at ff by 9.7 mV
+(driver notes, section 13). Leaving out the vcc straps over the rows took
+3.6 and 2.3 fF off the two nodes and gave 0.6 mV. A larger cut needs the
+switch rows redrawn, with the drain bus clear of the ntap bar and the gate
+strap, and the leg's schematic should carry an estimate of these nodes.
 
 4. Traps met
 ------------
