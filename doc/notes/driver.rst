@@ -366,8 +366,8 @@ core, 12.3 mV under ``driver_prbs`` on the schematic. The gap was split with
 ``driver_prbs`` at ff and code 15 on the extracted core, in a copy of the
 deck that includes ``build/extracted/driver_core_reduced.spice`` in place of
 the schematic core, as ``scripts/corners.tcl`` does for the drawn benches
-(``make bench`` on scratch copies, core of commit b35fdeb). The results are
-in the following table.
+(``scripts/bench.tcl`` on scratch copies, core of commit b35fdeb). The
+results are in the following table.
 
 =====================================  ========
 Run at ff, code 15                     Eye
@@ -442,9 +442,9 @@ Attempt  Change                                               Schematic    Extra
 1        last-stage capacitors 150 fF                         208.6 mV     206.0 mV
 2        first-stage degeneration 6.25 um, model searching    206.3 mV     201.5 mV
          codes 14 and 15
-3        last-stage capacitors 160 fF, first-stage                         208.0 mV
+3        last-stage capacitors 160 fF, first-stage            209.8 mV     208.0 mV
          degeneration 6.25 um, leg straps out, model
-         searching codes 14 and 15
+         searching codes 14 and 15, then code 15 alone
 =======  ===================================================  ===========  ===========
 
 Attempt 1 puts V_BC over 0.4 V at ss and attempt 2 gains 0.4 mV, so neither
@@ -489,8 +489,8 @@ rout at the calibration code   50.32 ohm  50.30 ohm  50.55 ohm  ``rout``
 calibration code               14         26         4          ``rout``
 =============================  =========  =========  =========  ===========
 
-The same ``rout`` run drew 20 mismatch samples at each corner, which gave 49.58 to
-51.07 ohm.
+The same ``rout`` run drew 20 mismatch samples at each corner, which gave
+49.58 to 51.07 ohm.
 
 The lane with the extracted core of attempt 3 is in the following tables,
 first with the model searching codes 14 and 15
@@ -522,21 +522,31 @@ code 15 alone. The lane at code 15 is in the following table. The ss lane
 passed the bench's 45-minute limit under load in ``signoff sim``, so the
 deck it wrote was run by hand in a copy of its run folder, with the start-up
 file of ``scripts/bench.tcl``, and ``model/rovex/measure.py`` was run on its
-records with the bench's arguments (lane notes, section 1.1). That run had
-not finished when this table was written.
+records with the bench's arguments (lane notes, section 1.1). Its CPU figure
+is that of the hand run alone, whose analysis spent about 1190 s on the
+operating point (true gmin stepping, after dynamic gmin stepping failed) and
+851 s on the transient, and it had no co-simulation reversal.
+The model's figure for ss is its pattern eye of 172.8 mV from the timed-out
+run's own model step, at commit 10e941c.
+
+The eye height is met at tt, ss and ff with the extracted driver, by 1.4 mV
+at ff, and the worst-pattern eye is 191.8 to 200.0 mV. The ff column comes
+from the lane at commit d5578d7, which chose code 15 from codes 14 and 15;
+the driver, its extraction and the model's figures at ff are the same with
+code 15 alone.
 
 ===========================  ==========  ==========  ==========
 Lane, code 15                tt          ss          ff
 ===========================  ==========  ==========  ==========
-far-end eye height, PRBS7    214.0 mV    unfinished  201.4 mV
-worst-pattern eye height     200.0 mV    unfinished  191.8 mV
-far-end eye width            0.879 UI    unfinished  0.912 UI
-bit errors in compared bits  0 of 132    unfinished  0 of 132
-energy per bit               11.97 pJ    unfinished  12.64 pJ
-latency                      15.316 ns   running     15.469 ns
-HBT operating-area warnings  0           unfinished  0
-model against lane           12.17 %     unfinished  1.60 %
-CPU seconds of the lane      1327.8      unfinished  1640.9
+far-end eye height, PRBS7    214.0 mV    207.8 mV    201.4 mV
+worst-pattern eye height     200.0 mV    195.5 mV    191.8 mV
+far-end eye width            0.879 UI    0.830 UI    0.912 UI
+bit errors in compared bits  0 of 132    0 of 132    0 of 132
+energy per bit               11.97 pJ    11.26 pJ    12.64 pJ
+latency                      15.316 ns   15.077 ns   15.469 ns
+HBT operating-area warnings  0           0           0
+model against lane           12.17 %     16.85 %     1.60 %
+CPU seconds of the lane      1327.8      2010.7      1640.9
 ===========================  ==========  ==========  ==========
 
 The model's figures at code 15 are in the following table
