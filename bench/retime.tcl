@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # retime.tcl  capture windows of the serializer's crossings
 # ------------------------------------------------------------------
-# usage: tclsh bench/retime.tcl [--corner CORNER] [--folder DIR] [--jobs N] [--shifts PS,PS,..]
+# usage: tclsh bench/retime.tcl [--corner CORNER] [--folder DIR] [--jobs N] [--shifts PS,PS,..] [--step PS]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
@@ -16,15 +16,22 @@ set bit          800e-12
 set lead         50e-12
 set first_edge   1.2e-9
 set word_change  3.2e-9
-set tail         0.1e-9
-set max_step     5e-12
+set tail         0.7e-9    ;# covers the last cell bit, read one clock-to-output delay and half a bit after its edge
+set max_step     10e-12    ;# run without a shift at ss: slacks within 0.7 ps of a 5 ps step, 59 against 87 CPU s
 
 # search, picoseconds
 set reach        700
-set resolution   10
+set resolution   20        ;# an edge is found when its last pass and first failure are this close
 set copies_max   1
 set jobs         3
 set runs_max     24
+
+# Operating point. Every feed stands at its first level until its first
+# edge whatever the shift, so every run has the operating point of the run
+# without a shift. Where ngspice finds that one only by source stepping
+# (ss: direct Newton, dynamic and true gmin stepping fail first, about
+# 110 CPU s), the later runs go to source stepping at once (about 15 CPU s).
+set op_options   ""
 
 # first and second word of each copy's two cells, d0 first
 set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
@@ -50,8 +57,9 @@ foreach {option value} $argv {
         --folder { set folder $value }
         --jobs   { set jobs $value }
         --shifts { set probe [split $value ,] }
+        --step   { set max_step [expr {$value * 1e-12}] }
         default {
-            puts stderr "usage: retime.tcl \[--corner CORNER\] \[--folder DIR\] \[--jobs N\] \[--shifts PS,PS,..\]"
+            puts stderr "usage: retime.tcl \[--corner CORNER\] \[--folder DIR\] \[--jobs N\] \[--shifts PS,PS,..\] \[--step PS\]"
             exit 2
         }
     }
@@ -184,12 +192,14 @@ proc copy_subckt {} {
 }
 
 # Emitter followers of a CML stage's clock input, for the stages a deck
-# leaves out.
+# leaves out. They stand for the pins' load only, so they run without
+# self-heating: with it, the first Newton iterate at ss and 105 C took their
+# thermal nodes to NaN and no operating point was found.
 proc pin_subckt {} {
     list \
         ".subckt clock_pin ckp ckn vcc vss vbn units=2" \
-        "xqc1  vcc ckp cbp vss  npn13G2 Nx=1" \
-        "xqc2  vcc ckn cbn vss  npn13G2 Nx=1" \
+        "xqc1  vcc ckp cbp vss  npn13G2 Nx=1 selft=0" \
+        "xqc2  vcc ckn cbn vss  npn13G2 Nx=1 selft=0" \
         "xmc1  cbp vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u" \
         "xmc2  cbn vbn vss vss  sg13_hv_nmos w=10u l=1u ng=2 m={units} ad=1.9p as=3.4p pd=10.8u ps=21.4u" \
         "cwc1  cbp vss  30f      \$ wire and the clock pairs it drives" \
@@ -219,7 +229,7 @@ proc deck_text {shifts} {
     set deck {}
     lappend deck "retime  serializer crossings, copies shifted by [join $shifts {, }] ps"
     foreach path $includes { lappend deck ".include $path" }
-    lappend deck "" ".option warn=1 klu" ""
+    lappend deck "" [string trim ".option warn=1 klu $::op_options"] ""
 
     lappend deck "* supplies and tail gate"
     lappend deck "vvcc   vcc   0  {vcc}"
@@ -703,11 +713,14 @@ proc next_shifts {} {
         set guess [dict get $edges $point $side guess]
         if {$fail eq ""} {
             if {$pass >= $reach} { fail "the $point $side edge is not bracketed within $reach ps" }
-            # two shifts at the slack, then steps of 20 and 40 ps past the last pass
+            # two shifts just inside one resolution about the slack, so
+            # that they close the edge when it lies between them; then one
+            # and three resolutions past the last pass
+            set half [expr {$resolution / 2 - 1}]
             if {$guess ne "" && $guess > $pass + $resolution} {
-                set targets [list [expr {max($pass + $resolution, $guess - 10)}] [expr {$guess + 10}]]
+                set targets [list [expr {max($pass + $resolution, $guess - $half)}] [expr {$guess + $half}]]
             } else {
-                set targets [list [expr {$pass + 20}] [expr {$pass + 40}]]
+                set targets [list [expr {$pass + $resolution}] [expr {$pass + 3 * $resolution}]]
             }
             set targets [lmap target $targets {expr {min($reach, $target)}}]
         } elseif {$fail - $pass > 80} {
@@ -813,6 +826,10 @@ while {1} {
         }
     }
     if {$nominal eq ""} { fail "no nominal run" }
+    if {$count == 1 && [stage::method [stage::read_text [file join $folder run1 run.log]]] eq "source_stepping"} {
+        set op_options "noopiter gminsteps=0"
+        puts stderr "retime.tcl: run1 found its operating point by source stepping, the later runs start there"
+    }
     set open 0
     foreach point $points { foreach side {setup hold} { if {[edge_open $point $side]} { incr open } } }
     if {!$open || $count >= $runs_max} break

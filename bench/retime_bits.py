@@ -134,13 +134,22 @@ def senses(values):
 
 
 def check_cell(time, q, edges, first, expected, vdd):
-    """Bits read at mid-slot after each edge, against the expected ones."""
+    """Bits read in the middle of each output slot, against the expected
+    ones. A slot starts one clock-to-output delay after its edge, the
+    median over the run's transitions of q, which the retiming flip-flop
+    launches on the copy's own clock whatever the shift. At ss that delay
+    is more than half a bit, so a read half a bit after the edge would take
+    the bit before."""
+    transitions = np.sort(np.concatenate([crossings(time, q, vdd / 2, True), crossings(time, q, vdd / 2, False)]))
+    delay = median_delay(edges, transitions)
+    if not 0 < delay < BIT / 2 + BIT / 4:
+        raise RunError(f"clock to output of a cell is {delay * 1e12:.0f} ps, outside its slot")
     errors = 0
     for index, want in enumerate(expected):
         edge = first + 1 + index
         if edge >= len(edges):
             raise RunError("the run ends before the last bit of a cell")
-        got = cmos_bit(value_at(time, q, edges[edge] + BIT / 2), vdd)
+        got = cmos_bit(value_at(time, q, edges[edge] + delay + BIT / 2), vdd)
         if got != want:
             errors += 1
     return errors

@@ -88,6 +88,12 @@ def test_cell_reads_the_bits_after_their_edges():
     assert rb.check_cell(time, q, edges, 1, wrong, VDD) == 1
 
 
+def test_cell_reads_its_slots_after_a_delay_of_more_than_half_a_bit():
+    bits = [0, 1, 0, 0, 1, 1, 0, 0]
+    time, q, edges = cell_case(bits, delay=500e-12)
+    assert rb.check_cell(time, q, edges, 1, bits, VDD) == 0
+
+
 def test_cell_counts_a_slot_slip():
     bits = [0, 1, 0, 0, 1, 1, 0, 0]
     time, q, edges = cell_case(bits)
