@@ -17,7 +17,7 @@ set lead         50e-12
 set first_edge   1.2e-9
 set word_change  3.2e-9
 set tail         0.7e-9    ;# covers the last cell bit, read one clock-to-output delay and half a bit after its edge
-set max_step     10e-12    ;# run without a shift at ss: slacks within 0.7 ps of a 5 ps step, 59 against 87 CPU s
+set max_step     5e-12     ;# at 10 ps most runs at tt stopped on an HBT thermal NaN and were repeated
 
 # search, picoseconds
 set reach        700

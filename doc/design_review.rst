@@ -383,3 +383,100 @@ are in the following table.
        ``first_boundary_frame_id``. They pass on the RTL, and gave 1930
        failures on a copy whose crossing register follows the registers
        until RUN.
+
+6. Review of the built slice
+----------------------------
+
+The built slice, with its drawn driver, was reviewed again where sign-off
+does not look: margins judged by the shift, supply or time at which the
+first bit or decision fails. The findings of that review that concern the
+eye, the worst pattern and the serializer's capture points, and the one on
+the placing of the capture edge from the review of the changed plan, are in
+the following table. The calibration, bias, identification-count and
+crossed-corner findings of the same review are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 11 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V2
+     - With 7 Ω of degeneration the output pair steered 0.85 of its tail at
+       ff and code 15 (0.76 tt, 0.71 ss), so it reached full steering on
+       every transition, the peaking did not reach the pads and the lane's
+       eye was 188.1 mV at ff. V_BC reached +0.54 V on transitions.
+     - blocks ``eye_height`` at ff and a release
+     - A gain set by resistor ratios: 25 Ω of rppd between the pair's
+       emitters, first-stage degeneration 1.7 kΩ, 112 Ω in series with the
+       pair's bases and 395 Ω on the cascode base. The model searches code
+       15 alone, which the transistor PRBS puts ahead of code 14 at every
+       corner (driver notes, sections 9 and 13).
+     - ``bench/blocks/driver_tran.sp`` prints the settled steering and the
+       worst V_BC: at code 15 0.655, 0.672 and 0.673 at tt, ss and ff (0.584
+       to 0.673 over codes 0 to 15), V_BC at most 0.369, 0.392 and 0.343 V,
+       on the schematic of commit c77e3e7. ``signoff/driver.toml`` passes on
+       the redrawn core. The lane on the extracted driver gives 214.0, 207.8
+       and 201.4 mV (``bench/lane.tcl``; ss from a hand run of the same
+       deck).
+   * - V3
+     - At ss the 4:1 cell's node ``m`` settled 92 to 93 ps before the
+       retiming clock, because the select node rose only once the PMOS half
+       of its gate opened, and the 8:4 master saw the converted bits 82 to
+       86 ps before its edge. The retiming clock's four-inverter delay moved
+       time from one margin to the other.
+     - risk of bit errors at ss
+     - The 4:1 cell selects from two flip-flops on its own ``ck1g25``, with
+       matched complementary outputs and no delay on the retiming clock, and
+       the retiming flip-flop has three times the output drive (clocking
+       notes, section 6).
+     - ``bench/retime.tcl`` shifts a copy of the clock chain against the
+       reference chain until the first wrong bit, at tt, ss and ff, in
+       sign-off (rows ``retime_setup`` and ``retime_hold``): RETIME_FIGURES
+   * - V4
+     - The flow's output delay on the word (−50 ps) came from ``d2`` and
+       ``d3``, while ``d0`` rising bound at about −39 ps.
+     - optimistic constraint, no error in the lane
+     - The output delay comes from ``d0`` rising at ss, the binding pin and
+       edge in ``mux4_cmos_setup_tb`` on the new cell: a setup of 101 ps
+       before the ``ck312`` fall plus 3.3 ps of clock delay, rounded to
+       110 ps (clocking notes, section 5).
+     - ``mux4_cmos_setup_tb`` at ss and ff (runs ``build/capture/ss_new``
+       and ``ff_new``); FLOW_FIGURES
+   * - V7
+     - The model's statistical eye at BER 1e-12 is below 200 mV at every
+       corner, and no tail-bounded driver at 8 mA reaches it on the
+       project's channel with its jitter and noise: the best two- or
+       three-tap driver gives 190.0 mV with ideal edges and 182.4 mV with
+       20 ps edges.
+     - ``model_eye_height``
+     - None at 8 mA. The lock marks the row out of reach; it stays printed
+       as unmet with its best figure.
+     - ``bench/model.tcl`` at every corner: 170.5, 157.0 and 179.1 mV at
+       tt, ss and ff on the extracted driver at code 15.
+   * - V8
+     - The lane's eye is the PRBS7 eye; a single-bit response fitted to the
+       record gave a worst-pattern eye about 10 mV lower at ss.
+     - margin hidden by the pattern
+     - The lane fits a single-bit response (2 pre-cursors, 14
+       post-cursors and an offset) to its own record at the best phase and
+       prints the worst-pattern eye beside the PRBS7 eye, with the fit's
+       RMS error and the largest cursors. It fails when the fit is rank
+       deficient or its error exceeds 5 % of the main cursor.
+     - ``bench/lane.tcl`` at every corner, ``tests/test_measure.py``:
+       200.0, 195.5 and 191.8 mV at tt, ss and ff on the extracted driver
+       (PRBS7 214.0, 207.8 and 201.4 mV).
+   * - P1
+     - The converted bits reach the 8:4 stage about 445 ps earlier at ff
+       than at ss against a clock that barely moves, so an edge centred at
+       ss would leave ff with no hold margin.
+     - ``retime_hold`` at ff
+     - The 4:1 cell's new select path and its undelayed retiming clock
+       move its output; the 8:4 edge is judged from the margins that the
+       retime bench finds at each corner, and the 8:4 to 4:2 hand-over is
+       measured beside them.
+     - ``bench/retime.tcl`` at tt, ss and ff prints both edges of the
+       select, capture and hand-over crossings: HANDOVER_FIGURES

@@ -446,8 +446,13 @@ b         1001                0010
 ========  ==================  ==================
 
 The bit check (``bench/retime_bits.py``, tested by
-``tests/test_retime_bits.py``) reads the copy's 4:1 outputs half a bit after
-each of its ``ck1g25`` edges against the words. At the 8:4 stage it compares
+``tests/test_retime_bits.py``) reads the copy's 4:1 outputs in the middle
+of each output slot against the words. A slot starts one clock-to-output
+delay after its ``ck1g25`` edge, the median over the run's transitions of
+``q``, which the retiming flip-flop launches on the copy's own clock whatever
+the shift. At ss that delay is more than half a bit, and the first form of
+the check, which read half a bit after the edge, found 10 of 16 bits wrong
+at ss without a shift, every one the bit before. At the 8:4 stage it compares
 what each master latch holds at the end of its hold phase with the bit that
 the converter carries in the slot whose unshifted place holds that capture
 edge, and at the 4:2 stage likewise with the 8:4 output. Those two checks
@@ -461,8 +466,8 @@ The run without a shift also gives the slack of every crossing: the time
 from the select flip-flops' data to the ``ck1g25`` edge at the cell's pin,
 and from the data at the 8:4 and 4:2 inputs to the clock crossings of those
 stages. The search places its first two shifts of each edge 10 ps either
-side of that slack and then halves each bracket, one shift in each of three
-runs at a time, until every edge lies within 10 ps. It prints the largest
+side of that slack and then divides each bracket, one shift in each of three
+runs at a time, until every edge lies within 20 ps. It prints the largest
 passing shift of each edge as its margin and the smallest failing one as
 ``_fail_ps``. It fails when the run without a shift has an error, a window
 is not one interval, an edge is not found within 700 ps or within 24 runs,
@@ -477,8 +482,26 @@ holds while the clocks stand (the divider's synchronizer and counter, and
 in each cell the ``d2`` and ``d3`` flip-flops, the select flip-flops and the
 retiming flip-flop) is set by ``.ic``, so no held state is left to the
 solver. The transient's operating point then converges by direct Newton
-in 53 iterations at tt and by true gmin stepping at ff. The bench refuses a
-run whose operating point comes only from the transient fallback.
+in 53 iterations at tt, by true gmin stepping at ff and by source stepping
+at ss. Every feed stands at its first level until its first edge, whatever
+the shift, so every run has the operating point of the run without a shift.
+Where that run found it only by source stepping, the later runs go to source
+stepping at once (``.option noopiter gminsteps=0``), which takes about 19 CPU
+s at ss against about 110 s for the failed Newton and gmin attempts before
+it. The bench refuses a run whose operating point comes only from the
+transient fallback.
+
+The stand-ins for the clock pins of the CML stages that a run leaves out are
+emitter followers without self-heating. With it, the first Newton iterate at
+ss and 105 C took their thermal nodes to NaN, and the deck found no operating
+point by any method (section 6.4). They stand for a pin's load only, and
+carry 200 to 400 uA. The maximum time step is 5 ps. With 10 ps the run
+without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
+and its transient took 59 CPU s against 87 s (runs
+``build/retime/ss_probe10`` and ``ss_probe5``, unloaded machine), but in the
+search at tt five of the first ten runs stopped on a NaN of an HBT thermal
+node and were repeated with a shorter step, which cost more than the longer
+step saved.
 
 The figures are in the following table.
 
