@@ -23,7 +23,7 @@ set max_step     5e-12     ;# at 10 ps most runs at tt stopped on an HBT thermal
 set reach        700
 set resolution   20        ;# an edge is found when its last pass and first failure are this close
 set copies_max   1
-set jobs         3
+set jobs         2         ;# in sign-off three corners run at once beside the lanes, each lane one ngspice
 set runs_max     24
 
 # Operating point. Every feed stands at its first level until its first

@@ -465,8 +465,8 @@ change in both senses.
 The run without a shift also gives the slack of every crossing: the time
 from the select flip-flops' data to the ``ck1g25`` edge at the cell's pin,
 and from the data at the 8:4 and 4:2 inputs to the clock crossings of those
-stages. The search places its first two shifts of each edge 10 ps either
-side of that slack and then divides each bracket, one shift in each of three
+stages. The search places its first two shifts of each edge 9 ps either
+side of that slack and then divides each bracket, one shift in each of two
 runs at a time, until every edge lies within 20 ps. It prints the largest
 passing shift of each edge as its margin and the smallest failing one as
 ``_fail_ps``. It fails when the run without a shift has an error, a window
@@ -527,74 +527,102 @@ cpu_seconds, wall_seconds   CPU time of the bench and its children, and
 
 The figures from the schematic are in the following table (``signoff sim
 signoff/rovex.toml retime --corner X --out build/signoff/retime_X``). Each
-margin is the largest passing shift, with the smallest failing one 10 ps
-or less above it. The tt run is of commit c434b19 and the ff run of commit
-36bec9b, which differ only in where the search places its shifts and in
-taking an operating point from gmin stepping.
+margin is the largest passing shift, and the first failing shift lies at
+most 20 ps above it. The ss and ff runs are of the bench of commit 09981e8
+before its change to the search's first shifts, with a 10 ps step, which
+gave every slack within 0.7 ps of the 5 ps step (section 6.1). The tt run is
+of commit 28c7417, with 5 ps. The CPU and wall times are
+those of a machine loaded by four to six other simulations, which about
+doubles the CPU time of a run.
 
-===========================  ========  ========
-Figure                       tt        ff
-===========================  ========  ========
-select setup                 368 ps    FF1
-select hold                  373 ps    FF2
-capture setup                389 ps    FF3
-capture hold                 344 ps    FF4
-handover setup               309 ps    FF5
-handover hold                87 ps     FF6
-retiming slack, no shift     536 ps    FF7
-runs                         21        FF8
-CPU                          3820 s    FF9
-wall                         1674 s    FF10
-===========================  ========  ========
+===========================  ========  ========  ========
+Figure                       tt        ss        ff
+===========================  ========  ========  ========
+select setup                 TT1       187 ps    455 ps
+select hold                  TT2       527 ps    258 ps
+capture setup                TT3       140 ps    559 ps
+capture hold                 TT4       580 ps    184 ps
+handover setup               TT5       284 ps    318 ps
+handover hold                TT6       107 ps    62 ps
+retiming slack, no shift     TT7       424 ps    613 ps
+``setup_margin_ps``          TT9       140 ps    455 ps
+``hold_margin_ps``           TT10      527 ps    184 ps
+runs                         TT11      22        13
+CPU                          TT12      3077 s    2779 s
+wall                         TT13      1237 s    1211 s
+===========================  ========  ========  ========
 
-Both locked rows hold at tt with 244 ps and more to spare. The select and
-capture edges lie close together on each side, because a shift moves both
-the select flip-flops' sampling of the divider and the 4:1 output that the
-8:4 stage captures. The hand-over hold margin is 87 ps at tt, below the
-100 ps that the locked rows ask of the other two crossings. The 8:4 output
-changes one CML divider delay and one select delay after the rising
-``ck2g5p`` edge on which the 4:2 master closes, and nothing else separates
-the two. Its slack without a shift is 73 ps at ff (``--shifts 0`` by hand,
-commit 36bec9b). This limit was not designed out.
+Both locked rows hold at every corner: the least setup margin is 140 ps, at
+the 8:4 capture at ss, and the least hold margin 184 ps, at the same capture
+at ff.
 
-At ss the bench has no figures. The first run found no operating point:
-Newton from the nodeset, dynamic and true gmin stepping and source stepping
-failed, and the transient fallback stopped at the receiver's input HBT of
-the reference chain, after a NaN of an HBT thermal node on the first
-iteration. Decks with every nodeset as ``.nodeset`` only, with the held CML
-latches set by ``.ic`` as well, with every node set by ``.ic`` and
-``optran``, and with the chains held in reset, failed in the same way. The
-lane at ss reaches its operating point by true gmin stepping. The retime
-rows therefore stay open at ss.
+Each capture edge is judged by the spread of its margins over the corners.
+At the 8:4 capture the converted bits arrive late at ss and early at ff
+against a CML clock that barely moves, so setup is least at ss (140 ps) and
+hold least at ff (184 ps). An edge 22 ps later would make the two equal at
+162 ps, within about one step of the search, so the edge is left where it
+is. At the select crossing the divider's delay moves the same way, and the
+least setup (187 ps, ss) and least hold (258 ps, ff) would meet 35 ps
+earlier; the edge is the cell's own ``ck1g25``, which also launches the
+divider, and it is left there too. The crossed corners are in section 6.3.
 
-6.3 Cost
+The hand-over has no locked row. Its hold margin is 62 ps at ff and 107 ps
+at ss, against 284 to 318 ps of setup. The 8:4 output changes one CML
+divider delay and one select delay after the rising ``ck2g5p`` edge on
+which the 4:2 master closes, and nothing else separates them. A later
+8:4 clock would move time from the hand-over's setup to its hold, but it
+would take the same time from the 8:4 capture's hold at ff, which has 184 ps.
+A delay on the whole 1.25 GHz domain (the second divider's outputs, both to
+the 8:4 stages and to ``cml_to_cmos``) would leave the capture and select
+crossings as they are and give the hand-over its hold: about 100 ps would
+put it near 160 ps of hold and 200 ps of setup. That is a change of the
+plan's clock chain and was not made here; the design review table carries
+it.
+
+6.3 Crossed corners
+~~~~~~~~~~~~~~~~~~~
+
+``make retime-corners`` runs the bench at the four crossed corners, one run
+at a time at each, outside CI. The runs of the same bench as the ss and ff
+runs of section 6.2 gave the following, failures included.
+
+CROSSED_TABLE
+
+6.4 Cost
 ~~~~~~~~
 
 Nearly all of a run's cost is the PSP lv MOS of the 4:1 cells. A copy holds
 434 lv MOS (360 in its two cells), 158 npn13G2, 129 hv MOS and 84 rppd, and
 the reference side 204 lv MOS, 70 npn13G2, 68 hv MOS and 42 rppd. A lone
 4:1 cell on ideal clocks costs 2.0 ms per Newton iteration (11 us per lv
-MOS). A run of one copy at tt took 5829 iterations, 1392 time points and
-68 CPU s for 8.65 ns with a 10 ps maximum step, and 8805 iterations, 2335
-time points and 117 CPU s with the 5 ps step that the bench uses. Several
-copies in one run do not pay: each copy's edges fall at their own times, so
-the time points grow with the copies as well as the cost of each
-iteration. A run of three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps
-step) took 12552 iterations, 3207 time points and 505 CPU s on the loaded
-machine, about twice the cost of three runs of one copy. The bench
-therefore runs one copy a run and three runs at a time, which costs more
-rounds but less CPU time. A search of six edges to 10 ps takes about 20
-runs, 3820 CPU s and 28 minutes at tt, six times the 600 CPU s and five
-minutes that CI was meant to give it, and the bench is not within that
-budget.
+MOS). A run of one copy at ss on an unloaded machine takes 2491 time points,
+9120 iterations and 87 CPU s for its transient with the 5 ps step; its
+operating point takes about 19 CPU s by source stepping at once and about
+125 s by the full sequence of ngspice (section 6.1). Several copies in one
+run do not pay: each copy's edges fall at their own times, so the time
+points grow with the copies as well as the cost of each iteration. A run of
+three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps step) took 12552
+iterations, 3207 time points and 505 CPU s on the loaded machine, about twice
+the cost of three runs of one copy. The bench therefore runs one copy a run,
+two runs at a time: sign-off runs the three corners at once beside the three
+lanes, and more runs at a time would leave the lane at ss, the longest
+simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
+three at a time.
 
-With a 10 ps step, about one run in four stopped on a time step too small
-after a singular matrix and a NaN at the thermal node of ``xqs6``, a select
-transistor of the copy's 4:2 stage, at any time from 0.4 ns on, in runs of
-one copy and of several. With 5 ps that has not happened at tt. The bench
-repeats such a run with a step 10 % shorter and then with 0.6 of it.
+A search takes 13 to 22 runs, and 2779 to 3077 CPU s a corner on the loaded
+machine, about five times the 600 CPU s that CI was meant to give it. The
+bench's time-out in the sign-off configuration is 60 minutes, and the
+lane's was raised from 45 to 60 minutes with it, since the lane at ss took
+2350 CPU s on a machine loaded by these runs (run
+``build/signoff/lane_ss_mux4``), 39 minutes against its 45.
 
-6.4 Operating point of the first two-chain deck
+About one run in four at tt, and fewer at ss and ff, stops on a time step
+too small after a singular matrix and a NaN at the thermal node of an
+npn13G2 (``xqs6`` of the copy's 4:2 stage, or ``xqc2`` of the reference's
+second divider), at any time from 0.4 ns on. The bench repeats such a run
+with a step 10 % shorter and then with 0.6 of it.
+
+6.5 Operating point of the first two-chain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first form of this bench, with two whole clock chains, kit launch
@@ -614,5 +642,6 @@ isolated by a run, and the earlier form that converged was not found
 again. The present bench takes its nodesets from part decks in its own
 start state, sets every held CMOS flip-flop by ``.ic`` and has no kit
 flip-flops. It reaches its operating point by direct Newton at tt and by
-true gmin stepping at ff, and finds none at ss (section 6.2), so the fix
-holds at 27 and -20 C only.
+true gmin stepping at ff. At ss it found none until the clock-pin stand-ins
+lost their self-heating (section 6.1); it then reaches it by source
+stepping.
