@@ -314,3 +314,15 @@ Not run: mismatch at the crossings, the lane and the driver's composite
 benches other than ``rl``, ``peaking`` and ``rout``, the drawn driver's
 ``rout`` on the extracted core at ss_bcs_hot and ff_wcs_cold (the
 schematic stands in, equal at DC), and the high supplies.
+
+9. Serializer crossings
+-----------------------
+
+``make retime-corners`` runs the retime bench (clock receiver, converters,
+CMOS divider and 4:1 notes, section 6) at the four crossed corners at once,
+one simulation at a time for each, and writes each corner's figures to
+``build/retime/CORNER.txt`` and its progress to ``build/retime/CORNER.log``.
+The target was not run. At tt the bench took 21 runs, 3820 CPU s and
+28 minutes with three runs at a time (commit c434b19), so the four corners
+at once need about 70 minutes of four cores, which did not fit beside the
+sign-off corners. Its figures at the crossed corners are therefore open.
