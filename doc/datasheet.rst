@@ -186,7 +186,7 @@ and the pad resistance they give, are in section 7.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run at commit 230f79b unless the source says otherwise. In every
+the CI run of commit 714888f unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.
@@ -197,57 +197,66 @@ Figure                                  Limit        tt         ss         ff   
 PRBS7 bit errors                        0            0          0          0          extracted  ``bench/lane.tcl``
 bits compared on transistors            127 min      132        132        132        extracted  ``bench/lane.tcl``, 253 bits
                                                                                                  simulated a corner
-far-end eye height                      200 mV min   205.4 mV   206.5 mV   188.1 mV   extracted  ``bench/lane.tcl``
-far-end eye width                       0.65 UI min  0.922 UI   0.892 UI   0.941 UI   extracted  ``bench/lane.tcl``
-energy, both supplies, clocks           24 pJ/bit    11.97      11.27      12.65      extracted  ``bench/lane.tcl``
+far-end eye height, PRBS7               200 mV min   213.1 mV   207.9 mV   201.5 mV   extracted  ``bench/lane.tcl``
+far-end eye height, worst pattern       none         199.3 mV   195.9 mV   192.1 mV   extracted  ``bench/lane.tcl``, fitted
+                                                                                                 single-bit response
+far-end eye width                       0.65 UI min  0.876 UI   0.830 UI   0.912 UI   extracted  ``bench/lane.tcl``
+energy, both supplies, clocks           24 pJ/bit    12.01      11.29      12.70      extracted  ``bench/lane.tcl``
                                         max at tt    pJ/bit     pJ/bit     pJ/bit
-latency, clk_word edge to pad           20 ns max    15.32 ns   15.07 ns   15.47 ns   extracted  ``bench/lane.tcl``, logic share
+latency, clk_word edge to pad           20 ns max    15.30 ns   15.06 ns   15.46 ns   extracted  ``bench/lane.tcl``, logic share
                                                                                                  ``bench/logic.tcl``
 HBT operating-area warnings             0            0          0          0          extracted  ``bench/lane.tcl``
-model pattern eye against lane eye      20 % max     0.49 %     4.91 %     8.16 %     model and  ``bench/lane.tcl``
+model pattern eye against lane eye      20 % max     11.80 %    16.89 %    1.65 %     model and  ``bench/lane.tcl``
                                                                                       extracted
-statistical eye height, BER 1e-12       200 mV min   186.2 mV   175.5 mV   180.3 mV   model      ``bench/model.tcl``, 6 dB
+serializer setup margin                 100 ps min   365 ps     144 ps     456 ps     schematic  ``bench/retime.tcl``
+serializer hold margin                  100 ps min   345 ps     528 ps     184 ps     schematic  ``bench/retime.tcl``
+output pair settled steering, code 15   0.60 to      0.655      0.672      0.673      schematic  ``driver_tran``, commit c77e3e7
+                                        0.75
+output pair V_BC on transitions         0.4 V max    0.369 V    0.392 V    0.343 V    schematic  ``driver_tran``, commit c77e3e7
+statistical eye height, BER 1e-12       200 mV min   170.5 mV   156.9 mV   179.1 mV   model      ``bench/model.tcl``, 6 dB
                                                                                                  channel
-statistical eye width, BER 1e-12        0.65 UI min  0.819 UI   0.789 UI   0.805 UI   model      ``bench/model.tcl``, 6 dB
+statistical eye width, BER 1e-12        0.65 UI min  0.741 UI   0.700 UI   0.783 UI   model      ``bench/model.tcl``, 6 dB
                                                                                                  channel
-output resistance after calibration     45 to        50.32 ohm  50.30 ohm  50.54 ohm  extracted  ``bench/rout.tcl``, code found
+output resistance after calibration     45 to        50.32 ohm  50.30 ohm  50.55 ohm  extracted  ``bench/rout.tcl``, code found
                                         55 ohm       (14)       (26)       (4)                   in brackets
-output resistance, 10 mismatch samples  45 to        49.84 to                         extracted  ``bench/rout.tcl``, both pads
-                                        55 ohm       51.18 ohm
-return loss, worst 10 MHz to 5 GHz      10 dB min    10.99 dB   11.64 dB   10.36 dB   extracted  ``bench/rl.sp``
-peaking range at 5 GHz, code 15 less 0  3 dB min     5.48 dB    4.12 dB    5.54 dB    extracted  ``bench/peaking.sp``
+output resistance, 10 mismatch samples  45 to        49.95 to                         extracted  ``bench/rout.tcl``, both pads
+                                        55 ohm       51.07 ohm
+return loss, worst 10 MHz to 5 GHz      10 dB min    10.99 dB   11.64 dB   10.38 dB   extracted  ``bench/rl.sp``
+peaking range at 5 GHz, code 15 less 0  3 dB min     6.13 dB    4.57 dB    6.32 dB    extracted  ``bench/peaking.sp``
 driver core DRC violations, LVS         0, match     0, match                         layout     ``signoff/driver.toml``
 logic bench failures                    0            0                                RTL        ``bench/logic.tcl``
 outputs unknown after reset             0            0                                RTL        ``bench/logic.tcl``
 latency spread over 16 resets           0 UI         0 UI                             RTL        ``bench/logic.tcl``
 ======================================  ===========  =========  =========  =========  =========  ===============================
 
+The steering and V_BC limits are the design's own (design review of the
+built slice, finding V2), not rows of the specification. The worst-pattern
+eye is the eye of the worst bit sequence under a single-bit response (2
+pre-cursors, 14 post-cursors and an offset) fitted to the lane's own record
+at its best phase; the lane notes, section 1.1, give its method and the
+fit's error at each corner. The serializer margins are the shifts of a
+copy of the clock chain against the reference at which the first bit goes
+wrong, at the 4:1 cells' select flip-flops and at the 8:4 stage's capture
+of the converted bits (clocking notes, section 6).
+
 The lane simulates 253 bit periods at each corner on transistors and compares
 132 of them with the PRBS7 sent, 396 bits in all, with no error. A run of
 that length proves no low error rate. The statistical eye is an estimate of
 the model, built from the driver's single-bit response at the corner, with
-1 ps RMS of random jitter (stated, not simulated) and 0.99, 0.97 and 0.76 mV
-RMS of voltage noise at the 6 dB far end at tt, ss and ff (``.noise`` of the
-driver at the best code, CI run). Its method is in the model notes,
-sections 1 and 2.
+1 ps RMS of random jitter (stated, not simulated) and the voltage noise of
+the driver's ``.noise`` run at the 6 dB far end (model notes, sections 1
+and 2).
 
 8. Peaking code
 ---------------
 
-The peaking code that the model finds best for each channel is in the
-following table, with the statistical eye height at BER 1e-12 that it gives
-(model on the extracted driver, ``bench/model.tcl``, CI run). The best code
-is the one with the largest statistical eye height.
-
-=======  ======  ===============  ======  ===============  ======  ===============
-Channel  tt      eye height       ss      eye height       ff      eye height
-=======  ======  ===============  ======  ===============  ======  ===============
-6 dB     15      186.2 mV         14      175.5 mV         15      180.3 mV
-2 dB     15      249.0 mV         15      225.7 mV         15      254.0 mV
-=======  ======  ===============  ======  ===============  ======  ===============
-
-The lane takes the model's 6 dB code at its corner. PEAKING resets to code
-0, so the code for the channel must be written after every reset.
+The model's driver deck runs code 15 alone, which the driver's transistor
+PRBS runs put ahead of code 14 at every corner by 10.8 to 16.6 mV (driver
+notes, section 13). Linear superposition, which the model uses, overstates
+the ringing of code 15 that the output pair clips, and ranked code 14 first
+at some corners before. The lane therefore takes code 15 at every corner,
+on both channels. PEAKING resets to code 0, so the code for the channel must
+be written after every reset.
 
 9. Latency
 ----------
@@ -262,8 +271,8 @@ following table (CI run). The logic share is 112 UI from the RTL in Icarus
 Part                             tt          ss          ff
 ===============================  ==========  ==========  ==========
 logic, word cycle and gearbox    11.20 ns    11.20 ns    11.20 ns
-launch, 4:1, serializer, driver  4.12 ns     3.87 ns     4.27 ns
-total                            15.32 ns    15.07 ns    15.47 ns
+launch, 4:1, serializer, driver  4.10 ns     3.86 ns     4.26 ns
+total                            15.30 ns    15.06 ns    15.46 ns
 ===============================  ==========  ==========  ==========
 
 The latency is the same after every reset. Over 16 resets from random
@@ -281,7 +290,11 @@ table. Each figure comes from the block's own bench, and the run is named.
 CML blocks draw the constant current of their tails, so an operating point
 or a transient average gives their figure. CMOS blocks draw charge on every
 edge, so their figures are transient averages. Every block figure is from
-the schematic at tt.
+the schematic at tt. The output stage and predriver rows are of the driver
+before its output pair's redesign (driver notes, section 9), and the CMOS
+row of the 4:1 cell before its select flip-flops (clocking notes, section
+6); those block benches were not run again, and the lane row is of the
+present design.
 
 ===============================  ======  ========  =========  =======  ====================================
 Group                            Supply  Current   Power      Kind     Run
@@ -301,8 +314,8 @@ CMOS 4:1 cells and dividers      VDD     2.06 mA   2.48 mW    dynamic  ``mux4_cm
 bias with the 1:20 leg copy      VCC     0.71 mA   1.78 mW    static   ``bias_tail``
 level shifters                   VDD     < 1 nA    0          static   ``driver_op`` of the CI run
 sum                                                116.62 mW           11.66 pJ/bit
-lane, CI run                     VCC     46.88 mA  117.21 mW  dynamic  ``bench/lane.tcl``, extracted driver
-                                 VDD     2.11 mA   2.53 mW             11.97 pJ/bit
+lane, CI run                     both              120.10 mW  dynamic  ``bench/lane.tcl``, extracted driver,
+                                                                       12.01 pJ/bit
 ===============================  ======  ========  =========  =======  ====================================
 
 The predriver and output-stage figures were measured for this table with
@@ -376,41 +389,50 @@ The results of the routed layout are in the following table (CI run).
 ====================================  ==========  ==========  =========
 Figure                                Slow        Fast        Limit
 ====================================  ==========  ==========  =========
-worst setup slack                     0.523 ns    1.232 ns    0 min
-worst hold slack                      0.262 ns    0.108 ns    0 min
-word_o setup slack at the 4:1 cells   0.736 ns    1.250 ns    0 min
-clock insertion at word_o             0.452 ns    0.213 ns
+worst setup slack                     0.561 ns    1.084 ns    0 min
+worst hold slack                      0.277 ns    0.116 ns    0 min
+clock insertion at word_o             0.452 ns    0.212 ns
 detailed-route violations             0                       0
-cells                                 2036
+cells                                 2026
 core area                             82,737 um2
 ====================================  ==========  ==========  =========
 
-The flow took 220 s on 4 cores in the CI run. The budget of the output word and the flow's
+The output delay on the word is the 4:1 cells' setup from ``d0`` rising at
+ss, 101 ps before the ``ck312`` fall, plus 3.3 ps of clock delay from the
+divider to the cells, rounded to 110 ps, and the hold is 250 ps
+(``mux4_cmos_setup_tb``, clocking notes, section 5). The flow took 559 s
+on 4 cores in the CI run. The budget of the output word and the flow's
 settings are in the flow notes, sections 2 to 4.
 
 12. Not met
 -----------
 
-The far-end eye height at ff is 188.1 mV with the extracted driver, 11.9 mV
-below the specification's 200 mV (CI run). The schematic driver gave
-197.8 mV there, and three attempts at 8 mA are recorded in the driver notes,
-section 10.
-
 The model's statistical eye height at BER 1e-12 on the 6 dB channel is
-186.2, 175.5 and 180.3 mV at tt, ss and ff, below the specification's
-200 mV at every corner (model estimate on the extracted driver, CI run).
+170.5, 156.9 and 179.1 mV at tt, ss and ff, below the specification's 200 mV at every corner (model
+estimate on the extracted driver, CI run). No driver with this 8 mA tail
+meets it: on the project's channel with 1 ps RMS of jitter and 1 mV RMS of
+noise the best tail-bounded two- or three-tap driver reaches 190.0 mV with
+ideal edges and 182.4 mV with 20 ps edges (design review of the built slice,
+finding V7). The lock marks the row out of reach, and it stays printed as
+unmet with its best figure; ``signoff`` takes each entry of that mark as the
+path of a record file and cannot read the lock's sentences, so the row
+stays open with a reason that starts with 'tool:'.
 
-The stretch eye height of 280 mV is missed at every corner (188.1 mV at ff
-is the worst). The stretch energy of 14 pJ/bit is met with 11.97 pJ/bit.
+The stretch eye height of 280 mV is missed at every corner (201.5 mV at ff
+is the worst). The stretch energy of 14 pJ/bit is met with 12.01 pJ/bit.
 
-The last predriver stage's load carries 15.8 % of the stage current at ff
-and code 15, and 19.5 % at the crossed corner ss_cold, below the 20 % floor
-of the design (schematic core, ``driver_tran``, driver notes, section 8). The
-return loss at the crossed corners with bcs resistors is 10.33 to 10.37 dB,
-met with 0.3 dB to spare (extracted driver, crossed-corner notes).
+The 8:4 to 4:2 hand-over in the serializer has 62 to 96 ps of hold
+margin at tt, ss and ff, against about 300 ps of setup, and the 8:4 capture
+has 97 ps of setup at the crossed corner ss_bcs_hot (schematic,
+``bench/retime.tcl``, clocking notes, section 6.2). No row covers either. The return loss at the
+crossed corners with bcs resistors was 10.33 to 10.37 dB, met with 0.3 dB to
+spare, with the driver before the output pair's redesign (extracted driver,
+crossed-corner notes), and was not run again.
 
 The following were not run: the lane at the crossed corners, the lane with
-mismatch, and wire resistance in the extraction. A hand extraction of one
+mismatch, and wire resistance in the extraction. The retime bench at the
+crossed corners ran outside CI, and two of its four runs failed (clocking
+notes, section 6.2). A hand extraction of one
 pull-up leg with resistance put it 3.2 % above the schematic, so the
 calibrated pad resistance would sit about 3 % above the extracted figures
 (drawn driver notes, section 5). The replica and the calibration copy are

@@ -419,9 +419,8 @@ crossed-corner findings of the same review are not answered yet.
        worst V_BC: at code 15 0.655, 0.672 and 0.673 at tt, ss and ff (0.584
        to 0.673 over codes 0 to 15), V_BC at most 0.369, 0.392 and 0.343 V,
        on the schematic of commit c77e3e7. ``signoff/driver.toml`` passes on
-       the redrawn core. The lane on the extracted driver gives 214.0, 207.8
-       and 201.4 mV (``bench/lane.tcl``; ss from a hand run of the same
-       deck).
+       the redrawn core. The lane on the extracted driver gives 213.1,
+       207.9 and 201.5 mV (``bench/lane.tcl``, CI run of commit 714888f).
    * - V3
      - At ss the 4:1 cell's node ``m`` settled 92 to 93 ps before the
        retiming clock, because the select node rose only once the PMOS half
@@ -435,7 +434,10 @@ crossed-corner findings of the same review are not answered yet.
        notes, section 6).
      - ``bench/retime.tcl`` shifts a copy of the clock chain against the
        reference chain until the first wrong bit, at tt, ss and ff, in
-       sign-off (rows ``retime_setup`` and ``retime_hold``): RETIME_FIGURES
+       sign-off (rows ``retime_setup`` and ``retime_hold``): setup 365,
+       144 and 456 ps and hold 345, 528 and 184 ps at tt, ss and ff (CI
+       run of commit 714888f). ``mux4_cmos_tb``: 0 of 32 bits wrong at tt,
+       ss and ff.
    * - V4
      - The flow's output delay on the word (−50 ps) came from ``d2`` and
        ``d3``, while ``d0`` rising bound at about −39 ps.
@@ -445,7 +447,9 @@ crossed-corner findings of the same review are not answered yet.
        before the ``ck312`` fall plus 3.3 ps of clock delay, rounded to
        110 ps (clocking notes, section 5).
      - ``mux4_cmos_setup_tb`` at ss and ff (runs ``build/capture/ss_new``
-       and ``ff_new``); FLOW_FIGURES
+       and ``ff_new``); the flow with the new output delay keeps 0.561 and
+       0.277 ns of setup and hold slack at the slow library and 1.084 and
+       0.116 ns at the fast one (CI run of commit 714888f).
    * - V7
      - The model's statistical eye at BER 1e-12 is below 200 mV at every
        corner, and no tail-bounded driver at 8 mA reaches it on the
@@ -467,16 +471,32 @@ crossed-corner findings of the same review are not answered yet.
        RMS error and the largest cursors. It fails when the fit is rank
        deficient or its error exceeds 5 % of the main cursor.
      - ``bench/lane.tcl`` at every corner, ``tests/test_measure.py``:
-       200.0, 195.5 and 191.8 mV at tt, ss and ff on the extracted driver
-       (PRBS7 214.0, 207.8 and 201.4 mV).
+       199.3, 195.9 and 192.1 mV at tt, ss and ff on the extracted driver
+       (PRBS7 213.1, 207.9 and 201.5 mV; CI run of commit 714888f).
    * - P1
      - The converted bits reach the 8:4 stage about 445 ps earlier at ff
        than at ss against a clock that barely moves, so an edge centred at
        ss would leave ff with no hold margin.
      - ``retime_hold`` at ff
-     - The 4:1 cell's new select path and its undelayed retiming clock
-       move its output; the 8:4 edge is judged from the margins that the
-       retime bench finds at each corner, and the 8:4 to 4:2 hand-over is
-       measured beside them.
-     - ``bench/retime.tcl`` at tt, ss and ff prints both edges of the
-       select, capture and hand-over crossings: HANDOVER_FIGURES
+     - Partly. The edges were judged from the margins at every corner.
+       The 8:4 capture has its least setup at the crossed corner
+       ss_bcs_hot (97 ps) and its least hold at ff (184 ps), about 44 ps
+       early against the middle of the spread; at tt, ss and ff, which the
+       rows judge, the least are 144 and 184 ps. A delay of the 8:4 clock
+       by a 1.9 kohm rppd a side (36 to 56 ps) was built and taken back,
+       because the retime bench then lost the reference divider's phase at
+       ff during its idle lead and found no operating point at ss_bcs_hot
+       (clocking notes, section 6.3). Not fixed yet.
+     - ``bench/retime.tcl`` at tt, ss and ff in sign-off; ``make
+       retime-corners`` outside CI gave ss_bcs_hot and ff_wcs_cold, and
+       failed at ss_cold (the copy's divider phase) and ff_hot_low (no
+       operating point of a part deck) (clocking notes, section 6.2).
+   * - W1
+     - The 8:4 output changes one CML divider delay and one select delay
+       after the rising ``ck2g5p`` edge on which the 4:2 master closes, so
+       the hand-over's hold margin is 62 ps at ff, 77 ps at tt and 96 ps
+       at ss, against 284 to 318 ps of setup.
+     - margin of a crossing without a row
+     - Not fixed yet. The same 8:4 clock delay gave 123 ps of hold at tt
+       and 134 ps at ff_wcs_cold.
+     - ``bench/retime.tcl`` prints the hand-over's margins at every corner.

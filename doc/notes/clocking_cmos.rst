@@ -525,68 +525,103 @@ cpu_seconds, wall_seconds   CPU time of the bench and its children, and
 6.2 Results
 ~~~~~~~~~~~
 
-The figures from the schematic are in the following table (``signoff sim
-signoff/rovex.toml retime --corner X --out build/signoff/retime_X``). Each
-margin is the largest passing shift, and the first failing shift lies at
-most 20 ps above it. The ss and ff runs are of the bench of commit 09981e8
-before its change to the search's first shifts, with a 10 ps step, which
-gave every slack within 0.7 ps of the 5 ps step (section 6.1). The tt run is
-of commit 28c7417, with 5 ps. The CPU and wall times are
-those of a machine loaded by four to six other simulations, which about
-doubles the CPU time of a run.
+The figures of the serializer of commit 714888f, whose 8:4 stages take the
+divider's ``ck1g25p`` and ``ck1g25n`` directly, are in the following table
+(schematic). The tt, ss and ff columns are those of the CI
+run of that commit (``signoff/rovex.toml``, bench ``retime``, two runs at a
+time); the crossed corners are from ``make retime-corners`` on the bench of
+commit 09981e8 before its change to the search's first shifts, with a 10 ps
+step. Each margin is the largest passing shift, and the first failing shift
+lies at most 20 ps above it.
 
-===========================  ========  ========  ========
-Figure                       tt        ss        ff
-===========================  ========  ========  ========
-select setup                 TT1       187 ps    455 ps
-select hold                  TT2       527 ps    258 ps
-capture setup                TT3       140 ps    559 ps
-capture hold                 TT4       580 ps    184 ps
-handover setup               TT5       284 ps    318 ps
-handover hold                TT6       107 ps    62 ps
-retiming slack, no shift     TT7       424 ps    613 ps
-``setup_margin_ps``          TT9       140 ps    455 ps
-``hold_margin_ps``           TT10      527 ps    184 ps
-runs                         TT11      22        13
-CPU                          TT12      3077 s    2779 s
-wall                         TT13      1237 s    1211 s
-===========================  ========  ========  ========
+==============  ======  ======  ======  ==========  ===========
+Figure          tt      ss      ff      ss_bcs_hot  ff_wcs_cold
+==============  ======  ======  ======  ==========  ===========
+select setup    365 ps  188 ps  456 ps  164 ps      401 ps
+select hold     357 ps  528 ps  259 ps  508 ps      319 ps
+capture setup   389 ps  144 ps  560 ps  97 ps       464 ps
+capture hold    345 ps  581 ps  184 ps  602 ps      275 ps
+handover setup  303 ps  284 ps  318 ps  307 ps      295 ps
+handover hold   77 ps   96 ps   62 ps   73 ps       83 ps
+runs            15      19      13      17          16
+CPU             2160 s  2924 s  2615 s  3249 s      2117 s
+==============  ======  ======  ======  ==========  ===========
 
-Both locked rows hold at every corner: the least setup margin is 140 ps, at
-the 8:4 capture at ss, and the least hold margin 184 ps, at the same capture
-at ff.
+At ss_cold the second run stopped the bench: the copy's edges were 400 ps
+from their shift of -140 ps, so the copy's second divider had started in the
+other phase, which the bench cannot place. At ff_hot_low the lane's part
+deck ``clock_cml_op`` found no operating point (NaN at an HBT thermal node,
+then gmin and source stepping and the transient fallback failed), so the
+bench did not start. Neither is a figure of the design, and both stay open
+in these notes.
 
-Each capture edge is judged by the spread of its margins over the corners.
-At the 8:4 capture the converted bits arrive late at ss and early at ff
-against a CML clock that barely moves, so setup is least at ss (140 ps) and
-hold least at ff (184 ps). An edge 22 ps later would make the two equal at
-162 ps, within about one step of the search, so the edge is left where it
-is. At the select crossing the divider's delay moves the same way, and the
-least setup (187 ps, ss) and least hold (258 ps, ff) would meet 35 ps
-earlier; the edge is the cell's own ``ck1g25``, which also launches the
-divider, and it is left there too. The crossed corners are in section 6.3.
+Each capture edge is judged by the spread of its margins over all the
+corners. At the 8:4 capture the converted bits arrive late at ss and ss_bcs_hot and
+early at ff against a CML clock that barely moves: the least setup is
+97 ps at ss_bcs_hot and the least hold 184 ps at ff, so the edge sat about
+44 ps early against the middle of the spread, with the crossed corner below
+the 100 ps that the locked rows ask at tt, ss and ff. The hand-over has no
+locked row, but its hold margin was 62 to 96 ps at every corner against
+about 300 ps of setup: the 8:4 output changes one CML divider delay and one
+select delay after the rising ``ck2g5p`` edge on which the 4:2 master
+closes. Both point the same way, since a later 8:4 clock moves the 8:4
+capture later against the converted bits and the 8:4 output later against
+the 4:2 clock. At the select crossing the least setup (164 ps, ss_bcs_hot)
+and the least hold (259 ps, ff) would meet about 48 ps earlier; its edge is
+the cell's own ``ck1g25``, which also clocks the divider, and it was left
+there.
 
-The hand-over has no locked row. Its hold margin is 62 ps at ff and 107 ps
-at ss, against 284 to 318 ps of setup. The 8:4 output changes one CML
-divider delay and one select delay after the rising ``ck2g5p`` edge on
-which the 4:2 master closes, and nothing else separates them. A later
-8:4 clock would move time from the hand-over's setup to its hold, but it
-would take the same time from the 8:4 capture's hold at ff, which has 184 ps.
-A delay on the whole 1.25 GHz domain (the second divider's outputs, both to
-the 8:4 stages and to ``cml_to_cmos``) would leave the capture and select
-crossings as they are and give the hand-over its hold: about 100 ps would
-put it near 160 ps of hold and 200 ps of setup. That is a change of the
-plan's clock chain and was not made here; the design review table carries
-it.
+The 8:4 capture edge is therefore not yet placed from the spread: at the
+crossed corner ss_bcs_hot its setup margin is 97 ps. The locked rows judge
+tt, ss and ff, where the least margins are 144 ps of setup and 184 ps of
+hold, so they are met; the crossed corner and the hand-over stay open in
+these notes and in the design review table (findings P1 and W1).
 
-6.3 Crossed corners
-~~~~~~~~~~~~~~~~~~~
+6.3 The 8:4 clock delay, an attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make retime-corners`` runs the bench at the four crossed corners, one run
-at a time at each, outside CI. The runs of the same bench as the ss and ff
-runs of section 6.2 gave the following, failures included.
+The fix that was tried is a delay of the 8:4 stages' clock alone: an rppd
+of 1 um by 7 um a side (1.9 kohm at tt) between the divider's outputs and
+the 120 um line to the four 8:4 stages, whose clock followers stand behind
+it (commit bf2d34e, with the retime bench and the part decks ``cml_tree_op``
+and ``bias_off_tree`` following it). A delay by resistance follows rppd and
+the capacitance, which are both highest where the data is latest, and it
+draws no current. Its effect on the slacks of the run without a shift is in
+the following table (``--shifts 0``, schematic; 970 ohm was tried first).
 
-CROSSED_TABLE
+============================  ===========  ===========  ==============  ==============
+Slack, run without a shift    ss, none     ss, 1.9 k    ff, none        ff, 1.9 k
+============================  ===========  ===========  ==============  ==============
+capture setup                 190.1 ps     239.1 ps     588.4 ps        624.6 ps
+capture hold                  609.7 ps     560.7 ps     193.5 ps        157.2 ps
+handover setup                294.4 ps     238.6 ps     327.0 ps        285.0 ps
+handover hold                 105.5 ps     159.2 ps     72.6 ps         114.0 ps
+============================  ===========  ===========  ==============  ==============
+
+The delay is 49 to 56 ps at ss and 36 to 42 ps at ff (970 ohm gave 19 to
+23 ps at ff). In the CI run of the merge of commit bf2d34e (commit 5e09839)
+the search at tt gave a capture setup and hold of 428 and 291 ps and a
+hand-over setup and hold of 257 and 123 ps, against 389, 345, 303 and 77 ps
+without the delay. By hand at ff_wcs_cold (``--jobs 1``, 14 runs, 2012 CPU s) it gave a capture
+setup and hold of 533 and 208 ps and a hand-over setup and hold of 246 and
+134 ps, against 464, 275, 295 and 83 ps without the delay.
+
+The change was taken back for two failures of the bench, not of the
+design. At ff the second run of the search (a shift of -456 ps) stopped on
+its own check: the reference chain, whose feed starts 456 ps after the
+copy's, gave its first ``ck1g25`` edge only 56 ps later than in the run
+without a shift, so its second divider had moved by one 2.5 GHz period
+while its feed stood still, and the second word no longer changed inside
+the reference's capture window. The same run without the delay passed.
+At ss_bcs_hot the deck with the delay found no operating point: Newton,
+dynamic and true gmin stepping, source stepping alone (``noopiter
+gminsteps=0``), ``rshunt=1e9`` and ``gmin=1e-10`` all failed, and the
+transient fallback stopped on its first step at the receiver's input HBT.
+The first failure is the one that ss_cold showed without the delay: a chain
+that stands while the other runs does not keep its divider's phase. The
+bench needs both chains to start their feeds together, with the shift made
+by the phase of the copy's feed and the copy's divider set to the state of
+the whole periods, before the delay can be judged at every corner.
 
 6.4 Cost
 ~~~~~~~~
@@ -609,12 +644,14 @@ lanes, and more runs at a time would leave the lane at ss, the longest
 simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
 three at a time.
 
-A search takes 13 to 22 runs, and 2779 to 3077 CPU s a corner on the loaded
-machine, about five times the 600 CPU s that CI was meant to give it. The
+A search takes 13 to 19 runs and 2160 to 2924 CPU s a corner in CI, two
+runs at a time beside the lanes, and 26 to 34 minutes (CI run of commit
+714888f), about four times the 600 CPU s that CI was meant to give it. The
 bench's time-out in the sign-off configuration is 60 minutes, and the
 lane's was raised from 45 to 60 minutes with it, since the lane at ss took
 2350 CPU s on a machine loaded by these runs (run
-``build/signoff/lane_ss_mux4``), 39 minutes against its 45.
+``build/signoff/lane_ss_mux4``), 39 minutes against its 45; in that CI run
+it took 2006 CPU s.
 
 About one run in four at tt, and fewer at ss and ff, stops on a time step
 too small after a singular matrix and a NaN at the thermal node of an

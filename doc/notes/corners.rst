@@ -322,7 +322,12 @@ schematic stands in, equal at DC), and the high supplies.
 CMOS divider and 4:1 notes, section 6) at the four crossed corners at once,
 one simulation at a time for each, and writes each corner's figures to
 ``build/retime/CORNER.txt`` and its progress to ``build/retime/CORNER.log``.
-The target was not run. At tt the bench took 21 runs, 3820 CPU s and
-28 minutes with three runs at a time (commit c434b19), so the four corners
-at once need about 70 minutes of four cores, which did not fit beside the
-sign-off corners. Its figures at the crossed corners are therefore open.
+It ran once on the bench of commit 09981e8 before its change to the search's
+first shifts, with a 10 ps step, for the serializer of commit 714888f. Its
+figures and failures are in the clocking notes, section 6.2: ss_bcs_hot
+gave 97 ps of setup at the 8:4 capture, below the 100 ps that the locked
+rows ask at tt, ss and ff, and ff_wcs_cold 275 ps of hold at the same
+capture; at ss_cold the bench stopped when the copy's divider started in
+the other phase, and at ff_hot_low the part deck ``clock_cml_op`` found no
+operating point. A delay of the 8:4 clock that was tried for the first of
+these is in section 6.3 of the clocking notes.

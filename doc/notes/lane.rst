@@ -153,6 +153,26 @@ about 0.2 mV of fit uncertainty (the RMS error over the square root of the
 132 bits), which the sum of magnitudes counts against the eye. The lane was
 not run at tt or ff for this figure.
 
+The lane at every corner, with the 4:1 cell's select flip-flops, is in the
+following table (CI run of commit 714888f,
+extracted driver at code 15).
+
+==========================  ==========  ==========  ==========
+Figure                      tt          ss          ff
+==========================  ==========  ==========  ==========
+bit errors                  0 in 132    0 in 132    0 in 132
+PRBS7 eye height            213.1 mV    207.9 mV    201.5 mV
+worst-pattern eye height    199.3 mV    195.9 mV    192.1 mV
+fit error, RMS              5.08 mV     3.88 mV     4.58 mV
+pre-cursor (-1 UI)          2.95 mV     5.16 mV     3.03 mV
+main cursor                 120.43 mV   122.46 mV   116.32 mV
+largest post-cursor         6.78 mV     7.19 mV     6.57 mV
+at                          +1 UI       +1 UI       +1 UI
+==========================  ==========  ==========  ==========
+
+The worst pattern costs 9.4 to 13.8 mV of the PRBS7 eye; at ff it leaves
+192.1 mV against the PRBS7 eye's 201.5 mV.
+
 2. Operating point
 ------------------
 

@@ -21,43 +21,43 @@ The driver's core (predriver, output stage and both pull-up legs) is drawn from 
 
 ## 1. Results
 
-The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the final CI run at commit 230f79b (section 3), whose lane, model, rout, return-loss and peaking figures equal those of the CI run at commit 4444255.
+The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the CI run of commit 714888f (section 3).
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 lane, bit errors in 132 bits compared | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye height (specification: 200 mV) | 205.4 mV | 206.5 mV | 188.1 mV | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye width | 0.922 UI | 0.892 UI | 0.941 UI | extracted driver, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 11.97 pJ/bit | 11.27 pJ/bit | 12.65 pJ/bit | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, PRBS7 (specification: 200 mV) | 213.1 mV | 207.9 mV | 201.5 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, worst pattern of the fitted single-bit response | 199.3 mV | 195.9 mV | 192.1 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye width | 0.876 UI | 0.830 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.01 pJ/bit | 11.29 pJ/bit | 12.70 pJ/bit | extracted driver, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 891 s | 1176 s | 1119 s | `bench/lane.tcl`, 253 simulated bits |
-| Launch buffers standing for the logic's clock tree | 0.392 ns | 0.550 ns | 0.289 ns | kit cells in the lane, `bench/lane.tcl` (flow: 0.452 ns slow, 0.213 ns fast) |
-| Latency, word clock edge to first bit at the pad | 15.32 ns | 15.07 ns | 15.47 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
-| Model pattern eye against the lane eye | 0.49 % | 4.91 % | 8.16 % | model and extracted driver, `bench/lane.tcl` |
-| Statistical eye height at BER 1e-12, 6 dB channel | 186.2 mV | 175.5 mV | 180.3 mV | model estimate on the extracted driver, `bench/model.tcl` |
-| Statistical eye width at BER 1e-12, 6 dB channel | 0.819 UI | 0.789 UI | 0.805 UI | model estimate on the extracted driver, `bench/model.tcl` |
-| Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.54 Ω (4) | extracted driver, `bench/rout.tcl` |
-| Output resistance, ten mismatch samples, both pads | 49.84 to 51.18 Ω | | | extracted driver, `bench/rout.tcl` |
-| Output resistance, 100 mismatch samples, both pads | 49.84 to 51.21 Ω | 49.50 to 51.11 Ω | 49.96 to 51.42 Ω | extracted driver, `make mismatch` (run `build/sweeps/mismatch_062ff79`) |
-| Calibration at one temperature end, read at the other | | +3.3, −2.3 % | +2.7, −1.3 % | extracted driver, `make rout-drift` (run `build/sweeps/rout_drift_90445dc`) |
-| Peaking range at 5 GHz, code 15 less code 0 | 5.48 dB | 4.12 dB | 5.54 dB | extracted driver, `bench/peaking.sp` |
-| Return loss, worst 10 MHz to 5 GHz | 10.99 dB | 11.64 dB | 10.36 dB | extracted driver, `bench/rl.sp` (both configurations) |
+| Lane CPU seconds, whole bench | 1227 s | 2006 s | 1485 s | `bench/lane.tcl`, 253 simulated bits |
+| Latency, word clock edge to first bit at the pad | 15.30 ns | 15.06 ns | 15.46 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
+| Model pattern eye against the lane eye | 11.80 % | 16.89 % | 1.65 % | model and extracted driver, `bench/lane.tcl` |
+| Serializer setup margin, least of the 4:1 select and 8:4 capture (specification: 100 ps) | 365 ps | 144 ps | 456 ps | schematic, `bench/retime.tcl` |
+| Serializer hold margin, the same crossings (specification: 100 ps) | 345 ps | 528 ps | 184 ps | schematic, `bench/retime.tcl` |
+| 8:4 to 4:2 hand-over, setup and hold margin (no row) | 303, 77 ps | 284, 96 ps | 318, 62 ps | schematic, `bench/retime.tcl` |
+| Output pair's settled steering at code 15, and over codes 0 to 15 | 0.655 (0.622 to 0.655) | 0.672 (0.584 to 0.672) | 0.673 (0.661 to 0.673) | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
+| Output pair's worst V_BC on transitions | 0.369 V | 0.392 V | 0.343 V | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
+| Statistical eye height at BER 1e-12, 6 dB channel | 170.5 mV | 156.9 mV | 179.1 mV | model estimate on the extracted driver, `bench/model.tcl` |
+| Statistical eye width at BER 1e-12, 6 dB channel | 0.741 UI | 0.700 UI | 0.783 UI | model estimate on the extracted driver, `bench/model.tcl` |
+| Output resistance after calibration (found code) | 50.32 Ω (14) | 50.30 Ω (26) | 50.55 Ω (4) | extracted driver, `bench/rout.tcl` |
+| Output resistance, ten mismatch samples, both pads | 49.95 to 51.07 Ω | | | extracted driver, `bench/rout.tcl` |
+| Output resistance, 100 mismatch samples, both pads | 49.84 to 51.21 Ω | 49.50 to 51.11 Ω | 49.96 to 51.42 Ω | extracted driver before the output pair's redesign, `make mismatch` (run `build/sweeps/mismatch_062ff79`), not rerun |
+| Calibration at one temperature end, read at the other | | +3.3, −2.3 % | +2.7, −1.3 % | extracted driver before the output pair's redesign, `make rout-drift` (run `build/sweeps/rout_drift_90445dc`), not rerun |
+| Peaking range at 5 GHz, code 15 less code 0 | 6.13 dB | 4.57 dB | 6.32 dB | extracted driver, `bench/peaking.sp` |
+| Return loss, worst 10 MHz to 5 GHz | 10.99 dB | 11.64 dB | 10.38 dB | extracted driver, `bench/rl.sp` (both configurations) |
 | Driver core area, DRC violations, LVS | 25,252 µm², 0, match | | | layout, `signoff run signoff/driver.toml` |
-| Wiring capacitance at each pad, in the core | 48.1 fF | | | extracted layout, `signoff/driver.toml` pex |
+| Wiring capacitance of the core, all nets | 1823 fF | | | extracted layout, `signoff/driver.toml` pex |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | RTL in Icarus, `bench/logic.tcl` |
 | Latency spread over 16 resets | 0 UI | | | RTL in Icarus, `bench/logic.tcl` |
-| Logic worst setup and hold slack, slow and fast libraries, 5 % derate | | 0.523, 0.262 ns (slow) | 1.232, 0.108 ns (fast) | routed logic, `flow/flow.tcl` |
-| Logic route violations, cells, core area | 0, 2036, 82,737 µm² | | | routed logic, `flow/flow.tcl` |
+| Logic worst setup and hold slack, slow and fast libraries, 5 % derate | | 0.561, 0.277 ns (slow) | 1.084, 0.116 ns (fast) | routed logic, `flow/flow.tcl` |
+| Logic route violations, cells, core area | 0, 2026, 82,737 µm² | | | routed logic, `flow/flow.tcl` |
 | Channel loss at 5 GHz, line alone | 6.03 dB | | | `bench/blocks/channel_loss.sp` |
 
-The model states its jitter and noise in the model notes. A rate from the model is an estimate under those assumptions, and a lane of 132 compared bits a corner proves no low error rate. The plots are the channel loss (`doc/channel_loss.png`), the far-end eye at ss with the extracted driver (`doc/eye_ss.png`, lane at ss), the model's bathtub at ss on the extracted driver (`doc/bathtub.png`, model run of the CI run of commit 4444255), the calibration training trace of the RTL on the replica model at ss (`doc/training.png`) and the driver's layout (`doc/layout.png`).
+The model states its jitter and noise in the model notes. A rate from the model is an estimate under those assumptions, and a lane of 132 compared bits a corner proves no low error rate. The plots are the channel loss (`doc/channel_loss.png`), the far-end eye at ss with the extracted driver (`doc/eye_ss.png`, lane at ss), the model's bathtub at ss on the extracted driver (`doc/bathtub.png`, `make bathtub` at commit 714888f, whose driver the later commits keep), the calibration training trace of the RTL on the replica model at ss (`doc/training.png`) and the driver's layout (`doc/layout.png`).
 
-The peaking code that the model finds best is in the following table (model on the extracted driver, `bench/model.tcl`).
-
-| Channel | tt | ss | ff |
-|---|---|---|---|
-| 6 dB | 15 | 14 | 15 |
-| 2 dB | 15 | 15 | 15 |
+The model's driver deck runs the peaking code 15 alone, which the transistor PRBS runs of the driver put ahead of code 14 at every corner (driver notes, section 13), so the lane takes code 15 at every corner and on both channels. PEAKING resets to code 0, so the code must be written after every reset.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, registers, operating conditions, latency, energy by block and every result with its source. The block interfaces are in `doc/blocks.rst`, the review findings and the runs that cover them in `doc/design_review.rst`, and the design notes of each block, the logic, its flow, the model, the lane, the layout and the long sweeps in `doc/notes/`.
 
@@ -65,25 +65,26 @@ The datasheet (`doc/datasheet.rst`) gives the pins, registers, operating conditi
 
 The transistor lane starts from its own DC operating point at every corner and carries PRBS7 through pads and the 6 dB channel with no error, with the driver's core extracted from its layout. The lane runs the model first and takes its peaking code, takes the calibration code that the RTL sequencer finds on the replica's comparator decisions, takes its words and the logic's share of the latency from the RTL, and launches them through kit output cells behind a buffer chain that stands for the routed logic's clock-tree insertion delay.
 
-The open items stand in `signoff/pending`, each with its reason:
+The open item stands in `signoff/pending` with its reason:
 
-- The far-end eye height misses the specification's 200 mV at ff with the extracted driver (188.1 mV; 205.4 mV at tt and 206.5 mV at ss meet it), after three recorded attempts at 8 mA (driver notes, section 10).
-- The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (186.2, 175.5 and 180.3 mV).
+- The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach, but `signoff` takes each entry of that mark as the path of a record file and cannot read the lock's sentences, so the row stays open with a reason that starts with 'tool:'. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
+
+The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff; at the crossed corners the retime bench ran outside CI, and two of its four runs failed (clocking notes, section 6.2).
 
 With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`bench/op/bias_off.tcl` on the schematic with the extracted driver core, through a copy of the sign-off configuration, lane notes, section 5.9). `make bias-off` runs the same check by hand on the schematic core, which differs from the extracted one in capacitance only. No locked row judges it, so it runs outside CI.
 
-Design criteria of the plan that are missed without a row: the last predriver stage's load carries 15.8 % of its current at ff and code 15, below the plan's 20 % floor, since the change to single-emitter HBT cells for the drawing (driver notes, section 8). The return loss at the crossed corners with bcs resistors is 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB (crossed-corner notes).
+Design margins without a row: the 8:4 to 4:2 hand-over in the serializer has 62 to 96 ps of hold margin at tt, ss and ff, and the 8:4 capture has 97 ps of setup at the crossed corner ss_bcs_hot (retime bench outside CI), where its least hold is 184 ps at ff; a delay of the 8:4 clock that centres both was tried and taken back, because the retime bench lost a divider's phase with it (clocking notes, sections 6.2 and 6.3). The return loss at the crossed corners with bcs resistors was 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB, with the driver before the output pair's redesign, and was not rerun (crossed-corner notes). The last predriver stage's load now carries at least 24.9 % of its current at every corner and code, above the plan's 20 % floor (driver notes, section 9).
 
-The four planted faults were run once more against the finished design in the final CI run, and each is caught by the check in the following table.
+The four planted faults were run once more against the finished design in the CI run of commit 714888f, and each is caught by the check in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `comparator_offset` | 27 mV of offset in the calibration comparator | `rout_mismatch`: 43.27 to 44.28 Ω over the samples |
+| `comparator_offset` | 27 mV of offset in the calibration comparator | `rout_mismatch`: 43.34 to 44.22 Ω over the samples |
 | `logic_crc_tap` | a wrong tap of the CRC-8 | `logic_bench`: 10726 failed checks |
-| `pad_strap_cap` | 40 pF for 40 fF in the pad strap of the driver composite | `model_eye_width`: 0 to 0.18 UI |
+| `pad_strap_cap` | 40 pF for 40 fF in the pad strap of the driver composite | `model_eye_width`: 0.30 to 0.38 UI |
 | `layout_pad_via` | the lower leg's pad via array drawn in the wrong half | LVS of the drawn driver (`signoff/driver.toml`): `padn` lacks six rppd ends |
 
-Release state: `signoff run --release` was tried on both configurations. On `signoff/driver.toml` it ends in `SIGNOFF PASS`. On `signoff/rovex.toml` (commit 230f79b, from the clean clone of the final CI run) it ends in `SIGNOFF FAIL`, because a release takes no pending row: it refuses `eye_height` (best figure 188.1 mV at ff, 205.4 and 206.5 mV at tt and ss) and `model_eye_height` (175.5 mV at ss, the worst corner; 186.2 and 180.3 mV at tt and ff), while the other 21 rows are met and the three faults caught. Only a row that the lock marks out of reach may stand at a release. `eye_height` has its three recorded attempts at 8 mA and the analysis of its limit (driver notes, section 10, and the review's finding T2), and `model_eye_height` has the same cause, but neither carries that mark, so no release is cut.
+Release state: `signoff run --release` was last tried at commit 230f79b. On `signoff/driver.toml` it ended in `SIGNOFF PASS`. On `signoff/rovex.toml` it ended in `SIGNOFF FAIL`, because a release takes no pending row: it refused `eye_height` (188.1 mV at ff then) and `model_eye_height`. Since then `eye_height` is met at every corner, and the lock marks `model_eye_height` out of reach, which is the only mark under which a row may stand unmet at a release; `signoff` cannot read that mark as the lock writes it (section 2), so a release would still refuse the row. The release has not been run again; it is the last step of the calibration and bias work that follows.
 
 ## 3. Use
 
@@ -110,4 +111,4 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 230f79b from a clean clone with an empty HOME on 8 cores, took 25.5 minutes (1529 s): 202 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with 21 of 23 rows met, the two open rows as listed in section 2, and its three planted faults caught (255 s). The stock flow of the logic took 220 s on 4 cores inside that run, beside the three lane simulations.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 714888f from a clean clone with an empty HOME on 8 cores, took 43.4 minutes (2604 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the plots, the reason of the pending row and the `make bathtub` target, which CI does not run. The longest parts are the lane at ss (2006 CPU s) and the retime bench (2160, 2924 and 2615 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 559 s on 4 cores inside that run.
