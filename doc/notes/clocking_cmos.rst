@@ -599,10 +599,12 @@ handover hold                 105.5 ps     159.2 ps     72.6 ps         114.0 ps
 ============================  ===========  ===========  ==============  ==============
 
 The delay is 49 to 56 ps at ss and 36 to 42 ps at ff (970 ohm gave 19 to
-23 ps at ff). In the CI run of the merge of commit bf2d34e (commit 5e09839)
-the search at tt gave a capture setup and hold of 428 and 291 ps and a
-hand-over setup and hold of 257 and 123 ps, against 389, 345, 303 and 77 ps
-without the delay. By hand at ff_wcs_cold (``--jobs 1``, 14 runs, 2012 CPU s) it gave a capture
+23 ps at ff). In the CI run of the merge of commit bf2d34e (commit 5e09839,
+2464 s, ``SIGNOFF FAIL`` for the bench at ff below) the search at tt gave a
+capture setup and hold of 428 and 291 ps and a hand-over setup and hold of
+257 and 123 ps, against 389, 345, 303 and 77 ps without the delay, and at ss
+189, 512, 229 and 149 ps, against 144, 581, 284 and 96 ps. The lane in that
+run had no error at any corner, with eyes of 213.0, 208.2 and 201.6 mV. By hand at ff_wcs_cold (``--jobs 1``, 14 runs, 2012 CPU s) it gave a capture
 setup and hold of 533 and 208 ps and a hand-over setup and hold of 246 and
 134 ps, against 464, 275, 295 and 83 ps without the delay.
 
