@@ -612,9 +612,13 @@ The change was taken back for two failures of the bench, not of the
 design. At ff the second run of the search (a shift of -456 ps) stopped on
 its own check: the reference chain, whose feed starts 456 ps after the
 copy's, gave its first ``ck1g25`` edge only 56 ps later than in the run
-without a shift, so its second divider had moved by one 2.5 GHz period
-while its feed stood still, and the second word no longer changed inside
-the reference's capture window. The same run without the delay passed.
+without a shift, and the second word no longer changed inside the
+reference's capture window. Its 8:4 clock stood at -0.27 V through the lead
+and turned 0.14 ns after its feed started, against 0.55 ns in the run
+without a shift: the output of its second divider held, but the state
+inside the divider at the feed's first edge was no longer the one of the
+operating point while the copy ran beside it, so the divider moved by one
+2.5 GHz period. The same run without the delay passed.
 At ss_bcs_hot the deck with the delay found no operating point: Newton,
 dynamic and true gmin stepping, source stepping alone (``noopiter
 gminsteps=0``), ``rshunt=1e9`` and ``gmin=1e-10`` all failed, and the
