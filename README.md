@@ -111,4 +111,4 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 714888f from a clean clone with an empty HOME on 8 cores, took 43.4 minutes (2604 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the plots, the reason of the pending row and the `make bathtub` target, which CI does not run. The longest parts are the lane at ss (2006 CPU s) and the retime bench (2160, 2924 and 2615 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 559 s on 4 cores inside that run.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 714888f from a clean clone with an empty HOME on 8 cores, took 43.4 minutes (2604 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the plots, the reason of the pending row and the `make bathtub` target, which CI does not run; a CI run of commit b62cea5 in the same way gave the same figures in 2164 s (36.1 minutes) on an otherwise idle machine. The longest parts are the lane at ss (2006 CPU s) and the retime bench (2160, 2924 and 2615 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 559 s on 4 cores inside that run.
