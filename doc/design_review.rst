@@ -485,7 +485,7 @@ crossed-corner findings of the same review are not answered yet.
        rows judge, the least are 144 and 184 ps. A delay of the 8:4 clock
        by a 1.9 kohm rppd a side (36 to 56 ps) was built and taken back,
        because the retime bench then lost the reference divider's phase at
-       ff during its idle lead and found no operating point at ss_bcs_hot
+       ff while its feed stood still and found no operating point at ss_bcs_hot
        (clocking notes, section 6.3). Not fixed yet.
      - ``bench/retime.tcl`` at tt, ss and ff in sign-off; ``make
        retime-corners`` outside CI gave ss_bcs_hot and ff_wcs_cold, and

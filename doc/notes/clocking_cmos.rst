@@ -613,7 +613,7 @@ design. At ff the second run of the search (a shift of -456 ps) stopped on
 its own check: the reference chain, whose feed starts 456 ps after the
 copy's, gave its first ``ck1g25`` edge only 56 ps later than in the run
 without a shift, and the second word no longer changed inside the
-reference's capture window. Its 8:4 clock stood at -0.27 V through the lead
+reference's capture window. Its 8:4 clock stood at -0.27 V until its feed started
 and turned 0.14 ns after its feed started, against 0.55 ns in the run
 without a shift: the output of its second divider held, but the state
 inside the divider at the feed's first edge was no longer the one of the
