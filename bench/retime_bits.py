@@ -60,6 +60,11 @@ def crossings(time, values, level, rising):
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
+def changes(time, values, level):
+    """Times where values cross level in either direction, in order."""
+    return np.sort(np.concatenate([crossings(time, values, level, True), crossings(time, values, level, False)]))
+
+
 def value_at(time, values, instant):
     if instant < time[0] or instant > time[-1]:
         raise RunError(f"no value at {instant * 1e9:.4f} ns, outside the run")
@@ -140,8 +145,7 @@ def check_cell(time, q, edges, first, expected, vdd):
     launches on the copy's own clock whatever the shift. At ss that delay
     is more than half a bit, so a read half a bit after the edge would take
     the bit before."""
-    transitions = np.sort(np.concatenate([crossings(time, q, vdd / 2, True), crossings(time, q, vdd / 2, False)]))
-    delay = median_delay(edges, transitions)
+    delay = median_delay(edges, changes(time, q, vdd / 2))
     if not 0 < delay < BIT / 2 + BIT / 4:
         raise RunError(f"clock to output of a cell is {delay * 1e12:.0f} ps, outside its slot")
     errors = 0
@@ -161,19 +165,18 @@ def cell_slack(time, edges, first, count, data, select_clock, retiming_clock, m,
     and the setup slack of the retiming flip-flop, the time from the last
     change of m to the edge that takes it."""
     level = vdd / 2
-    changes = np.sort(np.concatenate([crossings(time, wave, level, rising)
-                                      for wave in data for rising in (True, False)]))
+    data_changes = np.sort(np.concatenate([changes(time, wave, level) for wave in data]))
     selects = crossings(time, select_clock, level, True)
     retiming = crossings(time, retiming_clock, level, True)
-    m_changes = np.sort(np.concatenate([crossings(time, m, level, True), crossings(time, m, level, False)]))
+    m_changes = changes(time, m, level)
     setup = hold = retime = np.inf
     for index in range(first + 1, min(first + 1 + count, len(edges))):
         window = (edges[index] - BIT / 2, edges[index] + BIT / 2)
         near = selects[(selects > window[0]) & (selects < window[1])]
         if len(near) != 1:
             raise RunError("no single select clock edge at a copy edge")
-        before = changes[changes < near[0]]
-        after = changes[changes > near[0]]
+        before = data_changes[data_changes < near[0]]
+        after = data_changes[data_changes > near[0]]
         if len(before):
             setup = min(setup, near[0] - before[-1])
         if len(after):
@@ -191,8 +194,7 @@ def check_capture(time, data, master, edges, nominal, first, count, falls, rises
     """Each bit slot of data at the 8:4 input against what the master latch
     holds after the reference falling edge inside that slot's unshifted
     place. Returns errors, bits, void slots, setup slack and hold slack."""
-    transitions = np.sort(np.concatenate([crossings(time, data, 0.0, True),
-                                          crossings(time, data, 0.0, False)]))
+    transitions = changes(time, data, 0.0)
     delay = median_delay(edges, transitions)
     if not 0 < delay < BIT:
         raise RunError(f"converter output {delay * 1e12:.0f} ps after its edge")
@@ -235,8 +237,7 @@ def check_capture(time, data, master, edges, nominal, first, count, falls, rises
 def check_handover(time, data, master, reference_crossings, clock_rises, clock_falls, shift):
     """Each capture of the 4:2 master against the 8:4 output slot that its
     edge would sit in without the shift."""
-    transitions = np.sort(np.concatenate([crossings(time, data, 0.0, True),
-                                          crossings(time, data, 0.0, False)]))
+    transitions = changes(time, data, 0.0)
     if len(transitions) < 2:
         raise RunError("the 8:4 output does not change")
     delay = median_delay(reference_crossings, transitions)
