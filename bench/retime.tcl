@@ -13,7 +13,9 @@ source [file join $root bench op stage.tcl]
 
 # timing, seconds
 set bit          800e-12
-set lead         50e-12
+set assert       50e-12    ;# each chain's reset rises from 0 to this time
+set release      200e-12   ;# and lets go this long before its feed's first edge
+set lead         350e-12   ;# the earliest feed's first edge
 set first_edge   1.2e-9
 set word_change  3.2e-9
 set tail         0.7e-9    ;# covers the last cell bit, read one clock-to-output delay and half a bit after its edge
@@ -26,9 +28,9 @@ set copies_max   1
 set jobs         2         ;# in sign-off three corners run at once beside the lanes, each lane one ngspice
 set runs_max     24
 
-# Operating point. Every feed stands at its first level until its first
-# edge whatever the shift, so every run has the operating point of the run
-# without a shift. Where ngspice finds that one only by source stepping
+# Operating point. Every reset stands released and every feed at its first
+# level at the start, whatever the shift, so every run has the operating
+# point of the run without a shift. Where ngspice finds that one only by source stepping
 # (ss: direct Newton, dynamic and true gmin stepping fail first, about
 # 110 CPU s), the later runs go to source stepping at once (about 15 CPU s).
 set op_options   ""
@@ -98,7 +100,7 @@ if {$signoff} {
 } else {
     foreach name $leaves { lappend includes [file join $root ip $name.sp] }
 }
-lappend includes [file join $root ip clock_chain.sp] $cell_library
+lappend includes $cell_library
 foreach path $includes {
     if {![file exists $path]} { fail "no $path" }
 }
@@ -110,9 +112,10 @@ foreach path $includes {
 # One run holds the reference side and one shifted copy, or up to four
 # copies when run by hand with --shifts.
 #
-# The reference side is a whole clock_chain from its own 5 GHz feed. Its
-# ck312 and ck625 clock the 4:1 cells of every copy and its ck1g25p and
-# ck1g25n the 8:4 stage of every copy.
+# The reference side is a whole clock chain from its own 5 GHz feed, the
+# blocks of clock_chain with their wires. Its ck312 and ck625 clock the 4:1
+# cells of every copy and its ck1g25p and ck1g25n the 8:4 stage of every
+# copy.
 #
 # A copy is the rest of a clock chain (receiver, reset converter, both CML
 # dividers and cml_to_cmos, the CMOS divider standing as its pins) on a
@@ -123,10 +126,17 @@ foreach path $includes {
 # the 4:1 crossing, the setup side of the 8:4 capture and the hold side of
 # the hand-over.
 #
-# Every chain starts released from a held clock, its CML dividers with the
-# reset still sampled and the CMOS counter at 2, so that the second rising
-# ck1g25 edge of the reference captures a word. The first ck1g25 period of
-# a chain is short, so it is left to select the bit before the first word.
+# Every chain starts from its operating point with the reset released and
+# its feed at its first level. Its own reset source then rises, holds the
+# CML dividers by their reset devices for as long as the chain stands, and
+# lets go 200 ps (release) before the feed's first edge, whatever the
+# shift, so that each chain starts as after a reset in the lane. A chain
+# that stood released while the other ran did not keep its dividers'
+# phase. The reference's CMOS divider takes its reset from a source held
+# low, its counter set at 2 by .ic, so that the second rising ck1g25 edge of
+# the reference captures a word without the synchronizer's edges. The first
+# ck1g25 period of a chain is short, so it is left to select the bit before
+# the first word.
 # The first word stands at the data pins from the start and the second
 # changes inside the capture window, both through one kit buffer a bit as
 # in the lane.
@@ -134,14 +144,14 @@ foreach path $includes {
 proc copy_subckt {} {
     global pins
     set deck {}
-    lappend deck ".subckt retime_copy clkp clkn ck312 ck625 ck1g25pr ck1g25nr"
+    lappend deck ".subckt retime_copy clkp clkn rst ck312 ck625 ck1g25pr ck1g25nr"
     lappend deck "+ da0 da1 da2 da3 db0 db1 db2 db3 vcc vdd vss vbn"
     lappend deck ""
     lappend deck "* clock chain, CMOS divider left out"
     lappend deck "xreceiver clkp clkn ck5p ck5n vcc vss vbn  clock_receiver"
-    lappend deck "xrstp     rstb  vss  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-    lappend deck "xrstn     rstb  vss  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-    lappend deck "xrstcml   vss rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
+    lappend deck "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    lappend deck "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+    lappend deck "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
     lappend deck "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider"
     lappend deck "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider"
     lappend deck "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos"
@@ -191,6 +201,27 @@ proc copy_subckt {} {
     return $deck
 }
 
+# The reference chain: the blocks and wires of clock_chain, the CMOS
+# divider's reset on a pin of its own.
+proc reference_subckt {} {
+    list \
+        ".subckt retime_reference clk5g_p clk5g_n rst rstcmos ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25" \
+        "+ ck625 ck312 ck156 vcc vdd vss vbn" \
+        "xreceiver clk5g_p clk5g_n ck5p ck5n vcc vss vbn  clock_receiver" \
+        "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
+        "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+        "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml" \
+        "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider" \
+        "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider" \
+        "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos" \
+        "xcmosdiv  ck1g25 rstcmos  ck625 ck312 ck156  vdd vss  cmos_divider" \
+        "cwrstb     rstb      vss  2f" \
+        "cwresetp   resetp    vss  16f" \
+        "cwresetn   resetn    vss  16f" \
+        "cwck1g25b  ck1g25b   vss  2f" \
+        ".ends retime_reference"
+}
+
 # Emitter followers of a CML stage's clock input, for the stages a deck
 # leaves out. They stand for the pins' load only, so they run without
 # self-heating: with it, the first Newton iterate at ss and 105 C took their
@@ -217,6 +248,7 @@ proc timing {shifts} {
         set latest [expr {max($latest, $shift)}]
     }
     set start [expr {$lead - $earliest * 1e-12}]
+    if {$start < $::assert + $::release + 100e-12 - 1e-15} { fail "a chain's reset would not stand 100 ps" }
     set stop [expr {$start + $first_edge + 9.5 * $bit + $latest * 1e-12 + $tail}]
     list $start $stop
 }
@@ -253,9 +285,15 @@ proc deck_text {shifts} {
     }
     lappend deck ""
 
-    lappend deck "* reset, released"
-    lappend deck "vrst   rstsource 0  0"
-    lappend deck "rrst   rstsource rst  50"
+    lappend deck "* resets, each chain's rising from the start and letting go [expr {round($::release * 1e12)}] ps"
+    lappend deck "* before its feed's first edge, and the reference's CMOS divider's held low"
+    foreach {side delay} $feeds {
+        set edge [expr {($delay - $::release) * 1e12}]
+        lappend deck [format "vrst%s  rstsource%s 0  pwl(0 0 %.6gp {vdd} %.6gp {vdd} %.6gp 0)" $side $side \
+            [expr {$::assert * 1e12}] $edge [expr {$edge + 50}]]
+        lappend deck "rrst$side  rstsource$side rst$side  50"
+    }
+    lappend deck "vrstcmos rstcmos 0  0"
     lappend deck ""
 
     lappend deck "* words, the first from the start and the second inside the capture window"
@@ -281,8 +319,8 @@ proc deck_text {shifts} {
     lappend deck ""
 
     lappend deck "* reference chain"
-    lappend deck "xref  clkpr clknr rst  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
-    lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  clock_chain"
+    lappend deck "xref  clkpr clknr rstr rstcmos  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
+    lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  retime_reference"
     foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f
                        ck1g25 70f ck625 70f ck312 70f} {
         lappend deck [format "cw%-9s %-9s 0  %s" $net $net $cap]
@@ -309,9 +347,11 @@ proc deck_text {shifts} {
 
     lappend deck "* shifted copies"
     for {set index 1} {$index <= $count} {incr index} {
-        lappend deck [format "xc%d  clkp%d clkn%d ck312 ck625 ck1g25p ck1g25n" $index $index $index]
+        lappend deck [format "xc%d  clkp%d clkn%d rst%d ck312 ck625 ck1g25p ck1g25n" $index $index $index $index]
         lappend deck "+     da0 da1 da2 da3 db0 db1 db2 db3  vcc vdd 0 vbn  retime_copy"
     }
+    lappend deck ""
+    foreach line [reference_subckt] { lappend deck $line }
     lappend deck ""
     foreach line [copy_subckt] { lappend deck $line }
     lappend deck ""
@@ -499,7 +539,7 @@ proc part_values {} {
             } elseif {$node in {clk5g_p clk5g_n}} {
                 dict set values [expr {$node eq "clk5g_p" ? "clkpr" : "clknr"}] $value
                 dict set values [expr {$node eq "clk5g_p" ? "clkp@" : "clkn@"}] $value
-            } elseif {![resistive clock_chain $node]} {
+            } elseif {![resistive retime_reference $node]} {
                 dict set values xref.$node $value
                 if {![string match xcmosdiv.* $node]} { dict set values @.$node $value }
             }
@@ -572,7 +612,7 @@ proc names {values count} {
     dict for {node value} $values {
         if {[string match xref.* $node]} {
             set inner [string range $node 5 end]
-            if {$inner in [stage::ports clock_chain] || [resistive clock_chain $inner]} continue
+            if {$inner in [stage::ports retime_reference] || [resistive retime_reference $inner]} continue
         } elseif {[string match @.* $node]} {
             set inner [string range $node 2 end]
             if {$inner in [stage::ports retime_copy] || [resistive retime_copy $inner]} continue
@@ -629,12 +669,12 @@ if {$signoff} {
     fail "no vdd in the corner file of $corner"
 }
 set vbn_volts [tail_gate]
-set start_values [part_values]
-set held [held_states]
 set out [open [file join $folder retime_copy.sp] w]
-puts $out [join [concat [copy_subckt] [pin_subckt]] \n]
+puts $out [join [concat [reference_subckt] [copy_subckt] [pin_subckt]] \n]
 close $out
 stage::parse [file join $folder retime_copy.sp]
+set start_values [part_values]
+set held [held_states]
 
 if {[llength $probe]} {
     run_all [dict create probe [deck_text $probe]]
