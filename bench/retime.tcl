@@ -114,8 +114,8 @@ foreach path $includes {
 #
 # The reference side is a whole clock chain from its own 5 GHz feed, the
 # blocks of clock_chain with their wires. Its ck312 and ck625 clock the 4:1
-# cells of every copy and its ck1g25p and ck1g25n the 8:4 stage of every
-# copy.
+# cells of every copy and its ck1g25p and ck1g25n, through the serializer's
+# delay rppd (d1g25p, d1g25n), the 8:4 stage of every copy.
 #
 # A copy is the rest of a clock chain (receiver, reset converter, both CML
 # dividers and cml_to_cmos, the CMOS divider standing as its pins) on a
@@ -141,6 +141,14 @@ foreach path $includes {
 # changes inside the capture window, both through one kit buffer a bit as
 # in the lane.
 
+# The serializer's rppd between the divider's 1.25 GHz outputs and the 8:4
+# stages' clock line (ip/serializer.sp), one a side.
+proc delay_lines {p n dp dn vss} {
+    list \
+        "xrd84p  $p $dp  $vss  rppd  w=1u  l=7u" \
+        "xrd84n  $n $dn  $vss  rppd  w=1u  l=7u"
+}
+
 proc copy_subckt {} {
     global pins
     set deck {}
@@ -160,16 +168,17 @@ proc copy_subckt {} {
     lappend deck "cwresetn  resetn    vss  16f"
     lappend deck "cwck1g25b ck1g25b   vss  2f"
     lappend deck ""
-    lappend deck "* lane wires on the chain outputs"
-    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f ck1g25 70f} {
+    lappend deck "* lane wires on the chain outputs, and the serializer's delay of the 8:4 clock"
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f ck1g25 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s vss  %s" $net $net $cap]
     }
+    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n vss] { lappend deck $line }
     lappend deck ""
     lappend deck "* pins of the blocks the copy leaves out"
     lappend deck [format "cpdivck    ck1g25  vss  %s" [dict get $pins divider_ck]]
     lappend deck [format "cpcells    ck1g25  vss  {6*%s}" [dict get $pins ck1g25]]
     for {set index 0} {$index < 4} {incr index} {
-        lappend deck [format "xpin84%d    ck1g25p ck1g25n vcc vss vbn  clock_pin units=2" $index]
+        lappend deck [format "xpin84%d    d1g25p d1g25n vcc vss vbn  clock_pin units=2" $index]
     }
     lappend deck "xpin42     ck2g5p ck2g5n vcc vss vbn  clock_pin units=3"
     lappend deck "xpin21     ck5p ck5n vcc vss vbn  clock_pin units=4"
@@ -321,10 +330,11 @@ proc deck_text {shifts} {
     lappend deck "* reference chain"
     lappend deck "xref  clkpr clknr rstr rstcmos  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
     lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  retime_reference"
-    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f
-                       ck1g25 70f ck625 70f ck312 70f} {
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f
+                       ck1g25 70f ck625 70f ck312 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s 0  %s" $net $net $cap]
     }
+    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n 0] { lappend deck $line }
     lappend deck ""
 
     lappend deck "* pins of the lane's blocks that the run leaves out"
@@ -335,7 +345,7 @@ proc deck_text {shifts} {
         lappend deck [format "cpck625   ck625   0  {%d*%s}" $others [dict get $pins ck625]]
     }
     for {set index $count} {$index < 4} {incr index} {
-        lappend deck [format "xpin84%d   ck1g25p ck1g25n vcc 0 vbn  clock_pin units=2" $index]
+        lappend deck [format "xpin84%d   d1g25p d1g25n vcc 0 vbn  clock_pin units=2" $index]
     }
     lappend deck "xpin42a   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
     lappend deck "xpin42b   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
@@ -347,7 +357,7 @@ proc deck_text {shifts} {
 
     lappend deck "* shifted copies"
     for {set index 1} {$index <= $count} {incr index} {
-        lappend deck [format "xc%d  clkp%d clkn%d rst%d ck312 ck625 ck1g25p ck1g25n" $index $index $index $index]
+        lappend deck [format "xc%d  clkp%d clkn%d rst%d ck312 ck625 d1g25p d1g25n" $index $index $index $index]
         lappend deck "+     da0 da1 da2 da3 db0 db1 db2 db3  vcc vdd 0 vbn  retime_copy"
     }
     lappend deck ""
@@ -366,7 +376,7 @@ proc deck_text {shifts} {
     foreach line [stage::lines [names $held $count] ic] { lappend deck $line }
     lappend deck ""
 
-    set saved {ck1g25 ck312 ck1g25p ck1g25n}
+    set saved {ck1g25 ck312 d1g25p d1g25n}
     for {set index 1} {$index <= $count} {incr index} {
         foreach net {ck1g25 qa qb cmlap cmlan cmlbp cmlbn halfp halfn ck2g5p ck2g5n
                      x84.a1p x84.a1n x84.b1p x84.b1n x42.a1p x42.a1n
@@ -575,6 +585,13 @@ proc part_values {} {
     }
     foreach {from to} {half0p halfp half0n halfn half1p restp half1n restn quarter0p quarterp quarter0n quartern} {
         if {[dict exists $tree $from]} { dict set values @.$to [dict get $tree $from] }
+    }
+    # the 8:4 clock behind the serializer's delay rppd, in the reference
+    # and in each copy
+    foreach net {d1g25p d1g25n} {
+        if {![dict exists $tree $net]} { fail "no $net in cml_tree_op" }
+        dict set values $net [dict get $tree $net]
+        dict set values @.$net [dict get $tree $net]
     }
     return $values
 }

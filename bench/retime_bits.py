@@ -291,7 +291,8 @@ def report(args):
     first = capture_edges(reference, ck312_falls)
     if not ck312_falls[0] + 0.3e-9 < args.word_change < ck312_falls[1] - 0.5e-9:
         raise RunError("the second word does not change inside the capture window")
-    clock = signal(waves, "ck1g25p") - signal(waves, "ck1g25n")
+    # the 8:4 stages' clock, behind the serializer's delay rppd
+    clock = signal(waves, "d1g25p") - signal(waves, "d1g25n")
     falls = crossings(time, clock, 0.0, False)
     rises = crossings(time, clock, 0.0, True)
     reference_crossings = np.sort(np.concatenate([falls, rises]))

@@ -32,10 +32,18 @@ xconv7 mux7 muxb7  cml7p cml7n  vcc vdd vss vbn  cmos_to_cml
 * 8:4 at 1.25 GHz
 * The clock is inverted here. Data from the 4:1 path arrives about 0.8 ns
 * after the rising CML clock at tt, which would sit on the next capture edge.
-xser84_0  cml0p cml0n  cml1p cml1n  ck1g25n ck1g25p  half0p half0n  vcc vss vbn  ser2
-xser84_1  cml2p cml2n  cml3p cml3n  ck1g25n ck1g25p  half1p half1n  vcc vss vbn  ser2
-xser84_2  cml4p cml4n  cml5p cml5n  ck1g25n ck1g25p  half2p half2n  vcc vss vbn  ser2
-xser84_3  cml6p cml6n  cml7p cml7n  ck1g25n ck1g25p  half3p half3n  vcc vss vbn  ser2
+* Its clock comes through an rppd with the 120 um line and the four stages'
+* clock followers behind it, about 40 ps after the divider's output:
+* the converted bits arrive latest at ss with bcs resistors (97 ps of setup)
+* and earliest at ff (184 ps of hold), so the capture edge moves by half the
+* difference, and the 8:4 output, which the 4:2 stage takes one divider
+* delay after the same clock edge, gains that much hold at the hand-over.
+xrd84p    ck1g25p d1g25p  vss  rppd  w=1u  l=7u      $ 1.9 kohm at tt; 970 ohm gave 19 to 23 ps at ff
+xrd84n    ck1g25n d1g25n  vss  rppd  w=1u  l=7u
+xser84_0  cml0p cml0n  cml1p cml1n  d1g25n d1g25p  half0p half0n  vcc vss vbn  ser2
+xser84_1  cml2p cml2n  cml3p cml3n  d1g25n d1g25p  half1p half1n  vcc vss vbn  ser2
+xser84_2  cml4p cml4n  cml5p cml5n  d1g25n d1g25p  half2p half2n  vcc vss vbn  ser2
+xser84_3  cml6p cml6n  cml7p cml7n  d1g25n d1g25p  half3p half3n  vcc vss vbn  ser2
 
 * 4:2 at 2.5 GHz
 xser42_0  half0p half0n  half1p half1n  ck2g5p ck2g5n  quarter0p quarter0n  vcc vss vbn  ser2 units=3
@@ -92,8 +100,8 @@ cwqua1n  quarter1n vss 8f
 cwck312   ck312    vss  40f     $ 200 um along the row of 4:1 cells
 cwck625   ck625    vss  40f
 cwck1g25  ck1g25   vss  40f
-cwck1g25p ck1g25p  vss  24f     $ 120 um to four 8:4 stages
-cwck1g25n ck1g25n  vss  24f
+cwd1g25p  d1g25p   vss  24f     $ 120 um to four 8:4 stages, behind the delay rppd
+cwd1g25n  d1g25n   vss  24f
 cwck2g5p  ck2g5p   vss  12f     $ 60 um to two 4:2 stages
 cwck2g5n  ck2g5n   vss  12f
 cwck5p    ck5p     vss  6f      $ 30 um to the 2:1 stage

@@ -42,11 +42,13 @@ vcml6n cml6n  0 {cml6n_volts}
 vcml7p cml7p  0 {cml7p_volts}
 vcml7n cml7n  0 {cml7n_volts}
 
-* 8:4 at 1.25 GHz, clock inverted as in the serializer
-xser84_0  cml0p cml0n  cml1p cml1n  ck1g25n ck1g25p  half0p half0n  vcc 0 vbn  ser2
-xser84_1  cml2p cml2n  cml3p cml3n  ck1g25n ck1g25p  half1p half1n  vcc 0 vbn  ser2
-xser84_2  cml4p cml4n  cml5p cml5n  ck1g25n ck1g25p  half2p half2n  vcc 0 vbn  ser2
-xser84_3  cml6p cml6n  cml7p cml7n  ck1g25n ck1g25p  half3p half3n  vcc 0 vbn  ser2
+* 8:4 at 1.25 GHz, clock inverted and delayed as in the serializer
+xrd84p  ck1g25p d1g25p  0  rppd  w=1u  l=7u
+xrd84n  ck1g25n d1g25n  0  rppd  w=1u  l=7u
+xser84_0  cml0p cml0n  cml1p cml1n  d1g25n d1g25p  half0p half0n  vcc 0 vbn  ser2
+xser84_1  cml2p cml2n  cml3p cml3n  d1g25n d1g25p  half1p half1n  vcc 0 vbn  ser2
+xser84_2  cml4p cml4n  cml5p cml5n  d1g25n d1g25p  half2p half2n  vcc 0 vbn  ser2
+xser84_3  cml6p cml6n  cml7p cml7n  d1g25n d1g25p  half3p half3n  vcc 0 vbn  ser2
 
 * 4:2 at 2.5 GHz
 xser42_0  half0p half0n  half1p half1n  ck2g5p ck2g5n  quarter0p quarter0n  vcc 0 vbn  ser2 units=3

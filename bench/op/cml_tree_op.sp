@@ -21,11 +21,13 @@ vck5p  ck5p    0 {vcc-0.25}
 vck5n  ck5n    0 {vcc}
 vlow   low     0 {vcc-0.3}
 
-* 8:4 at 1.25 GHz, clock inverted as in the serializer
-xser84_0  low vcc  low vcc  ck1g25n ck1g25p  half0p half0n  vcc 0 vbn  ser2
-xser84_1  low vcc  low vcc  ck1g25n ck1g25p  half1p half1n  vcc 0 vbn  ser2
-xser84_2  low vcc  low vcc  ck1g25n ck1g25p  half2p half2n  vcc 0 vbn  ser2
-xser84_3  low vcc  low vcc  ck1g25n ck1g25p  half3p half3n  vcc 0 vbn  ser2
+* 8:4 at 1.25 GHz, clock inverted and delayed as in the serializer
+xrd84p  ck1g25p d1g25p  0  rppd  w=1u  l=7u
+xrd84n  ck1g25n d1g25n  0  rppd  w=1u  l=7u
+xser84_0  low vcc  low vcc  d1g25n d1g25p  half0p half0n  vcc 0 vbn  ser2
+xser84_1  low vcc  low vcc  d1g25n d1g25p  half1p half1n  vcc 0 vbn  ser2
+xser84_2  low vcc  low vcc  d1g25n d1g25p  half2p half2n  vcc 0 vbn  ser2
+xser84_3  low vcc  low vcc  d1g25n d1g25p  half3p half3n  vcc 0 vbn  ser2
 
 * 4:2 at 2.5 GHz
 xser42_0  half0p half0n  half1p half1n  ck2g5p ck2g5n  quarter0p quarter0n  vcc 0 vbn  ser2 units=3
