@@ -446,6 +446,9 @@ proc run_all {decks} {
             set running [lsearch -all -inline -not -exact $running $name]
             set log [file join $folder $name run.log]
             set text [stage::read_text $log]
+            if {[regexp {Transient op started} $text]} {
+                fail "operating point only from the transient fallback, see $log"
+            }
             set count [expr {[dict exists $repeats $name] ? [dict get $repeats $name] : 0}]
             if {[regexp {Timestep too small} $text] && [regexp {temperature limiting function received NaN} $text]
                 && $count < 2} {
@@ -461,9 +464,6 @@ proc run_all {decks} {
             if {$finished($name)} { fail "ngspice failed, see $log" }
             if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
                 fail "ngspice failed, see $log"
-            }
-            if {[regexp {Transient op started} $text]} {
-                fail "operating point only from the transient fallback, see $log"
             }
         }
     }
