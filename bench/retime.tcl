@@ -270,7 +270,10 @@ proc deck_text {shifts} {
     set deck {}
     lappend deck "retime  serializer crossings, copies shifted by [join $shifts {, }] ps"
     foreach path $includes { lappend deck ".include $path" }
-    lappend deck "" [string trim ".option warn=1 klu $::op_options"] ""
+    # With KLU's default pivoting the deck at ss_bcs_hot met a singular
+    # matrix at an rppd node in every method and found no operating point.
+    # Stricter pivots find it, and change neither iterations nor figures at tt.
+    lappend deck "" [string trim ".option warn=1 klu pivrel=1e-2 pivtol=1e-12 $::op_options"] ""
 
     lappend deck "* supplies and tail gate"
     lappend deck "vvcc   vcc   0  {vcc}"
