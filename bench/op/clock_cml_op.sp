@@ -30,6 +30,14 @@ xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc 0 vbn  cml_divider
 .nodeset v(xdiv2g5.ss)={vcc-0.3} v(xdiv2g5.ssn)={vcc}
 .nodeset v(xdiv1g25.ss)={vcc-0.3} v(xdiv1g25.ssn)={vcc}
 
+* reset level shift sources
+* Left at 0 V, these nodes start every pair device of the reset level
+* shifts with 2.1 to 2.4 V of gate drive. At ff_hot_low the sampled reset
+* follower xqb then never recovers from its self-heating NaN, and direct,
+* gmin, source stepping and the transient op all fail.
+.nodeset v(xdiv2g5.ra)={vcc-1.1}  v(xdiv2g5.sb)={vcc-1.1}
+.nodeset v(xdiv1g25.ra)={vcc-1.1} v(xdiv1g25.sb)={vcc-1.1}
+
 .control
 op
 print all
