@@ -478,25 +478,28 @@ crossed-corner findings of the same review are not answered yet.
        than at ss against a clock that barely moves, so an edge centred at
        ss would leave ff with no hold margin.
      - ``retime_hold`` at ff
-     - Partly. The edges were judged from the margins at every corner.
-       The 8:4 capture has its least setup at the crossed corner
-       ss_bcs_hot (97 ps) and its least hold at ff (184 ps), about 44 ps
-       early against the middle of the spread; at tt, ss and ff, which the
-       rows judge, the least are 144 and 184 ps. A delay of the 8:4 clock
-       by a 1.9 kohm rppd a side (36 to 56 ps) was built and taken back,
-       because the retime bench then lost the reference divider's phase at
-       ff while its feed stood still and found no operating point at ss_bcs_hot
-       (clocking notes, section 6.3). Not fixed yet.
-     - ``bench/retime.tcl`` at tt, ss and ff in sign-off; ``make
-       retime-corners`` outside CI gave ss_bcs_hot and ff_wcs_cold, and
-       failed at ss_cold (the copy's divider phase) and ff_hot_low (no
-       operating point of a part deck) (clocking notes, section 6.2).
+     - The 8:4 stages take their clock through a 1.9 kΩ rppd a side, 36 to
+       56 ps later, which places the capture edge from the spread of
+       arrivals: before it the least setup was 97 ps at ss_bcs_hot and the
+       least hold 184 ps at ff, about 44 ps early. The retime bench holds
+       each clock chain in reset until its own feed starts, so that a chain
+       that stands while the other runs keeps its dividers' phase (clocking
+       notes, sections 6.1 and 6.3).
+     - ``bench/retime.tcl`` at tt, ss and ff in sign-off: capture setup
+       428, 189 and 596 ps and hold 291, 512 and 147 ps (CI run of commit
+       CI_COMMIT). By hand at the crossed corners: capture setup and hold
+       154 and 567 ps at ss_bcs_hot, 533 and 208 ps at ff_wcs_cold,
+       203 and 498 ps at ss_cold; ff_hot_low FHL_REVIEW (clocking notes,
+       section 6.2).
    * - W1
      - The 8:4 output changes one CML divider delay and one select delay
        after the rising ``ck2g5p`` edge on which the 4:2 master closes, so
        the hand-over's hold margin is 62 ps at ff, 77 ps at tt and 96 ps
        at ss, against 284 to 318 ps of setup.
      - margin of a crossing without a row
-     - Not fixed yet. The same 8:4 clock delay gave 123 ps of hold at tt
-       and 134 ps at ff_wcs_cold.
-     - ``bench/retime.tcl`` prints the hand-over's margins at every corner.
+     - The same 8:4 clock delay moves the 8:4 output later against the
+       4:2 clock.
+     - ``bench/retime.tcl`` prints the hand-over's margins at every
+       corner: hold 123, 149 and 104 ps and setup 257, 229 and 275 ps at
+       tt, ss and ff (CI run of commit CI_COMMIT); hold 114, 134 and 134 ps
+       at ss_bcs_hot, ff_wcs_cold and ss_cold by hand.

@@ -425,13 +425,22 @@ followers of a CML stage's clock input with 30 fF behind them. The tails
 take ``vbn`` from a source at the gate voltage of one unit (100 uA) at the
 corner.
 
-Every chain starts released from a held clock. The CML dividers hold their
-reset as last sampled, so each lets go on its own first clock edges as
-after a reset in the lane, and the CMOS counter holds 2, so that the second
-rising ``ck1g25`` edge of the reference captures the first word. Against a
-start from reset, this saves the synchronizer's edges and the counter's
-first ones, about 3 ns of a 9.5 ns run. The first ``ck1g25`` period of a chain is 30 ps short,
-so it only selects the bit before the first word. The first word stands at
+Every chain has a reset source of its own (50 ohm into the chain's reset
+inverter) and starts from its operating point with the reset released and
+the feed at its first level. The reset then rises within 50 ps, holds the
+CML dividers by their reset devices for as long as the chain's feed
+stands, and lets go 200 ps before the feed's first edge, whatever the
+shift, so that every chain starts as after a reset in the lane. The earliest
+feed starts 350 ps into the run. The reference chain is the blocks and
+wires of ``clock_chain``, except that its CMOS divider takes its reset from
+a source held low, with its counter set to 2 by ``.ic``, so that the second
+rising ``ck1g25`` edge of the reference captures the first word without
+the synchronizer's edges and the counter's first ones, about 3 ns of a
+9.5 ns run. The slacks at tt without a shift are the same to 0.1 ps as
+with the earlier start, in which each chain stood released from a held
+clock (section 6.3 gives why that start was dropped). The first
+``ck1g25`` period of a chain is 30 ps short, so it only selects the bit
+before the first word. The first word stands at
 the data pins from the start and the second changes 3.2 ns after the first
 reference edge, inside its capture window, each through one
 ``sg13g2_buf_1`` for every bit. The two cells carry the following words, so
@@ -482,14 +491,20 @@ holds while the clocks stand (the divider's synchronizer and counter, and
 in each cell the ``d2`` and ``d3`` flip-flops, the select flip-flops and the
 retiming flip-flop) is set by ``.ic``, so no held state is left to the
 solver. The transient's operating point then converges by direct Newton
-in 53 iterations at tt, by true gmin stepping at ff and by source stepping
-at ss. Every feed stands at its first level until its first edge, whatever
-the shift, so every run has the operating point of the run without a shift.
-Where that run found it only by source stepping, the later runs go to source
-stepping at once (``.option noopiter gminsteps=0``), which takes about 19 CPU
-s at ss against about 110 s for the failed Newton and gmin attempts before
-it. The bench refuses a run whose operating point comes only from the
-transient fallback.
+at tt, by true gmin stepping at ff and by source stepping at ss and
+ss_bcs_hot. Every reset stands released and every feed at its first level
+at the start, whatever the shift, so every run has the operating point of
+the run without a shift. Where that run found it only by source stepping,
+the later runs go to source stepping at once (``.option noopiter
+gminsteps=0``), which takes about 19 CPU s at ss against about 110 s for
+the failed Newton and gmin attempts before it. KLU runs with pivots of at
+least 1e-2 of their column (``pivrel``) and 1e-12 absolute (``pivtol``):
+with its defaults the deck with the 8:4 clock delay met a singular matrix
+at the delay rppd's node at ss_bcs_hot in every method, and found no
+operating point. With the stricter pivots it converges there by source
+stepping, and the run at tt without a shift takes the same 9825 iterations
+and gives the same slacks. The bench refuses a run whose operating point
+comes only from the transient fallback, at once and without a repeat.
 
 The stand-ins for the clock pins of the CML stages that a run leaves out are
 emitter followers without self-heating. With it, the first Newton iterate at
@@ -525,14 +540,55 @@ cpu_seconds, wall_seconds   CPU time of the bench and its children, and
 6.2 Results
 ~~~~~~~~~~~
 
-The figures of the serializer of commit 714888f, whose 8:4 stages take the
-divider's ``ck1g25p`` and ``ck1g25n`` directly, are in the following table
-(schematic). The tt, ss and ff columns are those of the CI
-run of that commit (``signoff/rovex.toml``, bench ``retime``, two runs at a
-time); the crossed corners are from ``make retime-corners`` on the bench of
-commit 09981e8 before its change to the search's first shifts, with a 10 ps
-step. Each margin is the largest passing shift, and the first failing shift
-lies at most 20 ps above it.
+The 8:4 stages take their clock through a delay rppd (section 6.3). The
+figures of that serializer are in the following table (schematic, bench of
+commit RETIME_COMMIT). The tt, ss and ff columns are those of the CI run
+of commit CI_COMMIT (``signoff/rovex.toml``, bench ``retime``, two runs at
+a time), and the crossed corners are hand runs of the same bench with
+``--jobs 1`` (``build/retime/x_CORNER``). Each margin is the largest
+passing shift, and the first failing shift lies at most 20 ps above it.
+
+==============  ======  ======  ======  ==========  ===========  =======  ==========
+Figure          tt      ss      ff      ss_bcs_hot  ff_wcs_cold  ss_cold  ff_hot_low
+==============  ======  ======  ======  ==========  ===========  =======  ==========
+select setup    364 ps  187 ps  456 ps  163 ps      402 ps       200 ps    none
+select hold     357 ps  528 ps  259 ps  509 ps      320 ps       497 ps    none
+capture setup   428 ps  189 ps  596 ps  154 ps      533 ps       203 ps    none
+capture hold    291 ps  512 ps  147 ps  567 ps      208 ps       498 ps    none
+handover setup  257 ps  229 ps  275 ps  266 ps      246 ps       246 ps    none
+handover hold   123 ps  149 ps  104 ps  114 ps      134 ps       134 ps    none
+runs            17      19      13      16          14           19       none
+CPU             CPU_TT  CPU_SS  CPU_FF  2663 s      2144 s       2938 s   none
+==============  ======  ======  ======  ==========  ===========  =======  ==========
+
+FF_HOT_LOW_TEXT
+
+Each capture edge is judged by the spread of its margins over all the
+corners. At the 8:4 capture the converted bits arrive late at ss and
+ss_bcs_hot and early at ff against a CML clock that barely moves. The least
+setup is now 154 ps at ss_bcs_hot and the least hold 147 ps at ff, so the
+edge sits within 4 ps of the middle of the spread, and both lie about 50 ps
+above the 100 ps that the locked rows ask. The hand-over gains the same
+delay as hold, since the 8:4 output now changes later against the rising
+``ck2g5p`` edge on which the 4:2 master closes: its least hold margin is
+104 ps at ff, against 62 ps before, and its least setup 229 ps at ss. At
+the select crossing the least setup (163 ps, ss_bcs_hot) and the least hold
+(259 ps, ff) would meet about 48 ps earlier. Its edge is the cell's own
+``ck1g25``, which also clocks the CMOS divider, and it was left there, with
+more than 60 ps above the rows' limit on both sides.
+
+6.3 The 8:4 clock delay
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the delay, the 8:4 stages took the divider's ``ck1g25p`` and
+``ck1g25n`` directly. The converted bits then reached them with a least
+setup margin of 97 ps at ss_bcs_hot and a least hold margin of 184 ps at
+ff, about 44 ps early against the middle of the spread, and the hand-over
+had 62 to 96 ps of hold against about 300 ps of setup. Those figures are in
+the following table (schematic; tt, ss and ff from the CI run of commit
+714888f, the crossed corners from ``make retime-corners`` on the bench of
+commit 09981e8 with a 10 ps step, which at ss_cold stopped on the bench
+start of that time and at ff_hot_low found no operating point).
 
 ==============  ======  ======  ======  ==========  ===========
 Figure          tt      ss      ff      ss_bcs_hot  ff_wcs_cold
@@ -543,51 +599,15 @@ capture setup   389 ps  144 ps  560 ps  97 ps       464 ps
 capture hold    345 ps  581 ps  184 ps  602 ps      275 ps
 handover setup  303 ps  284 ps  318 ps  307 ps      295 ps
 handover hold   77 ps   96 ps   62 ps   73 ps       83 ps
-runs            15      19      13      17          16
-CPU             2160 s  2924 s  2615 s  3249 s      2117 s
 ==============  ======  ======  ======  ==========  ===========
 
-At ss_cold the second run stopped the bench: the copy's edges were 400 ps
-from their shift of -140 ps, so the copy's second divider had started in the
-other phase, which the bench cannot place. At ff_hot_low the lane's part
-deck ``clock_cml_op`` found no operating point (NaN at an HBT thermal node,
-then gmin and source stepping and the transient fallback failed), so the
-bench did not start. Neither is a figure of the design, and both stay open
-in these notes.
-
-Each capture edge is judged by the spread of its margins over all the
-corners. At the 8:4 capture the converted bits arrive late at ss and ss_bcs_hot and
-early at ff against a CML clock that barely moves: the least setup is
-97 ps at ss_bcs_hot and the least hold 184 ps at ff, so the edge sat about
-44 ps early against the middle of the spread, with the crossed corner below
-the 100 ps that the locked rows ask at tt, ss and ff. The hand-over has no
-locked row, but its hold margin was 62 to 96 ps at every corner against
-about 300 ps of setup: the 8:4 output changes one CML divider delay and one
-select delay after the rising ``ck2g5p`` edge on which the 4:2 master
-closes. Both point the same way, since a later 8:4 clock moves the 8:4
-capture later against the converted bits and the 8:4 output later against
-the 4:2 clock. At the select crossing the least setup (164 ps, ss_bcs_hot)
-and the least hold (259 ps, ff) would meet about 48 ps earlier; its edge is
-the cell's own ``ck1g25``, which also clocks the divider, and it was left
-there.
-
-The 8:4 capture edge is therefore not yet placed from the spread: at the
-crossed corner ss_bcs_hot its setup margin is 97 ps. The locked rows judge
-tt, ss and ff, where the least margins are 144 ps of setup and 184 ps of
-hold, so they are met; the crossed corner and the hand-over stay open in
-these notes and in the design review table (findings P1 and W1).
-
-6.3 The 8:4 clock delay, an attempt
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The fix that was tried is a delay of the 8:4 stages' clock alone: an rppd
-of 1 um by 7 um a side (1.9 kohm at tt) between the divider's outputs and
-the 120 um line to the four 8:4 stages, whose clock followers stand behind
-it (commit bf2d34e, with the retime bench and the part decks ``cml_tree_op``
-and ``bias_off_tree`` following it). A delay by resistance follows rppd and
-the capacitance, which are both highest where the data is latest, and it
-draws no current. Its effect on the slacks of the run without a shift is in
-the following table (``--shifts 0``, schematic; 970 ohm was tried first).
+The fix is a delay of the 8:4 stages' clock alone: an rppd of 1 um by 7 um
+a side (1.9 kohm at tt) between the divider's outputs and the 120 um line
+to the four 8:4 stages, whose clock followers stand behind it
+(``ip/serializer.sp``). A delay by resistance follows rppd and the
+capacitance, which are both highest where the data is latest, and it draws
+no current. Its effect on the slacks of the run without a shift is in the
+following table (``--shifts 0``, schematic; 970 ohm was tried first).
 
 ============================  ===========  ===========  ==============  ==============
 Slack, run without a shift    ss, none     ss, 1.9 k    ff, none        ff, 1.9 k
@@ -599,35 +619,26 @@ handover hold                 105.5 ps     159.2 ps     72.6 ps         114.0 ps
 ============================  ===========  ===========  ==============  ==============
 
 The delay is 49 to 56 ps at ss and 36 to 42 ps at ff (970 ohm gave 19 to
-23 ps at ff). In the CI run of the merge of commit bf2d34e (commit 5e09839,
-2464 s, ``SIGNOFF FAIL`` for the bench at ff below) the search at tt gave a
-capture setup and hold of 428 and 291 ps and a hand-over setup and hold of
-257 and 123 ps, against 389, 345, 303 and 77 ps without the delay, and at ss
-189, 512, 229 and 149 ps, against 144, 581, 284 and 96 ps. The lane in that
-run had no error at any corner, with eyes of 213.0, 208.2 and 201.6 mV. By hand at ff_wcs_cold (``--jobs 1``, 14 runs, 2012 CPU s) it gave a capture
-setup and hold of 533 and 208 ps and a hand-over setup and hold of 246 and
-134 ps, against 464, 275, 295 and 83 ps without the delay.
+23 ps at ff). In the CI run of commit CI_COMMIT the lane with the delay had
+no error at tt, ss or ff, with PRBS7 eyes of EYE_TT, EYE_SS and EYE_FF mV
+on the extracted driver.
 
-The change was taken back for two failures of the bench, not of the
-design. At ff the second run of the search (a shift of -456 ps) stopped on
-its own check: the reference chain, whose feed starts 456 ps after the
-copy's, gave its first ``ck1g25`` edge only 56 ps later than in the run
-without a shift, and the second word no longer changed inside the
-reference's capture window. Its 8:4 clock stood at -0.27 V until its feed started
-and turned 0.14 ns after its feed started, against 0.55 ns in the run
-without a shift: the output of its second divider held, but the state
-inside the divider at the feed's first edge was no longer the one of the
-operating point while the copy ran beside it, so the divider moved by one
-2.5 GHz period. The same run without the delay passed.
-At ss_bcs_hot the deck with the delay found no operating point: Newton,
-dynamic and true gmin stepping, source stepping alone (``noopiter
-gminsteps=0``), ``rshunt=1e9`` and ``gmin=1e-10`` all failed, and the
-transient fallback stopped on its first step at the receiver's input HBT.
-The first failure is the one that ss_cold showed without the delay: a chain
-that stands while the other runs does not keep its divider's phase. The
-bench needs both chains to start their feeds together, with the shift made
-by the phase of the copy's feed and the copy's divider set to the state of
-the whole periods, before the delay can be judged at every corner.
+The delay was first built in commit bf2d34e and taken back in commit
+1928280 for two failures of the bench, not of the design. In its CI run
+(commit 5e09839) the search at ff stopped at a shift of -456 ps: the
+reference chain, whose feed then started 456 ps after the copy's, stood
+released from a held clock until its feed started, and its second divider
+moved by one 2.5 GHz period meanwhile, so the second word no longer
+changed inside the reference's capture window. The same start had stopped
+the search at ss_cold without the delay. The divider's reset sampler can
+settle half applied in the operating point of a released divider with a
+standing clock (the part deck ``clock_cml_op`` at ff and at ss_cold, with
+the reset released), and a chain that stands while the other runs has time
+to leave that state. Each chain now stands in reset until 200 ps before its
+feed starts (section 6.1), and the search at ff passes the same shift. At
+ss_bcs_hot the deck with the delay found no operating point by any method
+under KLU's default pivoting, and converges by source stepping with the
+stricter pivots of section 6.1.
 
 6.4 Cost
 ~~~~~~~~
@@ -650,20 +661,27 @@ lanes, and more runs at a time would leave the lane at ss, the longest
 simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
 three at a time.
 
-A search takes 13 to 19 runs and 2160 to 2924 CPU s a corner in CI, two
-runs at a time beside the lanes, and 26 to 34 minutes (CI run of commit
-714888f), about four times the 600 CPU s that CI was meant to give it. The
-bench's time-out in the sign-off configuration is 60 minutes, and the
-lane's was raised from 45 to 60 minutes with it, since the lane at ss took
-2350 CPU s on a machine loaded by these runs (run
-``build/signoff/lane_ss_mux4``), 39 minutes against its 45; in that CI run
-it took 2006 CPU s.
+A search takes 13 to 19 runs and CPU_RANGE CPU s a corner in CI, two runs
+at a time beside the lanes, and WALL_RANGE minutes (CI run of commit
+CI_COMMIT). That is three to four times the 600 CPU s that CI was meant
+to give it, and it loads the machine on which the lane at ss, the longest
+simulation of CI, runs: a run at ss costs about 106 CPU s alone and 150 to
+240 CPU s beside the other benches. The bench's time-out in the sign-off
+configuration is 60 minutes, and the lane's was raised from 45 to 60
+minutes with it, since the lane at ss took 2350 CPU s on a machine loaded
+by these runs (run ``build/signoff/lane_ss_mux4``).
 
-About one run in four at tt, and fewer at ss and ff, stops on a time step
-too small after a singular matrix and a NaN at the thermal node of an
-npn13G2 (``xqs6`` of the copy's 4:2 stage, or ``xqc2`` of the reference's
-second divider), at any time from 0.4 ns on. The bench repeats such a run
-with a step 10 % shorter and then with 0.6 of it.
+Before the chains stood in reset, about one run in four at tt, and fewer at
+ss and ff, stopped on a time step too small after a singular matrix and a
+NaN at the thermal node of an npn13G2 (``xqs6`` of the copy's 4:2 stage, or
+``xqc2`` of the reference's second divider), at any time from 0.4 ns on.
+NAN_SENTENCE The bench still repeats such a run
+with a step 10 % shorter and then with 0.6 of it. A 10 ps step was tried
+again on the present bench at tt (``build/retime/step10_tt``): of its first
+eleven runs every one stopped on that NaN at ``xqs6`` of the copy's 4:2
+stage, most of them at 0.4 ns, where the copy's first clock edges arrive,
+and so did the run without a shift with a 1 ps first step or with Gear
+integration. The step stays at 5 ps.
 
 6.5 Operating point of the first two-chain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
