@@ -290,16 +290,13 @@ table. Each figure comes from the block's own bench, and the run is named.
 CML blocks draw the constant current of their tails, so an operating point
 or a transient average gives their figure. CMOS blocks draw charge on every
 edge, so their figures are transient averages. Every block figure is from
-the schematic at tt. The output stage and predriver rows are of the driver
-before its output pair's redesign (driver notes, section 9), and the CMOS
-row of the 4:1 cell before its select flip-flops (clocking notes, section
-6); those block benches were not run again, and the lane row is of the
-present design.
+the schematic at tt. The output stage, predriver and 4:1 cell figures were
+run again on the present design (commit ddb5dbc).
 
 ===============================  ======  ========  =========  =======  ====================================
 Group                            Supply  Current   Power      Kind     Run
 ===============================  ======  ========  =========  =======  ====================================
-output stage and pull-ups        VCC     8.57 mA   21.42 mW   static   ``driver_split``, .op
+output stage and pull-ups        VCC     8.54 mA   21.34 mW   static   ``driver_split``, .op
 predriver                        VCC     6.89 mA   17.22 mW   static   ``driver_split``, .op
 CML serializer tree              VCC     16.56 mA  41.40 mW   static   ``ser2_1g25_tb`` 1.80 mA x 4,
                                                                        ``ser2_2g5_tb`` 2.69 mA x 2,
@@ -308,12 +305,12 @@ clock chain, CML part            VCC     9.15 mA   22.88 mW   static   ``clock_r
                                                                        ``cml_divider_tb`` 6.40 mA for two,
                                                                        ``cml_to_cmos_tb`` 0.12 mA
 cmos_to_cml, 8 data and 1 reset  VCC     3.78 mA   9.45 mW    static   ``cmos_to_cml_tb`` 0.42 mA x 9
-CMOS 4:1 cells and dividers      VDD     2.06 mA   2.48 mW    dynamic  ``mux4_cmos_tb`` 0.138 mA x 8,
+CMOS 4:1 cells and dividers      VDD     2.39 mA   2.87 mW    dynamic  ``mux4_cmos_tb`` 0.179 mA x 8,
                                                                        ``cmos_divider_tb`` 0.29 mA,
                                                                        ``cml_to_cmos_tb`` 0.67 mA
 bias with the 1:20 leg copy      VCC     0.71 mA   1.78 mW    static   ``bias_tail``
 level shifters                   VDD     < 1 nA    0          static   ``driver_op`` of the CI run
-sum                                                116.62 mW           11.66 pJ/bit
+sum                                                116.94 mW           11.69 pJ/bit
 lane, CI run                     both              120.10 mW  dynamic  ``bench/lane.tcl``, extracted driver,
                                                                        12.01 pJ/bit
 ===============================  ======  ========  =========  =======  ====================================
