@@ -376,6 +376,7 @@ proc deck_text {shifts} {
     lappend deck "* while the clocks stand is set by .ic to the state it has just before the"
     lappend deck "* first edge, so that no held state is left to the solver."
     foreach line [stage::lines [names $start_values $count] nodeset] { lappend deck $line }
+    foreach line [stage::lines [pin_values $count] nodeset] { lappend deck $line }
     foreach line [stage::lines [names $held $count] ic] { lappend deck $line }
     lappend deck ""
 
@@ -596,7 +597,38 @@ proc part_values {} {
         dict set values $net [dict get $tree $net]
         dict set values @.$net [dict get $tree $net]
     }
+
+    # base to emitter drop of the CML stages' clock followers, by units
+    global pin_drops
+    set pin_drops [dict create]
+    foreach {units stage ckp ckn} {2 xser84_0 d1g25n d1g25p  3 xser42_0 ck2g5p ck2g5n  4 xfinal ck5p ck5n} {
+        foreach net [list $ckp $ckn $stage.cbp $stage.cbn] {
+            if {![dict exists $tree $net]} { fail "no $net in cml_tree_op" }
+        }
+        dict set pin_drops $units [expr {([dict get $tree $ckp] - [dict get $tree $stage.cbp]
+                                          + [dict get $tree $ckn] - [dict get $tree $stage.cbn]) / 2}]
+    }
     return $values
+}
+
+# Emitters of the clock pin stand-ins of a deck with COUNT copies, one
+# follower drop below their bases. Left at 0 V under bases near vcc, they
+# kept the deck at ff_hot_low from any operating point.
+proc pin_values {count} {
+    global start_values pin_drops
+    set pins {}
+    for {set index $count} {$index < 4} {incr index} { lappend pins xpin84$index d1g25 2 }
+    lappend pins xpin42a ck2g5 3  xpin42b ck2g5 3  xpin21 ck5 4
+    for {set index 0} {$index < 4} {incr index} { lappend pins @.xpin84$index @.d1g25 2 }
+    lappend pins @.xpin42 @.ck2g5 3  @.xpin21 @.ck5 4
+    set values [dict create]
+    foreach {pin base units} $pins {
+        foreach side {p n} {
+            if {![dict exists $start_values $base$side]} { fail "no nodeset for $base$side" }
+            dict set values $pin.cb$side [expr {[dict get $start_values $base$side] - [dict get $pin_drops $units]}]
+        }
+    }
+    names $values $count
 }
 
 # The flip-flops that hold while the clocks stand, at the state they have
