@@ -13,7 +13,9 @@ source [file join $root bench op stage.tcl]
 
 # timing, seconds
 set bit          800e-12
-set lead         50e-12
+set assert       50e-12    ;# each chain's reset rises from 0 to this time
+set release      200e-12   ;# and lets go this long before its feed's first edge
+set lead         350e-12   ;# the earliest feed's first edge
 set first_edge   1.2e-9
 set word_change  3.2e-9
 set tail         0.7e-9    ;# covers the last cell bit, read one clock-to-output delay and half a bit after its edge
@@ -26,9 +28,9 @@ set copies_max   1
 set jobs         2         ;# in sign-off three corners run at once beside the lanes, each lane one ngspice
 set runs_max     24
 
-# Operating point. Every feed stands at its first level until its first
-# edge whatever the shift, so every run has the operating point of the run
-# without a shift. Where ngspice finds that one only by source stepping
+# Operating point. Every reset stands released and every feed at its first
+# level at the start, whatever the shift, so every run has the operating
+# point of the run without a shift. Where ngspice finds that one only by source stepping
 # (ss: direct Newton, dynamic and true gmin stepping fail first, about
 # 110 CPU s), the later runs go to source stepping at once (about 15 CPU s).
 set op_options   ""
@@ -98,7 +100,7 @@ if {$signoff} {
 } else {
     foreach name $leaves { lappend includes [file join $root ip $name.sp] }
 }
-lappend includes [file join $root ip clock_chain.sp] $cell_library
+lappend includes $cell_library
 foreach path $includes {
     if {![file exists $path]} { fail "no $path" }
 }
@@ -110,9 +112,10 @@ foreach path $includes {
 # One run holds the reference side and one shifted copy, or up to four
 # copies when run by hand with --shifts.
 #
-# The reference side is a whole clock_chain from its own 5 GHz feed. Its
-# ck312 and ck625 clock the 4:1 cells of every copy and its ck1g25p and
-# ck1g25n the 8:4 stage of every copy.
+# The reference side is a whole clock chain from its own 5 GHz feed, the
+# blocks of clock_chain with their wires. Its ck312 and ck625 clock the 4:1
+# cells of every copy and its ck1g25p and ck1g25n, through the serializer's
+# delay rppd (d1g25p, d1g25n), the 8:4 stage of every copy.
 #
 # A copy is the rest of a clock chain (receiver, reset converter, both CML
 # dividers and cml_to_cmos, the CMOS divider standing as its pins) on a
@@ -123,25 +126,40 @@ foreach path $includes {
 # the 4:1 crossing, the setup side of the 8:4 capture and the hold side of
 # the hand-over.
 #
-# Every chain starts released from a held clock, its CML dividers with the
-# reset still sampled and the CMOS counter at 2, so that the second rising
-# ck1g25 edge of the reference captures a word. The first ck1g25 period of
-# a chain is short, so it is left to select the bit before the first word.
+# Every chain starts from its operating point with the reset released and
+# its feed at its first level. Its own reset source then rises, holds the
+# CML dividers by their reset devices for as long as the chain stands, and
+# lets go 200 ps (release) before the feed's first edge, whatever the
+# shift, so that each chain starts as after a reset in the lane. A chain
+# that stood released while the other ran did not keep its dividers'
+# phase. The reference's CMOS divider takes its reset from a source held
+# low, its counter set at 2 by .ic, so that the second rising ck1g25 edge of
+# the reference captures a word without the synchronizer's edges. The first
+# ck1g25 period of a chain is short, so it is left to select the bit before
+# the first word.
 # The first word stands at the data pins from the start and the second
 # changes inside the capture window, both through one kit buffer a bit as
 # in the lane.
 
+# The serializer's rppd between the divider's 1.25 GHz outputs and the 8:4
+# stages' clock line (ip/serializer.sp), one a side.
+proc delay_lines {p n dp dn vss} {
+    list \
+        "xrd84p  $p $dp  $vss  rppd  w=1u  l=7u" \
+        "xrd84n  $n $dn  $vss  rppd  w=1u  l=7u"
+}
+
 proc copy_subckt {} {
     global pins
     set deck {}
-    lappend deck ".subckt retime_copy clkp clkn ck312 ck625 ck1g25pr ck1g25nr"
+    lappend deck ".subckt retime_copy clkp clkn rst ck312 ck625 ck1g25pr ck1g25nr"
     lappend deck "+ da0 da1 da2 da3 db0 db1 db2 db3 vcc vdd vss vbn"
     lappend deck ""
     lappend deck "* clock chain, CMOS divider left out"
     lappend deck "xreceiver clkp clkn ck5p ck5n vcc vss vbn  clock_receiver"
-    lappend deck "xrstp     rstb  vss  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-    lappend deck "xrstn     rstb  vss  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-    lappend deck "xrstcml   vss rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
+    lappend deck "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
+    lappend deck "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
+    lappend deck "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
     lappend deck "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider"
     lappend deck "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider"
     lappend deck "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos"
@@ -150,16 +168,17 @@ proc copy_subckt {} {
     lappend deck "cwresetn  resetn    vss  16f"
     lappend deck "cwck1g25b ck1g25b   vss  2f"
     lappend deck ""
-    lappend deck "* lane wires on the chain outputs"
-    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f ck1g25 70f} {
+    lappend deck "* lane wires on the chain outputs, and the serializer's delay of the 8:4 clock"
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f ck1g25 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s vss  %s" $net $net $cap]
     }
+    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n vss] { lappend deck $line }
     lappend deck ""
     lappend deck "* pins of the blocks the copy leaves out"
     lappend deck [format "cpdivck    ck1g25  vss  %s" [dict get $pins divider_ck]]
     lappend deck [format "cpcells    ck1g25  vss  {6*%s}" [dict get $pins ck1g25]]
     for {set index 0} {$index < 4} {incr index} {
-        lappend deck [format "xpin84%d    ck1g25p ck1g25n vcc vss vbn  clock_pin units=2" $index]
+        lappend deck [format "xpin84%d    d1g25p d1g25n vcc vss vbn  clock_pin units=2" $index]
     }
     lappend deck "xpin42     ck2g5p ck2g5n vcc vss vbn  clock_pin units=3"
     lappend deck "xpin21     ck5p ck5n vcc vss vbn  clock_pin units=4"
@@ -191,6 +210,27 @@ proc copy_subckt {} {
     return $deck
 }
 
+# The reference chain: the blocks and wires of clock_chain, the CMOS
+# divider's reset on a pin of its own.
+proc reference_subckt {} {
+    list \
+        ".subckt retime_reference clk5g_p clk5g_n rst rstcmos ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25" \
+        "+ ck625 ck312 ck156 vcc vdd vss vbn" \
+        "xreceiver clk5g_p clk5g_n ck5p ck5n vcc vss vbn  clock_receiver" \
+        "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
+        "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
+        "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml" \
+        "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider" \
+        "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider" \
+        "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos" \
+        "xcmosdiv  ck1g25 rstcmos  ck625 ck312 ck156  vdd vss  cmos_divider" \
+        "cwrstb     rstb      vss  2f" \
+        "cwresetp   resetp    vss  16f" \
+        "cwresetn   resetn    vss  16f" \
+        "cwck1g25b  ck1g25b   vss  2f" \
+        ".ends retime_reference"
+}
+
 # Emitter followers of a CML stage's clock input, for the stages a deck
 # leaves out. They stand for the pins' load only, so they run without
 # self-heating: with it, the first Newton iterate at ss and 105 C took their
@@ -217,6 +257,7 @@ proc timing {shifts} {
         set latest [expr {max($latest, $shift)}]
     }
     set start [expr {$lead - $earliest * 1e-12}]
+    if {$start < $::assert + $::release + 100e-12 - 1e-15} { fail "a chain's reset would not stand 100 ps" }
     set stop [expr {$start + $first_edge + 9.5 * $bit + $latest * 1e-12 + $tail}]
     list $start $stop
 }
@@ -229,7 +270,10 @@ proc deck_text {shifts} {
     set deck {}
     lappend deck "retime  serializer crossings, copies shifted by [join $shifts {, }] ps"
     foreach path $includes { lappend deck ".include $path" }
-    lappend deck "" [string trim ".option warn=1 klu $::op_options"] ""
+    # With KLU's default pivoting the deck at ss_bcs_hot met a singular
+    # matrix at an rppd node in every method and found no operating point.
+    # Stricter pivots find it, and change neither iterations nor figures at tt.
+    lappend deck "" [string trim ".option warn=1 klu pivrel=1e-2 pivtol=1e-12 $::op_options"] ""
 
     lappend deck "* supplies and tail gate"
     lappend deck "vvcc   vcc   0  {vcc}"
@@ -253,9 +297,15 @@ proc deck_text {shifts} {
     }
     lappend deck ""
 
-    lappend deck "* reset, released"
-    lappend deck "vrst   rstsource 0  0"
-    lappend deck "rrst   rstsource rst  50"
+    lappend deck "* resets, each chain's rising from the start and letting go [expr {round($::release * 1e12)}] ps"
+    lappend deck "* before its feed's first edge, and the reference's CMOS divider's held low"
+    foreach {side delay} $feeds {
+        set edge [expr {($delay - $::release) * 1e12}]
+        lappend deck [format "vrst%s  rstsource%s 0  pwl(0 0 %.6gp {vdd} %.6gp {vdd} %.6gp 0)" $side $side \
+            [expr {$::assert * 1e12}] $edge [expr {$edge + 50}]]
+        lappend deck "rrst$side  rstsource$side rst$side  50"
+    }
+    lappend deck "vrstcmos rstcmos 0  0"
     lappend deck ""
 
     lappend deck "* words, the first from the start and the second inside the capture window"
@@ -281,12 +331,13 @@ proc deck_text {shifts} {
     lappend deck ""
 
     lappend deck "* reference chain"
-    lappend deck "xref  clkpr clknr rst  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
-    lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  clock_chain"
-    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 54f ck1g25n 54f
-                       ck1g25 70f ck625 70f ck312 70f} {
+    lappend deck "xref  clkpr clknr rstr rstcmos  ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25"
+    lappend deck "+     ck625 ck312 ck156  vcc vdd 0 vbn  retime_reference"
+    foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f
+                       ck1g25 70f ck625 70f ck312 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s 0  %s" $net $net $cap]
     }
+    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n 0] { lappend deck $line }
     lappend deck ""
 
     lappend deck "* pins of the lane's blocks that the run leaves out"
@@ -297,7 +348,7 @@ proc deck_text {shifts} {
         lappend deck [format "cpck625   ck625   0  {%d*%s}" $others [dict get $pins ck625]]
     }
     for {set index $count} {$index < 4} {incr index} {
-        lappend deck [format "xpin84%d   ck1g25p ck1g25n vcc 0 vbn  clock_pin units=2" $index]
+        lappend deck [format "xpin84%d   d1g25p d1g25n vcc 0 vbn  clock_pin units=2" $index]
     }
     lappend deck "xpin42a   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
     lappend deck "xpin42b   ck2g5p ck2g5n vcc 0 vbn  clock_pin units=3"
@@ -309,9 +360,11 @@ proc deck_text {shifts} {
 
     lappend deck "* shifted copies"
     for {set index 1} {$index <= $count} {incr index} {
-        lappend deck [format "xc%d  clkp%d clkn%d ck312 ck625 ck1g25p ck1g25n" $index $index $index]
+        lappend deck [format "xc%d  clkp%d clkn%d rst%d ck312 ck625 d1g25p d1g25n" $index $index $index $index]
         lappend deck "+     da0 da1 da2 da3 db0 db1 db2 db3  vcc vdd 0 vbn  retime_copy"
     }
+    lappend deck ""
+    foreach line [reference_subckt] { lappend deck $line }
     lappend deck ""
     foreach line [copy_subckt] { lappend deck $line }
     lappend deck ""
@@ -323,10 +376,11 @@ proc deck_text {shifts} {
     lappend deck "* while the clocks stand is set by .ic to the state it has just before the"
     lappend deck "* first edge, so that no held state is left to the solver."
     foreach line [stage::lines [names $start_values $count] nodeset] { lappend deck $line }
+    foreach line [stage::lines [pin_values $count] nodeset] { lappend deck $line }
     foreach line [stage::lines [names $held $count] ic] { lappend deck $line }
     lappend deck ""
 
-    set saved {ck1g25 ck312 ck1g25p ck1g25n}
+    set saved {ck1g25 ck312 d1g25p d1g25n}
     for {set index 1} {$index <= $count} {incr index} {
         foreach net {ck1g25 qa qb cmlap cmlan cmlbp cmlbn halfp halfn ck2g5p ck2g5n
                      x84.a1p x84.a1n x84.b1p x84.b1n x42.a1p x42.a1n
@@ -396,6 +450,9 @@ proc run_all {decks} {
             set running [lsearch -all -inline -not -exact $running $name]
             set log [file join $folder $name run.log]
             set text [stage::read_text $log]
+            if {[regexp {Transient op started} $text]} {
+                fail "operating point only from the transient fallback, see $log"
+            }
             set count [expr {[dict exists $repeats $name] ? [dict get $repeats $name] : 0}]
             if {[regexp {Timestep too small} $text] && [regexp {temperature limiting function received NaN} $text]
                 && $count < 2} {
@@ -411,9 +468,6 @@ proc run_all {decks} {
             if {$finished($name)} { fail "ngspice failed, see $log" }
             if {[regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
                 fail "ngspice failed, see $log"
-            }
-            if {[regexp {Transient op started} $text]} {
-                fail "operating point only from the transient fallback, see $log"
             }
         }
     }
@@ -499,7 +553,7 @@ proc part_values {} {
             } elseif {$node in {clk5g_p clk5g_n}} {
                 dict set values [expr {$node eq "clk5g_p" ? "clkpr" : "clknr"}] $value
                 dict set values [expr {$node eq "clk5g_p" ? "clkp@" : "clkn@"}] $value
-            } elseif {![resistive clock_chain $node]} {
+            } elseif {![resistive retime_reference $node]} {
                 dict set values xref.$node $value
                 if {![string match xcmosdiv.* $node]} { dict set values @.$node $value }
             }
@@ -536,7 +590,45 @@ proc part_values {} {
     foreach {from to} {half0p halfp half0n halfn half1p restp half1n restn quarter0p quarterp quarter0n quartern} {
         if {[dict exists $tree $from]} { dict set values @.$to [dict get $tree $from] }
     }
+    # the 8:4 clock behind the serializer's delay rppd, in the reference
+    # and in each copy
+    foreach net {d1g25p d1g25n} {
+        if {![dict exists $tree $net]} { fail "no $net in cml_tree_op" }
+        dict set values $net [dict get $tree $net]
+        dict set values @.$net [dict get $tree $net]
+    }
+
+    # base to emitter drop of the CML stages' clock followers, by units
+    global pin_drops
+    set pin_drops [dict create]
+    foreach {units stage ckp ckn} {2 xser84_0 d1g25n d1g25p  3 xser42_0 ck2g5p ck2g5n  4 xfinal ck5p ck5n} {
+        foreach net [list $ckp $ckn $stage.cbp $stage.cbn] {
+            if {![dict exists $tree $net]} { fail "no $net in cml_tree_op" }
+        }
+        dict set pin_drops $units [expr {([dict get $tree $ckp] - [dict get $tree $stage.cbp]
+                                          + [dict get $tree $ckn] - [dict get $tree $stage.cbn]) / 2}]
+    }
     return $values
+}
+
+# Emitters of the clock pin stand-ins of a deck with COUNT copies, one
+# follower drop below their bases. Left at 0 V under bases near vcc, they
+# kept the deck at ff_hot_low from any operating point.
+proc pin_values {count} {
+    global start_values pin_drops
+    set pins {}
+    for {set index $count} {$index < 4} {incr index} { lappend pins xpin84$index d1g25 2 }
+    lappend pins xpin42a ck2g5 3  xpin42b ck2g5 3  xpin21 ck5 4
+    for {set index 0} {$index < 4} {incr index} { lappend pins @.xpin84$index @.d1g25 2 }
+    lappend pins @.xpin42 @.ck2g5 3  @.xpin21 @.ck5 4
+    set values [dict create]
+    foreach {pin base units} $pins {
+        foreach side {p n} {
+            if {![dict exists $start_values $base$side]} { fail "no nodeset for $base$side" }
+            dict set values $pin.cb$side [expr {[dict get $start_values $base$side] - [dict get $pin_drops $units]}]
+        }
+    }
+    names $values $count
 }
 
 # The flip-flops that hold while the clocks stand, at the state they have
@@ -572,7 +664,7 @@ proc names {values count} {
     dict for {node value} $values {
         if {[string match xref.* $node]} {
             set inner [string range $node 5 end]
-            if {$inner in [stage::ports clock_chain] || [resistive clock_chain $inner]} continue
+            if {$inner in [stage::ports retime_reference] || [resistive retime_reference $inner]} continue
         } elseif {[string match @.* $node]} {
             set inner [string range $node 2 end]
             if {$inner in [stage::ports retime_copy] || [resistive retime_copy $inner]} continue
@@ -629,12 +721,12 @@ if {$signoff} {
     fail "no vdd in the corner file of $corner"
 }
 set vbn_volts [tail_gate]
-set start_values [part_values]
-set held [held_states]
 set out [open [file join $folder retime_copy.sp] w]
-puts $out [join [concat [copy_subckt] [pin_subckt]] \n]
+puts $out [join [concat [reference_subckt] [copy_subckt] [pin_subckt]] \n]
 close $out
 stage::parse [file join $folder retime_copy.sp]
+set start_values [part_values]
+set held [held_states]
 
 if {[llength $probe]} {
     run_all [dict create probe [deck_text $probe]]

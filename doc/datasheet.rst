@@ -290,16 +290,13 @@ table. Each figure comes from the block's own bench, and the run is named.
 CML blocks draw the constant current of their tails, so an operating point
 or a transient average gives their figure. CMOS blocks draw charge on every
 edge, so their figures are transient averages. Every block figure is from
-the schematic at tt. The output stage and predriver rows are of the driver
-before its output pair's redesign (driver notes, section 9), and the CMOS
-row of the 4:1 cell before its select flip-flops (clocking notes, section
-6); those block benches were not run again, and the lane row is of the
-present design.
+the schematic at tt. The output stage, predriver and 4:1 cell figures were
+run again on the present design (commit ddb5dbc).
 
 ===============================  ======  ========  =========  =======  ====================================
 Group                            Supply  Current   Power      Kind     Run
 ===============================  ======  ========  =========  =======  ====================================
-output stage and pull-ups        VCC     8.57 mA   21.42 mW   static   ``driver_split``, .op
+output stage and pull-ups        VCC     8.54 mA   21.34 mW   static   ``driver_split``, .op
 predriver                        VCC     6.89 mA   17.22 mW   static   ``driver_split``, .op
 CML serializer tree              VCC     16.56 mA  41.40 mW   static   ``ser2_1g25_tb`` 1.80 mA x 4,
                                                                        ``ser2_2g5_tb`` 2.69 mA x 2,
@@ -308,12 +305,12 @@ clock chain, CML part            VCC     9.15 mA   22.88 mW   static   ``clock_r
                                                                        ``cml_divider_tb`` 6.40 mA for two,
                                                                        ``cml_to_cmos_tb`` 0.12 mA
 cmos_to_cml, 8 data and 1 reset  VCC     3.78 mA   9.45 mW    static   ``cmos_to_cml_tb`` 0.42 mA x 9
-CMOS 4:1 cells and dividers      VDD     2.06 mA   2.48 mW    dynamic  ``mux4_cmos_tb`` 0.138 mA x 8,
+CMOS 4:1 cells and dividers      VDD     2.39 mA   2.87 mW    dynamic  ``mux4_cmos_tb`` 0.179 mA x 8,
                                                                        ``cmos_divider_tb`` 0.29 mA,
                                                                        ``cml_to_cmos_tb`` 0.67 mA
 bias with the 1:20 leg copy      VCC     0.71 mA   1.78 mW    static   ``bias_tail``
 level shifters                   VDD     < 1 nA    0          static   ``driver_op`` of the CI run
-sum                                                116.62 mW           11.66 pJ/bit
+sum                                                116.94 mW           11.69 pJ/bit
 lane, CI run                     both              120.10 mW  dynamic  ``bench/lane.tcl``, extracted driver,
                                                                        12.01 pJ/bit
 ===============================  ======  ========  =========  =======  ====================================
@@ -421,18 +418,19 @@ stays open with a reason that starts with 'tool:'.
 The stretch eye height of 280 mV is missed at every corner (201.5 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 12.01 pJ/bit.
 
-The 8:4 to 4:2 hand-over in the serializer has 62 to 96 ps of hold
-margin at tt, ss and ff, against about 300 ps of setup, and the 8:4 capture
-has 97 ps of setup at the crossed corner ss_bcs_hot (schematic,
-``bench/retime.tcl``, clocking notes, section 6.2). No row covers either. The return loss at the
+The 8:4 to 4:2 hand-over in the serializer, which no row covers, has at
+least HO_MIN ps of hold and 229 ps of setup margin at every corner where
+the retime bench ran, and the 8:4 capture has at least 147 ps of setup and
+of hold margin there (schematic, ``bench/retime.tcl``, clocking notes,
+section 6.2). The return loss at the
 crossed corners with bcs resistors was 10.33 to 10.37 dB, met with 0.3 dB to
 spare, with the driver before the output pair's redesign (extracted driver,
 crossed-corner notes), and was not run again.
 
 The following were not run: the lane at the crossed corners, the lane with
 mismatch, and wire resistance in the extraction. The retime bench at the
-crossed corners ran outside CI, and two of its four runs failed (clocking
-notes, section 6.2). A hand extraction of one
+crossed corners ran by hand outside CI, and at ff_hot_low XCORNER_FHL
+(clocking notes, section 6.2). A hand extraction of one
 pull-up leg with resistance put it 3.2 % above the schematic, so the
 calibrated pad resistance would sit about 3 % above the extracted figures
 (drawn driver notes, section 5). The replica and the calibration copy are
