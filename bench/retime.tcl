@@ -30,10 +30,13 @@ set runs_max     24
 
 # Operating point. Every reset stands released and every feed at its first
 # level at the start, whatever the shift, so every run has the operating
-# point of the run without a shift. Where ngspice finds that one only by source stepping
-# (ss: direct Newton, dynamic and true gmin stepping fail first, about
-# 110 CPU s), the later runs go to source stepping at once (about 15 CPU s).
-set op_options   ""
+# point of the run without a shift. Every run skips gmin stepping, so that
+# where direct Newton fails (ss and ff) it goes to source stepping at once:
+# dynamic and true gmin stepping before it cost 45 to 150 CPU s a run there,
+# against about 20 s, and one method at a corner gives every run the same
+# start. Where source stepping fails, that run and the later ones take
+# ngspice's whole sequence.
+set op_options   "gminsteps=0"
 
 # first and second word of each copy's two cells, d0 first
 set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
@@ -451,7 +454,17 @@ proc run_all {decks} {
             set log [file join $folder $name run.log]
             set text [stage::read_text $log]
             if {[regexp {Transient op started} $text]} {
-                fail "operating point only from the transient fallback, see $log"
+                set deck [dict get $decks $name]
+                if {![regexp -line {^\.option .* gminsteps=0$} $deck]} {
+                    fail "operating point only from the transient fallback, see $log"
+                }
+                puts stderr "retime.tcl: $name found no operating point without gmin stepping, repeated with ngspice's whole sequence as the later runs"
+                set ::op_options ""
+                file rename -force $log [file join $folder $name no_gmin.log]
+                dict set decks $name [regsub -line {^(\.option .*) gminsteps=0$} $deck {\1}]
+                lappend queue $name
+                unset finished($name)
+                continue
             }
             set count [expr {[dict exists $repeats $name] ? [dict get $repeats $name] : 0}]
             if {[regexp {Timestep too small} $text] && [regexp {temperature limiting function received NaN} $text]
@@ -918,10 +931,6 @@ while {1} {
         }
     }
     if {$nominal eq ""} { fail "no nominal run" }
-    if {$count == 1 && [stage::method [stage::read_text [file join $folder run1 run.log]]] eq "source_stepping"} {
-        set op_options "noopiter gminsteps=0"
-        puts stderr "retime.tcl: run1 found its operating point by source stepping, the later runs start there"
-    }
     set open 0
     foreach point $points { foreach side {setup hold} { if {[edge_open $point $side]} { incr open } } }
     if {!$open || $count >= $runs_max} break
