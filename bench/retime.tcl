@@ -213,25 +213,17 @@ proc copy_subckt {} {
     return $deck
 }
 
-# The reference chain: the blocks and wires of clock_chain, the CMOS
-# divider's reset on a pin of its own.
+# The reference chain: clock_chain itself, its CMOS divider's reset on a
+# pin of its own.
 proc reference_subckt {} {
-    list \
-        ".subckt retime_reference clk5g_p clk5g_n rst rstcmos ck5p ck5n ck2g5p ck2g5n ck1g25p ck1g25n ck1g25" \
-        "+ ck625 ck312 ck156 vcc vdd vss vbn" \
-        "xreceiver clk5g_p clk5g_n ck5p ck5n vcc vss vbn  clock_receiver" \
-        "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
-        "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u" \
-        "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml" \
-        "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider" \
-        "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider" \
-        "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos" \
-        "xcmosdiv  ck1g25 rstcmos  ck625 ck312 ck156  vdd vss  cmos_divider" \
-        "cwrstb     rstb      vss  2f" \
-        "cwresetp   resetp    vss  16f" \
-        "cwresetn   resetn    vss  16f" \
-        "cwck1g25b  ck1g25b   vss  2f" \
-        ".ends retime_reference"
+    set text [stage::read_text [file join $::root ip clock_chain.sp]]
+    if {![regexp {(?w)^\.subckt clock_chain .*?^\.ends[^\n]*} $text body]} { fail "no clock_chain in ip/clock_chain.sp" }
+    if {[regsub -line {^\.subckt clock_chain (\S+ \S+) rst } $body {.subckt retime_reference \1 rst rstcmos } body] != 1
+        || [regsub -line {^(xcmosdiv\s+\S+\s+)rst } $body {\1rstcmos } body] != 1
+        || [regsub -line {^\.ends.*$} $body {.ends retime_reference} body] != 1} {
+        fail "clock_chain no longer has the ports or CMOS divider the reference takes apart"
+    }
+    split $body \n
 }
 
 # Emitter followers of a CML stage's clock input, for the stages a deck

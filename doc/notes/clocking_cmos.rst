@@ -490,21 +490,38 @@ The operating point comes from the part decks of the lane (``bench/op``):
 holds while the clocks stand (the divider's synchronizer and counter, and
 in each cell the ``d2`` and ``d3`` flip-flops, the select flip-flops and the
 retiming flip-flop) is set by ``.ic``, so no held state is left to the
-solver. The transient's operating point then converges by direct Newton
-at tt, by true gmin stepping at ff and by source stepping at ss and
-ss_bcs_hot. Every reset stands released and every feed at its first level
-at the start, whatever the shift, so every run has the operating point of
-the run without a shift. Where that run found it only by source stepping,
-the later runs go to source stepping at once (``.option noopiter
-gminsteps=0``), which takes about 19 CPU s at ss against about 110 s for
-the failed Newton and gmin attempts before it. KLU runs with pivots of at
-least 1e-2 of their column (``pivrel``) and 1e-12 absolute (``pivtol``):
-with its defaults the deck with the 8:4 clock delay met a singular matrix
-at the delay rppd's node at ss_bcs_hot in every method, and found no
-operating point. With the stricter pivots it converges there by source
-stepping, and the run at tt without a shift takes the same 9825 iterations
-and gives the same slacks. The bench refuses a run whose operating point
-comes only from the transient fallback, at once and without a repeat.
+solver. Every reset stands released and every feed at its first level at
+the start, whatever the shift, so every run has the operating point of the
+run without a shift. Every run leaves out gmin stepping
+(``.option gminsteps=0``): the operating point converges by direct Newton
+at tt and ff, and by source stepping at once where direct Newton fails (ss,
+ss_bcs_hot). At ss the dynamic and true gmin stepping that ngspice would
+try first cost 94 to 146 CPU s a run on the loaded machine, against about
+30 s for direct Newton and source stepping, and the slacks of the run
+without a shift stay within 0.1 ps, but for the hand-over's 3 ps (241.7
+and 158.2 ps of setup and hold slack with source stepping against 238.6 and
+159.2 ps with true gmin stepping), since its CML latches hold no data that
+a nodeset fixes. Where a run finds no operating point without gmin
+stepping, it and every later run take ngspice's whole sequence. KLU runs
+with pivots of at least 1e-2 of their column (``pivrel``) and 1e-12
+absolute (``pivtol``): with its defaults the deck with the 8:4 clock delay
+met a singular matrix at the delay rppd's node at ss_bcs_hot in every
+method, and found no operating point. With the stricter pivots the run at
+tt without a shift takes the same 9825 iterations and gives the same
+slacks. The bench refuses a run whose operating point comes only from the
+transient fallback, at once and without a repeat.
+
+The emitters of the clock-pin stand-ins take nodesets one follower drop
+below their bases, the drop of the ``cml_tree_op`` stage with as many units.
+Without them the 24 emitters started at 0 V under bases at 2.07 to 2.37 V,
+and at ff_hot_low dynamic and true gmin stepping, source stepping and the
+transient fallback all failed. No part deck holds the stand-ins, so no part
+deck gave them a value. The part deck ``clock_cml_op`` likewise sets the
+common-source nodes of the dividers' hv NMOS reset level shifts (``ra`` and
+``sb``, which only MOS channels reach) about 1.1 V below vcc. Newton started
+them at 0 V under gates near vcc, and at ff_hot_low the deck found no
+operating point by any method. Its node voltages at tt, ss and ff are
+unchanged to 10 nV.
 
 The stand-ins for the clock pins of the CML stages that a run leaves out are
 emitter followers without self-heating. With it, the first Newton iterate at
