@@ -186,7 +186,7 @@ and the pad resistance they give, are in section 7.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run of commit 714888f unless the source says otherwise. In every
+the CI run of commit b7bf0cf unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.
@@ -197,19 +197,19 @@ Figure                                  Limit        tt         ss         ff   
 PRBS7 bit errors                        0            0          0          0          extracted  ``bench/lane.tcl``
 bits compared on transistors            127 min      132        132        132        extracted  ``bench/lane.tcl``, 253 bits
                                                                                                  simulated a corner
-far-end eye height, PRBS7               200 mV min   213.1 mV   207.9 mV   201.5 mV   extracted  ``bench/lane.tcl``
-far-end eye height, worst pattern       none         199.3 mV   195.9 mV   192.1 mV   extracted  ``bench/lane.tcl``, fitted
+far-end eye height, PRBS7               200 mV min   213.0 mV   208.2 mV   201.6 mV   extracted  ``bench/lane.tcl``
+far-end eye height, worst pattern       none         198.7 mV   196.0 mV   192.0 mV   extracted  ``bench/lane.tcl``, fitted
                                                                                                  single-bit response
-far-end eye width                       0.65 UI min  0.876 UI   0.830 UI   0.912 UI   extracted  ``bench/lane.tcl``
-energy, both supplies, clocks           24 pJ/bit    12.01      11.29      12.70      extracted  ``bench/lane.tcl``
+far-end eye width                       0.65 UI min  0.875 UI   0.830 UI   0.912 UI   extracted  ``bench/lane.tcl``
+energy, both supplies, clocks           24 pJ/bit    12.01      11.29      12.69      extracted  ``bench/lane.tcl``
                                         max at tt    pJ/bit     pJ/bit     pJ/bit
-latency, clk_word edge to pad           20 ns max    15.30 ns   15.06 ns   15.46 ns   extracted  ``bench/lane.tcl``, logic share
+latency, clk_word edge to pad           20 ns max    15.30 ns   15.05 ns   15.45 ns   extracted  ``bench/lane.tcl``, logic share
                                                                                                  ``bench/logic.tcl``
 HBT operating-area warnings             0            0          0          0          extracted  ``bench/lane.tcl``
-model pattern eye against lane eye      20 % max     11.80 %    16.89 %    1.65 %     model and  ``bench/lane.tcl``
+model pattern eye against lane eye      20 % max     11.76 %    17.01 %    1.70 %     model and  ``bench/lane.tcl``
                                                                                       extracted
-serializer setup margin                 100 ps min   365 ps     144 ps     456 ps     schematic  ``bench/retime.tcl``
-serializer hold margin                  100 ps min   345 ps     528 ps     184 ps     schematic  ``bench/retime.tcl``
+serializer setup margin                 100 ps min   364 ps     187 ps     456 ps     schematic  ``bench/retime.tcl``
+serializer hold margin                  100 ps min   291 ps     512 ps     147 ps     schematic  ``bench/retime.tcl``
 output pair settled steering, code 15   0.60 to      0.655      0.672      0.673      schematic  ``driver_tran``, commit c77e3e7
                                         0.75
 output pair V_BC on transitions         0.4 V max    0.369 V    0.392 V    0.343 V    schematic  ``driver_tran``, commit c77e3e7
@@ -397,7 +397,7 @@ core area                             82,737 um2
 The output delay on the word is the 4:1 cells' setup from ``d0`` rising at
 ss, 101 ps before the ``ck312`` fall, plus 3.3 ps of clock delay from the
 divider to the cells, rounded to 110 ps, and the hold is 250 ps
-(``mux4_cmos_setup_tb``, clocking notes, section 5). The flow took 559 s
+(``mux4_cmos_setup_tb``, clocking notes, section 5). The flow took 502 s
 on 4 cores in the CI run. The budget of the output word and the flow's
 settings are in the flow notes, sections 2 to 4.
 
@@ -415,7 +415,7 @@ unmet with its best figure; ``signoff`` takes each entry of that mark as the
 path of a record file and cannot read the lock's sentences, so the row
 stays open with a reason that starts with 'tool:'.
 
-The stretch eye height of 280 mV is missed at every corner (201.5 mV at ff
+The stretch eye height of 280 mV is missed at every corner (201.6 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 12.01 pJ/bit.
 
 The 8:4 to 4:2 hand-over in the serializer, which no row covers, has at

@@ -419,8 +419,8 @@ crossed-corner findings of the same review are not answered yet.
        worst V_BC: at code 15 0.655, 0.672 and 0.673 at tt, ss and ff (0.584
        to 0.673 over codes 0 to 15), V_BC at most 0.369, 0.392 and 0.343 V,
        on the schematic of commit c77e3e7. ``signoff/driver.toml`` passes on
-       the redrawn core. The lane on the extracted driver gives 213.1,
-       207.9 and 201.5 mV (``bench/lane.tcl``, CI run of commit 714888f).
+       the redrawn core. The lane on the extracted driver gives 213.0,
+       208.2 and 201.6 mV (``bench/lane.tcl``, CI run of commit b7bf0cf).
    * - V3
      - At ss the 4:1 cell's node ``m`` settled 92 to 93 ps before the
        retiming clock, because the select node rose only once the PMOS half
@@ -434,10 +434,10 @@ crossed-corner findings of the same review are not answered yet.
        notes, section 6).
      - ``bench/retime.tcl`` shifts a copy of the clock chain against the
        reference chain until the first wrong bit, at tt, ss and ff, in
-       sign-off (rows ``retime_setup`` and ``retime_hold``): setup 365,
-       144 and 456 ps and hold 345, 528 and 184 ps at tt, ss and ff (CI
-       run of commit 714888f). ``mux4_cmos_tb``: 0 of 32 bits wrong at tt,
-       ss and ff.
+       sign-off (rows ``retime_setup`` and ``retime_hold``): setup 364,
+       187 and 456 ps and hold 291, 512 and 147 ps at tt, ss and ff (CI
+       run of commit b7bf0cf, with the 8:4 clock delay of finding P1).
+       ``mux4_cmos_tb``: 0 of 32 bits wrong at tt, ss and ff.
    * - V4
      - The flow's output delay on the word (−50 ps) came from ``d2`` and
        ``d3``, while ``d0`` rising bound at about −39 ps.
@@ -471,8 +471,8 @@ crossed-corner findings of the same review are not answered yet.
        RMS error and the largest cursors. It fails when the fit is rank
        deficient or its error exceeds 5 % of the main cursor.
      - ``bench/lane.tcl`` at every corner, ``tests/test_measure.py``:
-       199.3, 195.9 and 192.1 mV at tt, ss and ff on the extracted driver
-       (PRBS7 213.1, 207.9 and 201.5 mV; CI run of commit 714888f).
+       198.7, 196.0 and 192.0 mV at tt, ss and ff on the extracted driver
+       (PRBS7 213.0, 208.2 and 201.6 mV; CI run of commit b7bf0cf).
    * - P1
      - The converted bits reach the 8:4 stage about 445 ps earlier at ff
        than at ss against a clock that barely moves, so an edge centred at
@@ -487,7 +487,7 @@ crossed-corner findings of the same review are not answered yet.
        notes, sections 6.1 and 6.3).
      - ``bench/retime.tcl`` at tt, ss and ff in sign-off: capture setup
        428, 189 and 596 ps and hold 291, 512 and 147 ps (CI run of commit
-       CI_COMMIT). By hand at the crossed corners: capture setup and hold
+       b7bf0cf). By hand at the crossed corners: capture setup and hold
        154 and 567 ps at ss_bcs_hot, 533 and 208 ps at ff_wcs_cold,
        203 and 498 ps at ss_cold; ff_hot_low FHL_REVIEW (clocking notes,
        section 6.2).
@@ -501,5 +501,5 @@ crossed-corner findings of the same review are not answered yet.
        4:2 clock.
      - ``bench/retime.tcl`` prints the hand-over's margins at every
        corner: hold 123, 149 and 104 ps and setup 257, 229 and 275 ps at
-       tt, ss and ff (CI run of commit CI_COMMIT); hold 114, 134 and 134 ps
+       tt, ss and ff (CI run of commit b7bf0cf); hold 114, 134 and 134 ps
        at ss_bcs_hot, ff_wcs_cold and ss_cold by hand.

@@ -558,11 +558,12 @@ cpu_seconds, wall_seconds   CPU time of the bench and its children, and
 ~~~~~~~~~~~
 
 The 8:4 stages take their clock through a delay rppd (section 6.3). The
-figures of that serializer are in the following table (schematic, bench of
-commit RETIME_COMMIT). The tt, ss and ff columns are those of the CI run
-of commit CI_COMMIT (``signoff/rovex.toml``, bench ``retime``, two runs at
-a time), and the crossed corners are hand runs of the same bench with
-``--jobs 1`` (``build/retime/x_CORNER``). Each margin is the largest
+figures of that serializer are in the following table (schematic). The tt,
+ss and ff columns are those of the CI run of commit b7bf0cf
+(``signoff/rovex.toml``, bench ``retime``, two runs at a time), and the
+crossed corners are hand runs of the bench of commit d2f821b, whose decks
+hold the same devices, two runs at a time (``tclsh bench/retime.tcl
+--corner CORNER --jobs 2``). Each margin is the largest
 passing shift, and the first failing shift lies at most 20 ps above it.
 
 ==============  ======  ======  ======  ==========  ===========  =======  ==========
@@ -636,9 +637,9 @@ handover hold                 105.5 ps     159.2 ps     72.6 ps         114.0 ps
 ============================  ===========  ===========  ==============  ==============
 
 The delay is 49 to 56 ps at ss and 36 to 42 ps at ff (970 ohm gave 19 to
-23 ps at ff). In the CI run of commit CI_COMMIT the lane with the delay had
-no error at tt, ss or ff, with PRBS7 eyes of EYE_TT, EYE_SS and EYE_FF mV
-on the extracted driver.
+23 ps at ff). In the CI run of commit b7bf0cf the lane with the delay had
+no error at tt, ss or ff, with PRBS7 eyes of 213.0, 208.2 and 201.6 mV on
+the extracted driver.
 
 The delay was first built in commit bf2d34e and taken back in commit
 1928280 for two failures of the bench, not of the design. In its CI run
@@ -678,11 +679,11 @@ lanes, and more runs at a time would leave the lane at ss, the longest
 simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
 three at a time.
 
-A search takes 13 to 19 runs and CPU_RANGE CPU s a corner in CI, two runs
-at a time beside the lanes, and WALL_RANGE minutes (CI run of commit
-CI_COMMIT). That is three to four times the 600 CPU s that CI was meant
-to give it, and it loads the machine on which the lane at ss, the longest
-simulation of CI, runs: a run at ss costs about 106 CPU s alone and 150 to
+A search takes 13 to 21 runs and 2477 to 3671 CPU s a corner in CI, two
+runs at a time beside the lanes, and 26 to 37 minutes (CI run of commit
+b7bf0cf). That is four to six times the 600 CPU s that CI was meant to
+give it, and it loads the machine on which the lane at ss, the longest
+simulation of CI, runs: a run at ss costs about 120 CPU s alone and 150 to
 240 CPU s beside the other benches. The bench's time-out in the sign-off
 configuration is 60 minutes, and the lane's was raised from 45 to 60
 minutes with it, since the lane at ss took 2350 CPU s on a machine loaded
@@ -692,7 +693,7 @@ Before the chains stood in reset, about one run in four at tt, and fewer at
 ss and ff, stopped on a time step too small after a singular matrix and a
 NaN at the thermal node of an npn13G2 (``xqs6`` of the copy's 4:2 stage, or
 ``xqc2`` of the reference's second divider), at any time from 0.4 ns on.
-NAN_SENTENCE The bench still repeats such a run
+None of the 51 runs of that CI run did, nor any of the 98 hand runs of the searches before it. The bench still repeats such a run
 with a step 10 % shorter and then with 0.6 of it. A 10 ps step was tried
 again on the present bench at tt (``build/retime/step10_tt``): of its first
 eleven runs every one stopped on that NaN at ``xqs6`` of the copy's 4:2

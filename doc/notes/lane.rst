@@ -134,9 +134,9 @@ PRBS7 eye height            206.5 mV
 worst-pattern eye height    195.0 mV
 fit error                   2.21 mV RMS
 offset                      -0.50 mV
-pre-cursor (-1 UI)          4.54 mV
-main cursor                 117.04 mV
-largest post-cursor         3.57 mV, +1 UI
+pre-cursor (-1 UI)          2.73 mV     5.15 mV     3.03 mV
+main cursor                 120.49 mV   122.45 mV   116.26 mV
+largest post-cursor         7.31 mV     7.19 mV     6.53 mV
 ==========================  ==============
 
 The cursor at -2 UI is 0.04 mV and the one at +2 UI the only negative one
@@ -154,24 +154,24 @@ about 0.2 mV of fit uncertainty (the RMS error over the square root of the
 not run at tt or ff for this figure.
 
 The lane at every corner, with the 4:1 cell's select flip-flops, is in the
-following table (CI run of commit 714888f,
+following table (CI run of commit b7bf0cf,
 extracted driver at code 15).
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          ss          ff
 ==========================  ==========  ==========  ==========
 bit errors                  0 in 132    0 in 132    0 in 132
-PRBS7 eye height            213.1 mV    207.9 mV    201.5 mV
-worst-pattern eye height    199.3 mV    195.9 mV    192.1 mV
-fit error, RMS              5.08 mV     3.88 mV     4.58 mV
-pre-cursor (-1 UI)          2.95 mV     5.16 mV     3.03 mV
-main cursor                 120.43 mV   122.46 mV   116.32 mV
-largest post-cursor         6.78 mV     7.19 mV     6.57 mV
+PRBS7 eye height            213.0 mV    208.2 mV    201.6 mV
+worst-pattern eye height    198.7 mV    196.0 mV    192.0 mV
+fit error, RMS              5.04 mV     3.88 mV     4.58 mV
+pre-cursor (-1 UI)          2.73 mV     5.15 mV     3.03 mV
+main cursor                 120.49 mV   122.45 mV   116.26 mV
+largest post-cursor         7.31 mV     7.19 mV     6.53 mV
 at                          +1 UI       +1 UI       +1 UI
 ==========================  ==========  ==========  ==========
 
-The worst pattern costs 9.4 to 13.8 mV of the PRBS7 eye; at ff it leaves
-192.1 mV against the PRBS7 eye's 201.5 mV.
+The worst pattern costs 9.6 to 14.3 mV of the PRBS7 eye; at ff it leaves
+192.0 mV against the PRBS7 eye's 201.6 mV.
 
 2. Operating point
 ------------------

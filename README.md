@@ -21,22 +21,22 @@ The driver's core (predriver, output stage and both pull-up legs) is drawn from 
 
 ## 1. Results
 
-The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the CI run of commit 714888f (section 3).
+The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the CI run of commit b7bf0cf (section 3).
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 lane, bit errors in 132 bits compared | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye height, PRBS7 (specification: 200 mV) | 213.1 mV | 207.9 mV | 201.5 mV | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye height, worst pattern of the fitted single-bit response | 199.3 mV | 195.9 mV | 192.1 mV | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye width | 0.876 UI | 0.830 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 12.01 pJ/bit | 11.29 pJ/bit | 12.70 pJ/bit | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, PRBS7 (specification: 200 mV) | 213.0 mV | 208.2 mV | 201.6 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, worst pattern of the fitted single-bit response | 198.7 mV | 196.0 mV | 192.0 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye width | 0.875 UI | 0.830 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.01 pJ/bit | 11.29 pJ/bit | 12.69 pJ/bit | extracted driver, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 1227 s | 2006 s | 1485 s | `bench/lane.tcl`, 253 simulated bits |
-| Latency, word clock edge to first bit at the pad | 15.30 ns | 15.06 ns | 15.46 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
-| Model pattern eye against the lane eye | 11.80 % | 16.89 % | 1.65 % | model and extracted driver, `bench/lane.tcl` |
-| Serializer setup margin, least of the 4:1 select and 8:4 capture (specification: 100 ps) | 365 ps | 144 ps | 456 ps | schematic, `bench/retime.tcl` |
-| Serializer hold margin, the same crossings (specification: 100 ps) | 345 ps | 528 ps | 184 ps | schematic, `bench/retime.tcl` |
-| 8:4 to 4:2 hand-over, setup and hold margin (no row) | 303, 77 ps | 284, 96 ps | 318, 62 ps | schematic, `bench/retime.tcl` |
+| Lane CPU seconds, whole bench | 1299 s | 2007 s | 1597 s | `bench/lane.tcl`, 253 simulated bits |
+| Latency, word clock edge to first bit at the pad | 15.30 ns | 15.05 ns | 15.45 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
+| Model pattern eye against the lane eye | 11.76 % | 17.01 % | 1.70 % | model and extracted driver, `bench/lane.tcl` |
+| Serializer setup margin, least of the 4:1 select and 8:4 capture (specification: 100 ps) | 364 ps | 187 ps | 456 ps | schematic, `bench/retime.tcl` |
+| Serializer hold margin, the same crossings (specification: 100 ps) | 291 ps | 512 ps | 147 ps | schematic, `bench/retime.tcl` |
+| 8:4 to 4:2 hand-over, setup and hold margin (no row) | 257, 123 ps | 232, 148 ps | 276, 104 ps | schematic, `bench/retime.tcl` |
 | Output pair's settled steering at code 15, and over codes 0 to 15 | 0.655 (0.622 to 0.655) | 0.672 (0.584 to 0.672) | 0.673 (0.661 to 0.673) | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
 | Output pair's worst V_BC on transitions | 0.369 V | 0.392 V | 0.343 V | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
 | Statistical eye height at BER 1e-12, 6 dB channel | 170.5 mV | 156.9 mV | 179.1 mV | model estimate on the extracted driver, `bench/model.tcl` |
@@ -75,7 +75,7 @@ With the bias off at 2.625 V, the whole slice reaches its DC operating point at 
 
 Design margins without a row: the 8:4 stages take their clock through a delay rppd, which places the 8:4 capture from the spread of arrivals over the corners (least setup 154 ps at ss_bcs_hot, least hold 147 ps at ff) and gives the 8:4 to 4:2 hand-over HO_MIN ps or more of hold at every corner where the bench ran (clocking notes, sections 6.2 and 6.3). The return loss at the crossed corners with bcs resistors was 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB, with the driver before the output pair's redesign, and was not rerun (crossed-corner notes). The last predriver stage's load now carries at least 24.9 % of its current at every corner and code, above the plan's 20 % floor (driver notes, section 9).
 
-The four planted faults were run once more against the finished design in the CI run of commit 714888f, and each is caught by the check in the following table.
+The four planted faults were run once more against the finished design in the CI run of commit b7bf0cf, and each is caught by the check in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -111,4 +111,4 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit 714888f from a clean clone with an empty HOME on 8 cores, took 43.4 minutes (2604 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the plots, the reason of the pending row and the `make bathtub` target, which CI does not run; a CI run of commit b62cea5 in the same way gave the same figures in 2164 s (36.1 minutes) on an otherwise idle machine. The longest parts are the lane at ss (2006 CPU s) and the retime bench (2160, 2924 and 2615 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 559 s on 4 cores inside that run.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit b7bf0cf from a clean clone with an empty HOME on 8 cores, took 40.2 minutes (2413 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents and take the retime bench's reference chain from `ip/clock_chain.sp` instead of a copy of its lines, which leaves the same devices in every deck (compared device by device); CI was not run again after them. The longest parts are the lane at ss (2007 CPU s) and the retime bench (2679, 3671 and 2477 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 502 s on 4 cores inside that run.
