@@ -71,7 +71,7 @@ retime-corners:
 	mkdir -p build/retime
 	status=0; pids=""; \
 	for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do \
-	  tclsh bench/retime.tcl --corner $$corner --jobs 1 > build/retime/$$corner.txt 2> build/retime/$$corner.log & \
+	  tclsh bench/retime.tcl --corner $$corner --jobs 2 > build/retime/$$corner.txt 2> build/retime/$$corner.log & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
