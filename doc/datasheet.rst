@@ -419,9 +419,9 @@ The stretch eye height of 280 mV is missed at every corner (201.6 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 12.01 pJ/bit.
 
 The 8:4 to 4:2 hand-over in the serializer, which no row covers, has at
-least HO_MIN ps of hold and 229 ps of setup margin at every corner where
-the retime bench ran, and the 8:4 capture has at least 147 ps of setup and
-of hold margin there (schematic, ``bench/retime.tcl``, clocking notes,
+least 104 ps of hold and 232 ps of setup margin at tt, ss, ff and the four
+crossed corners, and the 8:4 capture has at least 144 ps of setup and of
+hold margin there (schematic, ``bench/retime.tcl``, clocking notes,
 section 6.2). The return loss at the
 crossed corners with bcs resistors was 10.33 to 10.37 dB, met with 0.3 dB to
 spare, with the driver before the output pair's redesign (extracted driver,
@@ -429,7 +429,7 @@ crossed-corner notes), and was not run again.
 
 The following were not run: the lane at the crossed corners, the lane with
 mismatch, and wire resistance in the extraction. The retime bench at the
-crossed corners ran by hand outside CI, and at ff_hot_low XCORNER_FHL
+crossed corners ran by hand outside CI, with every margin above 100 ps
 (clocking notes, section 6.2). A hand extraction of one
 pull-up leg with resistance put it 3.2 % above the schematic, so the
 calibrated pad resistance would sit about 3 % above the extracted figures

@@ -486,11 +486,11 @@ crossed-corner findings of the same review are not answered yet.
        that stands while the other runs keeps its dividers' phase (clocking
        notes, sections 6.1 and 6.3).
      - ``bench/retime.tcl`` at tt, ss and ff in sign-off: capture setup
-       428, 189 and 596 ps and hold 291, 512 and 147 ps (CI run of commit
-       b7bf0cf). By hand at the crossed corners: capture setup and hold
-       154 and 567 ps at ss_bcs_hot, 533 and 208 ps at ff_wcs_cold,
-       203 and 498 ps at ss_cold; ff_hot_low FHL_REVIEW (clocking notes,
-       section 6.2).
+       428, 194 and 596 ps and hold 291, 512 and 147 ps (CI run of commit
+       b7bf0cf). By hand at the crossed corners (bench of commit d2f821b):
+       capture setup and hold 144 and 567 ps at ss_bcs_hot, 533 and 218 ps
+       at ff_wcs_cold, 203 and 498 ps at ss_cold and 484 and 264 ps at
+       ff_hot_low (clocking notes, section 6.2).
    * - W1
      - The 8:4 output changes one CML divider delay and one select delay
        after the rising ``ck2g5p`` edge on which the 4:2 master closes, so
@@ -500,6 +500,6 @@ crossed-corner findings of the same review are not answered yet.
      - The same 8:4 clock delay moves the 8:4 output later against the
        4:2 clock.
      - ``bench/retime.tcl`` prints the hand-over's margins at every
-       corner: hold 123, 149 and 104 ps and setup 257, 229 and 275 ps at
-       tt, ss and ff (CI run of commit b7bf0cf); hold 114, 134 and 134 ps
-       at ss_bcs_hot, ff_wcs_cold and ss_cold by hand.
+       corner: hold 123, 148 and 104 ps and setup 257, 232 and 276 ps at
+       tt, ss and ff (CI run of commit b7bf0cf); hold 114, 134, 134 and
+       114 ps at ss_bcs_hot, ff_wcs_cold, ss_cold and ff_hot_low by hand.

@@ -566,30 +566,34 @@ hold the same devices, two runs at a time (``tclsh bench/retime.tcl
 --corner CORNER --jobs 2``). Each margin is the largest
 passing shift, and the first failing shift lies at most 20 ps above it.
 
-==============  ======  ======  ======  ==========  ===========  =======  ==========
-Figure          tt      ss      ff      ss_bcs_hot  ff_wcs_cold  ss_cold  ff_hot_low
-==============  ======  ======  ======  ==========  ===========  =======  ==========
-select setup    364 ps  187 ps  456 ps  163 ps      402 ps       200 ps    none
-select hold     357 ps  528 ps  259 ps  509 ps      320 ps       497 ps    none
-capture setup   428 ps  189 ps  596 ps  154 ps      533 ps       203 ps    none
-capture hold    291 ps  512 ps  147 ps  567 ps      208 ps       498 ps    none
-handover setup  257 ps  229 ps  275 ps  266 ps      246 ps       246 ps    none
-handover hold   123 ps  149 ps  104 ps  114 ps      134 ps       134 ps    none
-runs            17      19      13      16          14           19       none
-CPU             CPU_TT  CPU_SS  CPU_FF  2663 s      2144 s       2938 s   none
-==============  ======  ======  ======  ==========  ===========  =======  ==========
+==============  =======  =======  =======  ==========  ===========  =======  ==========
+Figure          tt       ss       ff       ss_bcs_hot  ff_wcs_cold  ss_cold  ff_hot_low
+==============  =======  =======  =======  ==========  ===========  =======  ==========
+select setup    364 ps   187 ps   456 ps   163 ps      402 ps       200 ps   396 ps
+select hold     357 ps   528 ps   259 ps   509 ps      320 ps       497 ps   327 ps
+capture setup   428 ps   194 ps   596 ps   144 ps      533 ps       203 ps   484 ps
+capture hold    291 ps   512 ps   147 ps   567 ps      218 ps       498 ps   264 ps
+handover setup  257 ps   232 ps   276 ps   266 ps      246 ps       246 ps   264 ps
+handover hold   123 ps   148 ps   104 ps   114 ps      134 ps       134 ps   114 ps
+runs            17       21       13       17          15           19       13
+CPU             2679 s   3671 s   2477 s   3535 s      2826 s       3426 s   3108 s
+==============  =======  =======  =======  ==========  ===========  =======  ==========
 
-FF_HOT_LOW_TEXT
+At ff_hot_low the runs find no operating point without gmin stepping, so
+from the first run on they take ngspice's whole sequence and converge by
+true gmin stepping. At every other corner every run converges by the same
+method, direct Newton at tt, ff, ff_wcs_cold and ss_cold and source
+stepping at ss and ss_bcs_hot.
 
 Each capture edge is judged by the spread of its margins over all the
 corners. At the 8:4 capture the converted bits arrive late at ss and
 ss_bcs_hot and early at ff against a CML clock that barely moves. The least
-setup is now 154 ps at ss_bcs_hot and the least hold 147 ps at ff, so the
-edge sits within 4 ps of the middle of the spread, and both lie about 50 ps
+setup is now 144 ps at ss_bcs_hot and the least hold 147 ps at ff, so the
+edge sits within 2 ps of the middle of the spread, and both lie about 45 ps
 above the 100 ps that the locked rows ask. The hand-over gains the same
 delay as hold, since the 8:4 output now changes later against the rising
 ``ck2g5p`` edge on which the 4:2 master closes: its least hold margin is
-104 ps at ff, against 62 ps before, and its least setup 229 ps at ss. At
+104 ps at ff, against 62 ps before, and its least setup 232 ps at ss. At
 the select crossing the least setup (163 ps, ss_bcs_hot) and the least hold
 (259 ps, ff) would meet about 48 ps earlier. Its edge is the cell's own
 ``ck1g25``, which also clocks the CMOS divider, and it was left there, with

@@ -69,11 +69,11 @@ The open item stands in `signoff/pending` with its reason:
 
 - The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach, but `signoff` takes each entry of that mark as the path of a record file and cannot read the lock's sentences, so the row stays open with a reason that starts with 'tool:'. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
 
-The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the crossed corners the retime bench ran by hand outside CI: at ss_bcs_hot, ff_wcs_cold and ss_cold every margin is above 100 ps, and at ff_hot_low XCORNER_FHL (clocking notes, section 6.2).
+The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2).
 
 With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`bench/op/bias_off.tcl` on the schematic with the extracted driver core, through a copy of the sign-off configuration, lane notes, section 5.9). `make bias-off` runs the same check by hand on the schematic core, which differs from the extracted one in capacitance only. No locked row judges it, so it runs outside CI.
 
-Design margins without a row: the 8:4 stages take their clock through a delay rppd, which places the 8:4 capture from the spread of arrivals over the corners (least setup 154 ps at ss_bcs_hot, least hold 147 ps at ff) and gives the 8:4 to 4:2 hand-over HO_MIN ps or more of hold at every corner where the bench ran (clocking notes, sections 6.2 and 6.3). The return loss at the crossed corners with bcs resistors was 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB, with the driver before the output pair's redesign, and was not rerun (crossed-corner notes). The last predriver stage's load now carries at least 24.9 % of its current at every corner and code, above the plan's 20 % floor (driver notes, section 9).
+Design margins without a row: the 8:4 stages take their clock through a delay rppd, which places the 8:4 capture from the spread of arrivals over the corners (least setup 144 ps at ss_bcs_hot, least hold 147 ps at ff) and gives the 8:4 to 4:2 hand-over 104 ps or more of hold at tt, ss, ff and the four crossed corners (clocking notes, sections 6.2 and 6.3). The return loss at the crossed corners with bcs resistors was 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB, with the driver before the output pair's redesign, and was not rerun (crossed-corner notes). The last predriver stage's load now carries at least 24.9 % of its current at every corner and code, above the plan's 20 % floor (driver notes, section 9).
 
 The four planted faults were run once more against the finished design in the CI run of commit b7bf0cf, and each is caught by the check in the following table.
 
