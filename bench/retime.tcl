@@ -155,21 +155,20 @@ proc delay_lines {p n dp dn vss} {
 proc copy_subckt {} {
     global pins
     set deck {}
-    lappend deck ".subckt retime_copy clkp clkn rst ck312 ck625 ck1g25pr ck1g25nr"
+    lappend deck ".subckt retime_copy clk5g_p clk5g_n rst ck312 ck625 ck1g25pr ck1g25nr"
     lappend deck "+ da0 da1 da2 da3 db0 db1 db2 db3 vcc vdd vss vbn"
     lappend deck ""
     lappend deck "* clock chain, CMOS divider left out"
-    lappend deck "xreceiver clkp clkn ck5p ck5n vcc vss vbn  clock_receiver"
-    lappend deck "xrstp     rstb  rst  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
-    lappend deck "xrstn     rstb  rst  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-    lappend deck "xrstcml   rst rstb  resetp resetn  vcc vdd vss vbn  cmos_to_cml"
-    lappend deck "xdiv2g5   ck5p ck5n    resetp resetn  ck2g5p ck2g5n    vcc vss vbn  cml_divider"
-    lappend deck "xdiv1g25  ck2g5p ck2g5n  resetp resetn  ck1g25p ck1g25n  vcc vss vbn  cml_divider"
-    lappend deck "xtocmos   ck1g25p ck1g25n  ck1g25 ck1g25b  vcc vdd vss vbn  cml_to_cmos"
-    lappend deck "cwrstb    rstb      vss  2f"
-    lappend deck "cwresetp  resetp    vss  16f"
-    lappend deck "cwresetn  resetn    vss  16f"
-    lappend deck "cwck1g25b ck1g25b   vss  2f"
+    set header 1
+    set dropped 0
+    foreach line [lrange [reference_subckt] 1 end] {
+        if {$header && [string match +* $line]} continue
+        set header 0
+        if {[string match .ends* $line]} continue
+        if {[regexp {^xcmosdiv\s} $line]} { incr dropped; continue }
+        lappend deck $line
+    }
+    if {$dropped != 1} { fail "no CMOS divider in clock_chain to leave out" }
     lappend deck ""
     lappend deck "* lane wires on the chain outputs, and the serializer's delay of the 8:4 clock"
     foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f ck1g25 70f d1g25p 24f d1g25n 24f} {
@@ -488,29 +487,6 @@ proc drain {channel name} {
 }
 
 # ==================================================================
-# tail gate
-# ==================================================================
-
-# The tails hang on one hv NMOS diode at 100 uA, the unit of every tail.
-# Its gate voltage at the corner drives vbn from a source, because a CML
-# pair whose tail gate hangs on a current-fed diode gets NaN on the first
-# Newton step.
-proc tail_gate {} {
-    global folder signoff
-    set deck [list "retime_vbn  unit tail gate"]
-    if {$signoff} { lappend deck ".include $::env(SIGNOFF_HEADER)" }
-    lappend deck "vvcc  vcc  0  {vcc}" "ibn   vcc  vbn  100u" \
-        "xmbn  vbn  vbn  0  0  sg13_hv_nmos  w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u" \
-        ".control" "op" "print v(vbn)" ".endc" ".end"
-    set out [open [file join $folder vbn.sp] w]
-    puts $out [join $deck \n]
-    close $out
-    set text [stage::read_text [stage::simulate vbn.sp vbn.log]]
-    if {![regexp -line {^v\(vbn\)\s*=\s*([-+0-9.eE]+)} $text -> volts]} { fail "no tail gate voltage" }
-    return $volts
-}
-
-# ==================================================================
 # operating point
 # ==================================================================
 
@@ -725,7 +701,7 @@ if {$signoff} {
 } elseif {![regexp {vdd=([0-9.]+)} [stage::read_text [file join $root bench corners $corner.spi]] -> vdd_volts]} {
     fail "no vdd in the corner file of $corner"
 }
-set vbn_volts [tail_gate]
+set vbn_volts [stage::tail_gate]
 set out [open [file join $folder retime_copy.sp] w]
 puts $out [join [concat [reference_subckt] [copy_subckt] [pin_subckt]] \n]
 close $out

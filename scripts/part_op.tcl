@@ -29,18 +29,8 @@ for {set index 0} {$index < [llength $rest]} {incr index} {
 }
 stage::setup $corner [file normalize $folder]
 
-# unit tail gate, an hv NMOS diode fed 100 uA from vcc as in retime.tcl
-if {![dict exists $params vbn_volts]} {
-    set deck [list "part_vbn  unit tail gate" "vvcc  vcc  0  {vcc}" "ibn   vcc  vbn  100u" \
-        "xmbn  vbn  vbn  0  0  sg13_hv_nmos  w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u" \
-        ".control" "op" "print v(vbn)" ".endc" ".end"]
-    set handle [open [file join $stage::folder vbn.sp] w]
-    puts $handle [join $deck \n]
-    close $handle
-    set text [stage::read_text [stage::simulate vbn.sp vbn.log]]
-    if {![regexp -line {^v\(vbn\)\s*=\s*([-+0-9.eE]+)} $text -> volts]} { stage::fail "no tail gate voltage" }
-    dict set params vbn_volts $volts
-}
+# unit tail gate
+if {![dict exists $params vbn_volts]} { dict set params vbn_volts [stage::tail_gate] }
 
 # operating point
 set values [stage::op $part $params]

@@ -219,6 +219,25 @@ proc stage::simulate {deck logname {reversal_limit 0}} {
     return $log
 }
 
+# Gate voltage of the unit tail (100 uA into an hv NMOS diode) at the corner.
+# Benches drive vbn from a source at this voltage, because a CML pair whose
+# tail gate hangs on a current-fed diode gets NaN on the first Newton step.
+proc stage::tail_gate {} {
+    variable signoff
+    variable folder
+    set deck [list "vbn  unit tail gate"]
+    if {$signoff} { lappend deck ".include $::env(SIGNOFF_HEADER)" }
+    lappend deck "vvcc  vcc  0  {vcc}" "ibn   vcc  vbn  100u" \
+        "xmbn  vbn  vbn  0  0  sg13_hv_nmos  w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u" \
+        ".control" "op" "print v(vbn)" ".endc" ".end"
+    set out [open [file join $folder vbn.sp] w]
+    puts $out [join $deck \n]
+    close $out
+    set text [read_text [simulate vbn.sp vbn.log]]
+    if {![regexp -line {^v\(vbn\)\s*=\s*([-+0-9.eE]+)} $text -> volts]} { fail "no tail gate voltage" }
+    return $volts
+}
+
 # how ngspice found the operating point in a log
 proc stage::method {text} {
     if {[regexp {Transient op started} $text]} { return transient }
