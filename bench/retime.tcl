@@ -144,12 +144,15 @@ foreach path $includes {
 # changes inside the capture window, both through one kit buffer a bit as
 # in the lane.
 
-# The serializer's rppd between the divider's 1.25 GHz outputs and the 8:4
-# stages' clock line (ip/serializer.sp), one a side.
-proc delay_lines {p n dp dn vss} {
-    list \
-        "xrd84p  $p $dp  $vss  rppd  w=1u  l=7u" \
-        "xrd84n  $n $dn  $vss  rppd  w=1u  l=7u"
+# The serializer's delay rppd of the 8:4 clock, one a side, as drawn in
+# ip/serializer.sp, their substrate on VSS.
+proc delay_lines {vss} {
+    set lines [regexp -all -inline -line {^xrd84[pn]\s.*$} [stage::read_text [file join $::root ip serializer.sp]]]
+    if {[llength $lines] != 2} { fail "no delay rppd pair in ip/serializer.sp" }
+    lmap line $lines {
+        if {![regsub {^(xrd84[pn]\s+\S+\s+\S+\s+)vss\s} $line "\\1$vss " line]} { fail "no substrate pin in $line" }
+        set line
+    }
 }
 
 proc copy_subckt {} {
@@ -174,7 +177,7 @@ proc copy_subckt {} {
     foreach {net cap} {ck5p 18f ck5n 18f ck2g5p 42f ck2g5n 42f ck1g25p 30f ck1g25n 30f ck1g25 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s vss  %s" $net $net $cap]
     }
-    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n vss] { lappend deck $line }
+    foreach line [delay_lines vss] { lappend deck $line }
     lappend deck ""
     lappend deck "* pins of the blocks the copy leaves out"
     lappend deck [format "cpdivck    ck1g25  vss  %s" [dict get $pins divider_ck]]
@@ -331,7 +334,7 @@ proc deck_text {shifts} {
                        ck1g25 70f ck625 70f ck312 70f d1g25p 24f d1g25n 24f} {
         lappend deck [format "cw%-9s %-9s 0  %s" $net $net $cap]
     }
-    foreach line [delay_lines ck1g25p ck1g25n d1g25p d1g25n 0] { lappend deck $line }
+    foreach line [delay_lines 0] { lappend deck $line }
     lappend deck ""
 
     lappend deck "* pins of the lane's blocks that the run leaves out"

@@ -111,4 +111,4 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit b7bf0cf from a clean clone with an empty HOME on 8 cores, took 40.2 minutes (2413 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the `make retime-corners` target and the retime bench's sources: the bench takes both of its clock chains from `ip/clock_chain.sp` instead of copies of its lines, and its unit tail gate deck from the part-deck library. Its decks keep the same devices and nodesets, compared line by line at tt, and the run at tt without a shift gives the same slacks; CI was not run again after them. The longest parts are the lane at ss (2007 CPU s) and the retime bench (2679, 3671 and 2477 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 502 s on 4 cores inside that run.
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit b7bf0cf from a clean clone with an empty HOME on 8 cores, took 40.2 minutes (2413 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the `make retime-corners` target and the retime bench's sources: the bench takes both of its clock chains from `ip/clock_chain.sp` and the 8:4 clock's delay rppd from `ip/serializer.sp` instead of copies of their lines, and its unit tail gate deck from the part-deck library. Its decks keep the same devices and nodesets, compared line by line at tt, and the run at tt without a shift gives the same slacks; CI was not run again after them. The longest parts are the lane at ss (2007 CPU s) and the retime bench (2679, 3671 and 2477 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The lane's cost is the next piece of work. The stock flow of the logic took 502 s on 4 cores inside that run.
