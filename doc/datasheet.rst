@@ -410,10 +410,9 @@ estimate on the extracted driver, CI run). No driver with this 8 mA tail
 meets it: on the project's channel with 1 ps RMS of jitter and 1 mV RMS of
 noise the best tail-bounded two- or three-tap driver reaches 190.0 mV with
 ideal edges and 182.4 mV with 20 ps edges (design review of the built slice,
-finding V7). The lock marks the row out of reach, and it stays printed as
-unmet with its best figure; ``signoff`` takes each entry of that mark as the
-path of a record file and cannot read the lock's sentences, so the row
-stays open with a reason that starts with 'tool:'.
+finding V7). The lock marks the row out of reach from the records of its
+three attempts (``doc/records``), and it stays printed as unmet with its
+best figure.
 
 The stretch eye height of 280 mV is missed at every corner (201.6 mV at ff
 is the worst). The stretch energy of 14 pJ/bit is met with 12.01 pJ/bit.

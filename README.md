@@ -67,7 +67,7 @@ The transistor lane starts from its own DC operating point at every corner and c
 
 The open item stands in `signoff/pending` with its reason:
 
-- The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach, but `signoff` takes each entry of that mark as the path of a record file and cannot read the lock's sentences, so the row stays open with a reason that starts with 'tool:'. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
+- The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach from the records of its three attempts (`doc/records/`), so it stays in `signoff/pending` without a 'tool:' reason and may stand at a release. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
 
 The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2).
 
