@@ -207,3 +207,25 @@ at ss is 172.8 mV against 209.6 mV from ``driver_prbs`` on the extracted
 core, which is why the search holds that code alone (section 1). The 2 dB pulse leaves
 out the shorter line's reflections at the driver. ISI more than 75 UI after
 the peak is dropped, which is about 0.6 % of the launch in the line model.
+
+5. Bound at 8 mA
+----------------
+
+The statistical eye row is out of reach at the specification's 8 mA tail,
+and the three attempts of the driver notes (section 10) are recorded in
+``doc/records``. The bound comes from the design review of the built slice
+(finding V7), computed outside the project on the project's ladder with a
+364 fF transmit pad, 1 ps RMS of jitter and 1 mV RMS of noise. It is given
+in the following table, as the statistical eye at BER 1e-12 of the best
+driver of each kind whose transitions are bounded by the tail.
+
+=========================================  ===========  ==========
+Driver                                     Ideal edges  20 ps edges
+=========================================  ===========  ==========
+best two- or three-tap, UI-spaced          190.0 mV     182.4 mV
+half-UI pulse shaping                      203.3 mV     191.0 mV
+=========================================  ===========  ==========
+
+Without noise the best two-tap driver's worst-case eye is 197.2 mV. No
+driver on this tail and channel with real edges therefore reaches 200 mV,
+and the row stays printed as unmet with the model's best figure (section 3).
