@@ -84,7 +84,7 @@ The four planted faults were run once more against the finished design in the CI
 | `pad_strap_cap` | 40 pF for 40 fF in the pad strap of the driver composite | `model_eye_width`: 0.30 to 0.38 UI |
 | `layout_pad_via` | the lower leg's pad via array drawn in the wrong half | LVS of the drawn driver (`signoff/driver.toml`): `padn` lacks six rppd ends |
 
-Release state: `signoff run --release` was last tried at commit 230f79b. On `signoff/driver.toml` it ended in `SIGNOFF PASS`. On `signoff/rovex.toml` it ended in `SIGNOFF FAIL`, because a release takes no pending row: it refused `eye_height` (188.1 mV at ff then) and `model_eye_height`. Since then `eye_height` is met at every corner, and the lock marks `model_eye_height` out of reach, which is the only mark under which a row may stand unmet at a release; `signoff` cannot read that mark as the lock writes it (section 2), so a release would still refuse the row. The release has not been run again; it is the last step of the calibration and bias work that follows.
+Release state: `signoff run --release` was last tried at commit 230f79b. On `signoff/driver.toml` it ended in `SIGNOFF PASS`. On `signoff/rovex.toml` it ended in `SIGNOFF FAIL`, because a release takes no pending row: it refused `eye_height` (188.1 mV at ff then) and `model_eye_height`. Since then `eye_height` is met at every corner, and the lock marks `model_eye_height` out of reach from the records of its three attempts, the only mark under which a row may stand unmet at a release. The release has not been run again. The rows of the modes beyond the specification are in `signoff/pending` as not built yet.
 
 ## 3. Use
 
