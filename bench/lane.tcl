@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # lane.tcl  PRBS7 lane through pads and channel
 # ------------------------------------------------------------------
-# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS]
+# usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS] [--settings reference|standard]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
@@ -14,10 +14,20 @@ source [file join $root bench op stage.tcl]
 # timing, seconds
 set unit_interval  100e-12
 set word_period    3.2e-9
-set release        2e-9
-set first_sample   12e-9
-set stop           25.3e-9
-set max_step       3e-12
+
+# Two sets of simulator settings. The reference holds those of the last CI
+# run before the standard set, so that scripts/lane_cost.tcl can run both
+# side by side; sign-off runs the standard set. The first compared bit sits
+# 10 ns after the reset release in both, the time the logic needs to fill
+# its pipeline.
+set settings_table {
+    reference {release 2e-9   first_sample 12e-9   stop 25.3e-9  max_step 3e-12
+               reltol 1e-3    vntol 1e-6   abstol 1e-12  chgtol 1e-14  trtol 7
+               clock pulse    hot_newton 1}
+    standard  {release 0.4e-9 first_sample 10.4e-9 stop 36.1e-9  max_step 4e-12
+               reltol 2e-3    vntol 1e-5   abstol 1e-11  chgtol 1e-14  trtol 7
+               clock smooth   hot_newton 0}
+}
 
 # The buffers stand for the logic's clock tree, whose insertion delay the
 # stock flow gives as 0.452 ns at the slow library and 0.213 ns at the fast
@@ -40,17 +50,29 @@ set cell_library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell 
 
 set corner tt
 set folder ""
+set stop_ns ""
+set settings standard
+if {[info exists ::env(ROVEX_LANE_SETTINGS)] && $::env(ROVEX_LANE_SETTINGS) ne ""} {
+    set settings $::env(ROVEX_LANE_SETTINGS)
+}
 foreach {option value} $argv {
     switch -- $option {
-        --corner { set corner $value }
-        --folder { set folder $value }
-        --stop   { set stop [expr {$value * 1e-9}] }
+        --corner   { set corner $value }
+        --folder   { set folder $value }
+        --stop     { set stop_ns $value }
+        --settings { set settings $value }
         default {
-            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\]"
+            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\] \[--settings reference|standard\]"
             exit 2
         }
     }
 }
+if {![dict exists $settings_table $settings]} {
+    puts stderr "lane.tcl: no settings $settings, only [join [dict keys $settings_table] {, }]"
+    exit 2
+}
+dict with settings_table $settings {}
+if {$stop_ns ne ""} { set stop [expr {$stop_ns * 1e-9}] }
 
 set signoff [info exists ::env(SIGNOFF_DIR)]
 if {$signoff} {
@@ -241,12 +263,22 @@ for {set group 0} {$group < 4} {incr group} {
 
 set ns [expr {1e9}]
 
+# Above about 90 C Newton under the nodesets alternates until its iteration
+# limit (section 2 of the lane notes), so the standard set goes straight to
+# gmin stepping there.
+set header [expr {$signoff ? $::env(SIGNOFF_HEADER) : [file join $root bench corners $corner.spi]}]
+if {![regexp -line -nocase {^\s*\.(?:temp\s+|option.*\ytemp\s*=\s*)([-+0-9.eE]+)} [stage::read_text $header] -> temperature]} {
+    fail "no temperature in $header"
+}
+set options "warn=1 klu reltol=$reltol vntol=$vntol abstol=$abstol chgtol=$chgtol trtol=$trtol"
+if {!$hot_newton && $temperature > 90} { append options " noopiter" }
+
 set deck {}
 lappend deck "lane  PRBS7 through pads and channel at corner $corner"
 foreach path $includes {
     lappend deck ".include $path"
 }
-lappend deck "" ".option warn=1 klu" ""
+lappend deck "" ".option $options" ""
 
 lappend deck "* supplies, the slice's own and the bench logic's"
 lappend deck "vvcc     vcc       0  {vcc}"
@@ -257,7 +289,14 @@ lappend deck ""
 lappend deck "* 5 GHz clock, 600 mVppd into the receiver's 100 ohm"
 lappend deck "* The source floats between its two 50 ohm resistors, so the receiver sets"
 lappend deck "* its own common mode as it does behind the board's coupling capacitors."
-lappend deck "vclk     sourcen   sourcep  pulse(0.6 -0.6 0 25p 25p 75p 200p)"
+if {$clock eq "pulse"} {
+    lappend deck "vclk     sourcen   sourcep  pulse(0.6 -0.6 0 25p 25p 75p 200p)"
+} else {
+    lappend deck "* The same trapezoid as a function of time, which sets no breakpoint at"
+    lappend deck "* its 100 edges a nanosecond."
+    set phase "(time - 200p * floor(time / 200p))"
+    lappend deck "bclk     sourcen   sourcep  v = 0.6 - 1.2 * max(0, min(1, min($phase / 25p, (125p - $phase) / 25p)))"
+}
 lappend deck "rclkp    sourcep   clk5g_p  50"
 lappend deck "rclkn    sourcen   clk5g_n  50"
 lappend deck ""
@@ -363,6 +402,14 @@ lappend deck ".end"
 set out [open [file join $folder lane.sp] w]
 puts $out [join $deck \n]
 close $out
+
+set out [open [file join $folder settings.txt] w]
+puts $out "settings = $settings"
+foreach name {release first_sample stop max_step reltol vntol abstol chgtol trtol clock hot_newton temperature logic_latency} {
+    puts $out [format "%-14s = %s" $name [set $name]]
+}
+close $out
+puts stderr "lane.tcl: settings $settings, $options"
 
 # ==================================================================
 # simulation
