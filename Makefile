@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners retime-corners rout-drift mismatch bias-off clean
+.PHONY: all build layout extract layout-png check test signoff lane lane-cost flow bench bathtub training corners retime-corners rout-drift mismatch bias-off clean
 
 all: build
 
@@ -42,6 +42,10 @@ signoff:
 lane: extract
 	signoff sim signoff/rovex.toml lane --corner $(CORNER)
 	cp build/signoff/rovex.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+
+# lane at tt with the reference and the standard settings side by side
+lane-cost: extract
+	tclsh scripts/lane_cost.tcl --corner tt
 
 # logic through the stock flow, figures on standard output
 flow:
