@@ -59,7 +59,7 @@ if {!$measure_only} {
 set ::env(PYTHONPATH) [file join $root model]
 set command [list python3 [file join $root model rovex lane_cost.py]]
 foreach name $settings {
-    lappend command --$name [file join $out $name spec lane $corner] --${name}-output [file join $out $name.out]
+    lappend command --$name [file join $out $name spec lane $corner]
 }
 if {[catch {exec {*}$command 2>@1} result]} {
     puts $result

@@ -38,9 +38,8 @@ def write_run(folder, name, amplitude=0.2, seconds=1000.0, settings=None):
     clock_time, clock = launch_clock(start - ANALOG_LATENCY, end=time[-1])
     np.savetxt(folder / "clock.dat", np.column_stack([clock_time, clock]), header="time ck312", comments="")
 
-    output = folder.parent / f"{name}.out"
-    output.write_text(f"errors = 0\ncpu_seconds = {seconds}\n")
-    return ["--" + name, str(folder), f"--{name}-output", str(output)]
+    (folder / "command.log").write_text(f"errors = 0\ncpu_seconds = {seconds}\n")
+    return ["--" + name, str(folder)]
 
 
 def report(capsys):

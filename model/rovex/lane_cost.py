@@ -147,10 +147,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Compare the cost and figures of two lane runs.")
     for name in RUNS:
         parser.add_argument(f"--{name}", required=True, help="run folder")
-        parser.add_argument(f"--{name}-output", required=True, help="standard output of the run")
+        parser.add_argument(f"--{name}-output", help="output of the run's command, command.log of the folder by default")
     options = parser.parse_args(arguments)
     folders = {name: Path(getattr(options, name)) for name in RUNS}
-    outputs = {name: Path(getattr(options, f"{name}_output")) for name in RUNS}
+    outputs = {name: Path(getattr(options, f"{name}_output") or folders[name] / "command.log") for name in RUNS}
 
     settings = {name: read_settings(folders[name]) for name in RUNS}
     own = {name: figures(folders[name], settings[name], settings[name]["first_sample"], settings[name]["stop"])
