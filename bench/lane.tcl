@@ -25,7 +25,7 @@ set settings_table {
                reltol 1e-3    vntol 1e-6   abstol 1e-12  chgtol 1e-14  trtol 7
                clock pulse    hot_newton 1}
     standard  {release 0.4e-9 first_sample 10.4e-9 stop 36.1e-9  max_step 4e-12
-               reltol 2e-3    vntol 1e-5   abstol 1e-11  chgtol 1e-14  trtol 7
+               reltol 5e-3    vntol 1e-4   abstol 1e-9   chgtol 1e-14  trtol 7
                clock smooth   hot_newton 0}
 }
 
