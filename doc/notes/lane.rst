@@ -24,7 +24,8 @@ The run has these steps, all at the corner of the run:
 4. A short deck measures the kit flip-flop (``sg13g2_dfrbp_1``) and buffer
    (``sg13g2_buf_1``) delays into 20 fF.
 5. The operating points of the lane's parts are computed (section 2).
-6. The lane deck runs 25.3 ns with KLU and a 3 ps maximum step.
+6. The lane deck runs 36.1 ns with KLU and a 4 ps maximum step under the
+   standard settings (section 4.1).
 7. ``model/rovex/measure.py`` compares the bits and prints the figures.
 
 The 32 launch flip-flops are one Icarus module (``bench/lane_launch.v``,
@@ -47,7 +48,7 @@ The printed figures are in the following table.
 Figure               Definition
 ===================  ======================================================
 errors, bits         far-end bits at the best sampling phase against PRBS7,
-                     from 12 ns to the end of the run
+                     from 10.4 ns to the end of the run
 eye_height_mv        lowest sampled 1 less highest sampled 0 at that phase
 eye_width_ui         phases with every bit on its side of zero
 worst_eye_height_mv  eye of the worst pattern from the fitted single-bit
@@ -58,7 +59,7 @@ main_cursor_mv       fitted main cursor
 largest_post_cursor  post-cursor of largest magnitude (``_mv``) and its
                      position (``_ui``)
 energy_pj_per_bit    power of the slice's VCC and VDD over whole word cycles
-                     from 12 ns, clocks included, bench logic excluded
+                     from 10.4 ns, clocks included, bench logic excluded
 soa_events           HBT SOA warnings in the lane log (``.option warn=1``)
 latency_ns           logic share from the RTL plus the analog share
 model_error_pct      model pattern eye against the lane eye height
@@ -76,7 +77,7 @@ and their median is taken.
 1.1 Worst-pattern eye
 ~~~~~~~~~~~~~~~~~~~~~
 
-The 132 compared bits of PRBS7 need not hold the pattern that closes the
+The compared bits of PRBS7 need not hold the pattern that closes the
 eye most, so the lane also gives the eye of the worst pattern, from a
 single-bit response fitted to its own far-end record. At the sampling phase
 of ``eye_height_mv``, the far-end sample :math:`y_k` of compared bit k is
@@ -210,7 +211,8 @@ At tt and ff the transient's own operating point is found by Newton from
 the merged nodeset. At ss (105 C) Newton under the nodesets alternates on
 every emitter follower whose collector is on VCC, a numerical effect of the
 HBT model above about 90 C, and ngspice's gmin stepping finds the operating
-point. No corner needs the transient operating point (section 5.7).
+point. The standard settings therefore skip direct Newton above 90 C
+(``noopiter``). No corner needs the transient operating point (section 5.7).
 
 At ss and ff the CML tree alone converges only by gmin stepping, which leaves
 every held latch with ``qp`` equal to ``qn``. Such pairs are put back 0.15 V
@@ -285,15 +287,249 @@ The codes at tt and ss are unchanged.
 4. Cost
 -------
 
-The lane deck ran at 30 CPU s per simulated ns at tt and 37 and 40 s/ns at
-ss and ff. Against the first lane (about 80 s/ns under Sparse with 2 ps
-steps), the gain comes from KLU with an explicit 3 ps maximum step (about
-47 s/ns) and from the launch logic. The 32 kit flip-flops and their clock
-buffers held about 1,140 of the 2,456 lv MOS, and the PSP model takes about
-90 % of the device evaluation. The Icarus module and 32 ``sg13g2_buf_1``
-leave 128 lv MOS there, with the eleven tree buffers kept for the insertion
-delay. With the model and the parts, a whole run costs 3.55 CPU s per
-simulated bit at tt and 4.25 and 4.40 s at ss and ff.
+The schematic lane of section 3 ran at 30 CPU s per simulated ns at tt and
+37 and 40 s/ns at ss and ff. Against the first lane (about 80 s/ns under
+Sparse with 2 ps steps), the gain came from KLU with an explicit 3 ps
+maximum step (about 47 s/ns) and from the launch logic. The 32 kit
+flip-flops and their clock buffers held about 1,140 of the 2,456 lv MOS,
+and the PSP model takes about 90 % of the device evaluation. The Icarus
+module and 32 ``sg13g2_buf_1`` leave 128 lv MOS there, with the eleven tree
+buffers kept for the insertion delay. With the model and the parts, a whole
+run cost 3.55 CPU s per simulated bit at tt and 4.25 and 4.40 s at ss and
+ff. The sections below take that lane further with the extracted driver.
+
+4.1 Settings
+~~~~~~~~~~~~
+
+The lane has two sets of simulator settings, chosen by
+``--settings reference|standard`` or the environment variable
+``ROVEX_LANE_SETTINGS``. Sign-off runs the standard set. The reference set
+is that of the last CI run before it (commit b7bf0cf), kept so that every
+gain can be measured against it. Both are given in the following table.
+
+============================  ====================  ==========================
+Setting                       reference             standard
+============================  ====================  ==========================
+reset release                 2 ns                  0.4 ns
+first compared bit            12 ns                 10.4 ns
+stop                          25.3 ns               36.1 ns
+simulated bits                253                   361
+compared bits                 132                   256
+maximum step                  3 ps                  4 ps
+reltol                        1e-3                  5e-3
+vntol                         1 uV                  100 uV
+abstol                        1 pA                  1 nA
+chgtol, trtol                 1e-14, 7              1e-14, 7
+5 GHz clock                   pulse source          B source, same trapezoid
+operating point above 90 C    direct Newton first   gmin stepping (noopiter)
+============================  ====================  ==========================
+
+The 256 compared bits hold every seven-bit pattern of PRBS7 twice, and the
+stop lies 10.8 ns beyond the reference's. The first compared bit stays 10 ns
+after the release. Stream bit 0 reaches the far end about 8.4 ns after the
+release, and the first compared bit is stream bit 16, so that the 14
+post-cursors of the fitted response (section 1.1) see PRBS7 and not the
+zeros of the reset. Starting two bits earlier would save 0.2 ns of 36.1 and
+was not done.
+
+The clock as a ``pulse`` source sets four breakpoints in every 200 ps
+period, and ngspice cuts a step at each. The B source gives the same
+trapezoid as a function of ``time`` and sets none.
+
+ngspice reduces trtol to 1 in a deck with XSPICE devices ("Reducing trtol
+to 1 for xspice 'A' devices"), so trtol has no effect on the lane.
+
+4.2 Benchmark
+~~~~~~~~~~~~~
+
+``make lane-cost`` (``scripts/lane_cost.tcl``) runs the lane at tt with
+both sets side by side, each through ``signoff sim`` with the extracted
+driver in its own folder under ``build/lane_cost``, one ngspice process
+each. ``model/rovex/lane_cost.py`` then measures both records. The two runs
+compare different windows, so the figures are measured twice: over the
+bits both runs share (from 10 ns to 23.3 ns after the release, the same 132
+stream bits in both) and over each run's own bits. A faster setting counts
+only where the shared bits keep zero errors and every figure within 1 mV,
+0.01 UI, 0.1 pJ/bit and 1 ps of the reference. The script prints
+``within_limits`` and exits non-zero otherwise.
+
+The run at commit 50162d1 gave the following table (run folders
+``build/lane_cost/final``, extracted driver, tt).
+
+==========================  ===========  ===========  ===========  ========
+Figure                      reference    standard     difference   limit
+==========================  ===========  ===========  ===========  ========
+CPU, whole run              688.5 s      587.4 s
+simulated bits              253          361
+compared bits               132          256
+CPU per compared bit        5.22 s       2.29 s       ratio 2.27
+errors, shared bits         0 in 132     0 in 132     0            0
+eye height, shared bits     213.0 mV     213.1 mV     +0.1 mV      1 mV
+eye width, shared bits      0.875 UI     0.874 UI     -0.001 UI    0.01 UI
+worst-pattern eye, shared   198.7 mV     198.4 mV     -0.3 mV      1 mV
+energy, shared bits         12.01 pJ     12.01 pJ     0.00 pJ      0.1 pJ
+latency, shared bits        15.2976 ns   15.2974 ns   -0.2 ps      1 ps
+errors, own bits            0 in 132     0 in 256     0
+eye height, own bits        213.0 mV     212.8 mV     -0.2 mV
+eye width, own bits         0.875 UI     0.874 UI     -0.001 UI
+worst-pattern eye, own      198.7 mV     198.4 mV     -0.3 mV
+energy, own bits            12.01 pJ     12.00 pJ     -0.01 pJ
+latency, own bits           15.2976 ns   15.2970 ns   -0.6 ps
+==========================  ===========  ===========  ===========  ========
+
+The shared bits are stream bits 16 to 147 in both runs. Energy is per bit.
+
+4.3 Where the time goes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of ngspice's statistics (``rusage all`` at the end of every
+lane deck) for the final runs are in the following table. CPU seconds are
+the analysis times of the lane deck, and the whole run adds the model, the
+calibration, the parts' operating points and the launch delay deck.
+
+==========================  ============  ============  ============  ============
+Figure                      tt reference  tt            ss            ff
+==========================  ============  ============  ============  ============
+operating point             Newton        Newton        true gmin     Newton
+operating point iterations  16            14            2,535         19
+operating point CPU         5.6 s         5.0 s         164.9 s       5.6 s
+transient iterations        39,248        33,717        31,813        42,083
+time points                 10,980        9,117         9,118         9,111
+rejected time points        602           10            6             9
+iterations a time point     3.57          3.70          3.49          4.62
+device load an iteration    14.0 ms       13.7 ms       14.1 ms       15.3 ms
+device load, of transient   84 %          84 %          84 %          85 %
+factor and solve            9 %           9 %           9 %           9 %
+transient CPU               651.2 s       550.0 s       534.9 s       760.9 s
+lane deck CPU               656.8 s       555.0 s       699.7 s       766.5 s
+whole run CPU               688.5 s       587.4 s       755.9 s       809.9 s
+compared bits               132           256           256           256
+CPU per compared bit        5.22 s        2.29 s        2.95 s        3.16 s
+==========================  ============  ============  ============  ============
+
+The deck holds 2,233 PSP instances (lv and hv MOS), 390 VBIC HBTs, 393
+``r3_cmc`` resistors, 1,606 resistors, 2,224 capacitors and 400 inductors
+(``inventory`` on the standard deck at tt). Device load is 84 to 85 % of
+the transient, matrix factor and solve 9 %. The maximum step sets the step
+almost everywhere: at tt the 36.1 ns took 9,117 time points, 3.9 ps on
+average, with 10 rejected. Each time point takes 3.7 Newton iterations at
+tt. No node was found that forces a smaller step, since the step
+seldom falls below the maximum, and ngspice does not name the node that
+limits a step in batch mode.
+
+4.4 Levers
+~~~~~~~~~~
+
+Each lever was first tried on the standard deck of the first standard run
+at tt (``build/lane_cost/round1/standard``, extracted driver, reltol 2e-3,
+vntol 10 uV, abstol 10 pA), run alone by ngspice from its operating point
+to 5 ns with one setting changed. Newton iterations and time points do not
+depend on the load of the machine, while CPU seconds of identical decks
+differed by up to 20 % between runs on the shared cores (the trtol run
+below has the same iterations as the baseline and took 96 s against 80 s).
+The results are in the following table.
+
+=======================================  ==========  ================  ==========
+Setting against the baseline             Iterations  Time points       Analysis
+                                                     (rejected)
+=======================================  ==========  ================  ==========
+baseline                                 5,063       1,278 (3)         80.2 s
+reference tolerances                     6,537       1,661 (256)       103.1 s
+clock as a pulse source                  5,772       1,570 (3)         89.8 s
+Sparse in place of KLU                   5,063       1,278 (3)         105.6 s
+gear in place of trap                    5,881       1,539 (179)       92.4 s
+reltol 5e-3                              4,874       1,271 (1)         74.8 s
+vntol 100 uV, abstol 1 nA                4,778       1,278 (3)         78.7 s
+trtol 20                                 5,063       1,278 (3)         96.3 s
+bypass                                   5,063       1,278 (3)         72.9 s
+maximum step 6 ps                        4,841       1,167 (170)       73.2 s
+maximum step 8 ps                        4,938       1,195 (217)       74.8 s
+maximum step 20 ps                       4,937       1,196 (217)       71.6 s
+6 ps, reltol 5e-3, vntol 100 uV,         3,572       855 (1)           50.4 s
+abstol 1 nA
+=======================================  ==========  ================  ==========
+
+KLU against Sparse, trap against gear, the B-source clock and the looser
+tolerances each save iterations or factor time, and all are in the
+standard set. trtol and bypass change nothing: trtol is held at 1 (section
+4.1) and the PSP, VBIC and ``r3_cmc`` models are compiled OSDI devices,
+which ngspice does not bypass. Above about 5 ps the truncation error limits
+the step under reltol 2e-3, so the maximum step buys little there.
+
+The promising levers were then run as whole lanes at tt through
+``signoff sim`` with the extracted driver, each measured by
+``lane_cost.py`` against the reference run of ``build/lane_cost/round1``
+(run folders ``build/trial``). The shared-bit differences are in the
+following table.
+
+=================================  ==========  ========  =======  =========  =========  ============
+Standard set with                  Iterations  CPU, run  Eye, mV  Width, UI  Worst, mV  Result
+=================================  ==========  ========  =======  =========  =========  ============
+reltol 2e-3, vntol 10 uV,          37,841      621.0 s   +0.2     -0.002     -0.2       passes
+abstol 10 pA (first standard)
+maximum step 5 ps                  36,077      592.4 s   -0.6     -0.001     -0.9       at the limit
+maximum step 5 ps, reltol 5e-3     31,050      504.4 s   -0.7     -0.003     -1.2       fails
+reltol 5e-3                        35,445      609.0 s   +0.1     -0.001     -0.3       passes
+reltol 5e-3, vntol 100 uV,         33,717      576.5 s   +0.1     -0.001     -0.3       taken
+abstol 1 nA
+=================================  ==========  ========  =======  =========  =========  ============
+
+Every trial kept zero errors and its energy and latency within 0.01 pJ/bit
+and 0.3 ps. The maximum step is the lever with the largest effect on the
+eye: 5 ps costs 0.9 mV of the worst-pattern eye and, with reltol 5e-3,
+1.2 mV, beyond the limit. The step stays at 4 ps.
+
+The operating point at ss takes true gmin stepping after dynamic gmin
+stepping fails. On the ss deck of the first standard run at ss
+(``build/trial/ss_v1``, reltol 2e-3), direct Newton first, as in the
+reference set, took 2,526 iterations and 248 s to the operating point, and
+skipping it (``noopiter``) 2,386 iterations and 171 s. Classical gmin
+stepping in ten steps (``gminsteps=10``) in place of the dynamic one failed,
+and so did the source stepping and the transient operating point after it
+("timestep too small", 261 s in all), so the lane keeps ngspice's default
+gmin stepping.
+
+4.5 Corners
+~~~~~~~~~~~
+
+With the standard set, the lane gave the figures of the following table
+(commit 50162d1, extracted driver; tt from the ``make lane-cost`` run
+of section 4.2, ss and ff from ``signoff sim`` in ``build/final``).
+
+==========================  ============  ============  ============
+Figure                      tt            ss            ff
+==========================  ============  ============  ============
+bit errors                  0 in 256      0 in 256      0 in 256
+PRBS7 eye height            212.8 mV      207.3 mV      201.3 mV
+worst-pattern eye height    198.4 mV      196.0 mV      191.6 mV
+eye width                   0.874 UI      0.829 UI      0.912 UI
+energy                      12.00 pJ/bit  11.28 pJ/bit  12.69 pJ/bit
+latency                     15.297 ns     15.051 ns     15.454 ns
+HBT SOA warnings            0             0             0
+model error                 11.67 %       16.65 %       1.55 %
+co-simulation reversals     9             0             3
+CPU, whole run              587.4 s       755.9 s       809.9 s
+CPU per compared bit        2.29 s        2.95 s        3.16 s
+==========================  ============  ============  ============
+
+Only tt was run with both sets. At ss and ff the eyes lie within 0.9 mV,
+0.001 UI and 0.4 mV (worst pattern) of the CI run of commit b7bf0cf over
+its 132 bits, with the energy within 0.01 pJ/bit and the latency equal to
+the README's two decimals.
+
+The goal of 2 CPU s a compared bit is not reached at any corner. Against
+the reference set the cost a compared bit fell by a factor of 2.27 at tt,
+most of it from the 124 more compared bits for 10.8 ns more of simulation,
+and the rest from the settings: 14 % fewer iterations than the reference
+over 1.4 times the simulated time. What is left is device load at 13.7 to
+15.3 ms a Newton iteration, 84 % of the transient, at 3.5 to 4.6 iterations
+a time point, with the step held at 4 ps by the eye. No setting tried here
+lowers the PSP evaluation, and the slice keeps every block on transistors.
+At ss the operating point adds 165 s (0.64 s a compared bit), and at ff
+the cold corner needs 25 % more iterations a time point than tt.
+
+CI was not run with the standard set, so its time is not known from a
+run.
 
 5. Design failures
 ------------------
@@ -509,3 +745,17 @@ and its events can sit up to that step late. The six reversals were 1.3 to
 1.6 ps, inside the lane's 3 ps maximum step, at three ``ck312`` edges, and
 tt and ss had none. The lane now counts reversals up to its maximum step,
 prints their number as ``cosim_reversals``, and fails on any longer one.
+
+5.11 Levers that failed
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The levers of section 4.4 that did not make the lane cheaper within the
+limits are kept here with their figures. A 5 ps maximum step with reltol
+5e-3 took 31,050 iterations against 33,717 for the standard set but cost
+1.2 mV of the worst-pattern eye, since the integration error of every step
+on the far-end edges grows with the step. Gear took 16 % more iterations
+than trap, and Sparse 3.2 times the factor time of KLU (17.9 s against
+5.6 s in the 5 ns probe). trtol and bypass left the iterations
+unchanged, since ngspice holds trtol at 1 with XSPICE devices and does not
+bypass OSDI models. Classical gmin stepping at ss failed where the dynamic
+and true gmin stepping succeed. None of these is in the standard set.
