@@ -378,6 +378,12 @@ latency, own bits           15.2976 ns   15.2970 ns   -0.6 ps
 ==========================  ===========  ===========  ===========  ========
 
 The shared bits are stream bits 16 to 147 in both runs. Energy is per bit.
+The run was started as ``tclsh scripts/lane_cost.tcl --corner tt --out
+build/lane_cost/final``, the command of ``make lane-cost`` without its
+extraction step, on the extracted netlist already built. Both runs are
+deterministic: the first reference run (``build/lane_cost/round1``) gave the
+same figures to the last digit in 662.3 CPU s against 688.5 s here, which is
+the spread of CPU time on the shared cores.
 
 4.3 Where the time goes
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -472,12 +478,22 @@ maximum step 5 ps, reltol 5e-3     31,050      504.4 s   -0.7     -0.003     -1.
 reltol 5e-3                        35,445      609.0 s   +0.1     -0.001     -0.3       passes
 reltol 5e-3, vntol 100 uV,         33,717      576.5 s   +0.1     -0.001     -0.3       taken
 abstol 1 nA
+maximum step 4.5 ps                31,299      535.5 s   -0.4     -0.002     -0.7       not taken
 =================================  ==========  ========  =======  =========  =========  ============
 
-Every trial kept zero errors and its energy and latency within 0.01 pJ/bit
-and 0.3 ps. The maximum step is the lever with the largest effect on the
-eye: 5 ps costs 0.9 mV of the worst-pattern eye and, with reltol 5e-3,
-1.2 mV, beyond the limit. The step stays at 4 ps.
+The last row has the tolerances of the standard set. Every trial kept zero
+errors and its energy and latency within 0.01 pJ/bit and 0.3 ps. The
+maximum step is the lever with the largest effect on the eye: 5 ps costs
+0.9 mV of the worst-pattern eye and, with reltol 5e-3, 1.2 mV, beyond the
+limit. At 4.5 ps the lane cost 2.09 CPU s a compared bit at tt, but the step
+alone used 0.7 mV of the 1 mV allowed at the one corner that
+``make lane-cost`` checks, so the step stays at 4 ps.
+
+The launch stand-in (32 ``sg13g2_buf_1`` and nine ``sg13g2_buf_4``) holds
+164 of the 2,233 PSP instances. The 5 ns probe with the 32 buffers replaced
+by 100 ohm took 5,062 iterations against 5,063, and its CPU time (80.9 s of
+load) was within the spread of the baseline run beside it (73.8 s), so the
+buffers stay and keep the kit cell's edges and source impedance.
 
 The operating point at ss takes true gmin stepping after dynamic gmin
 stepping fails. On the ss deck of the first standard run at ss
