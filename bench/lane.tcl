@@ -17,7 +17,7 @@ set word_period    3.2e-9
 
 # Two sets of simulator settings. The reference holds those of the last CI
 # run before the standard set, so that scripts/lane_cost.tcl can run both
-# side by side; sign-off runs the standard set. The first compared bit sits
+# side by side. Sign-off runs the standard set. The first compared bit sits
 # 10 ns after the reset release in both, the time the logic needs to fill
 # its pipeline.
 set settings_table {
@@ -292,8 +292,8 @@ lappend deck "* its own common mode as it does behind the board's coupling capac
 if {$clock eq "pulse"} {
     lappend deck "vclk     sourcen   sourcep  pulse(0.6 -0.6 0 25p 25p 75p 200p)"
 } else {
-    lappend deck "* The same trapezoid as a function of time, which sets no breakpoint at"
-    lappend deck "* its 100 edges a nanosecond."
+    lappend deck "* The same trapezoid as a function of time, which sets none of the 20"
+    lappend deck "* breakpoints a nanosecond that the pulse source sets at its corners."
     set phase "(time - 200p * floor(time / 200p))"
     lappend deck "bclk     sourcen   sourcep  v = 0.6 - 1.2 * max(0, min(1, min($phase / 25p, (125p - $phase) / 25p)))"
 }
