@@ -328,7 +328,8 @@ The other figures are those of the CML latch, divider and serializer notes,
 section 4, the clock receiver, converters, CMOS divider and 4:1 notes,
 section 3, and the pull-up leg and bias notes, section 4. The lane's split
 between the supplies comes from its supply record in the CI run, averaged
-over whole word cycles from 12 ns as the lane's own energy figure is.
+over whole word cycles from 12 ns as the lane's own energy figure of that
+run is.
 
 The sum is 11.66 pJ/bit, 0.31 pJ/bit (2.6 %) below the lane's 11.97 pJ/bit.
 Nearly all of the difference is at VCC, where the sum is 1.23 mA short. The
