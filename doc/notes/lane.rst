@@ -502,8 +502,9 @@ reference set, took 2,526 iterations and 248 s to the operating point, and
 skipping it (``noopiter``) 2,386 iterations and 171 s. Classical gmin
 stepping in ten steps (``gminsteps=10``) in place of the dynamic one failed,
 and so did the source stepping and the transient operating point after it
-("timestep too small", 261 s in all), so the lane keeps ngspice's default
-gmin stepping.
+("timestep too small", 261 s in all). Source stepping without gmin stepping
+(``gminsteps=0``) failed in the same way (129 s). The lane therefore keeps
+ngspice's default gmin stepping.
 
 4.5 Corners
 ~~~~~~~~~~~
@@ -773,5 +774,5 @@ on the far-end edges grows with the step. Gear took 16 % more iterations
 than trap, and Sparse 3.2 times the factor time of KLU (17.9 s against
 5.6 s in the 5 ns probe). trtol and bypass left the iterations
 unchanged, since ngspice holds trtol at 1 with XSPICE devices and does not
-bypass OSDI models. Classical gmin stepping at ss failed where the dynamic
-and true gmin stepping succeed. None of these is in the standard set.
+bypass OSDI models. Classical gmin stepping and source stepping alone at ss
+failed where the dynamic and true gmin stepping succeed. None of these is in the standard set.
