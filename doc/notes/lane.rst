@@ -383,7 +383,10 @@ build/lane_cost/final``, the command of ``make lane-cost`` without its
 extraction step, on the extracted netlist already built. Both runs are
 deterministic: the first reference run (``build/lane_cost/round1``) gave the
 same figures to the last digit in 662.3 CPU s against 688.5 s here, which is
-the spread of CPU time on the shared cores.
+the spread of CPU time on the shared cores. ``make lane-cost`` itself, run
+at commit 24c59fb with its extraction step (run folders
+``build/lane_cost``), gave the same figures again in 658.7 and 565.9 CPU s,
+4.99 and 2.21 s a compared bit, a ratio of 2.26.
 
 4.3 Where the time goes
 ~~~~~~~~~~~~~~~~~~~~~~~
