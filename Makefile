@@ -8,7 +8,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners retime-corners rout-drift mismatch bias-off clean
+.PHONY: all build layout extract layout-png check test signoff lane flow bench bathtub training corners retime-corners retime-cost rout-drift mismatch bias-off clean
 
 all: build
 
@@ -77,6 +77,10 @@ retime-corners:
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold; do echo "$$corner:"; cat build/retime/$$corner.txt; done; \
 	exit $$status
+
+# retime bench beside the bench of commit 49eb7b4, margins and cost, outside CI
+retime-cost:
+	tclsh bench/retime_cost.tcl --corner $(CORNER)
 
 # calibration at one end of the temperature range, rout at the other, extracted core
 rout-drift: extract
