@@ -31,6 +31,7 @@ retime  serializer crossings of one copy shifted against a reference chain
 .param bit        = 800p
 .param tail       = 0.7n
 .param start      = {lead + max(0, -shift)}
+.param copy_start = {start + shift}
 .param change     = {start + first_edge + word_change}
 .param stop       = {start + first_edge + 9.5*bit + max(0, shift) + tail}
 
@@ -46,11 +47,17 @@ vvbn   vbn   0  {vbn_volts}
 cwvbn  vbn   0  100f
 
 * 5 GHz feeds, 600 mVppd into each receiver's 100 ohm, floating between
-* their 50 ohm resistors as behind the board's coupling capacitors
-vclkr  snr spr  pulse(0.6 -0.6 {start} 25p 25p 75p 200p)
+* their 50 ohm resistors as behind the board's coupling capacitors. Each is
+* the trapezoid of pulse(0.6 -0.6 delay 25p 25p 75p 200p) in a behavioural
+* source, which sets no breakpoints. The pulse source's breakpoints of a
+* shifted copy fell between the reference's, and every one restarted the
+* step small: 2714 time points against 1484 at tt and -342 ps.
+.func phase(t) {t - 200p*floor(t/200p)}
+.func feed(t) {0.6 - 1.2*u(t)*(min(1, phase(t)/25p) - max(0, min(1, (phase(t) - 100p)/25p)))}
+bclkr  snr spr  v = feed(time - {start})
 rclkpr spr clkpr 50
 rclknr snr clknr 50
-vclk1  sn1 sp1  pulse(0.6 -0.6 {start + shift} 25p 25p 75p 200p)
+bclk1  sn1 sp1  v = feed(time - {copy_start})
 rclkp1 sp1 clkp1 50
 rclkn1 sn1 clkn1 50
 
@@ -59,7 +66,7 @@ rclkn1 sn1 clkn1 50
 * lane. The reference's CMOS divider is held out of reset, its count set.
 vrstr  rstsourcer 0  pwl(0 0 50p {vdd} {start - 200p} {vdd} {start - 150p} 0)
 rrstr  rstsourcer rstr  50
-vrst1  rstsource1 0  pwl(0 0 50p {vdd} {start + shift - 200p} {vdd} {start + shift - 150p} 0)
+vrst1  rstsource1 0  pwl(0 0 50p {vdd} {copy_start - 200p} {vdd} {copy_start - 150p} 0)
 rrst1  rstsource1 rst1  50
 vrstcmos rstcmos 0  0
 

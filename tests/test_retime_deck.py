@@ -79,8 +79,9 @@ def test_delay_rppd_as_in_the_serializer():
 
 def test_shift_moves_the_copy_feed_and_reset_only():
     cards_top = top(deck())
-    shifted = [card.split()[0] for card in cards_top if "shift" in card and not card.startswith(".")]
-    assert sorted(shifted) == ["vclk1", "vrst1"]
+    shifted = [card.split()[0] for card in cards_top if "copy_start" in card and not card.startswith(".")]
+    assert sorted(shifted) == ["bclk1", "vrst1"]
+    assert not any("shift" in card for card in cards_top if not card.startswith("."))
     assert not any(re.match(r"\.param\s+shift\s*=", card) for card in cards(deck()))
     assert ".include retime_shift.spi" in cards(deck())
     assert ".include retime_start.spi" in cards(deck())
