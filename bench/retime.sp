@@ -274,10 +274,12 @@ cwc2  cbn vss  30f
 .tran {step} {stop} 0 {step}
 
 .control
-* The op run stops after its transient operating point, which holds the
-* .ic states that a plain op would leave out, and saves it for the others.
+* The op run stops after the first step of its transient, whose operating
+* point holds the .ic states that a plain op leaves out, and saves it for
+* the others. At ss a 0.1 ps run stopped on that first step (timestep too
+* small at an HBT of the receiver), and one 7 ps step did not.
 if $?retime_op
-  tran 0.1p 0.1p
+  tran 7p 7p 0 7p
   wrnodev retime_found.spi
 else
   set wr_singlescale

@@ -139,7 +139,6 @@ proc slots {running} {
 proc start_run {name shift mode start step} {
     global folder deck
     set run [file join $folder $name]
-    file delete -force $run
     file mkdir $run
     foreach {file text} [list deck.sp $deck retime_start.spi $start \
                               retime_shift.spi ".param shift=${shift}p\n.param step=${step}p"] {
@@ -193,6 +192,7 @@ proc run_all {runs} {
             lassign [dict get $steps $name] run_step repeats
             if {[regexp {Transient op started} $text] && [regexp {gminsteps=0} $deck]} {
                 puts stderr "retime.tcl: $name found no operating point without gmin stepping, repeated with it as every later run"
+                file rename -force $log [file join $folder $name no_gmin.log]
                 set deck [regsub { gminsteps=0} $deck ""]
                 lappend queue $name $shift $mode
             } elseif {[regexp {Transient op started} $text]} {
@@ -201,7 +201,8 @@ proc run_all {runs} {
                       && $repeats < 2} {
                 set run_step [format %.3g [expr {[lindex {0.9 0.6} $repeats] * $step}]]
                 puts stderr "retime.tcl: $name stopped on a NaN of an HBT thermal node, repeated with a $run_step ps step"
-                dict set steps $name [list $run_step [incr repeats]]
+                file rename -force $log [file join $folder $name stopped[incr repeats].log]
+                dict set steps $name [list $run_step $repeats]
                 lappend queue $name $shift $mode
             } elseif {$finished($name) || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
                 fail "ngspice failed, see $log"

@@ -143,7 +143,7 @@ foreach {name script} $benches {
         continue
     }
     dict set channels $name [open |[list tclsh $script --corner $corner --jobs $jobs --folder [file join $out run] \
-        >[file join $out figures.txt] 2>[file join $out search.log]] r]
+        >[file join $out figures.txt] 2>[file join $out search.log]] w]
 }
 set failed {}
 dict for {name channel} $channels {
