@@ -406,9 +406,17 @@ from the run without a shift.
 6.1 Bench
 ~~~~~~~~~
 
-The command bench ``retime`` (``bench/retime.tcl``) builds each run from a
-reference side and one shifted copy. The reference side is a whole
-``clock_chain`` on its own 5 GHz feed of 600 mVppd through 50 ohm. A copy is
+The command bench ``retime`` is one plain deck, ``bench/retime.sp``, and a
+short search around it, ``bench/retime.tcl``. The deck includes the blocks
+from their files and instantiates them, and it takes the copy's shift as
+``.param shift`` from a small include of each run's folder
+(``retime_shift.spi``, which also holds the maximum step). The search
+writes that include, adds the corner (by hand) or the sign-off header and
+netlist in place of the blocks that the netlist holds, and runs ngspice.
+
+Each run holds a reference side and one shifted copy. The reference side is
+a whole ``clock_chain`` on its own 5 GHz feed of 600 mVppd through 50 ohm,
+its blocks and wires as in ``ip/clock_chain.sp``. A copy is
 the rest of a clock chain (receiver, reset converter, both CML dividers and
 ``cml_to_cmos``) on a feed of its own that starts later by the shift, with
 two 4:1 cells on the copy's ``ck1g25`` and the reference's ``ck312`` and
@@ -431,7 +439,9 @@ the feed at its first level. The reset then rises within 50 ps, holds the
 CML dividers by their reset devices for as long as the chain's feed
 stands, and lets go 200 ps before the feed's first edge, whatever the
 shift, so that every chain starts as after a reset in the lane. The earliest
-feed starts 350 ps into the run. The reference chain is the blocks and
+feed starts 350 ps into the run. Each feed is the trapezoid of a pulse
+source with 25 ps edges written as a behavioural source, which places no
+breakpoints (section 6.4). The reference chain is the blocks and
 wires of ``clock_chain``, except that its CMOS divider takes its reset from
 a source held low, with its counter set to 2 by ``.ic``, so that the second
 rising ``ck1g25`` edge of the reference captures the first word without
@@ -474,14 +484,32 @@ change in both senses.
 The run without a shift also gives the slack of every crossing: the time
 from the select flip-flops' data to the ``ck1g25`` edge at the cell's pin,
 and from the data at the 8:4 and 4:2 inputs to the clock crossings of those
-stages. The search places its first two shifts of each edge 9 ps either
-side of that slack and then divides each bracket, one shift in each of two
-runs at a time, until every edge lies within 20 ps. It prints the largest
-passing shift of each edge as its margin and the smallest failing one as
-``_fail_ps``. It fails when the run without a shift has an error, a window
-is not one interval, an edge is not found within 700 ps or within 24 runs,
-or a run fails. By hand, ``--jobs`` sets the runs at a time and
-``--shifts`` runs one run with the shifts given.
+stages. The search (``bench/retime_search.tcl``, tested by
+``tests/test_retime_search.py``) looks only for the edges of the two rows:
+the least setup margin over the select and capture crossings and the least
+hold margin over the same. Every run judges all three crossings on its side
+of the shift, so one run at a positive shift tells the select hold, capture
+setup and hand-over hold edges at once. A row's margin is the least
+largest pass of its two crossings, and the row is found when the least
+failing shift of either crossing lies at most 20 ps above it. For each open
+row the search brackets the crossing whose edge it expects first, with two
+shifts 9 ps either side of its guess, and asks the other crossing to pass
+at the lower one. That check rides on any planned shift of its side that it
+is expected to pass, and the checks of both rows share one shift where
+their ranges overlap. The guess of an edge is the slack of the run without
+a shift plus an offset of that edge at the corner, fitted on the reference
+bench of commit 49eb7b4 (tt, ss) with a mean for the other corners (ff
+included). Where a guess proves wrong the search steps out by growing
+strides, and it divides a wide bracket in three. All the shifts of a round
+run at once, as many at a time as there are free cores. The hand-over and
+the edges that do not set a row are printed as bounds from the same runs.
+
+The search fails when the run without a shift has an error, a window is not
+one interval, an edge is not bracketed within 700 ps, the rows are not found
+within 24 runs, or a run fails. The runs at a time are the cores (``nproc``)
+less the ngspice processes of other benches and users, at least one and at
+most ``--jobs`` (3 unless given). By hand, ``--shifts`` runs one run at
+each shift given and prints its bit check.
 
 The operating point comes from the part decks of the lane (``bench/op``):
 ``clock_cml_op`` and ``clock_reset_op`` with the reset released,
@@ -511,6 +539,17 @@ tt without a shift takes the same 9825 iterations and gives the same
 slacks. The bench refuses a run whose operating point comes only from the
 transient fallback, at once and without a repeat.
 
+The operating point is found once a corner. A first run (``op``) starts
+from the part decks' nodesets and the held states' ``.ic``, stops after
+the first 7 ps step of its transient, since a plain ``op`` leaves the
+``.ic`` out, and saves its node voltages (``wrnodev``). A 0.1 ps run
+stopped at ss on its first time point (timestep too small at an HBT of the
+reference's receiver). Its nodes then go, at those voltages, into
+``retime_start.spi`` of the run folder as nodesets beside the same ``.ic``,
+and every shifted run includes that file. A shifted run at tt then reaches
+its operating point in 12 Newton iterations against 53 from the part decks
+(run ``build/retime_dev/new_tt1``).
+
 The emitters of the clock-pin stand-ins take nodesets one follower drop
 below their bases, the drop of the ``cml_tree_op`` stage with as many units.
 Without them the 24 emitters started at 0 V under bases at 2.07 to 2.37 V,
@@ -527,13 +566,13 @@ The stand-ins for the clock pins of the CML stages that a run leaves out are
 emitter followers without self-heating. With it, the first Newton iterate at
 ss and 105 C took their thermal nodes to NaN, and the deck found no operating
 point by any method (section 6.4). They stand for a pin's load only, and
-carry 200 to 400 uA. The maximum time step is 5 ps. With 10 ps the run
+carry 200 to 400 uA. The maximum time step is 7 ps (section 6.4). With 10 ps the run
 without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
 and its transient took 59 CPU s against 87 s (runs
 ``build/retime/ss_probe10`` and ``ss_probe5``, unloaded machine), but in the
 search at tt five of the first ten runs stopped on a NaN of an HBT thermal
 node and were repeated with a shorter step, which cost more than the longer
-step saved.
+step saved. Such a run is repeated with 0.9 and then 0.6 of the step.
 
 The figures are in the following table.
 
@@ -543,13 +582,16 @@ Figure                      Definition
 setup_margin_ps             least setup margin of the select and capture
                             crossings
 hold_margin_ps              least hold margin of the same
-select_setup_margin_ps      each edge of each crossing, the hand-over
-and so on                   included, with its first failing shift as
-                            ``_fail_ps``
+select_setup_pass_ps        largest passing shift of each edge of each
+and so on                   crossing, the hand-over included, and its
+                            least failing shift as ``_fail_ps`` where a
+                            run failed; only the rows' edges are
+                            searched to 20 ps
 retiming_slack_ps           time from the last change of ``m`` to the
                             ``ck1g25`` edge that takes it, least over the
                             bits, without a shift
-runs, copies                simulations of the search
+runs                        transient runs of the search, the op run left
+                            out
 cpu_seconds, wall_seconds   CPU time of the bench and its children, and
                             wall time
 ==========================  ===========================================
@@ -677,21 +719,52 @@ run do not pay: each copy's edges fall at their own times, so the time
 points grow with the copies as well as the cost of each iteration. A run of
 three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps step) took 12552
 iterations, 3207 time points and 505 CPU s on the loaded machine, about twice
-the cost of three runs of one copy. The bench therefore runs one copy a run,
-two runs at a time: sign-off runs the three corners at once beside the three
-lanes, and more runs at a time would leave the lane at ss, the longest
-simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
-three at a time.
+the cost of three runs of one copy. The bench therefore runs one copy a
+run. Sign-off runs the three corners at once beside the three lanes, so the
+runs at a time follow the cores that no other ngspice holds (section 6.1),
+and on a machine of two cores each corner runs one at a time.
 
-A search takes 13 to 21 runs and 2477 to 3671 CPU s a corner in CI, two
-runs at a time beside the lanes, and 26 to 37 minutes (CI run of commit
-b7bf0cf). That is four to six times the 600 CPU s that CI was meant to
-give it, and it loads the machine on which the lane at ss, the longest
-simulation of CI, runs: a run at ss costs about 120 CPU s alone and 150 to
-240 CPU s beside the other benches. The bench's time-out in the sign-off
+The bench of commit 49eb7b4 took 13 to 21 runs and 2477 to 3671 CPU s a
+corner in CI, two runs at a time beside the lanes, and 26 to 37 minutes (CI
+run of commit b7bf0cf). That was four to six times the 600 CPU s that CI
+was meant to give it, and it loaded the machine on which the lane at ss,
+the longest simulation of CI, runs. The bench's time-out in the sign-off
 configuration is 60 minutes, and the lane's was raised from 45 to 60
 minutes with it, since the lane at ss took 2350 CPU s on a machine loaded
 by these runs (run ``build/signoff/lane_ss_mux4``).
+
+The present bench reads the same circuit, device for device, in fewer and
+cheaper runs. The plain deck at 5 ps and +100 ps gave the same 10337
+iterations, 2592 time points and waveforms, to 10 pV, as the deck that
+the bench of commit 49eb7b4 generated (runs ``build/retime_dev/tt/base100``
+and ``plain100``). Each lever was measured by hand at tt on the schematic,
+as in the following table. Iterations stand for the cost, since the
+machine's load, and with it the CPU seconds of one iteration, changed
+between runs.
+
+================================  ==========================  ==========================  ============================================
+Lever                             Before                      After                       Runs (``build/retime_dev/``)
+================================  ==========================  ==========================  ============================================
+maximum step 7 ps, not 5 ps       10337 iterations,           8849 iterations,            ``tt/plain100``, ``tt/plain100s7``
+                                  2592 time points (+100 ps)  2091 time points
+feeds without breakpoints         11061 iterations,           7343 iterations,            ``new_tt1/run/run2``, ``bsrc``
+                                  2714 time points (-342 ps)  1484 time points
+operating point once a corner     53 Newton iterations a run  12 a run                    ``tt/base100``, ``new_tt2/run/run2``
+two rows' edges, fitted guesses   17 runs (reference)         7 runs                      ``../retime_cost/tt``, ``new_tt2``
+================================  ==========================  ==========================  ============================================
+
+The pulse sources of the feeds set four breakpoints a period each, and
+after every breakpoint ngspice starts again from a small step. Without a
+shift the copy's breakpoints fall on the reference's, so the run without a
+shift cost 8461 iterations and a shifted one 11061. Written as behavioural
+sources of the same trapezoid, the feeds set none, every shifted run costs
+about 7300 iterations, nearly every time point sits at the 7 ps maximum,
+and the slacks of the run at -342 ps moved by at most 0.6 ps. The
+operating point found once saves little at ss, where Newton from the saved
+start still meets a singular matrix at the inner emitter of a clock-pin
+stand-in, whose node takes no nodeset, and source stepping takes 522
+iterations from it against 617 from the part decks
+(``build/retime_cost/ss``).
 
 Before the chains stood in reset, about one run in four at tt, and fewer at
 ss and ff, stopped on a time step too small after a singular matrix and a
@@ -703,7 +776,29 @@ again on the present bench at tt (``build/retime/step10_tt``): of its first
 eleven runs every one stopped on that NaN at ``xqs6`` of the copy's 4:2
 stage, most of them at 0.4 ns, where the copy's first clock edges arrive,
 and so did the run without a shift with a 1 ps first step or with Gear
-integration. The step stays at 5 ps.
+integration. The step stayed at 5 ps. With the feeds as behavioural
+sources, 7 ps ran every run of the searches of section 6.2 without a stop.
+In an earlier attempt at this bench, whose runs were not kept, 9 and 10 ps
+stopped on the same NaN at ``xc1.x42.xqs6``.
+
+Three failures of the present bench's first forms are kept here. Its op run
+first took a plain ``op``, which leaves the ``.ic`` out, so the counter's
+held state was lost and the second word no longer changed inside the
+capture window; the op run now takes the transient's operating point. Its
+deck first gave the copy's feed the delay ``{start + shift}`` inside the
+behavioural source, where the parameter text went in without brackets, so
+the copy ran 684 ps late at -342 ps and the bit check refused the run (the
+copy's edges did not follow the shift); the deck now names the copy's start
+as a parameter of its own. Its op run first stopped after 0.1 ps, and that
+first time point failed at ss (timestep too small at ``xq4`` of the
+reference's receiver); one 7 ps step does not.
+
+Two levers were not taken. A run's first capture edge falls about 2.3 ns
+in, after the reset, the dividers' start and the short first ``ck1g25``
+period, and the bit check reads its last bit about 0.3 ns before the run
+ends, so a run that ended once its bits were read would save under 4 %. A
+shorter start would need another start state of the CMOS divider, and was
+not tried.
 
 6.5 Operating point of the first two-chain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
