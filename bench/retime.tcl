@@ -28,11 +28,13 @@ set word_change 3.2e-9
 set words {a {0 1 0 0  1 1 0 0}  b {1 0 0 1  0 0 1 0}}
 
 # Edge less the slack of the run without a shift, ps, by corner and edge
-# (schematic, fitted on the reference bench of commit 49eb7b4 at tt and ss).
+# (schematic, fitted on the margins of the reference bench of commit
+# 49eb7b4 plus half the resolution), their mean at the other corners
 set offsets {
     tt      {select,setup 41  select,hold 1   capture,setup -36  capture,hold 0    handover,setup 0  handover,hold 0}
     ss      {select,setup 61  select,hold 21  capture,setup -35  capture,hold -39  handover,setup 0  handover,hold 0}
-    default {select,setup 50  select,hold 10  capture,setup -35  capture,hold -20  handover,setup 0  handover,hold 0}
+    ff      {select,setup 1   select,hold 1   capture,setup -18  capture,hold -1   handover,setup 0  handover,hold 0}
+    default {select,setup 34  select,hold 8   capture,setup -30  capture,hold -13  handover,setup 0  handover,hold 0}
 }
 
 # ==================================================================
@@ -280,7 +282,7 @@ close $out
 puts stderr "retime.tcl: operating point by [stage::method [stage::read_text [file join $folder op run.log]]]"
 
 if {[llength $probe]} {
-    run_all [lmap shift $probe {list shift$shift $shift tran}]
+    run_all [concat {*}[lmap shift $probe {list shift$shift $shift tran}]]
     foreach shift $probe {
         dict for {key value} [check shift$shift $shift] { puts "shift${shift}_$key = $value" }
     }
