@@ -5,6 +5,7 @@ export PDK_ROOT   ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/model
 PYTHON ?= python3
 CORNER ?= tt
+RETIME_JOBS ?= 2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -80,7 +81,7 @@ retime-corners:
 
 # retime bench beside the bench of commit 49eb7b4, margins and cost, outside CI
 retime-cost:
-	tclsh bench/retime_cost.tcl --corner $(CORNER)
+	tclsh bench/retime_cost.tcl --corner $(CORNER) --jobs $(RETIME_JOBS)
 
 # calibration at one end of the temperature range, rout at the other, extracted core
 rout-drift: extract

@@ -148,9 +148,13 @@ proc start_run {name shift mode start step} {
         puts $out $text
         close $out
     }
-    file copy -force [file join $folder .spiceinit] $run
+    set init ""
+    if {[file exists [file join $folder .spiceinit]]} {
+        file copy -force [file join $folder .spiceinit] $run
+        set init "SPICE_USERINIT_DIR='$run' "
+    }
     set define [expr {$mode eq "op" ? "-D retime_op" : ""}]
-    set command [list sh -c "cd '$run' && SPICE_USERINIT_DIR='$run' PDK=ihp-sg13g2 exec ngspice -b $define deck.sp > run.log 2>&1"]
+    set command [list sh -c "cd '$run' && ${init}PDK=ihp-sg13g2 exec ngspice -b $define deck.sp > run.log 2>&1"]
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0
     return $channel
@@ -266,7 +270,7 @@ if {$signoff} {
 }
 set vbn_volts [stage::tail_gate]
 stage::parse [file join $root bench retime.sp]
-if {![file exists [file join $folder .spiceinit]]} { fail "no .spiceinit in $folder" }
+if {!$signoff && ![file exists [file join $folder .spiceinit]]} { fail "no .spiceinit in $folder" }
 set deck [deck_text]
 
 # The operating point is found once from the part decks' node voltages and

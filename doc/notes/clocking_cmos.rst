@@ -497,9 +497,9 @@ shifts 9 ps either side of its guess, and asks the other crossing to pass
 at the lower one. That check rides on any planned shift of its side that it
 is expected to pass, and the checks of both rows share one shift where
 their ranges overlap. The guess of an edge is the slack of the run without
-a shift plus an offset of that edge at the corner, fitted on the reference
-bench of commit 49eb7b4 (tt, ss) with a mean for the other corners (ff
-included). Where a guess proves wrong the search steps out by growing
+a shift plus an offset of that edge at the corner, fitted at tt, ss and
+ff on the margins of the bench of commit 49eb7b4 plus half the resolution,
+and their mean at the other corners. Where a guess proves wrong the search steps out by growing
 strides, and it divides a wide bracket in three. All the shifts of a round
 run at once, as many at a time as there are free cores. The hand-over and
 the edges that do not set a row are printed as bounds from the same runs.
