@@ -807,7 +807,12 @@ and so did the run without a shift with a 1 ps first step or with Gear
 integration. The step stayed at 5 ps. With the feeds as behavioural
 sources, 7 ps ran every run of the searches of section 6.2 without a stop.
 In an earlier attempt at this bench, whose runs were not kept, 9 and 10 ps
-stopped on the same NaN at ``xc1.x42.xqs6``.
+stopped on the same NaN at ``xc1.x42.xqs6``. On the present deck at tt and
+-383 ps, 8 ps took 6732 iterations and 9 ps 6301 against 7390 at 7 ps,
+with the same errors and every slack within 1.2 ps, and 10 ps stopped on
+that NaN at 0.98 ns (runs ``build/retime_dev/step8_tt``, ``step9_tt``,
+``step10_tt`` and ``new_tt2/run/run2``). One run is too little to take a
+step that an earlier search found stopping, so the step stays at 7 ps.
 
 Three failures of the present bench's first forms are kept here. Its op run
 first took a plain ``op``, which leaves the ``.ic`` out, so the counter's
