@@ -739,10 +739,13 @@ Nearly all of a run's cost is the PSP lv MOS of the 4:1 cells. A copy holds
 434 lv MOS (360 in its two cells), 158 npn13G2, 129 hv MOS and 84 rppd, and
 the reference side 204 lv MOS, 70 npn13G2, 68 hv MOS and 42 rppd. A lone
 4:1 cell on ideal clocks costs 2.0 ms per Newton iteration (11 us per lv
-MOS). A run of one copy at ss on an unloaded machine takes 2491 time points,
-9120 iterations and 87 CPU s for its transient with the 5 ps step; its
-operating point takes about 19 CPU s by source stepping at once and about
-125 s by the full sequence of ngspice (section 6.1). Several copies in one
+MOS). A run of one copy at ss on an unloaded machine took 2491 time points,
+9120 iterations and 87 CPU s for its transient with the pulse feeds and the
+5 ps step of the bench of commit 49eb7b4, and its operating point about 19
+CPU s by source stepping at once and about 125 s by the full sequence of
+ngspice (section 6.1). The present bench's run at ss without a shift takes
+1429 time points and 6174 iterations for its transient
+(``build/retime_cost/ss/present``). Several copies in one
 run do not pay: each copy's edges fall at their own times, so the time
 points grow with the copies as well as the cost of each iteration. A run of
 three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps step) took 12552
