@@ -653,7 +653,11 @@ The runs are ``build/retime_cost/CORNER/reference`` for the bench of commit
 At ss the two were put side by side by ``bench/retime_cost.tcl`` with the
 reference's finished run kept, and at tt and ff by its ``--compare``. The
 hand-over and the edges that set no row are bounds only in the present
-bench. The crossed corners were not run with it.
+bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
+tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
+runs and 359 CPU s, one run at a time since other simulations held the
+other cores. It was not run under sign-off at ss and ff, nor at the
+crossed corners.
 
 Each capture edge is judged by the spread of its margins over all the
 corners. At the 8:4 capture the converted bits arrive late at ss and
