@@ -499,8 +499,8 @@ is expected to pass, and the checks of both rows share one shift where
 their ranges overlap. The guess of an edge is the slack of the run without
 a shift plus an offset of that edge at the corner, fitted at tt, ss and
 ff on the margins of the bench of commit 49eb7b4 plus half the resolution,
-and their mean at the other corners. Where a guess proves wrong the search steps out by growing
-strides, and it divides a wide bracket in three. All the shifts of a round
+and their mean at the other corners. Where a guess proves wrong the search
+steps out by growing strides, and it divides a wide bracket in three. All the shifts of a round
 run at once, as many at a time as there are free cores. The hand-over and
 the edges that do not set a row are printed as bounds from the same runs.
 
@@ -542,13 +542,11 @@ transient fallback, at once and without a repeat.
 The operating point is found once a corner. A first run (``op``) starts
 from the part decks' nodesets and the held states' ``.ic``, stops after
 the first 7 ps step of its transient, since a plain ``op`` leaves the
-``.ic`` out, and saves its node voltages (``wrnodev``). A 0.1 ps run
-stopped at ss on its first time point (timestep too small at an HBT of the
-reference's receiver). Its nodes then go, at those voltages, into
+``.ic`` out, and saves its node voltages (``wrnodev``). Its nodes then go, at those voltages, into
 ``retime_start.spi`` of the run folder as nodesets beside the same ``.ic``,
 and every shifted run includes that file. A shifted run at tt then reaches
 its operating point in 12 Newton iterations against 53 from the part decks
-(run ``build/retime_dev/new_tt1``).
+(runs ``build/retime_dev/new_tt2/run/run2`` and ``tt/base100``).
 
 The emitters of the clock-pin stand-ins take nodesets one follower drop
 below their bases, the drop of the ``cml_tree_op`` stage with as many units.
@@ -566,8 +564,8 @@ The stand-ins for the clock pins of the CML stages that a run leaves out are
 emitter followers without self-heating. With it, the first Newton iterate at
 ss and 105 C took their thermal nodes to NaN, and the deck found no operating
 point by any method (section 6.4). They stand for a pin's load only, and
-carry 200 to 400 uA. The maximum time step is 7 ps (section 6.4). With 10 ps the run
-without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
+carry 200 to 400 uA. The maximum time step is 7 ps (section 6.4). With
+10 ps the run without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
 and its transient took 59 CPU s against 87 s (runs
 ``build/retime/ss_probe10`` and ``ss_probe5``, unloaded machine), but in the
 search at tt five of the first ten runs stopped on a NaN of an HBT thermal
