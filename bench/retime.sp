@@ -48,16 +48,21 @@ cwvbn  vbn   0  100f
 
 * 5 GHz feeds, 600 mVppd into each receiver's 100 ohm, floating between
 * their 50 ohm resistors as behind the board's coupling capacitors. Each is
-* the trapezoid of pulse(0.6 -0.6 delay 25p 25p 75p 200p) in a behavioural
-* source, which sets no breakpoints. The pulse source's breakpoints of a
-* shifted copy fell between the reference's, and every one restarted the
-* step small: 2714 time points against 1484 at tt and -342 ps.
+* pulse(0.6 -0.6 delay 25p 25p 75p 200p) as its first level from a source
+* and its edges from a behavioural source, which sets no breakpoints. The
+* pulse source's breakpoints of a shifted copy fell between the
+* reference's, and every one restarted the step small: 2714 time points
+* against 1484 at tt and -342 ps. Source stepping scales no behavioural
+* source, so the first level stays in a plain one: with the whole feed in
+* the behavioural source no method found the operating point at ss_bcs_hot.
 .func phase(t) {t - 200p*floor(t/200p)}
-.func feed(t) {0.6 - 1.2*u(t)*(min(1, phase(t)/25p) - max(0, min(1, (phase(t) - 100p)/25p)))}
-bclkr  snr spr  v = feed(time - {start})
+.func edges(t) {-1.2*u(t)*(min(1, phase(t)/25p) - max(0, min(1, (phase(t) - 100p)/25p)))}
+vclkr  snr fr   0.6
+bclkr  fr  spr  v = edges(time - {start})
 rclkpr spr clkpr 50
 rclknr snr clknr 50
-bclk1  sn1 sp1  v = feed(time - {copy_start})
+vclk1  sn1 f1   0.6
+bclk1  f1  sp1  v = edges(time - {copy_start})
 rclkp1 sp1 clkp1 50
 rclkn1 sn1 clkn1 50
 
