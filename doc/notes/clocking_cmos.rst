@@ -439,9 +439,9 @@ the feed at its first level. The reset then rises within 50 ps, holds the
 CML dividers by their reset devices for as long as the chain's feed
 stands, and lets go 200 ps before the feed's first edge, whatever the
 shift, so that every chain starts as after a reset in the lane. The earliest
-feed starts 350 ps into the run. Each feed is the trapezoid of a pulse
-source with 25 ps edges written as a behavioural source, which places no
-breakpoints (section 6.4). The reference chain is the blocks and
+feed starts 350 ps into the run. Each feed is a pulse with 25 ps edges,
+its first level from a plain source and its edges from a behavioural source
+in series, which places no breakpoints (section 6.4). The reference chain is the blocks and
 wires of ``clock_chain``, except that its CMOS divider takes its reset from
 a source held low, with its counter set to 2 by ``.ic``, so that the second
 rising ``ck1g25`` edge of the reference captures the first word without
@@ -829,7 +829,17 @@ the copy ran 684 ps late at -342 ps and the bit check refused the run (the
 copy's edges did not follow the shift); the deck now names the copy's start
 as a parameter of its own. Its op run first stopped after 0.1 ps, and that
 first time point failed at ss (timestep too small at ``xq4`` of the
-reference's receiver); one 7 ps step does not.
+reference's receiver); one 7 ps step does not. Its feeds first lay whole in
+the behavioural sources, and at ss_bcs_hot the op run found no operating
+point by any method, source stepping stopping on a singular matrix at a
+clock-pin stand-in's emitter (run ``build/retime_dev/ss_bcs_hot``). Source
+stepping ramps only plain sources, so the feeds stood at their full level
+while the supplies rose from zero. With each feed's first level in a plain
+source the op run converges by source stepping there
+(``ss_bcs_hot_split``), and the run at tt and -342 ps takes 7345
+iterations against 7343 and gives the same slacks to 0.1 ps
+(``tt_split``). The tt and ff figures of section 6.2 come from the deck
+before that change, and the ss figures from after it.
 
 Two levers were not taken. A run's first capture edge falls about 2.3 ns
 in, after the reset, the dividers' start and the short first ``ck1g25``
