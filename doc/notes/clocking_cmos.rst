@@ -629,7 +629,7 @@ The present bench (section 6.1) was run by hand at tt, ss and ff beside the
 bench of commit 49eb7b4, which was taken from git into a folder of its own,
 on a machine shared with other simulations. Their figures are in the
 following table (schematic). The bench of commit 49eb7b4 ran two runs at a
-time, and the present one one at a time at tt and ff and three at a time at
+time, and the present one one at a time at tt and ff and two at a time at
 ss. Every row's margin lies within 2 ps of the earlier bench's, and its
 first failing shift within 18 ps above it. The reference's figures are
 those of CI at every margin, and its CPU seconds are about half of CI's, on
@@ -641,15 +641,16 @@ Figure          tt, 49eb7b4  tt       ss, 49eb7b4  ss       ff, 49eb7b4  ff
 setup margin    364 ps       365 ps   187 ps       189 ps   456 ps       457 ps
 hold margin     291 ps       292 ps   512 ps       513 ps   147 ps       148 ps
 runs            17           7        21           7        13           7
-CPU             1234 s       295 s    1817 s       511 s    1243 s       414 s
-wall            676 s        305 s    978 s        251 s    677 s        413 s
+CPU             1234 s       295 s    1817 s       473 s    1243 s       414 s
+wall            676 s        305 s    978 s        289 s    677 s        413 s
 ==============  ===========  =======  ===========  =======  ===========  =======
 
 The runs are ``build/retime_cost/CORNER/reference`` for the bench of commit
 49eb7b4, and ``build/retime_dev/new_tt2`` and
-``build/retime_cost/ss/present`` and ``ff/present`` for the present bench.
-At ss the two were put side by side by ``bench/retime_cost.tcl`` with the
-reference's finished run kept, and at tt and ff by its ``--compare``. The
+``build/retime_cost/ss/present_split`` and ``ff/present`` for the present
+bench, all put side by side by ``bench/retime_cost.tcl --compare``. The
+deck of the first ss run (``build/retime_cost/ss/present``, three at a
+time, 511 CPU s) gave the same figures. The
 hand-over and the edges that set no row are bounds only in the present
 bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
 tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
