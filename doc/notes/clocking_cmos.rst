@@ -628,9 +628,10 @@ stepping at ss and ss_bcs_hot.
 The present bench (section 6.1) was run by hand at tt, ss and ff beside the
 bench of commit 49eb7b4, which was taken from git into a folder of its own,
 on a machine shared with other simulations. Their figures are in the
-following table (schematic). The bench of commit 49eb7b4 ran two runs at a
-time, and the present one one at a time at tt and ff and two at a time at
-ss. Every row's margin lies within 2 ps of the earlier bench's, and its
+following table (schematic). At tt both ran in one ``make retime-cost
+CORNER=tt RETIME_JOBS=1``, one run at a time each. At ss and ff the bench of
+commit 49eb7b4 ran two runs at a time, and the present one two at a time at
+ss and one at ff. Every row's margin lies within 2 ps of the earlier bench's, and its
 first failing shift within 18 ps above it. The reference's figures are
 those of CI at every margin, and its CPU seconds are about half of CI's, on
 a less loaded machine.
@@ -641,16 +642,18 @@ Figure          tt, 49eb7b4  tt       ss, 49eb7b4  ss       ff, 49eb7b4  ff
 setup margin    364 ps       365 ps   187 ps       189 ps   456 ps       457 ps
 hold margin     291 ps       292 ps   512 ps       513 ps   147 ps       148 ps
 runs            17           7        21           7        13           7
-CPU             1234 s       295 s    1817 s       473 s    1243 s       414 s
-wall            676 s        305 s    978 s        289 s    677 s        413 s
+CPU             1471 s       450 s    1817 s       473 s    1243 s       414 s
+wall            1467 s       448 s    978 s        289 s    677 s        413 s
 ==============  ===========  =======  ===========  =======  ===========  =======
 
 The runs are ``build/retime_cost/CORNER/reference`` for the bench of commit
-49eb7b4, and ``build/retime_dev/new_tt2`` and
-``build/retime_cost/ss/present_split`` and ``ff/present`` for the present
-bench, all put side by side by ``bench/retime_cost.tcl --compare``. The
-deck of the first ss run (``build/retime_cost/ss/present``, three at a
-time, 511 CPU s) gave the same figures. The
+49eb7b4, and ``build/retime_cost/tt/present``, ``ss/present_split`` and
+``ff/present`` for the present bench, those at ss and ff put side by side by
+``bench/retime_cost.tcl --compare``. An earlier pair at tt
+(``build/retime_cost/tt_first`` and ``build/retime_dev/new_tt2``) took 1234
+and 295 CPU s for the same margins, and the deck of the first ss run
+(``build/retime_cost/ss/present``, three at a time, 511 CPU s) gave the
+same figures. The
 hand-over and the edges that set no row are bounds only in the present
 bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
 tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
@@ -784,7 +787,7 @@ maximum step 7 ps, not 5 ps       10337 iterations,           8849 iterations,  
 feeds without breakpoints         11061 iterations,           7343 iterations,            ``new_tt1/run/run2``, ``bsrc``
                                   2714 time points (-342 ps)  1484 time points
 operating point once a corner     53 Newton iterations a run  12 a run                    ``tt/base100``, ``new_tt2/run/run2``
-two rows' edges, fitted guesses   17 runs (reference)         7 runs                      ``../retime_cost/tt``, ``new_tt2``
+two rows' edges, fitted guesses   17 runs (reference)         7 runs                      ``../retime_cost/tt``
 ================================  ==========================  ==========================  ============================================
 
 The pulse sources of the feeds set four breakpoints a period each, and
