@@ -658,8 +658,12 @@ hand-over and the edges that set no row are bounds only in the present
 bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
 tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
 runs and 359 CPU s, one run at a time since other simulations held the
-other cores. It was not run under sign-off at ss and ff, nor at the
-crossed corners.
+other cores. It was not run under sign-off at ss and ff. Of the crossed
+corners it was run by hand at ss_bcs_hot alone, two runs at a time with the
+mean offsets of its guesses, and found a setup margin of 144 ps and a hold
+margin of 517 ps in 7 runs and 616 CPU s (run
+``build/retime_dev/ss_bcs_hot2``), against 144 and 509 ps of the bench of
+commit d2f821b in the table above.
 
 Each capture edge is judged by the spread of its margins over all the
 corners. At the 8:4 capture the converted bits arrive late at ss and
