@@ -642,18 +642,18 @@ Figure          tt, 49eb7b4  tt       ss, 49eb7b4  ss       ff, 49eb7b4  ff
 setup margin    364 ps       365 ps   187 ps       189 ps   456 ps       457 ps
 hold margin     291 ps       292 ps   512 ps       513 ps   147 ps       148 ps
 runs            17           7        21           7        13           7
-CPU             1471 s       450 s    1817 s       473 s    1243 s       414 s
-wall            1467 s       448 s    978 s        289 s    677 s        413 s
+CPU             1471 s       450 s    1817 s       473 s    1243 s       419 s
+wall            1467 s       448 s    978 s        289 s    677 s        416 s
 ==============  ===========  =======  ===========  =======  ===========  =======
 
 The runs are ``build/retime_cost/CORNER/reference`` for the bench of commit
 49eb7b4, and ``build/retime_cost/tt/present``, ``ss/present_split`` and
-``ff/present`` for the present bench, those at ss and ff put side by side by
-``bench/retime_cost.tcl --compare``. An earlier pair at tt
+``ff/present_split`` for the present bench, those at ss and ff put side by
+side by ``bench/retime_cost.tcl --compare``. An earlier pair at tt
 (``build/retime_cost/tt_first`` and ``build/retime_dev/new_tt2``) took 1234
-and 295 CPU s for the same margins, and the deck of the first ss run
-(``build/retime_cost/ss/present``, three at a time, 511 CPU s) gave the
-same figures. The
+and 295 CPU s for the same margins, and the deck before the change of
+section 6.4 gave the same figures at ss (``build/retime_cost/ss/present``,
+three at a time, 511 CPU s) and ff (``ff/present``, 414 CPU s). The
 hand-over and the edges that set no row are bounds only in the present
 bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
 tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
@@ -846,8 +846,8 @@ while the supplies rose from zero. With each feed's first level in a plain
 source the op run converges by source stepping there
 (``ss_bcs_hot_split``), and the run at tt and -342 ps takes 7345
 iterations against 7343 and gives the same slacks to 0.1 ps
-(``tt_split``). The tt and ff figures of section 6.2 come from the deck
-before that change, and the ss figures from after it.
+(``tt_split``). The tt figures of section 6.2 come from the deck before
+that change, and the ss and ff figures from after it.
 
 Two levers were not taken. A run's first capture edge falls about 2.3 ns
 in, after the reset, the dividers' start and the short first ``ck1g25``
