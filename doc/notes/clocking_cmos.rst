@@ -797,8 +797,8 @@ two rows' edges, fitted guesses   17 runs (reference)         7 runs            
 The pulse sources of the feeds set four breakpoints a period each, and
 after every breakpoint ngspice starts again from a small step. Without a
 shift the copy's breakpoints fall on the reference's, so the run without a
-shift cost 8461 iterations and a shifted one 11061. Written as behavioural
-sources of the same trapezoid, the feeds set none, every shifted run costs
+shift cost 8461 iterations and a shifted one 11061. With their edges in
+behavioural sources the feeds set none, every shifted run costs
 about 7300 iterations, nearly every time point sits at the 7 ps maximum,
 and the slacks of the run at -342 ps moved by at most 0.6 ps. The
 operating point found once saves little at ss, where Newton from the saved
@@ -827,7 +827,7 @@ that NaN at 0.98 ns (runs ``build/retime_dev/step8_tt``, ``step9_tt``,
 ``step10_tt`` and ``new_tt2/run/run2``). One run is too little to take a
 step that an earlier search found stopping, so the step stays at 7 ps.
 
-Three failures of the present bench's first forms are kept here. Its op run
+The failures of the present bench's first forms are kept here. Its op run
 first took a plain ``op``, which leaves the ``.ic`` out, so the counter's
 held state was lost and the second word no longer changed inside the
 capture window; the op run now takes the transient's operating point. Its
@@ -849,12 +849,14 @@ iterations against 7343 and gives the same slacks to 0.1 ps
 (``tt_split``). The tt figures of section 6.2 come from the deck before
 that change, and the ss and ff figures from after it.
 
-Two levers were not taken. A run's first capture edge falls about 2.3 ns
-in, after the reset, the dividers' start and the short first ``ck1g25``
-period, and the bit check reads its last bit about 0.3 ns before the run
-ends, so a run that ended once its bits were read would save under 4 %. A
-shorter start would need another start state of the CMOS divider, and was
-not tried.
+Two levers were not taken. A run's first capture edge falls 2.29 ns in at
+tt, after the reset, the dividers' start and the short first ``ck1g25``
+period, and a shorter start would need another start state of the CMOS
+divider. The bit check reads the 4:1 cells' last bit 9.40 ns into the
+9.85 ns run without a shift, but judges the 8:4 captures and the hand-over
+up to the end, so a shorter run would judge fewer of their bits than the
+bench of commit 49eb7b4 (run ``build/retime_cost/tt/present/run/run1``).
+Neither was tried.
 
 6.5 Operating point of the first two-chain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
