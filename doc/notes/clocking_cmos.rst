@@ -847,7 +847,9 @@ source the op run converges by source stepping there
 (``ss_bcs_hot_split``), and the run at tt and -342 ps takes 7345
 iterations against 7343 and gives the same slacks to 0.1 ps
 (``tt_split``). The tt figures of section 6.2 come from the deck before
-that change, and the ss and ff figures from after it.
+that change, and the ss and ff figures from after it. The present deck at
+tt found the same margins in 7 runs and 328 CPU s, three at a time (run
+``build/retime_dev/tt_present_split``).
 
 Two levers were not taken. A run's first capture edge falls 2.29 ns in at
 tt, after the reset, the dividers' start and the short first ``ck1g25``
