@@ -406,9 +406,17 @@ from the run without a shift.
 6.1 Bench
 ~~~~~~~~~
 
-The command bench ``retime`` (``bench/retime.tcl``) builds each run from a
-reference side and one shifted copy. The reference side is a whole
-``clock_chain`` on its own 5 GHz feed of 600 mVppd through 50 ohm. A copy is
+The command bench ``retime`` is one plain deck, ``bench/retime.sp``, and a
+short search around it, ``bench/retime.tcl``. The deck includes the blocks
+from their files and instantiates them, and it takes the copy's shift as
+``.param shift`` from a small include of each run's folder
+(``retime_shift.spi``, which also holds the maximum step). The search
+writes that include, adds the corner (by hand) or the sign-off header and
+netlist in place of the blocks that the netlist holds, and runs ngspice.
+
+Each run holds a reference side and one shifted copy. The reference side is
+a whole ``clock_chain`` on its own 5 GHz feed of 600 mVppd through 50 ohm,
+its blocks and wires as in ``ip/clock_chain.sp``. A copy is
 the rest of a clock chain (receiver, reset converter, both CML dividers and
 ``cml_to_cmos``) on a feed of its own that starts later by the shift, with
 two 4:1 cells on the copy's ``ck1g25`` and the reference's ``ck312`` and
@@ -431,7 +439,9 @@ the feed at its first level. The reset then rises within 50 ps, holds the
 CML dividers by their reset devices for as long as the chain's feed
 stands, and lets go 200 ps before the feed's first edge, whatever the
 shift, so that every chain starts as after a reset in the lane. The earliest
-feed starts 350 ps into the run. The reference chain is the blocks and
+feed starts 350 ps into the run. Each feed is a pulse with 25 ps edges,
+its first level from a plain source and its edges from a behavioural source
+in series, which places no breakpoints (section 6.4). The reference chain is the blocks and
 wires of ``clock_chain``, except that its CMOS divider takes its reset from
 a source held low, with its counter set to 2 by ``.ic``, so that the second
 rising ``ck1g25`` edge of the reference captures the first word without
@@ -474,14 +484,32 @@ change in both senses.
 The run without a shift also gives the slack of every crossing: the time
 from the select flip-flops' data to the ``ck1g25`` edge at the cell's pin,
 and from the data at the 8:4 and 4:2 inputs to the clock crossings of those
-stages. The search places its first two shifts of each edge 9 ps either
-side of that slack and then divides each bracket, one shift in each of two
-runs at a time, until every edge lies within 20 ps. It prints the largest
-passing shift of each edge as its margin and the smallest failing one as
-``_fail_ps``. It fails when the run without a shift has an error, a window
-is not one interval, an edge is not found within 700 ps or within 24 runs,
-or a run fails. By hand, ``--jobs`` sets the runs at a time and
-``--shifts`` runs one run with the shifts given.
+stages. The search (``bench/retime_search.tcl``, tested by
+``tests/test_retime_search.py``) looks only for the edges of the two rows:
+the least setup margin over the select and capture crossings and the least
+hold margin over the same. Every run judges all three crossings on its side
+of the shift, so one run at a positive shift tells the select hold, capture
+setup and hand-over hold edges at once. A row's margin is the least
+largest pass of its two crossings, and the row is found when the least
+failing shift of either crossing lies at most 20 ps above it. For each open
+row the search brackets the crossing whose edge it expects first, with two
+shifts 9 ps either side of its guess, and asks the other crossing to pass
+at the lower one. That check rides on any planned shift of its side that it
+is expected to pass, and the checks of both rows share one shift where
+their ranges overlap. The guess of an edge is the slack of the run without
+a shift plus an offset of that edge at the corner, fitted at tt, ss and
+ff on the margins of the bench of commit 49eb7b4 plus half the resolution,
+and their mean at the other corners. Where a guess proves wrong the search
+steps out by growing strides, and it divides a wide bracket in three. All the shifts of a round
+run at once, as many at a time as there are free cores. The hand-over and
+the edges that do not set a row are printed as bounds from the same runs.
+
+The search fails when the run without a shift has an error, a window is not
+one interval, an edge is not bracketed within 700 ps, the rows are not found
+within 24 runs, or a run fails. The runs at a time are the cores (``nproc``)
+less the ngspice processes of other benches and users, at least one and at
+most ``--jobs`` (3 unless given). By hand, ``--shifts`` runs one run at
+each shift given and prints its bit check.
 
 The operating point comes from the part decks of the lane (``bench/op``):
 ``clock_cml_op`` and ``clock_reset_op`` with the reset released,
@@ -511,6 +539,15 @@ tt without a shift takes the same 9825 iterations and gives the same
 slacks. The bench refuses a run whose operating point comes only from the
 transient fallback, at once and without a repeat.
 
+The operating point is found once a corner. A first run (``op``) starts
+from the part decks' nodesets and the held states' ``.ic``, stops after
+the first 7 ps step of its transient, since a plain ``op`` leaves the
+``.ic`` out, and saves its node voltages (``wrnodev``). Its nodes then go, at those voltages, into
+``retime_start.spi`` of the run folder as nodesets beside the same ``.ic``,
+and every shifted run includes that file. A shifted run at tt then reaches
+its operating point in 12 Newton iterations against 53 from the part decks
+(runs ``build/retime_dev/new_tt2/run/run2`` and ``tt/base100``).
+
 The emitters of the clock-pin stand-ins take nodesets one follower drop
 below their bases, the drop of the ``cml_tree_op`` stage with as many units.
 Without them the 24 emitters started at 0 V under bases at 2.07 to 2.37 V,
@@ -527,13 +564,13 @@ The stand-ins for the clock pins of the CML stages that a run leaves out are
 emitter followers without self-heating. With it, the first Newton iterate at
 ss and 105 C took their thermal nodes to NaN, and the deck found no operating
 point by any method (section 6.4). They stand for a pin's load only, and
-carry 200 to 400 uA. The maximum time step is 5 ps. With 10 ps the run
-without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
+carry 200 to 400 uA. The maximum time step is 7 ps (section 6.4). With
+10 ps the run without a shift at ss gave every slack within 0.7 ps of the run with 5 ps,
 and its transient took 59 CPU s against 87 s (runs
 ``build/retime/ss_probe10`` and ``ss_probe5``, unloaded machine), but in the
 search at tt five of the first ten runs stopped on a NaN of an HBT thermal
 node and were repeated with a shorter step, which cost more than the longer
-step saved.
+step saved. Such a run is repeated with 0.9 and then 0.6 of the step.
 
 The figures are in the following table.
 
@@ -543,13 +580,16 @@ Figure                      Definition
 setup_margin_ps             least setup margin of the select and capture
                             crossings
 hold_margin_ps              least hold margin of the same
-select_setup_margin_ps      each edge of each crossing, the hand-over
-and so on                   included, with its first failing shift as
-                            ``_fail_ps``
+select_setup_pass_ps        largest passing shift of each edge of each
+and so on                   crossing, the hand-over included, and its
+                            least failing shift as ``_fail_ps`` where a
+                            run failed; only the rows' edges are
+                            searched to 20 ps
 retiming_slack_ps           time from the last change of ``m`` to the
                             ``ck1g25`` edge that takes it, least over the
                             bits, without a shift
-runs, copies                simulations of the search
+runs                        transient runs of the search, the op run left
+                            out
 cpu_seconds, wall_seconds   CPU time of the bench and its children, and
                             wall time
 ==========================  ===========================================
@@ -584,6 +624,46 @@ from the first run on they take ngspice's whole sequence and converge by
 true gmin stepping. At every other corner every run converges by the same
 method, direct Newton at tt, ff, ff_wcs_cold and ss_cold and source
 stepping at ss and ss_bcs_hot.
+
+The present bench (section 6.1) was run by hand at tt, ss and ff beside the
+bench of commit 49eb7b4, which was taken from git into a folder of its own,
+on a machine shared with other simulations. Their figures are in the
+following table (schematic). At tt both ran in one ``make retime-cost
+CORNER=tt RETIME_JOBS=1``, one run at a time each. At ss and ff the bench of
+commit 49eb7b4 ran two runs at a time, and the present one two at a time at
+ss and one at ff. Every row's margin lies within 2 ps of the earlier bench's, and its
+first failing shift within 18 ps above it. The reference's figures are
+those of CI at every margin, and its CPU seconds are about half of CI's, on
+a less loaded machine.
+
+==============  ===========  =======  ===========  =======  ===========  =======
+Figure          tt, 49eb7b4  tt       ss, 49eb7b4  ss       ff, 49eb7b4  ff
+==============  ===========  =======  ===========  =======  ===========  =======
+setup margin    364 ps       365 ps   187 ps       189 ps   456 ps       457 ps
+hold margin     291 ps       292 ps   512 ps       513 ps   147 ps       148 ps
+runs            17           7        21           7        13           7
+CPU             1471 s       450 s    1817 s       473 s    1243 s       419 s
+wall            1467 s       448 s    978 s        289 s    677 s        416 s
+==============  ===========  =======  ===========  =======  ===========  =======
+
+The runs are ``build/retime_cost/CORNER/reference`` for the bench of commit
+49eb7b4, and ``build/retime_cost/tt/present``, ``ss/present_split`` and
+``ff/present_split`` for the present bench, those at ss and ff put side by
+side by ``bench/retime_cost.tcl --compare``. An earlier pair at tt
+(``build/retime_cost/tt_first`` and ``build/retime_dev/new_tt2``) took 1234
+and 295 CPU s for the same margins, and the deck before the change of
+section 6.4 gave the same figures at ss (``build/retime_cost/ss/present``,
+three at a time, 511 CPU s) and ff (``ff/present``, 414 CPU s). The
+hand-over and the edges that set no row are bounds only in the present
+bench. Under sign-off (``signoff sim signoff/rovex.toml retime --corner
+tt``, run ``build/signoff/retime_tt``) it gave the same figures at tt in 7
+runs and 359 CPU s, one run at a time since other simulations held the
+other cores. It was not run under sign-off at ss and ff. Of the crossed
+corners it was run by hand at ss_bcs_hot alone, two runs at a time with the
+mean offsets of its guesses, and found a setup margin of 144 ps and a hold
+margin of 517 ps in 7 runs and 616 CPU s (run
+``build/retime_dev/ss_bcs_hot2``), against 144 and 509 ps of the bench of
+commit d2f821b in the table above.
 
 Each capture edge is judged by the spread of its margins over all the
 corners. At the 8:4 capture the converted bits arrive late at ss and
@@ -669,29 +749,63 @@ Nearly all of a run's cost is the PSP lv MOS of the 4:1 cells. A copy holds
 434 lv MOS (360 in its two cells), 158 npn13G2, 129 hv MOS and 84 rppd, and
 the reference side 204 lv MOS, 70 npn13G2, 68 hv MOS and 42 rppd. A lone
 4:1 cell on ideal clocks costs 2.0 ms per Newton iteration (11 us per lv
-MOS). A run of one copy at ss on an unloaded machine takes 2491 time points,
-9120 iterations and 87 CPU s for its transient with the 5 ps step; its
-operating point takes about 19 CPU s by source stepping at once and about
-125 s by the full sequence of ngspice (section 6.1). Several copies in one
+MOS). A run of one copy at ss on an unloaded machine took 2491 time points,
+9120 iterations and 87 CPU s for its transient with the pulse feeds and the
+5 ps step of the bench of commit 49eb7b4, and its operating point about 19
+CPU s by source stepping at once and about 125 s by the full sequence of
+ngspice (section 6.1). The present bench's run at ss without a shift takes
+1429 time points and 6174 iterations for its transient
+(``build/retime_cost/ss/present``). Several copies in one
 run do not pay: each copy's edges fall at their own times, so the time
 points grow with the copies as well as the cost of each iteration. A run of
 three copies (-350, 120 and 350 ps, 10.6 ns, 10 ps step) took 12552
 iterations, 3207 time points and 505 CPU s on the loaded machine, about twice
-the cost of three runs of one copy. The bench therefore runs one copy a run,
-two runs at a time: sign-off runs the three corners at once beside the three
-lanes, and more runs at a time would leave the lane at ss, the longest
-simulation of CI, less than a core. The ss and ff runs of section 6.2 ran
-three at a time.
+the cost of three runs of one copy. The bench therefore runs one copy a
+run. Sign-off runs the three corners at once beside the three lanes, so the
+runs at a time follow the cores that no other ngspice holds (section 6.1),
+and on a machine of two cores each corner runs one at a time.
 
-A search takes 13 to 21 runs and 2477 to 3671 CPU s a corner in CI, two
-runs at a time beside the lanes, and 26 to 37 minutes (CI run of commit
-b7bf0cf). That is four to six times the 600 CPU s that CI was meant to
-give it, and it loads the machine on which the lane at ss, the longest
-simulation of CI, runs: a run at ss costs about 120 CPU s alone and 150 to
-240 CPU s beside the other benches. The bench's time-out in the sign-off
+The bench of commit 49eb7b4 took 13 to 21 runs and 2477 to 3671 CPU s a
+corner in CI, two runs at a time beside the lanes, and 26 to 37 minutes (CI
+run of commit b7bf0cf). That was four to six times the 600 CPU s that CI
+was meant to give it, and it loaded the machine on which the lane at ss,
+the longest simulation of CI, runs. The bench's time-out in the sign-off
 configuration is 60 minutes, and the lane's was raised from 45 to 60
 minutes with it, since the lane at ss took 2350 CPU s on a machine loaded
 by these runs (run ``build/signoff/lane_ss_mux4``).
+
+The present bench reads the same circuit, device for device, in fewer and
+cheaper runs. The plain deck at 5 ps and +100 ps gave the same 10337
+iterations, 2592 time points and waveforms, to 10 pV, as the deck that
+the bench of commit 49eb7b4 generated (runs ``build/retime_dev/tt/base100``
+and ``plain100``). Each lever was measured by hand at tt on the schematic,
+as in the following table. Iterations stand for the cost, since the
+machine's load, and with it the CPU seconds of one iteration, changed
+between runs.
+
+================================  ==========================  ==========================  ============================================
+Lever                             Before                      After                       Runs (``build/retime_dev/``)
+================================  ==========================  ==========================  ============================================
+maximum step 7 ps, not 5 ps       10337 iterations,           8849 iterations,            ``tt/plain100``, ``tt/plain100s7``
+                                  2592 time points (+100 ps)  2091 time points
+feeds without breakpoints         11061 iterations,           7343 iterations,            ``new_tt1/run/run2``, ``bsrc``
+                                  2714 time points (-342 ps)  1484 time points
+operating point once a corner     53 Newton iterations a run  12 a run                    ``tt/base100``, ``new_tt2/run/run2``
+two rows' edges, fitted guesses   17 runs (reference)         7 runs                      ``../retime_cost/tt``
+================================  ==========================  ==========================  ============================================
+
+The pulse sources of the feeds set four breakpoints a period each, and
+after every breakpoint ngspice starts again from a small step. Without a
+shift the copy's breakpoints fall on the reference's, so the run without a
+shift cost 8461 iterations and a shifted one 11061. With their edges in
+behavioural sources the feeds set none, every shifted run costs
+about 7300 iterations, nearly every time point sits at the 7 ps maximum,
+and the slacks of the run at -342 ps moved by at most 0.6 ps. The
+operating point found once saves little at ss, where Newton from the saved
+start still meets a singular matrix at the inner emitter of a clock-pin
+stand-in, whose node takes no nodeset, and source stepping takes 522
+iterations from it against 617 from the part decks
+(``build/retime_cost/ss``).
 
 Before the chains stood in reset, about one run in four at tt, and fewer at
 ss and ff, stopped on a time step too small after a singular matrix and a
@@ -703,7 +817,48 @@ again on the present bench at tt (``build/retime/step10_tt``): of its first
 eleven runs every one stopped on that NaN at ``xqs6`` of the copy's 4:2
 stage, most of them at 0.4 ns, where the copy's first clock edges arrive,
 and so did the run without a shift with a 1 ps first step or with Gear
-integration. The step stays at 5 ps.
+integration. The step stayed at 5 ps. With the feeds as behavioural
+sources, 7 ps ran every run of the searches of section 6.2 without a stop.
+In an earlier attempt at this bench, whose runs were not kept, 9 and 10 ps
+stopped on the same NaN at ``xc1.x42.xqs6``. On the present deck at tt and
+-383 ps, 8 ps took 6732 iterations and 9 ps 6301 against 7390 at 7 ps,
+with the same errors and every slack within 1.2 ps, and 10 ps stopped on
+that NaN at 0.98 ns (runs ``build/retime_dev/step8_tt``, ``step9_tt``,
+``step10_tt`` and ``new_tt2/run/run2``). One run is too little to take a
+step that an earlier search found stopping, so the step stays at 7 ps.
+
+The failures of the present bench's first forms are kept here. Its op run
+first took a plain ``op``, which leaves the ``.ic`` out, so the counter's
+held state was lost and the second word no longer changed inside the
+capture window; the op run now takes the transient's operating point. Its
+deck first gave the copy's feed the delay ``{start + shift}`` inside the
+behavioural source, where the parameter text went in without brackets, so
+the copy ran 684 ps late at -342 ps and the bit check refused the run (the
+copy's edges did not follow the shift); the deck now names the copy's start
+as a parameter of its own. Its op run first stopped after 0.1 ps, and that
+first time point failed at ss (timestep too small at ``xq4`` of the
+reference's receiver); one 7 ps step does not. Its feeds first lay whole in
+the behavioural sources, and at ss_bcs_hot the op run found no operating
+point by any method, source stepping stopping on a singular matrix at a
+clock-pin stand-in's emitter (run ``build/retime_dev/ss_bcs_hot``). Source
+stepping ramps only plain sources, so the feeds stood at their full level
+while the supplies rose from zero. With each feed's first level in a plain
+source the op run converges by source stepping there
+(``ss_bcs_hot_split``), and the run at tt and -342 ps takes 7345
+iterations against 7343 and gives the same slacks to 0.1 ps
+(``tt_split``). The tt figures of section 6.2 come from the deck before
+that change, and the ss and ff figures from after it. The present deck at
+tt found the same margins in 7 runs and 328 CPU s, three at a time (run
+``build/retime_dev/tt_present_split``).
+
+Two levers were not taken. A run's first capture edge falls 2.29 ns in at
+tt, after the reset, the dividers' start and the short first ``ck1g25``
+period, and a shorter start would need another start state of the CMOS
+divider. The bit check reads the 4:1 cells' last bit 9.40 ns into the
+9.85 ns run without a shift, but judges the 8:4 captures and the hand-over
+up to the end, so a shorter run would judge fewer of their bits than the
+bench of commit 49eb7b4 (run ``build/retime_cost/tt/present/run/run1``).
+Neither was tried.
 
 6.5 Operating point of the first two-chain deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
