@@ -32,6 +32,7 @@ set decks {
     drawn_rl        rl
     drawn_peaking   peaking
     drawn_rout      rout
+    lane            lane
 }
 
 # The drawn driver runs the benches of its rows. The decks take the
@@ -42,6 +43,11 @@ set drawn {
     rl       {deck bench/rl.sp}
     peaking  {deck bench/peaking.sp}
     rout     {command bench/rout.tcl}
+}
+
+# The lane runs as its own command bench, on the schematic driver.
+set commands {
+    lane     bench/lane.tcl
 }
 
 set crossed {ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold}
@@ -77,6 +83,8 @@ set criteria {
     peaking            range_db                      3       {}
     rout               rout_ohm                      45      55
     rout               rout_ohm_2                    45      55
+    lane               bits                          1       {}
+    lane               errors                        0       0
 }
 
 # figures shown beside the criteria
@@ -97,6 +105,7 @@ set shown {
     rl                 {cal_code rl_found_db rl_high_db}
     peaking            {cal_code peaking_code0_db peaking_code15_db}
     rout               {cal_code}
+    lane               {eye_height_mv eye_width_ui cpu_seconds}
 }
 
 # ------------------------------------------------------------------
@@ -249,7 +258,7 @@ proc drawn_deck {path folder} {
 }
 
 proc start {} {
-    global queue running jobs root decks drawn out
+    global queue running jobs root decks drawn commands out
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue job]
         lassign $job block corner
@@ -257,7 +266,10 @@ proc start {} {
         set folder [file join $out ${deck}_$corner]
         file mkdir $folder
         set tclsh [info nameofexecutable]
-        if {![dict exists $drawn $deck]} {
+        if {[dict exists $commands $deck]} {
+            set command [list $tclsh [file join $root [dict get $commands $deck]] \
+                             --corner $corner --folder $folder]
+        } elseif {![dict exists $drawn $deck]} {
             set command [list $tclsh [file join $root scripts bench.tcl] \
                              [file join $root bench blocks $deck.sp] $corner $folder]
         } elseif {[lindex [dict get $drawn $deck] 0] eq "deck"} {
