@@ -189,7 +189,13 @@ the run, and ``-commit`` names the commit when the tree is an export without
 its repository. The drawn driver's testbenches (section 7) need the
 extracted core from ``make extract``, and ``-netlist`` names another copy.
 
-Not run at the crossings: the composites and the lane, mismatch, the other
+The lane (``bench/lane.tcl``) runs as a command bench at each crossing
+and must give at least one compared bit and no error. It simulates the
+schematic driver, because ``bench/lane.tcl`` run by hand includes
+``ip/driver_core.sp``. Its operating point at the hot crossings is the
+subject of section 10.
+
+Not run at the crossings: the composites, mismatch, the other
 decks of each block and the high supplies. The largest
 HBT V_CE comes at 2.625 V and -20 C, which the locked ff corner covers with
 bcs HBTs. ``output_stage_dc`` sweeps 2.375 and 2.625 V at -20 and 105 C on
@@ -331,3 +337,107 @@ capture; at ss_cold the bench stopped when the copy's divider started in
 the other phase, and at ff_hot_low the part deck ``clock_cml_op`` found no
 operating point. A delay of the 8:4 clock that was tried for the first of
 these is in section 6.3 of the clocking notes.
+
+10. Lane at the hot crossings
+-----------------------------
+
+The lane takes its operating point inside its transient, from nodesets
+merged out of the operating points of its parts (``bench/op``, built by
+``bench/op/stage.tcl``). At ff_hot_low and ss_bcs_hot no method finds it
+(design review, finding X1). The smallest deck that fails is the serializer
+composite, ``serializer_op``. Its method at each corner is in the following
+table (``tclsh bench/op/stage.tcl serializer --corner CORNER``, schematic,
+commit 49eb7b4, seconds of the one-thread ngspice run).
+
+==========  ============================================  =========
+Corner      Method of ``serializer_op``                   Seconds
+==========  ============================================  =========
+tt          direct Newton                                 5.6
+ss          true gmin stepping                            141
+ss_bcs_hot  none (gmin and source stepping fail)          stopped
+ff_hot_low  none (gmin and source stepping fail)          stopped
+==========  ============================================  =========
+
+The two failing runs were stopped in ngspice's transient operating point,
+which the review saw end on a time step too small after 601 s.
+
+10.1 What decides it
+~~~~~~~~~~~~~~~~~~~~
+
+The HBT corner decides it, not the resistors. The same deck at ss with the
+HBTs alone set to bcs fails every method, and at ss with the resistors
+alone set to bcs it converges by true gmin stepping. Without nodesets the
+deck fails every method at tt as well, so the serializer's operating point
+rests on its nodesets at every corner.
+
+The serializer has no node held by junction leakage alone. A 1 Tohm shunt
+from every node to ground (``rshunt``) did not change the outcome, and every
+emitter node of an off pair already has its bleed. Self-heating is not the
+cause either: copies of ``cml_latch``, ``ser2`` and ``mux2_halfrate`` with
+``selft=0`` on every HBT failed in the same way.
+
+Splitting the deck shows no single faulty part. The 4:1 cells, converters
+and 8:4 stages converge by dynamic gmin stepping, and the CML tree fed from
+ideal sources converges by true gmin stepping with either polarity at its
+inputs. The 4:1 cells, converters, 8:4 and 4:2 stages together fail. Every
+held latch of these runs comes out metastable (p and n within 1 mV), as
+gmin stepping leaves them.
+
+10.2 Newton at 105 C
+~~~~~~~~~~~~~~~~~~~~
+
+Direct Newton from nodesets, which serves tt and ff, has a small basin with
+the kit's ``npn13G2`` at 105 C. The single-device decks behind this are in
+the following table (ss_bcs_hot models unless a temperature is given).
+
+==============================================  ===========================================
+Deck                                            Direct Newton
+==============================================  ===========================================
+follower, 300 uA, no nodeset, 27 to 60 C        converges
+follower, 300 uA, no nodeset, 80 to 105 C       fails (NaN in the temperature limiting)
+same at 105 C, ``selft=0``                      converges
+same at 105 C, emitter and thermal nodeset      converges
+HBT at V_BE = 0, own substrate and thermal      fails, at 27 C as well
+nodes nodeset
+same at V_BE = 0.4 to 0.7 V                     converges
+cross-coupled pair, ideal tail, nodesets of     converges from one set, fails from
+outputs, emitters and thermal nodes             a set nearer the solution
+piece of ``mux2_halfrate``, every node          fails
+nodeset to its own solution
+==============================================  ===========================================
+
+A complete set of nodesets therefore does not bring direct Newton at the
+hot crossings, and the lane depends on the stepping methods there as at ss.
+
+10.3 Levers that did not work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each lever in the following table was tried on ``serializer_op`` at
+ss_bcs_hot, and none found an operating point by a DC method.
+
+============================================  ======================================
+Lever                                         Outcome
+============================================  ======================================
+100 steps of true gmin stepping               fails, source stepping fails
+source stepping alone, 100 steps              fails
+KLU                                           fails
+``rshunt`` of 1 Tohm                          fails
+``selft=0`` on every HBT                      fails
+every node nodeset to the ss solution         fails
+============================================  ======================================
+
+A ``cml_tree_op`` with its inputs high on the p side, as the converters give
+them with zero words, together with a firmer hold of the latches, was
+reported by an earlier attempt not to fix ff_hot_low. Its runs were not
+kept, and it was not repeated here.
+
+10.4 Temperature continuation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One DC method reached the operating point. The stage-built ``serializer_op``
+at ss_bcs_hot with ``dc temp 27 105 2`` in place of ``op`` converged at
+every one of its 40 points in 212 s. The first point, at 27 C, came by
+dynamic gmin stepping, and the latches stayed metastable to 105 C
+(``serp`` and ``sern`` within 0.7 mV). It is not used, because it is no
+``.op`` and because the lane finds its operating point inside a transient,
+where the temperature cannot be swept.
