@@ -388,7 +388,8 @@ gmin stepping leaves them.
 
 Direct Newton from nodesets, which serves tt and ff, has a small basin with
 the kit's ``npn13G2`` at 105 C. The single-device decks behind this are in
-the following table (ss_bcs_hot models unless a temperature is given).
+the following table. The follower ran on typical models at the temperature
+given, the others on the ss_bcs_hot models.
 
 ==============================================  ===========================================
 Deck                                            Direct Newton
@@ -397,7 +398,7 @@ follower, 300 uA, no nodeset, 27 to 60 C        converges
 follower, 300 uA, no nodeset, 80 to 105 C       fails (NaN in the temperature limiting)
 same at 105 C, ``selft=0``                      converges
 same at 105 C, emitter and thermal nodeset      converges
-HBT at V_BE = 0, own substrate and thermal      fails, at 27 C as well
+HBT at V_BE = 0, own substrate and thermal      fails, on typical models at 27 C too
 nodes nodeset
 same at V_BE = 0.4 to 0.7 V                     converges
 cross-coupled pair, ideal tail, nodesets of     converges from one set, fails from
