@@ -213,6 +213,12 @@ proc stage::simulate {deck logname {reversal_limit 0}} {
     }
     set text [join $kept \n]
 
+    # By hand scripts/bench.tcl fails the run on the reversal lines too, so
+    # its status is set aside when reversals were removed and ngspice reached
+    # its own end.
+    if {!$signoff && $status && $reversals && [regexp -line {^ngspice-\S+ done$} $text]} {
+        set status 0
+    }
     if {$status || [regexp -line {^\s*(Error|ERROR|Fatal)\y|simulation\(s\) aborted|Timestep too small} $text]} {
         fail "ngspice failed, see $log"
     }
