@@ -414,7 +414,10 @@ hot crossings, and the lane depends on the stepping methods there as at ss.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each lever in the following table was tried on ``serializer_op`` at
-ss_bcs_hot, and none found an operating point by a DC method.
+ss_bcs_hot, and none found an operating point by a DC method. The last row
+is the stage-built deck with the nodesets of the held latches as the part
+decks give them, the others the deck without nodesets or with the nodesets
+named.
 
 ============================================  ======================================
 Lever                                         Outcome
@@ -425,6 +428,7 @@ KLU                                           fails
 ``rshunt`` of 1 Tohm                          fails
 ``selft=0`` on every HBT                      fails
 every node nodeset to the ss solution         fails
+held latches left metastable (no firming)     fails
 ============================================  ======================================
 
 A ``cml_tree_op`` with its inputs high on the p side, as the converters give
