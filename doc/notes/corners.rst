@@ -446,3 +446,47 @@ dynamic gmin stepping, and the latches stayed metastable to 105 C
 (``serp`` and ``sern`` within 0.7 mV). It is not used, because it is no
 ``.op`` and because the lane finds its operating point inside a transient,
 where the temperature cannot be swept.
+
+10.5 Lane results
+~~~~~~~~~~~~~~~~~
+
+The lane ran at every crossing through ``scripts/corners.tcl -blocks lane``
+(schematic driver, PRBS7, one run a corner, code of commit f9fca4d, or
+3f0df6d for ff_wcs_cold, whose lane and part decks are the same). Its
+figures are in the following table.
+
+===============================  =======  ==========  ==========  ===========
+Figure                           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold
+===============================  =======  ==========  ==========  ===========
+operating point of the lane      direct   none        none        direct
+compared bits, errors            132, 0   --          --          132, 0
+eye height, mV                   213.8    --          --          216.8
+worst eye height, mV             202.9    --          --          206.2
+eye width, UI                    0.879    --          --          0.873
+latency, ns                      15.070   --          --          15.366
+energy, pJ/bit                   11.09    --          --          11.29
+model error, %                   2.78     --          --          3.89
+CPU seconds of the bench         1307     289 (wall)  294 (wall)  1368
+===============================  =======  ==========  ==========  ===========
+
+At the cold crossings the lane converged by direct Newton from its nodesets
+and carried PRBS7 without an error. The design review gave 214.9 and
+217.6 mV there with the extracted driver. At the hot crossings every part
+deck converged (by gmin stepping, with every held latch of the CML tree
+metastable and firmed afterwards), and the lane's own operating point
+failed after 249 s of analysis. Dynamic and true gmin stepping reported
+singular matrices at internal nodes of bleed and 4:1 cell devices and at
+``xser.xconv0.t``, source stepping failed, and the transient operating
+point stopped on a time step too small with every node at NaN.
+``make corners`` therefore exits non-zero at ff_hot_low and ss_bcs_hot.
+
+The first ss_cold run failed after 1261 s. The Icarus shim reported four
+time reversals within the lane's 3 ps limit, which ``bench/op/stage.tcl``
+accepts, but ``scripts/bench.tcl`` fails any run with an error line, so the
+lane stopped when run by hand. Sign-off runs ngspice directly and was not
+affected. ``stage.tcl`` now sets that status aside when the reversals were
+removed and ngspice reached its own end, and the second run passed.
+
+Not run: the lane with the extracted driver at the crossings, and the lane
+at tt, ss and ff on this branch. No file in ``ip`` was changed, so the block
+benches and the ``bench/op`` decks at tt, ss and ff were not rerun.
