@@ -466,14 +466,14 @@ eye width, UI                    0.879    --          --          0.873
 latency, ns                      15.070   --          --          15.366
 energy, pJ/bit                   11.09    --          --          11.29
 model error, %                   2.78     --          --          3.89
-CPU seconds of the bench         1307     289 (wall)  294 (wall)  1368
+CPU seconds of the bench         1307     294 (wall)  289 (wall)  1368
 ===============================  =======  ==========  ==========  ===========
 
 At the cold crossings the lane converged by direct Newton from its nodesets
 and carried PRBS7 without an error. The design review gave 214.9 and
 217.6 mV there with the extracted driver. At the hot crossings every part
-deck converged (by gmin stepping, with every held latch of the CML tree
-metastable and firmed afterwards), and the lane's own operating point
+deck converged (by gmin stepping, whose metastable latches the stage
+firms), and the lane's own operating point
 failed after 249 s of analysis. Dynamic and true gmin stepping reported
 singular matrices at internal nodes of bleed and 4:1 cell devices and at
 ``xser.xconv0.t``, source stepping failed, and the transient operating
