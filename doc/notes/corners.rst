@@ -447,7 +447,31 @@ dynamic gmin stepping, and the latches stayed metastable to 105 C
 ``.op`` and because the lane finds its operating point inside a transient,
 where the temperature cannot be swept.
 
-10.5 Lane results
+10.5 Operating point of the slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slice alone (``lane_tx_op``, with the nodesets the lane uses) gives the
+same picture as the lane. Its method at each corner is in the following
+table (``tclsh bench/op/stage.tcl lane_tx --corner CORNER``, schematic,
+commit f9fca4d, seconds of the one-thread ngspice run of ``lane_tx_op``).
+
+===========  ============================  =========
+Corner       Method                        Seconds
+===========  ============================  =========
+tt           direct Newton                 16.0
+ss           true gmin stepping            357
+ff           direct Newton                 15.3
+ss_cold      direct Newton                 15.4
+ff_wcs_cold  direct Newton                 14.6
+ff_hot_low   none, stopped after 12 min    --
+ss_bcs_hot   none, stopped after 8 min     --
+===========  ============================  =========
+
+At ff_hot_low gmin and source stepping had failed and the run was in the
+transient operating point when it was stopped. At ss_bcs_hot gmin stepping
+had failed and source stepping was running.
+
+10.6 Lane results
 ~~~~~~~~~~~~~~~~~
 
 The lane ran at every crossing through ``scripts/corners.tcl -blocks lane``
