@@ -373,7 +373,7 @@ rests on its nodesets at every corner.
 The serializer has no node held by junction leakage alone. A 1 Tohm shunt
 from every node to ground (``rshunt``) did not change the outcome, and every
 emitter node of an off pair already has its bleed. Self-heating is not the
-cause either: copies of ``cml_latch``, ``ser2`` and ``mux2_halfrate`` with
+cause either. Copies of ``cml_latch``, ``ser2`` and ``mux2_halfrate`` with
 ``selft=0`` on every HBT failed in the same way.
 
 Splitting the deck shows no single faulty part. The 4:1 cells, converters
