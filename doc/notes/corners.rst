@@ -189,7 +189,13 @@ the run, and ``-commit`` names the commit when the tree is an export without
 its repository. The drawn driver's testbenches (section 7) need the
 extracted core from ``make extract``, and ``-netlist`` names another copy.
 
-Not run at the crossings: the composites and the lane, mismatch, the other
+The lane (``bench/lane.tcl``) runs as a command bench at each crossing
+and must give at least one compared bit and no error. It simulates the
+schematic driver, because ``bench/lane.tcl`` run by hand includes
+``ip/driver_core.sp``. Its operating point at the hot crossings is the
+subject of section 10.
+
+Not run at the crossings: the composites, mismatch, the other
 decks of each block and the high supplies. The largest
 HBT V_CE comes at 2.625 V and -20 C, which the locked ff corner covers with
 bcs HBTs. ``output_stage_dc`` sweeps 2.375 and 2.625 V at -20 and 105 C on
@@ -331,3 +337,180 @@ capture; at ss_cold the bench stopped when the copy's divider started in
 the other phase, and at ff_hot_low the part deck ``clock_cml_op`` found no
 operating point. A delay of the 8:4 clock that was tried for the first of
 these is in section 6.3 of the clocking notes.
+
+10. Lane at the hot crossings
+-----------------------------
+
+The lane takes its operating point inside its transient, from nodesets
+merged out of the operating points of its parts (``bench/op``, built by
+``bench/op/stage.tcl``). At ff_hot_low and ss_bcs_hot no method finds it
+(design review, finding X1). The smallest deck that fails is the serializer
+composite, ``serializer_op``. Its method at each corner is in the following
+table (``tclsh bench/op/stage.tcl serializer --corner CORNER``, schematic,
+commit 49eb7b4, seconds of the one-thread ngspice run).
+
+==========  ============================================  =========
+Corner      Method of ``serializer_op``                   Seconds
+==========  ============================================  =========
+tt          direct Newton                                 5.6
+ss          true gmin stepping                            141
+ss_bcs_hot  none (gmin and source stepping fail)          stopped
+ff_hot_low  none (gmin and source stepping fail)          stopped
+==========  ============================================  =========
+
+The two failing runs were stopped in ngspice's transient operating point,
+which the review saw end on a time step too small after 601 s.
+
+10.1 What decides it
+~~~~~~~~~~~~~~~~~~~~
+
+The HBT corner decides it, not the resistors. The same deck at ss with the
+HBTs alone set to bcs fails every method, and at ss with the resistors
+alone set to bcs it converges by true gmin stepping. Without nodesets the
+deck fails every method at tt as well, so the serializer's operating point
+rests on its nodesets at every corner.
+
+The serializer has no node held by junction leakage alone. A 1 Tohm shunt
+from every node to ground (``rshunt``) did not change the outcome, and every
+emitter node of an off pair already has its bleed. Self-heating is not the
+cause either. Copies of ``cml_latch``, ``ser2`` and ``mux2_halfrate`` with
+``selft=0`` on every HBT failed in the same way.
+
+Splitting the deck shows no single faulty part. The 4:1 cells, converters
+and 8:4 stages converge by dynamic gmin stepping, and the CML tree fed from
+ideal sources converges by true gmin stepping with either polarity at its
+inputs. The 4:1 cells, converters, 8:4 and 4:2 stages together fail. Every
+held latch of these runs comes out metastable (p and n within 1 mV), as
+gmin stepping leaves them.
+
+10.2 Newton at 105 C
+~~~~~~~~~~~~~~~~~~~~
+
+Direct Newton from nodesets, which serves tt and ff, has a small basin with
+the kit's ``npn13G2`` at 105 C. The single-device decks behind this are in
+the following table. The follower ran on typical models at the temperature
+given, the others on the ss_bcs_hot models.
+
+==============================================  ===========================================
+Deck                                            Direct Newton
+==============================================  ===========================================
+follower, 300 uA, no nodeset, 27 to 60 C        converges
+follower, 300 uA, no nodeset, 80 to 105 C       fails (NaN in the temperature limiting)
+same at 105 C, ``selft=0``                      converges
+same at 105 C, emitter and thermal nodeset      converges
+HBT at V_BE = 0, own substrate and thermal      fails, on typical models at 27 C too
+nodes nodeset
+same at V_BE = 0.4 to 0.7 V                     converges
+cross-coupled pair, ideal tail, nodesets of     converges from one set, fails from
+outputs, emitters and thermal nodes             a set nearer the solution
+piece of ``mux2_halfrate``, every node          fails
+nodeset to its own solution
+==============================================  ===========================================
+
+A complete set of nodesets therefore does not bring direct Newton at the
+hot crossings, and the lane depends on the stepping methods there as at ss.
+
+10.3 Levers that did not work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each lever in the following table was tried on ``serializer_op`` at
+ss_bcs_hot, and none found an operating point by a DC method. The last row
+is the stage-built deck with the nodesets of the held latches as the part
+decks give them, the others the deck without nodesets or with the nodesets
+named.
+
+============================================  ======================================
+Lever                                         Outcome
+============================================  ======================================
+100 steps of true gmin stepping               fails, source stepping fails
+source stepping alone, 100 steps              fails
+KLU                                           fails
+``rshunt`` of 1 Tohm                          fails
+``selft=0`` on every HBT                      fails
+every node nodeset to the ss solution         fails
+held latches left metastable (no firming)     fails
+============================================  ======================================
+
+A ``cml_tree_op`` with its inputs high on the p side, as the converters give
+them with zero words, together with a firmer hold of the latches, was
+reported by an earlier attempt not to fix ff_hot_low. Its runs were not
+kept, and it was not repeated here.
+
+10.4 Temperature continuation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One DC method reached the operating point. The stage-built ``serializer_op``
+at ss_bcs_hot with ``dc temp 27 105 2`` in place of ``op`` converged at
+every one of its 40 points in 212 s. The first point, at 27 C, came by
+dynamic gmin stepping, and the latches stayed metastable to 105 C
+(``serp`` and ``sern`` within 0.7 mV). It is not used, because it is no
+``.op`` and because the lane finds its operating point inside a transient,
+where the temperature cannot be swept.
+
+10.5 Operating point of the slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slice alone (``lane_tx_op``, with the nodesets the lane uses) gives the
+same picture as the lane. Its method at each corner is in the following
+table (``tclsh bench/op/stage.tcl lane_tx --corner CORNER``, schematic,
+commit f9fca4d, seconds of the one-thread ngspice run of ``lane_tx_op``).
+
+===========  ============================  =========
+Corner       Method                        Seconds
+===========  ============================  =========
+tt           direct Newton                 16.0
+ss           true gmin stepping            357
+ff           direct Newton                 15.3
+ss_cold      direct Newton                 15.4
+ff_wcs_cold  direct Newton                 14.6
+ff_hot_low   none, stopped after 12 min    --
+ss_bcs_hot   none, stopped after 8 min     --
+===========  ============================  =========
+
+At ff_hot_low gmin and source stepping had failed and the run was in the
+transient operating point when it was stopped. At ss_bcs_hot gmin stepping
+had failed and source stepping was running.
+
+10.6 Lane results
+~~~~~~~~~~~~~~~~~
+
+The lane ran at every crossing through ``scripts/corners.tcl -blocks lane``
+(schematic driver, PRBS7, one run a corner, code of commit f9fca4d, or
+3f0df6d for ff_wcs_cold, whose lane and part decks are the same). Its
+figures are in the following table.
+
+===============================  =======  ==========  ==========  ===========
+Figure                           ss_cold  ff_hot_low  ss_bcs_hot  ff_wcs_cold
+===============================  =======  ==========  ==========  ===========
+operating point of the lane      direct   none        none        direct
+compared bits, errors            132, 0   --          --          132, 0
+eye height, mV                   213.8    --          --          216.8
+worst eye height, mV             202.9    --          --          206.2
+eye width, UI                    0.879    --          --          0.873
+latency, ns                      15.070   --          --          15.366
+energy, pJ/bit                   11.09    --          --          11.29
+model error, %                   2.78     --          --          3.89
+CPU seconds of the bench         1307     294 (wall)  289 (wall)  1368
+===============================  =======  ==========  ==========  ===========
+
+At the cold crossings the lane converged by direct Newton from its nodesets
+and carried PRBS7 without an error. The design review gave 214.9 and
+217.6 mV there with the extracted driver. At the hot crossings every part
+deck converged (by gmin stepping, whose metastable latches the stage
+firms), and the lane's own operating point
+failed after 249 s of analysis. Dynamic and true gmin stepping reported
+singular matrices at internal nodes of bleed and 4:1 cell devices and at
+``xser.xconv0.t``, source stepping failed, and the transient operating
+point stopped on a time step too small with every node at NaN.
+``make corners`` therefore exits non-zero at ff_hot_low and ss_bcs_hot.
+
+The first ss_cold run failed after 1261 s. The Icarus shim reported four
+time reversals within the lane's 3 ps limit, which ``bench/op/stage.tcl``
+accepts, but ``scripts/bench.tcl`` fails any run with an error line, so the
+lane stopped when run by hand. Sign-off runs ngspice directly and was not
+affected. ``stage.tcl`` now sets that status aside when the reversals were
+removed and ngspice reached its own end, and the second run passed.
+
+Not run: the lane with the extracted driver at the crossings, and the lane
+at tt, ss and ff on this branch. No file in ``ip`` was changed, so the block
+benches and the ``bench/op`` decks at tt, ss and ff were not rerun.
