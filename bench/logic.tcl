@@ -5,6 +5,7 @@
 # usage: tclsh bench/logic.tcl [--folder DIR]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts cpu.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -141,3 +142,4 @@ foreach name {latency_spread_ui latency_ui} {
 }
 puts [format "latency_ns = %.3f" [expr {$figure(latency_ui) * 0.1}]]
 puts [format "simulation_seconds = %.1f" $seconds]
+puts [format "cpu_seconds = %.1f" [cpu::seconds]]

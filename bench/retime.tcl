@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
+source [file join $root scripts cpu.tcl]
 source [file join $root bench retime_start.tcl]
 source [file join $root bench retime_search.tcl]
 
@@ -250,13 +251,6 @@ proc check {name shift} {
     return $found
 }
 
-proc child_cpu {} {
-    set text [stage::read_text /proc/[pid]/stat]
-    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
-    expr {double($ticks) / [exec getconf CLK_TCK]}
-}
-
 # ==================================================================
 # operating point
 # ==================================================================
@@ -358,5 +352,5 @@ puts [format "setup_margin_ps = %d" [lindex [search::bounds setup] 0]]
 puts [format "hold_margin_ps = %d" [lindex [search::bounds hold] 0]]
 puts [format "retiming_slack_ps = %s" [dict get $nominal retiming_setup_slack_ps]]
 puts "runs = $count"
-puts [format "cpu_seconds = %.0f" [child_cpu]]
+puts [format "cpu_seconds = %.0f" [cpu::seconds]]
 puts [format "wall_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
+source [file join $root scripts cpu.tcl]
 
 # ==================================================================
 # options
@@ -220,15 +221,6 @@ proc rout_deck {includes code temp} {
 # run
 # ==================================================================
 
-# CPU seconds of this script and every child it waited for
-proc cpu_seconds {} {
-    set source [open /proc/self/stat]
-    set fields [lrange [split [lindex [split [read $source] )] end]] 1 end]
-    close $source
-    set ticks [expr {[lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]}]
-    return [expr {$ticks / double([exec getconf CLK_TCK])}]
-}
-
 write_deck table.sp [table_deck $includes $cal_temp]
 simulate table.sp table.log
 set table [read_decisions [file join $folder decisions.dat]]
@@ -261,4 +253,4 @@ foreach value $values {
 }
 puts "cal_code = $code"
 puts "cal_timeout = [dict get $figures cal_timeout]"
-puts [format "cpu_seconds = %.2f" [cpu_seconds]]
+puts [format "cpu_seconds = %.2f" [cpu::seconds]]

@@ -7,6 +7,7 @@
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts cpu.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -156,6 +157,7 @@ proc main {root} {
     puts "cells = [dict get $figures(slow) cells]"
     puts "core_area_um2 = [dict get $figures(slow) core_area_um2]"
     puts [format "wall_seconds = %.0f" $seconds]
+    puts [format "cpu_seconds = %.0f" [cpu::seconds]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
