@@ -503,3 +503,63 @@ crossed-corner findings of the same review are not answered yet.
        corner: hold 123, 148 and 104 ps and setup 257, 232 and 276 ps at
        tt, ss and ff (CI run of commit b7bf0cf); hold 114, 134, 134 and
        114 ps at ss_bcs_hot, ff_wcs_cold, ss_cold and ff_hot_low by hand.
+
+7. Review after the eye and retiming work
+-----------------------------------------
+
+The slice was reviewed again after the eye and retiming repairs: CI in a
+clean clone, the lane at the four crossed corners, the driver's transient
+bench at ss and ff and the lane's pad records read as waveforms. Its
+findings are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 11 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ff_hot_low and ss_bcs_hot (105 C, bcs passives and HBTs, 2.375 V
+       and 1.14 V) the lane finds no operating point. VBIC's temperature
+       limiting receives NaN, gmin and source stepping fail and the
+       transient operating point ends on a time step too small. At ss_cold
+       and ff_wcs_cold the lane carries PRBS7 with no error.
+     - the lane cannot be judged at two crossed corners
+     - Not repaired. The serializer composite is the smallest deck that
+       fails, and the bcs HBT models decide it, not the resistors. No node
+       of it is held by leakage alone (a 1 Tohm shunt on every node
+       changes nothing), self-heating is not the cause, and no single part
+       fails alone. A temperature sweep from 27 to 105 C does reach the
+       serializer's operating point at ss_bcs_hot, which is the lead for
+       the next attempt (crossed-corner notes, section 10).
+     - ``make corners`` runs the lane at the four crossed corners and
+       fails at the two hot ones. The schematic lane gives 0 errors in 132
+       bits, 213.8 and 216.8 mV, at ss_cold and ff_wcs_cold (runs of
+       commits f9fca4d and 3f0df6d, crossed-corner notes, section 10.6).
+   * - X2
+     - One CI run cost about 4.4 CPU hours, two thirds of it the retime
+       bench, and 48.3 minutes on 8 cores, so a 2-core machine would not
+       finish inside CI's 120 minutes.
+     - CI on a smaller machine
+     - The retime bench is a plain deck with the shift as a parameter and
+       a search of the two rows' edges from one operating point a corner,
+       with feeds that set no breakpoints (clocking notes, section 6). The
+       lane releases its reset at 0.4 ns, compares 256 bits and runs with
+       a 4 ps step, a clock without breakpoints and tolerances checked
+       against the reference run (lane notes, section 4).
+     - ``.ci/run`` prints its wall and CPU time. CI run of commit c84d971
+       on 8 cores: 959 s and 3998 CPU s, the retime bench 332, 481 and
+       394 CPU s and the lane 581, 768 and 713 CPU s at tt, ss and ff, with
+       the same rows met. The run on two cores is in the README, section 3.
+   * - X3
+     - The lock's ``out_of_reach`` on ``model_eye_height`` listed
+       sentences where the sign-off command reads the records of three
+       attempts, so the row could not stand as out of reach.
+     - the release
+     - The lock names three record files, and each holds one attempt: what
+       changed, its run and its figures.
+     - ``signoff run signoff/rovex.toml`` notes the row as unmet and
+       recorded as out of reach (CI run of commit c84d971).
