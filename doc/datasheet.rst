@@ -186,7 +186,7 @@ and the pad resistance they give, are in section 7.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run of commit b7bf0cf unless the source says otherwise. In every
+the CI run of commit c84d971 unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.
@@ -195,21 +195,21 @@ estimates of the model under the jitter and noise stated below.
 Figure                                  Limit        tt         ss         ff         Source     Run
 ======================================  ===========  =========  =========  =========  =========  ===============================
 PRBS7 bit errors                        0            0          0          0          extracted  ``bench/lane.tcl``
-bits compared on transistors            127 min      132        132        132        extracted  ``bench/lane.tcl``, 253 bits
+bits compared on transistors            127 min      256        256        256        extracted  ``bench/lane.tcl``, 361 bits
                                                                                                  simulated a corner
-far-end eye height, PRBS7               200 mV min   213.0 mV   208.2 mV   201.6 mV   extracted  ``bench/lane.tcl``
-far-end eye height, worst pattern       none         198.7 mV   196.0 mV   192.0 mV   extracted  ``bench/lane.tcl``, fitted
+far-end eye height, PRBS7               200 mV min   212.8 mV   207.3 mV   201.3 mV   extracted  ``bench/lane.tcl``
+far-end eye height, worst pattern       none         198.4 mV   196.0 mV   191.6 mV   extracted  ``bench/lane.tcl``, fitted
                                                                                                  single-bit response
-far-end eye width                       0.65 UI min  0.875 UI   0.830 UI   0.912 UI   extracted  ``bench/lane.tcl``
-energy, both supplies, clocks           24 pJ/bit    12.01      11.29      12.69      extracted  ``bench/lane.tcl``
+far-end eye width                       0.65 UI min  0.874 UI   0.829 UI   0.912 UI   extracted  ``bench/lane.tcl``
+energy, both supplies, clocks           24 pJ/bit    12.00      11.28      12.69      extracted  ``bench/lane.tcl``
                                         max at tt    pJ/bit     pJ/bit     pJ/bit
 latency, clk_word edge to pad           20 ns max    15.30 ns   15.05 ns   15.45 ns   extracted  ``bench/lane.tcl``, logic share
                                                                                                  ``bench/logic.tcl``
 HBT operating-area warnings             0            0          0          0          extracted  ``bench/lane.tcl``
-model pattern eye against lane eye      20 % max     11.76 %    17.01 %    1.70 %     model and  ``bench/lane.tcl``
+model pattern eye against lane eye      20 % max     11.67 %    16.65 %    1.55 %     model and  ``bench/lane.tcl``
                                                                                       extracted
-serializer setup margin                 100 ps min   364 ps     187 ps     456 ps     schematic  ``bench/retime.tcl``
-serializer hold margin                  100 ps min   291 ps     512 ps     147 ps     schematic  ``bench/retime.tcl``
+serializer setup margin                 100 ps min   365 ps     189 ps     457 ps     schematic  ``bench/retime.tcl``
+serializer hold margin                  100 ps min   292 ps     513 ps     148 ps     schematic  ``bench/retime.tcl``
 output pair settled steering, code 15   0.60 to      0.655      0.672      0.673      schematic  ``driver_tran``, commit c77e3e7
                                         0.75
 output pair V_BC on transitions         0.4 V max    0.369 V    0.392 V    0.343 V    schematic  ``driver_tran``, commit c77e3e7
@@ -239,8 +239,9 @@ copy of the clock chain against the reference at which the first bit goes
 wrong, at the 4:1 cells' select flip-flops and at the 8:4 stage's capture
 of the converted bits (clocking notes, section 6).
 
-The lane simulates 253 bit periods at each corner on transistors and compares
-132 of them with the PRBS7 sent, 396 bits in all, with no error. A run of
+The lane simulates 361 bit periods at each corner on transistors and compares
+256 of them with the PRBS7 sent, 768 bits in all, with no error. Every
+seven-bit pattern of PRBS7 appears twice in each corner's compared bits. A run of
 that length proves no low error rate. The statistical eye is an estimate of
 the model, built from the driver's single-bit response at the corner, with
 1 ps RMS of random jitter (stated, not simulated) and the voltage noise of

@@ -21,22 +21,23 @@ The driver's core (predriver, output stage and both pull-up legs) is drawn from 
 
 ## 1. Results
 
-The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the CI run of commit b7bf0cf (section 3).
+The results are in the following table. In every figure marked "extracted driver" the driver's core is the extracted layout and every other block is a schematic with estimated wire loads. Figures marked "schematic" come from the schematic alone, and the model's figures are estimates of the model. Each figure names its run. Figures without another run come from the CI run of commit c84d971 (section 3).
 
 | Figure | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 lane, bit errors in 132 bits compared | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye height, PRBS7 (specification: 200 mV) | 213.0 mV | 208.2 mV | 201.6 mV | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye height, worst pattern of the fitted single-bit response | 198.7 mV | 196.0 mV | 192.0 mV | extracted driver, `bench/lane.tcl` |
-| Lane far-end eye width | 0.875 UI | 0.830 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 12.01 pJ/bit | 11.29 pJ/bit | 12.69 pJ/bit | extracted driver, `bench/lane.tcl` |
+| PRBS7 lane, bit errors in 256 bits compared | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, PRBS7 (specification: 200 mV) | 212.8 mV | 207.3 mV | 201.3 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye height, worst pattern of the fitted single-bit response | 198.4 mV | 196.0 mV | 191.6 mV | extracted driver, `bench/lane.tcl` |
+| Lane far-end eye width | 0.874 UI | 0.829 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.28 pJ/bit | 12.69 pJ/bit | extracted driver, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
-| Lane CPU seconds, whole bench | 1299 s | 2007 s | 1597 s | `bench/lane.tcl`, 253 simulated bits |
+| Lane CPU seconds, whole bench | 581 s | 768 s | 713 s | `bench/lane.tcl`, 361 simulated bits |
+| Lane CPU seconds a compared bit | 2.27 s | 3.00 s | 2.79 s | `bench/lane.tcl`, 256 compared bits |
 | Latency, word clock edge to first bit at the pad | 15.30 ns | 15.05 ns | 15.45 ns | RTL share 11.2 ns (`bench/logic.tcl`), extracted driver share `bench/lane.tcl` |
-| Model pattern eye against the lane eye | 11.76 % | 17.01 % | 1.70 % | model and extracted driver, `bench/lane.tcl` |
-| Serializer setup margin, least of the 4:1 select and 8:4 capture (specification: 100 ps) | 364 ps | 187 ps | 456 ps | schematic, `bench/retime.tcl` |
-| Serializer hold margin, the same crossings (specification: 100 ps) | 291 ps | 512 ps | 147 ps | schematic, `bench/retime.tcl` |
-| 8:4 to 4:2 hand-over, setup and hold margin (no row) | 257, 123 ps | 232, 148 ps | 276, 104 ps | schematic, `bench/retime.tcl` |
+| Model pattern eye against the lane eye | 11.67 % | 16.65 % | 1.55 % | model and extracted driver, `bench/lane.tcl` |
+| Serializer setup margin, least of the 4:1 select and 8:4 capture (specification: 100 ps) | 365 ps | 189 ps | 457 ps | schematic, `bench/retime.tcl` |
+| Serializer hold margin, the same crossings (specification: 100 ps) | 292 ps | 513 ps | 148 ps | schematic, `bench/retime.tcl` |
+| 8:4 to 4:2 hand-over, setup and hold margin (no row) | 257, 123 ps | 232, 148 ps | 276, 104 ps | schematic, `bench/retime.tcl` of the CI run of commit b7bf0cf, which searched it; the present bench prints it as bounds |
 | Output pair's settled steering at code 15, and over codes 0 to 15 | 0.655 (0.622 to 0.655) | 0.672 (0.584 to 0.672) | 0.673 (0.661 to 0.673) | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
 | Output pair's worst V_BC on transitions | 0.369 V | 0.392 V | 0.343 V | schematic, `bench/blocks/driver_tran.sp` at commit c77e3e7 |
 | Statistical eye height at BER 1e-12, 6 dB channel | 170.5 mV | 156.9 mV | 179.1 mV | model estimate on the extracted driver, `bench/model.tcl` |
@@ -55,7 +56,7 @@ The results are in the following table. In every figure marked "extracted driver
 | Logic route violations, cells, core area | 0, 2026, 82,737 µm² | | | routed logic, `flow/flow.tcl` |
 | Channel loss at 5 GHz, line alone | 6.03 dB | | | `bench/blocks/channel_loss.sp` |
 
-The model states its jitter and noise in the model notes. A rate from the model is an estimate under those assumptions, and a lane of 132 compared bits a corner proves no low error rate. The plots are the channel loss (`doc/channel_loss.png`), the far-end eye at ss with the extracted driver (`doc/eye_ss.png`, lane at ss), the model's bathtub at ss on the extracted driver (`doc/bathtub.png`, `make bathtub` at commit 714888f, whose driver the later commits keep), the calibration training trace of the RTL on the replica model at ss (`doc/training.png`) and the driver's layout (`doc/layout.png`).
+The model states its jitter and noise in the model notes. A rate from the model is an estimate under those assumptions, and a lane of 256 compared bits a corner proves no low error rate. The plots are the channel loss (`doc/channel_loss.png`), the far-end eye at ss with the extracted driver (`doc/eye_ss.png`, lane at ss), the model's bathtub at ss on the extracted driver (`doc/bathtub.png`, `make bathtub` at commit 714888f, whose driver the later commits keep), the calibration training trace of the RTL on the replica model at ss (`doc/training.png`) and the driver's layout (`doc/layout.png`).
 
 The model's driver deck runs the peaking code 15 alone, which the transistor PRBS runs of the driver put ahead of code 14 at every corner (driver notes, section 13), so the lane takes code 15 at every corner and on both channels. PEAKING resets to code 0, so the code must be written after every reset.
 
@@ -69,13 +70,13 @@ The open item stands in `signoff/pending` with its reason:
 
 - The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach from the records of its three attempts (`doc/records/`), so it stays in `signoff/pending` without a 'tool:' reason and may stand at a release. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
 
-The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2).
+The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2). The lane at the crossed corners (`make corners`, schematic driver) carries PRBS7 with no error at ss_cold and ff_wcs_cold (213.8 and 216.8 mV), and finds no operating point at ff_hot_low and ss_bcs_hot, so `make corners` fails there. That finding of the design review (X1) is open; its analysis so far is in the crossed-corner notes, section 10.
 
 With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`bench/op/bias_off.tcl` on the schematic with the extracted driver core, through a copy of the sign-off configuration, lane notes, section 5.9). `make bias-off` runs the same check by hand on the schematic core, which differs from the extracted one in capacitance only. No locked row judges it, so it runs outside CI.
 
 Design margins without a row: the 8:4 stages take their clock through a delay rppd, which places the 8:4 capture from the spread of arrivals over the corners (least setup 144 ps at ss_bcs_hot, least hold 147 ps at ff) and gives the 8:4 to 4:2 hand-over 104 ps or more of hold at tt, ss, ff and the four crossed corners (clocking notes, sections 6.2 and 6.3). The return loss at the crossed corners with bcs resistors was 10.33 to 10.37 dB, 0.3 dB above the specification's 10 dB, with the driver before the output pair's redesign, and was not rerun (crossed-corner notes). The last predriver stage's load now carries at least 24.9 % of its current at every corner and code, above the plan's 20 % floor (driver notes, section 9).
 
-The four planted faults were run once more against the finished design in the CI run of commit b7bf0cf, and each is caught by the check in the following table.
+The four planted faults were run once more against the finished design in the CI run of commit c84d971, and each is caught by the check in the following table.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -104,10 +105,11 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make layout`, `make extract` | the driver's GDS in `build/layout/`, and its extracted netlist with parallel fingers merged in `build/extracted/` |
 | `make layout-png` | the layout plot `doc/layout.png` (generated by `layout/driver_core.py`) |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow/`, printing slack, violations and insertion delay |
+| `make retime-cost CORNER=ss` | the retime bench beside the bench of commit 49eb7b4 at one corner, printing the CPU seconds, runs and margins of each and their differences (clocking notes, section 6.4) |
 | `make lane-cost` | the lane at tt with the reference and the standard simulator settings side by side, printing the CPU seconds a compared bit of each, their ratio and the difference in every lane figure (lane notes, section 4.2) |
 | `make bathtub`, `make training` | the model's bathtub at ss (`doc/bathtub.png`) and the calibration trace of the RTL at ss (`doc/training.png`) |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
-| `make corners` | each block's shortest bench and the drawn driver's return loss, peaking and rout at the crossed corners |
+| `make corners` | each block's shortest bench, the drawn driver's return loss, peaking and rout, and the lane at the crossed corners |
 | `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other |
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
