@@ -114,14 +114,28 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`. The final run, of commit b7bf0cf from a clean clone with an empty HOME on 8 cores, took 40.2 minutes (2413 s), above the 30 minutes aimed at: 254 pytest tests passed, `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height`, as listed in section 2, and its three planted faults caught. The commits after it change documents, the `make retime-corners` target and the retime bench's sources: the bench takes both of its clock chains from `ip/clock_chain.sp` and the 8:4 clock's delay rppd from `ip/serializer.sp` instead of copies of their lines, and its unit tail gate deck from the part-deck library. Its decks keep the same devices and nodesets, compared line by line at tt, and the run at tt without a shift gives the same slacks; CI was not run again after them. The longest parts are the lane at ss (2007 CPU s) and the retime bench (2679, 3671 and 2477 CPU s at tt, ss and ff, two runs at a time), which run beside each other; the lane and retime benches have a time-out of 60 minutes. The stock flow of the logic took 502 s on 4 cores inside that run.
+CI runs `bash .ci/run`, which installs what it uses, calls `make check` and ends by printing its wall time and its CPU time, children included. Two runs of the present benches were made from a clean clone with an empty HOME, and both ended with the same verdict: every pytest test passed (282), `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height` and the rows of the modes not built yet, as listed in section 2, and its three planted faults caught. Their times are in the following table.
 
-The lane's standard simulator settings (lane notes, section 4) release the reset at 0.4 ns and compare 256 bits from 10.4 to 36.1 ns, so every seven-bit pattern of PRBS7 appears twice, with a 4 ps maximum step, tolerances loosened only as far as the reference run allows, the 5 GHz clock as a B source without breakpoints and no direct Newton above 90 °C. The lane runs at commit 50162d1 with the extracted driver, one ngspice process each and at most three at once, cost what the following table gives.
+| Run | Cores | Wall time | CPU time, children included |
+|---|---|---|---|
+| commit c84d971 | 8 | 959 s (16.0 min) | 3998 s |
+| commit ffa6b62, `taskset -c 0,1 bash .ci/run` | 2 | 2125 s (35.4 min) | 4104 s |
 
-| Corner | Compared bits | Errors | CPU, whole run | CPU a compared bit |
+Commit ffa6b62 adds to c84d971 only the lane at the crossed corners in `make corners`, a by-hand path of `bench/op/stage.tcl` and notes. The CPU seconds that each bench printed in those runs are in the following table. The sign-off command runs the peaking and return-loss decks itself and prints no CPU time for them, and the logic and flow benches printed only their wall time in these runs (the flow 237 and 222 s).
+
+| Bench | tt | ss | ff | Run |
 |---|---|---|---|---|
-| tt | 256 | 0 | 587.4 s | 2.29 s |
-| ss | 256 | 0 | 755.9 s | 2.95 s |
-| ff | 256 | 0 | 809.9 s | 3.16 s |
+| lane, 256 compared bits | 581 s | 768 s | 713 s | 8 cores |
+| lane | 582 s | 764 s | 794 s | 2 cores |
+| retime, 7 runs a corner | 332 s | 481 s | 394 s | 8 cores |
+| retime | 342 s | 520 s | 432 s | 2 cores |
+| model | 8.3 s | 14.6 s | 11.7 s | 8 cores |
+| rout, and ten mismatch samples at tt | 2.2 s, 25.8 s | 4.7 s | 4.2 s | 8 cores |
 
-`make lane-cost` ran the settings of the CI run above beside the standard ones at tt: 5.22 against 2.29 CPU s a compared bit, a ratio of 2.27, with no error and every figure over the bits both runs share within 0.3 mV, 0.001 UI, 0.01 pJ/bit and 0.2 ps. The goal of 2 CPU s a compared bit is not met at any corner. Device load, mostly the PSP models, is 84 % of the transient at 3.5 to 4.6 Newton iterations a time point, and the eye holds the step at 4 ps. CI was not run with the standard settings, so its time with them is not known.
+The benches above took 3340 of the 3998 CPU s of the 8-core run. The rest went to pytest, the extraction, the driver's sign-off, the logic and flow benches, the peaking and return-loss decks, the planted faults and the installs. The lane at ss is the longest single bench, so the 8-core run cannot end much sooner than it. The lane and retime benches have a time-out of 60 minutes.
+
+The retime bench is a plain deck, `bench/retime.sp`, that takes the shift as a parameter, and a search in `bench/retime.tcl` of the least setup and the least hold over the 4:1 select and 8:4 capture crossings, from one operating point a corner and with feeds that set no breakpoints (clocking notes, section 6). The other edges and the 8:4 to 4:2 hand-over are printed as bounds from the same runs. `make retime-cost` ran it beside the bench of commit 49eb7b4 at tt in one run: 450 against 1471 CPU s and 7 against 17 runs, with both margins 1 ps from the earlier bench's. At ss and ff the two benches were compared by `bench/retime_cost.tcl --compare`: 473 against 1817 and 419 against 1243 CPU s, with every margin within 2 ps (schematic, clocking notes, section 6.4).
+
+The lane's standard simulator settings (lane notes, section 4) release the reset at 0.4 ns and compare 256 bits from 10.4 to 36.1 ns, so every seven-bit pattern of PRBS7 appears twice, with a 4 ps maximum step, tolerances loosened only as far as the reference run allows, the 5 GHz clock as a B source without breakpoints and no direct Newton above 90 °C. Sign-off runs them. In the 8-core CI run they cost 2.27, 3.00 and 2.79 CPU s a compared bit at tt, ss and ff, and 2.27, 2.98 and 3.10 s in the 2-core run.
+
+`make lane-cost` ran the settings of the CI run of commit b7bf0cf beside the standard ones at tt (commit 50162d1, lane notes, section 4.2): 5.22 against 2.29 CPU s a compared bit, a ratio of 2.27, with no error and every figure over the bits both runs share within 0.3 mV, 0.001 UI, 0.01 pJ/bit and 0.2 ps. The goal of 2 CPU s a compared bit is not met at any corner. Device load, mostly the PSP models, is 84 % of the transient at 3.5 to 4.6 Newton iterations a time point, and the eye holds the step at 4 ps (lane notes, sections 4.3 and 4.4).
