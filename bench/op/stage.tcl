@@ -133,14 +133,44 @@ proc stage::resistive {path} {
     return 1
 }
 
+# ngspice names of the kit's VBIC devices below instance PATH of SUBCKT
+proc stage::hbts {subckt path} {
+    variable subckts
+    if {![dict exists $subckts $subckt]} { return {} }
+    set names {}
+    dict for {instance entry} [dict get $subckts $subckt instances] {
+        set model [lindex $entry 0]
+        if {$model eq "npn13g2"} {
+            lappend names q.$path.$instance.qnpn13g2
+        } else {
+            lappend names {*}[hbts $model $path.$instance]
+        }
+    }
+    return $names
+}
+
+# Every HBT starts its operating point off. On the first Newton iteration
+# ngspice puts each junction that is not off at its critical voltage
+# (V_BE = V_crit, V_BC = -V_crit) whatever the nodesets, and at 105 C with
+# bcs HBTs the self-heating of that iterate runs away to NaN. An off device
+# carries nothing until the nodesets are released, so Newton starts from them.
+proc stage::off_lines {subckt path} {
+    set lines {}
+    foreach name [hbts $subckt $path] {
+        lappend lines "alter @$name\[off\]=1"
+    }
+    return $lines
+}
+
 # ==================================================================
 # runs
 # ==================================================================
 
 # Write deck NAME into the run folder from bench/op/NAME.sp with its
 # parameters replaced and its includes made absolute or, under sign-off,
-# taken from the sign-off netlist.
-proc stage::prepare {name params {extra {}}} {
+# taken from the sign-off netlist. EXTRA goes ahead of .control and
+# CONTROL just after it.
+proc stage::prepare {name params {extra {}} {control {}}} {
     variable root
     variable signoff
     variable folder
@@ -164,6 +194,9 @@ proc stage::prepare {name params {extra {}}} {
         }
         if {[regexp -nocase {^\s*\.control} $line]} {
             foreach added $extra { lappend body $added }
+            lappend body $line
+            foreach added $control { lappend body $added }
+            continue
         }
         lappend body $line
     }
@@ -253,9 +286,9 @@ proc stage::method {text} {
 }
 
 # Run op deck NAME and return the node voltages it printed.
-proc stage::op {name {params {}} {extra {}}} {
+proc stage::op {name {params {}} {extra {}} {control {}}} {
     variable record
-    prepare $name $params $extra
+    prepare $name $params $extra $control
     set start [clock milliseconds]
     set log [simulate $name.sp $name.log]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -436,13 +469,16 @@ proc stage::composite {name} {
     set vbn [dict get $merged xlane.vbn]
     switch -- $name {
         clock_chain {
-            op clock_chain_op [list vbn_volts $vbn] [lines [local_names $merged clock_chain xclock] nodeset]
+            op clock_chain_op [list vbn_volts $vbn] [lines [local_names $merged clock_chain xclock] nodeset] \
+                [off_lines clock_chain xclock]
         }
         serializer {
-            op serializer_op [list vbn_volts $vbn] [lines [local_names $merged serializer xser] nodeset]
+            op serializer_op [list vbn_volts $vbn] [lines [local_names $merged serializer xser] nodeset] \
+                [off_lines serializer xser]
         }
         lane_tx {
-            op lane_tx_op [dict merge [code_params $codes cal] [code_params $codes pk]] [lines $merged nodeset]
+            op lane_tx_op [dict merge [code_params $codes cal] [code_params $codes pk]] [lines $merged nodeset] \
+                [off_lines lane_tx xlane]
         }
         default { fail "no composite $name" }
     }
