@@ -378,9 +378,9 @@ lappend deck "* run"
 lappend deck ".save v(rxp) v(rxn) v(txp) v(txn) v(vcc) v(vdd) i(vvcc) i(vvdd) v(ck312) v(leaf0) v(rst)"
 lappend deck ".meas tran tree_delay trig v(ck312) val={vdd/2} rise=2 targ v(leaf0) val={vdd/2} rise=2"
 lappend deck ".control"
-lappend deck "* Every HBT starts the operating point off, so that Newton starts from the"
-lappend deck "* nodesets and not from junctions at their critical voltage (bench/op/stage.tcl)."
-eval lappend deck [stage::off_lines lane_tx xlane]
+lappend deck "* Every HBT that the nodesets hold off starts the operating point off, so"
+lappend deck "* that Newton does not start it at its critical voltage (bench/op/stage.tcl)."
+eval lappend deck [stage::off_lines $start lane_tx xlane [stage::lane_nets]]
 lappend deck "set wr_singlescale"
 lappend deck "set wr_vecnames"
 lappend deck "option numdgt=8"

@@ -133,31 +133,47 @@ proc stage::resistive {path} {
     return 1
 }
 
-# ngspice names of the kit's VBIC devices below instance PATH of SUBCKT
-proc stage::hbts {subckt path} {
+# Collector, base and emitter nets of the kit's HBTs below instance PATH of
+# SUBCKT, keyed by their ngspice device names. NETS maps the ports of SUBCKT
+# to the nets of the deck.
+proc stage::hbts {subckt path nets} {
     variable subckts
     if {![dict exists $subckts $subckt]} { return {} }
-    set names {}
+    set own [ports $subckt]
+    set found [dict create]
     dict for {instance entry} [dict get $subckts $subckt instances] {
-        set model [lindex $entry 0]
+        lassign $entry model nodes
+        set mapped {}
+        foreach node $nodes {
+            lappend mapped [expr {$node in $own && [dict exists $nets $node] ? [dict get $nets $node] : "$path.$node"}]
+        }
         if {$model eq "npn13g2"} {
-            lappend names q.$path.$instance.qnpn13g2
-        } else {
-            lappend names {*}[hbts $model $path.$instance]
+            dict set found q.$path.$instance.qnpn13g2 [lrange $mapped 0 2]
+        } elseif {[dict exists $subckts $model]} {
+            set child [dict create]
+            foreach port [ports $model] net $mapped { dict set child $port $net }
+            set found [dict merge $found [hbts $model $path.$instance $child]]
         }
     }
-    return $names
+    return $found
 }
 
-# Every HBT starts its operating point off. On the first Newton iteration
-# ngspice puts each junction that is not off at its critical voltage
-# (V_BE = V_crit, V_BC = -V_crit) whatever the nodesets, and at 105 C with
-# bcs HBTs the self-heating of that iterate runs away to NaN. An off device
-# carries nothing until the nodesets are released, so Newton starts from them.
-proc stage::off_lines {subckt path} {
+# Every HBT whose V_BE in the nodesets VALUES is below 0.5 V starts the
+# operating point off. On the first Newton iteration ngspice puts each
+# junction that is not off at its critical voltage (V_BE = V_crit,
+# V_BC = -V_crit) whatever the nodesets, and at 105 C with bcs HBTs the
+# self-heating of the off pairs runs away to NaN from there. The conducting
+# devices keep that start, because with every HBT off Newton from the firmed
+# latch nodesets ran away at -20 C.
+proc stage::off_lines {values subckt path nets} {
     set lines {}
-    foreach name [hbts $subckt $path] {
-        lappend lines "alter @$name\[off\]=1"
+    dict set values 0 0
+    dict for {name terminals} [hbts $subckt $path $nets] {
+        lassign $terminals collector base emitter
+        if {![dict exists $values $base] || ![dict exists $values $emitter]} continue
+        if {[dict get $values $base] - [dict get $values $emitter] < 0.5} {
+            lappend lines "alter @$name\[off\]=1"
+        }
     }
     return $lines
 }
@@ -469,20 +485,40 @@ proc stage::composite {name} {
     set vbn [dict get $merged xlane.vbn]
     switch -- $name {
         clock_chain {
-            op clock_chain_op [list vbn_volts $vbn] [lines [local_names $merged clock_chain xclock] nodeset] \
-                [off_lines clock_chain xclock]
+            set local [local_names $merged clock_chain xclock]
+            op clock_chain_op [list vbn_volts $vbn] [lines $local nodeset] \
+                [off_lines $local clock_chain xclock [port_nets clock_chain xclock]]
         }
         serializer {
-            op serializer_op [list vbn_volts $vbn] [lines [local_names $merged serializer xser] nodeset] \
-                [off_lines serializer xser]
+            set local [local_names $merged serializer xser]
+            op serializer_op [list vbn_volts $vbn] [lines $local nodeset] \
+                [off_lines $local serializer xser [port_nets serializer xser]]
         }
         lane_tx {
             op lane_tx_op [dict merge [code_params $codes cal] [code_params $codes pk]] [lines $merged nodeset] \
-                [off_lines lane_tx xlane]
+                [off_lines $merged lane_tx xlane [lane_nets]]
         }
         default { fail "no composite $name" }
     }
     puts [join $record \n]
+}
+
+# lane_tx nets that the ports of COMPOSITE at INSTANCE sit on
+proc stage::port_nets {composite instance} {
+    set nets [dict create]
+    foreach port [ports $composite] {
+        dict set nets $port [connection lane_tx $instance $port]
+    }
+    return $nets
+}
+
+# ports of lane_tx under their names in the lane deck
+proc stage::lane_nets {} {
+    set nets [dict create]
+    foreach port [ports lane_tx] {
+        dict set nets $port [expr {$port eq "vss" ? 0 : $port}]
+    }
+    return $nets
 }
 
 # Lane names of one composite's nodes as named in its own op deck, where
