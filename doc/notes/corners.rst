@@ -343,9 +343,10 @@ these is in section 6.3 of the clocking notes.
 
 The lane takes its operating point inside its transient, from nodesets
 merged out of the operating points of its parts (``bench/op``, built by
-``bench/op/stage.tcl``). At ff_hot_low and ss_bcs_hot no method finds it
-(design review, finding X1). The smallest deck that fails is the serializer
-composite, ``serializer_op``. Its method at each corner is in the following
+``bench/op/stage.tcl``). Up to commit a932780, no method found it at
+ff_hot_low and ss_bcs_hot (design review, finding X1). The smallest deck
+that failed is the serializer composite, ``serializer_op``. Its method at
+each corner before the fix of section 10.2 is in the following
 table (``tclsh bench/op/stage.tcl serializer --corner CORNER``, schematic,
 commit 49eb7b4, seconds of the one-thread ngspice run).
 
@@ -361,7 +362,132 @@ ff_hot_low  none (gmin and source stepping fail)          stopped
 The two failing runs were stopped in ngspice's transient operating point,
 which the review saw end on a time step too small after 601 s.
 
-10.1 What decides it
+10.1 Cause
+~~~~~~~~~~
+
+On the first Newton iteration of an operating point (ngspice's junction
+initialisation) every VBIC device that is not marked ``off`` is put at
+V_BE = V_crit and V_BC = -V_crit, whatever the nodesets, which hold the node
+voltages only. ngspice takes V_crit from the nominal saturation current and
+the thermal voltage at the simulation temperature, so for an Nx=1 device
+with bcs HBTs it rises from 0.90 V at 27 C to 1.14 V at 105 C, while the
+device's own saturation current rises about 6600 times. By a hand estimate
+from the model card, the ideal transfer current of that start grows from
+about 10 mA at 27 C to tens of amperes at 105 C, before high injection and
+series resistance. With about 11 kK/W of thermal resistance the next
+iterates heat the device by up to 100 K a step (ngspice limits the thermal
+node to that), and the thermal node runs away until the temperature
+limiting receives NaN. This matches the follower of section 10.4, which
+fails direct Newton from about 80 C up. In the serializer it is the off
+device of each pair (V_BE below 0.5 V at the solution) whose start does the
+harm, as the runs of section 10.2 show. The pieces of the serializer with
+``selft=0`` (section 10.3) still failed, so the thermal node is where the
+NaN shows, and the start far above the solution is the cause.
+
+An HBT marked ``off`` carries no current in the first two iterations, while
+the nodesets still hold, and Newton then starts it from the node voltages.
+This is a choice of the simulator's starting point. The circuit has no
+defect here, and no ``ip`` block was changed.
+
+The first evidence is a single ``npn13G2`` follower (300 uA, base 0.3 V under
+vcc, ss_bcs_hot models, no nodesets). Direct Newton fails with NaN in the
+temperature limiting and dynamic gmin stepping finds the operating point.
+With the device marked ``off`` (``alter @q.xq.qnpn13g2[off]=1``) direct
+Newton converges without a warning, to the same node voltages.
+
+10.2 Off pairs started off
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/op/stage.tcl`` marks every HBT whose V_BE in the composite's
+nodesets is below 0.5 V ``off`` with an ``alter`` line ahead of the
+analysis, and ``bench/lane.tcl`` does the same in the lane deck. The
+conducting devices keep the usual start, because marking all of them off
+breaks ff. The runs behind that choice were made on ``serializer_op``
+(schematic, stage-built nodesets) and are in the following table.
+
+=========================================  ===========  ======================================
+Start of the HBTs (commit)                 Corner       Method of ``serializer_op``, seconds
+=========================================  ===========  ======================================
+all 266 HBTs off (d3c5741)                 tt           direct Newton, 5.3
+all 266 HBTs off (d3c5741)                 ss           direct Newton, 7.1
+all 266 HBTs off (d3c5741)                 ff           true gmin stepping, 40.3, serp = sern
+all 266 HBTs off (d3c5741)                 ff_hot_low   direct Newton, 5.6
+all 266 HBTs off (d3c5741)                 ss_bcs_hot   direct Newton, 4.9
+no HBT off, same nodesets (a932780)        ff           direct Newton, 7.7
+V_BE below 0.5 V off, 32 HBTs (hand deck)  ff           direct Newton, 6.9
+V_BE below 0.5 V off, 94 HBTs (hand deck)  ss_bcs_hot   direct Newton, 9.2
+=========================================  ===========  ======================================
+
+With every HBT off, ff loses its direct Newton, reports the NaN itself and
+leaves the output latch metastable (serp and sern both 2.467 V). The hand
+decks are the stage-built decks of d3c5741 with the ``alter`` lines of
+a21dabd. With all devices off, ``lane_tx_op`` converged by direct Newton at
+ss_bcs_hot (17.6 s) and ff_hot_low (23.9 s). A limit of 0.7 V in place of
+0.5 V (168 HBTs off at ss, 118 at ff, hand decks of a21dabd) changed
+nothing: ss took true gmin stepping in 137 s with the output latch
+metastable, as before the fix, and ff direct Newton in 6.8 s.
+
+With the rule of a21dabd the composites reach their operating points as in
+the following table (``tclsh bench/op/stage.tcl NAME --corner CORNER``,
+schematic, commit a21dabd, seconds of the one-thread ngspice run). The
+earlier figures are those of sections 10 and 10.7.
+
+===========  =======================  =====================  =======================
+Corner       ``serializer_op``        ``lane_tx_op``         ``lane_tx_op`` before
+===========  =======================  =====================  =======================
+tt           direct Newton, 5.1       direct Newton, 14.2    direct Newton, 16.0
+ss           true gmin, 138.6         true gmin, 321.2       true gmin, 357
+ff           direct Newton, 5.7       direct Newton, 16.3    direct Newton, 15.3
+ss_cold      direct Newton, 5.8       direct Newton, 14.7    direct Newton, 15.4
+ff_wcs_cold  direct Newton, 5.5       direct Newton, 13.8    direct Newton, 14.6
+ff_hot_low   direct Newton, 6.5       direct Newton, 16.9    none
+ss_bcs_hot   direct Newton, 7.3       direct Newton, 16.2    none
+===========  =======================  =====================  =======================
+
+At ss the output latch of ``serializer_op`` still comes out metastable from
+gmin stepping, and the stage firms it as before. Every latch at the hot
+crossings comes out firm (serp 2.077 V against sern 2.375 V at ss_bcs_hot).
+
+10.2.1 Lane
+^^^^^^^^^^^
+
+The lane's standard settings go straight to gmin stepping above 90 C
+(``noopiter``), which the fix does not help. With them the lane at both hot
+crossings (schematic, commit a21dabd, ``build/lane_ss_bcs_hot`` and
+``build/lane_ff_hot_low``) failed as before: dynamic gmin stepping with NaN
+in the temperature limiting, true gmin and source stepping, then the
+transient operating point on a time step too small, in about 4 minutes of
+wall time. The reference settings try direct Newton first, and with them the
+lane reached its operating point by direct Newton in 20 iterations at both
+hot crossings and carried PRBS7 without an error. The figures are in the
+following table (``tclsh bench/lane.tcl --corner CORNER --settings
+reference``, schematic driver, commit a21dabd, one run a corner).
+
+===============================  ==========  ==========
+Figure                           ff_hot_low  ss_bcs_hot
+===============================  ==========  ==========
+operating point of the lane      direct      direct
+seconds of the operating point   5.6         5.5
+compared bits, errors            132, 0      132, 0
+eye height, mV                   209.8       205.6
+worst eye height, mV             200.6       198.3
+eye width, UI                    0.914       0.917
+latency, ns                      15.326      15.003
+energy, pJ/bit                   11.45       11.11
+model error, %                   8.31        6.22
+CPU seconds of the bench         689.6       672.1
+===============================  ==========  ==========
+
+The reference settings stop at 25.3 ns with a 3 ps step, so these runs are
+not the sign-off lane. ``make corners`` keeps failing at the two hot
+crossings until the standard set tries direct Newton there (its
+``hot_newton`` entry), a change to the settings that was not made here.
+
+
+The sections from 10.3 on hold the earlier attempt of the same day on the
+deck without ``off`` devices.
+
+10.3 What decides it
 ~~~~~~~~~~~~~~~~~~~~
 
 The HBT corner decides it, not the resistors. The same deck at ss with the
@@ -383,7 +509,7 @@ inputs. The 4:1 cells, converters, 8:4 and 4:2 stages together fail. Every
 held latch of these runs comes out metastable (p and n within 1 mV), as
 gmin stepping leaves them.
 
-10.2 Newton at 105 C
+10.4 Newton at 105 C
 ~~~~~~~~~~~~~~~~~~~~
 
 Direct Newton from nodesets, which serves tt and ff, has a small basin with
@@ -410,7 +536,7 @@ nodeset to its own solution
 A complete set of nodesets therefore does not bring direct Newton at the
 hot crossings, and the lane depends on the stepping methods there as at ss.
 
-10.3 Levers that did not work
+10.5 Levers that did not work
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each lever in the following table was tried on ``serializer_op`` at
@@ -436,7 +562,7 @@ them with zero words, together with a firmer hold of the latches, was
 reported by an earlier attempt not to fix ff_hot_low. Its runs were not
 kept, and it was not repeated here.
 
-10.4 Temperature continuation
+10.6 Temperature continuation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One DC method reached the operating point. The stage-built ``serializer_op``
@@ -447,7 +573,7 @@ dynamic gmin stepping, and the latches stayed metastable to 105 C
 ``.op`` and because the lane finds its operating point inside a transient,
 where the temperature cannot be swept.
 
-10.5 Operating point of the slice
+10.7 Operating point of the slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The slice alone (``lane_tx_op``, with the nodesets the lane uses) gives the
@@ -471,7 +597,7 @@ At ff_hot_low gmin and source stepping had failed and the run was in the
 transient operating point when it was stopped. At ss_bcs_hot gmin stepping
 had failed and source stepping was running.
 
-10.6 Lane results
+10.8 Lane results
 ~~~~~~~~~~~~~~~~~
 
 The lane ran at every crossing through ``scripts/corners.tcl -blocks lane``
