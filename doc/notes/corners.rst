@@ -425,7 +425,12 @@ a21dabd. With all devices off, ``lane_tx_op`` converged by direct Newton at
 ss_bcs_hot (17.6 s) and ff_hot_low (23.9 s). A limit of 0.7 V in place of
 0.5 V (168 HBTs off at ss, 118 at ff, hand decks of a21dabd) changed
 nothing: ss took true gmin stepping in 137 s with the output latch
-metastable, as before the fix, and ff direct Newton in 6.8 s.
+metastable, as before the fix, and ff direct Newton in 6.8 s. The hand
+decks give wall seconds of ``scripts/bench.tcl``. At the hot ss corner the
+conducting devices too suffer from the start at V_crit, since only the deck
+with every HBT off reached direct Newton there. Marking every HBT off above
+about 80 C and the off pairs alone below it would therefore serve ss as
+well, but it was not tried on the lane.
 
 With the rule of a21dabd the composites reach their operating points as in
 the following table (``tclsh bench/op/stage.tcl NAME --corner CORNER``,
