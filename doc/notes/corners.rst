@@ -488,6 +488,30 @@ not the sign-off lane. ``make corners`` keeps failing at the two hot
 crossings until the standard set tries direct Newton there (its
 ``hot_newton`` entry), a change to the settings that was not made here.
 
+The lane's ``off`` lines apply at every corner, so the lane was run again
+with the standard settings at the locked corners (schematic driver, commit
+a21dabd, one run a corner). Its figures are in the following table.
+
+===============================  ==========  ==========  ==========
+Figure                           tt          ss          ff
+===============================  ==========  ==========  ==========
+operating point of the lane      direct      true gmin   direct
+seconds of the operating point   5.9         131.9       5.4
+compared bits, errors            256, 0      256, 0      256, 0
+eye height, mV                   216.2       219.6       204.9
+worst eye height, mV             205.5       206.7       199.3
+eye width, UI                    0.903       0.873       0.929
+model error, %                   10.39       14.80       0.91
+CPU seconds of the bench         552.9       681.5       792.0
+===============================  ==========  ==========  ==========
+
+The ss lane took the same operating-point method as before, and the tt and
+ff lanes kept direct Newton. No file in ``ip`` was changed, so the block
+benches were not rerun. Not run after the fix: the lane at ss_cold and
+ff_wcs_cold, the lane with the extracted driver at any corner, the lane at
+the hot crossings with the standard settings after a change of
+``hot_newton``, and sign-off.
+
 
 The sections from 10.3 on hold the earlier attempt of the same day on the
 deck without ``off`` devices.
