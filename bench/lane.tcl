@@ -23,10 +23,10 @@ set word_period    3.2e-9
 set settings_table {
     reference {release 2e-9   first_sample 12e-9   stop 25.3e-9  max_step 3e-12
                reltol 1e-3    vntol 1e-6   abstol 1e-12  chgtol 1e-14  trtol 7
-               clock pulse    hot_newton 1}
+               clock pulse}
     standard  {release 0.4e-9 first_sample 10.4e-9 stop 36.1e-9  max_step 4e-12
                reltol 5e-3    vntol 1e-4   abstol 1e-9   chgtol 1e-14  trtol 7
-               clock smooth   hot_newton 0}
+               clock smooth}
 }
 
 # The buffers stand for the logic's clock tree, whose insertion delay the
@@ -263,15 +263,11 @@ for {set group 0} {$group < 4} {incr group} {
 
 set ns [expr {1e9}]
 
-# Above about 90 C Newton under the nodesets alternates until its iteration
-# limit (section 2 of the lane notes), so the standard set goes straight to
-# gmin stepping there.
 set header [expr {$signoff ? $::env(SIGNOFF_HEADER) : [file join $root bench corners $corner.spi]}]
 if {![regexp -line -nocase {^\s*\.(?:temp\s+|option.*\ytemp\s*=\s*)([-+0-9.eE]+)} [stage::read_text $header] -> temperature]} {
     fail "no temperature in $header"
 }
 set options "warn=1 klu reltol=$reltol vntol=$vntol abstol=$abstol chgtol=$chgtol trtol=$trtol"
-if {!$hot_newton && $temperature > 90} { append options " noopiter" }
 
 set deck {}
 lappend deck "lane  PRBS7 through pads and channel at corner $corner"
@@ -408,7 +404,7 @@ close $out
 
 set out [open [file join $folder settings.txt] w]
 puts $out "settings = $settings"
-foreach name {release first_sample stop max_step reltol vntol abstol chgtol trtol clock hot_newton temperature logic_latency} {
+foreach name {release first_sample stop max_step reltol vntol abstol chgtol trtol clock temperature logic_latency} {
     puts $out [format "%-14s = %s" $name [set $name]]
 }
 close $out

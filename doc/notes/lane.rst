@@ -211,8 +211,15 @@ At tt and ff the transient's own operating point is found by Newton from
 the merged nodeset. At ss (105 C) Newton under the nodesets alternates on
 every emitter follower whose collector is on VCC, a numerical effect of the
 HBT model above about 90 C, and ngspice's gmin stepping finds the operating
-point. The standard settings therefore skip direct Newton above 90 C
-(``noopiter``). No corner needs the transient operating point (section 5.7).
+point. No corner needs the transient operating point (section 5.7).
+
+Every HBT that the merged nodeset holds off (V_BE below 0.5 V) is marked
+``off`` ahead of the analysis. ngspice otherwise starts each junction at its
+critical voltage on the first Newton iteration whatever the nodesets, and
+at 105 C with bcs HBTs that start runs the self-heating of the off devices
+away to NaN. With the mark the lane finds its operating point by direct
+Newton at the hot crossed corners too (crossed-corner notes, sections 10.1
+and 10.2).
 
 At ss and ff the CML tree alone converges only by gmin stepping, which leaves
 every held latch with ``qp`` equal to ``qn``. Such pairs are put back 0.15 V
@@ -321,7 +328,7 @@ vntol                         1 uV                  100 uV
 abstol                        1 pA                  1 nA
 chgtol, trtol                 1e-14, 7              1e-14, 7
 5 GHz clock                   pulse source          B source, same trapezoid
-operating point above 90 C    direct Newton first   gmin stepping (noopiter)
+operating point              direct Newton first   direct Newton first
 ============================  ====================  ==========================
 
 The 256 compared bits hold every seven-bit pattern of PRBS7 twice, and the
@@ -502,7 +509,10 @@ The operating point at ss takes true gmin stepping after dynamic gmin
 stepping fails. On the ss deck of the first standard run at ss
 (``build/trial/ss_v1``, reltol 2e-3), direct Newton first, as in the
 reference set, took 2,526 iterations and 248 s to the operating point, and
-skipping it (``noopiter``) 2,386 iterations and 171 s. Classical gmin
+skipping it (``noopiter``) 2,386 iterations and 171 s. The standard set
+skipped it above 90 C until the off pairs were started off, and was then
+given direct Newton first again, because the hot crossed corners find
+their operating point only by Newton. Classical gmin
 stepping in ten steps (``gminsteps=10``) in place of the dynamic one failed,
 and so did the source stepping and the transient operating point after it
 ("timestep too small", 261 s in all). Source stepping without gmin stepping

@@ -136,6 +136,6 @@ The benches above took 3340 of the 3998 CPU s of the 8-core run. The rest went t
 
 The retime bench is a plain deck, `bench/retime.sp`, that takes the shift as a parameter, and a search in `bench/retime.tcl` of the least setup and the least hold over the 4:1 select and 8:4 capture crossings, from one operating point a corner and with feeds that set no breakpoints (clocking notes, section 6). The other edges and the 8:4 to 4:2 hand-over are printed as bounds from the same runs. `make retime-cost` ran it beside the bench of commit 49eb7b4 at tt in one run: 450 against 1471 CPU s and 7 against 17 runs, with both margins 1 ps from the earlier bench's. At ss and ff the two benches were compared by `bench/retime_cost.tcl --compare`: 473 against 1817 and 419 against 1243 CPU s, with every margin within 2 ps (schematic, clocking notes, section 6.4).
 
-The lane's standard simulator settings (lane notes, section 4) release the reset at 0.4 ns and compare 256 bits from 10.4 to 36.1 ns, so every seven-bit pattern of PRBS7 appears twice, with a 4 ps maximum step, tolerances loosened only as far as the reference run allows, the 5 GHz clock as a B source without breakpoints and no direct Newton above 90 °C. Sign-off runs them. In the 8-core CI run they cost 2.27, 3.00 and 2.79 CPU s a compared bit at tt, ss and ff, and 2.27, 2.98 and 3.10 s in the 2-core run.
+The lane's standard simulator settings (lane notes, section 4) release the reset at 0.4 ns and compare 256 bits from 10.4 to 36.1 ns, so every seven-bit pattern of PRBS7 appears twice, with a 4 ps maximum step, tolerances loosened only as far as the reference run allows, and the 5 GHz clock as a B source without breakpoints. Sign-off runs them. In the 8-core CI run they cost 2.27, 3.00 and 2.79 CPU s a compared bit at tt, ss and ff, and 2.27, 2.98 and 3.10 s in the 2-core run.
 
 `make lane-cost` ran the settings of the CI run of commit b7bf0cf beside the standard ones at tt (commit 50162d1, lane notes, section 4.2): 5.22 against 2.29 CPU s a compared bit, a ratio of 2.27, with no error and every figure over the bits both runs share within 0.3 mV, 0.001 UI, 0.01 pJ/bit and 0.2 ps. The goal of 2 CPU s a compared bit is not met at any corner. Device load, mostly the PSP models, is 84 % of the transient at 3.5 to 4.6 Newton iterations a time point, and the eye holds the step at 4 ps (lane notes, sections 4.3 and 4.4).
