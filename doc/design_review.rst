@@ -528,17 +528,23 @@ findings are in the following table.
        transient operating point ends on a time step too small. At ss_cold
        and ff_wcs_cold the lane carries PRBS7 with no error.
      - the lane cannot be judged at two crossed corners
-     - Not repaired. The serializer composite is the smallest deck that
-       fails, and the bcs HBT models decide it, not the resistors. No node
-       of it is held by leakage alone (a 1 Tohm shunt on every node
-       changes nothing), self-heating is not the cause, and no single part
-       fails alone. A temperature sweep from 27 to 105 C does reach the
-       serializer's operating point at ss_bcs_hot, which is the lead for
-       the next attempt (crossed-corner notes, section 10).
-     - ``make corners`` runs the lane at the four crossed corners and
-       fails at the two hot ones. The schematic lane gives 0 errors in 132
-       bits, 213.8 and 216.8 mV, at ss_cold and ff_wcs_cold (runs of
-       commits f9fca4d and 3f0df6d, crossed-corner notes, section 10.6).
+     - On the first Newton iteration ngspice starts every HBT that is not
+       marked ``off`` at its critical voltage, whatever the nodesets. At
+       105 C with bcs HBTs that start would carry, by a hand estimate from
+       the model card, tens of amperes in the off device of
+       each pair, and its self-heating runs away to NaN. Every HBT that the
+       nodesets hold off (V_BE below 0.5 V) is now marked ``off`` in the
+       composite decks and the lane, so Newton starts it from the nodesets,
+       and the lane tries direct Newton first at every temperature. No
+       node lacked a DC path, and no block changed (crossed-corner notes,
+       sections 10.1 and 10.2).
+     - ``tclsh bench/op/stage.tcl serializer|lane_tx`` reach their operating
+       points by direct Newton at the four crossed corners and keep their
+       methods at tt, ss and ff (commit a21dabd). The lane with the
+       standard settings, schematic driver, code of commit 73f623b: 256
+       bits without an error at ff_hot_low and ss_bcs_hot, 209.0 and
+       204.6 mV. ``make corners`` runs the lane at the four crossed corners
+       (crossed-corner notes, sections 10.2.1 and 10.6).
    * - X2
      - One CI run cost about 4.4 CPU hours, two thirds of it the retime
        bench, and 48.3 minutes on 8 cores, so a 2-core machine would not

@@ -484,9 +484,27 @@ CPU seconds of the bench         689.6       672.1
 ===============================  ==========  ==========
 
 The reference settings stop at 25.3 ns with a 3 ps step, so these runs are
-not the sign-off lane. ``make corners`` keeps failing at the two hot
-crossings until the standard set tries direct Newton there (its
-``hot_newton`` entry), a change to the settings that was not made here.
+not the sign-off lane. From commit 73f623b the standard set also tries
+direct Newton first at every temperature. With it the lane at the hot
+crossings found its operating point by direct Newton and carried 256 bits
+of PRBS7 without an error. The figures are in the following table
+(``tclsh bench/lane.tcl --corner CORNER``, standard settings, schematic
+driver, code of commit 73f623b, one run a corner).
+
+===============================  ==========  ==========
+Figure                           ff_hot_low  ss_bcs_hot
+===============================  ==========  ==========
+operating point of the lane      direct      direct
+compared bits, errors            256, 0      256, 0
+eye height, mV                   209.0       204.6
+worst eye height, mV             201.2       196.6
+eye width, UI                    0.913       0.915
+latency, ns                      15.326      15.002
+energy, pJ/bit                   11.44       11.10
+model error, %                   7.96        5.77
+HBT SOA warnings                 0           0
+CPU seconds of the bench         518.2       510.7
+===============================  ==========  ==========
 
 The lane's ``off`` lines apply at every corner, so the lane was run again
 with the standard settings at the locked corners (schematic driver, commit
