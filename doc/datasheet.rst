@@ -186,7 +186,7 @@ and the pad resistance they give, are in section 7.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run of commit c84d971 unless the source says otherwise. In every
+the CI run of commit 73f623b unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.

@@ -543,8 +543,9 @@ findings are in the following table.
        methods at tt, ss and ff (commit a21dabd). The lane with the
        standard settings, schematic driver, code of commit 73f623b: 256
        bits without an error at ff_hot_low and ss_bcs_hot, 209.0 and
-       204.6 mV. ``make corners`` runs the lane at the four crossed corners
-       (crossed-corner notes, sections 10.2.1 and 10.6).
+       204.6 mV, and by ``make corners``'s script at ss_cold and
+       ff_wcs_cold, 211.8 and 214.7 mV, each by direct Newton
+       (crossed-corner notes, section 10.2.1).
    * - X2
      - One CI run cost about 4.4 CPU hours, two thirds of it the retime
        bench, and 48.3 minutes on 8 cores, so a 2-core machine would not
@@ -556,10 +557,11 @@ findings are in the following table.
        lane releases its reset at 0.4 ns, compares 256 bits and runs with
        a 4 ps step, a clock without breakpoints and tolerances checked
        against the reference run (lane notes, section 4).
-     - ``.ci/run`` prints its wall and CPU time. CI run of commit c84d971
-       on 8 cores: 959 s and 3998 CPU s, the retime bench 332, 481 and
-       394 CPU s and the lane 581, 768 and 713 CPU s at tt, ss and ff, with
-       the same rows met. The run on two cores is in the README, section 3.
+     - ``.ci/run`` prints its wall and CPU time. CI run of commit 73f623b
+       on 8 cores: 830 s and 3489 CPU s, the retime bench 275, 399 and
+       332 CPU s and the lane 513, 715 and 629 CPU s at tt, ss and ff, with
+       the same rows met. The runs on two cores are in the README,
+       section 3.
    * - X3
      - The lock's ``out_of_reach`` on ``model_eye_height`` listed
        sentences where the sign-off command reads the records of three
@@ -568,4 +570,4 @@ findings are in the following table.
      - The lock names three record files, and each holds one attempt: what
        changed, its run and its figures.
      - ``signoff run signoff/rovex.toml`` notes the row as unmet and
-       recorded as out of reach (CI run of commit c84d971).
+       recorded as out of reach (CI run of commit 73f623b).

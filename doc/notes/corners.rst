@@ -485,26 +485,28 @@ CPU seconds of the bench         689.6       672.1
 
 The reference settings stop at 25.3 ns with a 3 ps step, so these runs are
 not the sign-off lane. From commit 73f623b the standard set also tries
-direct Newton first at every temperature. With it the lane at the hot
-crossings found its operating point by direct Newton and carried 256 bits
-of PRBS7 without an error. The figures are in the following table
-(``tclsh bench/lane.tcl --corner CORNER``, standard settings, schematic
-driver, code of commit 73f623b, one run a corner).
+direct Newton first at every temperature. With it the lane found its
+operating point by direct Newton at every crossing and carried 256 bits of
+PRBS7 without an error. The figures are in the following table (standard
+settings, schematic driver, one run a corner). The hot crossings ran by
+``tclsh bench/lane.tcl --corner CORNER`` on the code of commit 73f623b, and
+the cold ones by ``tclsh scripts/corners.tcl -blocks lane`` at commit
+58d806d, which has the same code.
 
-===============================  ==========  ==========
-Figure                           ff_hot_low  ss_bcs_hot
-===============================  ==========  ==========
-operating point of the lane      direct      direct
-compared bits, errors            256, 0      256, 0
-eye height, mV                   209.0       204.6
-worst eye height, mV             201.2       196.6
-eye width, UI                    0.913       0.915
-latency, ns                      15.326      15.002
-energy, pJ/bit                   11.44       11.10
-model error, %                   7.96        5.77
-HBT SOA warnings                 0           0
-CPU seconds of the bench         518.2       510.7
-===============================  ==========  ==========
+===============================  ==========  ==========  =======  ===========
+Figure                           ff_hot_low  ss_bcs_hot  ss_cold  ff_wcs_cold
+===============================  ==========  ==========  =======  ===========
+operating point of the lane      direct      direct      direct   direct
+compared bits, errors            256, 0      256, 0      256, 0   256, 0
+eye height, mV                   209.0       204.6       211.8    214.7
+worst eye height, mV             201.2       196.6       201.4    204.7
+eye width, UI                    0.913       0.915       0.876    0.870
+latency, ns                      15.326      15.002      15.069   15.366
+energy, pJ/bit                   11.44       11.10       11.08    11.28
+model error, %                   7.96        5.77        1.87     2.95
+HBT SOA warnings                 0           0           0        0
+CPU seconds of the bench         518.2       510.7       784.7    786.8
+===============================  ==========  ==========  =======  ===========
 
 The lane's ``off`` lines apply at every corner, so the lane was run again
 with the standard settings at the locked corners (schematic driver, commit
@@ -647,7 +649,9 @@ had failed and source stepping was running.
 10.8 Lane results
 ~~~~~~~~~~~~~~~~~
 
-The lane ran at every crossing through ``scripts/corners.tcl -blocks lane``
+This section holds the runs before the fix of section 10.2, kept as the
+record of the failure. The lane ran at every crossing through
+``scripts/corners.tcl -blocks lane``
 (schematic driver, PRBS7, one run a corner, code of commit f9fca4d, or
 3f0df6d for ff_wcs_cold, whose lane and part decks are the same). Its
 figures are in the following table.
@@ -675,7 +679,8 @@ failed after 249 s of analysis. Dynamic and true gmin stepping reported
 singular matrices at internal nodes of bleed and 4:1 cell devices and at
 ``xser.xconv0.t``, source stepping failed, and the transient operating
 point stopped on a time step too small with every node at NaN.
-``make corners`` therefore exits non-zero at ff_hot_low and ss_bcs_hot.
+``make corners`` therefore exited non-zero at ff_hot_low and ss_bcs_hot
+until commit 73f623b (section 10.2.1).
 
 The first ss_cold run failed after 1261 s. The Icarus shim reported four
 time reversals within the lane's 3 ps limit, which ``bench/op/stage.tcl``
