@@ -119,7 +119,7 @@ CI runs `bash .ci/run`, which installs what it uses, calls `make check` and ends
 | Run | Cores | Wall time | CPU time, children included |
 |---|---|---|---|
 | commit 73f623b | 8 | 830 s (13.8 min) | 3489 s |
-| commit 73f623b, `taskset -c 0,1 bash .ci/run` | 2 | TWO_WALL | TWO_CPU |
+| commit 73f623b, `taskset -c 0,1 bash .ci/run` | 2 | 1858 s (31.0 min) | 3548 s |
 | commit ffa6b62, `taskset -c 0,1 bash .ci/run` | 2 | 2125 s (35.4 min) | 4104 s |
 | commit c84d971 | 8 | 959 s (16.0 min) | 3998 s |
 
