@@ -123,7 +123,7 @@ CI runs `bash .ci/run`, which installs what it uses, calls `make check` and ends
 | commit ffa6b62, `taskset -c 0,1 bash .ci/run` | 2 | 2125 s (35.4 min) | 4104 s |
 | commit c84d971 | 8 | 959 s (16.0 min) | 3998 s |
 
-Commit 73f623b starts the off HBTs of the lane's operating point off and lets the lane try direct Newton first at every temperature (crossed-corner notes, section 10), which gives the same lane figures. In the two earlier runs two other simulations shared the machine for part of the time. The CPU seconds that each bench printed in the 8-core run of commit 73f623b are in the following table. The sign-off command runs the peaking and return-loss decks itself and prints no CPU time for them.
+Commit 73f623b starts the off HBTs of the lane's operating point off and lets the lane try direct Newton first at every temperature (crossed-corner notes, section 10), which gives the same lane figures. The 8-core run of commit 73f623b had the machine to itself. Beside each of the other runs, other simulations ran for part of the time, on the other six cores for the two-core runs. The CPU seconds that each bench printed in the 8-core run of commit 73f623b are in the following table. The sign-off command runs the peaking and return-loss decks itself and prints no CPU time for them.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
