@@ -182,6 +182,32 @@ code 14 in 48 cycles and code 4 in 208 cycles.
 The codes that the loop finds with the transistor replica and comparator,
 and the pad resistance they give, are in section 7.
 
+The calibration error budget is in the following table. The specification
+allows 45 to 55 ohm, and the budget holds half of that for the loop itself.
+The last three lines are not cancelled by the loop. The wire resistance of
+the legs is a hand figure, because sign-off extracts capacitance only and
+the replica leg is not drawn. It stays in the budget until the replica is
+drawn as the pad leg is, so that the same wire resistance sits in both.
+
+=============================  ==========  ===============  ===============================================
+Part                           Budget      Figure           Source
+=============================  ==========  ===============  ===============================================
+code step                      1.5 %       0 to +1.0 %      schematic, calibration notes, section 5
+comparator offset, 3 sigma     1.5 %       0.9 %            schematic, 30 samples, calibration notes, section 3
+current mirrors                1 %         0.48 %           schematic, 30 samples, calibration notes, section 2
+replica against pad leg        1 %         not separated    in the mismatch samples below
+whole loop, 10 samples at tt   5 %         -0.1 to +2.1 %   extracted, ``rout_mismatch``, CI run of 73f623b
+drift after calibration        none        -2.3 to +3.3 %   extracted, ``make rout-drift``, calibration
+                                                            notes, section 10
+leg wire resistance            none        +2.6 to +3.2 %   hand extraction of one leg at tt, layout
+                                                            notes, section 5
+worst sum, high side           10 %        +8.6 %           the three lines above added, 54.3 ohm
+=============================  ==========  ===============  ===============================================
+
+The worst sum is the arithmetic sum of the loop's worst sample, the drift of
+a cold calibration read hot at ss and the wire resistance of a whole leg. It
+is a hand stack, not a run.
+
 7. Results
 ----------
 
