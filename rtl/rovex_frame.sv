@@ -13,6 +13,7 @@ module rovex_frame #(
 
   input  logic [1:0]  cross_mode_i,
   input  logic [3:0]  cross_id_i,
+  input  logic        cross_reload_i,
   input  logic        cross_req_i,
   output logic        cross_ack_o,
   input  logic        run_i,
@@ -62,9 +63,12 @@ module rovex_frame #(
   // configuration load
   // The first frame boundary after the clear loads the crossing register
   // without waiting for a toggle, so writes made while the word clock was
-  // stopped take effect whatever their number.
-  logic load;
-  assign load = !loaded_q || req_sync_q[1] != ack_q;
+  // stopped take effect whatever their number. The identification count is
+  // taken at that load and at a load that carries a FRAME_ID write, and
+  // keeps counting through every other.
+  logic load, reload;
+  assign load   = !loaded_q || req_sync_q[1] != ack_q;
+  assign reload = load && (!loaded_q || cross_reload_i);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -144,7 +148,7 @@ module rovex_frame #(
       endcase
     end
 
-    if (load) begin
+    if (reload) begin
       id_d = cross_id_i;
     end
   end

@@ -43,6 +43,7 @@ module rovex_logic #(
   logic [4:0] override_code;
   logic [1:0] cross_mode;
   logic [3:0] cross_id;
+  logic       cross_reload;
   logic       cross_req, cross_ack;
   logic [63:0] frame;
   logic       phase;
@@ -100,23 +101,25 @@ module rovex_logic #(
     .run_i           (run),
     .cross_mode_o    (cross_mode),
     .cross_id_o      (cross_id),
+    .cross_reload_o  (cross_reload),
     .cross_req_o     (cross_req),
     .cross_ack_i     (cross_ack)
   );
 
   // frame builder
   rovex_frame u_frame (
-    .clk_i        (clk_word_i),
-    .rst_ni       (word_rst_n),
-    .data_i       (data_i),
-    .cross_mode_i (cross_mode),
-    .cross_id_i   (cross_id),
-    .cross_req_i  (cross_req),
-    .cross_ack_o  (cross_ack),
-    .run_i        (run),
-    .alive_o      (word_alive),
-    .frame_o      (frame),
-    .phase_o      (phase)
+    .clk_i          (clk_word_i),
+    .rst_ni         (word_rst_n),
+    .data_i         (data_i),
+    .cross_mode_i   (cross_mode),
+    .cross_id_i     (cross_id),
+    .cross_reload_i (cross_reload),
+    .cross_req_i    (cross_req),
+    .cross_ack_o    (cross_ack),
+    .run_i          (run),
+    .alive_o        (word_alive),
+    .frame_o        (frame),
+    .phase_o        (phase)
   );
 
   // gearbox

@@ -26,6 +26,7 @@ module rovex_registers (
   input  logic       run_i,
   output logic [1:0] cross_mode_o,
   output logic [3:0] cross_id_o,
+  output logic       cross_reload_o,
   output logic       cross_req_o,
   input  logic       cross_ack_i
 );
@@ -45,8 +46,10 @@ module rovex_registers (
 
   logic [1:0] cross_mode_q, cross_mode_d;
   logic [3:0] cross_id_q, cross_id_d;
+  logic       cross_reload_q, cross_reload_d;
   logic       cross_req_q, cross_req_d;
   logic       pending_q, pending_d;
+  logic       reload_q, reload_d;
   logic [1:0] ack_sync_q;
 
   // register writes
@@ -85,25 +88,31 @@ module rovex_registers (
   // writes. From the release until RUN the crossing register is frozen, because
   // the first load may fall anywhere in that time. In RUN one write at a time
   // is handed over, and the register changes only after the word domain has
-  // acknowledged the previous one.
+  // acknowledged the previous one. The reload bit goes over only with a
+  // FRAME_ID write, so a CONTROL write leaves the identification count running.
   logic handover;
   assign handover = pending_q && run_i && cross_req_q == ack_sync_q[1];
 
   always_comb begin
-    cross_mode_d = cross_mode_q;
-    cross_id_d   = cross_id_q;
-    cross_req_d  = cross_req_q;
-    pending_d    = (pending_q && !handover) || write_control || write_frame_id;
+    cross_mode_d   = cross_mode_q;
+    cross_id_d     = cross_id_q;
+    cross_reload_d = cross_reload_q;
+    cross_req_d    = cross_req_q;
+    pending_d      = (pending_q && !handover) || write_control || write_frame_id;
+    reload_d       = (reload_q && !handover) || write_frame_id;
 
     if (hold_i) begin
-      cross_mode_d = mode_d;
-      cross_id_d   = frame_id_d;
-      cross_req_d  = 1'b0;
-      pending_d    = 1'b0;
+      cross_mode_d   = mode_d;
+      cross_id_d     = frame_id_d;
+      cross_reload_d = 1'b0;
+      cross_req_d    = 1'b0;
+      pending_d      = 1'b0;
+      reload_d       = 1'b0;
     end else if (handover) begin
-      cross_mode_d = mode_q;
-      cross_id_d   = frame_id_q;
-      cross_req_d  = !cross_req_q;
+      cross_mode_d   = mode_q;
+      cross_id_d     = frame_id_q;
+      cross_reload_d = reload_q;
+      cross_req_d    = !cross_req_q;
     end
   end
 
@@ -117,8 +126,10 @@ module rovex_registers (
       frame_id_q     <= 4'd0;
       cross_mode_q   <= 2'd0;
       cross_id_q     <= 4'd0;
+      cross_reload_q <= 1'b0;
       cross_req_q    <= 1'b0;
       pending_q      <= 1'b0;
+      reload_q       <= 1'b0;
       ack_sync_q     <= '0;
     end else begin
       mode_q         <= mode_d;
@@ -129,8 +140,10 @@ module rovex_registers (
       frame_id_q     <= frame_id_d;
       cross_mode_q   <= cross_mode_d;
       cross_id_q     <= cross_id_d;
+      cross_reload_q <= cross_reload_d;
       cross_req_q    <= cross_req_d;
       pending_q      <= pending_d;
+      reload_q       <= reload_d;
       ack_sync_q     <= {ack_sync_q[0], cross_ack_i};
     end
   end
@@ -154,6 +167,7 @@ module rovex_registers (
   assign peaking_o      = peaking_q;
   assign cross_mode_o   = cross_mode_q;
   assign cross_id_o     = cross_id_q;
+  assign cross_reload_o = cross_reload_q;
   assign cross_req_o    = cross_req_q;
 
 endmodule

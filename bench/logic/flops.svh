@@ -35,8 +35,10 @@
 `POWER_UP(dut.u_registers.frame_id_q)
 `POWER_UP(dut.u_registers.cross_mode_q)
 `POWER_UP(dut.u_registers.cross_id_q)
+`POWER_UP(dut.u_registers.cross_reload_q)
 `POWER_UP(dut.u_registers.cross_req_q)
 `POWER_UP(dut.u_registers.pending_q)
+`POWER_UP(dut.u_registers.reload_q)
 `POWER_UP(dut.u_registers.ack_sync_q)
 
 // frame builder

@@ -463,7 +463,13 @@ module logic_tb;
     `include "flops.svh"
     cfg_shift = (power_seed % 250) * 0.1;
 
-    #40 rst_n = 1'b0;
+    // A clear that is already asserted gives the word domain no reset edge,
+    // and with its clocks stopped it would keep its power-up state, which a
+    // cleared flop never holds. The clear is dropped for zero time to give
+    // that edge.
+    #40 force dut.u_sequencer.word_clear_q = 1'b0;
+    #0 release dut.u_sequencer.word_clear_q;
+    rst_n = 1'b0;
     #1 watching = 1'b1;
     repeat (4) @(posedge clk_cfg);
     #1 rst_n = 1'b1;
@@ -805,6 +811,267 @@ module logic_tb;
   endtask
 
   // ================================================================
+  // identification count
+  // ================================================================
+
+  // Each frame's identification field is taken from the frame builder's
+  // output, with the mode the frame was built in. A toggle of the crossing
+  // passes the two synchroniser flops on the first two word edges after it and
+  // is loaded on the third, so a reload must show in the frame registered on
+  // the fourth. On a word edge that coincides with the toggle, the
+  // synchroniser's own first flop tells whether that edge took it, because the
+  // order of two events in one time step is the simulator's choice. The frame
+  // checker's reload allowance is renewed from a FRAME_ID write until a few
+  // frames after the reload, since the running count may pass the new value
+  // first and close it.
+  localparam int ReloadEdge = 4;
+  localparam int ReloadKept = 4;
+
+  bit          count_watching = 0;
+  bit          count_known;
+  logic [3:0]  count_next;
+  int          count_frames;
+  bit          reload_wanted;
+  logic [3:0]  reload_value;
+  realtime     toggle_time;
+  int          toggle_edges = -1;
+  bit          toggle_direction;
+  bit          toggle_reload;
+  logic [3:0]  toggle_value;
+  int          reload_kept;
+  logic [7:0]  load_bins;
+  logic [1:0]  return_bins;
+
+  task automatic count_start();
+    count_known    = 0;
+    count_frames   = 0;
+    reload_wanted  = 0;
+    toggle_edges   = -1;
+    reload_kept    = 0;
+    load_bins      = '0;
+    return_bins    = '0;
+    count_watching = 1;
+  endtask
+
+  always @(dut.u_registers.cross_req_q) begin
+    if (count_watching) begin
+      check(toggle_edges < 0, "crossing toggled before the previous load");
+      toggle_time      = $realtime;
+      toggle_edges     = 0;
+      toggle_direction = dut.u_registers.cross_req_q;
+      toggle_reload    = reload_wanted;
+      toggle_value     = reload_value;
+      reload_wanted    = 0;
+    end
+  end
+
+  always @(posedge clk_word) begin
+    realtime    edge_time;
+    bit         framed_now;
+    logic [3:0] id;
+
+    edge_time  = $realtime;
+    framed_now = dut.u_frame.sending === 1'b1 && dut.u_frame.mode_q !== Prbs
+                 && dut.u_frame.mode_q !== Transparent;
+    #0.01;
+
+    if (count_watching && toggle_edges >= 0) begin
+      if (edge_time > toggle_time + 0.001) toggle_edges++;
+      else if (edge_time > toggle_time - 0.001
+               && dut.u_frame.req_sync_q[0] === toggle_direction) toggle_edges++;
+
+      if (toggle_edges == ReloadEdge - 1) begin
+        load_bins[{toggle_reload, toggle_direction, dut.u_frame.phase_o}] = 1'b1;
+      end
+      if (toggle_edges == ReloadEdge) begin
+        if (toggle_reload) begin
+          count_next  = toggle_value;
+          count_known = 1;
+          reload_kept = ReloadKept;
+        end
+        toggle_edges = -1;
+      end
+    end
+
+    if (count_watching) begin
+      if (reload_wanted || (toggle_edges >= 0 && toggle_reload) || reload_kept > 0) begin
+        reload_allowed = 1;
+      end
+      if (reload_kept > 0) reload_kept--;
+    end
+
+    if (count_watching && framed_now) begin
+      id = {dut.u_frame.frame_o[60], dut.u_frame.frame_o[61],
+            dut.u_frame.frame_o[62], dut.u_frame.frame_o[63]};
+      check(!count_known || id === count_next,
+            $sformatf("identification %0d, %0d expected", id, count_next));
+      count_frames++;
+      count_next  = id + 1'b1;
+      count_known = 1;
+    end
+  end
+
+  // a register write whose sampling clk_cfg edge lies in phase step bin after a word edge
+  task automatic write_at(input logic [3:0] address, input logic [7:0] value, input int bin);
+    real phase;
+    int  step;
+    for (int tries = 0; tries < 4 * PhaseSteps; tries++) begin
+      @(posedge clk_cfg);
+      phase = $realtime + 2 * CfgHalfPeriod - word_edge;
+      while (phase >= WordPeriod) phase -= WordPeriod;
+      step = $rtoi(phase / (WordPeriod / PhaseSteps) + 0.5) % PhaseSteps;
+      if (step == bin) break;
+    end
+    check(step == bin, $sformatf("no clk_cfg edge in phase step %0d", bin));
+    #1 reg_addr = address; reg_wdata = value; reg_write = 1'b1;
+    @(posedge clk_cfg);
+    since_write = 0;
+    write_seen  = 1;
+    #1 reg_write = 1'b0; reg_addr = 4'd0;
+    if (address == 4'd4) begin
+      reload_wanted = 1;
+      reload_value  = value[3:0];
+    end
+  endtask
+
+  // a write is loaded and acknowledged well within 12 clk_cfg cycles
+  task automatic settle();
+    repeat (12) @(posedge clk_cfg);
+    check(toggle_edges < 0, "crossing not loaded within 12 clk_cfg cycles");
+  endtask
+
+  task automatic wait_change(input logic [1:0] mode_from, input logic [1:0] mode_to);
+    for (int cycles = 0; cycles < 12 && !changed; cycles++) @(posedge clk_cfg);
+    check(changed, $sformatf("no change from mode %0d to %0d", mode_from, mode_to));
+    changed  = 1;
+    mode_old = mode_to;
+  endtask
+
+  // CONTROL written in framed mode, cal_override alone changing
+  task automatic count_control_writes();
+    current = "count_control";
+    for (int write = 0; write < 4 * PhaseSteps; write++) begin
+      write_at(4'd0, {4'd0, write[0], 1'b0, Framed}, (7 * write) % PhaseSteps);
+      settle();
+      if (write >= PhaseSteps && &load_bins[3:0]) break;
+    end
+    check(&load_bins[3:0], $sformatf("CONTROL loads cover toggle and parity bins %b of 1111",
+                                     load_bins[3:0]));
+    write_register(4'd0, {6'd0, Framed});
+    settle();
+  endtask
+
+  // framed, a test mode, framed again, no FRAME_ID write
+  task automatic count_mode_returns();
+    logic [1:0] test_mode;
+
+    current = "count_mode_return";
+    for (int round = 0; round < 16; round++) begin
+      test_mode = round[0] ? Transparent : Prbs;
+
+      // an odd write on every other pair of rounds turns the toggle round
+      if (round[1]) begin
+        write_at(4'd0, {4'd0, 1'b1, 1'b0, Framed}, (5 * round + 3) % PhaseSteps);
+        settle();
+      end
+
+      mode_old = Framed;
+      mode_new = test_mode;
+      changed  = 0;
+      write_at(4'd0, {6'd0, test_mode}, (5 * round) % PhaseSteps);
+      wait_change(Framed, test_mode);
+      frame_id = last_id + 1'b1;
+      settle();
+
+      mode_new = Framed;
+      changed  = 0;
+      write_at(4'd0, {6'd0, Framed}, (5 * round + 17) % PhaseSteps);
+      wait_change(test_mode, Framed);
+      return_bins[toggle_direction] = 1'b1;
+      settle();
+    end
+    check(&return_bins, "return to framed not loaded with both toggle directions");
+  endtask
+
+  // FRAME_ID written in framed mode, in a test mode, and next to a CONTROL write
+  task automatic count_frame_id_writes();
+    logic [3:0] value;
+
+    current = "count_frame_id";
+    for (int write = 0; write < 4 * PhaseSteps; write++) begin
+      value    = count_next + 4'd3 + 4'(write % 5);
+      frame_id = value;
+      write_at(4'd4, {4'd0, value}, (7 * write + 2) % PhaseSteps);
+      settle();
+      if (write >= PhaseSteps && &load_bins[7:4]) break;
+    end
+    check(&load_bins[7:4], $sformatf("FRAME_ID loads cover toggle and parity bins %b of 1111",
+                                     load_bins[7:4]));
+
+    current = "count_frame_id_prbs";
+    for (int round = 0; round < 4; round++) begin
+      mode_old = Framed;
+      mode_new = Prbs;
+      changed  = 0;
+      write_at(4'd0, {6'd0, Prbs}, (9 * round) % PhaseSteps);
+      wait_change(Framed, Prbs);
+      settle();
+
+      value    = count_next + 4'd5 + 4'(round);
+      frame_id = value;
+      write_at(4'd4, {4'd0, value}, (9 * round + 4) % PhaseSteps);
+      settle();
+
+      mode_new = Framed;
+      changed  = 0;
+      write_at(4'd0, {6'd0, Framed}, (9 * round + 20) % PhaseSteps);
+      wait_change(Prbs, Framed);
+      settle();
+    end
+
+    current = "count_frame_id_pairs";
+    for (int round = 0; round < 4; round++) begin
+      value    = count_next + 4'd6 + 4'(round);
+      frame_id = value;
+      if (round[0]) begin
+        write_register(4'd0, {4'd0, 1'b1, 1'b0, Framed});
+        write_register(4'd4, {4'd0, value});
+        reload_wanted = 1;
+        reload_value  = value;
+      end else begin
+        write_register(4'd4, {4'd0, value});
+        reload_wanted = 1;
+        reload_value  = value;
+        write_register(4'd0, {4'd0, 1'b1, 1'b0, Framed});
+      end
+      settle();
+      settle();
+    end
+    write_register(4'd0, {6'd0, Framed});
+    settle();
+  endtask
+
+  // CONTROL writes in RUN leave the count running, FRAME_ID writes reload it
+  task automatic case_frame_count();
+    bit reached;
+
+    current = "count_start";
+    power_up(700, 1, 0, 0, table_50);
+    data_source = 1;
+    checker_start(Framed, 4'd0);
+    wait_state(2'd3, 2000, reached);
+    check(reached, "RUN not reached");
+    repeat (32) @(posedge clk_word);
+    count_start();
+
+    count_control_writes();
+    count_mode_returns();
+    count_frame_id_writes();
+    check(count_frames > 2000, $sformatf("only %0d framed frames followed", count_frames));
+    count_watching = 0;
+  endtask
+
+  // ================================================================
   // run
   // ================================================================
 
@@ -824,6 +1091,7 @@ module logic_tb;
     case_writes("frame_id_two_writes", Prbs, Framed, 2, 4'd3, 4'd12, 2);
     case_first_boundary("first_boundary_control", 0);
     case_first_boundary("first_boundary_frame_id", 1);
+    case_frame_count();
     case_cal_timeout("cal_25_ohm", table_25);
     case_cal_timeout("cal_100_ohm", table_100);
     case_bias_never();
