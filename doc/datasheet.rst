@@ -104,12 +104,24 @@ Address  Register  Bits    Access  Reset  Description
 3        STATUS    3       R       0      bias_timeout
 3        STATUS    4       R       0      cal_timeout
 3        STATUS    5       R       0      align_timeout
-4        FRAME_ID  3:0     RW      0      first identification value after a load
+4        FRAME_ID  3:0     RW      0      identification count value, loaded as described below
 =======  ========  ======  ======  =====  =========================================================
 
 A write of CONTROL.mode or FRAME_ID reaches the word domain at a frame
 boundary, so no frame leaves in a mode that was not selected. Writes made
 before ALIGN take effect at the first frame, whatever their number.
+
+The identification count (frame bits 60 to 63, most significant bit first)
+advances by one, modulo 16, on every framed frame and holds through PRBS7
+and transparent frames, so a return to framed mode continues the count. It
+is loaded from FRAME_ID at the first frame boundary after ALIGN releases the
+word-domain clear and at the boundary that loads a FRAME_ID write, and at no
+other time. A CONTROL write never moves it. In RUN a FRAME_ID write is handed
+to the word domain on the clk_cfg edge after the one that takes it, or once
+an earlier write has been acknowledged, and is loaded on the third clk_word
+edge after that. The frame registered on the fourth clk_word edge carries the
+written value if it is framed, and otherwise the next framed frame carries
+it.
 
 5. Operating conditions
 -----------------------

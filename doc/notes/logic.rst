@@ -11,16 +11,16 @@ on the next edge. ``rovex_gearbox`` hands the frame to the serializer as two
 first. ``rovex_sequencer`` brings the slice up on ``clk_cfg``,
 ``rovex_registers`` holds the register map and the configuration crossing,
 and ``rovex_logic`` is the top. The modules are in the following table (Yosys
-``synth`` on each module as top, generic cells).
+``synth`` on each module as top, generic cells, RTL of commit 9666092).
 
 ================  =====  =====  =====  ==========================================
 Module            Lines  Cells  Flops  Clock
 ================  =====  =====  =====  ==========================================
-rovex_frame       188    974    212    clk_word, cleared with the word domain
+rovex_frame       192    981    212    clk_word, cleared with the word domain
 rovex_gearbox     43     99     66     312.5 MHz, cleared with the word domain
 rovex_sequencer   243    323    64     clk_cfg
-rovex_registers   159    101    27     clk_cfg
-rovex_logic       137    1524   369    top
+rovex_registers   173    108    29     clk_cfg
+rovex_logic       140    1522   371    top
 ================  =====  =====  =====  ==========================================
 
 2. Frame and modes
@@ -39,6 +39,15 @@ frame. A cleared scrambler would send zero payloads unchanged, and the frame
 would then hold runs of 61 equal bits. The scrambler and the identification
 count advance only on framed frames, and the PRBS7 register only on PRBS7
 frames, so each sequence continues where it stopped when its mode returns.
+
+A receiver that follows the identification count expects every framed frame
+to carry the previous framed frame's value plus one, modulo 16. PRBS7 and
+transparent frames carry no count, so a change to either and back shows no
+gap, and the first framed frame after the return carries the last framed
+value plus one. A write of FRAME_ID is the only way to move the count in
+RUN, and a host that wants a known value after a test mode writes FRAME_ID
+before selecting framed mode again. The count is loaded only at the times
+given in section 5.
 
 The modes are selected by CONTROL.mode as in the following table.
 
@@ -102,7 +111,7 @@ Address  Register  Fields                                                      R
                    used while cal_override is set
 3        STATUS    state[1:0], ready[2], bias_timeout[3], cal_timeout[4],      0
                    align_timeout[5]
-4        FRAME_ID  first identification value[3:0]                             0
+4        FRAME_ID  identification value[3:0], loaded as in section 5            0
 =======  ========  ==========================================================  =======
 
 The override applies outside CAL, so the replica always sees the search.
@@ -111,11 +120,29 @@ The override applies outside CAL, so the replica always sees the search.
 -------------------------
 
 CONTROL.mode and FRAME_ID reach the word domain through one crossing register
-and one toggle with its acknowledge. The word domain loads the mode and the
-identification count together at the frame boundary after the toggle has
-passed two synchroniser flops, so a write never sends a word in a mode that
-was not selected, and the first framed frame after the load carries
-FRAME_ID. While the word domain is cleared the crossing register follows the
+and one toggle with its acknowledge. The crossing register holds the mode,
+the FRAME_ID value and a reload bit. A FRAME_ID write sets the reload bit of
+the next handover, and a handover that carries only CONTROL writes leaves it
+clear. The word domain loads all the bits together at the frame boundary
+after the toggle has passed two synchroniser flops, so a write never sends a
+word in a mode that was not selected.
+
+The mode is taken at every load. The identification count is taken from the
+crossing register at exactly two kinds of load, and runs on through every
+other:
+
+- the first load after the word-domain clear, which needs no toggle
+- a load whose reload bit is set, which carries a FRAME_ID write
+
+A CONTROL write in RUN, of the mode or of ``cal_override`` alone, therefore
+leaves the count running. In RUN a write is handed over on the ``clk_cfg``
+edge after the one that takes it, unless an earlier handover still waits for
+its acknowledge. The toggle then passes the synchroniser on the first two
+``clk_word`` edges after it and is loaded on the third, and the frame
+registered on the fourth edge carries the written FRAME_ID if it is framed.
+Otherwise the first framed frame after the return to framed mode carries it.
+
+While the word domain is cleared the crossing register follows the
 registers and the toggle rests at 0, and the word domain loads the crossing
 register unconditionally at its first frame boundary after the clear. Writes
 made before ALIGN therefore take effect whatever their number. From the
@@ -124,7 +151,7 @@ changes only after the previous write has been acknowledged. Because the
 divider is released one ``clk_cfg`` cycle after the clear, the first word edge
 comes at least 25 ns after the crossing register last changed, whatever the
 phase of ``clk_word``. A write made after the release waits, and goes over
-with the toggle in RUN.
+with the toggle in RUN, a FRAME_ID write with its reload bit.
 
 The word-domain clear is a ``clk_cfg`` flop used as an asynchronous reset of
 ``rovex_frame`` and ``rovex_gearbox``. It is asserted from reset until ALIGN
@@ -151,7 +178,11 @@ divider stand-in can be held in reset past its release, which the
 first-boundary cases use to place the first word edge. Its frame
 reference is its own: a bit-serial scrambler, the CRC as a polynomial
 remainder and PRBS7 from its recurrence. Every frame sent after ready is
-checked. The cases are in the following table.
+checked. The count cases also follow the identification field of every frame
+at the frame builder's output, with the mode it was built in, by the rule of
+section 5. A reload must show in the frame of exactly the fourth word edge
+after the toggle, and every other framed frame must carry the previous framed
+value plus one. The cases are in the following table.
 
 =======================  ========================================================================
 Case                     Checks
@@ -175,6 +206,21 @@ first_boundary_control   CONTROL written from PRBS7 to transparent on the clk_cf
 first_boundary_frame_id  the same with FRAME_ID written from 7 to 4 in framed mode and
                          identification bit 0 late; the first frame carries 7 or 4, then the
                          count goes on or reloads 4 once, and 4 is loaded within 64 frames
+count_control            after bring-up (``count_start``), framed in RUN with random payload,
+                         CONTROL written with ``cal_override`` alone changing at 32 clk_cfg
+                         phases over a word, until the loads have had both toggle directions
+                         at both frame parities (``phase_o``); the count continues across
+                         every write
+count_mode_return        16 changes from framed to PRBS7 or transparent and back with no FRAME_ID
+                         write, the return loaded with both toggle directions; the first framed
+                         frame after the return carries the last framed value plus one
+count_frame_id           FRAME_ID written in framed mode at 32 clk_cfg phases, until the loads
+                         have had both toggle directions at both frame parities; the value
+                         written in the frame of the fourth word edge after the toggle
+count_frame_id_prbs      FRAME_ID written four times in PRBS7 mode; the first framed frame after
+                         the return carries the value written
+count_frame_id_pairs     a CONTROL and a FRAME_ID write two clk_cfg cycles apart, in both orders,
+                         four times; one reload, at the toggle that carries FRAME_ID
 cal_25_ohm, cal_100_ohm  cal_timeout and fault set, code 16, RUN reached
 bias_never               bias_timeout and fault, stays in BIAS
 divider_stuck            align_timeout and fault, stays in ALIGN
@@ -184,14 +230,15 @@ latency_0 to latency_15  random divider, retiming and flop states and clk_cfg ph
 
 Any output bit that is X or Z from 1 ns after reset is asserted until the end
 of the run counts once in ``unknown_outputs``. The results are in the
-following table (RTL in Icarus on the replica model, ``bench/logic.tcl`` run
-in ``build/logic2/final``, 60 s on a shared machine).
+following table (RTL of commit 9666092 in Icarus on the replica model,
+``bench/logic.tcl`` run by hand in ``build/logic``, 41 s on a shared
+machine).
 
 ========================  ========
 Figure                    Value
 ========================  ========
 failures                  0
-checks                    33417
+checks                    54944
 unknown_outputs           0
 latency_spread_ui         0
 latency_ui                112
@@ -248,6 +295,37 @@ loaded twice, so the count restarted at 4 a few frames after it had started
 there. With the first-boundary cases in the bench the planted CRC fault gives
 10726 failures.
 
+Every CONTROL write in RUN reloaded the identification count from FRAME_ID
+(design review of the built slice, finding V6), because the word domain took
+the count at every load of the crossing register. A write of
+``cal_override`` alone moved the count, and framed mode after PRBS7 restarted
+it. The crossing register now carries the reload bit of section 5, and the
+count cases were added. The bench was run on four changed copies of the RTL
+of commit 9666092. The count taken at every load, as before the fix, gave
+9517 failures, the first at the first ``cal_override`` write (identification
+0 where 7 was expected). The count taken only at the first load gave 8470, a
+reload one word late 67 (found by the count cases alone), and a reload bit
+that a handover does not clear 371. With the count cases the planted CRC
+fault gives 20267 failures.
+
+The first version of the count cases gave 3717 failures on the fixed RTL.
+The frame checker closes its reload allowance when the count reaches the
+value written, and the running count passed that value before the toggle was
+loaded, so the reload itself was then refused. The count cases now renew the
+allowance from the write until four frames after the reload, and their own
+watch of the identification field checks the reload's timing.
+
+The two new register flops of the reload bit moved the random power-up
+states of the frame builder, and ``divider_stuck`` then reached RUN. The word-domain clear
+was still asserted from the previous case, so the reset gave the frame
+builder no edge, and with the divider stuck no clock edge cleared its
+word-clock-running flag, which had come up set. A flop held in an
+asynchronous reset never keeps its power-up state, so the bench now drops the
+clear for zero time at the reset to give that edge. The case had passed
+before only because the flag's random state was clear, and a change to the
+power-up list (a new flop anywhere ahead of the frame builder) could have
+uncovered it.
+
 8. Not run
 ----------
 
@@ -257,4 +335,10 @@ bench divider in reset about one ``clk_cfg`` cycle past the release the logic
 asks for, to reach every phase of the first word edge, so they cover a wider
 range of start-up delay than the divider can have. The logic's place and route
 through the stock OpenROAD flow, with its timing at the slow and fast
-libraries, is described in the flow notes.
+libraries, is described in the flow notes, whose figures predate the reload
+bit. A hand run of ``tclsh flow/flow.tcl`` on commit 9666092 (``build/flow``,
+4 cores of a shared machine, 223 s) routed with 0 route and 0 drive
+violations, setup and hold slack of 0.5474 and 0.2736 ns at slow and 1.0963
+and 0.1137 ns at fast, and 2085 cells. No count case restarts the slice with
+CONTROL.start, which passes through the clear and so through the first load
+that the FRAME_ID cases in BIAS and at the first boundary already cover.
