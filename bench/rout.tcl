@@ -138,7 +138,7 @@ proc table_deck {includes temp} {
         "xrep   cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd vss replica" \
         "xcmp   cal ext rep out vcc vdd vss comparator" \
         "cload  out    0       10f" \
-        ".nodeset v(xrep.vbg)=1.04 v(xrep.p)=2.0 v(xrep.c1)=1.58 v(xrep.e1)=0.30 v(xrep.e2)=0.35" \
+        ".nodeset v(xrep.vbg)=1.05 v(xrep.p)=2.02 v(xrep.c1)=1.36 v(xrep.e1)=0.30 v(xrep.e2)=0.36" \
         ".nodeset v(xrep.dref)={vcc-1.1} v(xrep.nd)=1.55 v(xrep.sd)=0.40 v(xrep.vsw)={vcc-0.05}" \
         ".nodeset v(xcmp.nb)=0.74 v(xcmp.vsw)={vcc-0.06} v(xcmp.s1)=1.32 v(xcmp.s2)=1.12" \
         ".control" \

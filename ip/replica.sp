@@ -28,18 +28,34 @@ xq1   c1   vbg  e1   vss  npn13G2 Nx=1
 xq2   c2x  vbg  e2   vss  npn13G2 Nx=8
 xr1   e2   e1   vss  rppd w=1u l=10.2u           $ 2.7 kohm, 20 uA a side
 xr2   e1   vss  vss  rppd w=1u l=28u             $ sets the zero temperature coefficient
-xqx   vsw  c2   gm   vss  npn13G2 Nx=1
+xqx   cx   c2   gm   vss  npn13G2 Nx=1
 xrgm  gm   vss  vss  rppd w=0.5u l=380u          $ 200 kohm
+* The follower's V_CE is the V_SG of the mirror, 1.1 to 1.5 V over the
+* corners, so its collector hangs 0.3 V under vsw.
+xrcx  vsw  cx   vss  rppd w=0.5u l=95u           $ 50 kohm
 xmp2  c2   gm   vsw  vsw  sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xmp1  p    gm   vsw  vsw  sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xrls1 p    c1   vss  rppd w=0.5u l=42u           $ 22 kohm
-xrls2 c2   c2x  vss  rppd w=0.5u l=42u
+* Both collectors hang 0.7 V under the mirror to keep V_CE under 1.6 V at
+* 2.625 V and -20 C.
+xrls1 p    c1   vss  rppd w=0.5u l=63u           $ 33 kohm
+xrls2 c2   c2x  vss  rppd w=0.5u l=63u
 xcp   p    vss  cap_cmim w=20u l=20u             $ 0.6 pF, dominant pole of the core
 
 * start-up
-xmsp  st   vss  vsw  vsw  sg13_hv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xmsd  st   vbg  vss  vss  sg13_hv_nmos w=1u   l=1u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsk  gm   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vsw reaches VCC about 2 ns after CAL rises, long before the core conducts.
+* st stays high until vbg is up. It sinks both collectors through 50 kohm,
+* so neither follows vsw while its HBT is off, and through stb it pushes p
+* up, so the core leaves its zero-current state within about 15 ns. A weak
+* push let c2 sit near vsw at a few uA and gave 1.9 V of V_CE on xq2.
+xrsu  vsw  st   vss  rppd w=0.5u l=760u          $ 400 kohm, 6 uA while running
+xmsd  st   vbg  vss  vss  sg13_hv_nmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrsb  vsw  stb  vss  rppd w=0.5u l=190u          $ 100 kohm
+xmsi  stb  st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsp  p    stb  vsw  vsw  sg13_hv_pmos w=4u   l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrsj  c1   sj   vss  rppd w=0.5u l=95u           $ 50 kohm
+xmsj  sj   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsk  c2x  sk   vss  rppd w=0.5u l=95u
+xmsk  sk   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------
 * reference current

@@ -10,7 +10,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # ------------------------------------------------------------------
 # blocks, corners and criteria
 # ------------------------------------------------------------------
-# The shortest deck in bench/blocks that judges each block alone.
+# The shortest decks in bench/blocks that judge each block alone. The
+# replica also runs its enable transient, which carries the HBT stress.
 set decks {
     clock_receiver  clock_receiver_tb
     cml_to_cmos     cml_to_cmos_tb
@@ -28,7 +29,7 @@ set decks {
     level_shifter   level_shifter_dc
     esd             channel_esd_cap
     comparator      comparator_tb
-    replica         replica_dc
+    replica         {replica_dc replica_enable}
     drawn_rl        rl
     drawn_peaking   peaking
     drawn_rout      rout
@@ -79,6 +80,14 @@ set criteria {
     comparator_tb      decision_rise_ns              {}      75
     comparator_tb      decision_fall_ns              {}      75
     replica_dc         trip_code                     1       30
+    replica_enable     soa_points                    0       0
+    replica_enable     soa_points_low                0       0
+    replica_enable     soa_points_high               0       0
+    replica_enable     bandgap_settled_ns            {}      500
+    replica_enable     current_95pct_after_cal_ns    {}      500
+    replica_enable     current_95pct_after_cal_ns_low  {}    500
+    replica_enable     current_95pct_after_cal_ns_high {}    500
+    replica_enable     decision_after_cal_ns         {}      500
     rl                 rl_db                         10      {}
     peaking            range_db                      3       {}
     rout               rout_ohm                      45      55
@@ -102,6 +111,7 @@ set shown {
     channel_esd_cap    {esd_cap_ff}
     comparator_tb      {offset_mv}
     replica_dc         {replica_ma}
+    replica_enable     {bandgap_v vce_q1 vce_q2 vce_qx}
     rl                 {cal_code rl_found_db rl_high_db}
     peaking            {cal_code peaking_code0_db peaking_code15_db}
     rout               {cal_code}
@@ -223,7 +233,9 @@ proc judge {deck status found soa} {
 set queue {}
 foreach corner $corners {
     foreach block $blocks {
-        lappend queue [list $block $corner]
+        foreach deck [dict get $decks $block] {
+            lappend queue [list $block $deck $corner]
+        }
     }
 }
 set running 0
@@ -261,8 +273,7 @@ proc start {} {
     global queue running jobs root decks drawn commands out
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue job]
-        lassign $job block corner
-        set deck [dict get $decks $block]
+        lassign $job block deck corner
         set folder [file join $out ${deck}_$corner]
         file mkdir $folder
         set tclsh [info nameofexecutable]
@@ -285,24 +296,23 @@ proc start {} {
         }
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $block $corner [clock milliseconds] ""]
+        fileevent $channel readable [list collect $channel $block $deck $corner [clock milliseconds] ""]
         incr running
         puts stderr "corners.tcl: $deck at $corner"
     }
 }
 
-proc collect {channel block corner started text} {
-    global running results decks done out
+proc collect {channel block deck corner started text} {
+    global running results done out
     append text [read $channel]
     if {![eof $channel]} {
-        fileevent $channel readable [list collect $channel $block $corner $started $text]
+        fileevent $channel readable [list collect $channel $block $deck $corner $started $text]
         return
     }
     set seconds [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]
     fconfigure $channel -blocking 1
     set status ran
     if {[catch {close $channel}]} { set status failed }
-    set deck [dict get $decks $block]
     set found [figures $text]
     set error [first_error $text]
 

@@ -39,9 +39,9 @@ xrep   cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd vss replica
 
 * Nodesets at the tt operating point let Newton reach it directly, because
 * the bandgap core has a second state with no current.
-.nodeset v(xrep.vbg)=1.04 v(xrep.p)=2.0 v(xrep.gm)=1.2 v(xrep.c1)=1.58 v(xrep.c2)=1.91
-.nodeset v(xrep.c2x)=1.47 v(xrep.e1)=0.30 v(xrep.e2)=0.35 v(xrep.dref)=1.4 v(xrep.nd)=1.57
-.nodeset v(xrep.sd)=0.40 v(xrep.vsw)={vcc-0.05}
+.nodeset v(xrep.vbg)=1.05 v(xrep.p)=2.02 v(xrep.gm)=1.37 v(xrep.c1)=1.36 v(xrep.c2)=2.09
+.nodeset v(xrep.c2x)=1.29 v(xrep.e1)=0.30 v(xrep.e2)=0.36 v(xrep.dref)=1.39 v(xrep.nd)=1.57
+.nodeset v(xrep.sd)=0.40 v(xrep.vsw)={vcc-0.05} v(xrep.st)=0.01 v(xrep.stb)={vcc-0.05}
 
 .control
 set noaskquit

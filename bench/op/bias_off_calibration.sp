@@ -24,6 +24,8 @@ vcb3   cb3   0  {high_vcc*(1-cal3)}
 vcb4   cb4   0  {high_vcc*(1-cal4)}
 
 * replica and comparator, connected as in the rout bench
+* start-up nodes of the replica, all at 0 V with cal low
+.nodeset v(xrep.cx)=0 v(xrep.st)=0 v(xrep.stb)=0 v(xrep.sk)=0 v(xrep.sj)=0
 xrep   cal rep ext cb0 cb1 cb2 cb3 cb4 vcc_ref vcc vdd 0 replica
 xcmp   cal ext rep out vcc vdd 0 comparator
 cload  out   0  10f
