@@ -8,9 +8,7 @@ ROVEX calibration replica and comparator from CAL rising
 .option warn=1 maxwarns=100000
 
 * maxwarns lifts the limit of five SOA warnings a kind, so that the log holds
-* every warning that a wrapper counts. Under the default limit the five
-* warnings of each corner covered 2 to 5 ns of an overstress that lasted
-* about 400 ns.
+* every warning that a wrapper counts.
 
 * The supplies are up before CAL rises. The control block runs the corner's
 * VCC, then 2.375 V (_low) and 2.625 V (_high), with the corner's models, VDD

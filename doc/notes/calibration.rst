@@ -25,7 +25,7 @@ replica     rep          replica leg end, about 0.2 V under ``vcc_ref``
 replica     ext          rext pin, about 0.2 V under the board supply
 replica     cb0..cb4     code, 0 V on and VCC off, as on the pad legs
 replica     vcc_ref      leg supply pad, 4 mA in CAL
-replica     vcc, vdd     0.14 to 0.18 mA at VCC in CAL, leakage otherwise
+replica     vcc, vdd     0.15 to 0.19 mA at VCC in CAL, leakage otherwise
 comparator  cal          CMOS, high enables
 comparator  inp, inn     0.2 V under VCC, gates only
 comparator  out          CMOS at VDD, high when inp is above inn, low outside CAL
@@ -50,25 +50,71 @@ the diode stand on rppd dropping 0.41 V, so a threshold offset counts against
 drain voltage when the comparison trips, so their output conductance drops
 out.
 
+Unlike the bias block, the core meets a supply step: ``vsw`` reaches VCC
+about 2 ns after ``cal`` rises. A start-up node, high until the bandgap is
+up, sinks both HBT collectors through 50 kohm and pushes the dominant node of
+the core up through an hv PMOS, so no collector follows ``vsw`` while its HBT
+is off and the core leaves its zero-current state within about 15 ns. Both
+collectors hang 0.7 V under the mirror, and the follower that drives the
+mirror gates has 50 kohm in its collector, to keep every V_CE under 1.6 V
+at 2.625 V as well. The start-up draws 4.7 to 6.4 uA from VCC while the
+replica runs.
+
 The replica figures against code are in the following table (schematic,
-``replica_dc``, with 0.2 ohm and 1 nH in both ``vcc_ref`` and the rext pin).
+``replica_dc`` run by ``scripts/bench.tcl`` at commit 75304ca, with 0.2 ohm
+and 1 nH in both ``vcc_ref`` and the rext pin). They agree with those of
+the former start-up within 1 mV and 0.01 mA.
 
 ======  =========  ==========  ====================  =====================
 Corner  Bandgap    Current     Mirror mismatch       First code below rext
 ======  =========  ==========  ====================  =====================
-tt      1.041 V    4.11 mA     0.045 %               15
-ss      0.992 V    3.51 mA     0.068 %               27
+tt      1.042 V    4.11 mA     0.045 %               15
+ss      0.991 V    3.51 mA     0.068 %               27
 ff      1.044 V    4.61 mA     0.070 %               5
 ======  =========  ==========  ====================  =====================
 
 The current follows the rppd corner (plus or minus 12 %), which moves the
-leg's working drop but not the comparison. After CAL rises the currents reach
-95 % of their final value in 470 ns at tt, 610 ns at ss and 290 ns at ff,
-limited by the bandgap start-up (schematic, ``replica_enable``). Both sides
-ramp together, so a decision taken during the ramp already has its final
-sign, and at code 0 the comparator output rises 5 to 33 ns after CAL. The mirror mismatch is the worst
+leg's working drop but not the comparison. The mirror mismatch is the worst
 difference between the two outputs over the 32 codes. With the kit's
-mismatch it reaches 0.05 to 0.48 % over 30 samples at tt (mean 0.22 %).
+mismatch it reached 0.05 to 0.48 % over 30 samples at tt (mean 0.22 %),
+before the start-up was changed. The output mirror was not changed, and the
+samples were not run again.
+
+The replica is meant to start with the bias block at the start of BIAS, and
+the sequencer's first decision comes at least about 1 us later. The settling
+after ``cal`` rises, with the supplies already up, is in the following table
+(schematic, ``replica_enable`` at the corner's supplies, run
+``build/sweeps/replica_corners_75304ca`` of ``tclsh scripts/corners.tcl
+-corners "tt ss ff ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold" -blocks
+replica`` at commit 75304ca, 1 ns print step, 0.2 ns largest step). The
+bandgap is timed to 98 % of its final value and to 0.98 V, the currents to
+95 % of their final value in rext, and the decision to the comparator output
+crossing VDD/2 at code 0. The last column is the largest V_CE of any of the
+three HBTs of the replica during the run. ss_cold is ss at -20 C.
+
+===========  =======  =========  ==========  ==========  =========  =======
+Corner       VCC      Bandgap    Bandgap to  Bandgap to  Currents   Largest
+                                 98 %        0.98 V      to 95 %    V_CE
+===========  =======  =========  ==========  ==========  =========  =======
+tt           2.5 V    1.042 V    14 ns       14 ns       112 ns     1.29 V
+ss           2.375 V  0.991 V    21 ns       21 ns       137 ns     1.41 V
+ff           2.625 V  1.044 V    10 ns       10 ns       95 ns      1.33 V
+ss_cold      2.375 V  1.027 V    19 ns       18 ns       121 ns     1.36 V
+ff_hot_low   2.375 V  1.011 V    14 ns       14 ns       114 ns     1.33 V
+ss_bcs_hot   2.375 V  0.962 V    18 ns       never       121 ns     1.47 V
+ff_wcs_cold  2.375 V  1.052 V    14 ns       13 ns       114 ns     1.20 V
+===========  =======  =========  ==========  ==========  =========  =======
+
+The comparator output rises 4.9 ns (ff) to 34.6 ns (ss_cold) after
+``cal``. Both sides ramp together, so a decision taken during the ramp
+already has its final sign. At ss_bcs_hot the bandgap settles at 0.962 V,
+under 0.98 V, as it did before the change. The same runs enable the replica
+again at 2.375 V and at 2.625 V at every corner. The currents then settle in
+95 to 137 ns and the bandgap in 10 to 21 ns, and the largest V_CE is 1.53 V
+(the follower at ss_bcs_hot and 2.625 V, section 8). No HBT warning appears in any of the 21
+enables, and the deck's own count of points past 1.6 V is 0 in each. The
+core before the change took 430 to 790 ns to bring the bandgap to 0.98 V and
+290 to 820 ns to bring the currents to 95 % (section 8).
 
 3. Comparator
 -------------
@@ -148,6 +194,17 @@ to 28 and gave 49.56 to 50.87 ohm in 2.5 to 3.9 CPU s. An earlier run, before
 a change to the bias start-up, found the same codes and gave 49.86 to
 50.97 ohm at tt.
 
+After the change to the replica's start-up (section 8) the same command at
+commit 75304ca found codes 14, 26 and 4 and the same rout within 1 mohm at
+tt, ss and ff (``signoff sim signoff/rovex.toml rout --corner C
+--schematic``, 10 to 15 s wall each). Its ten mismatch samples found codes 13
+to 14 and 50.24 to 50.95 ohm at tt, 25 to 26 and 50.22 to 50.91 ohm at ss,
+and 4 and 50.44 to 50.77 ohm at ff. The same command on the tree before the
+change (commit 13f2808) gave 13 to 15 and 49.76 to 50.95 ohm at tt and 25 to
+28 and 49.39 to 50.84 ohm at ss. The added devices take their own mismatch
+draws, so the samples of the two trees are not the same circuits, and the
+table above was not rerun.
+
 5. Error budget
 ---------------
 
@@ -221,6 +278,78 @@ so the cause is the kit's HBT model at high temperature rather than the
 circuit. The comparator has no HBT and converges directly at all three
 corners.
 
+When ``cal`` rose, the replica's Nx=8 HBT (``xq2``) went past vce_max at
+every corner (design review, finding V11). ``vsw`` reaches VCC about 2 ns
+after ``cal`` while the bandgap is still at 0 V. The former start-up pulled
+the mirror gate low as soon as its own node rose, so the mirror pulled
+``c2`` and ``c2x`` up to ``vsw`` with no collector current. It charged the
+0.6 pF of the dominant node with only a few uA, so the core stayed near its
+zero-current state for 250 to 800 ns. At ss_cold ``xq1`` went past vce_max
+too, because the dominant node rises one V_GS of the follower above the
+bandgap before ``xq1`` conducts. The runs of the former replica are in the
+following table (schematic, ``replica_enable`` of commit 13f2808 with
+``maxwarns`` lifted, run by hand through ``scripts/bench.tcl``, 1 ns largest
+step). The overstress lasted 230 to 780 ns (400 ns at tt). The default
+limit of five warnings a kind had kept all but the first 2 to 5 ns of it out
+of the log.
+
+===========  =========  =========  ==========  ==========
+Corner       Warnings   Largest    Bandgap to  Currents
+                        V_CE       0.98 V      to 95 %
+===========  =========  =========  ==========  ==========
+tt           433        2.43 V     430 ns      467 ns
+ss           531        2.29 V     579 ns      609 ns
+ff           307        2.56 V     258 ns      292 ns
+ss_cold      896        2.29 V     789 ns      818 ns
+ff_hot_low   253        2.32 V     274 ns      316 ns
+ss_bcs_hot   599        2.31 V     never       671 ns
+ff_wcs_cold  306        2.30 V     293 ns      332 ns
+===========  =========  =========  ==========  ==========
+
+At ss_cold 87 of the warnings are on ``xq1`` (up to 1.70 V), the others on
+``xq2``. The start-up node now stays high until the bandgap turns on
+``xmsd``. Meanwhile it sinks ``c1`` and ``c2x`` through 50 kohm each and
+pushes the dominant node up through an hv PMOS. The push carries the core past its zero-current state in about
+15 ns, from above its operating point. Both collector resistors grew from
+22 to 33 kohm and the follower got 50 kohm in its collector, so the settled
+V_CE stays under 1.4 V at 2.625 V. Over the 21 enables of section 2 the
+largest V_CE is 1.36 V on ``xq1`` (ss_cold), 1.38 V on ``xq2``
+(ff_wcs_cold at 2.625 V) and 1.53 V on the follower ``xqx`` (ss_bcs_hot at
+2.625 V). The follower's margin is the smallest. It turns off for a few ns
+while the mirror catches up with the overshoot of the core, and its V_CE is
+then the whole V_SG of the mirror, which is largest at ss_bcs_hot.
+
+The levers tried on the way are in the following table (schematic, hand
+runs of variants of the enable bench, none kept).
+
+==============================================  ==================================================
+Lever                                           Result
+==============================================  ==================================================
+Miller cap of 0.5 pF across the supply switch,  vsw pulled to -0.6 V at the edge, xq1 at 1.78 V
+50 kohm in its gate pull-down (70 ns ramp)      at ss_cold
+start-up of the bias block on vsw (push on      bandgap in 10 to 20 ns and xq2 inside, but xq1
+the dominant node, c2 sunk through 50 kohm)     at 1.68 V at ss_cold from the overshoot
+the same with 33 kohm under xq1                 xq1 at 1.62 V at ss_cold, 1.65 V there at 2.625 V
+push through 50 or 100 kohm                     c2 stays near vsw at a few uA, xq2 at 1.89 V at
+                                                ff_wcs_cold and 2.625 V
+sink on c2 instead of c2x                       timestep too small at ss_bcs_hot
+hv PMOS in place of the stb pull-up resistor    xq2 at 1.73 V at ff_wcs_cold and 2.625 V
+mirror twice as wide, 40 kohm under xq2         every V_CE under 1.39 V and 1.019 V at ss, but the
+                                                core rang in a growing 8 ns oscillation at tt and
+                                                2.625 V, which a 1 ns step had hidden
+==============================================  ==================================================
+
+The wide mirror also lifted the ss bandgap, whose mirror runs short of
+headroom at 2.375 V, but it needs compensation that was not designed here.
+The enable bench takes a largest step of 0.2 ns since then.
+
+With the new nodes the disabled replica (``bias_off_calibration``) found
+its 27 C operating point only by gmin stepping until nodesets of 0 V were
+added for them. At -20 and 105 C it uses gmin stepping before and after the
+change, and so does the ``rout`` table deck at ff. The enabled replica
+(``replica_dc``) converges directly at tt and ff and by gmin stepping at
+ss, as before.
+
 ``scripts/bench.tcl`` and ``bench/lane.tcl`` test ngspice logs for error
 lines with the pattern ``\b``, which in a Tcl expression is a backspace, not
 a word boundary, so an ``Error:`` line does not fail their runs. The first
@@ -231,7 +360,9 @@ printed an error and an empty value. ``bench/rout.tcl`` uses ``\y``.
 ----------
 
 The replica against a pad leg under mismatch was not separated from the
-rest of the loop. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
+rest of the loop. The enable was not run under mismatch, nor with ``cal``
+held high while the supplies ramp, and no test covers the deck's own count
+of points past 1.6 V. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
 so the wait between a code change and the sampled decision rests on the
 decision times above.
 
