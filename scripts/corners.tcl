@@ -88,6 +88,9 @@ set criteria {
     replica_enable     current_95pct_after_cal_ns_low  {}    500
     replica_enable     current_95pct_after_cal_ns_high {}    500
     replica_enable     decision_after_cal_ns         {}      500
+    replica_enable     core_ripple_mv                {}      1
+    replica_enable     core_ripple_mv_low            {}      1
+    replica_enable     core_ripple_mv_high           {}      1
     rl                 rl_db                         10      {}
     peaking            range_db                      3       {}
     rout               rout_ohm                      45      55

@@ -115,6 +115,14 @@ foreach supply 0 2.375 2.625
 
   let final_mv = (v(ext)[final] - v(rep)[final])*1000
   echo "final_difference_mv$tag = $&final_mv"
+
+  * The core can ring at c2 long after the bandgap looks settled, so c2 is
+  * held to its peak-to-peak swing over the last 500 ns.
+  let tail = time gt 1u
+  let c2_high = vecmax(v(xrep.c2)*tail - 10*(1 - tail))
+  let c2_low = -vecmax(-v(xrep.c2)*tail - 10*(1 - tail))
+  let ripple_mv = (c2_high - c2_low)*1000
+  echo "core_ripple_mv$tag = $&ripple_mv"
 end
 .endc
 .end
