@@ -84,9 +84,10 @@ The replica is meant to start with the bias block at the start of BIAS, and
 the sequencer's first decision comes at least about 1 us later. The settling
 after ``cal`` rises, with the supplies already up, is in the following table
 (schematic, ``replica_enable`` at the corner's supplies, run
-``build/sweeps/replica_corners_75304ca`` of ``tclsh scripts/corners.tcl
+``build/sweeps/replica_corners_1635a74`` of ``tclsh scripts/corners.tcl
 -corners "tt ss ff ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold" -blocks
-replica`` at commit 75304ca, 1 ns print step, 0.2 ns largest step). The
+replica`` at commit 1635a74, 1 ns print step, 0.2 ns largest step, 62 s
+wall for the 14 runs on two cores). The
 bandgap is timed to 98 % of its final value and to 0.98 V, the currents to
 95 % of their final value in rext, and the decision to the comparator output
 crossing VDD/2 at code 0. The last column is the largest V_CE of any of the
@@ -112,7 +113,11 @@ under 0.98 V, as it did before the change. The same runs enable the replica
 again at 2.375 V and at 2.625 V at every corner. The currents then settle in
 95 to 137 ns and the bandgap in 10 to 21 ns, and the largest V_CE is 1.53 V
 (the follower at ss_bcs_hot and 2.625 V, section 8). No HBT warning appears in any of the 21
-enables, and the deck's own count of points past 1.6 V is 0 in each. The
+enables, and the deck's own count of points past 1.6 V is 0 in each. Over
+the last 500 ns of every run ``c2`` moves by less than 3 uV, so the core
+does not ring. ``scripts/corners.tcl`` runs the deck for the replica block
+and fails it on any warning in its log, on any point past 1.6 V, on a
+settling or decision time over 500 ns or on a swing of ``c2`` over 1 mV. The
 core before the change took 430 to 790 ns to bring the bandgap to 0.98 V and
 290 to 820 ns to bring the currents to 95 % (section 8).
 
@@ -360,9 +365,16 @@ printed an error and an empty value. ``bench/rout.tcl`` uses ``\y``.
 ----------
 
 The replica against a pad leg under mismatch was not separated from the
-rest of the loop. The enable was not run under mismatch, nor with ``cal``
-held high while the supplies ramp, and no test covers the deck's own count
-of points past 1.6 V. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
+rest of the loop. The enable was not run under mismatch, and no test covers the
+deck's own count of points past 1.6 V. The replica relies on ``cal``
+staying low until the supplies are up. In hand runs with ``cal`` held high
+while the supplies ramp to 2.625 V (not kept), a 100 ns ramp gave no
+warning at tt, ss_cold, ff_wcs_cold, ss_bcs_hot and ff, but a 10 us ramp
+took ``xq1`` to 1.62 V at tt, 1.75 V at ss_cold, 1.65 V at ff_wcs_cold and
+1.67 V at ff, and ``xq2`` to 1.61 V at ff. There ``vsw`` follows VCC from
+about 1.6 V, and the core crosses its low-current state slowly. The former
+start-up gave 1.63 V at tt and 1.68 V at ff with the 10 us ramp, and 2.54 V
+on ``xq2`` with the 100 ns ramp at tt. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
 so the wait between a code change and the sampled decision rests on the
 decision times above.
 
