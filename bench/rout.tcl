@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
+source [file join $root bench calibration.tcl]
 source [file join $root scripts cpu.tcl]
 
 # ==================================================================
@@ -31,7 +32,11 @@ foreach {option value} $argv {
     }
 }
 
+# A mismatch sample takes its code from the decision table of its own
+# sample. Every other run takes it from the start-up transient, in which the
+# RTL sequencer drives the replica, the comparator and the bias.
 set signoff [info exists ::env(SIGNOFF_DIR)]
+set sample [expr {$signoff && [info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 if {$signoff} {
     set corner $::env(SIGNOFF_CORNER)
     set folder $::env(SIGNOFF_DIR)
@@ -55,7 +60,7 @@ if {![file exists $search]} { fail "no search script $search" }
 # files
 # ==================================================================
 
-set leaves {predriver output_stage pullup driver_core bias esd replica comparator}
+set leaves {predriver output_stage pullup driver_core bias esd replica comparator level_shifter}
 set includes {}
 if {$signoff} {
     lappend includes $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
@@ -221,19 +226,25 @@ proc rout_deck {includes code temp} {
 # run
 # ==================================================================
 
-write_deck table.sp [table_deck $includes $cal_temp]
-simulate table.sp table.log
-set table [read_decisions [file join $folder decisions.dat]]
-set table_path [file join $folder decisions.txt]
-set out [open $table_path w]
-puts $out [join $table \n]
-close $out
+if {$sample} {
+    write_deck table.sp [table_deck $includes $cal_temp]
+    simulate table.sp table.log
+    set table [read_decisions [file join $folder decisions.dat]]
+    set table_path [file join $folder decisions.txt]
+    set out [open $table_path w]
+    puts $out [join $table \n]
+    close $out
 
-if {[catch {exec tclsh $search $table_path 2>@1} found]} { fail "search failed: $found" }
-set figures {}
-foreach name {cal_code cal_timeout} {
-    if {![regexp -line "^$name = (\\d+)\\s*\$" $found -> value]} { fail "no $name from the search: $found" }
-    dict set figures $name $value
+    if {[catch {exec tclsh $search $table_path 2>@1} found]} { fail "search failed: $found" }
+    set figures {}
+    foreach name {cal_code cal_timeout} {
+        if {![regexp -line "^$name = (\\d+)\\s*\$" $found -> value]} { fail "no $name from the search: $found" }
+        dict set figures $name $value
+    }
+} else {
+    set stage::folder $folder
+    set stage::corner $corner
+    set figures [calibration::run $includes $cal_temp $supplies]
 }
 set code [dict get $figures cal_code]
 if {$code < 0 || $code > 31} { fail "code $code out of range" }
@@ -253,4 +264,12 @@ foreach value $values {
 }
 puts "cal_code = $code"
 puts "cal_timeout = [dict get $figures cal_timeout]"
+if {!$sample} {
+    foreach name {first_decision_ns replica_settle_ns cal_hbt_warnings} {
+        puts "$name = [dict get $figures $name]"
+    }
+}
 puts [format "cpu_seconds = %.2f" [cpu::seconds]]
+if {!$sample && [dict get $figures cal_hbt_warnings] > 0} {
+    fail "[dict get $figures cal_hbt_warnings] HBT safe-operating-area warnings in the calibration transient"
+}

@@ -4,6 +4,7 @@
 module rovex_sequencer #(
   parameter int unsigned BiasOkCycles = 16,
   parameter int unsigned BiasTimeout  = 4096,
+  parameter int unsigned CalFirst     = 48,
   parameter int unsigned CalSettle    = 16,
   parameter int unsigned CalTimeout   = 1024,
   parameter int unsigned AlignHold    = 8,
@@ -42,7 +43,7 @@ module rovex_sequencer #(
   localparam int unsigned CalWidth   = $clog2(CalTimeout + 1);
   localparam int unsigned AlignWidth = $clog2(AlignTimeout + 1);
   localparam int unsigned OkWidth    = $clog2(BiasOkCycles + 1);
-  localparam int unsigned SettleWidth = $clog2(CalSettle + 1);
+  localparam int unsigned SettleWidth = $clog2((CalFirst > CalSettle ? CalFirst : CalSettle) + 1);
 
   state_e                 state_q, state_d;
   logic [BiasWidth-1:0]   bias_timer_q, bias_timer_d;
@@ -59,6 +60,16 @@ module rovex_sequencer #(
   logic                   bias_timeout_q, bias_timeout_d;
   logic                   cal_timeout_q, cal_timeout_d;
   logic                   align_timeout_q, align_timeout_d;
+
+  // decision strobe
+  // The replica starts with the bias in BIAS, and the first decision waits
+  // CalFirst cycles counted from the start of CAL, so a quick bias_ok cannot
+  // shorten it and a restart begins it again. The synchroniser takes the
+  // comparator two cycles earlier, 1.15 us into CAL, against 0.84 us of
+  // replica settling at ss and -20 C. Later decisions follow a code step,
+  // which the comparator resolves within 62 ns.
+  logic decide;
+  assign decide = settle_q == SettleWidth'((first_q ? CalFirst : CalSettle) - 1);
 
   // input synchronisers
   logic [1:0] bias_ok_sync_q, above_sync_q, alive_sync_q;
@@ -130,7 +141,7 @@ module rovex_sequencer #(
           cal_timeout_d = 1'b1;
           code_d        = CodeMid;
           state_d       = StAlign;
-        end else if (settle_q == SettleWidth'(CalSettle - 1)) begin
+        end else if (decide) begin
           settle_d = '0;
           if (!first_q && above != previous_q) begin
             code_d  = above ? code_q : code_q - 1'b1;
@@ -230,7 +241,7 @@ module rovex_sequencer #(
 
   // outputs
   assign bias_en_o       = bias_en_q;
-  assign replica_en_o    = state_q == StCal;
+  assign replica_en_o    = bias_en_q && (state_q == StBias || state_q == StCal);
   assign cal_code_o      = code_q;
   assign divider_rst_o   = divider_rst_q;
   assign word_clear_o    = word_clear_q;

@@ -14,6 +14,7 @@ module logic_tb;
   localparam real UnitInterval  = 0.1;
   localparam real Skew          = 0.3;
   localparam real DividerStart  = 2.8;
+  localparam real ReplicaSettle = 844.0;
 
   localparam int  BiasTimeout   = 4096;
   localparam int  LatencySeeds  = 16;
@@ -71,9 +72,26 @@ module logic_tb;
     else #300 bias_ok = bias_en === 1'b1 && !bias_broken;
   end
 
-  // comparator on the replica table, idle low outside CAL
+  // comparator on the replica table, idle low while the replica is off
+  // Until the replica has been on for ReplicaSettle its currents are still
+  // rising, and the comparator gives the opposite of the settled decision.
+  // ReplicaSettle is the longest settling of the calibration transient, at
+  // ss_cold (tclsh bench/rout.tcl --corner ss_cold, schematic).
+  logic replica_settled = 1'b0;
+  always begin
+    wait (replica_en === 1'b1);
+    fork : settling
+      #(ReplicaSettle) replica_settled = 1'b1;
+      wait (replica_en !== 1'b1);
+    join_any
+    disable settling;
+    wait (replica_en !== 1'b1);
+    replica_settled = 1'b0;
+  end
+
   logic above;
-  assign above = replica_en === 1'b1 ? decisions[cal_code] : 1'b0;
+  assign above = replica_en !== 1'b1 ? 1'b0
+               : replica_settled ? decisions[cal_code] : !decisions[cal_code];
 
   // one mode bit of the crossing arrives late
   logic skew_on = 1'b0;
