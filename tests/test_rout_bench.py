@@ -12,11 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench" / "rout.tcl"
 
 # Stands in for ngspice: the table deck gets the decision file of the test,
-# the pad deck the log lines of the test.
+# the calibration transient its events, mirror current and log, and the pad
+# deck the log lines of the test.
 FAKE_NGSPICE = """#!{python}
 import os, shutil, sys
 deck = sys.argv[-1]
-if "table" in deck:
+if "calibration" in deck:
+    shutil.copy(os.environ["FAKE_EVENTS"], "calibration_events.txt")
+    shutil.copy(os.environ["FAKE_MIRROR"], "mirror.dat")
+    print(os.environ.get("FAKE_CALIBRATION_LOG", ""))
+elif "table" in deck:
     shutil.copy(os.environ["FAKE_DECISIONS"], "decisions.dat")
     print(os.environ.get("FAKE_TABLE_LOG", ""))
 else:
@@ -32,6 +37,27 @@ foreach line [split [string trim [read $source]] \\n] {
 puts "cal_code = $code"
 puts "cal_timeout = 0"
 """
+
+
+# Replica on at 163.2 ns, first comparator sample 1150 ns later, code 17 kept.
+EVENTS = """enable 163.2010
+decision 1313.2010 1363.2010 16 1
+decision 1713.2010 1763.2010 17 0
+kept 1788.2000 17 0
+"""
+
+
+def mirror_rows(step_ns=563.2, dips=()):
+    """wrdata rows of the transient: time, mirror current, enable. Half the
+    final 4 mA until STEP_NS, and half again at each dip time (ns)."""
+    rows = []
+    for index in range(300):
+        time = index * 10e-9
+        current = 4e-3 if time >= step_ns * 1e-9 else 2e-3
+        if any(abs(time - dip * 1e-9) < 1e-12 for dip in dips):
+            current = 2e-3
+        rows.append(f" {time:.8e}  {current:.8e}  1.2 \n")
+    return "".join(rows)
 
 
 def decisions(last_one, rows=32, margin=0.5):
@@ -53,9 +79,14 @@ def bench(tmp_path):
     (tmp_path / "header.spice").write_text("* corner\n")
     (tmp_path / "cells.spice").write_text("* cells\n.subckt driver_core ip in\n.ends\n")
 
-    def run(table, pads_log, table_log="", search_path=search):
+    def run(table, pads_log, table_log="", search_path=search, sample="1",
+            events=None, mirror=None, calibration_log="ngspice-45 done"):
         table_file = tmp_path / "decisions.in"
         table_file.write_text(table)
+        events_file = tmp_path / "events.in"
+        events_file.write_text(events if events is not None else EVENTS)
+        mirror_file = tmp_path / "mirror.in"
+        mirror_file.write_text(mirror if mirror is not None else mirror_rows())
         env = dict(os.environ)
         env.update(
             PATH=f"{tools}{os.pathsep}{env['PATH']}",
@@ -66,7 +97,14 @@ def bench(tmp_path):
             FAKE_DECISIONS=str(table_file),
             FAKE_TABLE_LOG=table_log,
             FAKE_PADS_LOG=pads_log,
+            FAKE_EVENTS=str(events_file),
+            FAKE_MIRROR=str(mirror_file),
+            FAKE_CALIBRATION_LOG=calibration_log,
         )
+        if sample is None:
+            env["SIGNOFF_SEED"] = ""
+        else:
+            env["SIGNOFF_SEED"] = sample
         return subprocess.run(["tclsh", str(BENCH), "--search", str(search_path)],
                               cwd=ROOT, env=env, capture_output=True, text=True)
 
@@ -154,4 +192,60 @@ def test_empty_pad_value_fails(bench):
 
 def test_missing_search_fails(bench, tmp_path):
     result = bench(decisions(9), "pad_rout padp = 50\npad_rout padn = 50", search_path=tmp_path / "none.tcl")
+    assert result.returncode != 0
+
+
+# calibration transient of a corner run
+CLEAN_PADS = "pad_rout padp = 50\npad_rout padn = 50"
+
+
+def test_corner_run_takes_the_transient_code(bench):
+    result = bench(decisions(9), CLEAN_PADS, sample=None)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout, "cal_code") == ["17"]
+    assert figures(result.stdout, "first_decision_ns") == ["1150.0"]
+    # last sample below 98 % of 4 mA at 560 ns, the replica on at 163.2 ns
+    assert figures(result.stdout, "replica_settle_ns") == ["396.8"]
+    assert figures(result.stdout, "cal_hbt_warnings") == ["0"]
+    assert "vcb0   cb0    0       0" in (bench.folder / "pads.sp").read_text()
+    assert not (bench.folder / "table.sp").exists()
+
+
+def test_sample_run_prints_no_transient_figures(bench):
+    result = bench(decisions(9), CLEAN_PADS)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout, "cal_code") == ["9"]
+    assert figures(result.stdout, "first_decision_ns") == []
+
+
+def test_settling_takes_the_last_excursion_in_either_order(bench):
+    early = bench(decisions(9), CLEAN_PADS, sample=None, mirror=mirror_rows(step_ns=1003.2, dips=(400e0,)))
+    late = bench(decisions(9), CLEAN_PADS, sample=None, mirror=mirror_rows(step_ns=403.2, dips=(1000e0,)))
+    assert early.returncode == 0 and late.returncode == 0, early.stderr + late.stderr
+    assert figures(early.stdout, "replica_settle_ns") == ["836.8"]
+    assert figures(late.stdout, "replica_settle_ns") == ["836.8"]
+
+
+def test_hbt_warnings_fail_the_run(bench):
+    warning = ("Instance: q.xrep.xq2.qnpn13g2 Model: xrep.xq2:npn13g2_nx_vbic Time: 4.6e-08 "
+               "|Vce|=1.66 has exceeded Vce_max=1.6")
+    result = bench(decisions(9), CLEAN_PADS, sample=None, calibration_log=f"{warning}\n{warning}\nngspice-45 done")
+    assert result.returncode != 0
+    assert figures(result.stdout, "cal_hbt_warnings") == ["2"]
+
+
+def test_garbled_events_fail(bench):
+    result = bench(decisions(9), CLEAN_PADS, sample=None, events=EVENTS.replace("decision 1313", "decison 1313"))
+    assert result.returncode != 0
+    assert "rout_ohm" not in result.stdout
+
+
+def test_calibration_that_never_ends_fails(bench):
+    result = bench(decisions(9), CLEAN_PADS, sample=None, events=EVENTS.replace("kept 1788.2000 17 0\n", ""))
+    assert result.returncode != 0
+    assert "rout_ohm" not in result.stdout
+
+
+def test_short_mirror_record_fails(bench):
+    result = bench(decisions(9), CLEAN_PADS, sample=None, mirror=mirror_rows()[:2000])
     assert result.returncode != 0
