@@ -19,12 +19,12 @@ namespace eval calibration {
     # of the replica and the bias gives at some corners.
     variable attempts    {1e-9 trap  1e-9 gear  0.2e-9 trap  0.2e-9 gear}
 
-    # The run stops when the sequencer leaves CAL, or at this many clk_cfg
-    # cycles, past the bias time-out's reach of CAL and CAL's own time-out.
+    # The run stops one cycle after the sequencer leaves CAL, or after this
+    # many clk_cfg cycles, which cover the bias start-up and CAL's time-out.
     variable cycle_limit 1400
 
     # The mirror current counts as settled once it stays within this share
-    # of its value at the end of the run.
+    # of its value at the last decision.
     variable settle_band 0.02
 }
 
@@ -250,6 +250,5 @@ proc calibration::run {includes temperature supplies} {
     set end [lindex $decisions end 0]
     dict set figures replica_settle_ns [format %.1f [settle [file join $folder mirror.dat] $enable $end]]
     dict set figures cal_hbt_warnings [hbt_warnings $text]
-    dict set figures cal_decisions [llength $decisions]
     return $figures
 }

@@ -15,6 +15,17 @@ code up or down until the decision changes sign between adjacent codes. The
 currents do not depend on the code, so the comparison settles where the leg
 equals rext whatever the code does to the output-stage tails meanwhile.
 
+The replica and the comparator are enabled with the bias, in BIAS and CAL.
+The sequencer takes its first decision 48 cycles of the 40 MHz ``clk_cfg``
+after CAL starts, counted from the start of CAL, so a quick ``bias_ok``
+cannot shorten the wait and a restart begins it again. Its two-flop
+synchroniser takes the comparator two cycles before the decision, 1.15 us
+into CAL. Each later decision follows a code step by 16 cycles. The
+sequencer with this wait still routes with no violation, with worst slacks of
+0.625 ns (setup) and 0.286 ns (hold) at the slow corner and 1.111 ns and
+0.121 ns at the fast one (``tclsh flow/flow.tcl``, commit cd5173f, 2044
+cells).
+
 The ports of the two blocks are in the following table.
 
 ==========  ===========  =====================================================
@@ -64,9 +75,11 @@ ff      1.044 V    4.61 mA     0.070 %               5
 The current follows the rppd corner (plus or minus 12 %), which moves the
 leg's working drop but not the comparison. After CAL rises the currents reach
 95 % of their final value in 470 ns at tt, 610 ns at ss and 290 ns at ff,
-limited by the bandgap start-up (schematic, ``replica_enable``). Both sides
-ramp together, so a decision taken during the ramp already has its final
-sign, and at code 0 the comparator output rises 5 to 33 ns after CAL. The mirror mismatch is the worst
+limited by the bandgap start-up (schematic, ``replica_enable``). At code 0
+the comparator output rises 5 to 33 ns after CAL. Near the trip code a
+decision taken during the ramp does not have its final sign: at ss the
+comparator reads 0 at code 16 350 ns after the enable, where the settled
+decision is 1 (section 4). The mirror mismatch is the worst
 difference between the two outputs over the 32 codes. With the kit's
 mismatch it reaches 0.05 to 0.48 % over 30 samples at tt (mean 0.22 %).
 
@@ -104,29 +117,83 @@ range of -1.93 to +1.09 mV. The decision time is under three periods of the
 4. Output resistance
 --------------------
 
-The ``rout`` testbench (``bench/rout.tcl``) runs two decks. The first sweeps
-the code from 0 to 31 on the replica, rext and the comparator, with 0.2 ohm
-and 1 nH in ``vcc_ref``, in the rext pin and in the main VCC feed, which also
-carries 50 mA for the rest of the slice. A decision is 1 where the comparator
-output is above VDD/2. The sequencer search (``scripts/cal_search.tcl``) runs
-on that table, and the second deck measures both pads at the found code at
-1 MHz, with the output stage at its DC current and the bias copy at the same
-code. Under mismatch both decks belong to one sample, so the comparator and
-the replica of the table are those of that sample.
+The ``rout`` testbench (``bench/rout.tcl``) takes the code from a calibration
+transient and then measures both pads at that code at 1 MHz, with the output
+stage at its DC current and the bias copy at the same code.
 
-The figures at the three corners are in the following table (schematic,
-``signoff sim`` on the ``rout`` command testbench).
+The transient (``bench/calibration.tcl``) runs the RTL sequencer in Icarus
+through ``d_cosim``, on a 40 MHz ``clk_cfg`` with 1 ns edges. Its
+``bias_en`` drives the bias block, ``bias_ok`` returns to it, ``replica_en``
+drives the replica and the comparator, and the five code bits reach the
+replica leg and the bias copy leg (``pullup`` at scale 20) through the
+slice's level shifters. The supplies carry 0.2 ohm and 1 nH in the main VCC
+feed, which also carries 50 mA for the rest of the slice, in ``vcc_ref`` and
+in the rext pin. The supplies rise in 100 ns with reset held, reset is
+released at 150 ns, and the run stops one cycle after the sequencer leaves
+CAL. The transient prints the figures in the following table.
 
-======  =====  ===========  ===========  ===========
-Corner  Code   padp         padn         CPU
-======  =====  ===========  ===========  ===========
-tt      14     50.32 ohm    50.32 ohm    2.0 s
-ss      26     50.30 ohm    50.30 ohm    3.8 s
-ff      4      50.55 ohm    50.55 ohm    2.9 s
-======  =====  ===========  ===========  ===========
+=====================  ========================================================
+Figure                 Definition
+=====================  ========================================================
+``cal_code``           code the sequencer keeps on leaving CAL
+``cal_timeout``        1 if CAL ended on its time-out
+``first_decision_ns``  from the replica's enable to the clock edge at which
+                       the synchroniser takes the comparator for the first
+                       decision
+``replica_settle_ns``  from the replica's enable to the last time the rext
+                       current lies outside 2 % of its value at the last
+                       decision
+``cal_hbt_warnings``   HBT safe-operating-area warnings in the transient's log
+=====================  ========================================================
+
+Any HBT warning fails the run, after the figures are printed. A run that
+stops on a time step too small is repeated with the next settings of the
+list 1 ns trapezoidal, 1 ns Gear, 0.2 ns trapezoidal and 0.2 ns Gear
+(maximum step and integration method). The start-up of the replica and the
+bias needs that at ff, ss_cold and ss_bcs_hot. A mismatch sample keeps the
+earlier method, a DC sweep of the code on the replica, rext and the
+comparator of its own sample, searched by the sequencer RTL
+(``scripts/cal_search.tcl``), because one transient a sample would cost ten
+times the table.
+
+The figures at every corner are in the following table (schematic, commit
+cd5173f, ``tclsh bench/rout.tcl --corner C`` for tt, ss and ff and
+``tclsh scripts/corners.tcl -blocks drawn_rout -jobs 1`` for the crossed
+corners, run ``build/caltran/corners``). The CPU time covers the whole
+bench, failed attempts included. The crossed corners ran beside another
+helper's lane runs.
+
+===========  =====  ==========  ==========  ========  =========  ======  ====================
+Corner       Code   First       Settling    HBT       rout_ohm   CPU     Settings that ran
+                    decision                warnings
+===========  =====  ==========  ==========  ========  =========  ======  ====================
+tt           14     1800.0 ns   491.0 ns    746       50.32      10.2 s  1 ns trapezoidal
+ss           26     1875.0 ns   636.8 ns    864       50.30      21.6 s  1 ns trapezoidal
+ff           4      1725.0 ns   311.4 ns    1511      50.55      67.1 s  0.2 ns trapezoidal
+ss_cold      23     1950.0 ns   844.0 ns    1508      50.24      34.1 s  1 ns Gear
+ff_hot_low   6      1750.0 ns   338.4 ns    421       50.27      27.6 s  1 ns trapezoidal
+ss_bcs_hot   6      1800.0 ns   695.0 ns    996       50.53      30.5 s  1 ns Gear
+ff_wcs_cold  21     1850.0 ns   356.5 ns    528       50.56      17.0 s  1 ns trapezoidal
+===========  =====  ==========  ==========  ========  =========  ======  ====================
+
+Both pads gave the same figure to four decimals at every corner. The codes
+at tt, ss and ff are those of the settled table, and the code at ss_cold is
+the one of the cold calibration in section 6. The longest settling, 844 ns
+at ss_cold, is 306 ns shorter than the wait from the start of CAL alone, and
+the logic testbench's replica model takes it as its settling time. Every run
+fails on the HBT warnings, all of ``xq2`` in the replica's bandgap as it
+comes up, until the replica's start-up is repaired.
+
+The sign-off run at ss, ``signoff sim signoff/rovex.toml rout --corner ss``
+on commit 2f2d388 with the extracted driver core, kept code 26 with the
+first decision at 1875.0 ns and the replica settled at 636.8 ns, and gave
+50.299 ohm at both pads, 863 HBT warnings and 37.4 CPU s. Its ``rout`` row
+failed on the warnings. The ten mismatch samples at ss (seeds 1 to 10) found
+codes 25 to 28 and 49.58 to 51.02 ohm, in 4.8 to 7.3 CPU s a sample.
 
 The ten mismatch samples at tt are in the following table (schematic, seeds
-1 to 10).
+1 to 10). They ran before the sequencer's change, which moves no code found
+on a settled table.
 
 ======  =====  ===========  ===========
 Sample  Code   padp         padn
@@ -143,10 +210,8 @@ Sample  Code   padp         padn
 10      14     50.40 ohm    50.27 ohm
 ======  =====  ===========  ===========
 
-Every sample took 1.6 to 2.3 CPU s. The same ten samples at ss found codes 25
-to 28 and gave 49.56 to 50.87 ohm in 2.5 to 3.9 CPU s. An earlier run, before
-a change to the bias start-up, found the same codes and gave 49.86 to
-50.97 ohm at tt.
+Every sample took 1.6 to 2.3 CPU s. An earlier run, before a change to the
+bias start-up, found the same codes and gave 49.86 to 50.97 ohm at tt.
 
 5. Error budget
 ---------------
@@ -199,6 +264,19 @@ copy). On a patched copy of the tree the ``rout`` testbench found codes 28 to
 30 at tt and 43.32 to 44.12 ohm over the ten samples, so ``rout_mismatch``
 fails, while the clean tree gives 49.92 to 50.99 ohm.
 
+The slip of the first sequencer, with the replica enabled only in CAL and
+the first decision 350 ns after CAL starts, is the planted case
+``tests/cases/calibration_slip.patch``. ``tests/test_calibration_slip.py``
+applies it to a copy of the tree and runs the calibration transient at ss
+(schematic), which must keep a code other than 26. On commit cd5173f the
+patched copy took the first decision 350.0 ns after the replica's enable,
+with the replica settled at 635.5 ns, kept code 15 and gave 55.62 ohm at both
+pads, outside the 45 to 55 ohm of ``rout``, in 9.7 CPU s. The test takes
+13 s. The logic testbench on the patched copy fails 5 of its checks,
+because its replica model answers wrongly for the first 844 ns after the
+enable: the bring-up keeps code 17 (48.61 ohm on the model's leg), and the
+25 and 100 ohm cases stop on a code instead of the time-out.
+
 8. Design notes
 ---------------
 
@@ -227,13 +305,30 @@ a word boundary, so an ``Error:`` line does not fail their runs. The first
 ``rout`` deck showed it when an ``echo`` of a vector from an earlier plot
 printed an error and an empty value. ``bench/rout.tcl`` uses ``\y``.
 
+The calibration transient was first written with the supplies up and the
+bias disabled at its operating point. At ff the regulator's input device
+``xqa`` sits deep in saturation there, and ngspice stopped on its first time
+step with a time step too small. The supplies now rise in 100 ns with reset
+held, which converges at every corner. The replica's start-up then stopped
+some runs a few ns after the enable (``xq1`` and ``xqx`` of the replica at
+ff, ``xqf`` of the bias at ss_cold), at the time its ``xq2`` exceeds
+vce_max. No single setting ran at every corner: 1 ns trapezoidal failed at
+ff, ss_cold and ss_bcs_hot, 1 ns and 0.5 ns Gear at ff, and a 0.2 ns maximum
+step from 150 to 400 ns alone at ff. Hence the list of settings in section
+4.
+
 9. Not run
 ----------
 
 The replica against a pad leg under mismatch was not separated from the
-rest of the loop. The drift run has no mismatch. The comparator was not run against the sequencer's own timing,
-so the wait between a code change and the sampled decision rests on the
-decision times above.
+rest of the loop. The drift run has no mismatch, and the drift bench now
+takes its cold and hot codes from the transient at the calibration
+temperature but was not run again. The comparator now runs against the
+sequencer's own timing in the transient at every corner, but the mismatch
+samples still search a settled table, so the wait after a code step rests
+on the decision times of section 3 there. The transient was not run on the
+replica with a repaired start-up, so every run of section 4 fails on its
+HBT warnings.
 
 10. Temperature drift on the extracted core
 -------------------------------------------
