@@ -130,7 +130,7 @@ module rovex_logic #(
 
   // calibration code and status
   // The override applies outside CAL only, so the replica always sees the search.
-  assign cal_code_o = (cal_override && !replica_en_o) ? override_code : search_code;
+  assign cal_code_o = (cal_override && state != 2'd1) ? override_code : search_code;
   assign ready_o    = run;
   assign fault_o    = bias_timeout || cal_timeout || align_timeout;
 

@@ -67,9 +67,10 @@ module logic_tb;
   );
 
   // bias_ok follows the enable after 0.3 us unless the bias is broken
+  real bias_delay = 300.0;
   always @(bias_en or bias_broken) begin
     if (bias_en !== 1'b1 || bias_broken) bias_ok = 1'b0;
-    else #300 bias_ok = bias_en === 1'b1 && !bias_broken;
+    else #(bias_delay) bias_ok = bias_en === 1'b1 && !bias_broken;
   end
 
   // comparator on the replica table, idle low while the replica is off
@@ -77,9 +78,11 @@ module logic_tb;
   // rising, and the comparator gives the opposite of the settled decision.
   // ReplicaSettle is the longest settling of the calibration transient, at
   // ss_cold (tclsh bench/rout.tcl --corner ss_cold, schematic).
-  logic replica_settled = 1'b0;
+  logic    replica_settled = 1'b0;
+  realtime replica_since = 0;
   always begin
     wait (replica_en === 1'b1);
+    replica_since = $realtime;
     fork : settling
       #(ReplicaSettle) replica_settled = 1'b1;
       wait (replica_en !== 1'b1);
@@ -467,6 +470,7 @@ module logic_tb;
     reg_write   = 1'b0;
     reg_addr    = 4'd0;
     bias_broken = broken_bias;
+    bias_delay  = 300.0;
     decisions   = table_bits;
     rst_n       = 1'b1;
     skew_id_on  = 1'b0;
@@ -756,6 +760,52 @@ module logic_tb;
     check(code == 8'd16, $sformatf("code %0d after the time-out, 16 expected", code));
   endtask
 
+  // A bias_ok one cycle after the enable, a restart or a reset in CAL must
+  // not bring the first comparator sample, two cycles ahead of the first
+  // code step, closer to the start of CAL or to the replica's enable than
+  // the replica's settling.
+  task automatic case_cal_interrupted(input string name, input int interruption);
+    logic [7:0] status, code;
+    bit         reached;
+    realtime    cal_start, sample;
+
+    current = name;
+    power_up(600 + interruption, 1, 0, 0, table_50);
+    bias_delay = 25.0;
+    wait_state(2'd1, 400, reached);
+    check(reached, "CAL not reached");
+    if (interruption == 1) begin
+      repeat (30) @(posedge clk_cfg);
+      write_register(4'd0, {5'd0, 1'b1, Framed});
+    end else if (interruption == 2) begin
+      repeat (30) @(posedge clk_cfg);
+      #1 rst_n = 1'b0;
+      repeat (2) @(posedge clk_cfg);
+      #1 rst_n = 1'b1;
+    end
+    if (interruption != 0) begin
+      wait_state(2'd0, 400, reached);
+      check(reached, "BIAS not entered again");
+      wait_state(2'd1, 400, reached);
+      check(reached, "CAL not reached again");
+    end
+    // wait_state sees CAL one edge after the state changed
+    cal_start = $realtime - 2 * CfgHalfPeriod;
+    @(cal_code);
+    sample = $realtime - 4 * CfgHalfPeriod;
+    check(sample - cal_start >= ReplicaSettle,
+          $sformatf("first sample %.1f ns into CAL", sample - cal_start));
+    check(sample - replica_since >= ReplicaSettle,
+          $sformatf("first sample %.1f ns after the replica's enable", sample - replica_since));
+
+    wait_state(2'd3, 2000, reached);
+    check(reached, "RUN not reached");
+    read_status(status);
+    read_register(4'd2, code);
+    check(status[5:3] == 3'b000 && fault === 1'b0, "time-out flag");
+    check(code == cal_code_50, $sformatf("code %0d, %0d expected", code, cal_code_50));
+  endtask
+
   task automatic case_bias_never();
     logic [7:0] status;
     bit         reached;
@@ -844,6 +894,9 @@ module logic_tb;
     case_first_boundary("first_boundary_frame_id", 1);
     case_cal_timeout("cal_25_ohm", table_25);
     case_cal_timeout("cal_100_ohm", table_100);
+    case_cal_interrupted("cal_quick_bias_ok", 0);
+    case_cal_interrupted("cal_restart", 1);
+    case_cal_interrupted("cal_reset", 2);
     case_bias_never();
     case_divider_stuck();
     for (int index = 0; index < LatencySeeds; index++) case_latency(index);
