@@ -64,10 +64,11 @@ time-out counter, and the states are in the following table. The cycles are
 =====  ==============================================  =================  ================================
 State  Action and end                                  Time-out           On time-out
 =====  ==============================================  =================  ================================
-BIAS   enable the bias, leave after 16 cycles of       4096 cycles        bias_timeout, stay
-       ``bias_ok``
-CAL    replica on, code from 16 up or down, one step   1024 cycles        cal_timeout, code 16, go on
-       every 16 cycles, end at a change of sign
+BIAS   enable the bias and the replica, leave after    4096 cycles        bias_timeout, stay
+       16 cycles of ``bias_ok``
+CAL    replica on, code from 16 up or down, first      1024 cycles        cal_timeout, code 16, go on
+       step 48 cycles into CAL, then one every 16
+       cycles, end at a change of sign
 ALIGN  clear the word domain, hold the divider for 8   256 cycles         align_timeout, stay
        cycles, release the clear, then the divider;
        end when the word domain has counted 16
@@ -146,7 +147,10 @@ to the 312.5 MHz edge that launches ``d[0]`` of that word is one word cycle and
 the RTL in Icarus and runs it in ``$SIGNOFF_DIR`` (by hand in
 ``build/logic/``). The testbench models the 5 GHz clock, a three-flop retiming
 of the divider reset and a divider chain with CML stages and a CMOS counter,
-``bias_ok`` 0.3 us after the enable, and the comparator on the table. The
+``bias_ok`` 0.3 us after the enable, and the comparator on the table, which
+gives the opposite of the table's decision until the replica has been on for
+844 ns, the longest settling of the calibration transient (calibration
+notes, section 4). The
 divider stand-in can be held in reset past its release, which the
 first-boundary cases use to place the first word edge. Its frame
 reference is its own: a bit-serial scrambler, the CRC as a polynomial
@@ -176,6 +180,10 @@ first_boundary_frame_id  the same with FRAME_ID written from 7 to 4 in framed mo
                          identification bit 0 late; the first frame carries 7 or 4, then the
                          count goes on or reloads 4 once, and 4 is loaded within 64 frames
 cal_25_ohm, cal_100_ohm  cal_timeout and fault set, code 16, RUN reached
+cal_quick_bias_ok        ``bias_ok`` 25 ns after the enable; the first comparator sample at least
+                         844 ns after the start of CAL and after the replica's enable, the code
+                         of reset_framed, no flag
+cal_restart, cal_reset   the same with a restart, or a reset, 30 cycles into CAL
 bias_never               bias_timeout and fault, stays in BIAS
 divider_stuck            align_timeout and fault, stays in ALIGN
 latency_0 to latency_15  random divider, retiming and flop states and clk_cfg phase before reset;
@@ -184,24 +192,25 @@ latency_0 to latency_15  random divider, retiming and flop states and clk_cfg ph
 
 Any output bit that is X or Z from 1 ns after reset is asserted until the end
 of the run counts once in ``unknown_outputs``. The results are in the
-following table (RTL in Icarus on the replica model, ``bench/logic.tcl`` run
-in ``build/logic2/final``, 60 s on a shared machine).
+following table (RTL in Icarus on the replica model, ``tclsh bench/logic.tcl``
+at commit c4db2bf, 37 CPU s). ``cal_cycles_50`` counts the cycles with the
+replica on, which since that commit include BIAS.
 
 ========================  ========
 Figure                    Value
 ========================  ========
 failures                  0
-checks                    33417
+checks                    33439
 unknown_outputs           0
 latency_spread_ui         0
 latency_ui                112
 cal_code_50               14
-cal_cycles_50             48
+cal_cycles_50             103
 zero_payload_longest_run  14
 ========================  ========
 
 ``scripts/cal_search.tcl`` runs the sequencer alone on a decision table. On
-the model's tt tables it gives code 14 in 48 cycles at 50 ohm and code 16 with
+the model's tt tables it gives code 14 in 80 cycles of CAL at 50 ohm and code 16 with
 cal_timeout after 1024 cycles at 25 and 100 ohm. On the model's ss and ff legs
 at 50 ohm it gives code 26 and code 4. ``scripts/rtl_words.tcl`` writes the
 PRBS7 launch words of the top from the first RUN word, which agreed with
