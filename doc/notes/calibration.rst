@@ -272,10 +272,15 @@ applies it to a copy of the tree and runs the calibration transient at ss
 patched copy took the first decision 350.0 ns after the replica's enable,
 with the replica settled at 635.5 ns, kept code 15 and gave 55.62 ohm at both
 pads, outside the 45 to 55 ohm of ``rout``, in 9.7 CPU s. The test takes
-13 s. The logic testbench on the patched copy fails 5 of its checks,
-because its replica model answers wrongly for the first 844 ns after the
-enable: the bring-up keeps code 17 (48.61 ohm on the model's leg), and the
-25 and 100 ohm cases stop on a code instead of the time-out.
+13 s. The logic testbench of commit c4db2bf fails 11 of its checks on the
+patched copy, because its replica model answers wrongly for the first 844 ns
+after the enable: the bring-up keeps code 17 (48.61 ohm on the model's leg),
+the 25 and 100 ohm cases stop on a code instead of the time-out, and the
+three interrupted-calibration cases see the first sample 350 ns after the
+enable. With the replica started in BIAS but the first decision still 16
+cycles into CAL, the case P2 describes, the same testbench fails 9 checks,
+all in the interrupted-calibration cases, where ``bias_ok`` comes one cycle
+after the enable and the first sample comes 750 to 800 ns after it.
 
 8. Design notes
 ---------------
