@@ -21,10 +21,10 @@ after CAL starts, counted from the start of CAL, so a quick ``bias_ok``
 cannot shorten the wait and a restart begins it again. Its two-flop
 synchroniser takes the comparator two cycles before the decision, 1.15 us
 into CAL. Each later decision follows a code step by 16 cycles. The
-sequencer with this wait still routes with no violation, with worst slacks of
-0.625 ns (setup) and 0.286 ns (hold) at the slow corner and 1.111 ns and
-0.121 ns at the fast one (``tclsh flow/flow.tcl``, commit cd5173f, 2044
-cells).
+logic with this sequencer still routes with no violation, with worst slacks
+of 0.582 ns (setup) and 0.277 ns (hold) at the slow corner and 1.096 ns and
+0.116 ns at the fast one (``tclsh flow/flow.tcl``, commit c4db2bf, 2039
+cells, 410 CPU s).
 
 The ports of the two blocks are in the following table.
 
