@@ -129,8 +129,7 @@ proc calibration::deck {includes temperature supplies step method} {
 proc calibration::compile {folder} {
     variable root
     set sources [list [file join $root bench calibration_sequencer.sv] [file join $root rtl rovex_sequencer.sv]]
-    if {[catch {exec iverilog -g2012 -o [file join $folder calibration] -s calibration_sequencer {*}$sources 2>@1} result]
-        && ![regexp {^[^\n]*sorry: Case unique/unique0 qualities are ignored\.$} $result]} {
+    if {[catch {exec iverilog -g2012 -o [file join $folder calibration] -s calibration_sequencer {*}$sources 2>@1} result]} {
         fail "iverilog failed: $result"
     }
 }

@@ -245,6 +245,7 @@ if {$sample} {
     set stage::folder $folder
     set stage::corner $corner
     set figures [calibration::run $includes $cal_temp $supplies]
+    dict set figures cal_cpu_seconds [format %.2f [cpu::seconds]]
 }
 set code [dict get $figures cal_code]
 if {$code < 0 || $code > 31} { fail "code $code out of range" }
@@ -265,7 +266,7 @@ foreach value $values {
 puts "cal_code = $code"
 puts "cal_timeout = [dict get $figures cal_timeout]"
 if {!$sample} {
-    foreach name {first_decision_ns replica_settle_ns cal_hbt_warnings} {
+    foreach name {first_decision_ns replica_settle_ns cal_hbt_warnings cal_cpu_seconds} {
         puts "$name = [dict get $figures $name]"
     }
 }

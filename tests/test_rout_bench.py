@@ -207,6 +207,7 @@ def test_corner_run_takes_the_transient_code(bench):
     # last sample below 98 % of 4 mA at 560 ns, the replica on at 163.2 ns
     assert figures(result.stdout, "replica_settle_ns") == ["396.8"]
     assert figures(result.stdout, "cal_hbt_warnings") == ["0"]
+    assert float(figures(result.stdout, "cal_cpu_seconds")[0]) >= 0
     assert "vcb0   cb0    0       0" in (bench.folder / "pads.sp").read_text()
     assert not (bench.folder / "table.sp").exists()
 
