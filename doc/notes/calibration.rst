@@ -144,6 +144,7 @@ Figure                 Definition
                        current lies outside 2 % of its value at the last
                        decision
 ``cal_hbt_warnings``   HBT safe-operating-area warnings in the transient's log
+``cal_cpu_seconds``    CPU time of the transient, failed attempts included
 =====================  ========================================================
 
 Any HBT warning fails the run, after the figures are printed. A run that
@@ -175,6 +176,11 @@ ff_hot_low   6      1750.0 ns   338.4 ns    421       50.27      27.6 s  1 ns tr
 ss_bcs_hot   6      1800.0 ns   695.0 ns    996       50.53      30.5 s  1 ns Gear
 ff_wcs_cold  21     1850.0 ns   356.5 ns    528       50.56      17.0 s  1 ns trapezoidal
 ===========  =====  ==========  ==========  ========  =========  ======  ====================
+
+On commit e39db3a, with the machine more loaded, the same runs at tt, ss and
+ff gave the same figures, and the transient took 15.1, 23.8 and 77.3 CPU s
+of the bench's 16.0, 26.0 and 80.8 CPU s. At ff two failed attempts and a
+0.2 ns maximum step make it the costliest corner.
 
 Both pads gave the same figure to four decimals at every corner. The codes
 at tt, ss and ff are those of the settled table, and the code at ss_cold is
