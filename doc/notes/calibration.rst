@@ -154,8 +154,8 @@ list 1 ns trapezoidal, 1 ns Gear, 0.2 ns trapezoidal and 0.2 ns Gear
 bias needs that at ff, ss_cold and ss_bcs_hot. A mismatch sample keeps the
 earlier method, a DC sweep of the code on the replica, rext and the
 comparator of its own sample, searched by the sequencer RTL
-(``scripts/cal_search.tcl``), because one transient a sample would cost ten
-times the table.
+(``scripts/cal_search.tcl``), because a transient costs 5 to 30 times a
+table sample.
 
 The figures at every corner are in the following table (schematic, commit
 cd5173f, ``tclsh bench/rout.tcl --corner C`` for tt, ss and ff and
@@ -187,8 +187,16 @@ at tt, ss and ff are those of the settled table, and the code at ss_cold is
 the one of the cold calibration in section 6. The longest settling, 844 ns
 at ss_cold, is 306 ns shorter than the wait from the start of CAL alone, and
 the logic testbench's replica model takes it as its settling time. Every run
-fails on the HBT warnings, all of ``xq2`` in the replica's bandgap as it
-comes up, until the replica's start-up is repaired.
+fails on the HBT warnings until the replica's start-up is repaired.
+
+All the warnings are V_CE of ``xq2`` and ``xq1`` in the replica's bandgap.
+They start about 6 ns after the enable and last until the bandgap is up,
+from 169 to 427 ns of the run at ff, 172 to 576 ns at tt, 175 to 693 ns at
+ss and 173 to 952 ns at ss_cold (enable at 163 ns), with up to 2.55 V at ff.
+A further 11 to 26 come when the sequencer leaves CAL and the replica is
+disabled. The replica's own ``replica_enable`` bench stops at ngspice's
+default of five warnings a kind, which is why it showed five at each
+corner; the transient lifts that limit (``maxwarns``).
 
 The sign-off run at ss, ``signoff sim signoff/rovex.toml rout --corner ss``
 on commit 2f2d388 with the extracted driver core, kept code 26 with the
