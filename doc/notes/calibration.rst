@@ -199,7 +199,7 @@ default of five warnings a kind, which is why it showed five at each
 corner; the transient lifts that limit (``maxwarns``).
 
 The lane takes its code from ``bench/rout.tcl`` and so from the transient,
-and stops with it on the HBT warnings. On a copy of commit 6d54d35 in which
+and stops with it on the HBT warnings. On a copy of commit 421f48f in which
 ``bench/rout.tcl`` printed the warnings but did not fail on them, the lane
 at tt (schematic, ``tclsh bench/lane.tcl --corner tt``) took code 14 from the
 transient and gave 0 errors in 256 bits, a 216.2 mV eye and 0.903 UI in
