@@ -56,6 +56,11 @@ xrsj  c1   sj   vss  rppd w=0.5u l=95u           $ 50 kohm
 xmsj  sj   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsk  c2x  sk   vss  rppd w=0.5u l=95u
 xmsk  sk   st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* When CAL falls, p holds its 0.6 pF for tens of ns while vbg and the
+* emitters collapse, and c1 followed it to 1.85 V of V_CE. calb sinks both
+* collectors through the start-up's 50 kohm, so they fall with the core.
+xmdj  sj   calb vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdk  sk   calb vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------
 * reference current
