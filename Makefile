@@ -67,7 +67,7 @@ bathtub: extract
 training:
 	tclsh bench/training.tcl --corner ss --out doc/training.png
 
-# crossed corners, outside CI, with the drawn driver on its extracted core
+# crossed corners, outside CI, the drawn driver and the lane on the extracted core
 corners: extract
 	tclsh scripts/corners.tcl
 

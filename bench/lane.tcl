@@ -3,6 +3,7 @@
 # lane.tcl  PRBS7 lane through pads and channel
 # ------------------------------------------------------------------
 # usage: tclsh bench/lane.tcl [--corner CORNER] [--folder DIR] [--stop NS] [--settings reference|standard]
+#                             [--driver-core NETLIST]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
@@ -52,17 +53,20 @@ set corner tt
 set folder ""
 set stop_ns ""
 set settings standard
+set driver_core ""
 if {[info exists ::env(ROVEX_LANE_SETTINGS)] && $::env(ROVEX_LANE_SETTINGS) ne ""} {
     set settings $::env(ROVEX_LANE_SETTINGS)
 }
 foreach {option value} $argv {
     switch -- $option {
-        --corner   { set corner $value }
-        --folder   { set folder $value }
-        --stop     { set stop_ns $value }
-        --settings { set settings $value }
+        --corner      { set corner $value }
+        --folder      { set folder $value }
+        --stop        { set stop_ns $value }
+        --settings    { set settings $value }
+        --driver-core { set driver_core [file normalize $value] }
         default {
-            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\] \[--settings reference|standard\]"
+            puts stderr "usage: lane.tcl \[--corner CORNER\] \[--folder DIR\] \[--stop NS\] \[--settings reference|standard\]\
+                         \[--driver-core NETLIST\]"
             exit 2
         }
     }
@@ -89,6 +93,15 @@ proc fail {message} {
     exit 1
 }
 
+# By hand the driver core can be another netlist, the extracted one, in the
+# lane and in every run it starts. Sign-off gives its own.
+if {$driver_core ne ""} {
+    if {$signoff} { fail "--driver-core is not taken under sign-off, whose netlist holds the driver core" }
+    if {![file exists $driver_core]} { fail "no driver core $driver_core" }
+    set stage::driver $driver_core
+}
+set driver_option [expr {$driver_core eq "" ? {} : [list --driver-core $driver_core]}]
+
 stage::setup $corner $folder
 
 # ==================================================================
@@ -99,7 +112,7 @@ stage::setup $corner $folder
 # the eye it expects of this pattern.
 set model_folder [file join $folder model]
 set command [list tclsh [file join $root bench model.tcl] --folder $model_folder]
-if {!$signoff} { lappend command --corner $corner }
+if {!$signoff} { lappend command --corner $corner {*}$driver_option }
 if {[catch {exec {*}$command >[file join $folder model.out] 2>@1} result]} {
     fail "the model failed, see [file join $folder model.out]"
 }
@@ -130,7 +143,7 @@ if {$signoff} {
     set status [catch {exec {*}$command >[file join $folder calibration.out] 2>@1} result]
     set ::env(SIGNOFF_DIR) $lane_dir
 } else {
-    lappend command --corner $corner --folder $calibration_folder
+    lappend command --corner $corner --folder $calibration_folder {*}$driver_option
     set status [catch {exec {*}$command >[file join $folder calibration.out] 2>@1} result]
 }
 if {$status} { fail "the calibration failed, see [file join $folder calibration.out]" }
@@ -147,7 +160,7 @@ if {$signoff} {
     }
 } else {
     foreach name [concat $leaves $composites] {
-        lappend includes [file join $root ip $name.sp]
+        lappend includes [stage::swap [file join $root ip $name.sp]]
     }
 }
 foreach name $channel_files {
@@ -407,6 +420,7 @@ puts $out "settings = $settings"
 foreach name {release first_sample stop max_step reltol vntol abstol chgtol trtol clock temperature logic_latency} {
     puts $out [format "%-14s = %s" $name [set $name]]
 }
+puts $out [format "%-14s = %s" driver_core [expr {$signoff ? "signoff" : $driver_core eq "" ? "schematic" : $driver_core}]]
 close $out
 puts stderr "lane.tcl: settings $settings, $options"
 
@@ -461,7 +475,8 @@ puts [format "model_error_pct = %.2f" [expr {100.0 * abs([dict get $model patter
 
 # eye diagram
 set title "schematic, $corner"
-if {$signoff && [regexp -line {^\*.*extracted by} [stage::read_text $::env(SIGNOFF_NETLIST)]]} {
+set netlist [expr {$signoff ? $::env(SIGNOFF_NETLIST) : $driver_core}]
+if {$netlist ne "" && [regexp -line {^\*.*extracted by} [stage::read_text $netlist]]} {
     set title "extracted driver, $corner"
 }
 set command [list python3 [file join $root model rovex eye_plot.py] \

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # model.tcl  driver runs and statistical eye of one corner
 # ------------------------------------------------------------------
-# usage: tclsh bench/model.tcl [--folder DIR] [--corner CORNER]
+# usage: tclsh bench/model.tcl [--folder DIR] [--corner CORNER] [--driver-core NETLIST]
 #   writes DIR/model.txt (name = value: peaking_code_6db, peaking_code_2db,
 #   pattern_eye_height_mv, eye_height_mv, eye_width_ui, rj_ps, noise_mv, ...)
 #   and prints eye_height_mv, eye_width_ui, peaking_code and cpu_seconds.
@@ -10,7 +10,7 @@
 #   DIR defaults to SIGNOFF_DIR.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set usage "usage: tclsh bench/model.tcl \[--folder DIR\] \[--corner CORNER\]"
+set usage "usage: tclsh bench/model.tcl \[--folder DIR\] \[--corner CORNER\] \[--driver-core NETLIST\]"
 
 set driver_leaves {level_shifter predriver output_stage pullup driver_core esd}
 set channel_files {pads channel_6db}
@@ -21,12 +21,14 @@ set channel_files {pads channel_6db}
 
 set corner tt
 set folder ""
+set driver_core ""
 if {[llength $argv] % 2} { puts stderr $usage; exit 2 }
 foreach {option value} $argv {
     switch -- $option {
-        --folder { set folder $value }
-        --corner { set corner $value }
-        default  { puts stderr $usage; exit 2 }
+        --folder      { set folder $value }
+        --corner      { set corner $value }
+        --driver-core { set driver_core [file normalize $value] }
+        default       { puts stderr $usage; exit 2 }
     }
 }
 
@@ -36,6 +38,7 @@ proc fail {message} {
 }
 
 set signoff [info exists ::env(SIGNOFF_DIR)]
+if {$signoff && $driver_core ne ""} { fail "--driver-core is not taken under sign-off" }
 if {$signoff} {
     foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} { fail "$name is not set under sign-off" }
@@ -74,7 +77,11 @@ if {$signoff} {
     }
 } else {
     foreach name [concat $driver_leaves driver] {
-        lappend includes [file join $root ip $name.sp]
+        if {$name eq "driver_core" && $driver_core ne ""} {
+            lappend includes $driver_core
+        } else {
+            lappend includes [file join $root ip $name.sp]
+        }
     }
 }
 foreach name $channel_files {

@@ -3,6 +3,7 @@
 # rout.tcl  pad output resistance after calibration on transistors
 # ------------------------------------------------------------------
 # usage: tclsh bench/rout.tcl [--corner CORNER] [--folder DIR] [--cal-temp C] [--read-temp C] [--search SCRIPT]
+#                             [--driver-core NETLIST]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench op stage.tcl]
@@ -17,15 +18,18 @@ set folder    ""
 set cal_temp  ""
 set read_temp ""
 set search    [file join $root scripts cal_search.tcl]
+set driver_core ""
 foreach {option value} $argv {
     switch -- $option {
-        --corner    { set corner $value }
-        --folder    { set folder $value }
-        --cal-temp  { set cal_temp $value }
-        --read-temp { set read_temp $value }
-        --search    { set search [file normalize $value] }
+        --corner      { set corner $value }
+        --folder      { set folder $value }
+        --cal-temp    { set cal_temp $value }
+        --read-temp   { set read_temp $value }
+        --search      { set search [file normalize $value] }
+        --driver-core { set driver_core [file normalize $value] }
         default {
-            puts stderr "usage: rout.tcl \[--corner CORNER\] \[--folder DIR\] \[--cal-temp C\] \[--read-temp C\] \[--search SCRIPT\]"
+            puts stderr "usage: rout.tcl \[--corner CORNER\] \[--folder DIR\] \[--cal-temp C\] \[--read-temp C\] \[--search SCRIPT\]\
+                         \[--driver-core NETLIST\]"
             exit 2
         }
     }
@@ -50,6 +54,11 @@ foreach temp [list $cal_temp $read_temp] {
     if {$temp ne "" && ![string is double -strict $temp]} { fail "not a temperature: $temp" }
 }
 if {![file exists $search]} { fail "no search script $search" }
+if {$driver_core ne ""} {
+    if {$signoff} { fail "--driver-core is not taken under sign-off" }
+    if {![file exists $driver_core]} { fail "no driver core $driver_core" }
+    set stage::driver $driver_core
+}
 
 # ==================================================================
 # files
@@ -63,7 +72,7 @@ if {$signoff} {
 }
 foreach name $leaves {
     if {$signoff && [regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $netlist]} continue
-    set path [file join $root ip $name.sp]
+    set path [stage::swap [file join $root ip $name.sp]]
     if {![file exists $path]} { fail "no $path" }
     lappend includes $path
 }

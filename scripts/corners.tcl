@@ -35,19 +35,14 @@ set decks {
     lane            lane
 }
 
-# The drawn driver runs the benches of its rows. The decks take the
-# extracted core in place of ip/driver_core.sp. The rout command bench can
-# only include the schematics when run by hand, which gives the same DC
-# figures because the extraction adds capacitance only.
+# The drawn driver runs the benches of its rows and the lane, all with the
+# extracted core in place of ip/driver_core.sp. The decks get a copy with
+# the core swapped, and the command benches get the core as an option.
 set drawn {
     rl       {deck bench/rl.sp}
     peaking  {deck bench/peaking.sp}
     rout     {command bench/rout.tcl}
-}
-
-# The lane runs as its own command bench, on the schematic driver.
-set commands {
-    lane     bench/lane.tcl
+    lane     {command bench/lane.tcl}
 }
 
 set crossed {ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold}
@@ -83,8 +78,13 @@ set criteria {
     peaking            range_db                      3       {}
     rout               rout_ohm                      45      55
     rout               rout_ohm_2                    45      55
-    lane               bits                          1       {}
+    lane               bits                          127     {}
     lane               errors                        0       0
+    lane               eye_height_mv                 200     {}
+    lane               eye_width_ui                  0.65    {}
+    lane               latency_ns                    {}      20
+    lane               model_error_pct               {}      20
+    lane               soa_events                    0       0
 }
 
 # figures shown beside the criteria
@@ -105,7 +105,14 @@ set shown {
     rl                 {cal_code rl_found_db rl_high_db}
     peaking            {cal_code peaking_code0_db peaking_code15_db}
     rout               {cal_code}
-    lane               {eye_height_mv eye_width_ui cpu_seconds}
+    lane               {worst_eye_height_mv energy_pj_per_bit cosim_reversals cpu_seconds}
+}
+
+# Benches that record how ngspice found their operating point, by the name
+# of their run in operating_points.txt. ngspice's transient fallback
+# misses, since every block must reach its operating point with .op.
+set methods {
+    lane               lane
 }
 
 # ------------------------------------------------------------------
@@ -134,7 +141,7 @@ foreach block $blocks {
     if {![dict exists $decks $block]} { puts stderr "corners.tcl: no deck listed for $block"; exit 2 }
 }
 foreach block $blocks {
-    if {[string match drawn_* $block] && ![file exists $netlist]} {
+    if {[dict exists $drawn [dict get $decks $block]] && ![file exists $netlist]} {
         puts stderr "corners.tcl: no extracted driver $netlist, run make extract first"; exit 2
     }
 }
@@ -182,9 +189,24 @@ proc soa_events {text} {
     return [regexp -all -line {has exceeded\s+\w+_max} $text]
 }
 
+# How the run in FOLDER found its operating point, empty for a bench that
+# records none, and missing when the record cannot be read.
+proc method {deck folder} {
+    global methods
+    if {![dict exists $methods $deck]} { return "" }
+    if {[catch {open [file join $folder operating_points.txt]} source]} { return missing }
+    set text [read $source]
+    close $source
+    set name [dict get $methods $deck]
+    if {![regexp -line "^$name\\s+(direct|gmin_stepping|source_stepping|transient)\\s*\$" $text -> found]} {
+        return missing
+    }
+    return $found
+}
+
 # Returns the verdict and the figures it was drawn from. Every block must
 # keep its HBTs inside their safe operating area.
-proc judge {deck status found soa} {
+proc judge {deck status found soa method} {
     global criteria
     if {$status ne "ran"} { return [list failed {}] }
     set verdict ran
@@ -192,6 +214,10 @@ proc judge {deck status found soa} {
     if {$soa > 0} {
         set verdict miss
         lappend shown "$soa SOA warnings"
+    }
+    if {$method ne ""} {
+        if {$method in {missing transient}} { set verdict miss }
+        lappend shown "operating point $method"
     }
     foreach {name figure lowest highest} $criteria {
         if {$name ne $deck} continue
@@ -258,7 +284,7 @@ proc drawn_deck {path folder} {
 }
 
 proc start {} {
-    global queue running jobs root decks drawn commands out
+    global queue running jobs root decks drawn out netlist
     while {$running < $jobs && [llength $queue]} {
         set queue [lassign $queue job]
         lassign $job block corner
@@ -266,22 +292,19 @@ proc start {} {
         set folder [file join $out ${deck}_$corner]
         file mkdir $folder
         set tclsh [info nameofexecutable]
-        if {[dict exists $commands $deck]} {
-            set command [list $tclsh [file join $root [dict get $commands $deck]] \
-                             --corner $corner --folder $folder]
-        } elseif {![dict exists $drawn $deck]} {
+        if {![dict exists $drawn $deck]} {
             set command [list $tclsh [file join $root scripts bench.tcl] \
                              [file join $root bench blocks $deck.sp] $corner $folder]
         } elseif {[lindex [dict get $drawn $deck] 0] eq "deck"} {
             if {[catch {drawn_deck [file join $root [lindex [dict get $drawn $deck] 1]] $folder} path]} {
                 lappend ::results [dict create block $block deck $deck corner $corner verdict failed \
-                                       figures {} shown {} error $path soa 0 seconds 0]
+                                       figures {} shown {} error $path soa 0 seconds 0 method {}]
                 continue
             }
             set command [list $tclsh [file join $root scripts bench.tcl] $path $corner $folder]
         } else {
             set command [list $tclsh [file join $root [lindex [dict get $drawn $deck] 1]] \
-                             --corner $corner --folder $folder]
+                             --corner $corner --folder $folder --driver-core $netlist]
         }
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
@@ -309,15 +332,17 @@ proc collect {channel block corner started text} {
     # An ngspice error that the runner let through still fails the run.
     if {$error ne ""} { set status failed }
     if {$status eq "failed" && $error eq ""} { set error [lindex [split [string trim $text] \n] end] }
+    set folder [file join $out ${deck}_$corner]
     set soa 0
-    foreach log [glob -nocomplain -directory [file join $out ${deck}_$corner] *.log] {
+    foreach log [glob -nocomplain -directory $folder *.log] {
         set source [open $log]
         incr soa [soa_events [read $source]]
         close $source
     }
-    lassign [judge $deck $status $found $soa] verdict shown
+    set method [method $deck $folder]
+    lassign [judge $deck $status $found $soa $method] verdict shown
     lappend results [dict create block $block deck $deck corner $corner verdict $verdict \
-                         figures $found shown $shown error $error soa $soa seconds $seconds]
+                         figures $found shown $shown error $error soa $soa seconds $seconds method $method]
     incr running -1
     start
     if {$running == 0} { set done 1 }
@@ -355,7 +380,9 @@ close $table
 
 set list [open [file join $out figures.txt] w]
 foreach result $results {
-    dict for {name value} [dict get $result figures] {
+    set rows [dict get $result figures]
+    if {[dict get $result method] ne ""} { dict set rows operating_point [dict get $result method] }
+    dict for {name value} $rows {
         puts $list [format "%-12s %-18s %-24s %s" [dict get $result corner] [dict get $result deck] $name $value]
     }
 }

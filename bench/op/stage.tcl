@@ -13,6 +13,7 @@ namespace eval stage {
     variable subckts [dict create]
     variable record {}
     variable reversals 0
+    variable driver ""
 }
 
 proc stage::fail {message} {
@@ -201,7 +202,7 @@ proc stage::prepare {name params {extra {}} {control {}}} {
             set path [file normalize [file join [file dirname $template] $path]]
             set cell [file rootname [file tail $path]]
             if {$signoff && [defined $cell]} continue
-            set line ".include $path"
+            set line ".include [swap $path]"
         }
         if {[regexp -nocase {^\s*\.param\s} $line]} {
             dict for {key value} $params {
@@ -226,6 +227,52 @@ proc stage::defined {cell} {
     expr {$cell in $cells}
 }
 
+# By hand a driver core netlist given to the bench (the extracted one)
+# stands in for ip/driver_core.sp.
+proc stage::swap {path} {
+    variable driver
+    if {$driver ne "" && [file tail $path] eq "driver_core.sp"} { return $driver }
+    return $path
+}
+
+# ==================================================================
+# co-simulation reversals
+# ==================================================================
+
+# The Icarus shim of d_cosim cannot step back. When ngspice rejects a time
+# step after the shim has passed it, the shim reports a time reversal and
+# goes on from its own time, so its events may sit up to that step late.
+# Reversals within LIMIT (the deck's maximum step) are counted and left out
+# of TEXT. A longer one, or any other line of the shim (a reversal line that
+# does not read whole included), fails the run. Returns the count and the remaining text.
+proc stage::cosim_reversals {text limit log} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set pattern "^Error: time reversal \\(($number)->($number)\\) in Icarus Shim VPI!\r?$"
+    set count 0
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {time reversal|Icarus Shim} $line]} {
+            lappend kept $line
+            continue
+        }
+        if {![regexp $pattern $line -> from to]} {
+            fail "co-simulation reported '[string trim $line]', see $log"
+        }
+        set back [expr {$from - $to}]
+        if {$back <= 0} {
+            fail "co-simulation reversal from $from to $to does not step back, see $log"
+        }
+        # The shim prints ten digits, so a step-back equal to the limit may
+        # read a few parts in 1e9 above it.
+        if {$back > $limit * (1 + 1e-6)} {
+            fail "co-simulation stepped back [format %.4g [expr {$back * 1e12}]] ps,\
+                  beyond the [format %.4g [expr {$limit * 1e12}]] ps limit, see $log"
+        }
+        incr count
+    }
+    return [list $count [join $kept \n]]
+}
+
 # Run one deck of the run folder and return its log. By hand
 # scripts/bench.tcl adds the corner.
 proc stage::simulate {deck logname {reversal_limit 0}} {
@@ -243,24 +290,7 @@ proc stage::simulate {deck logname {reversal_limit 0}} {
     }
     set text [read_text $log]
 
-    # The Icarus shim of d_cosim cannot step back. When ngspice rejects a
-    # time step after the shim has passed it, the shim reports a time
-    # reversal and goes on from its own time, so its events may sit up to
-    # that step late. Reversals within reversal_limit are counted and
-    # removed before the error check; any longer one fails the run.
-    set reversals 0
-    set kept {}
-    foreach line [split $text \n] {
-        if {[regexp {^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$} $line -> from to]} {
-            if {$from - $to > $reversal_limit} {
-                fail "co-simulation stepped back [expr {($from - $to) * 1e12}] ps, see $log"
-            }
-            incr reversals
-            continue
-        }
-        lappend kept $line
-    }
-    set text [join $kept \n]
+    lassign [cosim_reversals $text $reversal_limit $log] reversals text
 
     # By hand scripts/bench.tcl fails the run on the reversal lines too, so
     # its status is set aside when reversals were removed and ngspice reached
@@ -396,7 +426,7 @@ proc stage::setup {corner_name run_folder} {
         parse $netlist
     } else {
         foreach path [glob [file join $root ip *.sp]] {
-            parse $path
+            parse [swap $path]
         }
     }
     foreach name {clock_chain serializer driver lane_tx} {
