@@ -14,15 +14,15 @@ WITHIN = "Error: time reversal (1.523481223e-08->1.523231223e-08) in Icarus Shim
 
 
 def reversals(text, limit):
-    """Run stage::cosim_reversals on TEXT. tclsh reads the script from a
-    file, since it exits 0 after an error in a script from standard input."""
+    """Run stage::cosim_reversals on TEXT as stage::read_text reads it from a
+    log. tclsh reads the script from a file, since it exits 0 after an error
+    in a script from standard input."""
     with tempfile.TemporaryDirectory() as folder:
         log = Path(folder) / "lane.log"
-        log.write_text(text)
+        log.write_bytes(text.encode())
         script = Path(folder) / "harness.tcl"
         script.write_text(f"""source {{{ROOT / "bench" / "op" / "stage.tcl"}}}
-set source [open {{{log}}}]
-lassign [stage::cosim_reversals [read $source] {limit} {{{log}}}] count kept
+lassign [stage::cosim_reversals [stage::read_text {{{log}}}] {limit} {{{log}}}] count kept
 puts "count = $count"
 puts $kept
 """)
@@ -30,8 +30,13 @@ puts $kept
         return subprocess.run(["tclsh", str(script)], env=environment, capture_output=True, text=True)
 
 
+def case():
+    """The case log with its carriage returns, as ngspice wrote it."""
+    return LOG.read_bytes().decode()
+
+
 def test_reversals_within_the_step_pass():
-    result = reversals(LOG.read_text(), 4e-12)
+    result = reversals(case(), 4e-12)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "count = 2"
@@ -71,13 +76,13 @@ def test_deck_without_co_simulation_takes_no_reversal():
     "Icarus shim failed to load VVP library",
 ])
 def test_garbled_reversal_line_fails(line):
-    result = reversals(LOG.read_text().replace(WITHIN, line), 4e-12)
+    result = reversals(case().replace(WITHIN, line), 4e-12)
     assert result.returncode == 1
     assert "co-simulation" in result.stderr
 
 
 def test_other_error_lines_are_kept():
-    text = LOG.read_text().replace("ngspice-45 done", "Error: no such vector far")
+    text = case().replace("ngspice-45 done", "Error: no such vector far")
     result = reversals(text, 4e-12)
     assert result.returncode == 0, result.stderr
     assert "Error: no such vector far" in result.stdout.splitlines()
