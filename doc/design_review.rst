@@ -392,8 +392,9 @@ does not look: margins judged by the shift, supply or time at which the
 first bit or decision fails. The findings of that review that concern the
 eye, the worst pattern and the serializer's capture points, and the one on
 the placing of the capture edge from the review of the changed plan, are in
-the following table. The calibration, bias, identification-count and
-crossed-corner findings of the same review are not answered yet.
+the following table, with the crossed-corner finding V9. The calibration,
+bias and identification-count findings of the same review are not answered
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -473,6 +474,26 @@ crossed-corner findings of the same review are not answered yet.
      - ``bench/lane.tcl`` at every corner, ``tests/test_measure.py``:
        198.7, 196.0 and 192.0 mV at tt, ss and ff on the extracted driver
        (PRBS7 213.0, 208.2 and 201.6 mV; CI run of commit b7bf0cf).
+   * - V9
+     - At ss with −20 °C (ss_cold) the lane gave 0 errors, 207.8 mV and
+       0.894 UI, but the bench exited 1 on the co-simulation's
+       time-reversal message.
+     - the lane cannot run at a crossed corner
+     - The lane passes its maximum step (4 ps standard, 3 ps reference) as
+       the limit of the Icarus shim's step-backs at every corner, counts
+       the reversals within it as ``cosim_reversals`` and sets them aside,
+       also where ``scripts/bench.tcl`` failed the hand run on them. A
+       longer step-back, a reversal that does not step back and any other
+       line of the shim fail the run (lane notes, section 5.10).
+       ``make corners`` runs the lane on the extracted driver core at the
+       four crossed corners and judges it on the rows that sign-off holds
+       at every corner.
+     - ``tests/test_cosim_reversals.py``. The lane on the extracted driver,
+       standard settings, commit dd0d432: 256 bits without an error by
+       direct Newton at ff_hot_low, ss_bcs_hot, ss_cold and ff_wcs_cold,
+       204.0, 199.6, 214.5 and 216.8 mV, 0 to 17 reversals of at most
+       2.55 ps. ss_bcs_hot misses the 200 mV row by 0.4 mV
+       (crossed-corner notes, section 10.2.2).
    * - P1
      - The converted bits reach the 8:4 stage about 445 ps earlier at ff
        than at ss against a clock that barely moves, so an edge centred at

@@ -189,11 +189,19 @@ the run, and ``-commit`` names the commit when the tree is an export without
 its repository. The drawn driver's testbenches (section 7) need the
 extracted core from ``make extract``, and ``-netlist`` names another copy.
 
-The lane (``bench/lane.tcl``) runs as a command bench at each crossing
-and must give at least one compared bit and no error. It simulates the
-schematic driver, because ``bench/lane.tcl`` run by hand includes
-``ip/driver_core.sp``. Its operating point at the hot crossings is the
-subject of section 10.
+The lane (``bench/lane.tcl``) runs at each crossing on the drawn driver's
+extracted core, which the script passes to it with ``--driver-core``. The
+lane takes that core in its own deck, in the part decks of its operating
+point, in the model run and in the calibration, as it takes the sign-off
+netlist in CI. It is judged on the rows that sign-off holds at every
+corner, which are at least 127 compared bits, no bit error, an eye of at
+least 200 mV and 0.65 UI, at most 20 ns of latency, at most 20 % of model
+error and no HBT warning. Its operating point must come from an ``.op``
+method, so a run whose ``operating_points.txt`` names the transient
+fallback, or names none, misses. ``tclsh scripts/corners.tcl -corners
+"ss_cold ff_hot_low" -blocks lane -jobs 2 -out DIR`` runs the lane alone.
+Its operating point at the hot crossings is the subject of section 10, and
+its results with the extracted core are in section 10.2.2.
 
 Not run at the crossings: the composites, mismatch, the other
 decks of each block and the high supplies. The largest
@@ -279,7 +287,12 @@ code 23, and at ff, 105 C, 1.14 V and 2.375 V (ff_hot_low) 50.27 ohm at
 code 6, both as in the table below (runs
 ``build/sweeps/rout_ss_at_cold_062ff79`` and
 ``build/sweeps/rout_ff_at_hot_low_062ff79``). The other two crossings mix
-MOS and passive corners, which only the corner files hold.
+MOS and passive corners, which only the corner files hold. From commit
+dd0d432 the script passes the extracted core to the ``rout`` command
+testbench as well (``--driver-core``), and with it ``rout`` gave the
+resistance and code of the table below at all four crossings, to the
+digits shown (``tclsh scripts/corners.tcl -blocks drawn_rout -jobs 1``,
+commit dd0d432, extracted, 14 s of wall time).
 
 The figures are in the following table (run ``build/sweeps/drawn_90445dc``
 of ``scripts/corners.tcl`` on an export of commit 90445dc with the core
@@ -532,6 +545,64 @@ ff_wcs_cold, the lane with the extracted driver at any corner, the lane at
 the hot crossings with the standard settings after a change of
 ``hot_newton``, and sign-off.
 
+
+10.2.2 Lane with the extracted driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The design review saw the lane at ss_cold give 0 errors, 207.8 mV and
+0.894 UI and still exit 1 on the co-simulation's time-reversal lines
+(finding V9). The lane now passes its maximum step as the limit of those
+step-backs at every corner and with both settings, sets aside reversals
+within it and fails on a longer or unreadable one (lane notes, section
+5.10). ``make corners`` runs it on the extracted driver core (section 5).
+
+The lane ran at the four crossings with the standard settings on the
+extracted core, which ``make extract`` rebuilt identically from the layout
+of the tree after the runs. ss_cold and ff_hot_low ran together
+(``tclsh scripts/corners.tcl -corners "ss_cold ff_hot_low" -blocks lane
+-jobs 2``), and ss_bcs_hot and ff_wcs_cold each by the same command with
+``-jobs 1``, never more than two at a time (commit dd0d432, extracted, one
+run a corner). The figures are
+in the following table, with the eye of the schematic driver from
+section 10.2.1 for comparison.
+
+===============================  ==========  ==========  =======  ===========
+Figure                           ff_hot_low  ss_bcs_hot  ss_cold  ff_wcs_cold
+===============================  ==========  ==========  =======  ===========
+verdict of the script            pass        miss        pass     pass
+operating point of the lane      direct      direct      direct   direct
+compared bits, errors            256, 0      256, 0      256, 0   256, 0
+eye height, mV                   204.0       199.6       214.5    216.8
+eye height, schematic, mV        209.0       204.6       211.8    214.7
+worst eye height, mV             191.3       186.7       202.6    205.1
+eye width, UI                    0.883       0.885       0.841    0.837
+latency, ns                      15.335      15.011      15.078   15.375
+energy, pJ/bit                   11.43       11.09       11.04    11.24
+model error, %                   8.26        6.42        6.90     7.89
+HBT SOA warnings                 0           0           0        0
+co-simulation reversals          2           0           17       3
+largest step-back, ps            1.19        --          2.55     2.00
+calibration and peaking codes    6, 15       6, 15       23, 15   21, 15
+CPU seconds of the bench         607.5       590.9       777.6    737.9
+wall seconds                     619         594         789      741
+===============================  ==========  ==========  =======  ===========
+
+Every part deck of the operating point converged by ``.op`` (gmin stepping,
+the reset clock part directly), and the lane itself by direct Newton. The
+reversals stayed below 2.6 ps, inside the 4 ps step, and no run failed.
+
+At ss_bcs_hot the eye is 199.6 mV, 0.4 mV below the 200 mV of the
+``eye_height`` row, so the script gives a miss there. The schematic
+driver gave 204.6 mV at the same corner with the same calibration and
+peaking codes, so the extracted core costs 5.0 mV at ss_bcs_hot and 5.0 mV
+at ff_hot_low, while the cold crossings gain 2.7 and 2.1 mV and lose about
+0.035 UI of width. The worst-pattern eye at the hot crossings (186.7 and
+191.3 mV) is below 200 mV as well, which no row judges. No block changed on
+this branch, so the miss stands for the design of commit dd0d432. The bias
+and the calibration were being changed on other branches at the time, and
+the lane at the crossings must be run again on the merged design. The script's exit status follows only
+the runs that failed, so ``make corners`` exits 0 with this miss in
+``results.txt``.
 
 The sections from 10.3 on hold the earlier attempt of the same day on the
 deck without ``off`` devices.

@@ -328,7 +328,7 @@ vntol                         1 uV                  100 uV
 abstol                        1 pA                  1 nA
 chgtol, trtol                 1e-14, 7              1e-14, 7
 5 GHz clock                   pulse source          B source, same trapezoid
-operating point              direct Newton first   direct Newton first
+operating point               direct Newton first   direct Newton first
 ============================  ====================  ==========================
 
 The 256 compared bits hold every seven-bit pattern of PRBS7 twice, and the
@@ -775,6 +775,18 @@ and its events can sit up to that step late. The six reversals were 1.3 to
 1.6 ps, inside the lane's 3 ps maximum step, at three ``ck312`` edges, and
 tt and ss had none. The lane now counts reversals up to its maximum step,
 prints their number as ``cosim_reversals``, and fails on any longer one.
+
+The limit is the maximum step of the settings in use (4 ps for the standard
+set, 3 ps for the reference set) at every corner, and every other deck of
+the lane has none, so a reversal there fails the run. A line of the shim that
+does not read as a whole reversal, with a time that steps back, also fails
+the run, as does any other message of the shim. Most reversal lines follow a
+progress report of ngspice on the same line of the log, behind a carriage
+return, which the bench reads as the end of a line. Run by hand,
+``scripts/bench.tcl`` fails every run with an error line, so the lane sets
+that status aside when the only error lines were reversals within the limit
+and ngspice reached its own end. ``tests/test_cosim_reversals.py`` holds the
+rule on log text.
 
 5.11 Levers that failed
 ~~~~~~~~~~~~~~~~~~~~~~~

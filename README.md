@@ -70,7 +70,7 @@ The open item stands in `signoff/pending` with its reason:
 
 - The model's statistical eye height at BER 1e-12 is below 200 mV at every corner (170.5, 156.9 and 179.1 mV at tt, ss and ff). The lock marks the row out of reach from the records of its three attempts (`doc/records/`), so it stays in `signoff/pending` without a 'tool:' reason and may stand at a release. At 8 mA on the project's channel, with 1 ps RMS of jitter and 1 mV RMS of noise, the best tail-bounded two- or three-tap driver reaches 190.0 mV with ideal edges and 182.4 mV with 20 ps edges (design review of the built slice, finding V7), so no driver of this tail meets it. It stays printed as unmet with its best figure.
 
-The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2). The lane at the four crossed corners (`make corners`, standard settings, schematic driver) finds its operating point by direct Newton and carries 256 bits of PRBS7 without an error, with eyes of 204.6 to 214.7 mV (crossed-corner notes, section 10.2.1). Up to commit a932780 it found no operating point at ff_hot_low and ss_bcs_hot (design review, finding X1), because ngspice started the off HBTs of each pair at their critical voltage, where their self-heating ran away at 105 °C. Those HBTs now start off, which is a choice of the simulator's starting point and changes no block.
+The far-end eye height is met at every corner on the extracted driver since the output pair's gain is set by resistor ratios (driver notes, sections 9 and 13). The serializer's setup and hold margins are met at tt, ss and ff. At the four crossed corners the retime bench ran by hand outside CI, and every margin there is above 100 ps, the least being 144 ps of 8:4 capture setup at ss_bcs_hot (clocking notes, section 6.2). The lane at the four crossed corners (`make corners`, standard settings, extracted driver, commit dd0d432) finds its operating point by direct Newton and carries 256 bits of PRBS7 without an error, with eyes of 204.0 mV at ff_hot_low, 214.5 mV at ss_cold and 216.8 mV at ff_wcs_cold, but 199.6 mV at ss_bcs_hot, 0.4 mV below the 200 mV row, where the schematic driver gave 204.6 mV (crossed-corner notes, sections 10.2.1 and 10.2.2). Up to commit a932780 it found no operating point at ff_hot_low and ss_bcs_hot (design review, finding X1), because ngspice started the off HBTs of each pair at their critical voltage, where their self-heating ran away at 105 °C. Those HBTs now start off, which is a choice of the simulator's starting point and changes no block.
 
 With the bias off at 2.625 V, the whole slice reaches its DC operating point at −20 and 105 °C at tt, ss and ff, and no lv device sees more than VDD (1.260 V), with no HBT SOA warning (`bench/op/bias_off.tcl` on the schematic with the extracted driver core, through a copy of the sign-off configuration, lane notes, section 5.9). `make bias-off` runs the same check by hand on the schematic core, which differs from the extracted one in capacitance only. No locked row judges it, so it runs outside CI.
 
@@ -109,7 +109,7 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make lane-cost` | the lane at tt with the reference and the standard simulator settings side by side, printing the CPU seconds a compared bit of each, their ratio and the difference in every lane figure (lane notes, section 4.2) |
 | `make bathtub`, `make training` | the model's bathtub at ss (`doc/bathtub.png`) and the calibration trace of the RTL at ss (`doc/training.png`) |
 | `make bench DECK=bench/blocks/ser2_2g5_tb.sp CORNER=ss` | one block bench at one corner |
-| `make corners` | each block's shortest bench, the drawn driver's return loss, peaking and rout, and the lane at the crossed corners |
+| `make corners` | each block's shortest bench, and the drawn driver's return loss, peaking and rout and the lane on the extracted driver core, at the crossed corners |
 | `make rout-drift` | calibration at one end of the temperature range and the output resistance at the other |
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
