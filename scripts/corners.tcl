@@ -116,43 +116,6 @@ set methods {
 }
 
 # ------------------------------------------------------------------
-# options
-# ------------------------------------------------------------------
-set corners $crossed
-set blocks  [dict keys $decks]
-set jobs    2
-set out     [file join $root build corners run]
-set netlist [file join $root build extracted driver_core_reduced.spice]
-foreach {option value} $argv {
-    switch -- $option {
-        -corners { set corners $value }
-        -blocks  { set blocks $value }
-        -jobs    { set jobs $value }
-        -out     { set out [file normalize $value] }
-        -commit  { set commit $value }
-        -netlist { set netlist [file normalize $value] }
-        default  { puts stderr "corners.tcl: unknown option $option"; exit 2 }
-    }
-}
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
-    puts stderr "corners.tcl: -jobs must be 1 or 2"; exit 2
-}
-foreach block $blocks {
-    if {![dict exists $decks $block]} { puts stderr "corners.tcl: no deck listed for $block"; exit 2 }
-}
-foreach block $blocks {
-    if {[dict exists $drawn [dict get $decks $block]] && ![file exists $netlist]} {
-        puts stderr "corners.tcl: no extracted driver $netlist, run make extract first"; exit 2
-    }
-}
-foreach corner $corners {
-    if {![file exists [file join $root bench corners $corner.spi]]} {
-        puts stderr "corners.tcl: no corner file $corner.spi"; exit 2
-    }
-}
-file mkdir $out
-
-# ------------------------------------------------------------------
 # reading a run
 # ------------------------------------------------------------------
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -242,6 +205,46 @@ proc judge {deck status found soa method} {
     }
     return [list $verdict $shown]
 }
+
+# Sourced by the tests, the script stops after its procs.
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} return
+
+# ------------------------------------------------------------------
+# options
+# ------------------------------------------------------------------
+set corners $crossed
+set blocks  [dict keys $decks]
+set jobs    2
+set out     [file join $root build corners run]
+set netlist [file join $root build extracted driver_core_reduced.spice]
+foreach {option value} $argv {
+    switch -- $option {
+        -corners { set corners $value }
+        -blocks  { set blocks $value }
+        -jobs    { set jobs $value }
+        -out     { set out [file normalize $value] }
+        -commit  { set commit $value }
+        -netlist { set netlist [file normalize $value] }
+        default  { puts stderr "corners.tcl: unknown option $option"; exit 2 }
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 2} {
+    puts stderr "corners.tcl: -jobs must be 1 or 2"; exit 2
+}
+foreach block $blocks {
+    if {![dict exists $decks $block]} { puts stderr "corners.tcl: no deck listed for $block"; exit 2 }
+}
+foreach block $blocks {
+    if {[dict exists $drawn [dict get $decks $block]] && ![file exists $netlist]} {
+        puts stderr "corners.tcl: no extracted driver $netlist, run make extract first"; exit 2
+    }
+}
+foreach corner $corners {
+    if {![file exists [file join $root bench corners $corner.spi]]} {
+        puts stderr "corners.tcl: no corner file $corner.spi"; exit 2
+    }
+}
+file mkdir $out
 
 # ------------------------------------------------------------------
 # runs, at most $jobs ngspice at a time

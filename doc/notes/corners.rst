@@ -198,8 +198,9 @@ corner, which are at least 127 compared bits, no bit error, an eye of at
 least 200 mV and 0.65 UI, at most 20 ns of latency, at most 20 % of model
 error and no HBT warning. Its operating point must come from an ``.op``
 method, so a run whose ``operating_points.txt`` names the transient
-fallback, or names none, misses. ``tclsh scripts/corners.tcl -corners
-"ss_cold ff_hot_low" -blocks lane -jobs 2 -out DIR`` runs the lane alone.
+fallback, or names none, misses. ``tests/test_corners.py`` holds these
+verdicts. ``tclsh scripts/corners.tcl -corners "ss_cold ff_hot_low"
+-blocks lane -jobs 2 -out DIR`` runs the lane alone.
 Its operating point at the hot crossings is the subject of section 10, and
 its results with the extracted core are in section 10.2.2.
 
