@@ -243,10 +243,10 @@ proc stage::swap {path} {
 # step after the shim has passed it, the shim reports a time reversal and
 # goes on from its own time, so its events may sit up to that step late.
 # Reversals within LIMIT (the deck's maximum step) are counted and left out
-# of TEXT. A longer one, or any other line of the shim (a reversal line that
-# does not read whole included), fails the run. Returns the count and the
-# remaining text. Most reversal lines follow a progress report of ngspice
-# that ends in a carriage return, which read_text turns into a newline.
+# of TEXT, which is returned with the count. A longer one fails the run, as
+# does any other line of the shim, a garbled reversal line among them. Most
+# reversal lines follow a progress report of ngspice that ends in a carriage
+# return, which read_text turns into a newline.
 proc stage::cosim_reversals {text limit log} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set pattern "^Error: time reversal \\(($number)->($number)\\) in Icarus Shim VPI!$"
