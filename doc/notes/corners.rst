@@ -592,6 +592,14 @@ Every part deck of the operating point converged by ``.op`` (gmin stepping,
 the reset clock part directly), and the lane itself by direct Newton. The
 reversals stayed below 2.6 ps, inside the 4 ps step, and no run failed.
 
+With the reference settings (3 ps step, 132 compared bits) the lane at
+ss_cold, the corner of the finding, also passed
+(``ROVEX_LANE_SETTINGS=reference tclsh scripts/corners.tcl -corners ss_cold
+-blocks lane -jobs 1``, code of commit 0a6cfad, extracted). It gave 0 errors, 214.9 mV, 0.842 UI, a
+worst-pattern eye of 203.0 mV, 15.078 ns, 11.05 pJ/bit and 7.08 % of model
+error, by direct Newton, with 2 reversals of at most 1.26 ps and 878.4 CPU
+seconds.
+
 At ss_bcs_hot the eye is 199.6 mV, 0.4 mV below the 200 mV of the
 ``eye_height`` row, so the script gives a miss there. The schematic
 driver gave 204.6 mV at the same corner with the same calibration and
