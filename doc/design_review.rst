@@ -492,8 +492,9 @@ yet.
        standard settings, commit dd0d432: 256 bits without an error by
        direct Newton at ff_hot_low, ss_bcs_hot, ss_cold and ff_wcs_cold,
        204.0, 199.6, 214.5 and 216.8 mV, 0 to 17 reversals of at most
-       2.55 ps. ss_bcs_hot misses the 200 mV row by 0.4 mV
-       (crossed-corner notes, section 10.2.2).
+       2.55 ps. ss_bcs_hot misses the 200 mV row by 0.4 mV. With the
+       reference settings at ss_cold: 214.9 mV, 2 reversals of at most
+       1.26 ps (crossed-corner notes, section 10.2.2).
    * - P1
      - The converted bits reach the 8:4 stage about 445 ps earlier at ff
        than at ss against a clock that barely moves, so an edge centred at
