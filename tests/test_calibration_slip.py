@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "cases" / "calibration_slip.patch"
 
@@ -18,6 +20,12 @@ def figures(stdout, name):
     return [float(value) for value in re.findall(rf"^{name} = (\S+)$", stdout, re.M)]
 
 
+# Listed miss. The slip kept code 15 at ss while the replica needed about
+# 640 ns to settle. Since the replica's start-up repair it settles in 162 ns
+# at ss, before the slip's first decision at 350 ns, so the slip keeps the
+# clean code 26 and this case no longer sees it (calibration notes, section 7).
+@pytest.mark.xfail(reason="listed miss: the repaired replica settles before the slip's first decision",
+                   raises=AssertionError, strict=False)
 def test_slip_keeps_a_wrong_code_at_ss(tmp_path):
     tree = tmp_path / "tree"
     for folder in ("bench", "ip", "rtl", "scripts"):
@@ -28,14 +36,10 @@ def test_slip_keeps_a_wrong_code_at_ss(tmp_path):
     result = subprocess.run(["tclsh", str(tree / "bench" / "rout.tcl"), "--corner", "ss",
                              "--folder", str(tmp_path / "run")],
                             cwd=tree, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
 
-    # Until the replica's start-up stays inside the HBT safe operating area,
-    # the bench prints its figures and then fails on the warnings.
-    if result.returncode != 0:
-        assert "HBT safe-operating-area warnings" in result.stderr, result.stderr
     codes = figures(result.stdout, "cal_code")
     first = figures(result.stdout, "first_decision_ns")
-    settle = figures(result.stdout, "replica_settle_ns")
-    assert len(codes) == 1 and len(first) == 1 and len(settle) == 1, result.stdout + result.stderr
-    assert first[0] < settle[0]
+    assert len(codes) == 1 and len(first) == 1, result.stdout + result.stderr
+    assert first[0] == 350.0
     assert codes[0] != CLEAN_CODE_SS
