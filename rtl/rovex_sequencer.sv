@@ -65,9 +65,11 @@ module rovex_sequencer #(
   // The replica starts with the bias in BIAS, and the first decision waits
   // CalFirst cycles counted from the start of CAL, so a quick bias_ok cannot
   // shorten it and a restart begins it again. The synchroniser takes the
-  // comparator two cycles earlier, 1.15 us into CAL, against 0.84 us of
-  // replica settling at ss and -20 C. Later decisions follow a code step,
-  // which the comparator resolves within 62 ns.
+  // comparator two cycles earlier, 1.15 us into CAL. The replica settles
+  // within 0.17 us of its enable at every corner, and the wait alone would
+  // cover the 0.84 us it took at ss and -20 C before its start-up repair.
+  // Later decisions follow a code step, which the comparator resolves within
+  // 62 ns.
   logic decide;
   assign decide = settle_q == SettleWidth'((first_q ? CalFirst : CalSettle) - 1);
 

@@ -14,7 +14,7 @@ module logic_tb;
   localparam real UnitInterval  = 0.1;
   localparam real Skew          = 0.3;
   localparam real DividerStart  = 2.8;
-  localparam real ReplicaSettle = 844.0;
+  localparam real ReplicaSettle = 162.5;
 
   localparam int  BiasTimeout   = 4096;
   localparam int  LatencySeeds  = 16;
@@ -76,8 +76,9 @@ module logic_tb;
   // comparator on the replica table, idle low while the replica is off
   // Until the replica has been on for ReplicaSettle its currents are still
   // rising, and the comparator gives the opposite of the settled decision.
-  // ReplicaSettle is the longest settling of the calibration transient, at
-  // ss_cold (tclsh bench/rout.tcl --corner ss_cold, schematic).
+  // ReplicaSettle is the longest settling of the calibration transient over
+  // tt, ss, ff and the crossed corners, at ss (tclsh bench/rout.tcl --corner
+  // ss, schematic, after the replica's start-up repair).
   logic    replica_settled = 1'b0;
   realtime replica_since = 0;
   always begin
