@@ -53,7 +53,8 @@ xra24 a24  vss  vss  rppd w=1u l=3u
 
 * reference below vcc
 * The same unit stripes as above, so vcc - vrefhi is the bandgap times 12/25
-* (0.5 V). tap sits at 11/12 of that drop.
+* (0.5 V). The last unit is split into 2, 4, 8 and 8 stripes in parallel, so
+* tap sits 1/96 of the drop (5 mV) above vrefhi.
 xrb0  vcc  b1     vss  rppd w=1u l=3u
 xrb1  b1   b2     vss  rppd w=1u l=3u
 xrb2  b2   b3     vss  rppd w=1u l=3u
@@ -64,8 +65,11 @@ xrb6  b6   b7     vss  rppd w=1u l=3u
 xrb7  b7   b8     vss  rppd w=1u l=3u
 xrb8  b8   b9     vss  rppd w=1u l=3u
 xrb9  b9   b10    vss  rppd w=1u l=3u
-xrb10 b10  tap    vss  rppd w=1u l=3u
-xrb11 tap  vrefhi vss  rppd w=1u l=3u
+xrb10 b10  b11    vss  rppd w=1u l=3u
+xrb11 b11  f1     vss  rppd w=1u l=3u m=2
+xrb12 f1   f2     vss  rppd w=1u l=3u m=4
+xrb13 f2   tap    vss  rppd w=1u l=3u m=8
+xrb14 tap  vrefhi vss  rppd w=1u l=3u m=8
 
 * start-up
 * st stays high until vbg is up. Through stb it pulls p towards vcc and it
@@ -163,27 +167,55 @@ xmov  vbn  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u
 * ------------------------------------------------------------------
 * settled detector
 * ------------------------------------------------------------------
-* bias_ok needs both the leg and the bandgap mirror output (p) below tap.
-* The second condition holds bias_ok low until vcc reaches 2.15 to 2.3 V,
-* below which the bandgap has no headroom and its output sags while the leg
-* loop still regulates.
+* bias_ok needs the leg within 1 % of its drop (leg below tap) and the core
+* mirror output in saturation (p below q). Both comparators trip where their
+* two sides carry equal current, so the trip does not move with their tails.
+
+* mirror edge
+* xmt is a follower from the mirror gate at 1/8 of the mirror's current
+* density, so q sits near the drain level where xmp1 leaves saturation.
+xmq   q    gm   vcc  vcc  sg13_hv_pmos w=1.15u l=4u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+xmt   vss  gm   q    q    sg13_hv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqfq  vcc  q    lq   vss  npn13G2 Nx=1
+xqsq  kq   vbg  sq   vss  npn13G2 Nx=1
+xrkq  lq   kq   vss  rppd w=0.5u l=38u
+xrsq  sq   vss  vss  rppd w=0.5u l=75u
+
+* leg within 1 %
 xqc   nc   la   ec   vss  npn13G2 Nx=1
 xqd   nd   lt   ec   vss  npn13G2 Nx=1
 xrct  ec   vss  vss  rppd w=0.5u l=170u          $ 5 uA tail
-xmpc  nc   nc   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpd  nd   nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 m=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xry   y    vss  vss  rppd w=0.5u l=380u          $ 200 kohm, low while the bias is dead
+xmpc  nc   nc   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpd  nd   nd   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpx  mc   nc   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnx  mc   mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmny  y    mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Matched 2 uA bleeds keep both loads on while a side of the pair is cut
+* off, which otherwise let its collector rise to 1.8 V of V_CE.
+xqbc  nc   vbg  bc   vss  npn13G2 Nx=1
+xqbd  nd   vbg  bd   vss  npn13G2 Nx=1
+xrbc  bc   vss  vss  rppd w=0.5u l=290u
+xrbd  bd   vss  vss  rppd w=0.5u l=290u
 * A dead bandgap leaves both conditions true, so st holds y low as well.
 xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* xqe is diode connected, since its collector has no load to hold it.
-xqe   lp   lp   ee   vss  npn13G2 Nx=1
-xqf   nf   lt   ee   vss  npn13G2 Nx=1
+* mirror in saturation
+* The double emitter on the p side moves the trip about 20 mV further into
+* saturation.
+xqe   ne   lp   ee   vss  npn13G2 Nx=2
+xqf   nf   lq   ee   vss  npn13G2 Nx=1
 xrect ee   vss  vss  rppd w=0.5u l=170u
-xmpf  nf   nf   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpo2 y2   nf   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 m=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xry2  y2   vss  vss  rppd w=0.5u l=380u
+xmpe  ne   ne   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpf  nf   nf   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpo2 y2   nf   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpx2 me   ne   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnx2 me   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmny2 y2   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqbe  ne   vbg  be   vss  npn13G2 Nx=1
+xqbf  nf   vbg  bf   vss  npn13G2 Nx=1
+xrbe  be   vss  vss  rppd w=0.5u l=290u
+xrbf  bf   vss  vss  rppd w=0.5u l=290u
 
 * level down to vdd
 xmyp  z    y    vdd  vdd  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
