@@ -176,10 +176,13 @@ xmov  vbn  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u
 * density, so q sits near the drain level where xmp1 leaves saturation.
 xmq   q    gm   vcc  vcc  sg13_hv_pmos w=1.15u l=4u as=0.391p ad=0.391p ps=2.98u pd=2.98u
 xmt   vss  gm   q    q    sg13_hv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqfq  vcc  q    lq   vss  npn13G2 Nx=1
-xqsq  kq   vbg  sq   vss  npn13G2 Nx=1
-xrkq  lq   kq   vss  rppd w=0.5u l=38u
-xrsq  sq   vss  vss  rppd w=0.5u l=75u
+* The start-up holds gm low, so it pulls q up with p.
+xmsq  q    stb  vcc  vcc  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Its follower is loaded by a resistor, because every base on vbg draws
+* through the 12/25 divider and moves the leg drop.
+xqfq  cq   q    lq   vss  npn13G2 Nx=1
+xrcq  vcc  cq   vss  rppd w=0.5u l=75u           $ as xrcp, for V_CE at ff
+xrsq  lq   vss  vss  rppd w=0.5u l=190u          $ 100 kohm, 10 uA near the trip
 
 * leg within 1 %
 xqc   nc   la   ec   vss  npn13G2 Nx=1
@@ -191,14 +194,15 @@ xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8
 xmpx  mc   nc   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnx  mc   mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmny  y    mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Matched 2 uA bleeds keep both loads on while a side of the pair is cut
-* off, which otherwise let its collector rise to 1.8 V of V_CE.
-xqbc  nc   vbg  bc   vss  npn13G2 Nx=1
-xqbd  nd   vbg  bd   vss  npn13G2 Nx=1
-xrbc  bc   vss  vss  rppd w=0.5u l=290u
-xrbd  bd   vss  vss  rppd w=0.5u l=290u
+* The resistor across the loads carries no current at the trip. It keeps
+* the load of a cut-off side on, which otherwise let its collector rise to
+* 1.8 V of V_CE.
+xrnc  nc   nd   vss  rppd w=0.5u l=190u          $ 100 kohm
 * A dead bandgap leaves both conditions true, so st holds y low as well.
 xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The mirrors lag a 100 ns supply ramp and let y rise for about 10 ns while
+* the leg is still far off, so both outputs carry 0.2 pF.
+xcy   y    vss  cap_cmim w=12u l=12u
 
 * mirror in saturation
 * The double emitter on the p side moves the trip about 20 mV further into
@@ -212,10 +216,8 @@ xmpo2 y2   nf   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8
 xmpx2 me   ne   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnx2 me   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmny2 y2   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqbe  ne   vbg  be   vss  npn13G2 Nx=1
-xqbf  nf   vbg  bf   vss  npn13G2 Nx=1
-xrbe  be   vss  vss  rppd w=0.5u l=290u
-xrbf  bf   vss  vss  rppd w=0.5u l=290u
+xrne  ne   nf   vss  rppd w=0.5u l=190u
+xcy2  y2   vss  cap_cmim w=12u l=12u
 
 * level down to vdd
 xmyp  z    y    vdd  vdd  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

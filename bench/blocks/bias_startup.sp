@@ -118,12 +118,7 @@ foreach supply 2625 2375
     let vce_qc    = v(xbias.nc)     - v(xbias.ec)
     let vce_qd    = v(xbias.nd)     - v(xbias.ec)
     let vce_qe    = v(xbias.ne)     - v(xbias.ee)
-    let vce_qfq   = v(vcc)          - v(xbias.lq)
-    let vce_qsq   = v(xbias.kq)     - v(xbias.sq)
-    let vce_qbc   = v(xbias.nc)     - v(xbias.bc)
-    let vce_qbd   = v(xbias.nd)     - v(xbias.bd)
-    let vce_qbe   = v(xbias.ne)     - v(xbias.be)
-    let vce_qbf   = v(xbias.nf)     - v(xbias.bf)
+    let vce_qfq   = v(xbias.cq)     - v(xbias.lq)
     let vce_qf    = v(xbias.nf)     - v(xbias.ee)
     let vce_os1   = v(xstage.ca)    - v(xstage.ep)
     let vce_os2   = v(xstage.cb)    - v(xstage.en)
@@ -150,11 +145,6 @@ foreach supply 2625 2375
     let vbe_qe    = v(xbias.lp)     - v(xbias.ee)
     let vbe_qf    = v(xbias.lq)     - v(xbias.ee)
     let vbe_qfq   = v(xbias.q)      - v(xbias.lq)
-    let vbe_qsq   = v(xbias.vbg)    - v(xbias.sq)
-    let vbe_qbc   = v(xbias.vbg)    - v(xbias.bc)
-    let vbe_qbd   = v(xbias.vbg)    - v(xbias.bd)
-    let vbe_qbe   = v(xbias.vbg)    - v(xbias.be)
-    let vbe_qbf   = v(xbias.vbg)    - v(xbias.bf)
     let vbe_os1   = v(ip)           - v(xstage.ep)
     let vbe_os2   = v(in)           - v(xstage.en)
     let vbe_os3   = v(xstage.vcb)   - v(xstage.ca)
@@ -164,7 +154,7 @@ foreach supply 2625 2375
     let points = 0
     let devices = 0
     let vce_peak = 0
-    foreach dev q1 q2 qx q3 qfl qfr qft qfp qfq qsl qsr qst qsp qsq qa qb qbl1 qbl2 qc qd qe qf qbc qbd qbe qbf os1 os2 os3 os4
+    foreach dev q1 q2 qx q3 qfl qfr qft qfp qfq qsl qsr qst qsp qa qb qbl1 qbl2 qc qd qe qf os1 os2 os3 os4
       let over = (abs(vce_$dev) gt 1.6) + (abs(vbe_$dev) gt 1.6)
       let count = mean(over)*length(over)
       let points = points + count
