@@ -22,6 +22,7 @@ set decks {
     ser2            ser2_2g5_tb
     mux2_halfrate   mux2_halfrate_tb
     bias            bias_kick
+    bias_headroom   bias_headroom
     predriver       driver_tran
     output_stage    output_stage_dc
     pullup          pullup_dc
@@ -75,6 +76,8 @@ set criteria {
     mux2_halfrate_tb   bits_checked                  1       {}
     mux2_halfrate_tb   errors                        0       0
     pullup_dc          cal_code                      1       30
+    bias_headroom      bias_ok_falls_v               {}      2.30
+    bias_headroom      tail_fall_pct                 -2      {}
     driver_tran        min_load_share_stage3_code15  0.2     {}
     comparator_tb      decision_rise_ns              {}      75
     comparator_tb      decision_fall_ns              {}      75
@@ -96,6 +99,7 @@ set shown {
     ser2_2g5_tb        {eye_height_mv eye_width_ps}
     mux2_halfrate_tb   {eye_height_mv eye_width_ps}
     bias_kick          {vbn_v settle_after_kick_s}
+    bias_headroom      {leg_ok_falls_v mirror_ok_falls_v tail_2375_ma tail_fall_ma}
     pullup_dc          {rcal_ohm}
     driver_tran        {tran_ratio_code15_db}
     level_shifter_dc   {out_high_v out_low_v delay_ps}

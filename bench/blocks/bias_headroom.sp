@@ -50,9 +50,8 @@ set corner_vcc = "$&vcc_corner"
 set half = "$&half"
 
 * The corner's own temperature first, then both ends of the range. Each
-* run finds its code at the corner's VCC and sweeps VCC down from the
-* specification's maximum and back up, so a hysteresis shows as a rise
-* above the fall.
+* run finds its code at the corner's VCC and sweeps VCC down from there and
+* back up, so a hysteresis shows as a rise above the fall.
 foreach run 1 2 3
   set suffix = ""
   if $run = 2
@@ -74,7 +73,7 @@ foreach run 1 2 3
   echo "cal_code$suffix = $cal"
 
   * down
-  dc vcc 2.625 1.9 -0.001
+  dc vcc $corner_vcc 1.9 -0.001
   let tail = -i(vdmid)*1e3
   meas dc falls_v   when v(bias_ok)=$half fall=1
   let leg_v = vecmax((v(xbias.z) gt $half)*v(vcc))
@@ -92,7 +91,7 @@ foreach run 1 2 3
   echo "tail_fall_err_pct$suffix = $&tail_fall_err_pct"
 
   * up
-  dc vcc 1.9 2.625 0.001
+  dc vcc 1.9 $corner_vcc 0.001
   meas dc rises_v   when v(bias_ok)=$half rise=1
   echo "bias_ok_rises_v$suffix = $&rises_v"
 end
