@@ -172,8 +172,9 @@ xmov  vbn  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u
 * two sides carry equal current, so the trip does not move with their tails.
 
 * mirror edge
-* xmt is a follower from the mirror gate at 1/8 of the mirror's current
-* density, so q sits near the drain level where xmp1 leaves saturation.
+* xmt follows the mirror gate at about 1/7 of the mirror's current density,
+* so q sits near the drain level where xmp1 leaves saturation. The trip
+* moves by about 1.5 mV for 1 % in the xmq/xmt current ratio.
 xmq   q    gm   vcc  vcc  sg13_hv_pmos w=1.15u l=4u as=0.391p ad=0.391p ps=2.98u pd=2.98u
 xmt   vss  gm   q    q    sg13_hv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The start-up holds gm low, so it pulls q up with p.

@@ -73,18 +73,26 @@ foreach run 1 2 3
   echo "cal_code$suffix = $cal"
 
   * down
+  save all @n.xbias.xmp1.nsg13_hv_pmos[vdss]
   dc vcc $corner_vcc 1.9 -0.001
   let tail = -i(vdmid)*1e3
+  let margin = v(vcc) - v(xbias.p) - @n.xbias.xmp1.nsg13_hv_pmos[vdss]
   meas dc falls_v   when v(bias_ok)=$half fall=1
+
+  * Each condition alone, to 1 mV, and 0 where it held down to 1.9 V.
   let leg_v = vecmax((v(xbias.z) gt $half)*v(vcc))
   let mirror_v = vecmax((v(xbias.z2) gt $half)*v(vcc))
+
+  * tail and the mirror's margin over its V_DSsat where bias_ok falls
   meas dc tail_fall find tail when v(bias_ok)=$half fall=1
   meas dc tail_2375 find tail at=2.375
+  meas dc margin_fall find margin when v(bias_ok)=$half fall=1
   let tail_fall_pct = 100*(tail_fall/tail_2375 - 1)
   let tail_fall_err_pct = 100*(tail_fall/8 - 1)
   echo "bias_ok_falls_v$suffix = $&falls_v"
   echo "leg_ok_falls_v$suffix = $&leg_v"
   echo "mirror_ok_falls_v$suffix = $&mirror_v"
+  echo "mirror_margin_v$suffix = $&margin_fall"
   echo "tail_2375_ma$suffix = $&tail_2375"
   echo "tail_fall_ma$suffix = $&tail_fall"
   echo "tail_fall_pct$suffix = $&tail_fall_pct"
