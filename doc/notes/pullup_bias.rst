@@ -137,10 +137,9 @@ is pulled up by 400 kohm and held low by an NMOS on ``vbg``, so it is high
 only while the bandgap is dead. While it is high, a PMOS pulls the core
 mirror output (``p``) towards VCC and a 50 kohm path draws the mirror input
 (``c2``) down. Once the bandgap runs, the pull-up carries 6 uA. ``bias_ok`` is
-``en`` and two conditions: the leg drop is past 11/12 of its target, and the
-core mirror output is more than 11/24 V under VCC. The second holds
-``bias_ok`` low until the bandgap has headroom. A dead bandgap meets both
-conditions, so ``st`` holds the first one false as well.
+``en`` and two conditions, the leg within 1 % of its drop and the core mirror
+in saturation (section 4.1). A dead bandgap meets both conditions, so ``st``
+holds the first one false as well.
 
 The results with 160 unit tails on ``vbn`` (two of 80 units) at the code
 that calibrates the leg are in the following table (schematic, ``bias_tail``).
@@ -154,19 +153,24 @@ tail at V_DS 0.6 V              8.02 mA      8.04 mA      8.07 mA
 tail at V_DS 0.76 V             8.14 mA      8.19 mA      8.19 mA
 tail at V_DS 1.0 V              8.27 mA      8.33 mA      8.32 mA
 vbn                             1.062 V      1.127 V      1.003 V
-VCC current with the copy       0.71 mA      0.71 mA      0.73 mA
-bias_ok rises at VCC            2.25 V       2.15 V       2.30 V
+VCC current with the copy       0.72 mA      0.72 mA      0.73 mA
+bias_ok rises at VCC            2.27 V       2.31 V       2.25 V
 tail within 1 % after ramp      10.04 us     10.25 us     10.02 us
-bias_ok after en rises          0.24 us      0.34 us      0.16 us
+bias_ok after en rises          0.62 us      0.91 us      0.42 us
 tail within 1 % after en        0.33 us      0.56 us      0.22 us
 vbn with en low                 0 V          0 V          0 V
 ==============================  ===========  ===========  ===========
 
-VCC ramps from 0 to its corner value in 10 us. No HBT warning was printed in
-these runs. The tail at V_DS 0.6 V read 8.015, 8.039 and 8.069 mA after the
-start-up change of section 5, against 8.02, 8.04 and 8.07 mA before it.
-``bias_kick`` gave 21.9, 24.1 and 19.0 mV and was back within 1 mV 108, 283
-and 71 ns after the kick.
+VCC ramps from 0 to its corner value in 10 us, and ``bias_ok`` rises on the
+ramp some 40 mV above its DC trip of section 4.1. No HBT warning was printed
+in these runs. The table holds the detector of section 4.1 (commit a19a745,
+``tclsh scripts/bench.tcl bench/blocks/bias_tail.sp CORNER``). Against the
+first detector, run the same way at commit 13f2808, the tail at every V_DS
+and ``vbn`` agree to five digits, the VCC current rose by 4.0, 3.2 and
+5.2 uA, and ``bias_ok`` now rises after the tail is within 1 %, where it
+rose 0.24, 0.34 and 0.16 us after ``en`` before. ``bias_kick`` gave 21.9,
+24.1 and 19.0 mV and was back within 1 mV 108, 283 and 71 ns after the kick,
+as before.
 
 The tail at V_DS 0.6 V at the crossed corners, all at 2.375 V, is in the
 following table (schematic, ``bias_tail``). No HBT warning was printed.
@@ -188,39 +192,133 @@ spread comes from the output conductance of the unit tail itself, about 7 %
 from 0.4 to 1.0 V at tt and 9 % at ss, so no choice of reference V_DS can
 bring both ends within 3 %. A cascode or a longer unit would.
 
+4.1 Settled detector
+~~~~~~~~~~~~~~~~~~~~
+
+``bias_ok`` needs two conditions besides ``en``, and each judges a part of
+the bias by its own margin rather than by a fraction of VCC. The first holds
+while the leg drop is within 1/96 (1.04 %) of its target. The last of the 12
+unit stripes above ``vrefhi`` is split into 2, 4, 8 and 8 stripes in
+parallel, so ``tap`` sits 5.2 mV above ``vrefhi`` and the 12/25 ratio is
+unchanged. This is the error of the leg loop itself, so the condition falls
+where the regulator runs out of gate drive at whatever VCC that happens.
+
+The second holds while the core mirror output (``xmp1``) is in saturation.
+``xmq``, on the mirror gate at 1/14 of the mirror's W/L, feeds ``xmt``, a
+follower on the same gate at half the mirror's W/L. ``xmt`` runs at about
+1/7 of the mirror's current density, so ``q`` sits one of its V_SG above
+``gm``, near the drain level at which ``xmp1`` leaves saturation. That edge
+follows the mirror's own process and temperature, from a V_DSsat of 0.32 V
+at -20 C to 0.53 V at 105 C in the kit's PSP model. The comparator has a
+double emitter on the ``p`` side and trips with ``p`` about 20 mV below
+``q``. A follower with the collector resistor of the ``p`` follower moves
+``q`` down one V_BE. Its load is a resistor, because a sink with its base on
+``vbg`` draws through the 12/25 divider and moves the leg drop. The start-up
+pulls ``q`` up with ``p`` while ``st`` is high.
+
+Both comparators are HBT pairs on followed nodes with hv PMOS diode loads.
+The current of each side is mirrored to the output, one as a PMOS copy and
+the other as an NMOS copy, so each comparator trips where its two sides carry
+equal current and not at a fraction of its tail. A 100 kohm resistor between
+the two loads carries no current at the trip and keeps the load of a cut-off
+side on. Each output carries 0.2 pF against a glitch during a 100 ns supply
+ramp (section 8).
+
+The detector has no hysteresis, and the sweeps down and back up give the
+same VCC to 1 mV. ``bias_ok`` only counts in BIAS, where a supply resting at
+the trip would restart the count of 16 cycles and end in the time-out of
+4096 cycles, which reports it.
+
+The VCC at which ``bias_ok`` falls is in the following table (schematic,
+``bench/blocks/bias_headroom.sp``, commit 87a176d). A DC sweep runs down
+from the corner's VCC in 1 mV steps and back up, with the code found at the
+corner's VCC and 160 units on ``vbn``. The tail is one 80-unit tail at V_DS
+0.6 V, and its change is taken against the same sweep at 2.375 V. The
+margin is V_SD of ``xmp1`` over its V_DSsat where ``bias_ok`` falls, and
+the condition is the one that fell first. tt, ss and ff ran by hand
+(``tclsh scripts/bench.tcl bench/blocks/bias_headroom.sp CORNER``), and the
+deck runs each at its own temperature and again at -20 and 105 C. The
+crossed corners ran in ``tclsh scripts/corners.tcl -blocks bias_headroom``,
+which fails a fall above 2.30 V or a tail more than 2 % below its value at
+2.375 V. The last two columns hold the first detector in the same deck, on
+the ``ip/bias.sp`` of commit 13f2808.
+
+===========  =====  =======  =========  ======  ========  =======  ========  ========
+Corner       Temp.  Falls    Condition  Margin  Tail at   Tail at  First     Its tail
+                                                2.375 V   fall     detector  at fall
+===========  =====  =======  =========  ======  ========  =======  ========  ========
+tt           27 C   2.228 V  mirror     26 mV   7.994 mA  -0.72 %  2.244 V   -0.59 %
+tt           -20 C  2.209 V  mirror     21 mV   8.048 mA  -0.68 %  2.305 V   -0.18 %
+tt           105 C  2.256 V  mirror     35 mV   8.021 mA  -0.74 %  2.107 V   -3.22 %
+ss           105 C  2.261 V  mirror     40 mV   8.038 mA  -0.80 %  2.147 V   -17.38 %
+ss           -20 C  2.221 V  leg        32 mV   8.028 mA  -1.91 %  2.316 V   -0.17 %
+ff           -20 C  2.213 V  mirror     19 mV   8.047 mA  -0.59 %  2.299 V   -0.17 %
+ff           105 C  2.260 V  mirror     31 mV   7.982 mA  -0.66 %  2.089 V   -3.45 %
+ss_cold      -20 C  2.221 V  leg        32 mV   8.028 mA  -1.91 %  2.316 V   -0.17 %
+ff_hot_low   105 C  2.260 V  mirror     30 mV   7.982 mA  -0.67 %  2.082 V   -3.60 %
+ss_bcs_hot   105 C  2.281 V  mirror     40 mV   7.885 mA  -0.58 %  2.159 V   -17.82 %
+ff_wcs_cold  -20 C  2.205 V  mirror     19 mV   8.204 mA  -0.76 %  2.320 V   -0.15 %
+===========  =====  =======  =========  ======  ========  =======  ========  ========
+
+The specification's minimum of 2.375 V is 94 to 170 mV above the fall.
+Where the mirror sets it, the tail has moved 0.6 to 0.8 % from 2.375 V.
+Most of that is the bandgap and the rest the copy's PMOS switches, which
+move the pad legs alike. ss at -20 C is the corner ss_cold, and ff at 105 C
+differs from ff_hot_low only in VDD. At ss with -20 C the leg loop runs out of
+gate drive at 2.221 V, 8 mV above the mirror's trip. The tail there falls by
+0.3 % a mV, so ``bias_ok`` falls with the tail 1.9 % low, within the ±2 % that
+the specification gives the tail. The first detector fell up to 2.320 V when
+cold, as the design review found (finding V5), and at 105 C it held
+``bias_ok`` high down to 2.08 to 2.16 V, where the tail was 3 to 18 % low.
+
+The detector draws about 58 uA of the block's 0.72 mA at tt and 2.5 V,
+4 uA more than the first one (schematic, ``.op`` at tt of a hand deck with
+the copy at code 14 and 160 units on ``vbn``, not kept, commit 87a176d).
+The comparators take 13 and 12 uA with their output copies, the ``q``
+follower 14 uA (10 uA near the trip), the replica 1.5 uA and the ``tap`` and
+``p`` followers 8.5 uA each, as before. The 200 kohm output loads of the first detector, which drew 11 uA
+each while a condition held, are gone.
+
 5. Start-up
 -----------
 
 ``bench/blocks/bias_startup.sp`` holds the bias, its leg copy and the real
 output stage on ``vbn``, its pads on two pull-up legs and its inputs at VCC
 less 0.95 V through 50 ohm. VCC and VDD rise from 0 in 10 us and again in
-100 ns, with ``en`` rising with VDD. The deck runs at 2.625 V and -20 C at
-every corner, since its control block overrides the corner's supplies and
-temperature. It counts every time point at which an HBT of the bias or the
-output stage is past vce_max or vbe_max (1.6 V), which is the number of SOA
-warnings that ngspice prints with its warning limit lifted. The figures are
-in the following table (schematic, ``bias_startup``, code found at 2.625 V
-and -20 C, about 45 CPU s a corner).
+100 ns, with ``en`` rising with VDD. The deck runs at -20 C with both ends of
+the supply range, 2.625 V with 1.26 V and 2.375 V with 1.14 V, at every
+corner, since its control block sets the supplies and the temperature after
+every ``reset``. It counts every time point at which an HBT of the bias or
+the output stage is past vce_max or vbe_max (1.6 V), which is the number of
+SOA warnings that ngspice prints with its warning limit lifted. The figures
+are in the following table (schematic, ``tclsh scripts/bench.tcl
+bench/blocks/bias_startup.sp CORNER``, commit a19a745, code found at each
+supply and -20 C, about 90 CPU s a corner). The log of every run holds no
+SOA warning either.
 
-===================================  ==========  ==========  ==========
-Figure                               tt          ss          ff
-===================================  ==========  ==========  ==========
-code                                 13          23          5
-SOA warnings, 10 us ramp             0           0           0
-SOA warnings, 100 ns ramp            0           0           0
-V_CE xqbl1, 10 us / 100 ns           1.06/1.23   0.87/1.06   1.22/1.31 V
-V_CE xqf, 10 us / 100 ns             1.22/1.13   0.99/0.92   1.40/1.41 V
-V_CE xqb, 10 us / 100 ns             1.01/1.05   0.67/0.84   1.17/1.30 V
-highest V_CE, 10 us / 100 ns         1.40/1.43   1.37/1.52   1.55/1.55 V
-bias_ok rises, 10 us ramp            8.57 us     8.17 us     8.77 us
-VCC when bias_ok rises, 10 us ramp   2.25 V      2.14 V      2.30 V
-bias_ok rises, 100 ns ramp           164 ns      200 ns      124 ns
-rises of bias_ok in each run         1           1           1
-tail at the end                      8.09 mA     8.08 mA     8.19 mA
-===================================  ==========  ==========  ==========
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                          tt          tt          ss          ss          ff          ff
+                                2.625 V     2.375 V     2.625 V     2.375 V     2.625 V     2.375 V
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+code                            13          14          23          23          5           5
+SOA warnings, 10 us / 100 ns    0/0         0/0         0/0         0/0         0/0         0/0
+V_CE xqbl1, 10 us / 100 ns      1.21/1.35   1.21/1.28   1.20/1.34   1.20/1.21   1.22/1.31   1.22/1.32
+V_CE xqf, 10 us / 100 ns        0.99/1.22   0.99/1.21   1.00/1.22   1.00/1.22   0.99/1.19   0.99/1.18
+V_CE xqb, 10 us / 100 ns        1.16/1.22   1.16/1.24   1.16/1.17   1.16/1.16   1.17/1.31   1.17/1.31
+highest V_CE, 10 us / 100 ns    1.52/1.52   1.52/1.52   1.53/1.56   1.53/1.53   1.55/1.55   1.51/1.51
+bias_ok rises, 10 us ramp       8.61 us     9.50 us     8.74 us     9.64 us     8.59 us     9.48 us
+VCC when bias_ok rises          2.26 V      2.25 V      2.29 V      2.29 V      2.25 V      2.25 V
+bias_ok rises, 100 ns ramp      520 ns      822 ns      697 ns      1174 ns     381 ns      605 ns
+rises of bias_ok in each run    1           1           1           1           1           1
+tail at the end                 8.11 mA     7.95 mA     8.17 mA     7.91 mA     8.19 mA     7.97 mA
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
 
 The highest V_CE at ff (1.55 V) is ``xq2`` of the core at its operating
-point, not a start-up peak.
+point, not a start-up peak. ``bias_ok`` rises on the 10 us ramp about 40 mV
+above its DC trip (section 4.1). After the 100 ns ramp it waits for the leg
+to come within 1 %, which takes longer at 2.375 V. The tail at the end is
+0.15 to 0.25 mA lower at 2.375 V, mostly because the output stage's inputs,
+and with them its tail's V_DS, sit 0.25 V lower.
 
 6. Operating point
 ------------------
@@ -230,7 +328,18 @@ stage with its pads, and runs ``.op`` enabled and disabled. Enabled, ngspice
 finds the operating point by dynamic gmin stepping at tt, ss and ff in 0.3 to
 1.4 s. Disabled, it does the same at ss and ff, and at tt the dynamic stepping
 fails and the true gmin stepping finds it (0.75 s). No run needs the
-transient operating point.
+transient operating point. With the detector of section 4.1 the methods are
+the same at every corner (commit a19a745).
+
+The lane's composite takes the bias nodesets from the ``.op`` of
+``bench/op/bias_op.sp``, so the detector's new nodes are covered without
+edits. With it, ``tclsh bench/op/stage.tcl lane_tx --corner CORNER`` (commit
+87a176d) converges by direct Newton at tt (22.0 s) and ff (14.3 s) and by
+gmin stepping at ss (349 s), as before. The bias-off slice at tt (``make
+bias-off CORNER=tt``) converges by Newton at -20 C and by gmin stepping at
+105 C, with no lv terminal above 1.26 V and no SOA event (353 CPU s).
+``signoff sim signoff/rovex.toml rout --corner tt --schematic`` gives
+50.316 ohm at code 14, as before.
 
 Direct Newton from zero fails at every corner on its first step. ngspice starts every HBT junction at its
 critical voltage, about 18 mA, and the input pair of the leg regulator and
@@ -351,6 +460,46 @@ still exceeds vce_max (143 warnings on 11 devices, up to 2.59 V, at ff) and
 ``bias_ok`` rises three times, because nothing in the core can follow such a
 step. No supply of the specification rises that fast.
 
+The first ``bias_ok`` detector held ``bias_ok`` low while ``p`` was less
+than 11/24 V under VCC, a fixed fraction of the supply rather than the
+mirror's own margin. Cold, where V_BE is large, it fell at 2.30 to 2.32 V
+while the tail held within 0.6 % at 2.25 V (design review, finding V5).
+Hot, its leg condition at 11/12 of the drop let ``bias_ok`` stay high with
+the tail 3 to 18 % low. Section 4.1 replaces it.
+
+The start-up deck set -20 C before the code search only, and its ``reset``
+before each ramp put the corner's temperature back. The transients of the
+first start-up table therefore ran at 27 C at tt and 105 C at ss. The deck
+now sets the supplies and the temperature after every ``reset``.
+
+In the new comparators a side that was cut off let its diode load float up,
+and ``xqd`` reached 1.76 to 1.84 V of V_CE in the start-up deck at every
+corner (up to 1068 points a run). Matched 2 uA HBT bleeds from ``vbg``, as
+in the regulator, fixed that, but their bases and a ``q`` follower sink on
+``vbg`` drew through the 12/25 divider and raised the tail by 0.05, 0.17 and
+0.02 % at tt, ss and ff. A resistor between the two loads of each comparator
+and a resistor load on the ``q`` follower leave the tail unchanged to five
+digits.
+
+Without the bleeds ``y`` rose to 0.53 V for about 10 ns during the 100 ns
+ramp at ff while the leg was still 0.3 V off, and ``bias_ok`` rose twice.
+0.2 pF on each comparator output removed the glitch, at the cost of 0.2 to
+0.35 us more from ``en`` to ``bias_ok``.
+
+The ``q`` follower first had its collector on VCC and reached 1.62 V of V_CE
+during the 100 ns ramp at ss, because the start-up holds ``gm``, and with it
+``q``, low. It now has the collector resistor of the ``p`` follower, and the
+start-up pulls ``q`` up with ``p``.
+
+The mirror trip is steep in the replica's current ratio. With ``xmq`` 1 um
+wide the detector fell at 2.303 V at ss_bcs_hot, and 1.5 um wide put the
+mirror's trip below the leg's at every ss corner. 1.15 um is used.
+
+The headroom deck first swept down from 2.625 V at every corner. At
+ff_wcs_cold, which the corner set holds at 2.375 V, ``xq2`` of the core then
+reached 1.603 V of V_CE at 2.62 V (12 warnings). The deck now starts at the
+corner's own VCC. The core itself was not changed.
+
 9. Interface
 ------------
 
@@ -368,20 +517,28 @@ bias       leg        end of the 1:20 copy, 0.5 V under VCC, 0.5 mA
 bias       vbn        1.00 to 1.13 V, 100 uA a unit at V_DS 0.6 V, 0 V with
                       ``en`` low
 bias       bias_ok    CMOS, high when enabled and settled
-bias       vcc, vdd   0.71 mA at VCC with the copy, leakage at VDD
+bias       vcc, vdd   0.72 mA at VCC with the copy, leakage at VDD
 =========  =========  =========================================================
 
 The unit current is set at V_DS near 0.6 V instead of the 0.5 V of the
 contract, to center the output-stage tail. A unit at 0.5 V carries 1.5 to 2 %
-less. ``bias_ok`` leads the tail's 1 % settling after ``en`` by up to 0.22 us
-(ss), which the sequencer's 16 cycles of ``clk_cfg`` cover.
+less. ``bias_ok`` rises 0.29, 0.35 and 0.20 us after the tail is within 1 %
+of its final value once ``en`` rises (0.62, 0.91 and 0.42 us after ``en`` at
+tt, ss and ff), far inside the 4096 cycles of ``clk_cfg`` that BIAS waits.
+It falls when VCC drops below 2.20 to 2.29 V (section 4.1).
 
 10. Not run
 -----------
 
-The crossed corners were run on ``bias_tail`` only. The start-up deck was run
-at 2.625 V and -20 C only, so a ramp at 2.375 V or at 105 C was not run.
+The crossed corners were run on ``bias_tail`` and ``bias_headroom`` only.
+The start-up deck was run at -20 C only, so a ramp at 105 C was not run.
 No mismatch sample was run, so the copy against the leg and the 12/25 ratio
-are covered only by the unit stripe matching. The rout deck has no predriver,
+are covered only by the unit stripe matching. The same holds for the
+detector. The leg condition trips 5.2 mV from the regulated point, and the
+offsets of the regulator and of the comparator together must stay well
+inside that, or ``bias_ok`` never rises. The mirror condition moves by about
+1.5 mV of VCC for 1 % in the current ratio of ``xmq`` and ``xmt``, and
+ss_bcs_hot sits 19 mV under the 2.30 V limit. The detector was not run
+extracted, and the bias is not drawn. The rout deck has no predriver,
 takes its code as a parameter rather than from the sequencer on the replica,
 and was not run with mismatch.
