@@ -179,10 +179,10 @@ xmq   q    gm   vcc  vcc  sg13_hv_pmos w=1.15u l=4u as=0.391p ad=0.391p ps=2.98u
 xmt   vss  gm   q    q    sg13_hv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The start-up holds gm low, so it pulls q up with p.
 xmsq  q    stb  vcc  vcc  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Its follower is loaded by a resistor, because every base on vbg draws
-* through the 12/25 divider and moves the leg drop.
+* The q follower is loaded by a resistor, because a sink's base on vbg
+* draws through the 12/25 divider and moves the leg drop.
 xqfq  cq   q    lq   vss  npn13G2 Nx=1
-xrcq  vcc  cq   vss  rppd w=0.5u l=75u           $ as xrcp, for V_CE at ff
+xrcq  vcc  cq   vss  rppd w=0.5u l=75u           $ as xrcp, for V_CE during start-up
 xrsq  lq   vss  vss  rppd w=0.5u l=190u          $ 100 kohm, 10 uA near the trip
 
 * leg within 1 %
