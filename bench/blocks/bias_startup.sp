@@ -82,6 +82,8 @@ foreach supply 2625 2375
   set cal = "$&cal"
   echo "cal_code_$supply = $cal"
 
+  * Figures end in slow for the 10 us ramp and fast for the 100 ns one.
+  * reset puts the corner file's temperature back, so it is set again.
   foreach ramp 1 2
     if $ramp = 1
       set suffix = "slow_$supply"
