@@ -53,8 +53,7 @@ xra24 a24  vss  vss  rppd w=1u l=3u
 
 * reference below vcc
 * The same unit stripes as above, so vcc - vrefhi is the bandgap times 12/25
-* (0.5 V). The last unit is split into 2, 4, 8 and 8 stripes in parallel, so
-* tap sits 1/96 of the drop (5 mV) above vrefhi.
+* (0.5 V). tap sits at 11/12 of that drop.
 xrb0  vcc  b1     vss  rppd w=1u l=3u
 xrb1  b1   b2     vss  rppd w=1u l=3u
 xrb2  b2   b3     vss  rppd w=1u l=3u
@@ -65,11 +64,8 @@ xrb6  b6   b7     vss  rppd w=1u l=3u
 xrb7  b7   b8     vss  rppd w=1u l=3u
 xrb8  b8   b9     vss  rppd w=1u l=3u
 xrb9  b9   b10    vss  rppd w=1u l=3u
-xrb10 b10  b11    vss  rppd w=1u l=3u
-xrb11 b11  f1     vss  rppd w=1u l=3u m=2
-xrb12 f1   f2     vss  rppd w=1u l=3u m=4
-xrb13 f2   tap    vss  rppd w=1u l=3u m=8
-xrb14 tap  vrefhi vss  rppd w=1u l=3u m=8
+xrb10 b10  tap    vss  rppd w=1u l=3u
+xrb11 tap  vrefhi vss  rppd w=1u l=3u
 
 * start-up
 * st stays high until vbg is up. Through stb it pulls p towards vcc and it
@@ -167,9 +163,10 @@ xmov  vbn  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u
 * ------------------------------------------------------------------
 * settled detector
 * ------------------------------------------------------------------
-* bias_ok needs the leg within 1 % of its drop (leg below tap) and the core
-* mirror output in saturation (p below q). Both comparators trip where their
-* two sides carry equal current, so the trip does not move with their tails.
+* bias_ok needs the leg loop in regulation (leg below tap and s1 off its
+* floor) and the core mirror output in saturation (p below q). Both
+* comparators trip where their two sides carry equal current, so the trip
+* does not move with their tails.
 
 * mirror edge
 * xmt follows the mirror gate at about 1/7 of the mirror's current density,
@@ -185,7 +182,7 @@ xqfq  cq   q    lq   vss  npn13G2 Nx=1
 xrcq  vcc  cq   vss  rppd w=0.5u l=75u           $ as xrcp, for V_CE during start-up
 xrsq  lq   vss  vss  rppd w=0.5u l=190u          $ 100 kohm, 10 uA near the trip
 
-* leg within 1 %
+* leg drop past 11/12
 xqc   nc   la   ec   vss  npn13G2 Nx=1
 xqd   nd   lt   ec   vss  npn13G2 Nx=1
 xrct  ec   vss  vss  rppd w=0.5u l=170u          $ 5 uA tail
@@ -201,6 +198,14 @@ xmny  y    mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4
 xrnc  nc   nd   vss  rppd w=0.5u l=190u          $ 100 kohm
 * A dead bandgap leaves both conditions true, so st holds y low as well.
 xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* regulator drive
+* The leg loop holds its error small until s1 reaches its floor, so the drop
+* alone gives no warning. xmls turns off once s1, the gate of the second
+* stage, has fallen within about 0.3 V of its floor, and w then holds y low.
+xmls  w    s1   vss  vss  sg13_hv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpw  w    nd   vcc  vcc  sg13_hv_pmos w=4u   l=4u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmyw  y    w    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The mirrors lag a 100 ns supply ramp and let y rise for about 10 ns while
 * the leg is still far off, so both outputs carry 0.2 pF.
 xcy   y    vss  cap_cmim w=12u l=12u
