@@ -137,8 +137,8 @@ is pulled up by 400 kohm and held low by an NMOS on ``vbg``, so it is high
 only while the bandgap is dead. While it is high, a PMOS pulls the core
 mirror output (``p``) towards VCC and a 50 kohm path draws the mirror input
 (``c2``) down. Once the bandgap runs, the pull-up carries 6 uA. ``bias_ok`` is
-``en`` and two conditions, the leg within 1 % of its drop and the core mirror
-in saturation (section 4.1). A dead bandgap meets both conditions, so ``st``
+``en`` and two conditions, the leg loop in regulation and the core mirror in
+saturation (section 4.1). A dead bandgap meets both conditions, so ``st``
 holds the first one false as well.
 
 The results with 160 unit tails on ``vbn`` (two of 80 units) at the code
@@ -153,22 +153,22 @@ tail at V_DS 0.6 V              8.02 mA      8.04 mA      8.07 mA
 tail at V_DS 0.76 V             8.14 mA      8.19 mA      8.19 mA
 tail at V_DS 1.0 V              8.27 mA      8.33 mA      8.32 mA
 vbn                             1.062 V      1.127 V      1.003 V
-VCC current with the copy       0.72 mA      0.72 mA      0.73 mA
+VCC current with the copy       0.72 mA      0.72 mA      0.74 mA
 bias_ok rises at VCC            2.27 V       2.31 V       2.25 V
 tail within 1 % after ramp      10.04 us     10.25 us     10.02 us
-bias_ok after en rises          0.62 us      0.91 us      0.42 us
+bias_ok after en rises          0.34 us      0.52 us      0.23 us
 tail within 1 % after en        0.33 us      0.56 us      0.22 us
 vbn with en low                 0 V          0 V          0 V
 ==============================  ===========  ===========  ===========
 
 VCC ramps from 0 to its corner value in 10 us, and ``bias_ok`` rises on the
 ramp some 40 mV above its DC trip of section 4.1. No HBT warning was printed
-in these runs. The table holds the detector of section 4.1 (commit a19a745,
+in these runs. The table holds the detector of section 4.1 (commit 84ce950,
 ``tclsh scripts/bench.tcl bench/blocks/bias_tail.sp CORNER``). Against the
 first detector, run the same way at commit 13f2808, the tail at every V_DS
-and ``vbn`` agree to five digits, the VCC current rose by 4.0, 3.2 and
-5.2 uA, and ``bias_ok`` now rises after the tail is within 1 %, where it
-rose 0.24, 0.34 and 0.16 us after ``en`` before. ``bias_kick`` gave 21.9,
+and ``vbn`` agree to five digits, the VCC current rose by 7.4, 6.5 and
+9.1 uA, and ``bias_ok`` rises with the tail's 1 % settling, where it rose
+0.24, 0.34 and 0.16 us after ``en`` before. ``bias_kick`` gave 21.9,
 24.1 and 19.0 mV and was back within 1 mV 108, 283 and 71 ns after the kick,
 as before.
 
@@ -197,11 +197,15 @@ bring both ends within 3 %. A cascode or a longer unit would.
 
 ``bias_ok`` needs two conditions besides ``en``, and each judges a part of
 the bias by its own margin rather than by a fraction of VCC. The first holds
-while the leg drop is within 1/96 (1.04 %) of its target. The last of the 12
-unit stripes above ``vrefhi`` is split into 2, 4, 8 and 8 stripes in
-parallel, so ``tap`` sits 5.2 mV above ``vrefhi`` and the 12/25 ratio is
-unchanged. This is the error of the leg loop itself, so the condition falls
-where the regulator runs out of gate drive at whatever VCC that happens.
+while the leg loop regulates. Its error stays small until the first
+stage's output ``s1``, the gate of the second stage, reaches its floor, and
+the tail then falls by 0.3 % a mV of VCC, so the drop itself gives no
+warning. ``xmls``, an hv NMOS on ``s1`` against a copy of the comparator
+load current, turns off once ``s1`` has come within about 0.3 V of its floor
+and then holds the condition false. This happens 10 to 30 mV of VCC before
+the loop lets go, and only the ss corners get there above 2.2 V. A comparator
+of the leg against ``tap``, 11/12 of the drop as before, keeps the condition
+false while the leg is far off, as at start-up.
 
 The second holds while the core mirror output (``xmp1``) is in saturation.
 ``xmq``, on the mirror gate at 1/14 of the mirror's W/L, feeds ``xmt``, a
@@ -230,7 +234,7 @@ the trip would restart the count of 16 cycles and end in the time-out of
 4096 cycles, which reports it.
 
 The VCC at which ``bias_ok`` falls is in the following table (schematic,
-``bench/blocks/bias_headroom.sp``, commit 87a176d). A DC sweep runs down
+``bench/blocks/bias_headroom.sp``, commit 84ce950). A DC sweep runs down
 from the corner's VCC in 1 mV steps and back up, with the code found at the
 corner's VCC and 160 units on ``vbn``. The tail is one 80-unit tail at V_DS
 0.6 V, and its change is taken against the same sweep at 2.375 V. The
@@ -249,34 +253,45 @@ Corner       Temp.  Falls    Condition  Margin  Tail at   Tail at  First     Its
 ===========  =====  =======  =========  ======  ========  =======  ========  ========
 tt           27 C   2.228 V  mirror     26 mV   7.994 mA  -0.72 %  2.244 V   -0.59 %
 tt           -20 C  2.209 V  mirror     21 mV   8.048 mA  -0.68 %  2.305 V   -0.18 %
-tt           105 C  2.256 V  mirror     35 mV   8.021 mA  -0.74 %  2.107 V   -3.22 %
+tt           105 C  2.256 V  mirror     35 mV   8.021 mA  -0.75 %  2.107 V   -3.22 %
 ss           105 C  2.261 V  mirror     40 mV   8.038 mA  -0.80 %  2.147 V   -17.38 %
-ss           -20 C  2.221 V  leg        32 mV   8.028 mA  -1.91 %  2.316 V   -0.17 %
+ss           -20 C  2.253 V  leg loop   62 mV   8.028 mA  -0.45 %  2.316 V   -0.17 %
 ff           -20 C  2.213 V  mirror     19 mV   8.047 mA  -0.59 %  2.299 V   -0.17 %
 ff           105 C  2.260 V  mirror     31 mV   7.982 mA  -0.66 %  2.089 V   -3.45 %
-ss_cold      -20 C  2.221 V  leg        32 mV   8.028 mA  -1.91 %  2.316 V   -0.17 %
+ss_cold      -20 C  2.253 V  leg loop   62 mV   8.028 mA  -0.45 %  2.316 V   -0.17 %
 ff_hot_low   105 C  2.260 V  mirror     30 mV   7.982 mA  -0.67 %  2.082 V   -3.60 %
 ss_bcs_hot   105 C  2.281 V  mirror     40 mV   7.885 mA  -0.58 %  2.159 V   -17.82 %
 ff_wcs_cold  -20 C  2.205 V  mirror     19 mV   8.204 mA  -0.76 %  2.320 V   -0.15 %
 ===========  =====  =======  =========  ======  ========  =======  ========  ========
 
-The specification's minimum of 2.375 V is 94 to 170 mV above the fall.
-Where the mirror sets it, the tail has moved 0.6 to 0.8 % from 2.375 V.
-Most of that is the bandgap and the rest the copy's PMOS switches, which
-move the pad legs alike. ss at -20 C is the corner ss_cold, and ff at 105 C
-differs from ff_hot_low only in VDD. At ss with -20 C the leg loop runs out of
-gate drive at 2.221 V, 8 mV above the mirror's trip. The tail there falls by
-0.3 % a mV, so ``bias_ok`` falls with the tail 1.9 % low, within the ±2 % that
-the specification gives the tail. The first detector fell up to 2.320 V when
-cold, as the design review found (finding V5), and at 105 C it held
-``bias_ok`` high down to 2.08 to 2.16 V, where the tail was 3 to 18 % low.
+The specification's minimum of 2.375 V is 94 to 170 mV above the fall, and
+the tail has moved 0.45 to 0.80 % from 2.375 V where ``bias_ok`` falls. Most
+of that is the bandgap and the rest the copy's PMOS switches, which move the
+pad legs alike. ss at -20 C is the corner ss_cold, and ff at 105 C differs
+from ff_hot_low only in VDD. At ss with -20 C the leg loop sets the fall at
+2.253 V, 30 mV before its gate drive runs out at 2.22 V. The first detector
+fell up to 2.320 V when cold, as the design review found (finding V5), and
+at 105 C it held ``bias_ok`` high down to 2.08 to 2.16 V, where the tail was
+3 to 18 % low.
 
-The detector draws about 58 uA of the block's 0.72 mA at tt and 2.5 V,
-4 uA more than the first one (schematic, ``.op`` at tt of a hand deck with
-the copy at code 14 and 160 units on ``vbn``, not kept, commit 87a176d).
-The comparators take 13 and 12 uA with their output copies, the ``q``
-follower 14 uA (10 uA near the trip), the replica 1.5 uA and the ``tap`` and
-``p`` followers 8.5 uA each, as before. The 200 kohm output loads of the first detector, which drew 11 uA
+With mismatch the detector still follows the mirror, but the mirror itself
+moves. In 21 fixed-seed samples at tt (schematic, kit mismatch models for
+MOS, HBT and rppd, seeds 1 to 21, the same deck run by hand, commit
+84ce950), ``bias_ok`` rose in every sample, and its fall was 2.225 V mean
+with 35 mV standard deviation at 27 C (2.138 to 2.289 V), 2.208 V with
+29 mV at -20 C and 2.254 V with 46 mV at 105 C (2.140 to 2.338 V), with the
+tail 0.53 to 1.07 % under its value at 2.375 V. Four samples fell above
+2.30 V at 105 C, where the core mirror itself leaves saturation. The tail at
+2.375 V spread by 0.21 mA (2.7 %) standard deviation in the same samples,
+which is the bias's own mismatch and not the detector's.
+
+The detector draws about 61 uA of the block's 0.72 mA at tt and 2.5 V,
+7.4 uA more than the first one (``bias_tail``). Without the ``s1`` sensor,
+whose copy of the load current takes about 3.4 uA, it drew 58 uA (schematic,
+``.op`` at tt of a hand deck with the copy at code 14 and 160 units on
+``vbn``, not kept, commit 87a176d). The comparators take 13 and 12 uA with
+their output copies, the ``q`` follower 14 uA (10 uA near the trip), the
+replica 1.5 uA and the ``tap`` and ``p`` followers 8.5 uA each, as before. The 200 kohm output loads of the first detector, which drew 11 uA
 each while a condition held, are gone.
 
 5. Start-up
@@ -292,7 +307,7 @@ every ``reset``. It counts every time point at which an HBT of the bias or
 the output stage is past vce_max or vbe_max (1.6 V), which is the number of
 SOA warnings that ngspice prints with its warning limit lifted. The figures
 are in the following table (schematic, ``tclsh scripts/bench.tcl
-bench/blocks/bias_startup.sp CORNER``, commit a19a745, code found at each
+bench/blocks/bias_startup.sp CORNER``, commit 84ce950, code found at each
 supply and -20 C, about 90 CPU s a corner). The log of every run holds no
 SOA warning either.
 
@@ -302,21 +317,21 @@ Figure                          tt          tt          ss          ss          
 ==============================  ==========  ==========  ==========  ==========  ==========  ==========
 code                            13          14          23          23          5           5
 SOA warnings, 10 us / 100 ns    0/0         0/0         0/0         0/0         0/0         0/0
-V_CE xqbl1, 10 us / 100 ns      1.21/1.35   1.21/1.28   1.20/1.34   1.20/1.21   1.22/1.31   1.22/1.32
+V_CE xqbl1, 10 us / 100 ns      1.21/1.34   1.21/1.28   1.20/1.34   1.20/1.21   1.22/1.31   1.21/1.32
 V_CE xqf, 10 us / 100 ns        0.99/1.22   0.99/1.21   1.00/1.22   1.00/1.22   0.99/1.19   0.99/1.18
-V_CE xqb, 10 us / 100 ns        1.16/1.22   1.16/1.24   1.16/1.17   1.16/1.16   1.17/1.31   1.17/1.31
+V_CE xqb, 10 us / 100 ns        1.16/1.21   1.16/1.24   1.16/1.17   1.16/1.16   1.17/1.30   1.17/1.31
 highest V_CE, 10 us / 100 ns    1.52/1.52   1.52/1.52   1.53/1.56   1.53/1.53   1.55/1.55   1.51/1.51
-bias_ok rises, 10 us ramp       8.61 us     9.50 us     8.74 us     9.64 us     8.59 us     9.48 us
-VCC when bias_ok rises          2.26 V      2.25 V      2.29 V      2.29 V      2.25 V      2.25 V
-bias_ok rises, 100 ns ramp      520 ns      822 ns      697 ns      1174 ns     381 ns      605 ns
-rises of bias_ok in each run    1           1           1           1           1           1
+bias_ok rises, 10 us ramp       8.61 us     9.50 us     9.03 us     9.95 us     8.59 us     9.48 us
+VCC when bias_ok rises          2.26 V      2.25 V      2.37 V      2.36 V      2.25 V      2.25 V
+bias_ok rises, 100 ns ramp      266 ns      384 ns      351 ns      528 ns      189 ns      286 ns
+rises of bias_ok in each run    1/1         1/1         1/1         1/1         1/1         1/1
 tail at the end                 8.11 mA     7.95 mA     8.17 mA     7.91 mA     8.19 mA     7.97 mA
 ==============================  ==========  ==========  ==========  ==========  ==========  ==========
 
 The highest V_CE at ff (1.55 V) is ``xq2`` of the core at its operating
 point, not a start-up peak. ``bias_ok`` rises on the 10 us ramp about 40 mV
-above its DC trip (section 4.1). After the 100 ns ramp it waits for the leg
-to come within 1 %, which takes longer at 2.375 V. The tail at the end is
+above its DC trip at tt and ff (section 4.1), and about 110 mV above it at
+ss, where ``s1`` lags the ramp. The tail at the end is
 0.15 to 0.25 mA lower at 2.375 V, mostly because the output stage's inputs,
 and with them its tail's V_DS, sit 0.25 V lower.
 
@@ -329,7 +344,7 @@ finds the operating point by dynamic gmin stepping at tt, ss and ff in 0.3 to
 1.4 s. Disabled, it does the same at ss and ff, and at tt the dynamic stepping
 fails and the true gmin stepping finds it (0.75 s). No run needs the
 transient operating point. With the detector of section 4.1 the methods are
-the same at every corner (commit a19a745).
+the same at every corner (commit 84ce950).
 
 The lane's composite takes the bias nodesets from the ``.op`` of
 ``bench/op/bias_op.sp``, so the detector's new nodes are covered without
@@ -483,13 +498,20 @@ digits.
 
 Without the bleeds ``y`` rose to 0.53 V for about 10 ns during the 100 ns
 ramp at ff while the leg was still 0.3 V off, and ``bias_ok`` rose twice.
-0.2 pF on each comparator output removed the glitch, at the cost of 0.2 to
-0.35 us more from ``en`` to ``bias_ok``.
+0.2 pF on each comparator output removed the glitch.
 
 The ``q`` follower first had its collector on VCC and reached 1.62 V of V_CE
 during the 100 ns ramp at ss, because the start-up holds ``gm``, and with it
 ``q``, low. It now has the collector resistor of the ``p`` follower, and the
 start-up pulls ``q`` up with ``p``.
+
+The first leg condition of the new detector held while the leg drop was
+within 1/96 of its target, from a ``tap`` 5.2 mV above ``vrefhi`` on a last
+unit split into 2, 4, 8 and 8 stripes. In the mismatch samples of section
+4.1 the regulator's own offset reached 12 mV, and two of 21 samples at tt
+never raised ``bias_ok``. A check of the loop's error cannot tell an offset
+from a loop that lets go, so the condition now watches the drive left in
+``s1`` and keeps the 11/12 ``tap``.
 
 The mirror trip is steep in the replica's current ratio. With ``xmq`` 1 um
 wide the detector fell at 2.303 V at ss_bcs_hot, and 1.5 um wide put the
@@ -522,23 +544,21 @@ bias       vcc, vdd   0.72 mA at VCC with the copy, leakage at VDD
 
 The unit current is set at V_DS near 0.6 V instead of the 0.5 V of the
 contract, to center the output-stage tail. A unit at 0.5 V carries 1.5 to 2 %
-less. ``bias_ok`` rises 0.29, 0.35 and 0.20 us after the tail is within 1 %
-of its final value once ``en`` rises (0.62, 0.91 and 0.42 us after ``en`` at
-tt, ss and ff), far inside the 4096 cycles of ``clk_cfg`` that BIAS waits.
-It falls when VCC drops below 2.20 to 2.29 V (section 4.1).
+less. ``bias_ok`` rises 0.34, 0.52 and 0.23 us after ``en`` at tt, ss and
+ff, with the tail's 1 % settling (0.33, 0.56 and 0.22 us), far inside the
+4096 cycles of ``clk_cfg`` that BIAS waits. It falls when VCC drops below
+2.20 to 2.29 V (section 4.1).
 
 10. Not run
 -----------
 
 The crossed corners were run on ``bias_tail`` and ``bias_headroom`` only.
 The start-up deck was run at -20 C only, so a ramp at 105 C was not run.
-No mismatch sample was run, so the copy against the leg and the 12/25 ratio
-are covered only by the unit stripe matching. The same holds for the
-detector. The leg condition trips 5.2 mV from the regulated point, and the
-offsets of the regulator and of the comparator together must stay well
-inside that, or ``bias_ok`` never rises. The mirror condition moves by about
-1.5 mV of VCC for 1 % in the current ratio of ``xmq`` and ``xmt``, and
-ss_bcs_hot sits 19 mV under the 2.30 V limit. The detector was not run
-extracted, and the bias is not drawn. The rout deck has no predriver,
+Mismatch was run by hand at tt only, on the headroom deck (section 4.1).
+Its 2.7 % spread of the tail at 2.375 V and the four samples whose mirror
+leaves saturation above 2.30 V at 105 C are the bias core's, not the
+detector's, and were not followed up. The copy against the leg and the
+12/25 ratio are otherwise covered only by the unit stripe matching. The
+detector was not run extracted, and the bias is not drawn. The rout deck has no predriver,
 takes its code as a parameter rather than from the sequencer on the replica,
 and was not run with mismatch.
