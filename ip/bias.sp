@@ -201,8 +201,9 @@ xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u
 
 * regulator drive
 * The leg loop holds its error small until s1 reaches its floor, so the drop
-* alone gives no warning. xmls turns off once s1, the gate of the second
-* stage, has fallen within about 0.3 V of its floor, and w then holds y low.
+* alone gives no warning. xmls turns off as s1, the gate of the second stage,
+* falls towards its floor, and w then holds y low. At ss that is 10 to 30 mV
+* of vcc before the loop lets go.
 xmls  w    s1   vss  vss  sg13_hv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpw  w    nd   vcc  vcc  sg13_hv_pmos w=4u   l=4u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmyw  y    w    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

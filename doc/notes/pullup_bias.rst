@@ -201,9 +201,9 @@ while the leg loop regulates. Its error stays small until the first
 stage's output ``s1``, the gate of the second stage, reaches its floor, and
 the tail then falls by 0.3 % a mV of VCC, so the drop itself gives no
 warning. ``xmls``, an hv NMOS on ``s1`` against a copy of the comparator
-load current, turns off once ``s1`` has come within about 0.3 V of its floor
-and then holds the condition false. This happens 10 to 30 mV of VCC before
-the loop lets go, and only the ss corners get there above 2.2 V. A comparator
+load current, turns off as ``s1`` falls towards its floor and then holds the
+condition false. This happens 10 to 30 mV of VCC before the loop lets go,
+and only the ss corners get there above 2.2 V. A comparator
 of the leg against ``tap``, 11/12 of the drop as before, keeps the condition
 false while the leg is far off, as at start-up.
 
