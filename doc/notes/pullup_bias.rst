@@ -350,9 +350,10 @@ The lane's composite takes the bias nodesets from the ``.op`` of
 ``bench/op/bias_op.sp``, so the detector's new nodes are covered without
 edits. With it, ``tclsh bench/op/stage.tcl lane_tx --corner CORNER`` (commit
 84ce950) converges by direct Newton at tt (16.9 s) and ff (17.7 s) and by
-gmin stepping at ss (348 s), as before. The bias-off slice at tt (``make
-bias-off CORNER=tt``) converges by Newton at -20 C and by gmin stepping at
-105 C, with no lv terminal above 1.26 V and no SOA event (390 CPU s).
+gmin stepping at ss (348 s), as before. The bias-off slice (``make bias-off
+CORNER=CORNER``) converges by Newton at -20 C and by gmin stepping at 105 C
+at tt, ss and ff, with no lv terminal above 1.26 V and no SOA event (390,
+383 and 368 CPU s).
 ``signoff sim signoff/rovex.toml rout --corner tt --schematic`` gives
 50.316 ohm at code 14, as before.
 
@@ -557,9 +558,7 @@ The start-up deck was run at -20 C only, so a ramp at 105 C was not run.
 Mismatch was run by hand at tt only, on the headroom deck (section 4.1).
 Its 2.7 % spread of the tail at 2.375 V and the four samples whose mirror
 leaves saturation above 2.30 V at 105 C are the bias core's, not the
-detector's, and were not followed up. The bias-off slice ran at tt only with
-the final detector, and at ss and ff only with an earlier one (commit
-87a176d, clean at both). The copy against the leg and the
+detector's, and were not followed up. The copy against the leg and the
 12/25 ratio are otherwise covered only by the unit stripe matching. The
 detector was not run extracted, and the bias is not drawn. The rout deck has no predriver,
 takes its code as a parameter rather than from the sequencer on the replica,
