@@ -163,27 +163,68 @@ xmov  vbn  enb  vss  vss  sg13_hv_nmos w=4u   l=0.45u as=1.36p ad=1.36p ps=8.68u
 * ------------------------------------------------------------------
 * settled detector
 * ------------------------------------------------------------------
-* bias_ok needs both the leg and the bandgap mirror output (p) below tap.
-* The second condition holds bias_ok low until vcc reaches 2.15 to 2.3 V,
-* below which the bandgap has no headroom and its output sags while the leg
-* loop still regulates.
+* bias_ok needs the leg loop in regulation (leg below tap and s1 off its
+* floor) and the core mirror output in saturation (p below q). Both
+* comparators trip where their two sides carry equal current, so the trip
+* does not move with their tails.
+
+* mirror edge
+* xmt follows the mirror gate at about 1/7 of the mirror's current density,
+* so q sits near the drain level where xmp1 leaves saturation. The trip
+* moves by about 1.5 mV for 1 % in the xmq/xmt current ratio.
+xmq   q    gm   vcc  vcc  sg13_hv_pmos w=1.15u l=4u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+xmt   vss  gm   q    q    sg13_hv_pmos w=4u   l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The start-up holds gm low, so it pulls q up with p.
+xmsq  q    stb  vcc  vcc  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The q follower is loaded by a resistor, because a sink's base on vbg
+* draws through the 12/25 divider and moves the leg drop.
+xqfq  cq   q    lq   vss  npn13G2 Nx=1
+xrcq  vcc  cq   vss  rppd w=0.5u l=75u           $ as xrcp, for V_CE during start-up
+xrsq  lq   vss  vss  rppd w=0.5u l=190u          $ 100 kohm, 10 uA near the trip
+
+* leg drop past 11/12
 xqc   nc   la   ec   vss  npn13G2 Nx=1
 xqd   nd   lt   ec   vss  npn13G2 Nx=1
 xrct  ec   vss  vss  rppd w=0.5u l=170u          $ 5 uA tail
-xmpc  nc   nc   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpd  nd   nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 m=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xry   y    vss  vss  rppd w=0.5u l=380u          $ 200 kohm, low while the bias is dead
+xmpc  nc   nc   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpd  nd   nd   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpo  y    nd   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpx  mc   nc   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnx  mc   mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmny  y    mc   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The resistor across the loads carries no current at the trip. It keeps
+* the load of a cut-off side on, which otherwise let its collector rise to
+* 1.8 V of V_CE.
+xrnc  nc   nd   vss  rppd w=0.5u l=190u          $ 100 kohm
 * A dead bandgap leaves both conditions true, so st holds y low as well.
 xmyd  y    st   vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* xqe is diode connected, since its collector has no load to hold it.
-xqe   lp   lp   ee   vss  npn13G2 Nx=1
-xqf   nf   lt   ee   vss  npn13G2 Nx=1
+* regulator drive
+* The leg loop holds its error small until s1 reaches its floor, so the drop
+* alone gives no warning. xmls turns off as s1, the gate of the second stage,
+* falls towards its floor, and w then holds y low. At ss that is 10 to 30 mV
+* of vcc before the loop lets go.
+xmls  w    s1   vss  vss  sg13_hv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpw  w    nd   vcc  vcc  sg13_hv_pmos w=4u   l=4u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmyw  y    w    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The mirrors lag a 100 ns supply ramp and let y rise for about 10 ns while
+* the leg is still far off, so both outputs carry 0.2 pF.
+xcy   y    vss  cap_cmim w=12u l=12u
+
+* mirror in saturation
+* The double emitter on the p side moves the trip about 20 mV further into
+* saturation.
+xqe   ne   lp   ee   vss  npn13G2 Nx=2
+xqf   nf   lq   ee   vss  npn13G2 Nx=1
 xrect ee   vss  vss  rppd w=0.5u l=170u
-xmpf  nf   nf   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpo2 y2   nf   vcc  vcc  sg13_hv_pmos w=2u l=1u ng=2 m=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xry2  y2   vss  vss  rppd w=0.5u l=380u
+xmpe  ne   ne   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpf  nf   nf   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpo2 y2   nf   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpx2 me   ne   vcc  vcc  sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnx2 me   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmny2 y2   me   vss  vss  sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrne  ne   nf   vss  rppd w=0.5u l=190u
+xcy2  y2   vss  cap_cmim w=12u l=12u
 
 * level down to vdd
 xmyp  z    y    vdd  vdd  sg13_hv_pmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
