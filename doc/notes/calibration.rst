@@ -206,59 +206,62 @@ comparator of its own sample, searched by the sequencer RTL
 (``scripts/cal_search.tcl``), because a transient costs 5 to 30 times a
 table sample.
 
-The figures at every corner are in the following table (schematic, commit
-cd5173f, ``tclsh bench/rout.tcl --corner C`` for tt, ss and ff and
-``tclsh scripts/corners.tcl -blocks drawn_rout -jobs 1`` for the crossed
-corners, run ``build/caltran/corners``). The CPU time covers the whole
-bench, failed attempts included. The crossed corners ran beside another
-helper's lane runs.
+The figures at every corner are in the following table (commit 0d99dff,
+with the replica's start-up repair of section 8 and the bias detector of
+the pull-up and bias notes). tt, ss and ff ran by hand (``tclsh
+bench/rout.tcl --corner C``, schematic), the crossed corners through
+``tclsh scripts/corners.tcl -blocks drawn_rout -jobs 2`` (run
+``/work/runs/final/xrout``, extracted driver core in the pads deck; the
+transient itself holds no driver). Every run took the first settings of the
+list. The CPU time is that of the transient, and the crossed corners ran
+beside four lanes.
 
-===========  =====  ==========  ==========  ========  =========  ======  ====================
-Corner       Code   First       Settling    HBT       rout_ohm   CPU     Settings that ran
+===========  =====  ==========  ==========  ========  =========  ======
+Corner       Code   First       Settling    HBT       rout_ohm   CPU
                     decision                warnings
-===========  =====  ==========  ==========  ========  =========  ======  ====================
-tt           14     1800.0 ns   491.0 ns    746       50.32      10.2 s  1 ns trapezoidal
-ss           26     1875.0 ns   636.8 ns    864       50.30      21.6 s  1 ns trapezoidal
-ff           4      1725.0 ns   311.4 ns    1511      50.55      67.1 s  0.2 ns trapezoidal
-ss_cold      23     1950.0 ns   844.0 ns    1508      50.24      34.1 s  1 ns Gear
-ff_hot_low   6      1750.0 ns   338.4 ns    421       50.27      27.6 s  1 ns trapezoidal
-ss_bcs_hot   6      1800.0 ns   695.0 ns    996       50.53      30.5 s  1 ns Gear
-ff_wcs_cold  21     1850.0 ns   356.5 ns    528       50.56      17.0 s  1 ns trapezoidal
-===========  =====  ==========  ==========  ========  =========  ======  ====================
-
-On commit e39db3a, with the machine more loaded, the same runs at tt, ss and
-ff gave the same figures, and the transient took 15.1, 23.8 and 77.3 CPU s
-of the bench's 16.0, 26.0 and 80.8 CPU s. At ff two failed attempts and a
-0.2 ns maximum step make it the costliest corner.
+===========  =====  ==========  ==========  ========  =========  ======
+tt           14     1900.0 ns   132.5 ns    0         50.32      11.5 s
+ss           26     2025.0 ns   162.5 ns    0         50.30      21.4 s
+ff           4      1800.0 ns   113.4 ns    0         50.55      23.2 s
+ss_cold      23     2125.0 ns   142.0 ns    0         50.24      22.4 s
+ff_hot_low   6      1850.0 ns   135.5 ns    0         50.27      23.2 s
+ss_bcs_hot   6      1950.0 ns   143.0 ns    0         50.53      25.8 s
+ff_wcs_cold  21     2000.0 ns   134.5 ns    0         50.56      22.6 s
+===========  =====  ==========  ==========  ========  =========  ======
 
 Both pads gave the same figure to four decimals at every corner. The codes
 at tt, ss and ff are those of the settled table, and the code at ss_cold is
-the one of the cold calibration in section 6. The longest settling, 844 ns
-at ss_cold, is 306 ns shorter than the wait from the start of CAL alone, and
-the logic testbench's replica model takes it as its settling time. Every run
-fails on the HBT warnings until the replica's start-up is repaired.
+the one of the cold calibration in section 6. The first decision comes at
+least 1.68 us after the replica has settled, and the wait from the start of
+CAL alone (1.15 us) is seven times the longest settling, 162.5 ns at ss,
+which the logic testbench's replica model takes as its settling time. The
+first decision moved 75 to 175 ns later against the runs before the bias
+detector's change, because bias_ok now rises with the tail within 1 %, 0.34,
+0.52 and 0.23 us after the enable at tt, ss and ff.
 
-All the warnings are V_CE of ``xq2`` and ``xq1`` in the replica's bandgap.
-They start about 6 ns after the enable and last until the bandgap is up,
-from 169 to 427 ns of the run at ff, 172 to 576 ns at tt, 175 to 693 ns at
-ss and 173 to 952 ns at ss_cold (enable at 163 ns), with up to 2.55 V at ff.
-A further 11 to 26 come when the sequencer leaves CAL and the replica is
-disabled. The replica's own ``replica_enable`` bench stops at ngspice's
-default of five warnings a kind, which is why it showed five at each
-corner; the transient lifts that limit (``maxwarns``).
+Before the replica's repair the same transients gave 421 to 1511 HBT
+warnings a corner (commit cd5173f). Most were V_CE of ``xq2`` and ``xq1`` in
+the replica's bandgap from about 6 ns after the enable until the bandgap
+was up, with up to 2.55 V at ff, and the replica settled in 311 to 844 ns.
+A further 11 to 26 came when the sequencer left CAL and the replica was
+disabled: ``p`` holds its 0.6 pF while the emitters collapse, and ``c1``
+followed it to 1.85 V of V_CE (section 8). The replica's own
+``replica_enable`` bench stopped at ngspice's default of five warnings a
+kind, which is why it showed five at each corner. The transient lifts that
+limit (``maxwarns``).
 
-The lane takes its code from ``bench/rout.tcl`` and so from the transient,
-and stops with it on the HBT warnings. On a copy of commit 421f48f in which
-``bench/rout.tcl`` printed the warnings but did not fail on them, the lane
-at tt (schematic, ``tclsh bench/lane.tcl --corner tt``) took code 14 from the
-transient and gave 0 errors in 256 bits, a 216.2 mV eye and 0.903 UI in
-652 CPU s.
+The lane takes its code from ``bench/rout.tcl`` and so from the transient.
+On a copy of commit 421f48f in which ``bench/rout.tcl`` printed the warnings
+but did not fail on them, the lane at tt (schematic, ``tclsh bench/lane.tcl
+--corner tt``) took code 14 from the transient and gave 0 errors in 256
+bits, a 216.2 mV eye and 0.903 UI in 652 CPU s. The lanes of the CI run and
+of the crossed corners take it from the repaired transient.
 
 The sign-off run at ss, ``signoff sim signoff/rovex.toml rout --corner ss``
 on commit 2f2d388 with the extracted driver core, kept code 26 with the
 first decision at 1875.0 ns and the replica settled at 636.8 ns, and gave
 50.299 ohm at both pads, 863 HBT warnings and 37.4 CPU s. Its ``rout`` row
-failed on the warnings. The ten mismatch samples at ss (seeds 1 to 10) found
+failed on the warnings, which the replica's repair removed. The ten mismatch samples at ss (seeds 1 to 10) found
 codes 25 to 28 and 49.58 to 51.02 ohm, in 4.8 to 7.3 CPU s a sample.
 
 The ten mismatch samples at tt are in the following table (schematic, seeds
@@ -349,19 +352,21 @@ The slip of the first sequencer, with the replica enabled only in CAL and
 the first decision 350 ns after CAL starts, is the planted case
 ``tests/cases/calibration_slip.patch``. ``tests/test_calibration_slip.py``
 applies it to a copy of the tree and runs the calibration transient at ss
-(schematic), which must keep a code other than 26. On commit cd5173f the
-patched copy took the first decision 350.0 ns after the replica's enable,
-with the replica settled at 635.5 ns, kept code 15 and gave 55.62 ohm at both
-pads, outside the 45 to 55 ohm of ``rout``, in 9.7 CPU s. The test takes
-13 s. The logic testbench of commit c4db2bf fails 11 of its checks on the
-patched copy, because its replica model answers wrongly for the first 844 ns
-after the enable: the bring-up keeps code 17 (48.61 ohm on the model's leg),
-the 25 and 100 ohm cases stop on a code instead of the time-out, and the
-three interrupted-calibration cases see the first sample 350 ns after the
-enable. With the replica started in BIAS but the first decision still 16
-cycles into CAL, the case P2 describes, the same testbench fails 9 checks,
-all in the interrupted-calibration cases, where ``bias_ok`` comes one cycle
-after the enable and the first sample comes 750 to 800 ns after it.
+(schematic), which must keep a code other than 26. On commit cd5173f, with
+the replica before its start-up repair, the patched copy took the first
+decision 350.0 ns after the replica's enable, with the replica settled at
+635.5 ns, kept code 15 and gave 55.62 ohm at both pads, outside the 45 to
+55 ohm of ``rout``.
+
+The repaired replica settles in 162.5 ns at ss, before the slip's first
+decision, so the slip now keeps code 26 and gives 50.30 ohm (patched copy of
+commit 8428d06, ``tclsh bench/rout.tcl --corner ss``, 19 CPU s). The case
+therefore no longer catches the slip. It stays in the test suite as a
+listed miss (``xfail``), which does not fail CI, and the design was not
+slowed to make it catch again. The logic testbench's replica model now
+settles in 162.5 ns too, so the logic testbench no longer catches the slip
+either. With the model's earlier 844 ns it failed 11 checks on the patched
+copy (commit c4db2bf).
 
 8. Design notes
 ---------------
@@ -474,6 +479,21 @@ vce_max. No single setting ran at every corner: 1 ns trapezoidal failed at
 ff, ss_cold and ss_bcs_hot, 1 ns and 0.5 ns Gear at ff, and a 0.2 ns maximum
 step from 150 to 400 ns alone at ff. Hence the list of settings in section
 4.
+
+When ``cal`` fell at the end of CAL, ``xq1`` went past vce_max again, to
+1.85 V at tt and 1.83 V at ff, 10 to 15 ns after the edge (11 to 26
+warnings in each calibration transient, hand run of a copy of
+``replica_enable`` with ``cal`` falling at 700 ns, 0.2 ns largest step).
+``vsw`` falls in about 15 ns, but ``p`` holds its 0.6 pF, so ``c1`` stayed
+near 1.8 V while the bandgap and the emitters collapsed. An hv NMOS that
+pulled ``p`` down on ``calb`` turned the core off while ``vsw`` was still
+high, and then ``xq2`` reached 2.15 V at ff (not kept). Two hv NMOS on
+``calb`` now sink both collectors through the start-up's 50 kohm
+(``xmdj``, ``xmdk``), so they fall with the core. In the same hand runs
+the largest V_CE after the fall is then 1.10, 1.08 and 1.15 V on ``xq1``,
+0.90, 0.48 and 1.33 V on ``xq2`` and 1.43, 1.42 and 1.41 V on ``xqx`` at
+tt, ss and ff, with no warning. The calibration transients of section 4
+cover the disable at every corner.
 
 9. Not run
 ----------
