@@ -171,22 +171,38 @@ No row of the specification judges it, so it runs outside CI.
 ---------------------------
 
 The sequencer brings the slice up from reset on clk_cfg without a command.
-It enables the bias and waits for 16 cycles of bias_ok, then switches the
-replica on and steps the calibration code from 16 by one code every 16
-cycles until the comparator changes sign. Of the two codes around the change
-it keeps the one whose replica leg is still above rext. ALIGN then clears the
-word domain, holds the divider chain in reset for 8 cycles and releases it,
-and the sequencer enters RUN once clk_word has run for 16 cycles. A time-out
-in BIAS (4096 cycles) or ALIGN (256 cycles) stops the sequence with its flag
-set. A time-out in CAL (1024 cycles) sets the code to 16, sets its flag and
-goes on.
+It enables the bias, the calibration replica and the comparator together
+and waits for 16 cycles of bias_ok. CAL then takes its first comparator
+decision 48 cycles after it starts, counted from the start of CAL alone, so
+that neither a quick bias_ok nor a restart can bring it before the replica
+has settled. From code 16 it steps the calibration code by one code every
+16 cycles until the comparator changes sign. Of the two codes around the
+change it keeps the one whose replica leg is still above rext. ALIGN then
+clears the word domain, holds the divider chain in reset for 8 cycles and
+releases it, and the sequencer enters RUN once clk_word has run for 16
+cycles. A time-out in BIAS (4096 cycles) or ALIGN (256 cycles) stops the
+sequence with its flag set. A time-out in CAL (1024 cycles) sets the code to
+16, sets its flag and goes on.
 
 The training trace below comes from the RTL in Icarus on the replica model
 at ss with rext at 50 ohm, where bias_ok follows the enable after 0.3 us
-(``bench/training.tcl``). The code rises from 16 to 27, where the comparator
-falls, and 26 is kept. CAL takes 192 cycles (4.8 us), and RUN is reached
-5.93 us after the reset release. On the tt and ff tables the same bench finds
-code 14 in 48 cycles and code 4 in 208 cycles.
+(``make training``). The code rises from 16 to 27, where the comparator
+falls, and 26 is kept. CAL takes 224 cycles (5.6 us), and RUN is reached
+6.73 us after the reset release. On the tt and ff tables the same bench
+finds code 14 with CAL in 80 cycles and code 4 in 240 cycles. The trace's
+model answers at once, while the logic testbench's model gives the wrong
+decision for the first 162.5 ns after the replica's enable, the longest
+settling of the calibration transient.
+
+The calibration that sign-off judges is a transient from the bias enable
+through CAL, in which the RTL sequencer drives the transistor bias, replica,
+comparator and level shifters at each corner. Its code is the one that the
+output-resistance bench and the lane use. The replica settles within
+162.5 ns of its enable at tt, ss, ff and the four crossed corners, and the
+first decision comes 1.80 to 2.13 us after the enable (schematic, commit
+0d99dff, calibration notes, section 4). With the bias detector of this
+revision bias_ok rises 0.34, 0.52 and 0.23 us after the enable at tt, ss
+and ff, once the tail is within 1 %.
 
 .. image:: training.png
    :alt: calibration code and comparator decision against time, RTL on the replica model at ss
@@ -397,15 +413,15 @@ benches, which accounts for most of the difference. At VDD the block sum is
 0.05 mA below the lane. The launch buffers and the bench logic of the lane
 are on a separate supply and are not counted.
 
-The calibration replica draws current only in CAL, which lasts 1.2 us at tt,
-and is not in the lane. Its figures at tt are in the following table.
+The calibration replica draws current only in BIAS and CAL, which last about
+3 us at tt from the bias enable, and is not in the lane. Its figures at tt are in the following table.
 
 =====================================  =========  ========  ========  ==================================
 Part                                   Supply     Current   Power     Run
 =====================================  =========  ========  ========  ==================================
 replica leg                            vcc_ref    4.11 mA   10.27 mW  ``replica_dc``, .op
 rext, from the board node of vcc_ref   board      4.11 mA   10.27 mW  ``replica_dc``, .op
-replica mirror and bandgap             VCC        0.16 mA   0.41 mW   ``replica_dc``, .op
+replica mirror and bandgap             VCC        0.17 mA   0.42 mW   ``replica_dc``, .op
 comparator                             VCC        0.11 mA   0.26 mW   ``comparator_tb``, 0.105 mA
 =====================================  =========  ========  ========  ==================================
 
