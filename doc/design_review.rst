@@ -393,8 +393,7 @@ first bit or decision fails. The findings of that review that concern the
 eye, the worst pattern and the serializer's capture points, and the one on
 the placing of the capture edge from the review of the changed plan, are in
 the following table, with the crossed-corner finding V9. The calibration,
-bias and identification-count findings of the same review are not answered
-yet.
+bias and identification-count findings of the same review are in section 8.
 
 .. list-table::
    :header-rows: 1
@@ -593,3 +592,167 @@ findings are in the following table.
        changed, its run and its figures.
      - ``signoff run signoff/rovex.toml`` notes the row as unmet and
        recorded as out of reach (CI run of commit 73f623b).
+
+8. Calibration, bias and identification count
+---------------------------------------------
+
+The remaining findings of the review of the built slice and of the changed
+plan, with what the repairs themselves turned up (R1 to R3), are in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 11 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The sequencer took its first comparator decision 350 ns after CAL
+       started, with the replica enabled only in CAL, while the replica's
+       bandgap needed 579 ns at ss and 788 ns at ss_cold. At ss the search
+       stepped down from 16 and kept code 15, a 55.4 Ω leg, and the bias
+       copy under that code left the output tail 9.8 % low. The rout bench
+       searched a settled table and the logic bench looked decisions up at
+       once, so sign-off never saw it.
+     - ``rout`` and every eye row in silicon at ss
+     - The replica and the comparator are enabled with the bias in BIAS,
+       and the first decision comes 48 clk_cfg cycles into CAL, counted
+       from the start of CAL alone. The rout bench takes its code from a
+       transient from the bias enable through CAL, in which the RTL
+       sequencer in Icarus drives the transistor bias, replica, comparator
+       and level shifters through ``d_cosim``. The lane takes its code
+       from the same bench, and the mismatch samples search their own
+       settled table. The logic bench's replica model answers wrongly for
+       the replica's settling time (calibration notes, section 4).
+     - ``bench/rout.tcl`` at tt, ss and ff in sign-off, and at the crossed
+       corners through ``make corners``: codes 14, 26, 4, 23, 6, 6 and 21,
+       50.24 to 50.56 Ω, the replica settled within 113 to 163 ns of its
+       enable and the first decision 1.80 to 2.13 µs after it, 0 HBT
+       warnings (commit 0d99dff). Logic bench cases ``cal_quick_bias_ok``,
+       ``cal_restart`` and ``cal_reset``.
+   * - P2
+     - With the replica started in BIAS, a planted first decision at 350
+       ns into CAL comes after the replica has settled, so it cannot fail
+       rout, and a fifth ``[[fault]]`` would pass the specification's
+       four.
+     - a planted case that cannot be caught
+     - The planted case is the slip V1 found, a patch to a copy applied by
+       the project's own test, and the four ``[[fault]]`` entries stay.
+       The wait counts from the start of CAL.
+     - ``tests/test_calibration_slip.py``: on commit cd5173f the slip kept
+       code 15 at ss, 55.62 Ω. Since the replica's start-up repair (V11)
+       the replica settles in 162.5 ns at ss, before the slip's decision
+       at 350 ns, so the slip keeps code 26 (50.30 Ω) and the case is a
+       listed miss (``xfail``), not a catch (calibration notes, section
+       7).
+   * - V5
+     - bias_ok fell at 2.318 V at ss and −20 °C and at 2.323 V at
+       ff_wcs_cold, above the tail's own limit, and the start-up bench ran
+       only at 2.625 V.
+     - the link does not come up on a drooping VCC when cold
+     - bias_ok judges the core mirror's own saturation edge, from a
+       replica follower on the mirror gate, and the regulator's drive
+       margin beside the 11/12 tap on the leg. The old detector also held
+       bias_ok high at 105 °C with the tail 3 to 18 % low, which the new
+       one does not (pull-up and bias notes, section 8).
+     - ``bench/blocks/bias_headroom.sp``: bias_ok falls at 2.205 to 2.281
+       V at tt, ss, ff at both temperature ends and the four crossed
+       corners, with the tail within 0.8 % of its 2.375 V value there
+       (schematic, commit 84ce950, ``make corners`` judges at most 2.30
+       V). ``bias_startup.sp`` at 2.375 and 2.625 V and −20 °C at tt, ss
+       and ff: bias_ok rises once, tail 7.91 to 8.19 mA, no HBT warning.
+   * - V6
+     - Every CONTROL write in RUN reloaded the identification count from
+       FRAME_ID, so a write of ``cal_override`` alone moved the field from
+       0 to 13 mid-stream.
+     - a receiver sees gaps in the frame count
+     - A reload bit crosses with the CONTROL and FRAME_ID toggle. The
+       count reloads at the first load after the word-domain clear and
+       when FRAME_ID was written, and nowhere else. It advances on framed
+       frames only (logic notes).
+     - ``bench/logic.tcl`` cases ``count_control`` (32 phase steps, both
+       toggle directions and frame parities), ``count_mode_return``,
+       ``count_frame_id``, ``count_frame_id_prbs`` and
+       ``count_frame_id_pairs``: 0 failures in 54966 checks (merge commit
+       0e4c3cf). The RTL with the old reload fails 9517 checks.
+   * - V10
+     - Extraction is capacitance only, so the legs' wire resistance (+2.6
+       to +3.2 % by hand) is in no figure, and with the drift and mismatch
+       a pad could sit near 54.5 Ω. The replica is not drawn, so nothing
+       cancels it.
+     - ``rout`` margin in silicon
+     - The hand figure stays in the calibration budget until the replica
+       is drawn as the pad leg.
+     - Datasheet, section 6: the budget carries the wire resistance, and
+       the worst high-side stack is +8.6 % (54.3 Ω), a hand sum. The drawn
+       replica is not built.
+   * - V11
+     - When the replica was enabled, its bandgap's Nx=8 HBT passed vce_max
+       at every corner. With ngspice's warning limit lifted this was 253
+       to 896 warnings a corner over 230 to 780 ns, up to 2.56 V, and
+       ``xq1`` also passed it at ss_cold.
+     - HBT operating area at every calibration
+     - A start-up node sinks both collectors through 50 kΩ and pushes the
+       dominant node up until the bandgap is on, the collector resistors
+       grew to 33 kΩ and the follower got 50 kΩ in its collector
+       (calibration notes, section 8).
+     - ``replica_enable`` at seven corners and at 2.375 and 2.625 V: no
+       warning, largest V_CE 1.53 V, currents settled in 95 to 137 ns
+       (commit 1635a74). The calibration transient counts its HBT warnings
+       and fails on any: 0 at seven corners (commit 0d99dff).
+   * - R1
+     - Found by the calibration transient: when CAL fell, ``p`` held its
+       0.6 pF while the bandgap collapsed and ``c1`` followed it, 1.85 V
+       of V_CE on ``xq1`` at tt, 11 to 26 warnings a transient.
+     - HBT operating area after every calibration
+     - ``calb`` sinks both collectors through the start-up's 50 kΩ
+       (``xmdj``, ``xmdk``).
+     - Calibration transient at seven corners, 0 warnings (commit
+       0d99dff). Hand runs of the disable at tt, ss and ff: largest V_CE
+       1.43 V.
+   * - R2
+     - Found by a 21-sample mismatch run of ``bias_headroom`` at tt: at
+       105 °C the core mirror itself leaves saturation above 2.30 V in 4
+       samples (mean 2.254 V, σ 46 mV, highest 2.338 V), and bias_ok
+       follows it.
+     - bring-up on a drooping VCC, hot, in some parts
+     - None yet. It needs more headroom in the bias core's mirror.
+     - Hand run, schematic, seeds 1 to 21 (pull-up and bias notes, section
+       8). Not run at ss, ff or the crossed corners.
+   * - R3
+     - The same mismatch run gives a tail spread of 2.7 % (one σ) at 2.375
+       V, beyond the plan's ±2 % for the tail.
+     - launch amplitude, and so the eye, in some parts
+     - None yet. The lane's rows are judged at the corners without
+       mismatch.
+     - Hand run, schematic, seeds 1 to 21 at tt (pull-up and bias notes,
+       section 8).
+   * - P3
+     - 254 compared bits at the lane's cost then, with the retime bench
+       and the calibration transient, put CI over 30 minutes.
+     - CI over 30 minutes
+     - The lane's and the retime bench's cost work (section 7, X2); the
+       calibration transient at tt, ss and ff, mismatch samples from the
+       same-sample table.
+     - CI_TIME
+   * - P4
+     - A 4 to 12 mA swing code in one pair cannot hold the settled
+       steering window.
+     - the swing mode
+     - Identical slices of whole cells, each with its own degeneration and
+       tail.
+     - None yet. The swing mode is not built, and its rows stand in
+       ``signoff/pending``.
+   * - P5
+     - A tap pair fed straight from a mux one unit interval behind lands
+       on the main bit at the pads, and its V_BC and the return loss have
+       little room.
+     - the tap mode
+     - The tap drives a copy of the predriver on the same peaking code,
+       its delay defined at the pads, its slices in the pad capacitance
+       budget.
+     - None yet. The tap is not built, and its rows stand in
+       ``signoff/pending``.

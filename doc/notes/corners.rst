@@ -73,6 +73,11 @@ level_shifter   level_shifter_dc   clean run
 esd             channel_esd_cap    clean run
 comparator      comparator_tb      decision in at most 75 ns either way
 replica         replica_dc         trip code inside 1 to 30
+replica         replica_enable     no point past 1.6 V of V_CE at the corner's VCC,
+                                   2.375 and 2.625 V, settling within 500 ns,
+                                   ``c2`` ripple at most 1 mV
+bias_headroom   bias_headroom      bias_ok falls at 2.30 V or lower, tail at most 2 %
+                                   below its 2.375 V value there
 ==============  =================  ===================================================
 
 The duty-cycle window of ``cml_to_cmos`` catches a lost or an extra edge, the

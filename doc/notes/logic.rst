@@ -176,9 +176,11 @@ the RTL in Icarus and runs it in ``$SIGNOFF_DIR`` (by hand in
 of the divider reset and a divider chain with CML stages and a CMOS counter,
 ``bias_ok`` 0.3 us after the enable, and the comparator on the table, which
 gives the opposite of the table's decision until the replica has been on for
-844 ns, the longest settling of the calibration transient (calibration
-notes, section 4). The
-divider stand-in can be held in reset past its release, which the
+162.5 ns, the longest settling of the calibration transient with the
+repaired replica (calibration notes, section 4). The transistor bias raises
+bias_ok 0.23 to 0.52 us after the enable. The first decision's wait counts
+from the start of CAL, so the model's 0.3 us moves no decision against the
+replica's settling. The divider stand-in can be held in reset past its release, which the
 first-boundary cases use to place the first word edge. Its frame
 reference is its own: a bit-serial scrambler, the CRC as a polynomial
 remainder and PRBS7 from its recurrence. Every frame sent after ready is
