@@ -493,7 +493,10 @@ bias and identification-count findings of the same review are in section 8.
        204.0, 199.6, 214.5 and 216.8 mV, 0 to 17 reversals of at most
        2.55 ps. ss_bcs_hot misses the 200 mV row by 0.4 mV. With the
        reference settings at ss_cold: 214.9 mV, 2 reversals of at most
-       1.26 ps (crossed-corner notes, section 10.2.2).
+       1.26 ps. Again on the merged design of commit 3eb26f8, with the
+       calibration code from the transient: the same figures within
+       0.1 mV, 199.6 mV at ss_bcs_hot still 0.4 mV short, with no fix yet
+       (crossed-corner notes, section 10.2.2).
    * - P1
      - The converted bits reach the 8:4 stage about 445 ps earlier at ff
        than at ss against a clock that barely moves, so an edge centred at

@@ -611,12 +611,36 @@ driver gave 204.6 mV at the same corner with the same calibration and
 peaking codes, so the extracted core costs 5.0 mV at ss_bcs_hot and 5.0 mV
 at ff_hot_low, while the cold crossings gain 2.7 and 2.1 mV and lose about
 0.035 UI of width. The worst-pattern eye at the hot crossings (186.7 and
-191.3 mV) is below 200 mV as well, which no row judges. No block changed on
-this branch, so the miss stands for the design of commit dd0d432. The bias
-and the calibration were being changed on other branches at the time, and
-the lane at the crossings must be run again on the merged design. The script's exit status follows only
-the runs that failed, so ``make corners`` exits 0 with this miss in
-``results.txt``.
+191.3 mV) is below 200 mV as well, which no row judges. The bias detector,
+the replica's start-up repair and the calibration transient were being
+changed at the same time, so the lane was run again on the merged design
+(code of commit 3eb26f8, extracted, two scripts of ``-jobs 2`` side by
+side, four lanes at once). Each lane took its calibration code from the
+transient (23, 6, 6 and 21 at ss_cold, ff_hot_low, ss_bcs_hot and
+ff_wcs_cold) and gave the figures in the following table.
+
+===============================  ==========  ==========  =======  ===========
+Figure                           ff_hot_low  ss_bcs_hot  ss_cold  ff_wcs_cold
+===============================  ==========  ==========  =======  ===========
+verdict of the script            pass        miss        pass     pass
+operating point of the lane      direct      direct      direct   direct
+compared bits, errors            256, 0      256, 0      256, 0   256, 0
+eye height, mV                   204.0       199.6       214.5    216.7
+worst eye height, mV             191.3       186.7       202.6    205.1
+eye width, UI                    0.883       0.885       0.841    0.837
+latency, ns                      15.34       15.01       15.08    15.38
+energy, pJ/bit                   11.43       11.10       11.04    11.24
+model error, %                   8.26        6.42        6.90     7.85
+HBT SOA warnings                 0           0           0        0
+co-simulation reversals          2           0           19       1
+CPU seconds of the bench         611.9       608.8       772.5    780.6
+===============================  ==========  ==========  =======  ===========
+
+The figures are those of commit dd0d432 within 0.1 mV, so the new bias
+detector and the calibration transient moved no lane figure, and the miss
+at ss_bcs_hot stands. No fix has been made for it. The script's exit status
+follows only the runs that failed, so ``make corners`` exits 0 with this
+miss in ``results.txt``.
 
 The sections from 10.3 on hold the earlier attempt of the same day on the
 deck without ``off`` devices.
