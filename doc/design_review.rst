@@ -600,7 +600,7 @@ findings are in the following table.
 ---------------------------------------------
 
 The remaining findings of the review of the built slice and of the changed
-plan, with what the repairs themselves turned up (R1 to R3), are in the
+plan, with what the repairs and their runs turned up (R1 to R4), are in the
 following table.
 
 .. list-table::
@@ -733,6 +733,17 @@ following table.
        mismatch.
      - Hand run, schematic, seeds 1 to 21 at tt (pull-up and bias notes,
        section 8).
+   * - R4
+     - Found by ``make corners`` on the extracted driver: at ss_bcs_hot
+       (105 °C, best-case passives and HBTs, 2.375 V) the lane's PRBS7 eye
+       is 199.6 mV, 0.4 mV under the eye row's 200 mV, and its
+       worst-pattern eye 186.7 mV. The schematic driver gives 204.6 mV
+       there, so the extracted core costs 5.0 mV at the hot crossings.
+     - margin of the eye at a crossed corner, which no locked corner judges
+     - None yet.
+     - ``tclsh scripts/corners.tcl -blocks lane`` at the four crossed
+       corners, code of commits dd0d432 and 3eb26f8 (crossed-corner notes,
+       section 10.2.2).
    * - P3
      - 254 compared bits at the lane's cost then, with the retime bench
        and the calibration transient, put CI over 30 minutes.
