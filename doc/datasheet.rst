@@ -224,12 +224,12 @@ code step                      1.5 %       0 to +1.0 %      schematic, calibrati
 comparator offset, 3 sigma     1.5 %       0.9 %            schematic, 30 samples, calibration notes, section 3
 current mirrors                1 %         0.48 %           schematic, 30 samples, calibration notes, section 2
 replica against pad leg        1 %         not separated    in the mismatch samples below
-whole loop, 10 samples at tt   5 %         -0.1 to +2.1 %   extracted, ``rout_mismatch``, CI run of 73f623b
+whole loop, 10 samples at tt   5 %         +0.6 to +2.4 %   extracted, ``rout_mismatch``, CI run of ca7b943
 drift after calibration        none        -2.3 to +3.3 %   extracted, ``make rout-drift``, calibration
                                                             notes, section 10
 leg wire resistance            none        +2.6 to +3.2 %   hand extraction of one leg at tt, layout
                                                             notes, section 5
-worst sum, high side           10 %        +8.6 %           the three lines above added, 54.3 ohm
+worst sum, high side           10 %        +8.9 %           the three lines above added, 54.5 ohm
 =============================  ==========  ===============  ===============================================
 
 The worst sum is the arithmetic sum of the loop's worst sample, the drift of
@@ -240,7 +240,7 @@ is a hand stack, not a run.
 ----------
 
 The results at the three corners are in the following table. They come from
-the CI run of commit 73f623b unless the source says otherwise. In every
+the CI run of commit ca7b943 unless the source says otherwise. In every
 figure marked extracted, the driver's core is the extracted layout and every
 other block is a schematic with estimated wire loads. Model figures are
 estimates of the model under the jitter and noise stated below.
@@ -273,8 +273,8 @@ statistical eye width, BER 1e-12        0.65 UI min  0.741 UI   0.700 UI   0.783
                                                                                                  channel
 output resistance after calibration     45 to        50.32 ohm  50.30 ohm  50.55 ohm  extracted  ``bench/rout.tcl``, code found
                                         55 ohm       (14)       (26)       (4)                   in brackets
-output resistance, 10 mismatch samples  45 to        49.95 to                         extracted  ``bench/rout.tcl``, both pads
-                                        55 ohm       51.07 ohm
+output resistance, 10 mismatch samples  45 to        50.29 to                         extracted  ``bench/rout.tcl``, both pads
+                                        55 ohm       51.21 ohm
 return loss, worst 10 MHz to 5 GHz      10 dB min    10.99 dB   11.64 dB   10.38 dB   extracted  ``bench/rl.sp``
 peaking range at 5 GHz, code 15 less 0  3 dB min     6.13 dB    4.57 dB    6.32 dB    extracted  ``bench/peaking.sp``
 driver core DRC violations, LVS         0, match     0, match                         layout     ``signoff/driver.toml``
@@ -442,19 +442,19 @@ The results of the routed layout are in the following table (CI run).
 ====================================  ==========  ==========  =========
 Figure                                Slow        Fast        Limit
 ====================================  ==========  ==========  =========
-worst setup slack                     0.561 ns    1.084 ns    0 min
-worst hold slack                      0.277 ns    0.116 ns    0 min
-clock insertion at word_o             0.452 ns    0.212 ns
+worst setup slack                     0.578 ns    1.090 ns    0 min
+worst hold slack                      0.270 ns    0.111 ns    0 min
+clock insertion at word_o             0.451 ns    0.212 ns
 detailed-route violations             0                       0
-cells                                 2026
-core area                             82,737 um2
+cells                                 1998
+core area                             83,150 um2
 ====================================  ==========  ==========  =========
 
 The output delay on the word is the 4:1 cells' setup from ``d0`` rising at
 ss, 101 ps before the ``ck312`` fall, plus 3.3 ps of clock delay from the
 divider to the cells, rounded to 110 ps, and the hold is 250 ps
-(``mux4_cmos_setup_tb``, clocking notes, section 5). The flow took 502 s
-on 4 cores in the CI run. The budget of the output word and the flow's
+(``mux4_cmos_setup_tb``, clocking notes, section 5). The flow took 179 s
+of wall time and 311 CPU s in the CI run. The budget of the output word and the flow's
 settings are in the flow notes, sections 2 to 4.
 
 12. Not met
@@ -482,7 +482,13 @@ crossed corners with bcs resistors was 10.33 to 10.37 dB, met with 0.3 dB to
 spare, with the driver before the output pair's redesign (extracted driver,
 crossed-corner notes), and was not run again.
 
-The following were not run: the lane at the crossed corners, the lane with
+The lane at the four crossed corners on the extracted driver carries 256
+bits without an error at each, but its eye at ss_bcs_hot is 199.6 mV, 0.4 mV
+under 200 mV (``make corners``, code of commit 3eb26f8, crossed-corner notes,
+section 10.2.2). No locked corner judges it, and it is not fixed. In 21
+mismatch samples of the bias at tt (schematic, by hand), bias_ok falls above
+2.30 V in 4 at 105 C and the tail spreads 2.7 % (one sigma) at 2.375 V
+(pull-up and bias notes). The following were not run: the lane with
 mismatch, and wire resistance in the extraction. The retime bench at the
 crossed corners ran by hand outside CI, with every margin above 100 ps
 (clocking notes, section 6.2). A hand extraction of one

@@ -751,7 +751,9 @@ following table.
      - The lane's and the retime bench's cost work (section 7, X2); the
        calibration transient at tt, ss and ff, mismatch samples from the
        same-sample table.
-     - CI_TIME
+     - CI run of commit ca7b943 on 8 cores, clean clone: 950 s (15.8 min)
+       and 4160 CPU s, with the calibration transient in the rout bench
+       at tt, ss and ff and in each lane (README, section 3).
    * - P4
      - A 4 to 12 mA swing code in one pair cannot hold the settled
        steering window.

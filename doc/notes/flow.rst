@@ -150,28 +150,27 @@ and 0.213 ns at fast. The lane's launch buffers stand for this figure.
 5. Results
 ----------
 
-The figures of the last hand run are in the following table (``make flow``
-with the constraints of commit 36bec9b, word output delays 0.11 ns and
--0.25 ns, on 4 cores of a shared 8-core machine). The final CI run of
-commit 230f79b, with the earlier output delays of -0.05 ns and -0.20 ns,
-printed 0.5233, 0.2615, 1.2320 and 0.1083 ns for the four slacks in the
-same order, 2036 cells and a wall time of 220 s beside the three lane
-simulations.
+The figures of the CI run of commit ca7b943, with the identification
+count's reload bit and the sequencer's first-decision wait, are in the
+following table (``flow/flow.tcl`` under sign-off, 8-core machine). The
+hand run of commit 36bec9b before those changes gave 0.5609, 0.2770, 1.0842
+and 0.1162 ns for the four slacks, 2026 cells and 82,737 um2.
 
 ===================  ============
 Figure               Value
 ===================  ============
-setup_slack_slow_ns  0.5609
-hold_slack_slow_ns   0.2770
-setup_slack_fast_ns  1.0842
-hold_slack_fast_ns   0.1162
+setup_slack_slow_ns  0.5778
+hold_slack_slow_ns   0.2701
+setup_slack_fast_ns  1.0901
+hold_slack_fast_ns   0.1110
 route_violations     0
 drive_violations     0
-insertion_slow_ns    0.4520
-insertion_fast_ns    0.2125
-cells                2026
-core_area_um2        82736.6
-wall_seconds         365
+insertion_slow_ns    0.4513
+insertion_fast_ns    0.2119
+cells                1998
+core_area_um2        83150.3
+wall_seconds         179
+cpu_seconds          311
 ===================  ============
 
 Three runs of the earlier settings, with a 0.35 ns output delay, gave the
