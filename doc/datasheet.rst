@@ -255,7 +255,7 @@ far-end eye height, PRBS7               200 mV min   212.8 mV   207.3 mV   201.3
 far-end eye height, worst pattern       none         198.4 mV   196.0 mV   191.6 mV   extracted  ``bench/lane.tcl``, fitted
                                                                                                  single-bit response
 far-end eye width                       0.65 UI min  0.874 UI   0.829 UI   0.912 UI   extracted  ``bench/lane.tcl``
-energy, both supplies, clocks           24 pJ/bit    12.00      11.28      12.69      extracted  ``bench/lane.tcl``
+energy, both supplies, clocks           24 pJ/bit    12.00      11.29      12.69      extracted  ``bench/lane.tcl``
                                         max at tt    pJ/bit     pJ/bit     pJ/bit
 latency, clk_word edge to pad           20 ns max    15.30 ns   15.05 ns   15.45 ns   extracted  ``bench/lane.tcl``, logic share
                                                                                                  ``bench/logic.tcl``

@@ -29,7 +29,7 @@ The results are in the following table. In every figure marked "extracted driver
 | Lane far-end eye height, PRBS7 (specification: 200 mV) | 212.8 mV | 207.3 mV | 201.3 mV | extracted driver, `bench/lane.tcl` |
 | Lane far-end eye height, worst pattern of the fitted single-bit response | 198.4 mV | 196.0 mV | 191.6 mV | extracted driver, `bench/lane.tcl` |
 | Lane far-end eye width | 0.874 UI | 0.829 UI | 0.912 UI | extracted driver, `bench/lane.tcl` |
-| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.28 pJ/bit | 12.69 pJ/bit | extracted driver, `bench/lane.tcl` |
+| Lane energy, both supplies, clocks included | 12.00 pJ/bit | 11.29 pJ/bit | 12.69 pJ/bit | extracted driver, `bench/lane.tcl` |
 | Lane HBT SOA warnings | 0 | 0 | 0 | extracted driver, `bench/lane.tcl` |
 | Lane CPU seconds, whole bench | 606 s | 807 s | 738 s | `bench/lane.tcl`, 361 simulated bits, calibration transient included |
 | Lane CPU seconds a compared bit | 2.37 s | 3.15 s | 2.88 s | `bench/lane.tcl`, 256 compared bits |
