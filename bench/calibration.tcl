@@ -201,9 +201,9 @@ proc calibration::hbt_warnings {text} {
 }
 
 # Run the deck with each attempt's settings in turn until one reaches its
-# end, and return its log. stage::fail exits, so it raises an error
-# meanwhile, and only a time step too small lets the next attempt run. The
-# shim can sit up to one time step ahead when ngspice rejects a step.
+# end, and return its log. Only a time step too small lets the next attempt
+# run. The shim can sit up to one time step ahead when ngspice rejects a
+# step.
 proc calibration::attempts {includes temperature supplies} {
     variable attempts
     set folder $stage::folder
@@ -213,11 +213,9 @@ proc calibration::attempts {includes temperature supplies} {
         set out [open [file join $folder calibration.sp] w]
         puts $out [join [deck $includes $temperature $supplies $step $method] \n]
         close $out
-        rename ::stage::fail ::stage::fail_exit
-        proc ::stage::fail {message} { return -code error $message }
+        set stage::raise 1
         set status [catch {stage::simulate calibration.sp calibration.log $step} result]
-        rename ::stage::fail {}
-        rename ::stage::fail_exit ::stage::fail
+        set stage::raise 0
         if {!$status} {
             puts stderr "calibration: $name, failed before: [expr {[llength $tried] ? [join $tried {, }] : {none}}]"
             return $result

@@ -14,9 +14,14 @@ namespace eval stage {
     variable record {}
     variable reversals 0
     variable driver ""
+    variable raise 0
 }
 
+# A caller that retries a failed run sets raise, so that a failure comes
+# back as an error instead of ending the script.
 proc stage::fail {message} {
+    variable raise
+    if {$raise} { return -code error $message }
     puts stderr "stage: $message"
     exit 1
 }
