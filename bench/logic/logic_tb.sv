@@ -428,8 +428,8 @@ module logic_tb;
     reg_addr = 4'd0;
   endtask
 
-  // a CONTROL write whose sampling clk_cfg edge lies in phase step bin after a word edge
-  task automatic write_control_at(input logic [1:0] mode, input int bin);
+  // the clk_cfg edge before the one that samples in phase step bin after a word edge
+  task automatic wait_phase(input int bin, output bit found);
     real phase;
     int  step;
     for (int tries = 0; tries < 4 * PhaseSteps; tries++) begin
@@ -439,7 +439,14 @@ module logic_tb;
       step = $rtoi(phase / (WordPeriod / PhaseSteps) + 0.5) % PhaseSteps;
       if (step == bin) break;
     end
-    phase_bins[bin] = step == bin;
+    found = step == bin;
+  endtask
+
+  // a CONTROL write whose sampling clk_cfg edge lies in phase step bin after a word edge
+  task automatic write_control_at(input logic [1:0] mode, input int bin);
+    bit found;
+    wait_phase(bin, found);
+    phase_bins[bin] = found;
     #1 reg_addr = 4'd0; reg_wdata = {6'd0, mode}; reg_write = 1'b1;
     @(posedge clk_cfg);
     since_write = 0;
@@ -982,16 +989,9 @@ module logic_tb;
 
   // a register write whose sampling clk_cfg edge lies in phase step bin after a word edge
   task automatic write_at(input logic [3:0] address, input logic [7:0] value, input int bin);
-    real phase;
-    int  step;
-    for (int tries = 0; tries < 4 * PhaseSteps; tries++) begin
-      @(posedge clk_cfg);
-      phase = $realtime + 2 * CfgHalfPeriod - word_edge;
-      while (phase >= WordPeriod) phase -= WordPeriod;
-      step = $rtoi(phase / (WordPeriod / PhaseSteps) + 0.5) % PhaseSteps;
-      if (step == bin) break;
-    end
-    check(step == bin, $sformatf("no clk_cfg edge in phase step %0d", bin));
+    bit found;
+    wait_phase(bin, found);
+    check(found, $sformatf("no clk_cfg edge in phase step %0d", bin));
     #1 reg_addr = address; reg_wdata = value; reg_write = 1'b1;
     @(posedge clk_cfg);
     since_write = 0;
