@@ -133,7 +133,9 @@ module rovex_logic #(
 
   // calibration code and status
   // The override applies outside CAL only, so the replica always sees the search.
-  assign cal_code_o = (cal_override && state != 2'd1) ? override_code : search_code;
+  localparam logic [1:0] StateCal = 2'd1;
+
+  assign cal_code_o = (cal_override && state != StateCal) ? override_code : search_code;
   assign ready_o    = run;
   assign fault_o    = bias_timeout || cal_timeout || align_timeout;
 
