@@ -120,17 +120,18 @@ The other targets are in the following table. The long sweeps run outside CI, an
 | `make mismatch` | rout of both pads over 100 fixed-seed mismatch samples at tt, ss and ff |
 | `make bias-off CORNER=ss` | the whole slice's operating point with the bias off at −20 and 105 °C, and the worst voltage across any lv device |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check` and ends by printing its wall time and its CPU time, children included. The runs in the following table were made from a clean clone with an empty HOME, and each ended with the same verdict: every pytest test passed (282 then, 321 and one listed miss at commit ca7b943), `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height` and the rows of the modes not built yet, as listed in section 2, and its three planted faults caught.
+CI runs `bash .ci/run`, which installs what it uses, calls `make check` and ends by printing its wall time and its CPU time, children included. The runs in the following table were made from a clean clone with an empty HOME, and each ended with the same verdict: every pytest test passed (282 then, 321 and one listed miss at commits ca7b943 and 6740935), `signoff/driver.toml` ended in `SIGNOFF PASS`, and `signoff/rovex.toml` in `SIGNOFF OPEN` with every row met but `model_eye_height` and the rows of the modes not built yet, as listed in section 2, and its three planted faults caught.
 
 | Run | Cores | Wall time | CPU time, children included |
 |---|---|---|---|
+| commit 6740935 | 8 | 979 s (16.3 min) | 4264 s |
 | commit ca7b943 | 8 | 950 s (15.8 min) | 4160 s |
 | commit 73f623b | 8 | 830 s (13.8 min) | 3489 s |
 | commit 73f623b, `taskset -c 0,1 bash .ci/run` | 2 | 1858 s (31.0 min) | 3548 s |
 | commit ffa6b62, `taskset -c 0,1 bash .ci/run` | 2 | 2125 s (35.4 min) | 4104 s |
 | commit c84d971 | 8 | 959 s (16.0 min) | 3998 s |
 
-Commit 73f623b starts the off HBTs of the lane's operating point off and lets the lane try direct Newton first at every temperature (crossed-corner notes, section 10), which gives the same lane figures. The 8-core runs of commits ca7b943 and 73f623b had the machine to itself. Beside each of the other runs, other simulations ran for part of the time, on the other six cores for the two-core runs. Commit ca7b943 adds the calibration transient to the rout bench at each corner and to each lane, and the longer logic bench. It was not run on two cores. At the two-core run's ratio of commit 73f623b it would take about 35 minutes there. The CPU seconds that each bench printed in the 8-core run of commit ca7b943 are in the following table, with those of commit 73f623b in brackets. The sign-off command runs the peaking and return-loss decks itself and prints no CPU time for them.
+Commit 73f623b starts the off HBTs of the lane's operating point off and lets the lane try direct Newton first at every temperature (crossed-corner notes, section 10), which gives the same lane figures. The 8-core runs of commits 6740935, ca7b943 and 73f623b had the machine to itself. Commit 6740935 adds three small mends to ca7b943 (the calibration transient's retry, a shared task of the logic bench and a named state in the logic top) and gave the same sign-off figures. Beside each of the other runs, other simulations ran for part of the time, on the other six cores for the two-core runs. Commit ca7b943 adds the calibration transient to the rout bench at each corner and to each lane, and the longer logic bench. It was not run on two cores. At the two-core run's ratio of commit 73f623b it would take about 35 minutes there. The CPU seconds that each bench printed in the 8-core run of commit ca7b943 are in the following table, with those of commit 73f623b in brackets. The sign-off command runs the peaking and return-loss decks itself and prints no CPU time for them.
 
 | Bench | tt | ss | ff | Note |
 |---|---|---|---|---|
