@@ -39,13 +39,24 @@ The unit tail is ``sg13_hv_nmos w=10u l=1u ng=2``. The bias block sets
 the emitters above them float up to about 1.8 V at 2.625 V and 105 C, which no
 sg13_lv device may see.
 
-The following limits hold at every supply and temperature of the
-specification, biased or not.
+The following limits hold in steady state at every supply and temperature
+of the specification, biased or not.
 
 - No npn13G2 exceeds vce_max or vbe_max (1.6 V).
 - No sg13_lv device sees more than 1.32 V between any two terminals.
 - Resistors are rppd and capacitors cmim. Plain capacitors are allowed only as
   wire-load estimates, named ``cw...``.
+
+The HBT limit also holds while the supplies rise in 100 ns and in 10 us, as
+run at -20 C on the bias and the output stage with the bias enable rising
+with VDD (pull-up and bias notes, section 5). Supplies that rise in 300 ps
+take bias HBTs past vce_max (same notes, section 8). The replica stays off
+while ``rst_n`` is low, and with its enable held high a 10 us ramp takes it
+past vce_max (calibration notes, section 9). The other blocks were not run
+on a supply ramp. After power-up with the clock AC-coupled, the pins of
+``clock_receiver`` start near 0 V, so its input pair starts off with V_CE
+near VCC and comes within vce_max only as the pins settle to their common
+mode (datasheet, section 6).
 
 2. Bit order
 ------------

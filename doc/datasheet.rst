@@ -60,7 +60,9 @@ The pins of the slice are in the following table.
 Pin               Direction  Domain and level              Description
 ================  =========  ============================  ================================================
 clk5g_p, clk5g_n  input      CML, AC-coupled on the board  5 GHz half-rate clock, 100 ohm on chip to the
-                                                           receiver's own common mode
+                                                           receiver's own common mode, 100 nF a pin on the
+                                                           board, valid only once the pins have settled
+                                                           after power-up (section 6)
 txp, txn          output     CML at VCC                    10 Gb/s serial data, about 400 mVppd into the
                                                            100 ohm double termination
 rext              analog     about 0.2 V under VCC in CAL  off-chip 50 ohm reference to the board node of
@@ -170,19 +172,31 @@ No row of the specification judges it, so it runs outside CI.
 6. Bring-up and calibration
 ---------------------------
 
-The sequencer brings the slice up from reset on clk_cfg without a command.
-It enables the bias, the calibration replica and the comparator together
-and waits for 16 cycles of bias_ok. CAL then takes its first comparator
-decision 48 cycles after it starts, counted from the start of CAL alone, so
-that neither a quick bias_ok nor a restart can bring it before the replica
-has settled. From code 16 it steps the calibration code by one code every
-16 cycles until the comparator changes sign. Of the two codes around the
-change it keeps the one whose replica leg is still above rext. ALIGN then
-clears the word domain, holds the divider chain in reset for 8 cycles and
-releases it, and the sequencer enters RUN once clk_word has run for 16
-cycles. A time-out in BIAS (4096 cycles) or ALIGN (256 cycles) stops the
-sequence with its flag set. A time-out in CAL (1024 cycles) sets the code to
-16, sets its flag and goes on.
+Once rst_n is released with clk5g valid, the sequencer brings the slice up
+on clk_cfg without a command. It enables the bias, the calibration replica
+and the comparator together and waits for 16 cycles of bias_ok. CAL then
+takes its first comparator decision 48 cycles after it starts, counted from
+the start of CAL alone, so that neither a quick bias_ok nor a restart can
+bring it before the replica has settled. From code 16 it steps the
+calibration code by one code every 16 cycles until the comparator changes
+sign. Of the two codes around the change it keeps the one whose replica leg
+is still above rext. ALIGN then clears the word domain, holds the divider
+chain in reset for 8 cycles and releases it, and the sequencer enters RUN
+once clk_word has run for 16 cycles. A time-out in BIAS (4096 cycles) or
+ALIGN (256 cycles) stops the sequence with its flag set. A time-out in CAL
+(1024 cycles) sets the code to 16, sets its flag and goes on.
+
+The clock is AC-coupled on the board, and the slice is designed for 100 nF on
+each pin, as in the clock receiver's testbench. At power-up both capacitors
+are empty, so with a source referred to ground the pins start near 0 V and
+charge to the receiver's common mode, 0.6 V under VCC, through its 6 kohm
+common-mode resistor. The time constant is about 1.2 ms (hand figure from
+those two values, both capacitors in parallel). While the pins are low the
+receiver's input pair is off and no clock reaches the divider chain.
+Because BIAS and CAL end a few microseconds after the release (trace below),
+rst_n must be released only once the clock is valid. A release before then
+ends in an ALIGN time-out with align_timeout and fault set, which a
+CONTROL.start write clears by restarting the sequence from BIAS.
 
 The training trace below comes from the RTL in Icarus on the replica model
 at ss with rext at 50 ohm, where bias_ok follows the enable after 0.3 us

@@ -772,3 +772,10 @@ following table.
        budget.
      - None yet. The tap is not built, and its rows stand in
        ``signoff/pending``.
+   * - B1
+     - With the clock AC-coupled the receiver pair's V_CE starts near VCC,
+       and an early ``rst_n`` release ends in ``align_timeout``.
+     - documents
+     - Block interfaces, section 1, and datasheet, sections 3 and 6, say
+       so.
+     - None, documents only.
