@@ -54,9 +54,9 @@ take bias HBTs past vce_max (same notes, section 8). The replica stays off
 while ``rst_n`` is low, and with its enable held high a 10 us ramp takes it
 past vce_max (calibration notes, section 9). The other blocks were not run
 on a supply ramp. After power-up with the clock AC-coupled, the pins of
-``clock_receiver`` start near 0 V, so its input pair starts off with V_CE
-near VCC and comes within vce_max only as the pins settle to their common
-mode (datasheet, section 6).
+``clock_receiver`` start near 0 V from a source referred to ground, so its
+input pair starts off with V_CE near VCC and comes within vce_max only as
+the pins settle to their common mode (datasheet, section 6).
 
 2. Bit order
 ------------
